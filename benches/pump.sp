@@ -1,0 +1,96 @@
+* pump -- PFD, charge pump, folding corrector, bias and loop filter: static phase error
+*
+* REF_IN and DIV_IN come from 50 ohm sources with 150 ps edges through the reference buffer
+* (refbuf; a second copy stands in for the counter's output driver on DIV) into the PFD. The
+* PFD drives the pump and the lock window; the corrector sets the pump current; the bias block feeds both; the
+* filter (lf) loads VCTRL. VCTRL is held by the source VCT at each control voltage, so the
+* charge the pump delivers in one reference period is the integral of i(VCT) over it.
+* DIV's rising edge is offset from REF's by -100, -40, 0, +40, +100 ps (DIV minus REF), one
+* period each after two settling periods; benches/pump_post.py integrates each period, interpolates the offset of zero net charge (the static phase error, DIV
+* minus REF, positive = DIV late), and the pump current from the charge-versus-offset slopes.
+* VCTRL order: 0.9 V first (the mismatch row judges the first value), then 0.5, 0.7, 1.1, 1.3.
+* A copy of the filter's resistor (the same two 10 kOhm units) at the corner gives R for
+* icp_r_v.
+
+VDD VDD 0 {vdd}
+VREF refs 0 PWL(
++ 0 0 9.9250n 0 10.0750n {vdd} 19.9250n {vdd}
++ 20.0750n 0 29.9250n 0 30.0750n {vdd} 39.9250n {vdd}
++ 40.0750n 0 49.9250n 0 50.0750n {vdd} 59.9250n {vdd}
++ 60.0750n 0 69.9250n 0 70.0750n {vdd} 79.9250n {vdd}
++ 80.0750n 0 89.9250n 0 90.0750n {vdd} 99.9250n {vdd}
++ 100.0750n 0 109.9250n 0 110.0750n {vdd} 119.9250n {vdd}
++ 120.0750n 0 129.9250n 0 130.0750n {vdd} 139.9250n {vdd}
++ 140.0750n 0
++ )
+RREF refs REF_IN 50
+* DIV high for 8 ns; its edges sit 0.7 ps off the nominal offsets so that no DIV breakpoint
+* falls on a REF one (coincident source breakpoints stall ngspice's time step here)
+VDIV divs 0 PWL(
++ 0 0 9.9257n 0 10.0757n {vdd} 17.9257n {vdd}
++ 18.0757n 0 29.9257n 0 30.0757n {vdd} 37.9257n {vdd}
++ 38.0757n 0 49.8257n 0 49.9757n {vdd} 57.9257n {vdd}
++ 58.0757n 0 69.8857n 0 70.0357n {vdd} 77.9257n {vdd}
++ 78.0757n 0 89.9257n 0 90.0757n {vdd} 97.9257n {vdd}
++ 98.0757n 0 109.9657n 0 110.1157n {vdd} 117.9257n {vdd}
++ 118.0757n 0 130.0257n 0 130.1757n {vdd} 137.9257n {vdd}
++ 138.0757n 0
++ )
+RDIV divs DIV_IN 50
+VRST RSTN 0 PWL(0 0 4n 0 4.2n {vdd})
+VEN CPEN 0 {vdd}
+VCT vct_s 0 0.9
+RCT vct_s VCTRL 1
+
+xrefbuf VDD 0 REF_IN REF refbuf
+xdivbuf VDD 0 DIV_IN DIV refbuf
+xbias VDD 0 0 IB_CP IB_CORR IB_RING IB_LW bias
+xpfd VDD 0 REF DIV RSTN UP UPB DN DNB pfd
+xcp VDD 0 UP UPB DN DNB IPUMP IB_CP CPEN VCTRL cp
+xcorr VDD 0 VCTRL IB_CORR CPEN IPUMP icorr
+xlf VDD 0 VCTRL 0 0 lf
+* the lock window: the PFD's other load (UP, DN) and the bias block's fourth branch
+xlw VDD 0 REF UP DN IB_LW PHERR lockwin
+* the ring's bias input, as its diode-connected NMOS
+XDRING IB_RING IB_RING 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* wires between the blocks, as the top level estimates them
+CwUP UP 0 2f
+CwDN DN 0 2f
+CwREF REF 0 4f
+CwIP IPUMP 0 3f
+CwVC VCTRL 0 10f
+* copy of the filter's R for icp_r_v
+VRR rr 0 0.5
+XRRA rr rrm 0 sky130_fd_pr__res_high_po w=0.35 l=9.08
+XRRB rrm 0 0 sky130_fd_pr__res_high_po w=0.35 l=9.08
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let rfilt = -0.5/i(VRR)
+wrdata pump_r.txt rfilt
+save i(VCT) v(REF) v(DIV) v(UP) v(DN)
+alter VCT dc = 0.9
+tran 10p 150n 0 20p
+wrdata pump_09.txt i(VCT) v(REF) v(DIV) v(UP) v(DN)
+destroy all
+alter VCT dc = 0.5
+tran 10p 150n 0 20p
+wrdata pump_05.txt i(VCT) v(REF) v(DIV) v(UP) v(DN)
+destroy all
+alter VCT dc = 0.7
+tran 10p 150n 0 20p
+wrdata pump_07.txt i(VCT) v(REF) v(DIV) v(UP) v(DN)
+destroy all
+alter VCT dc = 1.1
+tran 10p 150n 0 20p
+wrdata pump_11.txt i(VCT) v(REF) v(DIV) v(UP) v(DN)
+destroy all
+alter VCT dc = 1.3
+tran 10p 150n 0 20p
+wrdata pump_13.txt i(VCT) v(REF) v(DIV) v(UP) v(DN)
+destroy all
+.endc
+.end

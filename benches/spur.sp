@@ -1,0 +1,168 @@
+* spur -- reference spur at the oscillator from the control ripple of the PFD, pump, corrector
+* and filter at their static phase error, with the ring's measured gain.
+*
+* Three copies of the chain (refbuf, PFD with the lock window, bias, pump, corrector, filter,
+* and the ring on VCTRL at band code 7 with its divide-by-2 and prescaler loads), one for each
+* control voltage V = 0.5, 0.9, 1.3 V. Each copy has its own 50 ohm, 150 ps reference and
+* divider sources, so the copies do not load one another. Three runs:
+*   run a: VCTRL held at V - 20 mV through 1 ohm, DIV 40 ps ahead of REF;
+*   run b: VCTRL held at V + 20 mV, DIV 40 ps behind REF.
+*     The charge into VCTRL over the period around the 30 ns REF edge (i(VH)) in the two
+*     runs gives, by linear interpolation, the offset of zero net charge: the static phase
+*     error. The ring's OUT edges give f(V - 20 mV) and f(V + 20 mV): the gain Kvco at V.
+*   run c: the hold opened (1 Tohm), VCTRL and C1 start at V (.ic), DIV at the zero-charge
+*     offset: VCTRL is free and held only by the loop filter (rings stopped, see below);
+*     benches/spur_post.py takes the 50 MHz component of VCTRL over whole reference periods
+*     from 30 ns (a linear drift from any charge left per period removed first) and prints
+*     spur_dbc = 20 log10(Kvco A / (2 f_ref)) for V = 0.5, 0.9, 1.3 V.
+* Waveforms: spur_a.txt, spur_b.txt (ring outputs, hold currents), spur_c.txt (VCTRL);
+* spur_z.txt the zero-charge offsets and the charge slopes.
+
+.param rhold=1
+.param v1=0.5 v2=0.9 v3=1.3
+.param t1=-40p t2=-40p t3=-40p
+.param dv=-0.02 ven=1
+
+VDD VDD 0 {vdd}
+VRST RSTN 0 PWL(0 0 4n 0 4.2n {vdd})
+VEN CPEN 0 {vdd}
+VVCO VCOEN 0 {ven*vdd}
+* band code 7 (0111), the middle of the bank
+VB3 B3 0 0
+VB2 B2 0 {vdd}
+VB1 B1 0 {vdd}
+VB0 B0 0 {vdd}
+
+* ---- copy 1: V = {v1} ----
+VR1 rs1 0 PULSE(0 {vdd} 9.925n 150p 150p 9.85n 20n)
+RR1 rs1 REFIN1 50
+VD1 ds1 0 PULSE(0 {vdd} {9.925n+t1+0.7p} 150p 150p 8n 20n)
+RD1 ds1 DIVIN1 50
+xrb1 VDD 0 REFIN1 REF1 refbuf
+xdb1 VDD 0 DIVIN1 DIV1 refbuf
+xbias1 VDD 0 0 IBCP1 IBCR1 IBRG1 IBLW1 bias
+xpfd1 VDD 0 REF1 DIV1 RSTN UP1 UPB1 DN1 DNB1 pfd
+xlw1 VDD 0 REF1 UP1 DN1 IBLW1 PHERR1 lockwin
+xcp1 VDD 0 UP1 UPB1 DN1 DNB1 IPUMP1 IBCP1 CPEN VC1 cp
+xcorr1 VDD 0 VC1 IBCR1 CPEN IPUMP1 icorr
+xlf1 VDD 0 VC1 0 0 lf
+xring1 VDD 0 VC1 IBRG1 B3 B2 B1 B0 VCOEN RO1 ring
+xd21 VDD 0 RO1 VDD D2O1 D2OB1 div2
+xps1 VDD 0 RO1 0 VDD PSO1 presc45
+CwRO1 RO1 0 5f
+Cd21 D2O1 0 5f
+Cd2b1 D2OB1 0 5f
+Cps1 PSO1 0 5f
+CwUP1 UP1 0 2f
+CwDN1 DN1 0 2f
+CwREF1 REF1 0 4f
+CwIP1 IPUMP1 0 3f
+CwVC1 VC1 0 10f
+VH1 vh1 0 {v1+dv}
+RH1 vh1 VC1 {rhold}
+
+* ---- copy 2: V = {v2} ----
+VR2 rs2 0 PULSE(0 {vdd} 9.925n 150p 150p 9.85n 20n)
+RR2 rs2 REFIN2 50
+VD2 ds2 0 PULSE(0 {vdd} {9.925n+t2+0.7p} 150p 150p 8n 20n)
+RD2 ds2 DIVIN2 50
+xrb2 VDD 0 REFIN2 REF2 refbuf
+xdb2 VDD 0 DIVIN2 DIV2 refbuf
+xbias2 VDD 0 0 IBCP2 IBCR2 IBRG2 IBLW2 bias
+xpfd2 VDD 0 REF2 DIV2 RSTN UP2 UPB2 DN2 DNB2 pfd
+xlw2 VDD 0 REF2 UP2 DN2 IBLW2 PHERR2 lockwin
+xcp2 VDD 0 UP2 UPB2 DN2 DNB2 IPUMP2 IBCP2 CPEN VC2 cp
+xcorr2 VDD 0 VC2 IBCR2 CPEN IPUMP2 icorr
+xlf2 VDD 0 VC2 0 0 lf
+xring2 VDD 0 VC2 IBRG2 B3 B2 B1 B0 VCOEN RO2 ring
+xd22 VDD 0 RO2 VDD D2O2 D2OB2 div2
+xps2 VDD 0 RO2 0 VDD PSO2 presc45
+CwRO2 RO2 0 5f
+Cd22 D2O2 0 5f
+Cd2b2 D2OB2 0 5f
+Cps2 PSO2 0 5f
+CwUP2 UP2 0 2f
+CwDN2 DN2 0 2f
+CwREF2 REF2 0 4f
+CwIP2 IPUMP2 0 3f
+CwVC2 VC2 0 10f
+VH2 vh2 0 {v2+dv}
+RH2 vh2 VC2 {rhold}
+
+* ---- copy 3: V = {v3} ----
+VR3 rs3 0 PULSE(0 {vdd} 9.925n 150p 150p 9.85n 20n)
+RR3 rs3 REFIN3 50
+VD3 ds3 0 PULSE(0 {vdd} {9.925n+t3+0.7p} 150p 150p 8n 20n)
+RD3 ds3 DIVIN3 50
+xrb3 VDD 0 REFIN3 REF3 refbuf
+xdb3 VDD 0 DIVIN3 DIV3 refbuf
+xbias3 VDD 0 0 IBCP3 IBCR3 IBRG3 IBLW3 bias
+xpfd3 VDD 0 REF3 DIV3 RSTN UP3 UPB3 DN3 DNB3 pfd
+xlw3 VDD 0 REF3 UP3 DN3 IBLW3 PHERR3 lockwin
+xcp3 VDD 0 UP3 UPB3 DN3 DNB3 IPUMP3 IBCP3 CPEN VC3 cp
+xcorr3 VDD 0 VC3 IBCR3 CPEN IPUMP3 icorr
+xlf3 VDD 0 VC3 0 0 lf
+xring3 VDD 0 VC3 IBRG3 B3 B2 B1 B0 VCOEN RO3 ring
+xd23 VDD 0 RO3 VDD D2O3 D2OB3 div2
+xps3 VDD 0 RO3 0 VDD PSO3 presc45
+CwRO3 RO3 0 5f
+Cd23 D2O3 0 5f
+Cd2b3 D2OB3 0 5f
+Cps3 PSO3 0 5f
+CwUP3 UP3 0 2f
+CwDN3 DN3 0 2f
+CwREF3 REF3 0 4f
+CwIP3 IPUMP3 0 3f
+CwVC3 VC3 0 10f
+VH3 vh3 0 {v3+dv}
+RH3 vh3 VC3 {rhold}
+
+.ic v(VC1)={v1+dv} v(xlf1.c1t)={v1+dv} v(VC2)={v2+dv} v(xlf2.c1t)={v2+dv} v(VC3)={v3+dv} v(xlf3.c1t)={v3+dv} v(xring1.n1)=0 v(xring2.n1)=0 v(xring3.n1)=0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save RO1 RO2 RO3 i(VH1) i(VH2) i(VH3) VC1 VC2 VC3
+* run a: V - 20 mV, DIV 40 ps ahead; charge over the period around the 30 ns REF edge
+tran 10p 45n 0 20p
+meas tran qa1 integ i(VH1) from=25n to=45n
+meas tran qa2 integ i(VH2) from=25n to=45n
+meas tran qa3 integ i(VH3) from=25n to=45n
+set qa1 = $&qa1
+set qa2 = $&qa2
+set qa3 = $&qa3
+wrdata spur_a.txt RO1 RO2 RO3 i(VH1) i(VH2) i(VH3)
+* run b: V + 20 mV, DIV 40 ps behind
+alterparam dv = 0.02
+alterparam t1 = 40p
+alterparam t2 = 40p
+alterparam t3 = 40p
+reset
+tran 10p 45n 0 20p
+meas tran qb1 integ i(VH1) from=25n to=45n
+meas tran qb2 integ i(VH2) from=25n to=45n
+meas tran qb3 integ i(VH3) from=25n to=45n
+wrdata spur_b.txt RO1 RO2 RO3 i(VH1) i(VH2) i(VH3)
+* zero-charge offsets (the post script checks that charge rose with DIV lag)
+let z1 = -40e-12 + 80e-12 * (-$qa1) / (qb1 - $qa1)
+let z2 = -40e-12 + 80e-12 * (-$qa2) / (qb2 - $qa2)
+let z3 = -40e-12 + 80e-12 * (-$qa3) / (qb3 - $qa3)
+let zq1 = qb1 - $qa1
+let zq2 = qb2 - $qa2
+let zq3 = qb3 - $qa3
+wrdata spur_z.txt z1 z2 z3 zq1 zq2 zq3
+* run c: hold opened, VCTRL free at the zero-charge offsets. The rings are stopped (VCO_EN
+* low): their V-to-I gate stays on VCTRL as its load, and their ~1 GHz switching, far from
+* 50 MHz, no longer sets the time step of the whole run.
+alterparam dv = 0
+alterparam t1 = $&z1
+alterparam t2 = $&z2
+alterparam t3 = $&z3
+alterparam rhold = 1e12
+alterparam ven = 0
+reset
+tran 10p 110n 0 20p
+wrdata spur_c.txt VC1 VC2 VC3
+.endc
+.end
