@@ -41,9 +41,9 @@ TAIL = 20                      # reference cycles the lock figures are taken ove
 V_POINTS = [0.5, 0.7, 0.9, 1.1, 1.3]
 LF_C1_NODE = "xdut.xlf.c1t"    # the integrating capacitor's top plate inside lf
 T_REL = 2e-9                   # divider and PFD leave reset
-DIV_LATENCY = 1.3e-9           # counter and prescaler latency after reset, from a tt run
+DIV_LATENCY = 1.7e-9           # counter and prescaler latency after reset, from a tt run
 REFBUF_DELAY = 0.2e-9          # REF_IN to REF through the reference buffer
-INITIAL_LAG = 0.5e-9           # the phase error the loop starts from (DIV lagging)
+INITIAL_LAG = 0.3e-9           # the phase error the loop starts from (DIV lagging)
 CELLS = ["bias", "refbuf", "pfd", "lockwin", "cp", "icorr", "lf", "ring", "presc45", "ctr",
          "div2", "outbuf"]
 
@@ -256,7 +256,7 @@ def main():
     workdir = env("SIGNOFF_DIR")
     vdd = float(env("SIGNOFF_VDD"))
     n = int(os.environ.get("LOOP_N", N_DEFAULT))
-    tstop = float(os.environ.get("LOOP_TSTOP", "2.5e-6"))
+    tstop = float(os.environ.get("LOOP_TSTOP", "1.6e-6"))
     tmax = float(os.environ.get("LOOP_TMAX", "20e-12"))
     standins = [s for s in os.environ.get("LOOP_STANDINS", "").split(",") if s]
     if not 16 <= n <= 24:

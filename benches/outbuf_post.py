@@ -3,8 +3,9 @@
 
 Reads duty_1200.txt, duty_1000.txt, duty_800.txt from $SIGNOFF_DIR (input clock in MHz)
 and prints, over whole cycles after 6 ns:
-  duty_pct = ...      at 600 MHz output, once: the 3-sigma row takes one value a sample
-  duty_500_pct, duty_400_pct = ...   the same at 500 and 400 MHz, under their own names
+  duty_pct = ...      at 600, 500 and 400 MHz output, in that order (every value is judged)
+  duty_600_pct = ...  the 600 MHz value alone: signoff takes one value a sample for a 3-sigma
+                      row, so the project's own 3-sigma row reads this name (see signoff/pending)
   fout_mhz = ...   the output frequency, to show the division by 2
   div2_power_uw, outbuf_power_uw = ...   average supply power at each frequency
 Exits non-zero with a message when a file is missing or garbled, or the output is not
@@ -51,9 +52,9 @@ def main():
     except measure.MeasureError as e:
         print(f'outbuf_post: {e}', file=sys.stderr)
         return 1
-    print(f'duty_pct = {res[0][0]:.3f}')
-    print(f'duty_500_pct = {res[1][0]:.3f}')
-    print(f'duty_400_pct = {res[2][0]:.3f}')
+    for duty, _, _, _ in res:
+        print(f'duty_pct = {duty:.3f}')
+    print(f'duty_600_pct = {res[0][0]:.3f}')
     for _, fout, _, _ in res:
         print(f'fout_mhz = {fout / 1e6:.2f}')
     for _, _, p_d2, p_ob in res:

@@ -2,13 +2,16 @@
 *
 * REF_IN and DIV_IN come from 50 ohm sources with 150 ps edges through the reference buffer
 * (refbuf; a second copy stands in for the counter's output driver on DIV) into the PFD. The
-* PFD drives the pump and the lock window; the corrector sets the pump current; the bias block feeds both; the
-* filter (lf) loads VCTRL. VCTRL is held by the source VCT at each control voltage, so the
-* charge the pump delivers in one reference period is the integral of i(VCT) over it.
-* DIV's rising edge is offset from REF's by -100, -40, 0, +40, +100 ps (DIV minus REF), one
-* period each after two settling periods; benches/pump_post.py integrates each period, interpolates the offset of zero net charge (the static phase error, DIV
-* minus REF, positive = DIV late), and the pump current from the charge-versus-offset slopes.
-* VCTRL order: 0.9 V first (the mismatch row judges the first value), then 0.5, 0.7, 1.1, 1.3.
+* PFD drives the pump and the lock window; the corrector sets the pump current; the bias
+* block feeds both; the filter (lf) loads VCTRL. VCTRL is held by the source VCT at each
+* control voltage, so the charge the pump delivers in one reference period is the integral
+* of i(VCT) over it. DIV's rising edge is offset from REF's by -100, -40, 0, +40, +100 ps
+* (DIV minus REF), one period each after two settling periods; benches/pump_post.py
+* integrates each period, interpolates the offset of zero net charge (the static phase
+* error, DIV minus REF, positive = DIV late), and takes the pump current from the
+* charge-versus-offset slopes.
+* VCTRL order: 0.9 V first, then 0.5, 0.7, 1.1, 1.3 V; the post script prints spe_ps in that
+* order and spe_centre_ps (0.9 V alone, for the 3-sigma statistic).
 * A copy of the filter's resistor (the same two 10 kOhm units) at the corner gives R for
 * icp_r_v.
 

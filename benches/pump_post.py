@@ -14,8 +14,9 @@ offset of zero net charge, by linear interpolation between the bracketing offset
 away from the kink at zero: UP current from the two positive offsets, DN current from the two
 negative ones; icp_ua is their mean.
 
-Prints, 0.9 V first: spe_ps, then icp_ua and icp_r_v (pump current x the filter resistor's copy)
-for each control voltage. Exits non-zero when a file is missing or garbled or a figure can't be
+Prints spe_ps at 0.9, 0.5, 0.7, 1.1, 1.3 V, then spe_centre_ps (the 0.9 V value again, alone,
+for a 3-sigma statistic, which takes one value a sample), then icp_ua and icp_r_v (pump
+current x the filter resistor's copy) for each control voltage, 0.9 V first. Exits non-zero when a file is missing or garbled or a figure can't be
 measured.
 """
 import os
@@ -92,6 +93,8 @@ def main():
     print(f"* filter resistor copy: {r_filt:.1f} ohm")
     for v, r in res:
         print(f"spe_ps = {r[0] * 1e12:.2f}")
+    # the window's centre once more, alone: a 3-sigma statistic takes one value a sample
+    print(f"spe_centre_ps = {res[0][1][0] * 1e12:.2f}")
     for v, r in res:
         print(f"icp_ua = {r[1] * 1e6:.3f}")
     for v, r in res:

@@ -4,29 +4,29 @@
 * Three copies of the chain (refbuf, PFD with the lock window, bias, pump, corrector, filter,
 * and the ring on VCTRL at band code 7 with its divide-by-2 and prescaler loads), one for each
 * control voltage V = 0.5, 0.9, 1.3 V. Each copy has its own 50 ohm, 150 ps reference and
-* divider sources, so the copies do not load one another. Three runs:
-*   run a: VCTRL held at V - 20 mV through 1 ohm, DIV 40 ps ahead of REF;
-*   run b: VCTRL held at V + 20 mV, DIV 40 ps behind REF.
-*     The charge into VCTRL over the period around the 30 ns REF edge (i(VH)) in the two
-*     runs gives, by linear interpolation, the offset of zero net charge: the static phase
-*     error. The ring's OUT edges give f(V - 20 mV) and f(V + 20 mV): the gain Kvco at V.
+* divider sources, so the copies do not load one another. Five runs:
+*   runs a, b: VCTRL held at V through 1 ohm, DIV 40 ps ahead of REF (a) and 40 ps behind (b).
+*     The charge into VCTRL over the period around the 30 ns REF edge (i(VH)) in the two runs
+*     gives, by linear interpolation, the offset of zero net charge: the static phase error.
 *   run c: the hold opened (1 Tohm), VCTRL and C1 start at V (.ic), DIV at the zero-charge
-*     offset: VCTRL is free and held only by the loop filter (rings stopped, see below);
-*     benches/spur_post.py takes the 50 MHz component of VCTRL over whole reference periods
-*     from 30 ns (a linear drift from any charge left per period removed first) and prints
-*     spur_dbc = 20 log10(Kvco A / (2 f_ref)) for V = 0.5, 0.9, 1.3 V.
-* Waveforms: spur_a.txt, spur_b.txt (ring outputs, hold currents), spur_c.txt (VCTRL);
-* spur_z.txt the zero-charge offsets and the charge slopes.
+*     offset: VCTRL is free and held only by the loop filter. benches/spur_post.py takes the
+*     50 MHz component of VCTRL over the whole reference periods from 20 to 80 ns (a linear drift from
+*     any charge left per period removed first).
+*   runs d, e: pump off, VCTRL held at V - 20 mV (d) and V + 20 mV (e), the ring running:
+*     its OUT edges give f(V -+ 20 mV) and so the gain Kvco at V.
+*   The post script prints spur_dbc = 20 log10(Kvco A / (2 f_ref)) for V = 0.5, 0.9, 1.3 V.
+* In runs a to c the rings are stopped (VCO_EN low): their V-to-I gate stays on VCTRL as its
+* load, and their ~1 GHz switching, far from 50 MHz, no longer sets the time step of the
+* runs that need tens of reference periods.
+* Waveforms: spur_a.txt, spur_b.txt (hold currents), spur_c.txt (VCTRL), spur_d.txt,
+* spur_e.txt (ring outputs).
 
-.param rhold=1
 .param v1=0.5 v2=0.9 v3=1.3
-.param t1=-40p t2=-40p t3=-40p
-.param dv=-0.02 ven=1
 
 VDD VDD 0 {vdd}
 VRST RSTN 0 PWL(0 0 4n 0 4.2n {vdd})
 VEN CPEN 0 {vdd}
-VVCO VCOEN 0 {ven*vdd}
+VVCO VCOEN 0 0
 * band code 7 (0111), the middle of the bank
 VB3 B3 0 0
 VB2 B2 0 {vdd}
@@ -36,7 +36,7 @@ VB0 B0 0 {vdd}
 * ---- copy 1: V = {v1} ----
 VR1 rs1 0 PULSE(0 {vdd} 9.925n 150p 150p 9.85n 20n)
 RR1 rs1 REFIN1 50
-VD1 ds1 0 PULSE(0 {vdd} {9.925n+t1+0.7p} 150p 150p 8n 20n)
+VD1 ds1 0 PULSE(0 {vdd} {9.925n-40p+0.7p} 150p 150p 8n 20n)
 RD1 ds1 DIVIN1 50
 xrb1 VDD 0 REFIN1 REF1 refbuf
 xdb1 VDD 0 DIVIN1 DIV1 refbuf
@@ -58,13 +58,13 @@ CwDN1 DN1 0 2f
 CwREF1 REF1 0 4f
 CwIP1 IPUMP1 0 3f
 CwVC1 VC1 0 10f
-VH1 vh1 0 {v1+dv}
-RH1 vh1 VC1 {rhold}
+VH1 vh1 0 {v1}
+RH1 vh1 VC1 1
 
 * ---- copy 2: V = {v2} ----
 VR2 rs2 0 PULSE(0 {vdd} 9.925n 150p 150p 9.85n 20n)
 RR2 rs2 REFIN2 50
-VD2 ds2 0 PULSE(0 {vdd} {9.925n+t2+0.7p} 150p 150p 8n 20n)
+VD2 ds2 0 PULSE(0 {vdd} {9.925n-40p+0.7p} 150p 150p 8n 20n)
 RD2 ds2 DIVIN2 50
 xrb2 VDD 0 REFIN2 REF2 refbuf
 xdb2 VDD 0 DIVIN2 DIV2 refbuf
@@ -86,13 +86,13 @@ CwDN2 DN2 0 2f
 CwREF2 REF2 0 4f
 CwIP2 IPUMP2 0 3f
 CwVC2 VC2 0 10f
-VH2 vh2 0 {v2+dv}
-RH2 vh2 VC2 {rhold}
+VH2 vh2 0 {v2}
+RH2 vh2 VC2 1
 
 * ---- copy 3: V = {v3} ----
 VR3 rs3 0 PULSE(0 {vdd} 9.925n 150p 150p 9.85n 20n)
 RR3 rs3 REFIN3 50
-VD3 ds3 0 PULSE(0 {vdd} {9.925n+t3+0.7p} 150p 150p 8n 20n)
+VD3 ds3 0 PULSE(0 {vdd} {9.925n-40p+0.7p} 150p 150p 8n 20n)
 RD3 ds3 DIVIN3 50
 xrb3 VDD 0 REFIN3 REF3 refbuf
 xdb3 VDD 0 DIVIN3 DIV3 refbuf
@@ -114,55 +114,71 @@ CwDN3 DN3 0 2f
 CwREF3 REF3 0 4f
 CwIP3 IPUMP3 0 3f
 CwVC3 VC3 0 10f
-VH3 vh3 0 {v3+dv}
-RH3 vh3 VC3 {rhold}
+VH3 vh3 0 {v3}
+RH3 vh3 VC3 1
 
-.ic v(VC1)={v1+dv} v(xlf1.c1t)={v1+dv} v(VC2)={v2+dv} v(xlf2.c1t)={v2+dv} v(VC3)={v3+dv} v(xlf3.c1t)={v3+dv} v(xring1.n1)=0 v(xring2.n1)=0 v(xring3.n1)=0
+.ic v(VC1)={v1} v(xlf1.c1t)={v1} v(VC2)={v2} v(xlf2.c1t)={v2} v(VC3)={v3} v(xlf3.c1t)={v3} v(xring1.n1)=0 v(xring2.n1)=0 v(xring3.n1)=0
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save RO1 RO2 RO3 i(VH1) i(VH2) i(VH3) VC1 VC2 VC3
-* run a: V - 20 mV, DIV 40 ps ahead; charge over the period around the 30 ns REF edge
+* sources and the hold are changed with alter between runs (no reset: re-expanding three
+* copies of the chain costs more than a run)
+save VDD RO1 RO2 RO3 i(VH1) i(VH2) i(VH3) VC1 VC2 VC3
+* run a: held at V, DIV 40 ps ahead; charge over the period around the 30 ns REF edge
 tran 10p 45n 0 20p
+let vd = v(VDD)[0]
+set vd = $&vd
 meas tran qa1 integ i(VH1) from=25n to=45n
 meas tran qa2 integ i(VH2) from=25n to=45n
 meas tran qa3 integ i(VH3) from=25n to=45n
 set qa1 = $&qa1
 set qa2 = $&qa2
 set qa3 = $&qa3
-wrdata spur_a.txt RO1 RO2 RO3 i(VH1) i(VH2) i(VH3)
-* run b: V + 20 mV, DIV 40 ps behind
-alterparam dv = 0.02
-alterparam t1 = 40p
-alterparam t2 = 40p
-alterparam t3 = 40p
-reset
+wrdata spur_a.txt i(VH1) i(VH2) i(VH3)
+* run b: DIV 40 ps behind
+let tdb = 9.925e-9 + 40e-12 + 0.7e-12
+alter @vd1[pulse] = [ 0 $vd $&tdb 150p 150p 8n 20n ]
+alter @vd2[pulse] = [ 0 $vd $&tdb 150p 150p 8n 20n ]
+alter @vd3[pulse] = [ 0 $vd $&tdb 150p 150p 8n 20n ]
 tran 10p 45n 0 20p
 meas tran qb1 integ i(VH1) from=25n to=45n
 meas tran qb2 integ i(VH2) from=25n to=45n
 meas tran qb3 integ i(VH3) from=25n to=45n
-wrdata spur_b.txt RO1 RO2 RO3 i(VH1) i(VH2) i(VH3)
-* zero-charge offsets (the post script checks that charge rose with DIV lag)
+wrdata spur_b.txt i(VH1) i(VH2) i(VH3)
+* zero-charge offsets (the post script checks from the waveforms that charge rose with lag)
 let z1 = -40e-12 + 80e-12 * (-$qa1) / (qb1 - $qa1)
 let z2 = -40e-12 + 80e-12 * (-$qa2) / (qb2 - $qa2)
 let z3 = -40e-12 + 80e-12 * (-$qa3) / (qb3 - $qa3)
-let zq1 = qb1 - $qa1
-let zq2 = qb2 - $qa2
-let zq3 = qb3 - $qa3
-wrdata spur_z.txt z1 z2 z3 zq1 zq2 zq3
-* run c: hold opened, VCTRL free at the zero-charge offsets. The rings are stopped (VCO_EN
-* low): their V-to-I gate stays on VCTRL as its load, and their ~1 GHz switching, far from
-* 50 MHz, no longer sets the time step of the whole run.
-alterparam dv = 0
-alterparam t1 = $&z1
-alterparam t2 = $&z2
-alterparam t3 = $&z3
-alterparam rhold = 1e12
-alterparam ven = 0
-reset
-tran 10p 110n 0 20p
+echo "zero-charge offsets (s): $&z1 $&z2 $&z3"
+* run c: hold opened, VCTRL free at the zero-charge offsets (the .ic starts VCTRL and C1 at V)
+let td1 = 9.925e-9 + z1 + 0.7e-12
+let td2 = 9.925e-9 + z2 + 0.7e-12
+let td3 = 9.925e-9 + z3 + 0.7e-12
+alter @vd1[pulse] = [ 0 $vd $&td1 150p 150p 8n 20n ]
+alter @vd2[pulse] = [ 0 $vd $&td2 150p 150p 8n 20n ]
+alter @vd3[pulse] = [ 0 $vd $&td3 150p 150p 8n 20n ]
+alter rh1 = 1e12
+alter rh2 = 1e12
+alter rh3 = 1e12
+tran 10p 80n 0 20p
 wrdata spur_c.txt VC1 VC2 VC3
+* runs d, e: pump off, rings running at V -+ 20 mV
+alter rh1 = 1
+alter rh2 = 1
+alter rh3 = 1
+alter ven dc = 0
+alter vvco dc = $vd
+alter vh1 dc = 0.48
+alter vh2 dc = 0.88
+alter vh3 dc = 1.28
+tran 10p 15n 0 20p
+wrdata spur_d.txt RO1 RO2 RO3
+alter vh1 dc = 0.52
+alter vh2 dc = 0.92
+alter vh3 dc = 1.32
+tran 10p 15n 0 20p
+wrdata spur_e.txt RO1 RO2 RO3
 .endc
 .end

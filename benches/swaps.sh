@@ -1,13 +1,15 @@
 #!/usr/bin/env bash
 # The loop closed on behavioural stand-ins (benches/standins.sp), then with the blocks swapped for
 # their transistors one at a time, at tt. Each step runs benches/loop.py in its own folder under
-# build/swaps/, with the tt header and cells of the last `make lock` run, up to 6 at a time.
-# Prints one line a step: the stand-ins left, then the loop's figures. Not part of CI.
+# build/swaps/, with the tt header and cells of the last `make lock` run, up to 6 at a time. The
+# ring is swapped last: its step is the whole transistor loop, which is `make lock` itself, so its
+# figures are read from that run. Prints one line a step: the stand-ins left, then the figures.
+# Not part of CI.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 src=build/signoff/pll.sim.loop/spec/loop/tt
 [ -f "$src/header.spice" ] && [ -f "$src/cells.spice" ] || { echo "swaps: run 'make lock' first" >&2; exit 1; }
-order=(lf bias refbuf pfd lockwin cp icorr ring presc45,ctr div2 outbuf)
+order=(lf bias refbuf pfd lockwin cp icorr presc45,ctr div2 outbuf)
 all="lf,bias,refbuf,pfd,lockwin,cp,icorr,ring,presc45,ctr,div2,outbuf"
 left="$all"
 steps=("$left")
@@ -32,3 +34,4 @@ for s in "${steps[@]}"; do
   echo "step $i, stand-ins [${s:-none}]: $(grep -E '^(tail_pp_ps|fout_err_pct|initial_err_ps|vctrl_end_v|power_mw|sim_wall_s) =|failed' "$d/figures.txt" | tr '\n' ' ')"
   i=$((i + 1))
 done
+echo "step $i, stand-ins [none] (the make lock run): $(grep -E '^(tail_pp_ps|fout_err_pct|initial_err_ps|vctrl_end_v|power_mw|sim_wall_s) =' $src/command.log | tr '\n' ' ')"

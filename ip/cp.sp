@@ -3,7 +3,7 @@
 *
 * IPUMP: the pump's reference current is SUNK from this node by icorr; MPD is the diode-connected
 * PMOS there. MPU mirrors it 1:1 into the UP source; MPR (1/2) feeds the NMOS diode MND and
-* MNDN (x2) makes the DN sink, so UP and DN both equal the IPUMP current (about 40..60 uA).
+* MNDN (x2) makes the DN sink, so UP and DN both equal the IPUMP current (about 38..63 uA).
 * Both sources run all the time; the steering switches send each either to VCTRL or to the
 * dummy node VDUM, which the amplifier holds at VCTRL, so the source drains never jump and no
 * charge is shared when a switch changes over.
@@ -20,8 +20,12 @@
 * loop; at 1.3 V the other way round. Single stage, VDUM's 1 pF MIM is the dominant pole.
 * In idle the amplifier carries the pump's DC UP-DN difference (a few uA at the window's
 * ends); VDUM's offset is that current over the pair's gm, and an offset moves su and sd
-* between the two steering states (charge shared into VCTRL). Tails of 30 uA (weak
-* inversion, gm ~0.4 mS a half) keep it near 10 mV; 10 uA tails left 42 mV at 0.5 V.
+* between the two steering states (charge shared into VCTRL). Tails are 30 uA (weak
+* inversion, gm ~0.4 mS a half); 10 uA tails left +42 mV at 0.5 V. What remains (DC, tt:
+* +28 mV at 0.5 V, -14 mV at 1.3 V with L = 0.5 um pairs) was mostly the starved half's DIBL:
+* its two input devices sit at very different Vds (diode side ~1.2 V, output side = VDUM), so
+* the pairs are L = 1 um: +14 mV at 0.5 V, 0 at 0.9 V, -10 mV at 1.3 V (DC, tt). The pair gates
+* load VCTRL with about 0.2 pF, mostly bootstrapped by the follower action.
 * EN low: IPUMP pulled to VDD (UP source off) and the DN mirror gate to VSS (DN sink off);
 * icorr also stops sinking IPUMP. The amplifier stays biased so VDUM tracks VCTRL through
 * standby and the first pulse after wake sees no step.
@@ -48,12 +52,13 @@ XMNDN sd ndg VSS VSS sky130_fd_pr__nfet_01v8 w=31 l=2 ad=8.99 as=8.99 pd=62.6 ps
 * turn-off, a net charge of Icp x gap per pulse (tens of ps of static phase error, of opposite
 * sign at the two ends of the window). Two measures close the gap:
 *  - skewed inverters: fast fall / slow rise (strong NMOS) for the PMOS pair, fast rise / slow
-*    fall (strong PMOS) for the NMOS pair, slow edge about 2.5x the fast one, so the gates cross
-*    at about 30% of the swing (PMOS pair) and 70% (NMOS pair); a slower edge steers softly
-*    over much of the pulse and brings back a VCTRL-dependent error;
-*  - narrow switches (W = 1 um): the conducting NMOS needs Vgs ~1.2 V, so sd stays <= 0.6 V
-*    even at VCTRL = 1.3 V, and the PMOS needs Vsg ~1.1 V, so su stays >= 1.1 V at VCTRL = 0.5 V;
-*    both switches of a pair are then on where their gates cross.
+*    fall (strong PMOS) for the NMOS pair, slow edge about 3-4x the fast one (~150 ps), so the
+*    gates cross at about 25% of the swing (PMOS pair) and 75% (NMOS pair); a much slower edge
+*    steers softly over most of the 300 ps pulse and brings back a VCTRL-dependent error;
+*  - narrow switches: the conducting NMOS (W = 1 um) needs Vgs ~1.2 V, so sd stays <= 0.6 V
+*    even at VCTRL = 1.3 V; the PMOS (W = 3 um) needs Vsg ~1.0 V, so su stays near 1.0 V at
+*    VCTRL = 0.5 V. Narrower PMOS would lift su further but costs the UP source its
+*    compliance at 1.3 V (W = 1 um: Iup/Idn fell to 0.70 at slow, 1.3 V).
 * The fast edges are the timed ones, sized for equal delay (PMOS 2.4x NMOS).
 XDU1P gu UP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42       $ weak: slow rise (turn-off of MSUP)
 XDU1N gu UP VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58       $ strong: fast fall (turn-on of MSUP)
@@ -77,13 +82,13 @@ XMNP pb IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.
 XMPB pb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6             $ PMOS bias diode
 XMPT tp pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.6 ps=48.6            $ PMOS-pair tail 30 uA
 * NMOS half (works from about 0.7 V up): lvt, weak inversion at 5 uA a side
-XMN1 na VCTRL tn VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XMN2 vdum vdum tn VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMN1 na VCTRL tn VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMN2 vdum vdum tn VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XMPL1 na na VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=3 ad=2.32 as=2.32 pd=16.6 ps=16.6        $ lvt load keeps MN1's drain high at VCTRL = 1.3 V; L = 3 um: VDUM is 0.5 V off this diode
 XMPL2 vdum na VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=3 ad=2.32 as=2.32 pd=16.6 ps=16.6
 * PMOS half (works up to about 1.0 V at 1.71 V): lvt
-XMP1 pc VCTRL tp VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6
-XMP2 vdum vdum tp VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6
+XMP1 pc VCTRL tp VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
+XMP2 vdum vdum tp VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
 XMNL1 pc pc VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58             $ L = 3 um, as above
 XMNL2 vdum pc VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCD vdum VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                               $ ~1 pF: 60 fC of a long pulse moves VDUM < 60 mV

@@ -22,14 +22,22 @@
 * Refit to the oscillator's measured Kvco/f (one parameter each):
 *   vlo   low fold point, V at VDD = 1.8 V (moves the left arm of the U)
 *   vhi   high fold point, V at VDD = 1.8 V (moves the right arm)
-*   kss   fold tail current / base current I0 (sets the high-to-low ratio;
-*         the asymptotic ratio is 1 + kss, the ratio reached at the window's ends is lower)
-* The fold points are taps of the same string, so they scale with VDD like VREF.
+*   kss   fold tail current / base current I0 (sets the high-to-low ratio; the corrector's
+*         range, I0 + ISS over I0, is 1 + kss; the ratio reached inside the window is lower)
+* Present fit (to an earlier version of the ring, band code 7, tt, 20 mV either side of 0.5..1.3 V in
+* 0.1 V steps: Kvco/f 0.323 0.331 0.331 0.306 0.283 0.260 0.239 0.219 0.200 /V): no left arm
+* is wanted, so vlo = 0.2 V puts the low fold below the window (its pair parks on the
+* reference side); vhi = 1.05 V and kss = 1.0 (range 2.0) gave Icp x Kvco/f within 1.084:1
+* (DC, pump and corrector together). Against the oscillator bench's later tt figures
+* (Kvco/f 0.284 0.252 0.182 /V at 0.5 0.9 1.3 V, code 7; ratio 1.56, worst code 1.63, so a
+* range of 2.0 is >= 1.2x) the pump bench's Icp leaves 1.17:1 at code 7 and 1.19:1 at the
+* worst code, against 1.56:1 and 1.63:1 with a constant pump current. The fold points are
+* taps of the same string, so they scale with VDD like VREF.
 * EN low: the follower's gate, the PMOS mirror gate and S are clamped, the string is cut: no
 * current. Junctions: ad = as = W x 0.29 um, pd = ps = 2 x (W + 0.29 um).
 
 .subckt icorr VDD VSS VCTRL IB EN IPUMP
-.param vlo=0.58 vhi=1.24 kss=0.9
+.param vlo=0.2 vhi=1.05 kss=1.0
 * string: 180 kOhm from VDD (10 uA); taps vhi, vref = 0.80 V, vlo; res_high_po w = 0.35 um
 * gives R = 963 + 995 x l (ohm, l in um), so each segment's l follows its share of the string.
 .param rtot=180e3 vnom=1.8 vrefn=0.80
@@ -88,9 +96,9 @@ XMB2 VDD vhit tb VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=
 XMPH ph ph VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XMPH2 s ph VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
-* ---- sum and output: I(IPUMP) = 4 x I_S ----
+* ---- sum and output: I(IPUMP) ~ 4 x I_S; sets Icp x R x Kvco/f = 0.25 (2 pi f_c / f_REF) ----
 XMNS s s VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNO IPUMP s VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6
+XMNO IPUMP s VSS VSS sky130_fd_pr__nfet_01v8 w=13 l=2 ad=3.77 as=3.77 pd=26.6 ps=26.6          $ x3.25 in W (x~4 in current: MNO's drain sits ~0.4 V above S)
 
 * ---- estimated wire loads ----
 CwPG pg VSS 5f        $ ~50 um gate line over five PMOS mirrors

@@ -25,3 +25,56 @@ ratio to the stage's own capacitance was sized by hand before the stage was simu
 Failed: Kvco/f fell to 0.064 /V at 1.3 V at slow (ss, 1.71 V, 125 C). Cause: the V->I device's
 drain sat on the lvt master at about 0.85 V and left saturation. Fix: the V->I current is folded
 through a wide lvt PMOS diode, so its drain sits near VDD − 0.6 V (0.098 /V after the fix).
+
+## pfd: reset pulse far longer than needed
+Failed: four inverters at L = 0.5 um in the reset path gave a 944 ps reset pulse at tt and 1270 ps
+at slow (PFD check deck, schematic); a long pulse multiplies the pump's up/down mismatch into static
+phase error and ripple. Cause: the delay chain was sized for the minimum (150 ps) with a wide margin
+and long devices. Fix: minimum-length inverters: 272–463 ps over the three corners.
+
+## lockwin: threshold not set by its ramp
+Failed: the first threshold was about 380 ps against a 600 ps ramp design (tt). Cause: a PMOS switch
+between the current mirror and the ramp capacitor let the mirror's drain (about 10 fF) charge to
+VDD between cycles and dump that charge into the ramp at each start. Fix: the source stays on and an
+NMOS clamp holds the ramp low between cycles.
+
+## lockwin: lagging and leading thresholds unequal
+Failed: DIV-lagging and DIV-leading thresholds differed by 45–85 ps. Cause: the XOR's series NMOS
+stack was faster when UP arrived second. Fix: two mirrored stacks; now 22–47 ps apart.
+
+## pfd: UP and UPB crossing apart under the real pump load
+Failed: UP/UPB crossings 15–29 ps apart with the pump's steering switches as load. Cause: the
+pass-gate path to UPB was faster than the two-inverter path to UP. Fix: a 0.6/1.2 um pass gate and a
+2.52 um first-inverter PMOS: 7 ps or less at tt and fast, 15 ps or less at slow.
+
+## ring: frequency crept up for microseconds at a fixed control voltage
+Failed: in the first whole closed loop at tt (band 5, N = 20) the loop's VCTRL settled 15 mV below
+the oscillator bench's value for 1000 MHz and kept drifting, so the phase error was still moving
+at the end of a 2 us run; the ring alone at code 5, 0.8 V, rose 0.056% from 100 ns to 1 us and was
+still rising (tt). Short oscillator runs (30–60 ns) did not show it. Cause: the band bank's
+capacitor bottom plates floated when their switch was off; the off switch conducted slightly
+each time a plate dipped below ground, so the plates' charge crept toward an equilibrium over
+microseconds. A weak pull-up on the plates did not cure it (0.061%). Fix: one minimum PMOS per
+bit from the plate to its own stage node, gated by the band bit, resets an off plate every
+cycle: below 0.001% from 100 ns to 1 us at codes 0, 5 and 15 (tt).
+
+## ring: bank bits not binary, so one step was 10%
+Failed: band overlap at slow was 7.37% for the pair 0/1 (the specification asks 25% of the step).
+Cause: the MIM model adds an edge term to each plate, so plates drawn 1:2:4:8 in area weighed
+1 : 1.88 : 3.53 : 6.84; the step from code 0 to 1 was 10% and from 7 to 8 only 1%. Fix: every bit
+is built from one 1.25 um unit plate (1, 2, 4, 8 of them), and the V->I resistor went from 31 to
+23 kOhm for more span: 27.2% at slow.
+
+## ring: frequency moved 11–15% over the supply's ±5%, and 28% over temperature
+Failed: vdd_drift_pct 11.8 / 14.9 / 10.8 (tt / slow / fast), rising with VDD; at fixed code and
+0.9 V the ring ran 15% slower at −40 °C and 13% faster at 125 °C (tt process). Cause: the fixed
+share of the ring's current came from the beta multiplier, whose current rises steeply with
+temperature and does not track the V->I's resistor; the short starve devices' output conductance
+adds a rise with VDD. Fix: the fixed share is a voltage-over-res_high_po loop plus 1x IB, with an
+80 kOhm res_high_po from VDD that lowers the fixed current as VDD rises: 4.16 / 6.59 / 1.63%
+over the supply and +0.4% / −2.8% over temperature at code 0 (tt). The slow corner's 6.59% still
+misses the project's 6% row; longer starve devices made it worse (18%).
+
+## ring: the new fixed-share loop sat with a device nearly off
+Failed: the first voltage-over-resistor loop found an operating point with one PMOS of its mirror
+nearly off. Cause: regular PMOS (threshold about 1 V) left no headroom. Fix: wide lvt PMOS.
