@@ -14,7 +14,9 @@ in $SIGNOFF_DIR). Two steps, as the architecture's "Corners, runs and CI time" s
      tail_pp_ps    peak-to-peak REF-to-DIV phase error at the PFD's inputs
      fout_err_pct  CLKOUT frequency against N x 50 MHz / 2
      power_mw      average power from the 1.8 V supply (the whole analog IP)
-   and, for the record: initial_err_ps, vctrl_end_v, vctrl_preset_v, band, sim_cpu_s.
+   and, for the record: initial_err_ps, settle_us (from the first compared edge to the last time
+   the phase error was more than 20 ps from its final value), vctrl_end_v, vctrl_preset_v, band,
+   sim_wall_s.
 
 LOOP_STANDINS (a comma list of block names) swaps blocks for the behavioural stand-ins of
 benches/standins.sp; it is for closing the loop while designing, never set in a signed-off run,
@@ -229,6 +231,10 @@ def loop_deck(workdir, netlist_path, vdd, n, code, vstar, tstop, tmax, sb):
 
 def figures(workdir, vdd, n):
     w = {k.lower(): v for k, v in m.read_wrdata(os.path.join(workdir, "loop.txt")).items()}
+    # ngspice writes a breakpoint's time twice when an XSPICE stand-in is in the loop: keep the
+    # later of two equal times; any other fall in time is still an error for measure.
+    keep = np.append(w["time"][1:] != w["time"][:-1], True)
+    w = {k: v[keep] for k, v in w.items()}
     t = w["time"]
     ref = m.crossings(t, w["v(xdut.ref)"], vdd / 2, "rise")
     div = m.crossings(t, w["v(div)"], vdd / 2, "rise")
@@ -243,8 +249,11 @@ def figures(workdir, vdd, n):
     fout_err = m.freq_error_pct(clk_tail, n * F_REF / 2, n_clk)
     sel = t >= t_tail
     p = -vdd * np.trapezoid(w["i(vdd)"][sel], t[sel]) / (t[sel][-1] - t[sel][0])
+    away = np.abs(err - err[-1]) > 20e-12
+    last_out = int(np.nonzero(away)[0][-1]) + 1 if away.any() else 0
     return {
         "tail_pp_ps": m.tail_pp(err, TAIL) * 1e12,
+        "settle_us": (ref[min(last_out, len(ref) - 1)] - ref[0]) * 1e6,
         "fout_err_pct": fout_err,
         "power_mw": p * 1e3,
         "initial_err_ps": err[0] * 1e12,

@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # The loop closed on behavioural stand-ins (benches/standins.sp), then with the blocks swapped for
 # their transistors one at a time, at tt. Each step runs benches/loop.py in its own folder under
-# build/swaps/, with the tt header and cells of the last `make lock` run, up to 6 at a time. The
+# build/swaps/, with the tt header and cells of the last `make lock` run, up to 3 at a time. The
 # ring is swapped last: its step is the whole transistor loop, which is `make lock` itself, so its
 # figures are read from that run. Prints one line a step: the stand-ins left, then the figures.
 # Not part of CI.
@@ -22,16 +22,16 @@ i=0
 for s in "${steps[@]}"; do
   d=build/swaps/step$i; mkdir -p "$d"
   ( SIGNOFF_HEADER=$PWD/$src/header.spice SIGNOFF_NETLIST=$PWD/$src/cells.spice SIGNOFF_DIR=$PWD/$d \
-    SIGNOFF_VDD=1.8 LOOP_STANDINS="$s" python3 benches/loop.py > "$d/figures.txt" 2> "$d/error.txt" \
+    SIGNOFF_VDD=1.8 LOOP_STANDINS="$s" LOOP_TSTOP=3e-6 python3 benches/loop.py > "$d/figures.txt" 2> "$d/error.txt" \
     || echo "failed" >> "$d/figures.txt" ) &
   i=$((i + 1))
-  while [ "$(jobs -rp | wc -l)" -ge 6 ]; do sleep 5; done
+  while [ "$(jobs -rp | wc -l)" -ge 3 ]; do sleep 5; done
 done
 wait
 i=0
 for s in "${steps[@]}"; do
   d=build/swaps/step$i
-  echo "step $i, stand-ins [${s:-none}]: $(grep -E '^(tail_pp_ps|fout_err_pct|initial_err_ps|vctrl_end_v|power_mw|sim_wall_s) =|failed' "$d/figures.txt" | tr '\n' ' ')"
+  echo "step $i, stand-ins [${s:-none}]: $(grep -E '^(tail_pp_ps|fout_err_pct|initial_err_ps|settle_us|vctrl_end_v|power_mw|sim_wall_s) =|failed' "$d/figures.txt" | tr '\n' ' ')"
   i=$((i + 1))
 done
-echo "step $i, stand-ins [none] (the make lock run): $(grep -E '^(tail_pp_ps|fout_err_pct|initial_err_ps|vctrl_end_v|power_mw|sim_wall_s) =' $src/command.log | tr '\n' ' ')"
+echo "step $i, stand-ins [none] (the make lock run, 1.6 us): $(grep -E '^(tail_pp_ps|fout_err_pct|initial_err_ps|settle_us|vctrl_end_v|power_mw|sim_wall_s) =' $src/command.log | tr '\n' ' ')"

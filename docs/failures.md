@@ -78,3 +78,47 @@ misses the project's 6% row; longer starve devices made it worse (18%).
 ## ring: the new fixed-share loop sat with a device nearly off
 Failed: the first voltage-over-resistor loop found an operating point with one PMOS of its mirror
 nearly off. Cause: regular PMOS (threshold about 1 V) left no headroom. Fix: wide lvt PMOS.
+
+## cp and icorr: regular PMOS too weak for the mirrors
+Failed: the V/R servo of the pump's reference sat at the rail (tt). Cause: pfet_01v8 gives 2.6 uA
+at Vsg = 1.2 V with W/L = 2, too little for the mirrors' headroom. Fix: lvt PMOS in every mirror.
+
+## cp: both steering switches off at a mid-rail crossing
+Failed: −3.4 fC a period into VCTRL and +68 ps of static phase error (tt). Cause: when UP and UPB
+crossed at mid-rail both steering switches were off for a moment, and the source node was then
+refilled from VCTRL. Fix: skewed make-before-break drivers for each switch and narrower switches;
+the skewed edge about 3–4 times the fast one (a 300 ps soft edge made the error depend on VCTRL).
+
+## cp: UP source too weak at the window's top at slow
+Failed: Iup/Idn fell to 0.70 at 1.3 V at slow. Cause: a 1 um PMOS steering switch left the UP
+source without headroom. Fix: W = 3 um.
+
+## cp: unity-gain amplifier offset at the window's low end
+Failed: +42 mV of offset at 0.5 V (tt), which moves charge between the dummy and VCTRL at every
+switch. Cause: drain-induced barrier lowering of an L = 0.5 um input pair at unequal Vds. Fix:
+L = 1 um and 30 uA tails: +14 mV.
+
+## lf: VC_SET charged C1 through R
+Failed: the mid-window preset took VCTRL's integrating capacitor through the 20 kOhm resistor
+(tau = 600 ns). Cause: the preset drove VCTRL alone. Fix: a second transmission gate onto C1's top
+plate: 0.3 V to 0.84 V in 372 ns.
+
+## icorr: fold points fitted to the wrong shape
+Failed: the first fold fit assumed a Kvco/f bump centred in the window; the measured Kvco/f falls
+across it (0.29 to 0.17 /V at tt), so the corrected product was not flat. Fix: refit to the
+oscillator bench's figures, the low fold moved below the window: Icp·Kvco/f within 1.17:1 at
+code 7 (tt), against 1.56:1 with a constant pump current.
+
+## outbuf and div2: duty 3-sigma missed at slow
+Failed: 52.57% at the 3-sigma edge at slow (sigma 0.71%, 10 samples). Cause: div2's devices and
+the buffer's first stages were small, so mismatch moved the duty. Fix: all div2 widths and the
+first two buffer stages doubled: 51.29%.
+
+## ctr: first DIV edge early after reset
+Failed: after DIV_RSTN rose the first DIV edge came N − 2.8 input cycles later. Cause: reset put
+the program counter one state from its end. Fix: reset to the counter's first state: N + 1.2.
+
+## presc bench: false cycles in the count
+Failed: the modulus count read one cycle too many at some N. Cause: counting raw input edges
+between output edges adds one wherever the output's fixed delay passes a whole input period.
+Fix: each output edge is traced back to the input edge that caused it.

@@ -1,0 +1,44 @@
+# muslin-clock datasheet (first transistor cut)
+
+Integer-N charge-pump PLL with a banded ring oscillator, SKY130 (sky130_fd_pr, 1.8 V core).
+Every figure below is a **schematic** simulation (kit models, junction areas, estimated wire
+loads; nothing is laid out yet) and names its run in `docs/runs.md`. Rows of the specification
+that no run answers yet are in `signoff/pending`.
+
+## Operating conditions
+| | |
+|---|---|
+| supply | 1.8 V ± 5% |
+| temperature | −40 to 125 °C |
+| reference | 50 MHz, from a 50 Ω source |
+| output | N × 25 MHz, N = 16..24 (400–600 MHz), into 100 fF |
+| corners simulated | tt (tt, 1.80 V, 27 °C); slow (ss, 1.71 V, 125 °C, R and C high); fast (ff, 1.89 V, −40 °C, R and C low) |
+
+## Pins
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.8 V and ground |
+| REF_IN | in | 50 MHz reference |
+| CLKOUT | out | f_VCO/2, 50% duty, into the fabric's 100 fF |
+| DIV | out | divider output (f_REF when locked), for the logic's band-search counter |
+| PHERR | out | high when \|REF − DIV\| exceeded about 0.7 ns in the last reference cycle; asynchronous to REF: synchronise with two flops |
+| BAND3..BAND0 | in | oscillator band code, code 0 fastest |
+| N4..N0 | in | modulus N = 4·N[4:2] + N[1:0], 16..24 |
+| VCO_EN, CP_EN | in | ring and pump enables (high runs) |
+| DIV_RSTN | in | divider and PFD reset (low resets) |
+| VC_SET | in | high holds VCTRL at VDD/2 for band search |
+| C1_ISO | in | high isolates the integrating capacitor (standby) |
+
+## Loop
+| parameter | value |
+|---|---|
+| control window | 0.5–1.3 V |
+| oscillator | 3 current-starved stages, 4-bit binary MIM bank; Kvco/f 0.17–0.29 /V at tt |
+| pump | current steering with a unity-gain dummy driver; Icp = VREF/R_REP, 38–63 µA over the window at tt, shaped by the folding corrector |
+| filter | R = 20 kΩ (res_high_po), C1 = 24 pF, C2 = 0.8 pF (cap_mim_m3_1, about 12,300 µm²) |
+| corrector | Icp·Kvco/f flat within 1.17:1 at code 7, tt (1.56:1 with a constant pump current) |
+| PFD reset pulse | 272–463 ps over the corners |
+| divider | TSPC 4/5 prescaler, pulse-swallow counters, exactly N for N = 16..24 |
+
+## Results
+RESULTS_TABLE
