@@ -8,9 +8,10 @@ in $SIGNOFF_DIR). Two steps, as the architecture's "Corners, runs and CI time" s
    corner: every band code at VCTRL = 0.9 V, then the code nearest the target (nearest of two in
    log frequency, as the band search ends) at five control voltages. The preset VCTRL is where
    that code's curve meets N x f_REF (log-linear interpolation between the bracketing points).
-2. The whole PLL (ip/pll.sp with every block as transistors) from that band code and VCTRL, with
-   the divider and PFD released just after a reference edge so the loop starts with a phase
-   error, run until it has settled. Figures over the last 20 reference cycles:
+2. The whole PLL (ip/pll.sp with every block as transistors) from that band code and VCTRL. A
+   short run with the pump off gives, at this corner, the first DIV edge after the divider and
+   PFD leave reset and the reference buffer's delay; the loop run places its first reference
+   edge so that DIV starts INITIAL_LAG behind REF, and runs until that phase error has settled. Figures over the last 20 reference cycles:
      tail_pp_ps    peak-to-peak REF-to-DIV phase error at the PFD's inputs
      fout_err_pct  CLKOUT frequency against N x 50 MHz / 2
      power_mw      average power from the 1.8 V supply (the whole analog IP)
@@ -43,8 +44,6 @@ TAIL = 20                      # reference cycles the lock figures are taken ove
 V_POINTS = [0.5, 0.7, 0.9, 1.1, 1.3]
 LF_C1_NODE = "xdut.xlf.c1t"    # the integrating capacitor's top plate inside lf
 T_REL = 2e-9                   # divider and PFD leave reset
-DIV_LATENCY = 1.7e-9           # counter and prescaler latency after reset, from a tt run
-REFBUF_DELAY = 0.2e-9          # REF_IN to REF through the reference buffer
 INITIAL_LAG = 0.3e-9           # the phase error the loop starts from (DIV lagging)
 CELLS = ["bias", "refbuf", "pfd", "lockwin", "cp", "icorr", "lf", "ring", "presc45", "ctr",
          "div2", "outbuf"]
@@ -184,14 +183,11 @@ def preset(workdir, netlist_path, vdd, n, ring_standin):
     return code, vstar, {}
 
 
-def loop_deck(workdir, netlist_path, vdd, n, code, vstar, tstop, tmax, sb):
+def pll_deck(workdir, netlist_path, vdd, n, code, vstar, sb, name, t_ref0, tstop, tmax, cp_en, probes):
+    """The whole PLL from band code and preset VCTRL, the divider and PFD released at T_REL."""
     b = bits(code, 4)
     nb = bits(n, 5)
-    # The divider and PFD leave reset at T_REL; the first DIV edge follows about N VCO cycles
-    # and the counter's latency later. The first reference edge is placed INITIAL_LAG before
-    # that estimate, so the loop starts with DIV lagging by about that much.
-    t_ref0 = T_REL + 1 / F_REF + DIV_LATENCY - REFBUF_DELAY - INITIAL_LAG
-    lines = head("whole PLL, closed loop", netlist_path)
+    lines = head(f"whole PLL, {name}", netlist_path)
     lines += [f".include {os.path.join(ROOT, 'ip', 'pll.sp')}"]
     if sb:
         lines += [f".param sb_f0={sb['f0']} sb_n={n}"]
@@ -204,13 +200,12 @@ def loop_deck(workdir, netlist_path, vdd, n, code, vstar, tstop, tmax, sb):
     ]
     ctl = {"BAND3": b[0], "BAND2": b[1], "BAND1": b[2], "BAND0": b[3],
            "N4": nb[0], "N3": nb[1], "N2": nb[2], "N1": nb[3], "N0": nb[4],
-           "VCO_EN": 1, "CP_EN": 1, "VC_SET": 0, "C1_ISO": 0}
+           "VCO_EN": 1, "CP_EN": cp_en, "VC_SET": 0, "C1_ISO": 0}
     for k, val in ctl.items():
         lines += [f"V{k} s{k} 0 {val * vdd}", f"R{k} s{k} {k} 1k"]
-    t_rel = T_REL
     lines += [
-        "* divider and PFD released before the first reference edge: the loop starts with DIV lagging",
-        f"Vrst sDIV_RSTN 0 PWL(0 0 {t_rel:.4g} 0 {t_rel + 100e-12:.4g} {vdd})",
+        "* divider and PFD released before the first reference edge",
+        f"Vrst sDIV_RSTN 0 PWL(0 0 {T_REL:.4g} 0 {T_REL + 100e-12:.4g} {vdd})",
         "RDIV_RSTN sDIV_RSTN DIV_RSTN 1k",
         "xdut VDD 0 REF_IN CLKOUT DIV PHERR BAND3 BAND2 BAND1 BAND0 N4 N3 N2 N1 N0 VCO_EN CP_EN",
         "+ DIV_RSTN VC_SET C1_ISO pll",
@@ -218,15 +213,38 @@ def loop_deck(workdir, netlist_path, vdd, n, code, vstar, tstop, tmax, sb):
         "Cclk CLKOUT 0 100f", "Cdiv DIV 0 5f", "Cph PHERR 0 5f",
         f".ic v(xdut.vctrl)={vstar:.4f} v({LF_C1_NODE})={vstar:.4f}",
         ".options method=trap",
-        ".save v(xdut.ref) v(DIV) v(CLKOUT) v(xdut.vctrl) i(Vdd)",
+        f".save {' '.join(probes)}",
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
         f"tran {tmax:.3g} {tstop:.4g} 0 {tmax:.3g}",
-        "wrdata loop.txt v(xdut.ref) v(DIV) v(CLKOUT) v(xdut.vctrl) i(Vdd)",
+        f"wrdata {name}.txt {' '.join(probes)}",
         ".endc", ".end",
     ]
-    deck = os.path.join(workdir, "loop.sp")
+    deck = os.path.join(workdir, f"{name}.sp")
     open(deck, "w").write("\n".join(lines) + "\n")
     return deck
+
+
+def start_timing(workdir, netlist_path, vdd, n, code, vstar, sb, tmax):
+    """First reference edge for the loop run, so that DIV starts INITIAL_LAG behind REF.
+
+    The same PLL with the pump off (CP_EN low) and one reference edge at T_PROBE: the first DIV
+    rising edge after release and the reference buffer's delay, at this corner. The loop run then
+    puts its first reference edge where REF reaches the PFD INITIAL_LAG before that DIV edge.
+    """
+    t_probe = 6e-9
+    deck = pll_deck(workdir, netlist_path, vdd, n, code, vstar, sb, "start", t_probe,
+                    T_REL + 1 / F_REF + 8e-9, tmax, 0, ["v(xdut.ref)", "v(DIV)"])
+    run_ngspice(deck, os.path.join(workdir, "start.log"))
+    w = {k.lower(): v for k, v in m.read_wrdata(os.path.join(workdir, "start.txt")).items()}
+    keep = np.append(w["time"][1:] != w["time"][:-1], True)
+    t = w["time"][keep]
+    ref = m.crossings(t, w["v(xdut.ref)"][keep], vdd / 2, "rise")
+    div = m.crossings(t, w["v(div)"][keep], vdd / 2, "rise")
+    div = div[div > T_REL + 0.5 / F_REF]
+    if len(ref) < 1 or len(div) < 1:
+        fail("the start-timing run shows no reference edge or no DIV edge after release")
+    ref_delay = ref[0] - t_probe
+    return div[0] - INITIAL_LAG - ref_delay, div[0] - T_REL, ref_delay
 
 
 def figures(workdir, vdd, n):
@@ -275,7 +293,11 @@ def main():
     code, vstar, sb = preset(workdir, netlist_path, vdd, n, "ring" in standins)
     print(f"band = {code}")
     print(f"vctrl_preset_v = {vstar:.4f}")
-    deck = loop_deck(workdir, netlist_path, vdd, n, code, vstar, tstop, tmax, sb)
+    t_ref0, latency, ref_delay = start_timing(workdir, netlist_path, vdd, n, code, vstar, sb, tmax)
+    print(f"div_first_edge_ns = {latency * 1e9:.3f}")
+    print(f"refbuf_delay_ps = {ref_delay * 1e12:.1f}")
+    deck = pll_deck(workdir, netlist_path, vdd, n, code, vstar, sb, "loop", t_ref0, tstop, tmax, 1,
+                    ["v(xdut.ref)", "v(DIV)", "v(CLKOUT)", "v(xdut.vctrl)", "i(Vdd)"])
     wall = run_ngspice(deck, os.path.join(workdir, "loop.log"))
     figs, err, ref = figures(workdir, vdd, n)
     np.savetxt(os.path.join(workdir, "phase_error.txt"), np.column_stack([ref, err]),

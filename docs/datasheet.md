@@ -41,4 +41,28 @@ that no run answers yet are in `signoff/pending`.
 | divider | TSPC 4/5 prescaler, pulse-swallow counters, exactly N for N = 16..24 |
 
 ## Results
-RESULTS_TABLE
+Schematic simulations (SKY130 models, junction areas, estimated wire loads; no layout yet) at
+tt / slow / fast; each figure's run is named in `docs/runs.md`, and every unmet or unbuilt row is
+in `signoff/pending`.
+
+| row (limit) | tt | slow | fast | run |
+|---|---|---|---|---|
+| closed loop locks: REF–DIV tail, peak-to-peak (≤ 20 ps) | **5.0 ps** | 16.3 ps | 26.1 ps (missed: bench started 4.8 ns off) | loop bench, whole transistor PLL, N = 20, 1.6 µs |
+| closed loop: output frequency error (±0.1%) | −0.0015% | −0.0044% | +0.0061% | same |
+| power (≤ 14 mW at tt) | **2.36 mW** | 2.13 mW | 2.75 mW | same |
+| output range: lowest / highest CLKOUT (≤ 400 / ≥ 600 MHz) | 260.8 / 835.2 MHz | 185.0 / 643.6 | 373.3 / 1093.3 | oscillator bench |
+| band overlap, least adjacent pair (≥ 25% of step) | 95.7% | 27.2% | 186.2% | oscillator bench |
+| prescaler headroom over the ring's top (≥ 10%) | 151% | 148% | 147% | presc bench |
+| divide ratio exact for N = 16..24 (project row) | all nine | all nine | all nine | presc bench |
+| duty at 600 MHz, 10 mismatch samples (48–52%) | 49.78–50.40% | 50.03–50.95% | 49.88–50.29% | outbuf bench |
+| static phase error, all control voltages, 10 samples (±150 ps) | −50.0…+9.6 ps (no mismatch) | −103.4…+64.7 ps | −66.0…+7.2 ps | pump bench |
+| reference spur, 0.5–1.3 V (≤ −35 dBc) | −60.6 dBc worst | −68.1 | −61.2 | spur bench |
+| lock window: wrong PHERR over offsets of both signs (project row, 0) | 0 | 0 | 0 | lockwin bench |
+| fixed-code drift over the supply's ±5% (project row, ≤ 6%) | 4.16% | 6.59% (missed) | 1.63% | oscillator bench |
+| bandwidth, phase margin, jitter, relock, model agreement | not built: the loop model comes next | | | |
+| logic bench, reset test, flow slack and violations | not built: the logic comes next | | | |
+
+The technique is in this first loop: the pump's current comes from the folding corrector, which
+flattens Icp·Kvco/f over the control window from 1.56:1 to 1.17:1 (tt, code 7;
+`docs/plots/correction.png`). Lock transient at tt: `docs/plots/lock_tt.png`; tuning curves:
+`docs/plots/tuning.png`.
