@@ -41,28 +41,28 @@ that no run answers yet are in `signoff/pending`.
 | divider | TSPC 4/5 prescaler, pulse-swallow counters, exactly N for N = 16..24 |
 
 ## Results
-Schematic simulations (SKY130 models, junction areas, estimated wire loads; no layout yet) at
-tt / slow / fast; each figure's run is named in `docs/runs.md`, and every unmet or unbuilt row is
-in `signoff/pending`.
+Schematic simulations (SKY130 models, junction areas, estimated wire loads; no layout yet) from
+the CI sign-off run (`bash .ci/run`, `signoff run signoff/pll.toml`) at tt / slow / fast; each run
+is described in `docs/runs.md`, and every unmet or unbuilt row is in `signoff/pending`.
 
-| row (limit) | tt | slow | fast | run |
+| row (limit) | tt | slow | fast | bench |
 |---|---|---|---|---|
-| closed loop locks: REF–DIV tail, peak-to-peak (≤ 20 ps) | **5.0 ps** | 16.3 ps | 26.1 ps (missed: bench started 4.8 ns off) | loop bench, whole transistor PLL, N = 20, 1.6 µs |
-| closed loop: output frequency error (±0.1%) | −0.0015% | −0.0044% | +0.0061% | same |
-| power (≤ 14 mW at tt) | **2.36 mW** | 2.13 mW | 2.75 mW | same |
-| output range: lowest / highest CLKOUT (≤ 400 / ≥ 600 MHz) | 260.8 / 835.2 MHz | 185.0 / 643.6 | 373.3 / 1093.3 | oscillator bench |
-| band overlap, least adjacent pair (≥ 25% of step) | 95.7% | 27.2% | 186.2% | oscillator bench |
-| prescaler headroom over the ring's top (≥ 10%) | 151% | 148% | 147% | presc bench |
-| divide ratio exact for N = 16..24 (project row) | all nine | all nine | all nine | presc bench |
-| duty at 600 MHz, 10 mismatch samples (48–52%) | 49.78–50.40% | 50.03–50.95% | 49.88–50.29% | outbuf bench |
-| static phase error, all control voltages, 10 samples (±150 ps) | −50.0…+9.6 ps (no mismatch) | −103.4…+64.7 ps | −66.0…+7.2 ps | pump bench |
-| reference spur, 0.5–1.3 V (≤ −35 dBc) | −60.6 dBc worst | −68.1 | −61.2 | spur bench |
-| lock window: wrong PHERR over offsets of both signs (project row, 0) | 0 | 0 | 0 | lockwin bench |
-| fixed-code drift over the supply's ±5% (project row, ≤ 6%) | 4.16% | 6.59% (missed) | 1.63% | oscillator bench |
+| closed loop locks: REF–DIV tail, peak-to-peak (≤ 20 ps) | **3.1 ps** | 1.4 ps | 19.4 ps (little margin: the divider's first edge after reset at fast, docs/runs.md) | loop: whole transistor PLL, N = 20, 1.6 µs |
+| closed loop: output frequency error (±0.1%) | -0.0014% | -0.0005% | -0.0053% | loop |
+| power (≤ 14 mW at tt) | **2.36 mW** | 2.13 mW | 2.75 mW | loop |
+| output range: lowest / highest CLKOUT (≤ 400 / ≥ 600 MHz) | 260.8 / 835.2 MHz | 185.0 / 643.6 | 373.3 / 1093.3 | vco |
+| band overlap, least adjacent pair (≥ 25% of step) | 95.7% | 27.2% | 186.2% | vco |
+| prescaler headroom over the ring's top (≥ 10%) | 151% | 165% | 133% | presc |
+| divide ratio exact for N = 16..24 (project row) | all nine | all nine | all nine | presc |
+| duty, 600/500/400 MHz, 10 mismatch samples (48–52%) | 49.78–50.40% | 50.00–50.95% | 49.88–50.29% | outbuf |
+| static phase error, 5 control voltages, 10 samples (±150 ps) | −76.1…+20.1 ps | −103.4…+64.7 ps | −66.0…+7.2 ps | pump |
+| reference spur, 0.5 / 0.9 / 1.3 V (≤ −35 dBc) | −60.6 dBc worst | −67.0 | −60.8 | spur |
+| lock window: wrong PHERR over offsets of both signs (project row, 0) | 0 | 0 | 0 | lockwin |
+| fixed-code drift over the supply's ±5% (project row, ≤ 6%) | 4.16% | 6.59% (missed) | 1.63% | vco |
 | bandwidth, phase margin, jitter, relock, model agreement | not built: the loop model comes next | | | |
 | logic bench, reset test, flow slack and violations | not built: the logic comes next | | | |
 
 The technique is in this first loop: the pump's current comes from the folding corrector, which
-flattens Icp·Kvco/f over the control window from 1.56:1 to 1.17:1 (tt, code 7;
-`docs/plots/correction.png`). Lock transient at tt: `docs/plots/lock_tt.png`; tuning curves:
-`docs/plots/tuning.png`.
+flattens Icp·Kvco/f over the control window from 1.56:1 to 1.17:1 (tt, code 7, pump and
+oscillator benches; `docs/plots/correction.png`). Lock transient at tt: `docs/plots/lock_tt.png`;
+tuning curves: `docs/plots/tuning.png`.

@@ -122,3 +122,16 @@ the program counter one state from its end. Fix: reset to the counter's first st
 Failed: the modulus count read one cycle too many at some N. Cause: counting raw input edges
 between output edges adds one wherever the output's fixed delay passes a whole input period.
 Fix: each output edge is traced back to the input edge that caused it.
+
+## loop bench: the fast corner did not settle
+Failed: the first version of the loop bench missed the lock row at fast (26.1 ps peak-to-peak over
+the last 20 reference cycles, first CI run) while tt and slow met it. Cause: the bench placed the
+first reference edge from the divider's latency after reset seen at tt, but at fast the divider's
+first DIV edge came 15.3 ns after release instead of about 21.9 ns, so the loop started 4.8 ns off
+and 1.6 us did not settle it. Fix: the bench now runs the PLL with the pump off for 30 ns at the
+corner to find that edge and the reference buffer's delay, and starts the loop about 300 ps off: at
+tt and slow it did (3.1 and 1.4 ps at the end, final CI run). At fast it did not: the first DIV edge
+after reset is not repeatable there (13.3 ns in the pump-off run, 3.5 ns later in the loop run), so
+the loop started 3.5 ns off and ended at 19.45 ps, just inside the row. The divider's first edge
+after reset at fast is still open (listed with standby and wake): on wake the first DIV edge must
+follow N VCO cycles, repeatably.

@@ -4,27 +4,33 @@ Every figure in the README, the datasheet and the review table names one of thes
 **schematic** simulations: the kit's models (`libs.tech/combined`), junction areas and estimated
 wire loads; nothing is laid out or extracted yet. Machine: 8 cores, ngspice 45, one thread a run.
 
-## Block benches (during design, `signoff sim`)
-`signoff sim signoff/pll.toml BENCH --corner C` (with `--samples 10` where the row has samples).
+## Block benches (the CI sign-off run)
+`bash .ci/run` on a clean clone (HOME empty), which runs `signoff run signoff/pll.toml` whole:
+every bench at tt, slow and fast, with 10 fixed-seed mismatch samples where the row has samples.
+Values from its `spec/values.csv` (min..max over the values printed at each corner). The runs of
+commits 7368edf and fd8930a (the final code) gave the same block figures; the loop's are below.
 
-| bench | figure | tt | slow | fast |
-|---|---|---|---|---|
-| vco | fout_min_mhz (≤ 400) | 260.8 | 185.0 | 373.3 |
-| vco | fout_max_mhz (≥ 600) | 835.2 | 643.6 | 1093.3 |
-| vco | overlap_pct, least pair (≥ 25) | 95.7 | 27.2 | 186.2 |
-| vco | kvco_per_v over bands and window | 0.17–0.29 | 0.12–0.24 | 0.21–0.34 |
-| vco | vdd_drift_pct (project row, ≤ 6) | 4.16 | 6.59 | 1.63 |
-| vco | ring_power_mw, code 7, 0.9 V | 1.02 | 0.77 | 1.37 |
-| presc | headroom_pct (≥ 10) | 151.2 | 147.8 | 146.7 |
-| presc | modulus_err, N = 16..24 (project row, 0) | 0 (all nine) | 0 | 0 |
-| outbuf | duty_pct at 600 MHz, 10 samples, min..max | 49.78..50.40 | 50.03..50.95 | 49.88..50.29 |
-| outbuf | 600 MHz mean ± 3σ | 49.39..50.63 | 49.47..51.29 | 49.62..50.43 |
-| pump | spe_ps at 0.9 / 0.5 / 0.7 / 1.1 / 1.3 V, no mismatch | −17.9 / −50.0 / −32.9 / −6.5 / +9.6 | — | −14.3 / −37.0 / −26.3 / −6.9 / +1.0 |
-| pump | spe_ps, all values of 10 samples | (earlier pump: −105.9..+4.2) | −103.4..+64.7 | −66.0..+7.2 |
-| pump | icp_r_v at 0.9 V | 0.876 | about 0.90 (sample mean) | 0.853 |
-| spur | spur_dbc at 0.5 / 0.9 / 1.3 V (≤ −35) | −78.7 / −66.9 / −60.6 | −83.0 / −74.6 / −68.1 (deck run in ngspice directly) | −77.3 / −68.7 / −61.2 (same) |
-| lockwin | threshold_ps, DIV lagging / leading | 712 / 680 | 762 / 739 | 663 / 616 |
-| lockwin | errors (project row, 0) | 0 (and 0 in 10 samples) | 0 | 0 |
+| row (limit) | tt | slow | fast |
+|---|---|---|---|
+| range_low: fout_min_mhz (≤ 400) | 260.83 | 185.01 | 373.27 |
+| range_high: fout_max_mhz (≥ 600) | 835.18 | 643.59 | 1093.29 |
+| band_overlap: every adjacent pair (≥ 25%) | 95.68..442.59 | 27.17..287.76 | 186.19..643.84 |
+| presc_headroom (≥ 10%) | 151.2 | 164.5 | 133.3 |
+| divider_modulus, N = 16..24 (project row, 0) | 0 | 0 | 0 |
+| duty: every frequency, every sample (48..52%) | 49.78..50.40 | 50.00..50.95 | 49.88..50.29 |
+| duty_600_3sigma (project row, 48..52%) | 49.39..50.63 | 49.47..51.29 | 49.62..50.43 |
+| spe: every control voltage, every sample (±150 ps) | −76.1..+20.1 | −103.4..+64.7 | −66.0..+7.2 |
+| spe_centre_3sigma (project row, ±150 ps) | −63.5..+15.2 | −80.6..+18.6 | −49.1..+8.7 |
+| ref_spur: 0.5, 0.9, 1.3 V (≤ −35 dBc) | −78.7..−60.6 | −82.5..−67.0 | −74.4..−60.8 |
+| lock_window: wrong PHERR (project row, 0) | 0 | 0 | 0 |
+| supply_drift (project row, ≤ 6%) | 4.16 | 6.59 (missed) | 1.63 |
+
+Figures the benches print beside the rows (during design, `signoff sim signoff/pll.toml BENCH
+--corner C`): Kvco/f over bands and window 0.17–0.29 /V (tt), 0.12–0.24 (slow), 0.21–0.34 (fast),
+at most 1.79:1 over the window in any band; ring power at code 7 and 0.9 V 1.02 / 0.77 / 1.37 mW;
+Icp·R at 0.9 V 0.876 V (tt), about 0.90 (slow, sample mean), 0.853 (fast); lock-window threshold
+712 / 762 / 663 ps with DIV lagging and 680 / 739 / 616 ps leading, 0 errors in 10 mismatch
+samples at tt; PFD reset pulse 345 / 463 / 272 ps.
 
 The corrector: Icp·Kvco/f over 0.5–1.3 V at code 7, tt, is 1.56:1 with a constant pump current and
 1.17:1 with the corrector (1.63:1 and 1.19:1 at the worst code), from the pump bench's currents
@@ -48,26 +54,41 @@ not been run yet.
 
 ## Closed loop on transistors (R12)
 `benches/loop.py`, N = 20 (1000 MHz VCO, 500 MHz CLKOUT), trap, 20 ps largest step (50 a VCO
-cycle), one thread. Each run first sweeps the ring at the corner for the preset (about 1.5 minutes).
+cycle), one thread. Each run first sweeps the ring at the corner for the preset band and VCTRL
+(about 1.5 minutes), then (since the second version of the bench) runs the PLL with the pump off
+for 30 ns to find the divider's first edge and the reference buffer's delay at the corner, so that
+the loop starts with DIV about 300 ps behind REF.
 
 | run | corner | length | tail_pp_ps (≤ 20) | fout_err_pct | power_mw | initial error | VCTRL preset → end | wall |
 |---|---|---|---|---|---|---|---|---|
-| first cut (ring before its second pass) | tt | 2.0 µs | 13.7 | −0.004 | 2.10 | +927 ps | 0.806 → 0.791 V | 1220 s |
-| `signoff sim signoff/pll.toml loop --corner tt,slow,fast -j 3` | tt | 1.6 µs | 5.04 | −0.0015 | 2.36 | +458 ps | 0.855 → 0.856 V | 1453 s |
+| first cut (ring before its second pass), standalone | tt | 2.0 µs | 13.7 | −0.004 | 2.10 | +927 ps | 0.806 → 0.791 V | 1220 s |
+| first bench version: `signoff sim … loop --corner tt,slow,fast` and the first CI run (equal) | tt | 1.6 µs | 5.04 | −0.0015 | 2.36 | +458 ps | 0.855 → 0.856 V | 1453 s |
 | same | slow | 1.6 µs | 16.3 | −0.0044 | 2.13 | +967 ps | 1.042 → 1.045 V | 1376 s |
 | same | fast | 1.6 µs | 26.1 (missed) | +0.0061 | 2.75 | −4815 ps | 0.855 → 0.855 V | 1671 s |
+| second bench version: the CI run of the final code (commit fd8930a) | tt | 1.6 µs | 3.06 | -0.0014 | 2.36 | +297 ps | 0.855 → 0.856 V | 1399 s |
+| second bench version: the CI run of the final code (commit fd8930a) | slow | 1.6 µs | 1.38 | -0.0005 | 2.13 | +295 ps | 1.042 → 1.045 V | 1308 s |
+| second bench version: the CI run of the final code (commit fd8930a) | fast | 1.6 µs | 19.45 | -0.0053 | 2.75 | +3547 ps | 0.855 → 0.854 V | 1659 s |
+| second bench version, standalone ngspice (without signoff's start-up file, below) | tt / slow / fast | 1.6 µs | 3.02 / 6.93 / 6.41 | −0.0013 / −0.0016 / −0.0021 | 2.36 / 2.13 / 2.75 | +297 / +295 / +1635 ps | — | 987 / 957 / 1133 s |
 
 The first cut's VCTRL settled 15 mV below its preset and kept moving: the ring's band bank drifted
-for microseconds (docs/failures.md); after the ring's second pass the end VCTRL sits within 3 mV
-of the preset. The fast run started 4.8 ns off because the bench then placed the first reference
-edge from the divider latency seen at tt.
+for microseconds (docs/failures.md); after the ring's second pass the end VCTRL sits within 5 mV
+of the preset. The first bench version placed the first reference edge from the divider latency
+seen at tt; at fast the divider's first edge after reset comes about 5 VCO cycles early (15.3 ns
+after release against 21.9 ns at tt: listed with standby and wake in signoff/pending), so that run
+started 4.8 ns off and had not settled in 1.6 µs. The second version measures that edge at the
+corner. It does not always succeed at fast: there the divider's first edge after reset is not the
+same from run to run (13.3 ns in the pump-off run of the final CI run, then 3.5 ns later in its loop
+run), so that loop started 3.5 ns off and reached 19.45 ps, inside the 20 ps row by little. Under
+signoff, ngspice reads signoff's own start-up file (ngbehavior=hsa among its settings); the same
+decks run standalone without it give slightly different figures (the standalone row above).
 
-Run time (R12): 23–28 minutes a corner with 4 to 9 simulations sharing the 8 cores, 81,765 time
-points for 1.6 µs at tt. That is under the specification's 30 minutes a corner, with little to
-spare: on a machine with fewer cores, or a longer run, a corner would pass 30 minutes, and CI would
-then take the specification's two-run form (settling with behavioural oscillator and dividers
-fitted to their benches at the corner, plus ten reference cycles on transistors started in lock),
-keeping the whole loop as a make target. The bench allows 40 minutes before signoff stops it.
+Run time (R12): 16–28 minutes a corner on one thread, depending on how many simulations share the
+8 cores (81,765 time points for 1.6 µs at tt). That is under the specification's 30 minutes a
+corner, with little to spare: on a machine with fewer cores, or with a longer run, a corner would
+pass 30 minutes, and CI would then take the specification's two-run form (settling with
+behavioural oscillator and dividers fitted to their benches at the corner, plus ten reference
+cycles on transistors started in lock), keeping the whole loop as a make target. The bench allows
+40 minutes before signoff stops it. The whole CI run took about 45 minutes on 8 cores.
 
 ## Behavioural stand-ins swapped for transistors (`make swaps`)
 The loop closed first on the stand-ins of `benches/standins.sp` (an ideal VCO from a phase
