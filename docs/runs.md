@@ -88,7 +88,8 @@ corner, with little to spare: on a machine with fewer cores, or with a longer ru
 pass 30 minutes, and CI would then take the specification's two-run form (settling with
 behavioural oscillator and dividers fitted to their benches at the corner, plus ten reference
 cycles on transistors started in lock), keeping the whole loop as a make target. The bench allows
-40 minutes before signoff stops it. The whole CI run took about 45 minutes on 8 cores.
+40 minutes before signoff stops it. The whole CI run took about 50 minutes on 8 cores (the sign-off
+step 2994 s), the loop corners starting after the block benches.
 
 ## Behavioural stand-ins swapped for transistors (`make swaps`)
 The loop closed first on the stand-ins of `benches/standins.sp` (an ideal VCO from a phase
