@@ -116,6 +116,15 @@ def run_ngspice(deck_path, log_path):
     return time.time() - start
 
 
+def wave(path):
+    """A wrdata file's vectors by lower-case name. ngspice writes a breakpoint's time twice when an
+    XSPICE stand-in is in the loop: the later of two equal times is kept; any other fall in time is
+    still an error for measure."""
+    w = {k.lower(): v for k, v in m.read_wrdata(path).items()}
+    keep = np.append(w["time"][1:] != w["time"][:-1], True)
+    return {k: v[keep] for k, v in w.items()}
+
+
 def head(title, netlist_path):
     return [f"* {title}", f".include {env('SIGNOFF_HEADER')}", f".include {netlist_path}"]
 
@@ -156,7 +165,7 @@ def sweep_ring(workdir, netlist_path, vdd, points):
     run_ngspice(deck, os.path.join(workdir, "sweep.log"))
     freqs = []
     for i, (code, v) in enumerate(points):
-        w = {k.lower(): v for k, v in m.read_wrdata(os.path.join(workdir, f"sweep_{i}.txt")).items()}
+        w = wave(os.path.join(workdir, f"sweep_{i}.txt"))
         t, x = w["time"], w["v(vco)"]
         keep = t > 10e-9                       # start-up settled
         freqs.append(m.frequency(t[keep], x[keep], vdd / 2))
@@ -235,11 +244,10 @@ def start_timing(workdir, netlist_path, vdd, n, code, vstar, sb, tmax):
     deck = pll_deck(workdir, netlist_path, vdd, n, code, vstar, sb, "start", t_probe,
                     T_REL + 1 / F_REF + 8e-9, tmax, 0, ["v(xdut.ref)", "v(DIV)"])
     run_ngspice(deck, os.path.join(workdir, "start.log"))
-    w = {k.lower(): v for k, v in m.read_wrdata(os.path.join(workdir, "start.txt")).items()}
-    keep = np.append(w["time"][1:] != w["time"][:-1], True)
-    t = w["time"][keep]
-    ref = m.crossings(t, w["v(xdut.ref)"][keep], vdd / 2, "rise")
-    div = m.crossings(t, w["v(div)"][keep], vdd / 2, "rise")
+    w = wave(os.path.join(workdir, "start.txt"))
+    t = w["time"]
+    ref = m.crossings(t, w["v(xdut.ref)"], vdd / 2, "rise")
+    div = m.crossings(t, w["v(div)"], vdd / 2, "rise")
     div = div[div > T_REL + 0.5 / F_REF]
     if len(ref) < 1 or len(div) < 1:
         fail("the start-timing run shows no reference edge or no DIV edge after release")
@@ -248,11 +256,7 @@ def start_timing(workdir, netlist_path, vdd, n, code, vstar, sb, tmax):
 
 
 def figures(workdir, vdd, n):
-    w = {k.lower(): v for k, v in m.read_wrdata(os.path.join(workdir, "loop.txt")).items()}
-    # ngspice writes a breakpoint's time twice when an XSPICE stand-in is in the loop: keep the
-    # later of two equal times; any other fall in time is still an error for measure.
-    keep = np.append(w["time"][1:] != w["time"][:-1], True)
-    w = {k: v[keep] for k, v in w.items()}
+    w = wave(os.path.join(workdir, "loop.txt"))
     t = w["time"]
     ref = m.crossings(t, w["v(xdut.ref)"], vdd / 2, "rise")
     div = m.crossings(t, w["v(div)"], vdd / 2, "rise")

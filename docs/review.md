@@ -20,7 +20,7 @@ and the item stands in `signoff/pending`.
 | R8 the window's low end | pump and spur benches print at V_LO at every corner; crossing at ss −40 °C | `benches/pump.sp`, `benches/spur.sp` | spe at 0.5 V: −50.0 ps (tt), −37.0 (fast), within −103.4…+64.7 ps over all slow samples; spur at 0.5 V −78.7 / −83.0 / −77.3 dBc. UGB and corrector use lvt or complementary inputs; at ss −40 °C 1.71 V the pump's up/down ratio stays 0.96–1.05 over 0.5–1.3 V (DC check, ideal 10 µA bias). |
 | R9 a search that cannot succeed | logic bench's impossible case (dead ring); Icarus reset test with DIV stopped | logic (not built) | not built yet. The counter's flops have asynchronous reset, as the fix needs. |
 | R10 pump bias port | pump bench biases cp from the bias block, no ideal source | `benches/pump.sp` | the pump, corrector and lock-window benches take IB from `ip/bias.sp`. |
-| R11 prescaler overrun | locked row presc_headroom ≥ 10% | `benches/presc.sp` | 151.2 / 147.8 / 146.7% (tt / slow / fast) over the ring's top (code 0, VCTRL = VDD). |
+| R11 prescaler overrun | locked row presc_headroom ≥ 10% | `benches/presc.sp` | 151.2 / 164.5 / 133.3% (tt / slow / fast, CI sign-off run) over the ring's top (code 0, VCTRL = VDD). |
 | R12 CI time of three loops | loop run time recorded with the core count | `benches/loop.py`; docs/runs.md | see docs/runs.md: one tt run of the whole transistor loop, its length and wall time. |
 | R13 N outside 16..24 | logic bench writes 0, 15, 25, 31 | logic (not built) | not built yet. The counters divide by exactly N for all nine N (divider_modulus row, below). |
 
