@@ -18,7 +18,7 @@ setup:
 # no phase-error record (signoff empties the run folder first).
 lock: setup
 	-signoff sim $(CONFIG) loop --corner tt
-	$(PYTHON) benches/plot_lock.py $(LOOPRUN) docs/plots/lock_tt.png
+	$(PYTHON) benches/plot_lock.py $(LOOPRUN) doc/plots/lock_tt.png
 
 # Known-answer tests of the measurement code.
 test: setup
@@ -28,7 +28,7 @@ test: setup
 signoff: setup
 	signoff run $(CONFIG)
 
-# Longer sweeps outside CI (results recorded in docs/runs.md): each block's bench at the
+# Longer sweeps outside CI (results recorded in doc/runs.md): each block's bench at the
 # specification's crossings.
 corners: setup
 	bash benches/crossings.sh

@@ -4,7 +4,7 @@
 #   ffhot   ff, 1.71 V, 125 C, res and cap low  (the fast corner at low supply, hot)
 # (sf and fs at 27 C need corners that the locked configuration does not define: not run here.)
 # One signoff sim a bench and crossing, in build/crossings/, four at a time; then a summary of the
-# rows each met or missed. Results are recorded in docs/runs.md.
+# rows each met or missed. Results are recorded in doc/runs.md.
 set -uo pipefail
 cd "$(dirname "$0")/.."
 benches=(vco presc outbuf pump spur lockwin)

@@ -5,7 +5,7 @@
 
 Defaults: the pump bench's and the oscillator bench's figures at tt from signoff, in the run
 folders build/signoff/pll.sim.pump/spec/pump/tt/ and build/signoff/pll.sim.vco/spec/vco/tt/
-(post.log, where the post scripts' figures land, else run.log), and docs/plots/correction.png.
+(post.log, where the post scripts' figures land, else run.log), and doc/plots/correction.png.
 
 From the pump bench: icp_ua at VCTRL = 0.9, 0.5, 0.7, 1.1, 1.3 V (its print order). From the
 oscillator bench: kvco_per_v for every band code at 0.5, 0.9 and 1.3 V (code-major); Kvco/f at
@@ -61,7 +61,7 @@ def main():
     a = sys.argv[1:]
     pump_log = a[0] if len(a) > 0 else default_log("build/signoff/pll.sim.pump/spec/pump/tt")
     vco_log = a[1] if len(a) > 1 else default_log("build/signoff/pll.sim.vco/spec/vco/tt")
-    out = a[2] if len(a) > 2 else os.path.join(ROOT, "docs/plots/correction.png")
+    out = a[2] if len(a) > 2 else os.path.join(ROOT, "doc/plots/correction.png")
 
     icp = figures(pump_log, "icp_ua")
     if len(icp) != len(PUMP_ORDER) or np.any(icp <= 0):

@@ -27,11 +27,11 @@ f_VCO = N·50 MHz = 800–1200 MHz, N = 16..24 = 4·M + S; CLKOUT = f_VCO/2.
 ## Results
 Schematic simulations (SKY130 models, junction areas, estimated wire loads; no layout yet) from
 the CI sign-off run (`bash .ci/run`, `signoff run signoff/pll.toml`) at tt / slow / fast; each run
-is described in `docs/runs.md`, and every unmet or unbuilt row is in `signoff/pending`.
+is described in `doc/runs.md`, and every unmet or unbuilt row is in `signoff/pending`.
 
 | row (limit) | tt | slow | fast | bench |
 |---|---|---|---|---|
-| closed loop locks: REF–DIV tail, peak-to-peak (≤ 20 ps) | **3.1 ps** | 1.4 ps | 19.4 ps (little margin: the divider's first edge after reset at fast, docs/runs.md) | loop: whole transistor PLL, N = 20, 1.6 µs |
+| closed loop locks: REF–DIV tail, peak-to-peak (≤ 20 ps) | **3.1 ps** | 1.4 ps | 19.4 ps (little margin: the divider's first edge after reset at fast, doc/runs.md) | loop: whole transistor PLL, N = 20, 1.6 µs |
 | closed loop: output frequency error (±0.1%) | -0.0014% | -0.0005% | -0.0053% | loop |
 | power (≤ 14 mW at tt) | **2.36 mW** | 2.13 mW | 2.75 mW | loop |
 | output range: lowest / highest CLKOUT (≤ 400 / ≥ 600 MHz) | 260.8 / 835.2 MHz | 185.0 / 643.6 | 373.3 / 1093.3 | vco |
@@ -48,19 +48,19 @@ is described in `docs/runs.md`, and every unmet or unbuilt row is in `signoff/pe
 
 The technique is in this first loop: the pump's current comes from the folding corrector, which
 flattens Icp·Kvco/f over the control window from 1.56:1 to 1.17:1 (tt, code 7, pump and
-oscillator benches; `docs/plots/correction.png`). Lock transient at tt: `docs/plots/lock_tt.png`;
-tuning curves: `docs/plots/tuning.png`.
+oscillator benches; `doc/plots/correction.png`). Lock transient at tt: `doc/plots/lock_tt.png`;
+tuning curves: `doc/plots/tuning.png`.
 
 ## Set-up and use
 Two commands do all set-up on a fresh machine of this project's kind (the EDA tools, the
 SKY130 kit under `$PDK_ROOT` and `signoff` come with it; each command installs the Python
 packages it needs):
 
-    make lock     # the main job: the whole transistor PLL locking at tt, drawn to docs/plots/lock_tt.png
+    make lock     # the main job: the whole transistor PLL locking at tt, drawn to doc/plots/lock_tt.png
     make test     # the tests of the measurement code
 
 `make signoff` runs the whole sign-off as CI does (`.ci/run`); `make corners` and `make swaps`
-are the longer sweeps outside CI (their recorded results are in `docs/runs.md`).
+are the longer sweeps outside CI (their recorded results are in `doc/runs.md`).
 
 ## Sign-off
 The project needs `signoff`, the sign-off tool installed on this kind of machine (`signoff help`).
@@ -79,4 +79,4 @@ yet; CI prints it.
 | `model/` | measurement code (the loop and noise model is not built yet) |
 | `signoff/` | `pll.toml` (the configuration), `pll.limits.toml` (locked), `pending` |
 | `tests/` | pytest known-answer tests; `tests/cases/` inputs the project writes |
-| `docs/` | datasheet, review table, failure notes, run records, plots |
+| `doc/` | datasheet, review table, failure notes, run records, plots |

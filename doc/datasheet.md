@@ -2,7 +2,7 @@
 
 Integer-N charge-pump PLL with a banded ring oscillator, SKY130 (sky130_fd_pr, 1.8 V core).
 Every figure below is a **schematic** simulation (kit models, junction areas, estimated wire
-loads; nothing is laid out yet) and names its run in `docs/runs.md`. Rows of the specification
+loads; nothing is laid out yet) and names its run in `doc/runs.md`. Rows of the specification
 that no run answers yet are in `signoff/pending`.
 
 ## Operating conditions
@@ -43,11 +43,11 @@ that no run answers yet are in `signoff/pending`.
 ## Results
 Schematic simulations (SKY130 models, junction areas, estimated wire loads; no layout yet) from
 the CI sign-off run (`bash .ci/run`, `signoff run signoff/pll.toml`) at tt / slow / fast; each run
-is described in `docs/runs.md`, and every unmet or unbuilt row is in `signoff/pending`.
+is described in `doc/runs.md`, and every unmet or unbuilt row is in `signoff/pending`.
 
 | row (limit) | tt | slow | fast | bench |
 |---|---|---|---|---|
-| closed loop locks: REF–DIV tail, peak-to-peak (≤ 20 ps) | **3.1 ps** | 1.4 ps | 19.4 ps (little margin: the divider's first edge after reset at fast, docs/runs.md) | loop: whole transistor PLL, N = 20, 1.6 µs |
+| closed loop locks: REF–DIV tail, peak-to-peak (≤ 20 ps) | **3.1 ps** | 1.4 ps | 19.4 ps (little margin: the divider's first edge after reset at fast, doc/runs.md) | loop: whole transistor PLL, N = 20, 1.6 µs |
 | closed loop: output frequency error (±0.1%) | -0.0014% | -0.0005% | -0.0053% | loop |
 | power (≤ 14 mW at tt) | **2.36 mW** | 2.13 mW | 2.75 mW | loop |
 | output range: lowest / highest CLKOUT (≤ 400 / ≥ 600 MHz) | 260.8 / 835.2 MHz | 185.0 / 643.6 | 373.3 / 1093.3 | vco |
@@ -64,5 +64,5 @@ is described in `docs/runs.md`, and every unmet or unbuilt row is in `signoff/pe
 
 The technique is in this first loop: the pump's current comes from the folding corrector, which
 flattens Icp·Kvco/f over the control window from 1.56:1 to 1.17:1 (tt, code 7, pump and
-oscillator benches; `docs/plots/correction.png`). Lock transient at tt: `docs/plots/lock_tt.png`;
-tuning curves: `docs/plots/tuning.png`.
+oscillator benches; `doc/plots/correction.png`). Lock transient at tt: `doc/plots/lock_tt.png`;
+tuning curves: `doc/plots/tuning.png`.

@@ -34,7 +34,7 @@ samples at tt; PFD reset pulse 345 / 463 / 272 ps.
 
 The corrector: Icp·Kvco/f over 0.5–1.3 V at code 7, tt, is 1.56:1 with a constant pump current and
 1.17:1 with the corrector (1.63:1 and 1.19:1 at the worst code), from the pump bench's currents
-and the oscillator bench's Kvco/f (`benches/plot_correction.py`, `docs/plots/correction.png`).
+and the oscillator bench's Kvco/f (`benches/plot_correction.py`, `doc/plots/correction.png`).
 
 ## Crossings (outside CI, by hand)
 Own headers with the slow corner made cold (ss, 1.71 V, −40 °C) and the fast corner at low supply
@@ -71,7 +71,7 @@ the loop starts with DIV about 300 ps behind REF.
 | second bench version, standalone ngspice (without signoff's start-up file, below) | tt / slow / fast | 1.6 µs | 3.02 / 6.93 / 6.41 | −0.0013 / −0.0016 / −0.0021 | 2.36 / 2.13 / 2.75 | +297 / +295 / +1635 ps | — | 987 / 957 / 1133 s |
 
 The first cut's VCTRL settled 15 mV below its preset and kept moving: the ring's band bank drifted
-for microseconds (docs/failures.md); after the ring's second pass the end VCTRL sits within 5 mV
+for microseconds (doc/failures.md); after the ring's second pass the end VCTRL sits within 5 mV
 of the preset. The first bench version placed the first reference edge from the divider latency
 seen at tt; at fast the divider's first edge after reset comes about 5 VCO cycles early (15.3 ns
 after release against 21.9 ns at tt: listed with standby and wake in signoff/pending), so that run
