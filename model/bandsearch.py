@@ -1,0 +1,353 @@
+"""Band search and lock sequence."""
+import os
+import re
+
+NAMES = ("W", "SETTLE", "DEAD", "FAIL_TOL", "K", "L", "LOCK_TIMEOUT", "BIAS_SETTLE", "WAKE")
+OPTIONAL = {"COUNT_BITS": 8, "ACTIVITY_BIT": 2}
+PKG = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "rtl", "ctrl_pkg.sv")
+N_CODES = 16
+N_MIN, N_MAX = 16, 24
+RESET_SYNC = 2       # REF edges before the reset synchroniser releases the logic
+
+_PARAM = re.compile(r"\blocalparam\s+int(?:\s+unsigned)?\s+(\w+)\s*=\s*([^;]*);")
+_VALUE = re.compile(r"(?:\d*'[sS]?[dD])?\s*([0-9][0-9_]*)")
+
+
+class ConstantsError(ValueError):
+    """A missing or unreadable constant of the logic."""
+
+
+def parse_constants(text, where="ctrl_pkg"):
+    """Constants from `localparam int NAME = VALUE;` lines."""
+    text = re.sub(r"//[^\n]*", "", text)
+    text = re.sub(r"/\*.*?\*/", "", text, flags=re.S)
+    found = {name: value.strip() for name, value in _PARAM.findall(text)}
+    out = {}
+    for name in NAMES + tuple(OPTIONAL):
+        if name not in found:
+            if name in OPTIONAL:
+                continue
+            raise ConstantsError(f"{where}: constant {name} is missing")
+        m = _VALUE.fullmatch(found[name])
+        if not m:
+            raise ConstantsError(f"{where}: constant {name} = {found[name]!r} is not a plain integer")
+        out[name] = int(m.group(1).replace("_", ""))
+    return out
+
+
+def read_constants(path=PKG):
+    """Constants of the logic's package file."""
+    if not os.path.isfile(path):
+        raise ConstantsError(f"{path}: no such file")
+    with open(path) as f:
+        return parse_constants(f.read(), path)
+
+
+# Analog controls of each sequencer state: vco_en, cp_en, vc_set, c1_iso, div_rstn.
+CONTROLS = {
+    "SEARCHING": (1, 0, 1, 0, 1), "PRESETTING": (1, 0, 1, 0, 1), "FAILED": (1, 0, 1, 0, 1),
+    "CLOSING": (1, 1, 0, 0, 0), "TRACKING": (1, 1, 0, 0, 1),
+    "ASLEEP": (0, 0, 0, 1, 0), "WAKING": (1, 0, 0, 1, 0), "BIASING": (0, 0, 1, 0, 0),
+}
+
+
+class Controller:
+    """The logic, one REF period a clock: sequencer, search, lock detector, DIV counter."""
+
+    def __init__(self, n, consts=None, override=None):
+        c = dict(consts) if consts is not None else read_constants()
+        for name in NAMES:
+            if name not in c:
+                raise ConstantsError(f"constant {name} is missing")
+        for name, val in OPTIONAL.items():
+            c.setdefault(name, val)
+        self.c = c
+        if not N_MIN <= n <= N_MAX:
+            raise ValueError(f"N = {n} refused: outside {N_MIN}..{N_MAX}")
+        # Registers
+        self.n, self.n_error = n, False
+        self.override = override is not None
+        self.override_code = override or 0
+        self.override_written = False
+        self.standby = False                    # the STANDBY pin
+        self.log = []                           # (code, count) of every judged count, in order
+        self._write = None
+        self._hold = RESET_SYNC
+        # Sequencer
+        self.state, self.timer = "BIASING", c["BIAS_SETTLE"] - 1
+        self.override_prev = self.band_valid = self.after_search = self.failed = False
+        self.stb_meta = self.stb_q = False
+        self.controls = CONTROLS["BIASING"]
+        # Search
+        self.s_state, self.step, self.code, self.band = "IDLE", 0, 0, 0
+        self.excluded = set()
+        self.settle = self.quiet = self.result = self.error_low = 0
+        self.found = self.s_failed = self.s_count_start = False
+        # Lock detector
+        self.pherr_meta = self.pherr_q = False
+        self.run_low = self.run_high = 0
+        self.locked = self.lost = self.monitoring = self.l_count_start = False
+        # DIV counter, REF side and DIV side
+        self.d_state, self.gate, self.window, self.ack_seen = "IDLE", False, 0, False
+        self.done, self.count = False, 0
+        self.ack_meta = self.ack_q = self.act_meta = self.act_q = self.act_d = False
+        self.g_meta = self.g_sync = self.g_last = False
+        self.div_count = self.div_activity = 0
+
+    @property
+    def search_failed(self):
+        return self.failed
+
+    # Register writes, taken at the next clock
+    def write_n(self, n):
+        """Write N; a value outside 16..24 is refused (old N kept, error set)."""
+        self._write = ("n", n)
+        return N_MIN <= n <= N_MAX
+
+    def write_override(self, enable, code):
+        self._write = ("override", bool(enable), code)
+
+    def outputs(self):
+        """Logic outputs for the coming period (DIV_RSTN as it stands after REF's falling edge)."""
+        vco_en, cp_en, vc_set, c1_iso, div_rstn = self.controls
+        return dict(vco_en=vco_en, cp_en=cp_en, div_rstn=div_rstn, vc_set=vc_set, c1_iso=c1_iso)
+
+    def clock(self, div_edges, pherr):
+        """The REF edge that ends a period, given its DIV rising edges and PHERR."""
+        c = self.c
+        W = c["W"]
+        if self._hold > 0:
+            self._hold -= 1
+            return
+        # Count on the DIV side during the period.
+        for _ in range(div_edges):
+            if self.g_sync:
+                self.div_count = 1 if not self.g_last else min(self.div_count + 1,
+                                                               (1 << c["COUNT_BITS"]) - 1)
+            self.g_last, self.g_sync, self.g_meta = self.g_sync, self.g_meta, self.gate
+            self.div_activity = (self.div_activity + 1) % (2 << c["ACTIVITY_BIT"])
+
+        # Settle the combinational logic from the registers.
+        wr, self._write = self._write, None
+        n_valid = wr is not None and wr[0] == "n" and N_MIN <= wr[1] <= N_MAX
+        n_changed = n_valid and (wr[1] != self.n or self.failed)
+        alive = self.act_q != self.act_d
+        busy = self.d_state != "IDLE"
+        run_low_done = not self.pherr_q and self.run_low == c["K"] - 1
+        run_high_done = self.pherr_q and self.run_high == c["L"] - 1
+        count_off = self.done and self.monitoring and not W - 1 <= self.count <= W + 1
+        override_event = self.override_written and (self.override or self.override_prev)
+        timeout = self.state == "TRACKING" and not self.locked and self.timer == 0
+        st, sd = self.state, self._next_state(timeout)
+        restart = False
+        if st not in ("BIASING", "ASLEEP"):
+            if n_changed or override_event:
+                sd = "PRESETTING" if self.override else "SEARCHING"
+                restart = sd == st
+            if self.stb_q:
+                sd = "ASLEEP"
+        enter = sd != st or restart
+        search_start = enter and sd == "SEARCHING"
+        search_abort = st == "SEARCHING" and sd != "SEARCHING" and not self.found \
+            and not self.s_failed
+        band_load = enter and sd == "PRESETTING"
+        band_exclude = timeout and self.after_search and not self.override
+        lock_enable = sd == "TRACKING"
+        counts = (self.done, self.count, alive, busy)
+        start = self.s_count_start or self.l_count_start
+        locked = self.locked
+
+        # Clock every block.
+        self._search_edge(search_start, search_abort, band_load, band_exclude, n_changed, counts)
+        self._lockdet_edge(lock_enable, pherr, run_low_done, run_high_done, count_off, counts)
+        self._divcount_edge(start, enter)
+        self._seq_edge(st, sd, enter, timeout, locked, n_changed or override_event, n_changed)
+        self._regs_edge(wr, n_valid)
+
+    def _next_state(self, timeout):
+        st, t = self.state, self.timer
+        if st == "BIASING" and t == 0:
+            return "ASLEEP" if self.stb_q else "PRESETTING" if self.override else "SEARCHING"
+        if st == "SEARCHING":
+            return "CLOSING" if self.found else "FAILED" if self.s_failed else st
+        if st == "PRESETTING" and t == 0:
+            return "CLOSING"
+        if st == "CLOSING":
+            return "TRACKING"
+        if st == "TRACKING" and not self.override and (self.lost or timeout):
+            return "SEARCHING"
+        if st == "ASLEEP" and not self.stb_q:
+            if self.band_valid:
+                return "WAKING"
+            return "FAILED" if self.failed else "PRESETTING" if self.override else "SEARCHING"
+        if st == "WAKING" and t == 0:
+            return "TRACKING"
+        return st
+
+    def _search_edge(self, start, abort, load, exclude, forgive, counts):
+        c, W = self.c, self.c["W"]
+        done, count, alive, _ = counts
+        barred = W + c["FAIL_TOL"] + 1
+        excluded_now = set(self.excluded)
+        if forgive:
+            self.excluded = set()
+        elif exclude:
+            self.excluded.add(self.band)
+        self.s_count_start = self.found = self.s_failed = False
+        if start:
+            self.step, self.code, self.band, self.s_state = 0, 0, 8, "TRY"
+            return
+        if abort:
+            self.s_state = "IDLE"
+            return
+        if load:
+            self.band, self.s_state = self.override_code, "IDLE"
+            return
+        s = self.s_state
+        if s == "TRY":
+            # Skip an excluded code without counting it.
+            if self.band in excluded_now:
+                self.result, self.s_state = barred, "JUDGE"
+            else:
+                self.settle, self.s_state = c["SETTLE"] - 1, "SETTLING"
+        elif s == "SETTLING":
+            if self.settle == 0:
+                self.s_count_start, self.quiet, self.s_state = True, 0, "COUNTING"
+            else:
+                self.settle -= 1
+        elif s == "COUNTING":
+            if done:
+                self.result, self.s_state = count, "JUDGE"
+            elif alive:
+                self.quiet = 0
+            elif self.quiet == c["DEAD"] - 1:
+                self.s_failed, self.s_state = True, "IDLE"
+            else:
+                self.quiet += 1
+        elif s == "JUDGE":
+            self._judge(abs(self.result - W))
+
+    def _judge(self, error):
+        W, tol = self.c["W"], self.c["FAIL_TOL"]
+        self.log.append((self.band, self.result))
+        self.s_state = "TRY"
+        if self.step < 4:
+            # Keep a trial at or above the target; the last step returns to the kept code.
+            keep = self.result >= W
+            if keep:
+                self.code = self.band
+            self.band = (self.band if keep else self.code) | (8 >> (self.step + 1))
+            self.step += 1
+        elif self.step == 4:
+            self.error_low = error
+            if self.code == N_CODES - 1:
+                self._verdict(error <= tol)
+            else:
+                self.band, self.step = self.code + 1, 5
+        else:
+            # The slower code only when strictly nearer; a tie keeps the faster.
+            if error < self.error_low:
+                self._verdict(error <= tol)
+            else:
+                self.band = self.code
+                self._verdict(self.error_low <= tol)
+
+    def _verdict(self, ok):
+        self.found, self.s_failed, self.s_state = ok, not ok, "IDLE"
+
+    def _lockdet_edge(self, enable, pherr, low_done, high_done, count_off, counts):
+        done, _, _, busy = counts
+        pherr_q = self.pherr_q
+        self.pherr_q, self.pherr_meta = self.pherr_meta, bool(pherr)
+        self.lost, start = False, False
+        if not enable:
+            self.run_low = self.run_high = 0
+            self.locked = self.monitoring = False
+            self.l_count_start = False
+            return
+        locked, monitoring = self.locked, self.monitoring
+        self.run_low = 0 if pherr_q else (self.run_low if low_done else self.run_low + 1)
+        self.run_high = (self.run_high if high_done else self.run_high + 1) if pherr_q else 0
+        if not locked:
+            if low_done:
+                self.locked = True
+        elif high_done or count_off:
+            self.locked, self.lost, self.run_low = False, True, 0
+        # Check the DIV count once a window while locked.
+        if done:
+            self.monitoring = False
+        if locked and not busy and not monitoring and not self.l_count_start:
+            start, self.monitoring = True, True
+        self.l_count_start = start
+
+    def _divcount_edge(self, start, clear):
+        c = self.c
+        ack = self.ack_q
+        self.done = False
+        if clear:
+            self.d_state, self.gate = "IDLE", False
+        elif self.d_state == "IDLE":
+            if start:
+                self.d_state = "ARM"
+        elif self.d_state == "ARM":
+            if not ack:
+                self.d_state, self.gate, self.window, self.ack_seen = "GATE", True, c["W"] - 1, False
+        elif self.d_state == "GATE":
+            if ack:
+                self.ack_seen = True
+            if self.window == 0:
+                self.d_state, self.gate = "DRAIN", False
+            else:
+                self.window -= 1
+        elif self.d_state == "DRAIN":
+            if ack:
+                self.ack_seen = True
+            elif self.ack_seen:
+                self.d_state, self.count, self.done = "IDLE", self.div_count, True
+        # Return the handshake and the activity bit through two flops.
+        self.ack_q, self.ack_meta = self.ack_meta, self.g_last
+        self.act_d = self.act_q
+        self.act_q, self.act_meta = self.act_meta, bool(self.div_activity >> c["ACTIVITY_BIT"] & 1)
+
+    def _seq_edge(self, st, sd, enter, timeout, locked, rewritten, n_changed):
+        c = self.c
+        self.state, self.override_prev = sd, self.override
+        if enter:
+            self.timer = {"PRESETTING": c["SETTLE"] - 1, "WAKING": c["WAKE"] - 1,
+                          "TRACKING": c["LOCK_TIMEOUT"] - 1}.get(sd, 0)
+        elif st == "TRACKING" and (locked or timeout):
+            self.timer = c["LOCK_TIMEOUT"] - 1
+        elif self.timer:
+            self.timer -= 1
+        if enter and sd == "CLOSING":
+            self.band_valid, self.after_search = True, st == "SEARCHING"
+        if enter and sd == "WAKING":
+            self.after_search = False
+        if enter and sd in ("SEARCHING", "FAILED", "PRESETTING"):
+            self.band_valid = False
+        if st == "ASLEEP" and rewritten:
+            self.band_valid = False
+        if enter and sd == "FAILED":
+            self.failed = True
+        elif enter and sd in ("SEARCHING", "PRESETTING"):
+            self.failed = False
+        elif st == "ASLEEP" and n_changed:
+            self.failed = False
+        self.controls = CONTROLS[sd]
+        self.stb_q, self.stb_meta = self.stb_meta, bool(self.standby)
+
+    def _regs_edge(self, wr, n_valid):
+        self.override_written = False
+        if wr is None:
+            return
+        if wr[0] == "n":
+            if n_valid:
+                self.n, self.n_error = wr[1], False
+            else:
+                self.n_error = True
+        else:
+            self.override, self.override_code, self.override_written = wr[1], wr[2], True
+
+    @property
+    def error(self):
+        return self.n_error

@@ -1,0 +1,459 @@
+"""Charge-pump loop model."""
+import math
+
+import numpy as np
+
+try:
+    from . import params as _params
+except ImportError:
+    import params as _params
+
+N_RANGE = range(16, 25)
+SUBSTEPS = 16          # phase sub-steps per constant-current segment
+SETTLED_S = 100e-12    # phase error that counts as locked
+GUARD = 1e-9           # VCO cycles: keeps an edge that rounds onto a period's end in the next
+
+
+def _as_int(x):
+    # Accept a simulator's logic value as well as an int; refuse fractions.
+    try:
+        i = int(x)
+    except (TypeError, ValueError):
+        return None
+    if isinstance(x, float) and x != i:
+        return None
+    return i
+
+
+def _check_code(code):
+    c = _as_int(code)
+    if c is None or not 0 <= c < _params.N_CODES:
+        raise ValueError(f"band code {code!r} outside 0..{_params.N_CODES - 1}")
+    return c
+
+
+def check_n(n):
+    """Refuse an N outside 16..24."""
+    i = _as_int(n)
+    if i is None or i not in N_RANGE:
+        raise ValueError(f"N = {n!r} refused: outside {N_RANGE.start}..{N_RANGE.stop - 1}")
+    return i
+
+
+class Tables:
+    """The parameter file's curves, ready to interpolate."""
+
+    def __init__(self, p):
+        self.p = p
+        self.vdd = p["vdd_v"]
+        self.rv = np.array(p["ring"]["v_v"])
+        self.logf = np.log(np.array(p["ring"]["f_hz"]))
+        self.slope = np.diff(self.logf, axis=1) / np.diff(self.rv)
+        pump = p["pump"]
+        self.pv = np.array(pump["v_v"])
+        self.i_up = np.array(pump["i_up_a"])
+        self.i_dn = np.array(pump["i_dn_a"])
+        self.leak = np.array(pump["leak_a"])
+        self.off_leak = np.array(pump["off_leak_a"])
+
+    def _seg(self, v):
+        return np.clip(np.searchsorted(self.rv, v, side="right") - 1, 0, len(self.rv) - 2)
+
+    def f(self, code, v):
+        # Interpolate log f linearly; extrapolate the end segments.
+        v = np.clip(v, 0.0, self.vdd)
+        k = self._seg(v)
+        return np.exp(self.logf[code, k] + self.slope[code, k] * (v - self.rv[k]))
+
+    def kvco(self, code, v):
+        v = min(max(v, 0.0), self.vdd)
+        k = int(self._seg(v))
+        return float(self.f(code, v) * self.slope[code, k])
+
+    def pump(self, v):
+        # Hold the end values outside the pump's points.
+        return tuple(float(np.interp(v, self.pv, a))
+                     for a in (self.i_up, self.i_dn, self.leak, self.off_leak))
+
+    def lock_v(self, code, f_target):
+        # Invert the monotonic log-linear curve, end segments extrapolated.
+        lf = math.log(f_target)
+        row, sl = self.logf[code], self.slope[code]
+        k = int(np.clip(np.searchsorted(row, lf, side="right") - 1, 0, len(self.rv) - 2))
+        if np.any(np.diff(row) <= 0):
+            raise ValueError(f"ring.f_hz[{code}]: not rising with VCTRL")
+        return float(self.rv[k] + (lf - row[k]) / sl[k])
+
+
+def _tables(params):
+    return params if isinstance(params, Tables) else Tables(_params.check(params))
+
+
+def f_vco(params, code, v):
+    """VCO frequency (Hz) at a band code and VCTRL."""
+    return float(_tables(params).f(_check_code(code), v))
+
+
+def kvco(params, code, v):
+    """Kvco (Hz/V): slope of the interpolated curve."""
+    return _tables(params).kvco(_check_code(code), v)
+
+
+def lock_vctrl(params, code, n):
+    """VCTRL at which band `code` runs at N·f_ref."""
+    t = _tables(params)
+    return t.lock_v(_check_code(code), check_n(n) * t.p["f_ref_hz"])
+
+
+def open_loop(params, code, v, f_hz):
+    """Open-loop gain G(j2πf), the loop locked at VCTRL v."""
+    t = _tables(params)
+    code = _check_code(code)
+    p = t.p
+    flt = p["filter"]
+    r, c1, c2 = flt["r_ohm"], flt["c1_f"], flt["c2_f"]
+    i_up, i_dn, _, _ = t.pump(v)
+    icp = 0.5 * (i_up + i_dn)
+    n_eff = t.f(code, v) / p["f_ref_hz"]
+    s = 2j * np.pi * np.asarray(f_hz, dtype=float)
+    z = (r + 1 / (s * c1)) / (1 + s * c2 * (r + 1 / (s * c1)))
+    # Pump gain Icp/(2π) A/rad, oscillator 2π·Kvco rad/s/V.
+    return icp / (2 * np.pi) * z * 2 * np.pi * t.kvco(code, v) / (s * n_eff) \
+        * np.exp(-s / (2 * p["f_ref_hz"]))
+
+
+def _phase_deg(params, code, v, f_hz):
+    # Z of a passive network lies in -90..0 degrees: no unwrapping needed.
+    t = _tables(params)
+    g = open_loop(t, code, v, f_hz)
+    delay = np.exp(-2j * np.pi * np.asarray(f_hz) / (2 * t.p["f_ref_hz"]))
+    return np.degrees(np.angle(g / delay * 1j) - np.pi / 2
+                      - np.pi * np.asarray(f_hz) / t.p["f_ref_hz"])
+
+
+def bandwidth_pm(params, code, v):
+    """Unity-gain frequency (Hz) and phase margin (degrees) at VCTRL v."""
+    t = _tables(params)
+    f_nyq = t.p["f_ref_hz"] / 2
+    # Scan a log grid, then bisect the highest crossing on log f.
+    grid = np.logspace(3, math.log10(f_nyq), 400)
+    mag = np.log(np.abs(open_loop(t, code, v, grid)))
+    above = np.nonzero((mag[:-1] > 0) & (mag[1:] <= 0))[0]
+    if mag[0] <= 0 or len(above) == 0:
+        raise ValueError(f"code {code}, {v:.3f} V: no unity-gain crossing in 1 kHz..{f_nyq:.3g} Hz")
+    lo, hi = math.log(grid[above[-1]]), math.log(grid[above[-1] + 1])
+    for _ in range(60):
+        mid = 0.5 * (lo + hi)
+        if np.log(abs(open_loop(t, code, v, math.exp(mid)))) > 0:
+            lo = mid
+        else:
+            hi = mid
+    fc = math.exp(0.5 * (lo + hi))
+    return fc, 180.0 + float(_phase_deg(t, code, v, fc))
+
+
+class Plant:
+    """The loop's analog part, one reference period a call."""
+
+    def __init__(self, params, seed=1):
+        self.tab = _tables(params)
+        self.rng = np.random.default_rng(seed)
+        self.t_s = 0.0
+        self.vctrl_v = 0.0
+        self.vc1_v = 0.0
+        self.phase = float(self.rng.random())   # VCO cycles, arbitrary at power-up
+        self.ring_on_at = None
+        self.next_div = None                    # VCO phase of the next DIV rising edge
+        self.up = self.dn = False
+        self.up_t = self.dn_t = None
+        self.reset_at = None
+        self.phase_error_s = math.nan
+        self.f_vco_hz = 0.0
+        self.compared = None                    # list of (REF, DIV) edge times when recording
+        self._ref_at = 0.0                      # REF edge within the period (moved only by step_response)
+        self._vco_en = False
+        self._div_rstn = False
+        self._pair_new = False
+
+    # Read every figure through the tables, so that a bench may swap them mid-run.
+    @property
+    def p(self):
+        return self.tab.p
+
+    @property
+    def T(self):
+        return 1.0 / self.tab.p["f_ref_hz"]
+
+    @property
+    def c1(self):
+        return self.tab.p["filter"]["c1_f"]
+
+    @property
+    def c2(self):
+        return self.tab.p["filter"]["c2_f"]
+
+    @property
+    def tau(self):
+        flt = self.tab.p["filter"]
+        return flt["r_ohm"] * flt["c1_f"] * flt["c2_f"] / (flt["c1_f"] + flt["c2_f"])
+
+    # Filter: Q = C1·V1 + C2·V rises linearly, D = V - V1 relaxes with tau.
+    def _path(self, ts, i_node, i_c1, iso):
+        v0, v10 = self.vctrl_v, self.vc1_v
+        c1, c2 = self.c1, self.c2
+        if iso:
+            return v0 + i_node * ts / c2, v10 + i_c1 * ts / c1
+        q = c1 * v10 + c2 * v0 + (i_node + i_c1) * ts
+        d_inf = self.tau * (i_node / c2 - i_c1 / c1)
+        d = d_inf + (v0 - v10 - d_inf) * np.exp(-ts / self.tau)
+        return (q + c1 * d) / (c1 + c2), (q - c2 * d) / (c1 + c2)
+
+    def _advance(self, t_a, t_b, code, drive, target):
+        """Move the state from t_a to at most t_b; return the DIV crossing time or None."""
+        dt = t_b - t_a
+        ring = self.ring_on_at is not None and t_a >= self.ring_on_at
+        hold, i_node, i_c1, iso = drive
+        if hold is not None:
+            f0 = float(self.tab.f(code, hold)) if ring else 0.0
+            t_c = None
+            if ring and target is not None:
+                need = target - self.phase
+                if need < f0 * dt or need <= 0:
+                    t_c = t_a + max(need, 0.0) / f0
+                    if t_c >= t_b and need > 0:
+                        t_c = None
+            if t_c is not None:
+                self.phase = target
+            else:
+                self.phase += f0 * (t_b - t_a)
+                if target is not None and ring:
+                    self.phase = min(self.phase, target - GUARD)
+            self.vctrl_v = self.vc1_v = hold
+            self.f_vco_hz = f0
+            return t_c
+        ts = np.linspace(0.0, max(dt, 0.0), SUBSTEPS + 1)
+        vs, v1s = self._path(ts, i_node, i_c1, iso)
+        if not ring:
+            self.vctrl_v, self.vc1_v = self._clamp(vs[-1]), self._clamp(v1s[-1])
+            self.f_vco_hz = 0.0
+            return None
+        fs = self.tab.f(code, vs)
+        h = ts[1] - ts[0]
+        cum = np.concatenate(([0.0], np.cumsum(0.5 * h * (fs[:-1] + fs[1:]))))
+        t_c = None
+        if target is not None and (target - self.phase < cum[-1] or target <= self.phase):
+            need = max(target - self.phase, 0.0)
+            k = int(np.searchsorted(cum, need, side="left"))
+            k = min(max(k, 1), SUBSTEPS)
+            # Solve the quadratic phase of a linear f inside sub-step k.
+            fa, fb, rest = fs[k - 1], fs[k], need - cum[k - 1]
+            a = 0.5 * (fb - fa) / h if h > 0 else 0.0
+            if abs(a) * h * h < 1e-12 * max(fa * h, 1e-30):
+                tau = rest / fa
+            else:
+                tau = (-fa + math.sqrt(max(fa * fa + 4 * a * rest, 0.0))) / (2 * a)
+            t_c = t_a + ts[k - 1] + min(max(tau, 0.0), h)
+        if t_c is not None and (t_c < t_b or need == 0):
+            v, v1 = self._path(np.array([t_c - t_a]), i_node, i_c1, iso)
+            self.vctrl_v, self.vc1_v = self._clamp(v[0]), self._clamp(v1[0])
+            self.phase = target
+            self.f_vco_hz = float(self.tab.f(code, self.vctrl_v))
+            return t_c
+        self.phase += cum[-1]
+        if target is not None:
+            self.phase = min(self.phase, target - GUARD)
+        self.vctrl_v, self.vc1_v = self._clamp(vs[-1]), self._clamp(v1s[-1])
+        self.f_vco_hz = float(fs[-1])
+        return None
+
+    def _clamp(self, v):
+        return min(max(float(v), 0.0), self.tab.vdd)
+
+    def _drive(self, cp_en, vc_set, c1_iso):
+        if vc_set:
+            return (self.p["vc_set_v"], 0.0, 0.0, False)
+        i_up, i_dn, leak, off = self.tab.pump(self.vctrl_v)
+        i = leak + (i_up if self.up else 0.0) - (i_dn if self.dn else 0.0) if cp_en else off
+        i_c1 = self.p["filter"]["c1_iso_leak_a"] if c1_iso else 0.0
+        return (None, i, i_c1, bool(c1_iso))
+
+    def _compare(self, t):
+        # Both flip-flops set: record the pair, reset after the delay.
+        self.reset_at = t + self.p["pfd"]["reset_s"]
+        self.phase_error_s = float(self.dn_t - self.up_t)
+        self._pair_new = True
+        if self.compared is not None:
+            self.compared.append((self.up_t, self.dn_t))
+
+    def ref_cycle(self, band, n, vco_en, cp_en, div_rstn, vc_set, c1_iso):
+        """One REF period; return (DIV rising edges in [0, T), PHERR at REF's falling edge)."""
+        code = _check_code(band)
+        n = check_n(n)
+        T, t0 = self.T, self.t_s
+        t_end = t0 + T
+        if vco_en and not self._vco_en:
+            self.ring_on_at = t0 + self.p["ring"]["start_s"]
+        elif not vco_en:
+            self.ring_on_at = None
+        release = None
+        if not div_rstn:
+            self.next_div = None
+            self.up = self.dn = False
+            self.reset_at = None
+        elif not self._div_rstn:
+            release = t0 + T / 2
+        self._vco_en, self._div_rstn = bool(vco_en), bool(div_rstn)
+        fixed = {"ref": t0 + self._ref_at, "sample": t0 + (self._ref_at + T / 2) % T}
+        if release is not None:
+            fixed["release"] = release
+        if self.ring_on_at is not None and t0 < self.ring_on_at < t_end:
+            fixed["ring"] = self.ring_on_at
+        rises, pherr = [], False
+        t = t0
+        while True:
+            cands = dict(fixed)
+            if self.reset_at is not None and self.reset_at < t_end:
+                cands["reset"] = max(self.reset_at, t)
+            cands["end"] = t_end
+            # Same-time events go REF, release, reset, sample, ring, end.
+            order = ("ref", "release", "reset", "sample", "ring", "end")
+            kind = min(cands, key=lambda k: (cands[k], order.index(k)))
+            t_n = cands[kind]
+            drive = self._drive(cp_en, vc_set, c1_iso)
+            t_c = self._advance(t, t_n, code, drive, self.next_div)
+            if t_c is not None:
+                t = t_c
+                rises.append(float(t - t0))
+                self.next_div += n
+                if self.reset_at is None and not self.dn:
+                    self.dn, self.dn_t = True, t
+                    if self.up:
+                        self._compare(t)
+                continue
+            t = t_n
+            if kind == "end":
+                break
+            fixed.pop(kind, None)
+            if kind == "reset":
+                self.up = self.dn = False
+                self.reset_at = None
+            elif kind == "release":
+                self.next_div = self.phase + self.p["divider"]["first_edge_vco_cycles"]
+            elif kind == "ref":
+                if self.next_div is not None and self.reset_at is None and not self.up:
+                    self.up, self.up_t = True, t
+                    if self.dn:
+                        self._compare(t)
+            elif kind == "sample":
+                pherr = self._pherr(t)
+        self.t_s = t_end
+        return rises, pherr
+
+    def _pherr(self, t):
+        thr = self.p["lockwin"]["threshold_s"]
+        if self.next_div is None:
+            return False
+        if self.up != self.dn:
+            return bool(t - (self.up_t if self.up else self.dn_t) > thr)
+        if self._pair_new:
+            self._pair_new = False
+            return bool(abs(self.phase_error_s) > thr)
+        return False
+
+
+def _locked_plant(params, code, v0, n):
+    """A plant in lock at VCTRL v0: DIV and REF edges together at mid-period."""
+    pl = Plant(params)
+    pl.vctrl_v = pl.vc1_v = float(v0)
+    pl.ring_on_at = -1.0
+    pl._vco_en = pl._div_rstn = True
+    pl._ref_at = pl.T / 2
+    pl.phase = 0.0
+    pl.next_div = float(pl.tab.f(code, v0)) * pl.T / 2
+    pl.compared = []
+    return pl
+
+
+def step_response(params, code, v0, n, step_s, cycles, settle=0):
+    """Phase error (DIV − REF, s) per compared REF edge after REF moves later by step_s."""
+    code, n = _check_code(code), check_n(n)
+    pl = _locked_plant(params, code, v0, n)
+    if abs(step_s) >= pl.T / 2:
+        raise ValueError(f"step {step_s} s: must be under half a reference period")
+    for _ in range(settle):
+        pl.ref_cycle(code, n, 1, 1, 1, 0, 0)
+    start = len(pl.compared)
+    pl._ref_at += step_s
+    for _ in range(cycles + 4):
+        if len(pl.compared) - start >= cycles:
+            break
+        pl.ref_cycle(code, n, 1, 1, 1, 0, 0)
+    err = [d - r for r, d in pl.compared[start:start + cycles]]
+    return np.array(err + [math.nan] * (cycles - len(err)))
+
+
+def settle_time(pairs, t_from, limit=SETTLED_S):
+    """Time from t_from to the last compared edge outside the limit; inf if none settle."""
+    if not pairs:
+        return math.inf
+    errs = [(r, abs(d - r)) for r, d in pairs if r >= t_from]
+    if not errs or errs[-1][1] > limit:
+        return math.inf
+    last_bad = t_from
+    for r, e in errs:
+        if e > limit:
+            last_bad = r
+    later = [r for r, _ in errs if r > last_bad]
+    return (later[0] if later else math.inf) - t_from
+
+
+def coldlock_us(params, n, consts=None, max_cycles=20000, hold=200):
+    """From reset, through the band search, to a phase error within 100 ps (µs)."""
+    try:
+        from . import bandsearch
+    except ImportError:
+        import bandsearch
+    t = _tables(params)
+    n = check_n(n)
+    pl = Plant(t)
+    pl.compared = []
+    ctl = bandsearch.Controller(n, consts)
+    return _run_to_lock(pl, ctl, 0.0, max_cycles, hold)
+
+
+def _run_to_lock(pl, ctl, t_from, max_cycles, hold):
+    since = None
+    for _ in range(max_cycles):
+        out = ctl.outputs()
+        rises, pherr = pl.ref_cycle(ctl.band, ctl.n, **out)
+        ctl.clock(len(rises), pherr)
+        if ctl.search_failed:
+            return math.inf
+        since = (since or 0) + 1 if ctl.locked else None
+        if since is not None and since >= hold:
+            ts = settle_time(pl.compared, t_from)
+            if math.isfinite(ts):
+                return ts * 1e6
+    return math.inf
+
+
+def relock_us(params, n, consts=None, standby_s=100e-6, max_cycles=20000, hold=200):
+    """After standby_s of standby, wake as the logic does; time to 100 ps (µs)."""
+    try:
+        from . import bandsearch
+    except ImportError:
+        import bandsearch
+    t = _tables(params)
+    n = check_n(n)
+    pl = Plant(t)
+    pl.compared = []
+    ctl = bandsearch.Controller(n, consts)
+    if not math.isfinite(_run_to_lock(pl, ctl, 0.0, max_cycles, hold)):
+        return math.inf
+    ctl.standby = True
+    for _ in range(int(round(standby_s / pl.T))):
+        rises, pherr = pl.ref_cycle(ctl.band, ctl.n, **ctl.outputs())
+        ctl.clock(len(rises), pherr)
+    ctl.standby = False
+    t_wake = pl.t_s
+    return _run_to_lock(pl, ctl, t_wake, max_cycles, hold)

@@ -1,0 +1,18 @@
+// PLL control constants
+`timescale 1ns / 1ps
+package ctrl_pkg;
+  localparam int W = 64;
+  localparam int SETTLE = 8;
+  localparam int DEAD = 16;
+  localparam int FAIL_TOL = 12;
+  localparam int K = 32;
+  localparam int L = 4;
+  localparam int LOCK_TIMEOUT = 1024;
+  localparam int BIAS_SETTLE = 16;
+  localparam int WAKE = 8;
+  localparam int N_MIN = 16;
+  localparam int N_MAX = 24;
+  localparam int N_RESET = 20;
+  localparam int COUNT_BITS = 8;
+  localparam int ACTIVITY_BIT = 2;
+endpackage

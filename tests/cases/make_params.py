@@ -1,0 +1,52 @@
+"""Per-corner parameter files."""
+import os
+import subprocess
+import sys
+
+ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import params  # noqa: E402
+
+CORNERS = ("tt", "slow", "fast")
+HERE = os.path.relpath(os.path.abspath(__file__), ROOT)
+
+
+def fail(msg):
+    print(f"make_params: {msg}", file=sys.stderr)
+    sys.exit(1)
+
+
+def find_one(top, name):
+    hits = [os.path.join(d, name) for d, _, files in os.walk(top) if name in files]
+    if len(hits) != 1:
+        fail(f"{top}: expected one {name}, found {len(hits)}: {hits}")
+    return hits[0]
+
+
+def main():
+    os.chdir(ROOT)
+    for corner in CORNERS:
+        out = os.path.join("build", "params", corner)
+        cmd = ["signoff", "sim", "signoff/pll.toml", "model", "--corner", corner, "--out", out]
+        print(f"make_params: {corner}: {' '.join(cmd)}", flush=True)
+        # Run the model bench at the corner.
+        rc = subprocess.run(cmd).returncode
+        if rc != 0:
+            fail(f"{corner}: signoff sim exited {rc}")
+        # Check, stamp and copy its parameter file.
+        src = find_one(out, "params.json")
+        try:
+            p = params.load(src)
+        except params.ParamsError as e:
+            fail(f"{corner}: {src}: {e}")
+        if p["corner"] != corner:
+            fail(f"{corner}: {src} says corner {p['corner']!r}")
+        p["generated_by"] = f"{HERE}: {' '.join(cmd)}"
+        dst = os.path.join("tests", "cases", f"params_{corner}.json")
+        params.save(p, dst)
+        print(f"make_params: {corner}: wrote {dst}", flush=True)
+    print("make_params: done")
+
+
+if __name__ == "__main__":
+    main()

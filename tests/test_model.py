@@ -1,0 +1,388 @@
+"""Loop model known answers."""
+import copy
+import json
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "model"))
+import bandsearch  # noqa: E402
+import drift  # noqa: E402
+import loop  # noqa: E402
+import params  # noqa: E402
+
+KNOWN = os.path.join(HERE, "cases", "params_known.json")
+CONSTS = dict(W=64, SETTLE=8, DEAD=16, FAIL_TOL=12, K=32, L=4, LOCK_TIMEOUT=1024,
+              BIAS_SETTLE=16, WAKE=8)
+PKG_TEXT = """
+package ctrl_pkg;
+  localparam int W = 64;            // count window
+  localparam int SETTLE = 8;
+  localparam int DEAD = 16;
+  localparam int FAIL_TOL = 12;
+  localparam int K = 32;
+  localparam int L = 4;
+  localparam int LOCK_TIMEOUT = 1_024;
+  localparam int BIAS_SETTLE = 16;
+  localparam int WAKE = 8;
+endpackage
+"""
+
+
+@pytest.fixture
+def known():
+    return params.load(KNOWN)
+
+
+def bands(p, top_hz, ratios):
+    # Set each code's frequency at 0.9 V, keeping Kvco/f = 0.25 /V.
+    q = copy.deepcopy(p)
+    f = top_hz
+    for c in range(16):
+        q["ring"]["f_hz"][c] = [f * math.exp(0.25 * (v - 0.9)) for v in q["ring"]["v_v"]]
+        f *= ratios.get(c, 0.94)
+    return q
+
+
+# Parameter file
+
+def test_load_known(known):
+    assert known["filter"]["c1_f"] == 24e-12
+    assert len(known["ring"]["f_hz"]) == 16
+
+
+def test_flat_keys_nest(tmp_path, known):
+    flat = {k: v for k, v in known.items() if not isinstance(v, dict)}
+    for top in ("ring", "pump", "pfd", "filter", "divider", "lockwin"):
+        for k, v in known[top].items():
+            flat[f"{top}.{k}"] = v
+    path = tmp_path / "flat.json"
+    path.write_text(json.dumps(flat))
+    assert params.load(str(path)) == params.check(known)
+
+
+@pytest.mark.parametrize("edit, key", [
+    (lambda p: p["filter"].pop("c2_f"), "filter.c2_f"),
+    (lambda p: p.pop("vc_set_v"), "vc_set_v"),
+    (lambda p: p["pump"]["i_dn_a"].pop(), "pump.i_dn_a"),
+    (lambda p: p["ring"]["f_hz"].pop(), "ring.f_hz"),
+    (lambda p: p["ring"]["f_hz"][7].append(1e9), "ring.f_hz[7]"),
+    (lambda p: p["pump"]["i_up_a"].__setitem__(3, float("nan")), "pump.i_up_a[3]"),
+    (lambda p: p["pfd"].__setitem__("reset_s", float("inf")), "pfd.reset_s"),
+    (lambda p: p["lockwin"].__setitem__("threshold_s", "0.7n"), "lockwin.threshold_s"),
+    (lambda p: p["ring"]["v_v"].__setitem__(3, 0.65), "ring.v_v: not ascending"),
+    (lambda p: p["pump"].__setitem__("v_v", [0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3, 1.4]),
+     "pump.v_v"),
+])
+def test_bad_file_names_key(tmp_path, known, edit, key):
+    p = copy.deepcopy(known)
+    edit(p)
+    path = tmp_path / "bad.json"
+    path.write_text(json.dumps(p))
+    with pytest.raises(params.ParamsError, match=r"^" + key.replace("[", r"\[").replace("]", r"\]")):
+        params.load(str(path))
+
+
+def test_missing_and_garbled_file(tmp_path):
+    with pytest.raises(params.ParamsError, match="no such file"):
+        params.load(str(tmp_path / "none.json"))
+    bad = tmp_path / "garbled.json"
+    bad.write_text('{"corner": "tt", "vdd_v": 1.8,')
+    with pytest.raises(params.ParamsError, match="not JSON"):
+        params.load(str(bad))
+
+
+def test_save_round_trip(tmp_path, known):
+    path = tmp_path / "out.json"
+    params.save(known, str(path))
+    assert params.load(str(path)) == known
+
+
+# Open loop
+
+def test_phase_margin_hand_worked(known):
+    # R = 20 k, C1 = 24 p, C2 = 0.8 p: wz = 1/(R C1) = 2.0833e6 rad/s,
+    # wp = (C1 + C2)/(R C1 C2) = 6.4583e7 rad/s. Target fc = 2 MHz, w = 1.2566e7 rad/s:
+    # w/wz = 6.0319, w/wp = 0.19458. |Z| = sqrt(1 + 6.0319^2) / (w (C1 + C2) sqrt(1 + 0.19458^2))
+    # = 6.1142 / (3.1165e-4 * 1.01875) = 19258 ohm. |G| = Icp Kvco |Z| / (w N) = 1 with
+    # Kvco = 0.25 /V * 1 GHz and N = 20 gives Icp = 52.20 uA (the file's current).
+    # PM = atan(6.0319) - atan(0.19458) - 180 * fc / f_ref = 80.587 - 11.011 - 7.200 = 62.376 deg.
+    # Without the delay it would be 69.576; Icp twice as large moves fc to about 3.6 MHz.
+    fc, pm = loop.bandwidth_pm(known, 0, 0.9)
+    assert fc == pytest.approx(2.000e6, rel=1e-3)
+    assert pm == pytest.approx(62.376, abs=0.02)
+
+
+def test_architecture_margins(known):
+    # f_z = fc/6 and C1/C2 = 30 from the architecture's section "Loop": about 64 deg at
+    # 1.3 MHz and 57 deg at 3 MHz with the delay (continuous 69.6 deg less 180 fc / f_ref).
+    for fc_target, pm_expect in ((1.3e6, 69.576 - 4.68), (3.0e6, 69.576 - 10.8)):
+        q = copy.deepcopy(known)
+        scale = 2e6 / fc_target
+        q["filter"]["c1_f"] *= scale
+        q["filter"]["c2_f"] *= scale
+        q["pump"]["i_up_a"] = [i / scale for i in q["pump"]["i_up_a"]]
+        q["pump"]["i_dn_a"] = [i / scale for i in q["pump"]["i_dn_a"]]
+        fc, pm = loop.bandwidth_pm(q, 0, 0.9)
+        assert fc == pytest.approx(fc_target, rel=2e-3)
+        assert pm == pytest.approx(pm_expect, abs=0.05)
+
+
+def test_kvco_and_interpolation(known):
+    assert loop.f_vco(known, 0, 0.9) == pytest.approx(1e9, rel=1e-6)
+    assert loop.kvco(known, 0, 0.9) == pytest.approx(0.25e9, rel=1e-5)
+    assert loop.kvco(known, 0, 1.3) == pytest.approx(0.25 * 1.105171e9, rel=2e-3)
+    # End segment extrapolated below the window.
+    assert loop.f_vco(known, 0, 0.3) == pytest.approx(1e9 * math.exp(-0.15), rel=1e-5)
+    assert loop.lock_vctrl(known, 1, 20) == pytest.approx(0.9 + math.log(1 / 0.94) / 0.25,
+                                                           abs=1e-4)
+
+
+# Time-step loop
+
+def test_step_against_second_order(known):
+    # C2 = C1/1000 and fn = 150 kHz << f_ref: the continuous type-2 loop holds.
+    # wn^2 = Icp Kvco / (N C1), zeta = R C1 wn / 2; REF late by d gives
+    # e(t) = -d exp(-zeta wn t) (cos wd t - zeta wn / wd sin wd t).
+    q = copy.deepcopy(known)
+    c1, zeta, wn = 24e-12, 0.8, 2 * math.pi * 150e3
+    icp = wn ** 2 * 20 * c1 / 0.25e9
+    q["filter"].update(c1_f=c1, c2_f=c1 / 1000, r_ohm=2 * zeta / (c1 * wn))
+    q["pump"]["i_up_a"] = [icp] * 9
+    q["pump"]["i_dn_a"] = [icp] * 9
+    d = 200e-12
+    e = loop.step_response(q, 0, 0.9, 20, d, 600)
+    t = np.arange(600) / 50e6
+    wd = wn * math.sqrt(1 - zeta ** 2)
+    ref = -d * np.exp(-zeta * wn * t) * (np.cos(wd * t) - zeta * wn / wd * np.sin(wd * t))
+    assert e[0] == pytest.approx(-d, abs=1e-13)
+    assert np.max(np.abs(e - ref)) < 0.025 * d   # 1.1% here; twice the pump gives 28%
+    assert np.abs(e[-50:]).max() < 0.01 * d
+
+
+@pytest.mark.parametrize("up, dn", [(1.05, 0.95), (0.95, 1.05)])
+def test_static_phase_error(known, up, dn):
+    # In lock the net charge is zero: i_up (t_r + e) = i_dn t_r when DIV lags by e, so
+    # e = t_r (i_dn - i_up) / i_up, and DIV leads by t_r (i_up - i_dn) / i_dn otherwise:
+    # -36.3 ps for up 1.05, dn 0.95 and +36.3 ps for the swap (t_r = 345 ps).
+    q = copy.deepcopy(known)
+    q["pump"]["i_up_a"] = [52.2e-6 * up] * 9
+    q["pump"]["i_dn_a"] = [52.2e-6 * dn] * 9
+    e = loop.step_response(q, 0, 0.9, 20, 0.0, 400)
+    t_r = 345e-12
+    expect = t_r * (dn - up) / min(up, dn)
+    assert abs(expect) == pytest.approx(36.3e-12, abs=0.1e-12)
+    assert e[-1] == pytest.approx(expect, abs=0.5e-12)
+
+
+def test_plant_divides_by_n(known):
+    # Held at 0.9 V on code 0 (1 GHz): N = 20 gives one DIV edge a period,
+    # N = 16 gives 1.25: 80 edges in 64 periods.
+    pl = loop.Plant(known)
+    counts = {}
+    for n in (20, 16):
+        pl = loop.Plant(known)
+        edges = 0
+        for k in range(16 + 64):
+            rises, _ = pl.ref_cycle(0, n, 1, 0, 1, 1, 0)
+            if k >= 16:
+                edges += len(rises)
+            assert all(0 <= r < pl.T for r in rises)
+        counts[n] = edges
+    assert counts[20] == 64
+    assert counts[16] == 80
+
+
+def test_pherr_follows_threshold(known):
+    # DIV moved by lag from lock; the loop pulls about a third of it back in a period,
+    # so 1.5 ns stays over the 0.7 ns threshold for the second period and 0.3 ns under it.
+    for lag, want in ((1.5e-9, True), (-1.5e-9, True), (0.3e-9, False), (-0.3e-9, False)):
+        pl = loop._locked_plant(known, 0, 0.9, 20)
+        pl._ref_at -= lag
+        pl.ref_cycle(0, 20, 1, 1, 1, 0, 0)
+        # The UP or DN pulse moves the edge a little before it arrives.
+        assert pl.phase_error_s == pytest.approx(lag, rel=0.03)
+        _, pherr = pl.ref_cycle(0, 20, 1, 1, 1, 0, 0)
+        assert pherr is want, lag
+        assert pherr == (abs(pl.phase_error_s) > 0.7e-9)
+
+
+def test_n_outside_range_refused(known):
+    for n in (15, 25):
+        with pytest.raises(ValueError, match="refused"):
+            loop.check_n(n)
+        with pytest.raises(ValueError, match="refused"):
+            loop.Plant(known).ref_cycle(0, n, 1, 0, 1, 1, 0)
+        with pytest.raises(ValueError, match="refused"):
+            loop.coldlock_us(known, n, CONSTS)
+    ctl = bandsearch.Controller(20, CONSTS)
+    assert ctl.write_n(25) is False
+    for _ in range(3):
+        ctl.clock(0, False)
+    assert ctl.n == 20 and ctl.error
+    assert ctl.write_n(16) is True
+    ctl.clock(0, False)
+    assert ctl.n == 16 and not ctl.error
+
+
+# Band search
+
+def search(p, n):
+    pl = loop.Plant(p)
+    ctl = bandsearch.Controller(n, CONSTS)
+    for _ in range(2000):
+        rises, pherr = pl.ref_cycle(ctl.band, ctl.n, **ctl.outputs())
+        ctl.clock(len(rises), pherr)
+        if ctl.search_failed or ctl.state not in ("BIASING", "SEARCHING"):
+            break
+    return ctl
+
+
+@pytest.mark.parametrize("dev3, dev4, pick", [(+0.5, -4.5, 3), (+4.5, -1.5, 4)])
+def test_search_picks_nearer(known, dev3, dev4, pick):
+    # Codes 3 and 4 bracket 1 GHz (N = 20) at VC_SET; their counts sit about dev from W.
+    top = 1e9 * (1 + dev3 / 64) / 0.94 ** 3
+    p = bands(known, top, {3: (1 + dev4 / 64) / (1 + dev3 / 64)})
+    ctl = search(p, 20)
+    assert not ctl.search_failed
+    assert ctl.band == pick
+    # Binary steps 8, 4, 2, 3 keep a trial whose count is W or more; then 3 and 4.
+    assert [c for c, _ in ctl.log] == [8, 4, 2, 3, 3, 4]
+    counts = dict(ctl.log[-2:])
+    assert counts[3] - 64 in ((0, 1) if dev3 < 1 else (4, 5))
+
+
+def test_search_tie_keeps_faster(known):
+    # Counts exactly W + 2 at code 3 and W - 2 at code 4 (whole DIV periods in the window).
+    p = bands(known, 1e9 * (66 / 64) / 0.94 ** 3, {3: 62 / 66})
+    ctl = search(p, 20)
+    assert ctl.log[-2:] == [(3, 66), (4, 62)]
+    assert ctl.band == 3 and not ctl.search_failed
+
+
+@pytest.mark.parametrize("rate, dead", [(0.0, True), (0.18, True), (0.4, False)])
+def test_dead_ring_fails_search(known, rate, dead):
+    # The logic hears the ring through bit 2 of the DIV count: a toggle every 4 DIV edges,
+    # so DIV under 4 / DEAD = 0.25 edges a REF period reads as dead in the first count;
+    # 0.4 is alive and fails later, on its count.
+    p = copy.deepcopy(known)
+    f = max(rate, 1e-9) * 20 * 50e6
+    p["ring"]["f_hz"] = [[f * (1 + 0.001 * k) for k in range(9)] for _ in range(16)]
+    ctl = search(p, 20)
+    assert ctl.search_failed
+    assert len(ctl.log) == (0 if dead else 6)
+
+
+def test_override_skips_search(known):
+    ctl = bandsearch.Controller(20, CONSTS, override=5)
+    pl = loop.Plant(known)
+    states = []
+    for _ in range(40):
+        rises, pherr = pl.ref_cycle(ctl.band, ctl.n, **ctl.outputs())
+        ctl.clock(len(rises), pherr)
+        states.append(ctl.state)
+    assert "SEARCHING" not in states and states[-1] == "TRACKING"
+    assert ctl.band == 5 and ctl.log == []
+
+
+@pytest.mark.parametrize("top_hz", [0.8e9, 3.0e9])
+def test_target_outside_bands_fails(known, top_hz):
+    # All bands under 1.2 GHz (N = 24) or over 0.8 GHz (N = 16).
+    p = bands(known, top_hz, {})
+    ctl = search(p, 24 if top_hz < 1e9 else 16)
+    assert ctl.search_failed
+
+
+@pytest.mark.parametrize("dev, fails", [(14.5, True), (10.5, False)])
+def test_fail_tolerance(known, dev, fails):
+    # Every band faster than 1 GHz: the search ends on code 15 alone, its count dev over W.
+    p = bands(known, 1e9 * (1 + dev / 64) / 0.94 ** 15, {})
+    ctl = search(p, 20)
+    assert [c for c, _ in ctl.log] == [8, 12, 14, 15, 15]
+    assert ctl.search_failed is fails
+    assert ctl.band == 15
+
+
+def test_excluded_code_never_chosen(known):
+    top = 1e9 * (1 + 0.5 / 64) / 0.94 ** 3
+    p = bands(known, top, {3: (1 - 4.5 / 64) / (1 + 0.5 / 64)})
+    pl = loop.Plant(p)
+    ctl = bandsearch.Controller(20, CONSTS)
+    ctl.excluded.add(3)
+    for _ in range(1000):
+        rises, pherr = pl.ref_cycle(ctl.band, ctl.n, **ctl.outputs())
+        ctl.clock(len(rises), pherr)
+        if ctl.state not in ("BIASING", "SEARCHING"):
+            break
+    assert ctl.band == 4 and not ctl.search_failed
+
+
+def test_constants_parse():
+    c = bandsearch.parse_constants(PKG_TEXT)
+    assert c == CONSTS
+    with pytest.raises(bandsearch.ConstantsError, match="DEAD"):
+        bandsearch.parse_constants(PKG_TEXT.replace("DEAD", "DEAF"))
+    with pytest.raises(bandsearch.ConstantsError, match="K"):
+        bandsearch.parse_constants(PKG_TEXT.replace("K = 32", "K = 4*8"))
+    with pytest.raises(bandsearch.ConstantsError, match="no such file"):
+        bandsearch.read_constants("/nonexistent/ctrl_pkg.sv")
+
+
+def test_cold_lock_and_relock(known):
+    # The logic's own timing, period by period: 2 reset-synchroniser edges and 16 of bias
+    # settle; six counts, each TRY 1, SETTLE 8, start and arm 2, W 64, the drain (three DIV
+    # edges through the gate's flops, then two REF flops) 5 or 6 by the DIV edge's phase, done 1,
+    # judge 1: 82 or 83; then the found flag, the close and the release period. The known
+    # case's first DIV edge (10 VCO cycles after release at T/2) meets the first compared REF
+    # edge: 18 + 2 * 83 + 4 * 82 + 3 = 515 periods, 10.30 us.
+    cold = loop.coldlock_us(known, 20, CONSTS)
+    assert cold == pytest.approx(10.30, abs=0.01)
+    # PHERR is low from the close period (513); through two flops the detector sees it from
+    # period 515, and K - 1 = 31 clocks later the flag sets, at the clock that ends 546.
+    pl, ctl = loop.Plant(known), bandsearch.Controller(20, CONSTS)
+    for k in range(600):
+        rises, pherr = pl.ref_cycle(ctl.band, ctl.n, **ctl.outputs())
+        ctl.clock(len(rises), pherr)
+        if ctl.locked:
+            break
+    assert k == 546
+    assert loop.relock_us(known, 20, CONSTS) < 2.0
+
+
+def test_standby_droop(known):
+    # 100 periods (2 us) isolated: C1 moves by i t / C1, VCTRL on C2 by i_off t / C2.
+    p = copy.deepcopy(known)
+    p["filter"]["c1_iso_leak_a"] = -24e-9
+    p["pump"]["off_leak_a"] = [0.8e-9] * 9
+    pl = loop._locked_plant(p, 0, 0.9, 20)
+    for _ in range(100):
+        rises, pherr = pl.ref_cycle(0, 20, 0, 0, 0, 0, 1)
+        assert rises == [] and pherr is False
+    assert pl.vc1_v == pytest.approx(0.9 - 2e-3, abs=1e-9)
+    assert pl.vctrl_v == pytest.approx(0.9 + 2e-3, abs=1e-9)
+    assert pl.f_vco_hz == 0.0
+
+
+# Drift
+
+def test_drift_flags_window(known):
+    # The run condition 3% slower: lock voltages rise by ln(1/0.97)/0.25 = 0.122 V.
+    slow = copy.deepcopy(known)
+    slow["ring"]["f_hz"] = [[f * 0.97 for f in row] for row in known["ring"]["f_hz"]]
+    rows = drift.drift(known, slow, CONSTS)
+    assert [r["n"] for r in rows] == list(range(16, 25))
+    for r in rows:
+        assert r["v_run"] - r["v_cal"] == pytest.approx(math.log(1 / 0.97) / 0.25, abs=2e-3)
+        assert r["ok"] == (0.55 <= r["v_run"] <= 1.25)
+    # Back the other way the calibration's code 0 tops out at 1.07 GHz: N = 22 and 23 are
+    # counted on it and lock past 1.25 V, and N = 24 (count 51 or 52) fails its search.
+    rows_back = drift.drift(slow, known, CONSTS)
+    assert [r["ok"] for r in rows_back] == [True] * 6 + [False] * 3
+    for r in rows_back:
+        if r["code"] is None:
+            continue
+        assert r["v_run"] - r["v_cal"] == pytest.approx(-math.log(1 / 0.97) / 0.25, abs=2e-3)

@@ -1,0 +1,175 @@
+# Control logic
+
+The control logic brings the PLL up and keeps it locked. It waits for the bias, finds the
+oscillator band for the programmed N by counting divider edges, closes the loop, watches the
+lock window's flag, and powers the ring and pump down in standby. It is synthesisable
+SystemVerilog in `rtl/`, top `pll_ctrl`. Everything runs on REF (50 MHz) except one small counter
+clocked by DIV. Every flip-flop has an asynchronous reset.
+
+| module | file | what it does |
+|---|---|---|
+| `pll_ctrl` | `rtl/pll_ctrl.sv` | the top: wires the blocks below |
+| `seq` | `rtl/seq.sv` | the sequencer: states, analog controls, lock time-out, standby and wake |
+| `bandsearch` | `rtl/bandsearch.sv` | binary search, nearest of two, dead-ring rule, excluded codes |
+| `lockdet` | `rtl/lockdet.sv` | PHERR synchroniser, lock and loss of lock, the count check while locked |
+| `divcount` | `rtl/divcount.sv` | DIV edge counter (DIV domain) with its gate, handshake and activity flag |
+| `regs` | `rtl/regs.sv` | the register port |
+| `sync2`, `rstsync` | `rtl/sync2.sv`, `rtl/rstsync.sv` | two-flop synchroniser; reset synchroniser |
+| `ctrl_pkg` | `rtl/ctrl_pkg.sv` | every constant, once (the loop model reads this file) |
+
+## Normal operation
+After reset the logic runs on its own: it waits BIAS_SETTLE cycles, searches for the band of
+the N in its register (20 after reset), closes the loop and reports lock. To run at another N,
+you write it: the logic searches again and relocks. Status shows lock, a failed search, a refused
+N and the band in use.
+
+| state | code | VCO_EN | CP_EN | VC_SET | C1_ISO | DIV_RSTN | leaves when |
+|---|---|---|---|---|---|---|---|
+| BIASING | 0 | 0 | 0 | 1 | 0 | 0 | BIAS_SETTLE cycles after reset |
+| SEARCHING | 1 | 1 | 0 | 1 | 0 | 1 | the search keeps a band (CLOSING) or fails (FAILED) |
+| PRESETTING | 2 | 1 | 0 | 1 | 0 | 1 | SETTLE cycles with the override code (band override only) |
+| CLOSING | 3 | 1 | 1 | 0 | 0 | 0 | after one cycle: divider and PFD held in reset |
+| TRACKING | 4 | 1 | 1 | 0 | 0 | 1 | loss of lock or lock time-out (full search) |
+| FAILED | 5 | 1 | 0 | 1 | 0 | 1 | a write of N, a band override, or reset |
+| ASLEEP | 6 | 0 | 0 | 0 | 1 | 0 | STANDBY low |
+| WAKING | 7 | 1 | 0 | 0 | 1 | 0 | WAKE cycles after the ring starts |
+
+The analog controls are flip-flop outputs. DIV_RSTN comes from a flip-flop on REF's falling edge,
+so the divider and PFD leave reset together half a REF period after the state that releases
+them. STANDBY passes two flip-flops, so each change acts on the third REF rising edge.
+
+### Band search
+The search holds VCTRL at VC_SET and counts DIV's rising edges over W REF cycles, SETTLE cycles
+after each band change. At the target the count is W.
+
+1. Try bits 3 down to 0: the trial is the kept code with the bit set; a count of at least W keeps
+   the trial (the band runs at or above the target, so the search moves slower).
+2. Count at the kept code and at the next slower one (none after code 15). Keep the one whose
+   |count − W| is smaller; a tie keeps the faster code.
+3. Fail when the kept code's |count − W| exceeds FAIL_TOL: the target lies outside every band.
+
+A search takes six counts of about 82 REF cycles each, about 495 cycles (9.9 µs) in all; from
+reset the loop closes after about 510 cycles and reports lock after 556–599 (logic bench,
+provisional parameters).
+
+### Lock and loss of lock
+PHERR is asynchronous: it passes a two-flop synchroniser before anything uses it. The loop is
+locked after K cycles in a row with the synchronised flag low. Lock is lost after L cycles in a
+row with it high, or when a count taken every window while locked falls outside W ± 1. A burst of
+PHERR that the first flop samples on REF edge E clears the lock on edge E + L + 1.
+
+A loss of lock runs a full search, which may return the same code. If the loop closed on a
+searched code and did not lock within LOCK_TIMEOUT cycles, that code is excluded and the search
+runs again; an excluded code is never counted and counts as W + FAIL_TOL + 1. The search fails
+once no code near the target is left. A change of N clears the exclusions.
+
+### Changing N
+A write of N in 16..24 that changes it starts a full search on the edge that takes the write: the
+lock status clears on that edge and stays clear until the loop locks again. Rewriting the value
+in use changes nothing, except after a failed search, when it retries the search. Any other value
+is refused: N keeps its value and the error bit is set until the next accepted write.
+
+### Band override
+Writing the override register with its enable set skips the search: the code is loaded, VC_SET
+presets VCTRL for SETTLE cycles, and the loop closes. While the override is on, a loss of lock or
+a time-out only waits for lock again. Clearing the enable runs a full search.
+
+### Standby and wake
+STANDBY high (after bias settling) stops the ring and pump, isolates C1, holds the divider and
+PFD in reset and releases VC_SET; the bias stays on and the band and N are kept. When STANDBY
+falls the ring starts at once; WAKE cycles later C1 is reconnected and the pump enabled on the
+same REF edge, and DIV_RSTN rises on that period's falling edge. No search runs: the loop relocks
+on the held band. If no band was found before standby (a search was cut short, or N changed while
+asleep), waking runs a full search; after a failed search it wakes into FAILED.
+
+## Design review findings as built
+| finding | as built |
+|---|---|
+| R9, a search that cannot succeed | DIV-domain flip-flops reset asynchronously. A dead ring fails the search (rule below); a target outside every band fails it by FAIL_TOL. FAILED is a resting state: nothing hangs and nothing retries by itself. |
+| R13, N outside 16..24 | the whole 8-bit write is compared with 16..24 (48 is refused, not taken as 16); the old N is kept and the error bit set. |
+| R17, the DIV-domain counter | 14 flip-flops on DIV (gate synchroniser and its delay, an 8-bit saturating count, a 3-bit activity divider), timed for a 7 ns period. Crossings: the gate into DIV through two flops; the delayed gate and the activity bit back into REF through two flops each; the count bus is read only while static. |
+| R18, re-search after loss of lock | loss of lock excludes nothing; only a lock time-out after a search excludes the code closed on. |
+| R19, a new N | every change of N starts a full search, lock status cleared from the write's edge to the new lock. |
+| R20, PHERR asynchronous | two-flop synchroniser first; K and L count synchronised cycles. |
+| R24, the last step | the nearer of the two bracketing codes by \|count − W\| at VC_SET, so the kept code's lock voltage lies nearest the window's centre (VC_SET), with the most margin on both sides. |
+| R25, the dead-ring rule | the count handshake has no time-out. The ring is called dead after DEAD cycles of a count without a change of the synchronised activity bit, which toggles every 4 DIV edges: at 140 MHz (the fastest DIV) it toggles every 28.6 ns, so REF sees every change; at 15.4 MHz (N = 24 on the slow corner's slowest band at the window's low end, 370 MHz, below anything a search meets at VC_SET) it toggles every 13 REF cycles (14 with sampling), under DEAD = 16. The rule holds while every band runs above 320 MHz at VC_SET. |
+
+## Registers
+The port is synchronous to REF: set `wr_en`, `addr` and `wdata` for one REF cycle. `rdata` shows
+the register at `addr` at once. The registers take writes from the third REF rising edge after
+`rst_n` rises (the reset synchroniser); an earlier write is lost.
+
+| addr | name | bits | access | reset |
+|---|---|---|---|---|
+| 0 | N | [4:0] modulus, 16..24 | read, write | 20 |
+| 1 | OVERRIDE | [4] enable, [3:0] band code | read, write | 0 |
+| 2 | STATUS | [7:4] band, [3] standby, [2] N refused, [1] search failed, [0] locked | read | 0 |
+| 3 | STATE | [3:0] sequencer state (table above) | read | 0 |
+
+## Pins
+| pin | direction | width | function |
+|---|---|---|---|
+| ref_clk | in | 1 | REF, 50 MHz, the logic's clock |
+| div | in | 1 | DIV from the divider, asynchronous, up to about 140 MHz |
+| pherr | in | 1 | lock window flag, asynchronous |
+| rst_n | in | 1 | reset, low active, asynchronous assertion, synchronised release |
+| standby | in | 1 | high for standby, asynchronous |
+| wr_en, addr, wdata | in | 1, 2, 8 | register write |
+| rdata | out | 8 | register read |
+| band | out | 4 | BAND[3:0], code 0 the fastest |
+| n | out | 5 | N[4:0] |
+| vco_en, cp_en, vc_set, c1_iso | out | 1 each | VCO_EN, CP_EN, VC_SET, C1_ISO |
+| div_rstn | out | 1 | DIV_RSTN, changes on REF's falling edge |
+
+## Constants
+| name | value | meaning |
+|---|---|---|
+| W | 64 | count window, REF cycles |
+| SETTLE | 8 | REF cycles after a band change or VC_SET before a count |
+| DEAD | 16 | REF cycles of a count without DIV activity that call the ring dead |
+| FAIL_TOL | 12 | largest \|count − W\| of a kept code |
+| K | 32 | REF cycles with PHERR low for lock |
+| L | 4 | REF cycles with PHERR high for loss of lock |
+| LOCK_TIMEOUT | 1024 | REF cycles from closing without lock |
+| BIAS_SETTLE | 16 | REF cycles after reset before the search |
+| WAKE | 8 | REF cycles from VCO_EN to closing on wake |
+| N_MIN, N_MAX, N_RESET | 16, 24, 20 | N's range and its value after reset |
+| COUNT_BITS | 8 | width of a count (saturates at 255) |
+| ACTIVITY_BIT | 2 | bit of the DIV-domain divider that flags activity |
+
+## Verification
+`python3 tests/logic/run.py` (from the project's root) builds and runs both tests, prints each
+case as it goes, and ends with `failures`, `checks` and `reset_unknowns`. It takes about 15 s.
+`--params CORNER=FILE ...` names the parameter files; by default it takes
+`tests/cases/params_<corner>.json`, or the provisional file where none exists yet.
+
+The bench is cocotb on Icarus, closed around the loop model's plant (`model/loop.py`): at each REF
+rising edge it samples the logic's outputs, runs the plant for one period, drives DIV's edges and
+sets PHERR at REF's falling edge. Each case counts its checks; a failed check does not stop it.
+
+| case | what it checks | checks |
+|---|---|---|
+| cold lock, N = 16, 20, 24 at each corner | no failure, lock flag, the band the nearer of two by the plant's frequencies and the same as the model's copy of the search, phase error within 100 ps at the end, status, DIV_RSTN on the falling edge, N in range, lock clear outside tracking | 10 each |
+| dead ring | the search fails within BIAS_SETTLE + SETTLE + DEAD + 16 cycles, stays failed, status, outputs, a rewrite of N retries and fails again | 11 |
+| bands too slow, bands too fast | bands scaled ×0.6 (N = 24) and ×1.8 (N = 16): the search fails at code 0 or 15 | 8 each |
+| slow corner, N = 24, random DIV phase | six seeds: every search finds the nearer of two | 13 |
+| DIV at 24.2 MHz, random DIV phase | bands scaled until code 8 runs 580 MHz at VC_SET (R25's rate): six seeds, no search fails | 13 |
+| loss of lock: VCTRL kick, frequency jump | lock lost, a full search with lock clear, the same code after the kick, nothing excluded, relock | 11, 10 |
+| N written up and down | 20 → 24 → 16: search from the write's edge, lock clear until it ends, new band, relock; rewriting 16 starts nothing | 13 |
+| N refused | 0, 15, 25, 31, 48: N kept, error bit, no search; an accepted write clears the bit | 20 |
+| standby and wake | 100 µs asleep: outputs, band and N held; wake: ring at once, C1 and pump after WAKE, no search, relock | 13 |
+| PHERR at REF's rising edge | PHERR moved 1 ps before, with or 1 ps after REF's edge: lock; bursts shorter than L keep it; a burst of L loses it exactly two flops after first being sampled | 12 |
+| band override | closes on the code without a search; clearing it searches | 7 |
+| lock time-out | a pump too weak to lock: each retry closes on a new code, excluded codes, the search fails in the end, a new N clears the exclusions | 6 |
+
+Results (RTL simulation, cocotb 2.1 on Icarus 13, the provisional parameter file at every
+corner): 235 checks, 0 failures, in 14 s. The reset test, in plain Icarus with DIV stopped and with DIV
+running at 137 MHz, drives the logic unreset for three cycles (its outputs are then unknown, which
+shows that the test sees an unknown bit), asserts reset, and counts unknown output bits at every
+register address in reset and after release: 0.
+
+The planted fault `tests/faults/logic_activity_divider.patch` moves the activity flag to bit 3;
+the bench reports 13 failures with it.
+
+Yosys (`read_slang`, `synth -top pll_ctrl`): 841 generic cells, 153 of them flip-flops, every one
+with an asynchronous reset or set.

@@ -1,0 +1,168 @@
+# Loop model
+
+The loop model is the PLL's phase-domain description in Python (numpy only), built from the
+blocks' measured figures at one corner. It gives you the bandwidth and phase margin at any band
+and control voltage, a time-step loop one reference period at a time, the band search and lock
+sequence exactly as the logic runs it, and the drift of the lock voltage after calibration. The
+noise budget builds on its open-loop gain; integrated jitter is an estimate from device noise and
+simulated sensitivities, never from a noiseless run.
+
+| file | what |
+|---|---|
+| `model/params.py` | loads, checks and saves a parameter file |
+| `model/loop.py` | open-loop gain, bandwidth and margin, the time-step plant, step response, cold lock, relock |
+| `model/bandsearch.py` | the logic's sequence (bias settle, search, close, lock, standby, wake) |
+| `model/drift.py` | calibrate at one condition, lock at another, for N = 16..24 |
+| `tests/cases/make_params.py` | writes `tests/cases/params_{tt,slow,fast}.json` from the model bench |
+
+## Equations
+Oscillator: log f is linear in VCTRL between the points of `ring.v_v`; the end segments extend
+outside them, and VCTRL is clamped to 0..VDD. Kvco = f · d(ln f)/dV of the segment that holds V
+(the end segment at a window end).
+
+Open loop, locked at V on band `code`, with N* = f(code, V)/f_ref and T = 1/f_ref:
+
+    G(s) = (Icp/2π) · Z(s) · 2π·Kvco / (s·N*) · exp(−sT/2)
+    Z(s) = (R + 1/(sC1)) ∥ 1/(sC2),   Icp = (i_up + i_dn)/2 at V
+
+The bandwidth is the highest frequency where |G| = 1, found by a scan of a log grid from 1 kHz to
+f_ref/2 and bisection on log f; the phase margin is 180° + ∠G there, with ∠G = ∠Z − 90° − 180°·f/f_ref.
+The pump's gain is Icp/2π per radian, so that the crossover is Icp·R·(Kvco/f)·f_ref/2π above the zero.
+
+Filter, exactly over each interval of constant current (no Euler steps): with i into VCTRL and
+i₁ into C1,
+
+    Q = C1·V1 + C2·V rises as (i + i₁)·t
+    D = V − V1 relaxes to τ·(i/C2 − i₁/C1) with τ = R·C1·C2/(C1 + C2)
+
+With C1 isolated, V and V1 each integrate their own current. The VCO phase is the integral of
+f(V(t)), 16 trapezoids for each interval of constant current; a DIV edge falls where the phase
+reaches a multiple of N counted from the divider's release, solved inside its sub-step with a
+linearly varying f.
+
+PFD: REF sets UP, DIV sets DN; when both are set they stay on for `pfd.reset_s`, then clear. The
+pump drives i_up·UP − i_dn·DN + leak_a with CP_EN high and off_leak_a with it low. In lock the
+charge balances, so a mismatch gives a static phase error (DIV − REF) of about −t_reset·(i_up − i_dn)/Icp.
+
+## Parameter file
+One JSON file a corner, nested objects (`ring.v_v` is `{"ring": {"v_v": ...}}`; dotted top-level
+keys are read too). SI units. `load` raises `ParamsError`, naming the key, on a missing file, bad
+JSON, a missing key, a wrong length, a value that is not a finite number, an axis that is not
+ascending or does not cover 0.5..1.3 V.
+
+| key | meaning |
+|---|---|
+| `corner`, `vdd_v`, `temp_c` | the corner it was measured at |
+| `f_ref_hz` | reference frequency, 50e6 |
+| `ring.v_v` | VCTRL points, ascending, covering 0.5..1.3 V |
+| `ring.f_hz` | 16 lists (code 0 fastest), VCO frequency at each `ring.v_v` |
+| `ring.start_s` | VCO_EN rising to the ring running at frequency |
+| `pump.v_v` | VCTRL points of the pump's figures, ascending |
+| `pump.i_up_a`, `pump.i_dn_a` | UP current into, DN current out of VCTRL (both positive), with the corrector |
+| `pump.leak_a` | net current into VCTRL, pump on, UP and DN low |
+| `pump.off_leak_a` | net current into VCTRL with CP_EN low |
+| `pfd.reset_s` | UP and DN both high this long each cycle |
+| `filter.r_ohm`, `filter.c1_f`, `filter.c2_f` | R in series with C1, C2 across |
+| `filter.c1_iso_leak_a` | current into C1 while C1_ISO isolates it |
+| `vc_set_v` | VCTRL while VC_SET is high |
+| `divider.first_edge_vco_cycles` | VCO cycles from DIV_RSTN's release to the first DIV rising edge |
+| `lockwin.threshold_s` | PHERR is high beyond this REF–DIV distance |
+| `noise` | the noise budget's object; optional here |
+| `generated_by` | the command that wrote the file, or what a hand-made file is |
+
+Pump currents between points are linear in VCTRL and held at the end values outside them.
+
+## Functions
+| function | returns |
+|---|---|
+| `params.load(path)`, `params.check(dict)` | the checked parameters, nested |
+| `params.save(params, path)` | writes the file, one list a line |
+| `loop.open_loop(params, code, v, f_hz)` | G(j2πf), complex (an array for an array of f) |
+| `loop.bandwidth_pm(params, code, v)` | (bandwidth in Hz, phase margin in degrees) |
+| `loop.f_vco`, `loop.kvco`, `loop.lock_vctrl(params, code, n)` | Hz, Hz/V, the VCTRL where the band runs at N·f_ref |
+| `loop.step_response(params, code, v0, n, step_s, cycles, settle=0)` | numpy array of DIV − REF (s) per compared REF edge; REF moves later by step_s from the first; start in lock at v0 (use `lock_vctrl`), after `settle` periods |
+| `loop.Plant(params, seed=1).ref_cycle(band, n, vco_en, cp_en, div_rstn, vc_set, c1_iso)` | (DIV rising edges in [0, T) of the period, PHERR at REF's falling edge); attributes `t_s`, `vctrl_v`, `f_vco_hz`, `phase_error_s` |
+| `loop.coldlock_us(params, n, consts=None)` | µs from reset to a phase error within 100 ps that stays there; `inf` when the search fails or no lock comes in 20,000 periods |
+| `loop.relock_us(params, n, consts=None)` | µs from waking after 100 µs of standby to the same; `inf` likewise |
+| `bandsearch.read_constants(path)` | the logic's constants from `rtl/ctrl_pkg.sv`; a missing one is an error |
+| `bandsearch.Controller(n, consts, override=None)` | `.outputs()` for the coming period, `.clock(div_edges, pherr)` after it; `write_n(n)`, `write_override(enable, code)` (taken at the next clock), `standby` (the pin); status `locked`, `search_failed`, `band`, `error`, `state`; `log` of (code, count) judged |
+| `drift.drift(cal, run, consts, margin_v=0.05)` | one row an N: code, VCTRL locked at `cal`, VCTRL at `run`, inside 0.5..1.3 V less the margin |
+
+An N outside 16..24 raises `ValueError` (the controller's `write_n` refuses it, keeps the old N
+and sets `error`). `consts=None` reads `rtl/ctrl_pkg.sv`. `coldlock_us` counts from the release
+of reset; `relock_us` from STANDBY falling.
+
+## The plant's period
+A call covers one reference period from a REF rising edge (t = 0). The inputs hold for the period.
+
+| input | effect |
+|---|---|
+| `vco_en` | low stops the ring; after it rises the ring runs `ring.start_s` later |
+| `vc_set` | high holds VCTRL and C1 at `vc_set_v` |
+| `cp_en` | low turns the pump to `off_leak_a` (UP and DN still set) |
+| `c1_iso` | high isolates C1 (`c1_iso_leak_a` on it); VCTRL keeps C2 alone |
+| `div_rstn` | low holds divider and PFD in reset; a rise releases both at t = T/2 |
+
+To change the condition mid-run (a supply or temperature step), give the plant new tables:
+`plant.tab = loop.Tables(params.check(other))`; the state carries over.
+
+PHERR is high when the last REF–DIV pair compared since the previous sample is further apart than
+`lockwin.threshold_s`, or when one of UP and DN has been high alone longer than that.
+
+## The sequence
+`Controller` is the logic of `rtl/` clock by clock, one REF period a clock: the reset
+synchroniser (two edges), the sequencer (bias settle, search, preset, close, tracking, failed,
+asleep, waking, with STANDBY through two flops), the search (four binary steps, then the nearer
+of `code` and `code + 1` by |count − W|, a tie keeping the faster; an excluded code is judged as
+W + FAIL_TOL + 1 without a count), the lock detector (PHERR through two flops, lock after K
+clocks low, loss after L high or a count outside W ± 1, one count a window while locked) and the
+DIV counter (gate through three DIV-domain flops, handshake back through two REF flops, the ring
+heard through a toggle of bit ACTIVITY_BIT of the DIV count). A count takes 82 or 83 periods at
+one DIV edge a period; a ring whose DIV runs under 4/DEAD edges a period (12.5 MHz) reads as
+dead. The constants come from `rtl/ctrl_pkg.sv`: the nine of the table below are required,
+COUNT_BITS and ACTIVITY_BIT default to 8 and 2.
+
+| constant | value | meaning |
+|---|---|---|
+| W | 64 | count window, REF periods; the target count |
+| SETTLE | 8 | periods after a band change before a count |
+| DEAD | 16 | periods without a heard DIV toggle that call the ring dead |
+| FAIL_TOL | 12 | largest |count − W| of the kept code |
+| K, L | 32, 4 | periods of PHERR low for lock, high for loss |
+| LOCK_TIMEOUT | 1024 | periods of tracking without lock before the code is excluded |
+| BIAS_SETTLE, WAKE | 16, 8 | periods of bias settle after reset, of ring start before release on wake |
+
+The plant takes DIV_RSTN as the value it holds after REF's falling edge, so a release falls at
+T/2 and a reset holds for the whole period.
+
+## Drift
+Run `python3 model/drift.py CAL.json RUN.json [RUN.json ...]` (with `--margin V`, default
+0.05 V): for each N it searches and locks on the time-step loop with `CAL.json`, holds the code,
+and solves the lock voltage with each run file. It prints a row an N and exits 1 when any lock
+voltage leaves 0.55..1.25 V or a search fails.
+
+## Results on the provisional file
+Model figures, from `tests/cases/params_provisional.json` (tt figures typed from the run records
+and the tuning plot, not a measured file) and the constants of `rtl/ctrl_pkg.sv`.
+
+| figure | value |
+|---|---|
+| bandwidth, every band, 0.5 and 1.3 V | 1.74..2.11 MHz |
+| phase margin, same | 61.9..63.3° |
+| cold lock, N = 16..24 | 11.26..12.06 µs (N = 16, 20, 24: 12.06, 11.88, 11.44) |
+| relock after 100 µs of standby, N = 16..24 | 1.60..1.88 µs (N = 16, 20, 24: 1.88, 1.74, 1.60) |
+| relock, N = 20, first DIV edge 10 VCO cycles after release | 0.24 µs |
+
+The relock is set by where the divider's first edge falls: 22 VCO cycles after release at T/2
+put it 12 ns after the first compared REF edge at N = 20, and the loop takes about 1.5 µs to pull
+that in; an edge N/2 cycles after release meets the REF edge and relocks at once.
+
+## Tests
+`python3 -m pytest -q tests/test_model.py` (about 6 s): a hand-worked phase margin with the
+sampling delay, the architecture's margins at 1.3 and 3 MHz, the step response against a
+second-order loop's closed form, the static phase error of a known mismatch in both signs, the
+divider's count, PHERR on both sides of the threshold, standby droop, the search's pick in both
+orders and on a tie, a dead ring and a slow live one, targets above and below every band, the
+fail tolerance on both sides, an excluded code, the band override, the constants' parser, the
+cold lock and lock flag of a known case period by period, relock, the drift run both ways, an N
+outside 16..24, and missing, garbled and wrong files.
