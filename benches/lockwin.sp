@@ -1,16 +1,8 @@
-lockwin bench: refbuf + pfd + lockwin, known REF-DIV offsets around the threshold
-* The reference and the divider output come from 50 ohm sources with 200 ps edges, each
-* through a refbuf (two inverters) so the two PFD inputs have matched drive; the DIV side's
-* refbuf stands in for the divider's output stage. The PFD drives the real pump's four
-* steering switches (cp, with icorr setting its current, VCTRL held at the window's centre)
-* and the lock window; bias comes from the bias block.
-* DIV schedule (offset = DIV edge - REF edge; the cell's stated threshold is 700 ps):
-*   3 cycles at 0, then 3 cycles each at +-0.3, +-0.7, +-1.4, +-2 x 700 ps (+ = DIV lags),
-*   2 at 0, a DIV-lagging sweep 300 ps .. 1300 ps in 25 ps steps (one cycle each),
-*   2 at 0, a DIV-leading sweep -300 ps .. -1300 ps in 25 ps steps.
-* RSTN is released at 20 ns, while REF and DIV are low (wake on one reference edge).
-* The post script measures each cycle's offset at the PFD's inputs and reads PHERR a
-* quarter period before the next REF edge (it is retimed on REF's falling edge).
+* lockwin -- lock window bench
+* REF and DIV come from 50 ohm sources with 200 ps edges, each through a refbuf, so the PFD's
+* inputs have matched drive. DIV's schedule (DIV minus REF; the cell's threshold is 700 ps):
+* 3 cycles at 0, 3 each at +-0.3, +-0.7, +-1.4, +-2 x 700 ps, 2 at 0, a lagging sweep
+* 300..1300 ps in 25 ps steps, 2 at 0, a leading sweep -300..-1300 ps. RSTN rises at 20 ns.
 
 VDD VDD 0 {vdd}
 VSS VSS 0 0
@@ -129,6 +121,7 @@ XIC VDD VSS VCTRL IB_CORR EN IPUMP icorr
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+echo "lockwin: 112 reference cycles"
 tran 5p 2270n 0 100p
 wrdata lockwin.txt v(VDD) v(REF) v(DIV) v(UP) v(DN) v(PHERR)
 * supply power of the two refbufs, the PFD and the lock window (not the bias current)

@@ -1,18 +1,4 @@
-"""Post-processing of the lockwin bench: the lock window's threshold and its errors.
-
-Reads lockwin.txt (time, v(vdd), v(ref), v(div), v(up), v(dn), v(pherr)) from $SIGNOFF_DIR.
-For every REF edge after the PFD's release it takes the DIV-REF offset at the PFD's inputs
-(measure.phase_errors, + = DIV lags) and PHERR a quarter period before the next REF edge
-(the cell retimes PHERR on REF's falling edge). Prints:
-  threshold_ps         the measured threshold with DIV lagging, then with DIV leading: the
-                       midpoint between the largest offset read low and the smallest read high
-  errors               offsets (of the schedule, each held one or more cycles) whose PHERR
-                       disagrees with |offset| > 700 ps, the cell's stated threshold, leaving
-                       out offsets within 15% of it
-  pherr_changes_max    most PHERR transitions within one reference cycle
-  pherr_ref_margin_ns  least time between a PHERR transition and a REF rising edge
-The last two are computed here (measure.py has no edge-count or edge-distance function).
-"""
+"""Lock window bench figures."""
 import os
 import sys
 

@@ -1,8 +1,6 @@
-* outbuf bench -- div2 and outbuf into 100 fF: output duty cycle at 600, 500, 400 MHz
-* The clock comes from a 50-ohm source with 100 ps edges through two inverters sized
-* like the ring's output buffer (N 2 um / P 4.8 um), so div2 sees a real CMOS edge.
-* div2 OUTB carries a load equal to outbuf's first stage.  Each supply is separate so
-* the post script can print each block's power.  Waveforms: duty_<fin MHz>.txt.
+* outbuf -- divider and output buffer bench
+* The clock comes from 50 ohm with 100 ps edges through two inverters sized like the ring's
+* output buffer, so div2 sees a real CMOS edge; OUTB carries a copy of outbuf's first stage.
 .param fin=1.2e9
 .param tper={1/fin}
 Vdd    vdd    0 {vdd}
@@ -17,7 +15,7 @@ XNb ck  ck1  0   0   sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4
 Vrst rstn 0 PWL(0 0 1n 0 1.1n {vdd})
 Xdiv2 vdd_d 0 ck rstn dout doutb div2
 Xbuf  vdd_o 0 dout clkout outbuf
-* OUTB's load: a copy of outbuf's first stage
+* load OUTB like OUT
 XPl lb doutb vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XNl lb doutb 0   0   sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Cload clkout 0 100f
@@ -26,6 +24,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=trap
+echo "outbuf: input at 1200, 1000, 800 MHz"
 alterparam fin = 1200e6
 reset
 tran 10p 30n

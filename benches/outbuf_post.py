@@ -1,16 +1,5 @@
 #!/usr/bin/env python3
-"""outbuf bench: duty cycle of CLKOUT (div2 + outbuf into 100 fF) and block power.
-
-Reads duty_1200.txt, duty_1000.txt, duty_800.txt from $SIGNOFF_DIR (input clock in MHz)
-and prints, over whole cycles after 6 ns:
-  duty_pct = ...      at 600, 500 and 400 MHz output, in that order (every value is judged)
-  duty_600_pct = ...  the 600 MHz value alone: signoff takes one value a sample for a 3-sigma
-                      row, so the project's own 3-sigma row reads this name (see signoff/pending)
-  fout_mhz = ...   the output frequency, to show the division by 2
-  div2_power_uw, outbuf_power_uw = ...   average supply power at each frequency
-Exits non-zero with a message when a file is missing or garbled, or the output is not
-f_in / 2.
-"""
+"""Output buffer bench figures."""
 import os
 import sys
 
@@ -19,6 +8,7 @@ import measure  # noqa: E402
 import numpy as np  # noqa: E402
 
 T_SKIP = 6e-9      # reset release at 1.1 ns plus start-up: judge only whole later cycles
+SETTLE_TOL = 0.05  # duty points between the record's halves; the samples spread about 0.2
 
 
 def one(path, fin_hz):
@@ -33,6 +23,14 @@ def one(path, fin_hz):
     vdd = float(w['v(vdd)'][-1])
     t, v = t[keep], w['v(clkout)'][keep]
     duty = measure.duty_pct(t, v, 0.5 * vdd)
+    # check settling: both halves of the record agree
+    r = measure.crossings(t, v, 0.5 * vdd, 'rise')
+    mid = r[len(r) // 2]
+    early = measure.duty_pct(t[t <= mid], v[t <= mid], 0.5 * vdd)
+    late = measure.duty_pct(t[t >= mid], v[t >= mid], 0.5 * vdd)
+    if abs(late - early) > SETTLE_TOL:
+        raise measure.MeasureError(f'{path}: duty {early:.3f}% then {late:.3f}%: not settled after '
+                                   f'{T_SKIP * 1e9:.0f} ns')
     fout = measure.frequency(t, v, 0.5 * vdd)
     if abs(fout / (fin_hz / 2) - 1) > 0.01:
         raise measure.MeasureError(f'{path}: output at {fout / 1e6:.1f} MHz, not {fin_hz / 2e6:.0f} MHz')
@@ -54,7 +52,9 @@ def main():
         return 1
     for duty, _, _, _ in res:
         print(f'duty_pct = {duty:.3f}')
-    print(f'duty_600_pct = {res[0][0]:.3f}')
+    # one value a sample for each 3-sigma row
+    for fout, (duty, _, _, _) in zip((600, 500, 400), res):
+        print(f'duty_{fout}_pct = {duty:.3f}')
     for _, fout, _, _ in res:
         print(f'fout_mhz = {fout / 1e6:.2f}')
     for _, _, p_d2, p_ob in res:

@@ -1,21 +1,5 @@
 #!/usr/bin/env python3
-"""presc bench: prescaler headroom over the ring's top, and the divider's ratio error.
-
-Reads from $SIGNOFF_DIR:
-  ring.txt        ring output at code 0, VCTRL = supply: FR from its rising edges
-  chirp.txt       chirp 0.9 FR -> 3 FR into a /4 (MC low, ck4 -> o4) and a /5 (ck5 -> o5)
-  mod_16..24.txt  presc45 + ctr at 1.2 GHz: CK (ckm) and DIV
-Prints:
-  ring_fmax_mhz   FR
-  presc_fmax_mhz  the highest input frequency below which every output period of both
-                  moduli holds exactly 4 (resp. 5) input cycles; the frequency of an
-                  output period is its input cycle count over its length
-  headroom_pct    presc_fmax / FR - 1, in %
-  modulus_err     input cycles per DIV period minus N, once per N (16..24): the period
-                  of the largest error among the first three whole DIV periods
-Exits non-zero with a message when a file is missing or garbled.
-Its own measurement beyond measure.py: cycle counts between output edges (count_cycles).
-"""
+"""Prescaler bench figures."""
 import os
 import sys
 

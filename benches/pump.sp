@@ -1,19 +1,9 @@
-* pump -- PFD, charge pump, folding corrector, bias and loop filter: static phase error
-*
-* REF_IN and DIV_IN come from 50 ohm sources with 150 ps edges through the reference buffer
-* (refbuf; a second copy stands in for the counter's output driver on DIV) into the PFD. The
-* PFD drives the pump and the lock window; the corrector sets the pump current; the bias
-* block feeds both; the filter (lf) loads VCTRL. VCTRL is held by the source VCT at each
-* control voltage, so the charge the pump delivers in one reference period is the integral
-* of i(VCT) over it. DIV's rising edge is offset from REF's by -100, -40, 0, +40, +100 ps
-* (DIV minus REF), one period each after two settling periods; benches/pump_post.py
-* integrates each period, interpolates the offset of zero net charge (the static phase
-* error, DIV minus REF, positive = DIV late), and takes the pump current from the
-* charge-versus-offset slopes.
-* VCTRL order: 0.9 V first, then 0.5, 0.7, 1.1, 1.3 V; the post script prints spe_ps in that
-* order and spe_centre_ps (0.9 V alone, for the 3-sigma statistic).
-* A copy of the filter's resistor (the same two 10 kOhm units) at the corner gives R for
-* icp_r_v.
+* pump -- static phase error bench
+* VCTRL is held by VCT at each control voltage, so the pump's charge in a reference period is
+* the integral of i(VCT). One run a control voltage, not a staircase: after each step the
+* filter's C1 would recharge through R (480 ns), and that current flows through VCT too.
+* DIV leads or lags REF by -100, -40, 0, +40, +100 ps in periods 2 to 6, after two periods at
+* 0 ps; period 1 is compared with period 4 to check that the pump has settled.
 
 VDD VDD 0 {vdd}
 VREF refs 0 PWL(
@@ -75,24 +65,34 @@ op
 let rfilt = -0.5/i(VRR)
 wrdata pump_r.txt rfilt
 save i(VCT) v(REF) v(DIV) v(UP) v(DN)
+* The pump's charge is a small difference of two pulses inside the first nanosecond after
+* each edge: trtol=0.5 makes the truncation-error control shrink the step to a few ps there,
+* while the step grows to 250 ps between the edges. Against a fixed 10 ps step (tt) this reads
+* within 0.8 ps, a fixed 20 ps step 2.9 ps off, and trtol=1 left two like periods 2.4 ps apart.
+option trtol=0.5
+echo "pump: VCTRL = 0.9 V"
 alter VCT dc = 0.9
-tran 10p 150n 0 20p
+tran 10p 150n 0 250p
 wrdata pump_09.txt i(VCT) v(REF) v(DIV) v(UP) v(DN)
 destroy all
+echo "pump: VCTRL = 0.5 V"
 alter VCT dc = 0.5
-tran 10p 150n 0 20p
+tran 10p 150n 0 250p
 wrdata pump_05.txt i(VCT) v(REF) v(DIV) v(UP) v(DN)
 destroy all
+echo "pump: VCTRL = 0.7 V"
 alter VCT dc = 0.7
-tran 10p 150n 0 20p
+tran 10p 150n 0 250p
 wrdata pump_07.txt i(VCT) v(REF) v(DIV) v(UP) v(DN)
 destroy all
+echo "pump: VCTRL = 1.1 V"
 alter VCT dc = 1.1
-tran 10p 150n 0 20p
+tran 10p 150n 0 250p
 wrdata pump_11.txt i(VCT) v(REF) v(DIV) v(UP) v(DN)
 destroy all
+echo "pump: VCTRL = 1.3 V"
 alter VCT dc = 1.3
-tran 10p 150n 0 20p
+tran 10p 150n 0 250p
 wrdata pump_13.txt i(VCT) v(REF) v(DIV) v(UP) v(DN)
 destroy all
 .endc

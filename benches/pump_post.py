@@ -1,24 +1,5 @@
 #!/usr/bin/env python3
-"""Post-processing of the pump bench: static phase error and pump current at each control voltage.
-
-Reads, in $SIGNOFF_DIR, pump_r.txt (the filter resistor's copy, ohm) and pump_VV.txt for
-VCTRL = 0.9, 0.5, 0.7, 1.1, 1.3 V (time, i(VCT), v(REF), v(DIV), v(UP), v(DN)), as
-benches/pump.sp writes them. In each file the DIV edge is offset from the REF edge by
--100, -40, 0, +40, +100 ps, one reference period each after two settling periods.
-
-For each offset's period: the offset actually seen at the PFD's inputs (DIV minus REF
-rising edge at VDD/2) and the net charge into VCTRL over a period from 5 ns before the REF edge
-(the integral of i(VCT), which the held VCTRL source absorbs). The static phase error is the
-offset of zero net charge, by linear interpolation between the bracketing offsets
-(measure.zero_crossing). The pump current is taken from the slopes of charge against offset
-away from the kink at zero: UP current from the two positive offsets, DN current from the two
-negative ones; icp_ua is their mean.
-
-Prints spe_ps at 0.9, 0.5, 0.7, 1.1, 1.3 V, then spe_centre_ps (the 0.9 V value again, alone,
-for a 3-sigma statistic, which takes one value a sample), then icp_ua and icp_r_v (pump
-current x the filter resistor's copy) for each control voltage, 0.9 V first. Exits non-zero when a file is missing or garbled or a figure can't be
-measured.
-"""
+"""Pump bench figures."""
 import os
 import sys
 
@@ -30,12 +11,25 @@ import measure as m  # noqa: E402
 T_REF = 20e-9
 T_FIRST = 10e-9           # first REF rising edge
 PERIODS = {-100: 2, -40: 3, 0: 4, 40: 5, 100: 6}   # offset (ps) -> period measured
+SETTLE = (1, 4)           # two periods at one offset: their charges agree once settled
+SETTLE_TOL = 1e-12        # charge difference over the pump current, as a phase error (s)
 VCTRLS = [("0.9", "09"), ("0.5", "05"), ("0.7", "07"), ("1.1", "11"), ("1.3", "13")]
 
 
 def fail(msg):
     print(f"pump_post: {msg}", file=sys.stderr)
     sys.exit(1)
+
+
+def charge_in(t, i, t_edge, path):
+    """Charge over the period from 5 ns before a REF edge."""
+    a, b = t_edge - 5e-9, t_edge + 15e-9
+    if t[0] > a or t[-1] < b:
+        raise m.MeasureError(f"{path}: the record does not cover {a:.3g}..{b:.3g} s")
+    sel = (t >= a) & (t <= b)
+    tt = np.concatenate(([a], t[sel], [b]))
+    ii = np.interp(tt, t, i)
+    return float(np.sum(0.5 * (ii[1:] + ii[:-1]) * np.diff(tt)))
 
 
 def one_voltage(path):
@@ -56,23 +50,23 @@ def one_voltage(path):
         d = div[np.abs(div - t_edge) < 1e-9]
         if len(r) != 1 or len(d) != 1:
             raise m.MeasureError(f"{path}: period {k} has {len(r)} REF and {len(d)} DIV edges near {t_edge:.3g} s")
-        a, b = t_edge - 5e-9, t_edge + 15e-9
-        if t[0] > a or t[-1] < b:
-            raise m.MeasureError(f"{path}: the record does not cover {a:.3g}..{b:.3g} s")
-        sel = (t >= a) & (t <= b)
-        tt = np.concatenate(([a], t[sel], [b]))
-        ii = np.interp(tt, t, w["i(VCT)"])
         offs.append(float(d[0] - r[0]))
-        charges.append(float(np.sum(0.5 * (ii[1:] + ii[:-1]) * np.diff(tt))))
+        charges.append(charge_in(t, w["i(VCT)"], t_edge, path))
     offs = np.array(offs)
     q = np.array(charges)
+    q_early = charge_in(t, w["i(VCT)"], T_FIRST + SETTLE[0] * T_REF, path)
+    q_late = charge_in(t, w["i(VCT)"], T_FIRST + SETTLE[1] * T_REF, path)
     if np.any(np.diff(q) <= 0):
         raise m.MeasureError(f"{path}: charge does not rise with DIV lag: {q * 1e15} fC "
                              "(pump not steering, or a sign swapped)")
     spe = m.zero_crossing(offs, q)
     i_up = (q[4] - q[3]) / (offs[4] - offs[3])
     i_dn = (q[1] - q[0]) / (offs[1] - offs[0])
-    return spe, 0.5 * (i_up + i_dn), i_up, i_dn, offs, q
+    settle = (q_late - q_early) / (0.5 * (i_up + i_dn))
+    if abs(settle) > SETTLE_TOL:
+        raise m.MeasureError(f"{path}: not settled: periods {SETTLE[0]} and {SETTLE[1]} at one offset differ "
+                             f"by {(q_late - q_early) * 1e15:.4f} fC, {settle * 1e12:.2f} ps of phase error")
+    return spe, 0.5 * (i_up + i_dn), i_up, i_dn, offs, q, settle
 
 
 def main():
@@ -93,12 +87,16 @@ def main():
     print(f"* filter resistor copy: {r_filt:.1f} ohm")
     for v, r in res:
         print(f"spe_ps = {r[0] * 1e12:.2f}")
-    # the window's centre once more, alone: a 3-sigma statistic takes one value a sample
-    print(f"spe_centre_ps = {res[0][1][0] * 1e12:.2f}")
+    # one value a sample for each 3-sigma row
+    spe = {v: r[0] for v, r in res}
+    print(f"spe_low_ps = {spe['0.5'] * 1e12:.2f}")
+    print(f"spe_centre_ps = {spe['0.9'] * 1e12:.2f}")
+    print(f"spe_high_ps = {spe['1.3'] * 1e12:.2f}")
     for v, r in res:
         print(f"icp_ua = {r[1] * 1e6:.3f}")
     for v, r in res:
         print(f"icp_r_v = {r[1] * r_filt:.4f}")
+    print(f"settle_ps = {max(abs(r[6]) for _, r in res) * 1e12:.3f}")
 
 
 if __name__ == "__main__":

@@ -1,25 +1,10 @@
-* spur -- reference spur at the oscillator from the control ripple of the PFD, pump, corrector
-* and filter at their static phase error, with the ring's measured gain.
-*
-* Three copies of the chain (refbuf, PFD with the lock window, bias, pump, corrector, filter,
-* and the ring on VCTRL at band code 7 with its divide-by-2 and prescaler loads), one for each
-* control voltage V = 0.5, 0.9, 1.3 V. Each copy has its own 50 ohm, 150 ps reference and
-* divider sources, so the copies do not load one another. Five runs:
-*   runs a, b: VCTRL held at V through 1 ohm, DIV 40 ps ahead of REF (a) and 40 ps behind (b).
-*     The charge into VCTRL over the period around the 30 ns REF edge (i(VH)) in the two runs
-*     gives, by linear interpolation, the offset of zero net charge: the static phase error.
-*   run c: the hold opened (1 Tohm), VCTRL and C1 start at V (.ic), DIV at the zero-charge
-*     offset: VCTRL is free and held only by the loop filter. benches/spur_post.py takes the
-*     50 MHz component of VCTRL over the whole reference periods from 20 to 80 ns (a linear drift from
-*     any charge left per period removed first).
-*   runs d, e: pump off, VCTRL held at V - 20 mV (d) and V + 20 mV (e), the ring running:
-*     its OUT edges give f(V -+ 20 mV) and so the gain Kvco at V.
-*   The post script prints spur_dbc = 20 log10(Kvco A / (2 f_ref)) for V = 0.5, 0.9, 1.3 V.
-* In runs a to c the rings are stopped (VCO_EN low): their V-to-I gate stays on VCTRL as its
-* load, and their ~1 GHz switching, far from 50 MHz, no longer sets the time step of the
-* runs that need tens of reference periods.
-* Waveforms: spur_a.txt, spur_b.txt (hold currents), spur_c.txt (VCTRL), spur_d.txt,
-* spur_e.txt (ring outputs).
+* spur -- reference spur bench
+* Three copies of the chain, one a control voltage (0.5, 0.9, 1.3 V), each with its own 50 ohm,
+* 150 ps reference and divider sources so that they do not load one another. Runs a and b hold
+* VCTRL with DIV 40 ps ahead and behind, for the offset of zero charge; run c frees VCTRL at that
+* offset for the ripple; runs d and e hold VCTRL 20 mV either side with the rings running, for
+* the gain. The rings stop in runs a to c (VCO_EN low), so their 1 GHz switching does not set
+* the time step of runs that need tens of reference periods; their V->I gate still loads VCTRL.
 
 .param v1=0.5 v2=0.9 v3=1.3
 
@@ -123,36 +108,58 @@ RH3 vh3 VC3 1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* sources and the hold are changed with alter between runs (no reset: re-expanding three
-* copies of the chain costs more than a run)
+* Sources and the hold change by alter between runs: a reset would re-expand three chains.
 save VDD RO1 RO2 RO3 i(VH1) i(VH2) i(VH3) VC1 VC2 VC3
-* run a: held at V, DIV 40 ps ahead; charge over the period around the 30 ns REF edge
-tran 10p 45n 0 20p
+* The pump's net charge is a small difference of two pulses within a nanosecond of each edge:
+* trtol=0.5 shrinks the step to a few ps there and lets it grow to 250 ps between the edges.
+option trtol=0.5
+echo "spur: run a, DIV 40 ps ahead"
+tran 10p 65n 0 250p
 let vd = v(VDD)[0]
 set vd = $&vd
-meas tran qa1 integ i(VH1) from=25n to=45n
-meas tran qa2 integ i(VH2) from=25n to=45n
-meas tran qa3 integ i(VH3) from=25n to=45n
+* Integrate the charge over the period around the 30 ns REF edge; the next period checks
+* that it has settled
+let qc1 = integ(i(VH1))
+let qc2 = integ(i(VH2))
+let qc3 = integ(i(VH3))
+meas tran qa1s find qc1 at=25n
+meas tran qa2s find qc2 at=25n
+meas tran qa3s find qc3 at=25n
+meas tran qa1e find qc1 at=45n
+let qa1 = qa1e - qa1s
+meas tran qa2e find qc2 at=45n
+let qa2 = qa2e - qa2s
+meas tran qa3e find qc3 at=45n
+let qa3 = qa3e - qa3s
 set qa1 = $&qa1
 set qa2 = $&qa2
 set qa3 = $&qa3
 wrdata spur_a.txt i(VH1) i(VH2) i(VH3)
-* run b: DIV 40 ps behind
+echo "spur: run b, DIV 40 ps behind"
 let tdb = 9.925e-9 + 40e-12 + 0.7e-12
 alter @vd1[pulse] = [ 0 $vd $&tdb 150p 150p 8n 20n ]
 alter @vd2[pulse] = [ 0 $vd $&tdb 150p 150p 8n 20n ]
 alter @vd3[pulse] = [ 0 $vd $&tdb 150p 150p 8n 20n ]
-tran 10p 45n 0 20p
-meas tran qb1 integ i(VH1) from=25n to=45n
-meas tran qb2 integ i(VH2) from=25n to=45n
-meas tran qb3 integ i(VH3) from=25n to=45n
+tran 10p 65n 0 250p
+let qc1 = integ(i(VH1))
+let qc2 = integ(i(VH2))
+let qc3 = integ(i(VH3))
+meas tran qb1s find qc1 at=25n
+meas tran qb2s find qc2 at=25n
+meas tran qb3s find qc3 at=25n
+meas tran qb1e find qc1 at=45n
+let qb1 = qb1e - qb1s
+meas tran qb2e find qc2 at=45n
+let qb2 = qb2e - qb2s
+meas tran qb3e find qc3 at=45n
+let qb3 = qb3e - qb3s
 wrdata spur_b.txt i(VH1) i(VH2) i(VH3)
-* zero-charge offsets (the post script checks from the waveforms that charge rose with lag)
+* Find the zero-charge offsets; the post script checks them against its own
 let z1 = -40e-12 + 80e-12 * (-$qa1) / (qb1 - $qa1)
 let z2 = -40e-12 + 80e-12 * (-$qa2) / (qb2 - $qa2)
 let z3 = -40e-12 + 80e-12 * (-$qa3) / (qb3 - $qa3)
-echo "zero-charge offsets (s): $&z1 $&z2 $&z3"
-* run c: hold opened, VCTRL free at the zero-charge offsets (the .ic starts VCTRL and C1 at V)
+echo "spur: zero-charge offsets (s): $&z1 $&z2 $&z3"
+echo "spur: run c, VCTRL free at those offsets"
 let td1 = 9.925e-9 + z1 + 0.7e-12
 let td2 = 9.925e-9 + z2 + 0.7e-12
 let td3 = 9.925e-9 + z3 + 0.7e-12
@@ -162,9 +169,11 @@ alter @vd3[pulse] = [ 0 $vd $&td3 150p 150p 8n 20n ]
 alter rh1 = 1e12
 alter rh2 = 1e12
 alter rh3 = 1e12
-tran 10p 80n 0 20p
+tran 10p 80n 0 250p
 wrdata spur_c.txt VC1 VC2 VC3
-* runs d, e: pump off, rings running at V -+ 20 mV
+echo "spur: runs d and e, pump off, rings at V -+ 20 mV"
+* 15 ns: at slow the rings were still settling 11 ns in; the last four periods are measured
+option trtol=7
 alter rh1 = 1
 alter rh2 = 1
 alter rh3 = 1

@@ -1,25 +1,7 @@
 #!/usr/bin/env python3
-"""Post-processing of the spur bench: reference spur at the oscillator for VCTRL = 0.5, 0.9, 1.3 V.
-
-Reads, in $SIGNOFF_DIR, what benches/spur.sp writes:
-  spur_a.txt, spur_b.txt  time, i(VH1..3): hold currents with DIV 40 ps ahead (a) and behind (b)
-  spur_c.txt              time, VC1..3: VCTRL free, DIV at the zero-charge offset
-  spur_d.txt, spur_e.txt  time, RO1..3: the ring's output at V - 20 mV (d) and V + 20 mV (e)
-
-For each control voltage V (copy k = 1, 2, 3):
-  - the charge into VCTRL over the period around the 30 ns REF edge in runs a and b; it must rise
-    with DIV lag (else the pump is not steering, or a sign is swapped), and the zero-charge
-    offset (the deck's own interpolation) is shown for the record;
-  - the ripple A: the 50 MHz amplitude of VCTRL over the three whole reference periods from
-    20 ns to 80 ns, after removing a least-squares line (the drift from any charge left per
-    period; a drift is not a 50 MHz component);
-  - Kvco = (f(V + 20 mV) - f(V - 20 mV)) / 40 mV from the ring's rising edges after the first
-    three;
-  - spur_dbc = 20 log10(Kvco A / (2 f_ref)) (narrow-band FM; measure.spur_dbc).
-Prints spur_dbc for 0.5, 0.9, 1.3 V, then kvco_per_v (Kvco/f at V, band code 7) and ripple_uv
-for the record. Exits non-zero when a file is missing or garbled or a figure can't be measured.
-"""
+"""Reference spur bench figures."""
 import os
+import re
 import sys
 
 import numpy as np
@@ -31,7 +13,12 @@ F_REF = 50e6
 VOLTS = [0.5, 0.9, 1.3]
 DV = 0.02
 Q_WINDOW = (25e-9, 45e-9)
-RIPPLE_WINDOW = (20e-9, 80e-9)
+Q_LATE = (45e-9, 65e-9)        # the period after: the same offset, so the same charge once settled
+RIPPLE_START, RIPPLE_PERIODS = 20e-9, 3
+T_START = 3e-9                 # ring start-up before its periods are measured
+F_TOL = 5e-4                   # ring frequency over four periods against one period earlier
+Z_TOL = 1e-12                  # zero-charge offset: deck against post, and period against period
+RIPPLE_TOL = 0.05              # largest over least ripple of the periods, less one
 
 
 def fail(msg):
@@ -57,13 +44,20 @@ def charge(w, key, a, b, path):
     return float(np.sum(0.5 * (ii[1:] + ii[:-1]) * np.diff(tt)))
 
 
-def ripple(t, v, a, b):
-    sel = (t >= a) & (t <= b)
-    if np.count_nonzero(sel) < 100:
-        raise m.MeasureError(f"VCTRL record has {np.count_nonzero(sel)} points in {a:.3g}..{b:.3g} s")
-    ts, vs = t[sel], v[sel]
-    p = np.polyfit(ts - ts[0], vs, 1)
-    return m.fundamental_amplitude(ts, vs - np.polyval(p, ts - ts[0]), F_REF)
+def deck_offsets(path):
+    """The zero-charge offsets that the deck applied in run c, from its log."""
+    try:
+        with open(path) as f:
+            text = f.read()
+    except OSError:
+        raise m.MeasureError(f"{path}: no deck log")
+    found = re.findall(r"spur: zero-charge offsets \(s\):\s+(\S+)\s+(\S+)\s+(\S+)", text)
+    if len(found) != 1:
+        raise m.MeasureError(f"{path}: {len(found)} lines of zero-charge offsets, expected one")
+    try:
+        return [float(x) for x in found[0]]
+    except ValueError:
+        raise m.MeasureError(f"{path}: zero-charge offsets {found[0]} are not numbers")
 
 
 def ring_f(w, key):
@@ -71,7 +65,16 @@ def ring_f(w, key):
     lo, hi = float(np.min(v)), float(np.max(v))
     if hi - lo < 1.0:
         raise m.MeasureError(f"ring output {key} swings {hi - lo:.3f} V: not running")
-    return m.frequency(w["time"], v, 0.5 * (lo + hi), skip_edges=3)
+    # the /2 and /4 loads make alternate periods unequal: four whole periods after the start
+    f, drift, e0, _ = m.settled_frequency(w["time"], v, 0.5 * (lo + hi), w["time"][0], w["time"][-1],
+                                          group=2, periods=4, skip_edges=2, drift_by="shift")
+    if e0 < T_START:
+        raise m.MeasureError(f"ring output {key}: the run ends before four whole periods after "
+                             f"{T_START * 1e9:.0f} ns")
+    if abs(drift) > F_TOL:
+        raise m.MeasureError(f"ring output {key}: not settled: frequency over its last four periods moved "
+                             f"{100 * drift:+.4f}% from one period earlier")
+    return f
 
 
 def main():
@@ -84,15 +87,30 @@ def main():
         need(w["c"], files["c"], ["time", "VC1", "VC2", "VC3"])
         for x in "de":
             need(w[x], files[x], ["time", "RO1", "RO2", "RO3"])
-        rows = []
+        z_deck = deck_offsets(os.path.join(d, "run.log"))
+        rows, settle = [], []
         for k, v in enumerate(VOLTS, start=1):
-            qa = charge(w["a"], f"i(VH{k})", *Q_WINDOW, files["a"])
-            qb = charge(w["b"], f"i(VH{k})", *Q_WINDOW, files["b"])
-            if qb <= qa:
-                raise m.MeasureError(f"V = {v}: charge {qa * 1e15:.3f} fC at DIV -40 ps and {qb * 1e15:.3f} fC "
-                                     "at +40 ps does not rise with DIV lag")
-            z = -40e-12 + 80e-12 * (-qa) / (qb - qa)
-            a = ripple(w["c"]["time"], w["c"][f"VC{k}"], *RIPPLE_WINDOW)
+            z = {}
+            for win in (Q_WINDOW, Q_LATE):
+                qa = charge(w["a"], f"i(VH{k})", *win, files["a"])
+                qb = charge(w["b"], f"i(VH{k})", *win, files["b"])
+                if qb <= qa:
+                    raise m.MeasureError(f"V = {v}: charge {qa * 1e15:.3f} fC at DIV -40 ps and {qb * 1e15:.3f} fC "
+                                         "at +40 ps does not rise with DIV lag")
+                z[win] = -40e-12 + 80e-12 * (-qa) / (qb - qa)
+            z, z_late = z[Q_WINDOW], z[Q_LATE]
+            if abs(z_late - z) > Z_TOL:
+                raise m.MeasureError(f"V = {v}: not settled: zero-charge offset {z * 1e12:.2f} ps, then "
+                                     f"{z_late * 1e12:.2f} ps a period later")
+            if abs(z - z_deck[k - 1]) > Z_TOL:
+                raise m.MeasureError(f"V = {v}: the deck set DIV at {z_deck[k - 1] * 1e12:.2f} ps, the charges "
+                                     f"give {z * 1e12:.2f} ps")
+            a, each = m.periodic_ripple(w["c"]["time"], w["c"][f"VC{k}"], F_REF, RIPPLE_START, RIPPLE_PERIODS)
+            spread = max(each) / min(each) - 1
+            if spread > RIPPLE_TOL:
+                raise m.MeasureError(f"V = {v}: not settled: ripple {a * 1e6:.2f} uV over the window, "
+                                     f"{', '.join(f'{x * 1e6:.2f}' for x in each)} uV period by period")
+            settle.append((abs(z_late - z), spread))
             f_lo = ring_f(w["d"], f"RO{k}")
             f_hi = ring_f(w["e"], f"RO{k}")
             kvco = (f_hi - f_lo) / (2 * DV)
@@ -111,6 +129,8 @@ def main():
         print(f"kvco_per_v = {r[3] / r[4]:.4f}")
     for r in rows:
         print(f"ripple_uv = {r[2] * 1e6:.3f}")
+    print(f"settle_ps = {max(x[0] for x in settle) * 1e12:.3f}")
+    print(f"ripple_spread_pct = {100 * max(x[1] for x in settle):.2f}")
 
 
 if __name__ == "__main__":

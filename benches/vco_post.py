@@ -1,13 +1,4 @@
-"""Oscillator bench figures from the waveforms benches/vco.sp wrote in $SIGNOFF_DIR.
-
-Prints, one value a line: f_mhz (VCO frequency) for every band code and control voltage,
-kvco_per_v (Kvco/f, from the points 20 mV either side) for every code at 0.5, 0.9 and 1.3 V,
-fout_min_mhz (output, VCO/2, at code 15 and 0.5 V), fout_max_mhz (output at code 0 and
-1.3 V), overlap_pct for each of the 15 adjacent band pairs, vdd_drift_pct (frequency change
-from 0.95 to 1.05 of the supply, code 7, 0.9 V, against the mean of the two) and
-ring_power_mw (ring and its buffer, code 7, 0.9 V). It also writes f_table.txt there.
-Exits non-zero with a message when a waveform is missing or can't be measured.
-"""
+"""Oscillator bench figures."""
 import os
 import sys
 
@@ -19,12 +10,43 @@ import measure  # noqa: E402
 CODES = range(16)
 CENTRES = (0.5, 0.9, 1.3)
 DV = 0.02
-SKIP = 3          # start-up edges left out of every frequency
+LEVELS = [round(vc + d, 2) for vc in CENTRES for d in (-DV, 0.0, DV)]
+# The /2 and /4 loads make alternate ring periods unequal: whole pairs only.
+GROUP = 2
+PERIODS = 4       # last whole periods of each run
+SKIP = 2          # start-up edges before them, at least
+T_SKIP = 3e-9     # and the start-up time
+# Largest frequency change over the last periods against the same count one period earlier:
+# a run still settling moves it, the /4 load's four-period pattern does not.
+SETTLE_TOL = 5e-4
 
 
 def fail(msg):
     print(f"vco_post: {msg}", file=sys.stderr)
     sys.exit(1)
+
+
+def column(w, name, path):
+    keys = [k for k in w if k.lower() == name]
+    if not keys:
+        raise measure.MeasureError(f"{path}: no vector {name}")
+    return w[keys[0]]
+
+
+def point(path, supply):
+    """Frequency, drift and the edges used in one run's last periods."""
+    w = measure.read_wrdata(path)
+    if "time" not in w:
+        raise measure.MeasureError(f"{path}: no time vector")
+    t, vout = w["time"], column(w, "v(out)", path)
+    f, drift, e0, e1 = measure.settled_frequency(t, vout, supply / 2, t[0], t[-1], group=GROUP,
+                                                 periods=PERIODS, skip_edges=SKIP, drift_by="shift")
+    if e0 < T_SKIP:
+        raise measure.MeasureError(f"{path}: the run ends before four whole periods after {T_SKIP * 1e9:.0f} ns")
+    if abs(drift) > SETTLE_TOL:
+        raise measure.MeasureError(f"{path}: not settled: frequency over the last {PERIODS} periods moved "
+                                   f"{100 * drift:+.4f}% from one period earlier")
+    return w, f, drift, e0, e1
 
 
 def vfmt(v):
@@ -41,63 +63,49 @@ def main():
     except (KeyError, ValueError):
         fail("SIGNOFF_VDD is missing or not a number")
 
-    def freq(name, supply=vdd):
-        w = measure.read_wrdata(os.path.join(run, name))
-        if "time" not in w or "v(out)" not in {k.lower() for k in w}:
-            raise measure.MeasureError(f"{name}: needs time and v(out)")
-        vout = w[[k for k in w if k.lower() == "v(out)"][0]]
-        return measure.frequency(w["time"], vout, supply / 2, skip_edges=SKIP)
-
     try:
-        f = {}
+        f, drifts = {}, []
         for c in CODES:
-            for vc in CENTRES:
-                for v in (vc - DV, vc, vc + DV):
-                    f[c, round(v, 2)] = freq(f"fo_c{c}_v{vfmt(v)}.txt")
+            for v in LEVELS:
+                w, f[c, v], dr, e0, e1 = point(os.path.join(run, f"fo_c{c}_v{vfmt(v)}.txt"), vdd)
+                drifts.append(dr)
+                if (c, v) == (7, 0.9):
+                    # ring power: supply current over the whole periods used
+                    t, i = w["time"], column(w, "i(vring)", "fo_c7_v0.90.txt")
+                    m = (t > e0) & (t < e1)
+                    tt = np.concatenate(([e0], t[m], [e1]))
+                    p_mw = -1e3 * vdd * np.trapezoid(np.interp(tt, t, i), tt) / (e1 - e0)
         f_lo = [f[c, 0.5] for c in CODES]
         f_hi = [f[c, 1.3] for c in CODES]
         overlap = measure.overlap_pct(f_lo, f_hi)
-        f_m = freq("fo_vdd0.95.txt", 0.95 * vdd)
-        f_p = freq("fo_vdd1.05.txt", 1.05 * vdd)
-        pw = measure.read_wrdata(os.path.join(run, "pw_c7.txt"))
-        ikey = [k for k in pw if k.lower() == "i(vring)"]
-        okey = [k for k in pw if k.lower() == "v(out)"]
-        if not ikey or not okey:
-            raise measure.MeasureError("pw_c7.txt: needs v(out) and i(vring)")
-        t, i = pw["time"], pw[ikey[0]]
-        e = measure.crossings(t, pw[okey[0]], vdd / 2, "rise")[SKIP:]
-        if len(e) < 3:
-            raise measure.MeasureError("pw_c7.txt: fewer than three edges after start-up")
-        m = (t >= e[0]) & (t <= e[-1])
-        # supply current averaged over whole cycles (trapezoid over the non-uniform steps)
-        i_avg = -np.trapezoid(i[m], t[m]) / (t[m][-1] - t[m][0])
-        p_mw = 1e3 * vdd * i_avg
+        _, f_m, dr_m, _, _ = point(os.path.join(run, "fo_vdd0.95.txt"), 0.95 * vdd)
+        _, f_p, dr_p, _, _ = point(os.path.join(run, "fo_vdd1.05.txt"), 1.05 * vdd)
+        drifts += [dr_m, dr_p]
     except measure.MeasureError as err:
         fail(str(err))
 
     for c in CODES:
-        for vc in CENTRES:
-            for v in (vc - DV, vc, vc + DV):
-                print(f"f_mhz = {f[c, round(v, 2)] / 1e6:.2f}")
+        for v in LEVELS:
+            print(f"f_mhz = {f[c, v] / 1e6:.2f}")
+    kvco = {}
     for c in CODES:
         for vc in CENTRES:
-            k = (f[c, round(vc + DV, 2)] - f[c, round(vc - DV, 2)]) / (2 * DV) / f[c, round(vc, 2)]
-            print(f"kvco_per_v = {k:.4f}")
+            kvco[c, vc] = (f[c, round(vc + DV, 2)] - f[c, round(vc - DV, 2)]) / (2 * DV) / f[c, vc]
+            print(f"kvco_per_v = {kvco[c, vc]:.4f}")
     print(f"fout_min_mhz = {f[15, 0.5] / 2e6:.2f}")
     print(f"fout_max_mhz = {f[0, 1.3] / 2e6:.2f}")
     for o in overlap:
         print(f"overlap_pct = {o:.2f}")
     print(f"vdd_drift_pct = {100 * (f_p - f_m) / ((f_p + f_m) / 2):.3f}")
     print(f"ring_power_mw = {p_mw:.3f}")
+    print(f"settle_pct = {100 * max(abs(d) for d in drifts):.4f}")
 
     with open(os.path.join(run, "f_table.txt"), "w") as out:
         out.write("# VCO frequency (MHz) by band code and VCTRL; Kvco/f (1/V) at 0.5, 0.9, 1.3 V\n")
         out.write("code " + " ".join(f"{vc:>8.2f}" for vc in CENTRES) + "   kvco/f@0.5 @0.9 @1.3\n")
         for c in CODES:
-            ks = [(f[c, round(vc + DV, 2)] - f[c, round(vc - DV, 2)]) / (2 * DV) / f[c, round(vc, 2)]
-                  for vc in CENTRES]
             out.write(f"{c:4d} " + " ".join(f"{f[c, vc] / 1e6:8.1f}" for vc in CENTRES)
-                      + "   " + " ".join(f"{k:.3f}" for k in ks) + "\n")
+                      + "   " + " ".join(f"{kvco[c, vc]:.3f}" for vc in CENTRES) + "\n")
 
 
 if __name__ == "__main__":

@@ -203,3 +203,73 @@ def fundamental_amplitude(t, v, f):
     a = 2.0 * np.mean(vu * np.cos(w))
     b = 2.0 * np.mean(vu * np.sin(w))
     return float(math.hypot(a, b))
+
+
+def settled_frequency(t, v, level, t0, t1, group=2, min_groups=2, periods=None, skip_edges=0,
+                      drift_by="halves"):
+    """Frequency over the whole groups of periods inside t0..t1, and how far it still moves.
+
+    Takes the last n periods of rising edges inside the window: n = periods if given, else the
+    largest multiple of 2·group that fits (at least min_groups·group), so that a pattern of
+    unequal periods repeating every `group` (a divider on the node) averages out.
+    At least skip_edges rising edges must come before the first one used.
+    drift_by "halves": drift = (f of the second half - f of the first half) / f.
+    drift_by "shift": drift = f / (f over the n periods one period earlier) - 1, which compares
+    two periods n apart and so ignores any pattern whose length divides n; the earlier period
+    is one of the skipped ones (skip_edges >= 1).
+    Returns (f, drift, t_first, t_last): f over the n periods, the drift, and the first and
+    last edge used.
+    """
+    if t1 <= t0:
+        raise MeasureError(f"empty window {t0:.4g} .. {t1:.4g} s")
+    if group < 1 or min_groups < 2 or min_groups % 2:
+        raise MeasureError(f"group {group} and min_groups {min_groups}: need group >= 1 and an even min_groups >= 2")
+    if drift_by not in ("halves", "shift"):
+        raise MeasureError(f"drift_by must be 'halves' or 'shift', not {drift_by!r}")
+    if drift_by == "shift" and skip_edges < 1:
+        raise MeasureError("a shifted drift needs one skipped edge before the periods used")
+    step = 2 * group
+    if periods is not None and (periods < step or periods % step):
+        raise MeasureError(f"{periods} periods do not make two halves of whole groups of {group}")
+    e = crossings(t, v, level, "rise")
+    e = e[(e >= t0) & (e <= t1)]
+    have = max(len(e) - 1 - skip_edges, 0)
+    n = periods if periods is not None else (have // step) * step
+    need = periods if periods is not None else min_groups * group
+    if have < need or n < need:
+        raise MeasureError(f"window {t0:.4g} .. {t1:.4g} s holds {have} periods after {skip_edges} "
+                           f"start-up edges; needs {need}")
+    earlier = e[-(n + 2):-1]
+    e = e[-(n + 1):]
+    f = n / (e[-1] - e[0])
+    if drift_by == "shift":
+        drift = f * (earlier[-1] - earlier[0]) / n - 1
+    else:
+        half = n // 2
+        drift = (half / (e[-1] - e[half]) - half / (e[half] - e[0])) / f
+    return float(f), float(drift), float(e[0]), float(e[-1])
+
+
+def periodic_ripple(t, v, f, t0, periods):
+    """Amplitude of the component at f over whole periods from t0, a slow drift removed.
+
+    The drift is the straight line through v at each period's start, t0 + k/f: samples of a
+    steady periodic ripple at one phase are equal, so this line takes none of the ripple, where
+    a least-squares line over a few periods takes part of a sine (6/(pi n)^2 of it for n).
+    Returns (amplitude over all the periods, [amplitude of each period]).
+    """
+    t, v = _check_wave(t, v)
+    if f <= 0 or periods < 1:
+        raise MeasureError(f"ripple needs a positive frequency and a period: {f}, {periods}")
+    edges = t0 + np.arange(periods + 1) / f
+    if t[0] > edges[0] or t[-1] < edges[-1]:
+        raise MeasureError(f"the record {t[0]:.4g} .. {t[-1]:.4g} s does not cover {edges[0]:.4g} .. {edges[-1]:.4g} s")
+    n = 256
+    tu = np.linspace(edges[0], edges[-1], n * periods, endpoint=False)
+    r = np.interp(tu, t, v) - np.interp(tu, edges, np.interp(edges, t, v))
+    w = 2 * math.pi * f * (tu - edges[0])
+
+    def amp(sl):
+        return float(math.hypot(2.0 * np.mean(r[sl] * np.cos(w[sl])), 2.0 * np.mean(r[sl] * np.sin(w[sl]))))
+
+    return amp(slice(None)), [amp(slice(k * n, (k + 1) * n)) for k in range(periods)]

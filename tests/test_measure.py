@@ -154,3 +154,99 @@ def test_read_wrdata_missing_and_garbled(tmp_path):
     p.write_text(" time v(a) time v(b)\n 0 1 0 2\n 1 1 1\n")
     with pytest.raises(m.MeasureError, match="columns"):
         m.read_wrdata(str(p))
+
+
+def test_settled_frequency_alternating_periods():
+    # periods alternate 1.1 and 0.9 ns: a group of two averages to 1 GHz exactly
+    edges = np.cumsum([0.5e-9] + [1.1e-9, 0.9e-9] * 10)
+    t = np.sort(np.concatenate([edges - 1e-12, edges + 1e-12, edges + 0.3e-9, edges + 0.3e-9 + 2e-12]))
+    v = np.tile([0.0, 1.8, 1.8, 0.0], len(edges))
+    f, drift, a, b = m.settled_frequency(t, v, 0.9, 0, 30e-9, group=2)
+    assert f == pytest.approx(1e9, rel=1e-6)
+    assert abs(drift) < 1e-6
+    assert (b - a) == pytest.approx(20e-9, rel=1e-6)     # 20 periods: the largest multiple of 4 of 20
+
+
+def test_settled_frequency_drift_sign_and_size():
+    # period falls from 1.02 to 0.98 ns: frequency rises, drift positive; reversed, negative
+    per = np.linspace(1.02e-9, 0.98e-9, 8)
+    for p, sign in ((per, 1), (per[::-1], -1)):
+        edges = np.concatenate([[1e-9], 1e-9 + np.cumsum(p)])
+        t = np.sort(np.concatenate([edges - 1e-12, edges + 1e-12, edges + 0.4e-9, edges + 0.4e-9 + 2e-12]))
+        v = np.tile([0.0, 1.8, 1.8, 0.0], len(edges))
+        f, drift, _, _ = m.settled_frequency(t, v, 0.9, 0, 20e-9, group=2)
+        first = 4 / np.sum(p[:4])
+        second = 4 / np.sum(p[4:])
+        assert f == pytest.approx(8 / np.sum(p), rel=1e-6)
+        assert drift == pytest.approx((second - first) / f, rel=1e-3)
+        assert np.sign(drift) == sign
+
+
+def test_settled_frequency_last_periods_after_start_up():
+    # three slow start-up periods, then 1 ns periods: the last four after two skipped edges
+    per = [1.3e-9, 1.2e-9, 1.1e-9] + [1e-9] * 5
+    edges = np.concatenate([[0.3e-9], 0.3e-9 + np.cumsum(per)])
+    t = np.sort(np.concatenate([edges - 1e-12, edges + 1e-12, edges + 0.4e-9, edges + 0.4e-9 + 2e-12]))
+    v = np.tile([0.0, 1.8, 1.8, 0.0], len(edges))
+    f, drift, a, b = m.settled_frequency(t, v, 0.9, 0, 20e-9, periods=4, skip_edges=2)
+    assert f == pytest.approx(1e9, rel=1e-9)
+    assert drift == pytest.approx(0.0, abs=1e-9)
+    assert a == pytest.approx(edges[-5], abs=1e-13)
+    with pytest.raises(m.MeasureError, match="start-up"):
+        m.settled_frequency(t, v, 0.9, 0, 20e-9, periods=4, skip_edges=5)
+    with pytest.raises(m.MeasureError, match="halves"):
+        m.settled_frequency(t, v, 0.9, 0, 20e-9, periods=6)
+
+
+def test_settled_frequency_shift_ignores_pattern_sees_drift():
+    # a four-period pattern on a steady 1 GHz: halves of two periods see it, the shift does not
+    pat = [1.004e-9, 0.998e-9, 1.001e-9, 0.997e-9]
+    per = pat * 4
+    edges = np.concatenate([[0.3e-9], 0.3e-9 + np.cumsum(per)])
+    t = np.sort(np.concatenate([edges - 1e-12, edges + 1e-12, edges + 0.4e-9, edges + 0.4e-9 + 2e-12]))
+    v = np.tile([0.0, 1.8, 1.8, 0.0], len(edges))
+    f, d_shift, _, _ = m.settled_frequency(t, v, 0.9, 0, 30e-9, periods=4, skip_edges=2, drift_by="shift")
+    _, d_half, _, _ = m.settled_frequency(t, v, 0.9, 0, 30e-9, periods=4, skip_edges=2)
+    assert f == pytest.approx(4 / sum(pat), rel=1e-9)
+    assert abs(d_shift) < 1e-9 and abs(d_half) > 1e-3
+    # periods shrinking by 1 ps each: the shift reads +4 ps over 4 ns; growing, the opposite sign
+    for sign in (1, -1):
+        per = 1e-9 - sign * 1e-12 * np.arange(10)
+        edges = np.concatenate([[0.3e-9], 0.3e-9 + np.cumsum(per)])
+        t = np.sort(np.concatenate([edges - 1e-13, edges + 1e-13, edges + 0.4e-9, edges + 0.4e-9 + 2e-13]))
+        v = np.tile([0.0, 1.8, 1.8, 0.0], len(edges))
+        _, d, _, _ = m.settled_frequency(t, v, 0.9, 0, 30e-9, periods=4, skip_edges=2, drift_by="shift")
+        assert d == pytest.approx(sign * 4e-12 / np.sum(per[-4:]), rel=0.02)
+    with pytest.raises(m.MeasureError, match="skipped edge"):
+        m.settled_frequency(t, v, 0.9, 0, 30e-9, periods=4, drift_by="shift")
+
+
+def test_settled_frequency_too_short():
+    t, v = square(1e9, 0.5, 4e-9)
+    with pytest.raises(m.MeasureError, match="needs 4"):
+        m.settled_frequency(t, v, 0.9, 0, 4e-9, group=2)
+    with pytest.raises(m.MeasureError, match="empty"):
+        m.settled_frequency(t, v, 0.9, 3e-9, 1e-9)
+
+
+def test_periodic_ripple_sine_under_drift():
+    # 1 mV at 50 MHz in both phases, on an exponential drift of 2 mV (15 ns): drift removed
+    t = np.linspace(0, 100e-9, 50001)
+    drift = 0.9 + 0.002 * (1 - np.exp(-t / 15e-9))
+    for ph in (0.0, 1.2):
+        v = drift + 1e-3 * np.sin(2 * math.pi * 50e6 * t + ph)
+        a, each = m.periodic_ripple(t, v, 50e6, 20e-9, 3)
+        assert a == pytest.approx(1e-3, rel=0.02)
+        assert len(each) == 3 and all(x == pytest.approx(1e-3, rel=0.05) for x in each)
+    # a least-squares line over the window would take part of the sine: this does not
+    v = 0.9 + 2e-3 * np.sin(2 * math.pi * 50e6 * t)
+    assert m.periodic_ripple(t, v, 50e6, 20e-9, 3)[0] == pytest.approx(2e-3, rel=1e-3)
+
+
+def test_periodic_ripple_growing_and_short():
+    t = np.linspace(0, 100e-9, 50001)
+    v = 0.9 + 1e-3 * (t / 40e-9) * np.sin(2 * math.pi * 50e6 * t)
+    _, each = m.periodic_ripple(t, v, 50e6, 20e-9, 3)
+    assert each[0] < each[1] < each[2]
+    with pytest.raises(m.MeasureError, match="does not cover"):
+        m.periodic_ripple(t, v, 50e6, 50e-9, 3)
