@@ -31,7 +31,11 @@ def count_cycles(ck_rise, out_rise, latency=None):
         prev = np.searchsorted(ck_rise, first) - 1
         if prev.min() < 0:
             raise measure.MeasureError('an output edge comes before any input edge')
-        latency = float(np.median(first - ck_rise[prev]))
+        delay = first - ck_rise[prev]
+        # Unwrap delays that straddle an input edge before the median (0.003 and 0.997 of a period).
+        period = float(np.median(np.diff(ck_rise)))
+        delay = delay[0] + np.mod(delay - delay[0] + period / 2, period) - period / 2
+        latency = float(np.median(delay))
     ref = out_rise - latency
     idx = np.searchsorted(ck_rise, ref)
     idx = np.clip(idx, 1, len(ck_rise) - 1)
