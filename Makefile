@@ -4,36 +4,49 @@
 
 PYTHON  ?= python3
 CONFIG  := signoff/pll.toml
-LOOPRUN := build/signoff/pll.sim.loop/spec/loop/tt
+CORNERS := tt slow fast
 
-.PHONY: setup lock test signoff corners swaps clean
+.PHONY: setup lock test signoff loop-whole params drift corners swaps clean
 
-# Python packages the benches, plots and tests import.
+# Install the Python packages the benches, model, plots and tests import.
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# The main job: the whole transistor PLL locking at tt, and its lock transient drawn. signoff sim
-# prints the loop's rows; it exits non-zero while one of them is unmeasured (model_agreement, until
-# the loop model exists), so its status is not taken here: the plot fails on its own if the run left
-# no phase-error record (signoff empties the run folder first).
+# Run the loop bench at tt as CI does (two-run form), then draw its lock transient.
 lock: setup
-	-signoff sim $(CONFIG) loop --corner tt
-	$(PYTHON) benches/plot_lock.py $(LOOPRUN) doc/plots/lock_tt.png
+	signoff sim $(CONFIG) loop --corner tt --out build/lock
+	$(PYTHON) benches/plot_lock.py build/lock/spec/loop/tt doc/plots/lock_tt.png
 
-# Known-answer tests of the measurement code.
+# Run the known-answer tests of the measurement code and the model.
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-# The whole sign-off, as CI runs it.
+# Run the whole sign-off, as CI does.
 signoff: setup
 	signoff run $(CONFIG)
 
-# Longer sweeps outside CI (results recorded in doc/runs.md): each block's bench at the
-# specification's crossings.
+# Run the whole transistor loop at every corner (outside CI; results in doc/runs.md).
+loop-whole: setup
+	mkdir -p build
+	for c in $(CORNERS); do \
+	  signoff sim $(CONFIG) loop_whole --corner $$c --out build/whole/$$c \
+	    > build/whole.$$c.txt 2>&1 & \
+	done; wait; \
+	for c in $(CORNERS); do echo "== $$c"; grep -E "^[a-z_]+ = |row |FAIL|error" build/whole.$$c.txt; done
+
+# Regenerate the logic bench's parameter files from the model bench at each corner.
+params: setup
+	$(PYTHON) tests/cases/make_params.py
+
+# Run the model's drift run (design review R6, R24): every N, supply and temperature both ways.
+drift: setup
+	bash benches/drift.sh
+
+# Run each block's bench at the crossings (outside CI; results in doc/runs.md).
 corners: setup
 	bash benches/crossings.sh
 
-# The loop closed on behavioural stand-ins, then with each block swapped for its transistors.
+# Close the loop on behavioural stand-ins, then swap each block for its transistors.
 swaps: setup
 	bash benches/swaps.sh
 

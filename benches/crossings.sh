@@ -1,26 +1,67 @@
 #!/usr/bin/env bash
-# Each block's bench once at the crossings that the specification's ranges allow, outside CI:
-#   sscold  ss, 1.71 V, -40 C, res and cap high (the slow corner made cold)
-#   ffhot   ff, 1.71 V, 125 C, res and cap low  (the fast corner at low supply, hot)
-# (sf and fs at 27 C need corners that the locked configuration does not define: not run here.)
-# One signoff sim a bench and crossing, in build/crossings/, four at a time; then a summary of the
-# rows each met or missed. Results are recorded in doc/runs.md.
+# Block benches at the crossings of the specification's ranges
 set -uo pipefail
 cd "$(dirname "$0")/.."
-benches=(vco presc outbuf pump spur lockwin)
-mkdir -p build/crossings
-run() {  # bench crossing args...
-  local b=$1 x=$2; shift 2
-  signoff sim signoff/pll.toml "$b" --samples 0 --out "build/crossings/$b.$x" "$@" \
-    > "build/crossings/$b.$x.txt" 2>&1 || echo "signoff sim failed" >> "build/crossings/$b.$x.txt"
+out=build/crossings
+benches=(vco presc outbuf pump spur lockwin divstart)
+crossings=(sscold ffhot sf fs)
+mkdir -p "$out"
+
+# Add the crossings to a copy of the configuration
+# sscold: the slow corner made cold; ffhot: the fast corner at low supply, hot; sf and fs: the
+# skewed processes at 27 C, with the passives at their slow and fast ends against them.
+cp signoff/pll.toml "$out/pll.toml"
+cat >> "$out/pll.toml" <<'EOF'
+
+[[corner]]
+name = "sscold"
+process = "ss"
+vdd = 1.71
+temp = -40
+res = "high"
+cap = "high"
+
+[[corner]]
+name = "ffhot"
+process = "ff"
+vdd = 1.71
+temp = 125
+res = "low"
+cap = "low"
+
+[[corner]]
+name = "sf"
+process = "sf"
+vdd = 1.8
+temp = 27
+res = "high"
+cap = "high"
+
+[[corner]]
+name = "fs"
+process = "fs"
+vdd = 1.8
+temp = 27
+res = "low"
+cap = "low"
+EOF
+
+# Run each bench at each crossing, four at a time
+run() {  # bench crossing
+  echo "crossings: $1 at $2" >&2
+  signoff sim "$out/pll.toml" "$1" --corner "$2" --samples 0 --out "$out/$1.$2" \
+    > "$out/$1.$2.txt" 2>&1 || echo "signoff sim failed" >> "$out/$1.$2.txt"
 }
 for b in "${benches[@]}"; do
-  run "$b" sscold --corner slow --at temp=-40 &
-  run "$b" ffhot --corner fast --at vdd=1.71 --at temp=125 &
-  while [ "$(jobs -rp | wc -l)" -ge 4 ]; do sleep 5; done
+  for x in "${crossings[@]}"; do
+    run "$b" "$x" &
+    while [ "$(jobs -rp | wc -l)" -ge 4 ]; do sleep 5; done
+  done
 done
 wait
-for f in build/crossings/*.txt; do
+
+# Summarise the rows met and missed
+for f in "$out"/*.txt; do
   echo "== $(basename "$f" .txt)"
   grep -E "^row |failed" "$f"
 done

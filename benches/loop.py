@@ -1,33 +1,10 @@
 #!/usr/bin/env python3
-"""Closed-loop bench: the whole transistor PLL at one corner, locked from a phase error.
-
-Run by signoff as the command bench `loop` (it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, works
-in $SIGNOFF_DIR). Two steps, as the architecture's "Corners, runs and CI time" sets them:
-
-1. Oscillator preset. The ring, its bias and its real loads (prescaler and divide-by-2) at this
-   corner: every band code at VCTRL = 0.9 V, then the code nearest the target (nearest of two in
-   log frequency, as the band search ends) at five control voltages. The preset VCTRL is where
-   that code's curve meets N x f_REF (log-linear interpolation between the bracketing points).
-2. The whole PLL (ip/pll.sp with every block as transistors) from that band code and VCTRL. A
-   short run with the pump off gives, at this corner, the first DIV edge after the divider and
-   PFD leave reset and the reference buffer's delay; the loop run places its first reference
-   edge so that DIV starts INITIAL_LAG behind REF, and runs until that phase error has settled. Figures over the last 20 reference cycles:
-     tail_pp_ps    peak-to-peak REF-to-DIV phase error at the PFD's inputs
-     fout_err_pct  CLKOUT frequency against N x 50 MHz / 2
-     power_mw      average power from the 1.8 V supply (the whole analog IP)
-   and, for the record: initial_err_ps, settle_us (from the first compared edge to the last time
-   the phase error was more than 20 ps from its final value), vctrl_end_v, vctrl_preset_v, band,
-   sim_wall_s.
-
-LOOP_STANDINS (a comma list of block names) swaps blocks for the behavioural stand-ins of
-benches/standins.sp; it is for closing the loop while designing, never set in a signed-off run,
-and the run says so in its figures (standins = count).
-Exits non-zero when a simulation or a measurement fails.
-"""
+"""Loop and model benches."""
+import argparse
+import importlib.util
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 
@@ -35,282 +12,610 @@ import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
-sys.path.insert(0, os.path.join(ROOT, "model"))
-import measure as m  # noqa: E402
+sys.path.insert(0, HERE)
+import blocks  # noqa: E402
+from blocks import BlockError, F_REF, bits  # noqa: E402
+import measure as m  # noqa: E402  (model/measure.py, put on the path by blocks)
 
-F_REF = 50e6
-N_DEFAULT = 20                 # 1000 MHz VCO, 500 MHz CLKOUT: the middle of the range
-TAIL = 20                      # reference cycles the lock figures are taken over
-V_POINTS = [0.5, 0.7, 0.9, 1.1, 1.3]
-LF_C1_NODE = "xdut.xlf.c1t"    # the integrating capacitor's top plate inside lf
-T_REL = 2e-9                   # divider and PFD leave reset
-INITIAL_LAG = 0.3e-9           # the phase error the loop starts from (DIV lagging)
-CELLS = ["bias", "refbuf", "pfd", "lockwin", "cp", "icorr", "lf", "ring", "presc45", "ctr",
-         "div2", "outbuf"]
+N_LOOP = 20                 # 1000 MHz VCO, 500 MHz CLKOUT: the middle of the range
+N_REPORT = (16, 20, 24)
+# The loop bench's tuning grid: 0.2 V steps hold its lock voltage and local gain, in half the time
+# of the model bench's 0.1 V grid.
+LOOP_V = [0.5, 0.7, 0.9, 1.1, 1.3]
+LIMITS = os.path.join(ROOT, "signoff", "pll.limits.toml")
+TAIL = 20                   # reference cycles the lock figures are taken over
+STEP_S = 1e-9               # reference phase step, REF later
+LOCKED_CYCLES = 5           # compared edges before the step
+AFTER_STEP = 110            # compared edges after the step in the settling run (tt settles in 63)
+AFTER_STEP_WHOLE = 100      # and in the whole transistor loop
+COMPARE = 60                # edges after the step where the model is held to the run
+SETTLED_S = 20e-12          # settle_us: the last edge further than this from the final value
+OFFSET_S = 250e-12          # run 2's start: DIV late, well above the static phase error
+JUDGED_S = 30e-12           # run 2: cycles this far from the static error have a sign to judge
+CYCLES_2 = 10               # run 2's DIV periods
+# The settling run's largest step: at tt 50 ps kept the trajectory within 18 ps (1.8% of the
+# step) of a 25 ps run, in half its time.
+SETTLE_TMAX = 50e-12
+STANDINS = ("ring", "presc45", "ctr", "div2", "outbuf")
+CELLS = ("bias", "refbuf", "pfd", "lockwin", "cp", "icorr", "lf", "ring", "presc45", "ctr",
+         "div2", "outbuf")
 
 
 def fail(msg):
-    print(f"loop: {msg}", file=sys.stderr)
+    print(f"loop: {msg}", file=sys.stderr, flush=True)
     sys.exit(1)
+
+
+def say(msg):
+    print(f"loop: {msg}", file=sys.stderr, flush=True)
 
 
 def env(name):
     v = os.environ.get(name)
     if not v:
-        fail(f"${name} is not set: run this bench through signoff (signoff sim signoff/pll.toml loop)")
+        fail(f"${name} is not set: run this bench through signoff")
     return v
 
 
+def model_modules():
+    """The loop model, its parameter file and its noise budget, or None for what is missing."""
+    sys.path.insert(0, ROOT)
+    mods = {}
+    for name in ("params", "loop", "noise"):
+        try:
+            mods[name] = importlib.import_module(f"model.{name}")
+        except ImportError as e:
+            say(f"model/{name}.py can't be imported: {e}")
+            mods[name] = None
+    path = os.path.join(HERE, "noise.py")
+    mods["noise_bench"] = None
+    if os.path.isfile(path):
+        spec = importlib.util.spec_from_file_location("noise_bench", path)
+        mods["noise_bench"] = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(mods["noise_bench"])
+    return mods
+
+
+# ---- block measurements ------------------------------------------------------------
+
+def log_interp(v, volts, freqs):
+    """f at v: log f linear in VCTRL between points, the end segment extended."""
+    volts, lf = np.asarray(volts), np.log(np.asarray(freqs))
+    k = int(np.clip(np.searchsorted(volts, v) - 1, 0, len(volts) - 2))
+    return float(np.exp(lf[k] + (lf[k + 1] - lf[k]) * (v - volts[k]) / (volts[k + 1] - volts[k])))
+
+
+def lock_voltage(volts, freqs, target):
+    """VCTRL at which the curve meets target, on the same interpolation."""
+    lf, lt = np.log(np.asarray(freqs)), math.log(target)
+    if not np.all(np.diff(lf) > 0):
+        raise BlockError("the band's frequency does not rise with VCTRL")
+    k = int(np.clip(np.searchsorted(lf, lt) - 1, 0, len(lf) - 2))
+    return float(volts[k] + (lt - lf[k]) * (volts[k + 1] - volts[k]) / (lf[k + 1] - lf[k]))
+
+
+def search_code(f_at_set, target):
+    """The band search's choice: binary search on count >= W, then the nearer of two codes."""
+    code = 0
+    for bit in (8, 4, 2, 1):
+        if f_at_set[code | bit] >= target:
+            code |= bit
+    if code < 15 and abs(f_at_set[code + 1] - target) < abs(f_at_set[code] - target):
+        code += 1
+    return code
+
+
+def static_error(i_up, i_dn, leak, reset, period):
+    """DIV - REF at which the pump's net charge a period is zero (positive: DIV late)."""
+    q = (i_up - i_dn) * reset + leak * period
+    return -q / i_dn if q > 0 else -q / i_up
+
+
+def measure_blocks(bench, corner, temp, volts=blocks.RING_V):
+    """Every block at the corner: the parameter file's keys, and what the runs need besides."""
+    t0 = time.time()
+    filt, vc_set = blocks.filt(bench)
+    ring = blocks.ring(bench, volts)
+    pump = blocks.pump(bench)
+    reset, (th_lag, th_lead), ref_delay = blocks.pfd_lockwin(bench)
+    f_set = [log_interp(vc_set, volts, f) for f in ring["f_hz"]]
+    target = N_LOOP * F_REF
+    code = search_code(f_set, target)
+    v_lock = lock_voltage(volts, ring["f_hz"][code], target)
+    first = blocks.divider(bench, code, v_lock, N_LOOP)
+    p = {
+        "corner": corner, "vdd_v": bench.vdd, "temp_c": temp, "f_ref_hz": F_REF,
+        "ring": {"v_v": list(volts), "f_hz": ring["f_hz"], "start_s": ring["start_s"]},
+        "pump": pump,
+        "pfd": {"reset_s": reset},
+        "filter": filt,
+        "vc_set_v": vc_set,
+        "divider": {"first_edge_vco_cycles": first},
+        "lockwin": {"threshold_s": (th_lag + th_lead) / 2},
+    }
+    at = {"code": code, "v_lock": v_lock, "ref_delay": ref_delay, "th": (th_lag, th_lead),
+          "seconds": time.time() - t0}
+    pv = pump["v_v"]
+    at["static"] = static_error(*(float(np.interp(v_lock, pv, pump[k]))
+                                  for k in ("i_up_a", "i_dn_a", "leak_a")), reset, 1 / F_REF)
+    say(f"blocks measured in {at['seconds'] / 60:.1f} min: code {code} for N = {N_LOOP}, "
+        f"lock at {v_lock:.4f} V, predicted static error {at['static'] * 1e12:.1f} ps")
+    return p, at
+
+
+def print_blocks(p, at):
+    print(f"band = {at['code']}")
+    print(f"vctrl_lock_v = {at['v_lock']:.4f}")
+    print(f"vc_set_v = {p['vc_set_v']:.4f}")
+    print(f"ring_start_ns = {p['ring']['start_s'] * 1e9:.1f}")
+    print(f"pfd_reset_ps = {p['pfd']['reset_s'] * 1e12:.1f}")
+    print(f"lockwin_threshold_ps = {at['th'][0] * 1e12:.1f}")
+    print(f"lockwin_threshold_ps = {at['th'][1] * 1e12:.1f}")
+    print(f"filter_r_kohm = {p['filter']['r_ohm'] / 1e3:.3f}")
+    print(f"filter_c1_pf = {p['filter']['c1_f'] * 1e12:.3f}")
+    print(f"filter_c2_pf = {p['filter']['c2_f'] * 1e12:.4f}")
+    print(f"divider_first_edge_cycles = {p['divider']['first_edge_vco_cycles']:.3f}")
+    print(f"static_error_ps = {at['static'] * 1e12:.2f}")
+    print(f"blocks_minutes = {at['seconds'] / 60:.2f}")
+
+
+# ---- netlists and decks ------------------------------------------------------------
+
 def split_subckts(text):
-    """Subcircuit blocks of a netlist by name (each with its lines), and the lines outside them."""
-    blocks, outside, cur, name = {}, [], None, None
+    """Subcircuit blocks of a netlist by name, and the lines outside them."""
+    found, outside, cur, name = {}, [], None, None
     for line in text.splitlines():
         low = line.strip().lower()
         if low.startswith(".subckt"):
-            name = line.split()[1].lower()
-            cur = [line]
+            name, cur = line.split()[1].lower(), [line]
         elif low.startswith(".ends") and cur is not None:
             cur.append(line)
-            blocks[name] = "\n".join(cur)
+            found[name] = "\n".join(cur)
             cur = None
         elif cur is not None:
             cur.append(line)
         else:
             outside.append(line)
     if cur is not None:
-        fail(f"subcircuit {name} has no .ends")
-    return blocks, outside
+        raise BlockError(f"subcircuit {name} has no .ends")
+    return found, outside
 
 
-def cells_netlist(standins):
-    """The corner's cells as signoff gave them, with the listed blocks swapped for stand-ins."""
-    text = open(env("SIGNOFF_NETLIST")).read()
-    if not standins:
-        return text
-    blocks, outside = split_subckts(text)
-    sb_blocks, sb_outside = split_subckts(open(os.path.join(HERE, "standins.sp")).read())
-    out = [l for l in outside]
-    for name, body in blocks.items():
-        owner = name.split("_")[0] if name not in CELLS else name
-        if owner in standins:
-            continue
-        out.append(body)
-    out += [l for l in sb_outside if l.strip().lower().startswith(".param")]
-    for s in standins:
-        if s not in sb_blocks:
-            fail(f"no stand-in for block {s!r} in benches/standins.sp")
-        out.append(sb_blocks[s])
-    return "\n".join(out)
+def owner(name):
+    """The block a subcircuit belongs to: its own name, or the block its name starts with."""
+    return name if name in CELLS else name.split("_")[0]
 
 
-def run_ngspice(deck_path, log_path):
-    t0 = time.process_time()
-    start = time.time()
-    with open(log_path, "w") as log:
-        r = subprocess.run(["ngspice", "-b", deck_path], stdout=log, stderr=subprocess.STDOUT,
-                           cwd=os.path.dirname(deck_path))
-    text = open(log_path).read()
-    if r.returncode != 0 or re.search(r"^\s*(Error|error):", text, re.M) or "simulation(s) aborted" in text:
-        tail = "\n".join(text.splitlines()[-15:])
-        fail(f"ngspice failed on {os.path.basename(deck_path)} (see {log_path}):\n{tail}")
-    return time.time() - start
+def standin_netlist(cells_text, names, values):
+    """The corner's cells with the listed blocks swapped for the stand-ins, fitted by values."""
+    cells, outside = split_subckts(cells_text)
+    sb_text = open(os.path.join(HERE, "standins.sp")).read()
+    sb_text = re.sub(r"\n\+", " ", sb_text)
+    sb, sb_outside = split_subckts(sb_text)
+    out = list(outside) + [body for nm, body in cells.items() if owner(nm) not in names]
+    params = " ".join(re.sub(r"^\.param\s+", "", l.strip(), flags=re.I)
+                      for l in sb_outside if l.strip().lower().startswith(".param"))
+    for key, val in values.items():
+        params, count = re.subn(rf"\b{key}=\S+", f"{key}={val:.12g}", params)
+        if count != 1:
+            raise BlockError(f"benches/standins.sp has no parameter {key}")
+    out.append(".param " + params)
+    for nm in names:
+        if nm not in sb:
+            raise BlockError(f"benches/standins.sp has no stand-in for {nm}")
+        out.append(sb[nm])
+    return "\n".join(out) + "\n"
 
 
-def wave(path):
-    """A wrdata file's vectors by lower-case name. ngspice writes a breakpoint's time twice when an
-    XSPICE stand-in is in the loop: the later of two equal times is kept; any other fall in time is
-    still an error for measure."""
-    w = {k.lower(): v for k, v in m.read_wrdata(path).items()}
-    keep = np.append(w["time"][1:] != w["time"][:-1], True)
-    return {k: v[keep] for k, v in w.items()}
+def ring_fit(p, code, n):
+    """The ring stand-in's parameters: ln f against VCTRL at code, and the divider's."""
+    v = list(p["ring"]["v_v"])
+    f = p["ring"]["f_hz"][code]
+    lo, hi = -0.2, p["vdd_v"] + 0.2
+    pts = [(lo, log_interp(lo, v, f))] + list(zip(v, f)) + [(hi, log_interp(hi, v, f))]
+    if len(pts) != 11:
+        raise BlockError("the ring stand-in takes nine measured points")
+    vals = {"sb_fnom": n * F_REF, "sb_n": n, "sb_duty": 4 / n}
+    for k, (vv, ff) in enumerate(pts):
+        vals[f"sb_v{k}"] = vv
+        vals[f"sb_l{k}"] = math.log(ff)
+    # tanh steepness for a 60 ps DIV edge (10-90%)
+    slope = 2 * math.pi * math.sin(math.pi * 4 / n) * F_REF
+    vals["sb_diva"] = 2.2 / (slope * 60e-12)
+    return vals
 
 
-def head(title, netlist_path):
-    return [f"* {title}", f".include {env('SIGNOFF_HEADER')}", f".include {netlist_path}"]
+def ref_pwl(edges, vdd, t_end):
+    """The reference: a rising edge at each given time (200 ps), falling half a period later."""
+    pts = [(0.0, 0.0)]
+    for t in edges:
+        pts += [(t - 100e-12, 0.0), (t + 100e-12, vdd),
+                (t + 0.5 / F_REF - 100e-12, vdd), (t + 0.5 / F_REF + 100e-12, 0.0)]
+    pts.append((t_end + 1e-9, 0.0))
+    return blocks.pwl(pts)
 
 
-def bits(value, width):
-    return [(value >> i) & 1 for i in reversed(range(width))]
-
-
-def sweep_ring(workdir, netlist_path, vdd, points):
-    """VCO frequency at each (code, VCTRL): one deck, one transient per point."""
-    lines = head("oscillator preset sweep", netlist_path)
-    lines += [
-        f"Vdd VDD 0 {vdd}",
-        "xbias VDD 0 0 ib_cp ib_corr ib_ring ib_lw bias",
-        "* the consumers' diodes that the ring does not use are stood in by resistors",
-        "Rcp ib_cp 0 50k", "Rco ib_corr 0 50k", "Rlw ib_lw 0 50k",
-        "Vc vc 0 0.9", "Rc vc vctrl 2k",
-        "Vb3 b3 0 0", "Vb2 b2 0 0", "Vb1 b1 0 0", "Vb0 b0 0 0",
-        f"Ven en 0 {vdd}",
-        "xring VDD 0 vctrl ib_ring b3 b2 b1 b0 en vco ring",
-        "* its loads in the PLL: the prescaler and the divide-by-2",
-        f"Vrst rst 0 {vdd}",
-        "xpre VDD 0 vco 0 rst pre presc45", "Cpre pre 0 5f",
-        "xd2 VDD 0 vco rst o2 o2b div2", "Co2 o2 0 5f",
-        ".options method=trap",
-        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-    ]
-    for i, (code, v) in enumerate(points):
-        b = bits(code, 4)
-        lines += [f"alter Vb3 dc = {b[0] * vdd}", f"alter Vb2 dc = {b[1] * vdd}",
-                  f"alter Vb1 dc = {b[2] * vdd}", f"alter Vb0 dc = {b[3] * vdd}",
-                  f"alter Vc dc = {v}",
-                  "tran 10p 30n 0 10p",
-                  f"wrdata sweep_{i}.txt v(vco)"]
-    lines += [".endc", ".end"]
-    deck = os.path.join(workdir, "sweep.sp")
-    open(deck, "w").write("\n".join(lines) + "\n")
-    run_ngspice(deck, os.path.join(workdir, "sweep.log"))
-    freqs = []
-    for i, (code, v) in enumerate(points):
-        w = wave(os.path.join(workdir, f"sweep_{i}.txt"))
-        t, x = w["time"], w["v(vco)"]
-        keep = t > 10e-9                       # start-up settled
-        freqs.append(m.frequency(t[keep], x[keep], vdd / 2))
-    return freqs
-
-
-def preset(workdir, netlist_path, vdd, n, ring_standin):
-    target = n * F_REF
-    if ring_standin:
-        return 0, 0.9, {"f0": target}
-    f09 = sweep_ring(workdir, netlist_path, vdd, [(c, 0.9) for c in range(16)])
-    for c, f in enumerate(f09):
-        print(f"preset_f09_mhz = {f / 1e6:.2f}")
-    code = int(np.argmin([abs(math.log(f / target)) for f in f09]))
-    fv = sweep_ring(workdir, netlist_path, vdd, [(code, v) for v in V_POINTS])
-    lf = np.log(np.array(fv))
-    if not np.all(np.diff(lf) > 0):
-        fail(f"band {code}: frequency is not rising with VCTRL: {[round(f / 1e6, 1) for f in fv]} MHz")
-    lt = math.log(target)
-    if not lf[0] <= lt <= lf[-1]:
-        fail(f"band {code} spans {fv[0] / 1e6:.1f}..{fv[-1] / 1e6:.1f} MHz over the window: "
-             f"{target / 1e6:.0f} MHz is outside it")
-    vstar = float(np.interp(lt, lf, V_POINTS))
-    return code, vstar, {}
-
-
-def pll_deck(workdir, netlist_path, vdd, n, code, vstar, sb, name, t_ref0, tstop, tmax, cp_en, probes):
-    """The whole PLL from band code and preset VCTRL, the divider and PFD released at T_REL."""
-    b = bits(code, 4)
-    nb = bits(n, 5)
-    lines = head(f"whole PLL, {name}", netlist_path)
-    lines += [f".include {os.path.join(ROOT, 'ip', 'pll.sp')}"]
-    if sb:
-        lines += [f".param sb_f0={sb['f0']} sb_n={n}"]
-    lines += [
-        f"Vdd VDD 0 {vdd}",
-        "* reference: 50 MHz from a 50 ohm source with 200 ps edges",
-        f"Vref refs 0 PULSE(0 {vdd} {t_ref0:.5g} 200p 200p 9.8n 20n)",
-        "Rref refs REF_IN 50",
-        "* control inputs from the logic, each through 1 kOhm",
-    ]
+def pll_deck(bench, name, title, cells_path, code, n, v_lock, ref_edges, t_rel, tstop, tmax,
+             probes, ics=()):
+    vdd = bench.vdd
+    b, nb = bits(code, 4), bits(n, 5)
+    body = [f".include {os.path.join(ROOT, 'ip', 'pll.sp')}", f"Vdd VDD 0 {vdd}",
+            "* reference: 50 MHz from a 50 ohm source with 200 ps edges",
+            f"Vref refs 0 {ref_pwl(ref_edges, vdd, tstop)}", "Rref refs REF_IN 50",
+            "* the logic's outputs, each through 1 kOhm"]
     ctl = {"BAND3": b[0], "BAND2": b[1], "BAND1": b[2], "BAND0": b[3],
            "N4": nb[0], "N3": nb[1], "N2": nb[2], "N1": nb[3], "N0": nb[4],
-           "VCO_EN": 1, "CP_EN": cp_en, "VC_SET": 0, "C1_ISO": 0}
+           "VCO_EN": 1, "CP_EN": 1, "VC_SET": 0, "C1_ISO": 0}
     for k, val in ctl.items():
-        lines += [f"V{k} s{k} 0 {val * vdd}", f"R{k} s{k} {k} 1k"]
-    lines += [
-        "* divider and PFD released before the first reference edge",
-        f"Vrst sDIV_RSTN 0 PWL(0 0 {T_REL:.4g} 0 {T_REL + 100e-12:.4g} {vdd})",
+        body += [f"V{k} s{k} 0 {val * vdd}", f"R{k} s{k} {k} 1k"]
+    body += [
+        f"Vrst sDIV_RSTN 0 PWL(0 0 {t_rel - 50e-12:.6g} 0 {t_rel + 50e-12:.6g} {vdd})",
         "RDIV_RSTN sDIV_RSTN DIV_RSTN 1k",
         "xdut VDD 0 REF_IN CLKOUT DIV PHERR BAND3 BAND2 BAND1 BAND0 N4 N3 N2 N1 N0 VCO_EN CP_EN",
         "+ DIV_RSTN VC_SET C1_ISO pll",
         "* loads: the fabric's 100 fF on CLKOUT, a logic input on DIV and PHERR",
         "Cclk CLKOUT 0 100f", "Cdiv DIV 0 5f", "Cph PHERR 0 5f",
-        f".ic v(xdut.vctrl)={vstar:.4f} v({LF_C1_NODE})={vstar:.4f}",
-        ".options method=trap",
-        f".save {' '.join(probes)}",
-        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-        f"tran {tmax:.3g} {tstop:.4g} 0 {tmax:.3g}",
-        f"wrdata {name}.txt {' '.join(probes)}",
-        ".endc", ".end",
+        ".ic " + " ".join([f"v(xdut.vctrl)={v_lock:.5f}", f"v(xdut.xlf.c1t)={v_lock:.5f}"] + list(ics)),
+        ".options method=trap klu",
     ]
-    deck = os.path.join(workdir, f"{name}.sp")
-    open(deck, "w").write("\n".join(lines) + "\n")
-    return deck
+    bench.netlist_saved = bench.netlist
+    bench.netlist = cells_path
+    try:
+        control = [f"save {' '.join(probes)}", f"tran {tmax / 4:.3g} {tstop:.6g} 0 {tmax:.3g}",
+                   f"wrdata {name}.txt {' '.join(probes)}"]
+        bench.run(name, title, body, control)
+    finally:
+        bench.netlist = bench.netlist_saved
+    return bench.wave(f"{name}.txt")
 
 
-def start_timing(workdir, netlist_path, vdd, n, code, vstar, sb, tmax):
-    """First reference edge for the loop run, so that DIV starts INITIAL_LAG behind REF.
+# ---- the settling run and the model comparison -----------------------------------------
 
-    The same PLL with the pump off (CP_EN low) and one reference edge at T_PROBE: the first DIV
-    rising edge after release and the reference buffer's delay, at this corner. The loop run then
-    puts its first reference edge where REF reaches the PFD INITIAL_LAG before that DIV edge.
-    """
-    t_probe = 6e-9
-    deck = pll_deck(workdir, netlist_path, vdd, n, code, vstar, sb, "start", t_probe,
-                    T_REL + 1 / F_REF + 8e-9, tmax, 0, ["v(xdut.ref)", "v(DIV)"])
-    run_ngspice(deck, os.path.join(workdir, "start.log"))
-    w = wave(os.path.join(workdir, "start.txt"))
+def step_schedule(t0, n_edges, k_step):
+    return [t0 + k / F_REF + (STEP_S if k >= k_step else 0.0) for k in range(n_edges)]
+
+
+def step_figures(w, vdd, ref_sched, k_step, n):
+    """Phase errors at the PFD per REF edge from the step on, and the lock figures."""
     t = w["time"]
     ref = m.crossings(t, w["v(xdut.ref)"], vdd / 2, "rise")
     div = m.crossings(t, w["v(div)"], vdd / 2, "rise")
-    div = div[div > T_REL + 0.5 / F_REF]
-    if len(ref) < 1 or len(div) < 1:
-        fail("the start-timing run shows no reference edge or no DIV edge after release")
-    ref_delay = ref[0] - t_probe
-    return div[0] - INITIAL_LAG - ref_delay, div[0] - T_REL, ref_delay
-
-
-def figures(workdir, vdd, n):
-    w = wave(os.path.join(workdir, "loop.txt"))
-    t = w["time"]
-    ref = m.crossings(t, w["v(xdut.ref)"], vdd / 2, "rise")
-    div = m.crossings(t, w["v(div)"], vdd / 2, "rise")
-    if len(div) < TAIL + 2:
-        fail(f"only {len(div)} DIV edges: the divider or the ring did not run")
-    ref = ref[(ref > div[0] - 10e-9) & (ref < t[-1] - 10e-9)]
+    ref = ref[ref > ref_sched[0] - 2e-9]
+    if len(ref) != len(ref_sched):
+        raise m.MeasureError(f"{len(ref)} REF edges at the PFD for {len(ref_sched)} sent")
+    ref = ref[ref < t[-1] - 2e-9]
     err = m.phase_errors(ref, div)
-    clk = m.crossings(t, w["v(clkout)"], vdd / 2, "rise")
-    t_tail = ref[-TAIL]
-    clk_tail = clk[clk >= t_tail]
-    n_clk = len(clk_tail) - 1
-    fout_err = m.freq_error_pct(clk_tail, n * F_REF / 2, n_clk)
-    sel = t >= t_tail
-    p = -vdd * np.trapezoid(w["i(vdd)"][sel], t[sel]) / (t[sel][-1] - t[sel][0])
-    away = np.abs(err - err[-1]) > 20e-12
-    last_out = int(np.nonzero(away)[0][-1]) + 1 if away.any() else 0
-    return {
-        "tail_pp_ps": m.tail_pp(err, TAIL) * 1e12,
-        "settle_us": (ref[min(last_out, len(ref) - 1)] - ref[0]) * 1e6,
-        "fout_err_pct": fout_err,
-        "power_mw": p * 1e3,
-        "initial_err_ps": err[0] * 1e12,
-        "vctrl_end_v": float(w["v(xdut.vctrl)"][-1]),
-    }, err, ref
+    e = err[k_step:]
+    final = float(np.mean(e[-TAIL:]))
+    away = np.nonzero(np.abs(e - final) > SETTLED_S)[0]
+    settle = (ref[k_step + away[-1] + 1] - ref[k_step]) if len(away) else 0.0
+    figs = {"tail_pp_ps": m.tail_pp(e, TAIL) * 1e12, "settle_us": settle * 1e6,
+            "step_start_ps": e[0] * 1e12, "pre_step_ps": float(err[k_step - 1]) * 1e12,
+            "final_ps": final * 1e12}
+    return figs, ref, err, e
+
+
+def fout_err_from_phase(w, t_a, t_b, n):
+    """Output frequency over [t_a, t_b] from the stand-in's output phase, against N f_REF / 2."""
+    ph = np.interp([t_a, t_b], w["time"], w["v(clkout)"])
+    return 100.0 * (ph[1] - ph[0]) / (t_b - t_a) / (n * F_REF / 2)
+
+
+def model_error(e_run, e_model, step):
+    """Largest difference of the two trajectories over the first COMPARE edges, each with its
+    final value (mean of its last TAIL edges) removed, as a share of the step (%)."""
+    e_run, e_model = np.asarray(e_run, float), np.asarray(e_model, float)
+    if len(e_run) < max(COMPARE, TAIL) or len(e_model) != len(e_run):
+        raise m.MeasureError(f"trajectories of {len(e_run)} and {len(e_model)} edges: "
+                             f"{max(COMPARE, TAIL)} or more of each, as many in both, needed")
+    if not np.all(np.isfinite(e_model)):
+        raise m.MeasureError("the model's trajectory has an edge it did not compare")
+    a = e_run - np.mean(e_run[-TAIL:])
+    b = e_model - np.mean(e_model[-TAIL:])
+    return 100.0 * float(np.max(np.abs(a[:COMPARE] - b[:COMPARE]))) / abs(step)
+
+
+def settling_run(bench, p, at, n):
+    """Run 1: transistors but for the ring and dividers, fitted stand-ins, from lock, 1 ns step."""
+    code, v_lock = at["code"], at["v_lock"]
+    t0 = 10e-9
+    k_step = LOCKED_CYCLES
+    sched = step_schedule(t0, k_step + AFTER_STEP + 1, k_step)
+    names = STANDINS + tuple(x for x in os.environ.get("LOOP_STANDINS", "").split(",") if x)
+    vals = ring_fit(p, code, n)
+    vals["sb_ph0"] = (t0 + at["ref_delay"] + at["static"]) * n * F_REF
+    vals["sb_cvc"] = 60e-15
+    cells_path = os.path.join(bench.workdir, "cells_settle.spice")
+    with open(cells_path, "w") as f:
+        f.write(standin_netlist(open(bench.netlist).read(), names, vals))
+    tstop = sched[-1] + 2.5e-9
+    say(f"settling run: stand-ins for {', '.join(names)}; code {code}, {v_lock:.4f} V, "
+        f"N = {n}, {tstop * 1e6:.2f} us")
+    start = time.time()
+    w = pll_deck(bench, "settle", "settling run, oscillator and dividers fitted", cells_path,
+                 code, n, v_lock, sched, 2e-9, tstop, SETTLE_TMAX,
+                 ["v(xdut.ref)", "v(DIV)", "v(CLKOUT)", "v(xdut.vctrl)", "v(xdut.xlf.c1t)"],
+                 ics=["v(xdut.xring.ph)=0"])
+    wall = time.time() - start
+    figs, ref, err, e = step_figures(w, bench.vdd, sched, k_step, n)
+    figs["fout_err_pct"] = fout_err_from_phase(w, ref[-TAIL - 1], ref[-1], n)
+    figs["vctrl_end_v"] = float(w["v(xdut.vctrl)"][-1])
+    figs["wall_min"] = wall / 60
+    figs["standins"] = len(names)
+    return figs, ref, err, e
+
+
+# ---- run 2: ten reference cycles on transistors ----------------------------------------
+
+def first_div_release(p, at, n, t_div):
+    """Release time at the pin that puts the first DIV edge at t_div."""
+    f_lock = n * F_REF
+    return t_div - p["divider"]["first_edge_vco_cycles"] / f_lock
+
+
+def count_errors(vco, div, n):
+    """VCO rising edges in each DIV period, less N."""
+    out = []
+    for a, b in zip(div[:-1], div[1:]):
+        out.append(int(np.count_nonzero((vco >= a) & (vco < b))) - n)
+    return out
+
+
+def pulse_widths(t, x, lvl, a, b):
+    r = m.crossings(t, x, lvl, "rise")
+    f = m.crossings(t, x, lvl, "fall")
+    total = 0.0
+    for tr in r[(r >= a) & (r < b)]:
+        nxt = f[f > tr]
+        if not len(nxt):
+            raise m.MeasureError("a PFD output rose and did not fall back")
+        total += nxt[0] - tr
+    return total
+
+
+def correction_check(t, up, dn, c1, lvl, ref, offsets, i_up, i_dn):
+    """Whether the pump's charge and C1's move reduce the offset from the static error.
+
+    Each compared cycle whose offset (DIV - REF less the static error) exceeds JUDGED_S must
+    give a net pump charge of its sign; over the leading cycles of the first cycle's sign, C1
+    must move that way. Returns the verdict, the judged cycles' charge (C) and C1's move (V).
+    """
+    judged = np.abs(offsets) > JUDGED_S
+    if not judged[0]:
+        raise m.MeasureError(f"the first compared cycle is {offsets[0] * 1e12:.0f} ps from the "
+                             "static error: no sign to judge")
+    ok, q_all = True, 0.0
+    for k in np.nonzero(judged)[0]:
+        a = ref[k] - 2e-9
+        b = ref[k + 1] - 2e-9 if k + 1 < len(ref) else t[-1]
+        q = i_up * pulse_widths(t, up, lvl, a, b) - i_dn * pulse_widths(t, dn, lvl, a, b)
+        ok &= bool(np.sign(q) == np.sign(offsets[k]))
+        q_all += q
+    run = 1
+    while run < len(offsets) and judged[run] and np.sign(offsets[run]) == np.sign(offsets[0]):
+        run += 1
+    t_b = ref[run] - 1e-9 if run < len(ref) else t[-1]
+    dv = float(np.interp(t_b, t, c1) - np.interp(ref[0] - 1e-9, t, c1))
+    ok &= bool(np.sign(dv) == np.sign(offsets[0]))
+    return ok, q_all, dv
+
+
+def run_two(bench, p, at, n):
+    """Run 2: the whole PLL on transistors, started in lock with DIV late by OFFSET_S."""
+    vdd, code, v_lock = bench.vdd, at["code"], at["v_lock"]
+    t_div = 40e-9
+    t_rel = first_div_release(p, at, n, t_div)
+    if t_rel < 5e-9:
+        raise BlockError(f"the divider's first edge comes {t_div - t_rel:.3g} s after release: "
+                         "longer than the run allows")
+    t_ref = t_div - OFFSET_S - at["ref_delay"]
+    sched = [t_ref + k / F_REF for k in range(CYCLES_2 + 1)]
+    tstop = t_div + CYCLES_2 / F_REF + 2e-9
+    say(f"ten cycles on transistors: release at {t_rel * 1e9:.2f} ns, {tstop * 1e9:.0f} ns")
+    start = time.time()
+    w = pll_deck(bench, "ten", "whole PLL on transistors, ten reference cycles",
+                 bench.netlist, code, n, v_lock, sched, t_rel, tstop, 20e-12,
+                 ["v(xdut.ref)", "v(DIV)", "v(xdut.vco)", "v(xdut.up)", "v(xdut.dn)",
+                  "v(xdut.vctrl)", "v(xdut.xlf.c1t)", "i(Vdd)"],
+                 ics=["v(xdut.xring.n1)=0"])
+    wall = time.time() - start
+    t = w["time"]
+    lvl = vdd / 2
+    ref = m.crossings(t, w["v(xdut.ref)"], lvl, "rise")
+    div = m.crossings(t, w["v(div)"], lvl, "rise")
+    vco = m.crossings(t, w["v(xdut.vco)"], lvl, "rise")
+    div = div[div > t_rel]
+    if len(div) < CYCLES_2 + 1:
+        raise m.MeasureError(f"{len(div)} DIV edges after release, {CYCLES_2 + 1} due")
+    counts = count_errors(vco, div[:CYCLES_2 + 1], n)
+    err = m.phase_errors(ref[ref > t_rel], div)
+    i_up = float(np.interp(v_lock, p["pump"]["v_v"], p["pump"]["i_up_a"]))
+    i_dn = float(np.interp(v_lock, p["pump"]["v_v"], p["pump"]["i_dn_a"]))
+    ok, q, dv = correction_check(t, w["v(xdut.up)"], w["v(xdut.dn)"], w["v(xdut.xlf.c1t)"], lvl,
+                                 ref[ref > t_rel][:len(err)], err - at["static"], i_up, i_dn)
+    sel = t >= div[0]
+    power = -vdd * np.trapezoid(w["i(vdd)"][sel], t[sel]) / (t[sel][-1] - t[sel][0])
+    return {"count_err": counts, "correction_sign_ok": int(ok), "power_mw": power * 1e3,
+            "start_offset_ps": err[0] * 1e12, "end_offset_ps": err[-1] * 1e12,
+            "net_charge_fc": q * 1e15, "c1_move_uv": dv * 1e6, "wall_min": wall / 60}
+
+
+# ---- the whole transistor loop (make target) -----------------------------------------
+
+def whole_run(bench, p, at, n):
+    """The whole PLL on transistors from lock, the 1 ns step, AFTER_STEP_WHOLE edges after it."""
+    code, v_lock = at["code"], at["v_lock"]
+    k_step = LOCKED_CYCLES
+    t_div = 40e-9
+    t_rel = first_div_release(p, at, n, t_div)
+    t0 = t_div - at["static"] - at["ref_delay"]
+    sched = step_schedule(t0, k_step + AFTER_STEP_WHOLE + 1, k_step)
+    tstop = sched[-1] + 2.5e-9
+    say(f"whole transistor loop: code {code}, {v_lock:.4f} V, N = {n}, {tstop * 1e6:.2f} us")
+    start = time.time()
+    w = pll_deck(bench, "whole", "whole PLL on transistors, reference phase step", bench.netlist,
+                 code, n, v_lock, sched, t_rel, tstop, 20e-12,
+                 ["v(xdut.ref)", "v(DIV)", "v(CLKOUT)", "v(xdut.vctrl)", "i(Vdd)"],
+                 ics=["v(xdut.xring.n1)=0"])
+    wall = time.time() - start
+    figs, ref, err, e = step_figures(w, bench.vdd, sched, k_step, n)
+    t = w["time"]
+    clk = m.crossings(t, w["v(clkout)"], bench.vdd / 2, "rise")
+    clk = clk[clk >= ref[-TAIL - 1]]
+    figs["fout_err_pct"] = m.freq_error_pct(clk, n * F_REF / 2, len(clk) - 1)
+    sel = t >= ref[-TAIL - 1]
+    figs["power_mw"] = -bench.vdd * np.trapezoid(w["i(vdd)"][sel], t[sel]) / (t[sel][-1] - t[sel][0]) * 1e3
+    figs["vctrl_end_v"] = float(w["v(xdut.vctrl)"][-1])
+    figs["wall_min"] = wall / 60
+    return figs, ref, err, e
+
+
+# ---- the benches ---------------------------------------------------------------------
+
+def corner_bench():
+    workdir = env("SIGNOFF_DIR")
+    bench = blocks.Bench(workdir, env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"),
+                         float(env("SIGNOFF_VDD")))
+    return bench, env("SIGNOFF_CORNER"), float(env("SIGNOFF_TEMP"))
+
+
+def bench_model():
+    t_start = time.time()
+    bench, corner, temp = corner_bench()
+    mods = model_modules()
+    p, at = measure_blocks(bench, corner, temp)
+    print_blocks(p, at)
+    if mods["params"] is None or mods["loop"] is None:
+        fail("the loop model (model/params.py, model/loop.py) is missing: no model figures")
+    mp, ml = mods["params"], mods["loop"]
+    path = os.path.join(bench.workdir, "params.json")
+    mp.save(p, path)
+    say(f"wrote {path}")
+    for v in (0.5, 1.3):
+        for code in range(16):
+            bw, pm = ml.bandwidth_pm(p, code, v)
+            print(f"bw_mhz = {bw / 1e6:.4f}")
+            print(f"pm_deg = {pm:.3f}")
+    t = time.time()
+    for n in N_REPORT:
+        print(f"relock_us = {ml.relock_us(p, n):.4f}")
+    for n in N_REPORT:
+        print(f"coldlock_us = {ml.coldlock_us(p, n):.4f}")
+    say(f"relock and cold lock: {time.time() - t:.0f} s")
+    judged = jitter_corners()
+    if corner not in judged:
+        say(f"jitter is judged at {', '.join(judged)} only: the noise budget is not run at {corner}")
+        print(f"minutes = {(time.time() - t_start) / 60:.2f}")
+        return
+    missing = [k for k in ("noise", "noise_bench") if mods[k] is None or
+               not hasattr(mods[k], "jitter" if k == "noise" else "measure")]
+    if missing:
+        fail("the noise budget is missing (benches/noise.py measure, model/noise.py jitter): "
+             "no jitter figure, so this run is not complete")
+    t = time.time()
+    try:
+        p["noise"] = mods["noise_bench"].measure(os.path.join(bench.workdir, "noise"), bench.header,
+                                                 bench.netlist, bench.vdd, p, at["code"],
+                                                 at["v_lock"])
+    except Exception as e:  # noqa: BLE001  (the noise bench's own errors, and any crash)
+        fail(f"the noise bench failed: {type(e).__name__}: {e}")
+    mp.save(p, path)
+    print(f"noise_minutes = {(time.time() - t) / 60:.2f}")
+    say(f"noise measured in {(time.time() - t) / 60:.1f} min; wrote {path} with it")
+    for n in N_REPORT:
+        f_set = [log_interp(p["vc_set_v"], p["ring"]["v_v"], f) for f in p["ring"]["f_hz"]]
+        code = search_code(f_set, n * F_REF)
+        v = lock_voltage(p["ring"]["v_v"], p["ring"]["f_hz"][code], n * F_REF)
+        j = mods["noise"].jitter(p, code, v, n)
+        print(f"jitter_ps = {j['total']:.4f}")
+        say(f"jitter at N = {n} (code {code}, {v:.3f} V): " +
+            ", ".join(f"{k} {x:.3f}" for k, x in j.items()) + " ps")
+    print(f"minutes = {(time.time() - t_start) / 60:.2f}")
+
+
+def jitter_corners():
+    """The corners at which the specification's jitter rows judge model.jitter_ps."""
+    import tomllib
+    with open(LIMITS, "rb") as f:
+        rows = tomllib.load(f).get("spec", [])
+    corners = {c for r in rows if r.get("figure") == "model.jitter_ps" for c in r.get("corners", [])}
+    if not corners:
+        fail(f"{LIMITS} has no jitter row with corners: the noise budget can't be placed")
+    return sorted(corners)
+
+
+def save_phase(bench, ref, err, name="phase_error.txt"):
+    np.savetxt(os.path.join(bench.workdir, name), np.column_stack([ref, err]),
+               header="ref_edge_s div_minus_ref_s")
+
+
+def compare_model(mods, p, at, e, n):
+    if mods["params"] is None or mods["loop"] is None:
+        say("the loop model is missing: no model_err_pct")
+        return None
+    em = mods["loop"].step_response(p, at["code"], at["v_lock"], n, STEP_S, len(e))
+    return model_error(e, em, STEP_S), em
+
+
+def bench_loop(form):
+    t_start = time.time()
+    bench, corner, temp = corner_bench()
+    mods = model_modules()
+    p, at = measure_blocks(bench, corner, temp, LOOP_V)
+    print_blocks(p, at)
+    n = N_LOOP
+    print(f"n = {n}")
+    if form == "whole":
+        figs, ref, err, e = whole_run(bench, p, at, n)
+        print("form = whole")
+        say("every figure from the whole transistor loop (form whole)")
+    else:
+        figs, ref, err, e = settling_run(bench, p, at, n)
+        print("form = 2" if form == "two-run" else "form = 1")
+        say("tail_pp_ps, fout_err_pct, settle_us and model_err_pct from the settling run "
+            "(oscillator and dividers fitted); count_err, correction_sign_ok and power_mw from "
+            "ten reference cycles on transistors")
+    save_phase(bench, ref, err)
+    for k in ("tail_pp_ps", "fout_err_pct", "settle_us", "step_start_ps", "pre_step_ps",
+              "final_ps", "vctrl_end_v"):
+        print(f"{k} = {figs[k]:.4f}")
+    print(f"run1_minutes = {figs['wall_min']:.2f}")
+    cmp = compare_model(mods, p, at, e, n)
+    if cmp is not None:
+        print(f"model_err_pct = {cmp[0]:.3f}")
+        np.savetxt(os.path.join(bench.workdir, "model_step.txt"),
+                   np.column_stack([ref[LOCKED_CYCLES:], e, cmp[1]]),
+                   header="ref_edge_s run_div_minus_ref_s model_div_minus_ref_s")
+    if form == "whole":
+        print(f"power_mw = {figs['power_mw']:.4f}")
+    elif form == "settle":
+        print(f"standins = {figs['standins']}")
+        say("the settling run alone (form settle): no figure of run 2")
+    else:
+        two = run_two(bench, p, at, n)
+        for c in two["count_err"]:
+            print(f"count_err = {c}")
+        for k in ("correction_sign_ok", "power_mw", "start_offset_ps", "end_offset_ps",
+                  "net_charge_fc", "c1_move_uv"):
+            print(f"{k} = {two[k]}" if k == "correction_sign_ok" else f"{k} = {two[k]:.4f}")
+        print(f"run2_minutes = {two['wall_min']:.2f}")
+    print(f"minutes = {(time.time() - t_start) / 60:.2f}")
+    if cmp is None:
+        fail("no model comparison: this run is not complete")
 
 
 def main():
-    workdir = env("SIGNOFF_DIR")
-    vdd = float(env("SIGNOFF_VDD"))
-    n = int(os.environ.get("LOOP_N", N_DEFAULT))
-    tstop = float(os.environ.get("LOOP_TSTOP", "1.6e-6"))
-    tmax = float(os.environ.get("LOOP_TMAX", "20e-12"))
-    standins = [s for s in os.environ.get("LOOP_STANDINS", "").split(",") if s]
-    if not 16 <= n <= 24:
-        fail(f"N = {n} is outside 16..24")
-    netlist_path = os.path.join(workdir, "cells_loop.spice")
-    open(netlist_path, "w").write(cells_netlist(standins))
-    code, vstar, sb = preset(workdir, netlist_path, vdd, n, "ring" in standins)
-    print(f"band = {code}")
-    print(f"vctrl_preset_v = {vstar:.4f}")
-    t_ref0, latency, ref_delay = start_timing(workdir, netlist_path, vdd, n, code, vstar, sb, tmax)
-    print(f"div_first_edge_ns = {latency * 1e9:.3f}")
-    print(f"refbuf_delay_ps = {ref_delay * 1e12:.1f}")
-    deck = pll_deck(workdir, netlist_path, vdd, n, code, vstar, sb, "loop", t_ref0, tstop, tmax, 1,
-                    ["v(xdut.ref)", "v(DIV)", "v(CLKOUT)", "v(xdut.vctrl)", "i(Vdd)"])
-    wall = run_ngspice(deck, os.path.join(workdir, "loop.log"))
-    figs, err, ref = figures(workdir, vdd, n)
-    np.savetxt(os.path.join(workdir, "phase_error.txt"), np.column_stack([ref, err]),
-               header="ref_edge_s div_minus_ref_s")
-    print(f"standins = {len(standins)}")
-    print(f"n = {n}")
-    print(f"sim_wall_s = {wall:.0f}")
-    for k, v in figs.items():
-        print(f"{k} = {v:.4f}")
+    ap = argparse.ArgumentParser(description="loop and model benches")
+    ap.add_argument("bench", choices=("model", "loop"))
+    ap.add_argument("--form", choices=("two-run", "whole", "settle"), default="two-run")
+    a = ap.parse_args()
+    try:
+        if a.bench == "model":
+            bench_model()
+        else:
+            bench_loop(a.form)
+    except (BlockError, m.MeasureError) as e:
+        fail(str(e))
 
 
 if __name__ == "__main__":

@@ -1,11 +1,49 @@
-* Behavioural stand-ins for the PLL's blocks, used only to close the loop before (and while)
-* each block's transistors replace them: benches/loop.py swaps a listed block for its stand-in
-* (LOOP_STANDINS=ring,div,...). They never enter ip/ and never a signed-off run: signoff's loop
-* bench runs with none of them. Same ports as the blocks they replace.
-*
-* Parameters the loop script sets: sb_f0 (VCO Hz at VCTRL = 0.9 V in the preset band),
-* sb_kv (Kvco/f, 1/V), sb_n (modulus), sb_icp (pump current, A).
-.param sb_f0=1e9 sb_kv=0.3 sb_n=20 sb_icp=40u
+* Behavioural stand-ins for the PLL's blocks
+
+* Fitted at the corner by benches/loop.py, which rewrites these values.
+* The ring's stand-in runs a phase against sb_fnom, so the nets from the ring through the
+* dividers carry phase in VCO cycles (1 V a cycle), not a clock: only DIV is a logic wave.
+.param sb_fnom=1e9 sb_n=20 sb_ph0=0 sb_diva=200 sb_duty=0.2 sb_cvc=60f
+.param sb_v0=-0.2 sb_l0=20.37 sb_v1=0.5 sb_l1=20.58 sb_v2=0.6 sb_l2=20.61 sb_v3=0.7 sb_l3=20.64
++ sb_v4=0.8 sb_l4=20.67 sb_v5=0.9 sb_l5=20.70 sb_v6=1.0 sb_l6=20.73 sb_v7=1.1 sb_l7=20.76
++ sb_v8=1.2 sb_l8=20.79 sb_v9=1.3 sb_l9=20.82 sb_v10=2.0 sb_l10=21.03
+.param sb_icp=40u
+
+* ring: ln f against VCTRL as measured at the corner, end segments extended
+.subckt ring VDD VSS VCTRL IB BAND3 BAND2 BAND1 BAND0 VCO_EN OUT
+Cvc VCTRL VSS {sb_cvc}    $ the V->I device's gate (10/0.5 um lvt) and its wire
+XDI IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Bph VSS PH I = 1n*(exp(pwl(v(VCTRL), sb_v0, sb_l0, sb_v1, sb_l1, sb_v2, sb_l2, sb_v3, sb_l3,
++ sb_v4, sb_l4, sb_v5, sb_l5, sb_v6, sb_l6, sb_v7, sb_l7, sb_v8, sb_l8, sb_v9, sb_l9,
++ sb_v10, sb_l10))*(0.5+0.5*tanh((v(VCO_EN)-0.5*v(VDD))/0.05)) - sb_fnom)
+Cph PH VSS 1n
+Rph PH VSS 1e12
+Bo OUT VSS V = v(PH)
+.ends ring
+
+* presc45: passes the phase on
+.subckt presc45 VDD VSS CK MC RSTN OUT
+Bo OUT VSS V = v(CK)
+.ends presc45
+
+* ctr: a DIV rising edge each time the phase passes a multiple of sb_n, high sb_duty of it
+.subckt ctr VDD VSS CK N4 N3 N2 N1 N0 RSTN MC DIV
+Bd DIVI VSS V = v(VDD)*(0.5+0.5*tanh(sb_diva*(cos(6.283185307*((time*sb_fnom+v(CK)-sb_ph0)/sb_n
++ - 0.5*sb_duty)) - cos(3.141592654*sb_duty))))
+Rd DIVI DIV 200           $ output stage of the counter
+Rmc MC VSS 100k
+.ends ctr
+
+* div2: output phase, in output cycles
+.subckt div2 VDD VSS CK RSTN OUT OUTB
+Bo OUT VSS V = 0.5*v(CK)
+Bob OUTB VSS V = -0.5*v(CK)
+.ends div2
+
+* outbuf: passes the output phase on
+.subckt outbuf VDD VSS IN OUT
+Bo OUT VSS V = v(IN)
+.ends outbuf
 
 * bias: each IB output sources 10 uA into the consumer's diode
 .subckt bias VDD VSS PD IB_CP IB_CORR IB_RING IB_LW
@@ -32,6 +70,7 @@ A5 [rst0 drstnb] rstin pfd_or
 A6 drstn drstnb pfd_inv
 A7 [dup dupb ddn ddnb] [UP UPB DN DNB] pfd_dac
 A8 one pfd_one
+A9 nul pfd_zero
 .model pfd_adc adc_bridge(in_low=0.8 in_high=1.0 rise_delay=1p fall_delay=1p)
 .model pfd_dac dac_bridge(out_low=0 out_high=1.8 t_rise=40p t_fall=40p)
 .model pfd_dff d_dff(clk_delay=1p set_delay=1p reset_delay=1p)
@@ -39,7 +78,6 @@ A8 one pfd_one
 .model pfd_or d_or(rise_delay=1p fall_delay=1p)
 .model pfd_inv d_inverter(rise_delay=1p fall_delay=1p)
 .model pfd_one d_pullup
-A9 nul pfd_zero
 .model pfd_zero d_pulldown
 .ends pfd
 
@@ -56,7 +94,7 @@ B2 VCTRL VSS I = sb_icp*(0.5+0.5*tanh((v(DN)-0.9)/0.05))*(0.5+0.5*tanh((v(EN)-0.
 R1 IB VSS 90k
 .ends cp
 
-* icorr: no correction (the ideal pump's current is already the design point)
+* icorr: no correction (the ideal pump's current is the design point)
 .subckt icorr VDD VSS VCTRL IB EN IPUMP
 R1 IB VSS 90k
 .ends icorr
@@ -67,47 +105,3 @@ R1 VCTRL C1T 20k
 C1 C1T VSS 24p
 C2 VCTRL VSS 0.8p
 .ends lf
-
-* ring: VCO from a phase integrator, f = f0 exp(kv (VCTRL - 0.9)), rail-to-rail square OUT
-.subckt ring VDD VSS VCTRL IB BAND3 BAND2 BAND1 BAND0 VCO_EN OUT
-Bf 0 PH I = sb_f0*exp(sb_kv*(v(VCTRL)-0.9))*1e-9*(0.5+0.5*tanh((v(VCO_EN)-0.9)/0.05))
-Cph PH 0 1n
-Rph PH 0 1e15
-.ic v(PH)=0
-Bo OUTI VSS V = v(VDD)*(0.5+0.5*tanh(8*sin(6.283185307*v(PH))))
-Ro OUTI OUT 500
-Co OUT VSS 20f
-R2 IB VSS 90k
-.ends ring
-
-* presc45: passes the VCO through (the modulus is all in the ctr stand-in)
-.subckt presc45 VDD VSS CK MC RSTN OUT
-B1 OUT VSS V = v(CK)
-.ends presc45
-
-* ctr: divide by sb_n, DIV rising edge once per sb_n input cycles
-.subckt ctr VDD VSS CK N4 N3 N2 N1 N0 RSTN MC DIV
-A1 [CK RSTN] [dck drstn] ctr_adc
-A3 dck ddiv ctr_fdiv
-A4 [ddiv] [DIV] ctr_dac
-R1 MC VSS 1k
-.model ctr_adc adc_bridge(in_low=0.8 in_high=1.0 rise_delay=1p fall_delay=1p)
-.model ctr_fdiv d_fdiv(div_factor={sb_n} high_cycles={int(sb_n/2)} i_count=0 rise_delay=1p fall_delay=1p)
-.model ctr_dac dac_bridge(out_low=0 out_high=1.8 t_rise=40p t_fall=40p)
-.ends ctr
-
-* div2: ideal divide-by-2 from the VCO's rising edges
-.subckt div2 VDD VSS CK RSTN OUT OUTB
-A1 [CK] [dck] d2_adc
-A2 dck d2q d2_tff
-A3 [d2q] [OUT] d2_dac
-B1 OUTB VSS V = v(VDD)-v(OUT)
-.model d2_adc adc_bridge(in_low=0.8 in_high=1.0 rise_delay=1p fall_delay=1p)
-.model d2_tff d_fdiv(div_factor=2 high_cycles=1 i_count=0 rise_delay=1p fall_delay=1p)
-.model d2_dac dac_bridge(out_low=0 out_high=1.8 t_rise=40p t_fall=40p)
-.ends div2
-
-* outbuf: ideal buffer into the load
-.subckt outbuf VDD VSS IN OUT
-B1 OUT VSS V = v(IN)
-.ends outbuf

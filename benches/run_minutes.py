@@ -1,0 +1,48 @@
+#!/usr/bin/env python3
+"""Bench minutes of a sign-off run."""
+import collections
+import os
+import sys
+
+
+def run_folders(top):
+    """Folders holding one simulation run: signoff writes its command line there first."""
+    for folder, _, files in os.walk(top):
+        if any(f.endswith(".log.cmd") for f in files):
+            yield folder, files
+
+
+def run_minutes(folder, files):
+    """Minutes from the first file written in a run folder to the last."""
+    times = [os.path.getmtime(os.path.join(folder, f)) for f in files]
+    return (max(times) - min(times)) / 60
+
+
+def bench_of(folder, top):
+    """The bench a run folder belongs to: the folder after 'spec' in its path."""
+    parts = os.path.relpath(folder, top).split(os.sep)
+    if "spec" in parts and parts.index("spec") + 1 < len(parts):
+        return parts[parts.index("spec") + 1]
+    return parts[0]
+
+
+def main():
+    if len(sys.argv) != 2:
+        sys.exit("usage: run_minutes.py SIGNOFF_OUT_FOLDER")
+    top = sys.argv[1]
+    if not os.path.isdir(top):
+        sys.exit(f"run_minutes: no folder {top}")
+    minutes = collections.defaultdict(list)
+    for folder, files in run_folders(top):
+        minutes[bench_of(folder, top)].append(run_minutes(folder, files))
+    if not minutes:
+        sys.exit(f"run_minutes: no run folders under {top}")
+    # Print one line a bench
+    print("== bench minutes (one thread a run): bench, runs, longest, total")
+    for bench, runs in sorted(minutes.items(), key=lambda kv: -sum(kv[1])):
+        print(f"{bench:<12} {len(runs):>3} {max(runs):7.2f} {sum(runs):8.2f}")
+    print(f"core-minutes = {sum(sum(r) for r in minutes.values()):.1f}")
+
+
+if __name__ == "__main__":
+    main()

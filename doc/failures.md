@@ -135,3 +135,158 @@ after reset is not repeatable there (13.3 ns in the pump-off run, 3.5 ns later i
 the loop started 3.5 ns off and ended at 19.45 ps, just inside the row. The divider's first edge
 after reset at fast is still open (listed with standby and wake): on wake the first DIV edge must
 follow N VCO cycles, repeatably.
+
+## divider: the first DIV edge after reset moved from run to run
+Failed: at fast the first DIV edge after DIV_RSTN rose came 13.3 ns in one run of one deck and
+16.8 ns in the next (loop bench, the first loop's final CI run). With the clock stopped in reset and
+the prescaler's nodes started at mid-supply, X3 and Y3 stayed at 0.28 V and 1.35 V and A drifted to
+1.8 V (fast). Cause: the reset held only B, MCX and Q3, so FF3's first two stages and the core's
+clocked stages floated whenever their clock stood still, and RSTN acted on B and FF3 directly, out
+of step with CK. Fix: two VCO-clocked flops retime the release inside presc45; every clocked node
+is driven in reset, in the state just before an OUT rising edge; ctr retimes its own release onto
+the first falling edge of the prescaler output and loads a reset state from N. Spread over six
+release phases: 0.85 / 0.84 / 0.82 VCO periods (tt / slow / fast, divstart bench). The divstart
+bench also meets its row on the old divider (spread 0.76–0.85): the history effect shows in the
+held-state check above, not in that bench.
+
+## divider: the first DIV period was N + 1 at N = 17–19
+Failed: modulus_err 1 at N = 17, 18, 19 (presc bench, tt, first counter reset state of the new
+divider). Cause: the prescaler takes MC at OUT's rising edge for the period that starts there, not
+in that period's second half. Starting SW at 0 with P already at TC for M = 4 left MC high at the TC
+edge, and one extra ÷5 followed. Fix: SW starts at S, and MC is held high only while the counter is
+in reset at M = 4.
+
+## presc bench: a straddling delay read as a wrong count
+Failed: modulus_err read 1 at N = 17, 19, 21, 23 at slow while the DIV periods measured directly
+were 17.005 / 17.012 / 17.002 input periods. Cause: the DIV edge fell 0.003 or 0.997 of an input
+period after the input edge before it, by turns, and the plain median of those delays put the
+trace-back point near half a period. Fix: the delays are unwrapped to within half a period of the
+first before the median.
+
+## vco bench: a control staircase read frequencies still settling
+Failed: one run a band code with VCTRL stepped through its nine values read frequencies still moving
+0.10–0.17% within 4 ns windows (tt). Cause: after a VCTRL step the ring took 6–7 ns to settle within
+0.01%, longer after 0.4 V; a run from its operating point settles in about 3 ns. Fix: one short run a
+point from its operating point, four whole periods after 3 ns; the post script fails a point whose
+four-period frequency moved more than 0.05% from one period earlier.
+
+## vco bench: odd counts of periods
+Failed: frequencies moved up to 0.04% with the number of periods averaged. Cause: the ÷2 and ÷4
+loads make alternate ring periods differ by about 0.9%, and the bench averaged an odd or even count.
+Fix: four whole periods at every point, and the same in the spur bench's gain.
+
+## pump bench: a fixed 20 ps step
+Failed: static phase error up to 2.9 ps off a 10 ps step (tt), and pump current 5.9% off at fast,
+0.5 V; a 100 ps step moved the error by 9 ps. Cause: the net charge is a small difference of two
+pulses within a nanosecond of each edge. Fix: `trtol=0.5` with a 250 ps largest step, within 0.8 ps
+(tt) and 1.4 ps (fast) of a 10 ps step; `trtol=1` left two identical periods 2.4 ps apart.
+
+## spur bench: a wrong zero-charge offset and a drift read as ripple
+Failed: spur 4 dB high at 0.9 and 1.3 V (tt). Cause: `meas integ` charges were up to 0.7 fC off the
+trapezoid sum over the same points, so DIV sat 8–10 ps off zero charge; the net charge decayed from
+C2 into C1 (about 15 ns), and the curved drift survived the straight-line fit. Fix: the deck
+integrates with `integ()`, the post script checks the deck's offsets and both periods; the drift is
+taken as the line through VCTRL at each period's start, and each period's ripple must agree within 5%.
+
+## presc bench: idle sections
+Failed: 14 minutes at tt. Cause: three sections in one deck, so a modulus run took 76 s against 26 s
+alone. ngspice's `.if` would drop the idle ones, but it breaks the kit's forward parameter
+references ("Undefined parameter rrdl"). Fix: a Tcl driver runs three decks; about 6 minutes, same
+figures.
+
+## model: a DIV edge reported at the end of its period
+Failed: the time-step plant returned a DIV rising edge at 20.000000000000002 ns in a 20 ns reference
+period, outside [0, T) (known-answer case: code 0 at exactly 1 GHz, N = 20, the edge on the REF
+edge). Cause: the crossing test accepted a crossing equal to the end of a constant-current interval,
+and rounding of absolute time put it past the end. Fix: a crossing must fall strictly inside an
+interval; an edge that rounds onto the end is carried into the next period.
+
+## model: the first sequence model locked 11% early
+Failed: cold lock 10.6 µs at N = 20 on the provisional parameters, against 11.9 µs with the logic's
+own timing. Cause: the first controller model counted exact W-period windows and left out the
+count's start, arm and handshake drain and the reset and standby synchronisers. Fix: the controller
+model follows the logic clock by clock, module by module; the known-answer case's cold lock (515
+periods) and lock flag (period 546) are derived by hand in the test.
+
+## logic: lock status one cycle late when the loop left tracking
+Failed: in the logic bench's N-change, standby and override cases the locked flag stayed set for one
+REF cycle after the sequencer left tracking (RTL, cocotb on Icarus). Cause: lock detection was
+enabled from the current state, so it cleared the flag one edge after the sequencer moved. Fix: it
+is enabled from the next state, and the flag clears on the edge that leaves tracking.
+
+## logic: a new N started its search one cycle after N changed
+Failed: N changed on the write's edge, but the search and the lock clear came one edge later, so
+status read locked at the new N for one cycle (logic bench, N written up and down). Cause: the
+register block registered its "N changed" strobe. Fix: the strobe is decoded from the write itself,
+so N, the search start and the lock clear share one edge.
+
+## noise: half a kick did not move the edge half as far
+Failed: the ring's kick bench read 0.61 and 0.38 for a half-charge kick's shift over a full one
+(slow, band 2, 1.044 V). Cause: the half kicks came after 36 full kicks had moved the ring's phase by
+up to 20 ps, and the kicked run started 14 ps away from the free run that placed them. Fix: each half
+kick follows its full one in the next slot, and each kick's phase comes from the kicked run's own
+edges less the delays of the kicks before it: 0.495 and 0.515.
+
+## noise: kick fit left 66 fs against 1–4 ps shifts
+Failed: fitting the ring's edges to a common period and one delay a kick left 66 fs rms. Cause: the
+period was still settling 17–25 cycles after start (the fixed-share loop), and edges that fell inside
+a kick were counted as before it. Fix: 40 cycles before the first kick, and edges during a kick left
+out: 3–6 fs.
+
+## noise: the filter's .noise read 1.20 of 4kTR at 10 kHz
+Failed: the whole filter's .noise at VCTRL was 20% above 4kTR·(C1/(C1+C2))² at 10 kHz (slow). Cause:
+the off VC_SET header's channel noise reaches VCTRL through the off gates and rises as 1/f² into the
+capacitors; the isolation gate adds its own thermal noise. Fix: compare the resistor's own thermal
+noise (ratio 0.9995 at 10 and 100 kHz) and carry the rest as a source of its own (0.1 ps).
+
+## noise: starve-device copies mis-weighed the bias's frequency noise
+Failed: copies of the starve transistors at fixed drain voltages predicted a 1.39% frequency step for
+2 µA into SUM where a transient gave 1.22% (slow, band 2). Cause: the starve transistors spend most
+of the cycle in triode, so a copy does not weigh the PMOS and NMOS sides as the ring does. Fix: force
+the two mirror lines 3 mV off their mean in three short transients and run .noise on the gradient's
+combination of the lines: the frequency noise directly.
+
+## noise: the PFD clock inverter's noise read at a rail
+Failed: the PFD clock inverter's edge read 54 fs; its .noise point sat at 0.25 mV, not at mid-swing.
+Cause: swept through the reference buffer, three inverters in a row have a gain near 1000, so a
+10 mV sweep could not place the trip point. Fix: drive the PFD's REF input directly, find each trip
+point by a coarse then a 0.2 mV sweep, and check every gate sits within 5% of mid-swing before its
+noise is used (or fail): 327 fs.
+
+## loop bench: the ring staircase read as unsettled
+Failed: periods moved 1.3% within a settled step (tt). Cause: the divide-by-2 and the prescaler load
+the ring differently on alternate cycles, so single periods alternate. Fix: periods are compared and
+counted in blocks of four cycles.
+
+## loop bench: VCTRL steps not settled
+Failed: after a 0.1 V step the period still moved 0.41% with 2 ns allowed (tt) and 0.31% with 4 ns
+(fast). Cause: the ring's V→I settles with a time constant of 1 ns at tt and about 1.5 ns at fast.
+Fix: 6 ns after each step before the counted cycles.
+
+## loop bench: steps too short at fast
+Failed: a step held 8 rising edges where 9 are counted (fast). Cause: step lengths came from the
+probe's frequencies, read just after the ring starts, up to 7% fast. Fix: 15% in hand, and the start
+step is not held to the settling check.
+
+## loop bench: time step too small on a staircase
+Failed: ngspice stopped at the same VCTRL corner of the slow corner's staircase (405.848 ns), with and
+without KLU. Cause: the PWL corners were written rounded to 1 ps (6 digits). Fix: corners written at
+full precision; the staircase ends 1 ns past the stop time.
+
+## loop bench: .ac record read as one column
+Failed: the filter's admittance had no imaginary part. Cause: wrdata writes a complex vector as two
+columns under one name, and the shared reader keys columns by name. Fix: the .ac record is read as
+one complex value and checked for its two columns.
+
+## loop bench: settling run with a coarse time step
+Failed: with a 100 ps largest step, the trajectory after the 1 ns step was up to 41 ps (4%) away from
+a 25 ps run (tt). Forcing time points every 20 ps around each REF edge cost as much as a 25 ps step,
+because ngspice restarts with a small step at every corner. Fix: a 50 ps largest step, within 18 ps
+(1.8%) of the 25 ps run in half its time.
+
+## loop bench: correction sign judged on a crossing offset
+Failed: in the first ten-cycle run (tt) the offset went from +90 to −69 ps, because the ring in the
+PLL ran about 0.08% off its bench curve; the summed pump charge was 0.07 fC, a sign by luck. Cause:
+the charge was summed over all ten cycles. Fix: each cycle more than 30 ps from the static error must
+deliver net charge of its own sign, C1 must move that way over the leading cycles, and the run starts
+250 ps off.
