@@ -8,7 +8,8 @@ package ctrl_pkg;
   localparam int K = 32;
   localparam int L = 4;
   localparam int LOCK_TIMEOUT = 1024;
-  localparam int BIAS_SETTLE = 16;
+  // Cover the ring's filtered fixed share, which settles in about 3 us after power-up (slow).
+  localparam int BIAS_SETTLE = 160;
   localparam int WAKE = 8;
   localparam int N_MIN = 16;
   localparam int N_MAX = 24;

@@ -26,6 +26,7 @@ STATES = {"BIASING": 0, "SEARCHING": 1, "PRESETTING": 2, "CLOSING": 3, "TRACKING
 ADDR_N, ADDR_OVERRIDE, ADDR_STATUS, ADDR_STATE = 0, 1, 2, 3
 SETTLED_S = 100e-12
 SEARCH_BUDGET = 6 * (CONSTS["SETTLE"] + W + 16) + 64
+COLD_BUDGET = CONSTS["BIAS_SETTLE"] + SEARCH_BUDGET     # from reset: the bias settles first
 
 
 def corner_params():
@@ -218,7 +219,7 @@ def model_band(params, n, seed):
     """The band that the model's copy of the search keeps on the same plant."""
     plant = loop.Plant(params, seed=seed)
     ctl = bandsearch.Controller(n, CONSTS)
-    for _ in range(SEARCH_BUDGET + 64):
+    for _ in range(COLD_BUDGET + 64):
         rises, pherr = plant.ref_cycle(ctl.band, ctl.n, **ctl.outputs())
         ctl.clock(len(rises), pherr)
         if ctl.state == "CLOSING" or ctl.search_failed:
@@ -329,8 +330,8 @@ async def out_of_band(dut, tally, factor, n, kept):
     await lp.reset()
     await lp.run(3)
     lp.write(ADDR_N, n)
-    done = await lp.run(SEARCH_BUDGET, lambda e: e["state"] == STATES["FAILED"])
-    tally.check(done, f"x{factor} N={n}: search failed within {SEARCH_BUDGET} cycles")
+    done = await lp.run(COLD_BUDGET, lambda e: e["state"] == STATES["FAILED"])
+    tally.check(done, f"x{factor} N={n}: search failed within {COLD_BUDGET} cycles")
     tally.check(lp.trace[-1]["band"] == kept, f"x{factor} N={n}: band {lp.trace[-1]['band']} held, "
                 f"the nearest end is {kept}")
     tally.check(not any(e["locked"] or e["state"] == STATES["TRACKING"] for e in lp.trace),
@@ -351,7 +352,7 @@ async def random_phase(dut, tally, params, n, label, seeds=6):
         await lp.reset()
         await lp.run(3 + rng.randrange(8))
         lp.write(ADDR_N, n)
-        await lp.run(SEARCH_BUDGET + 40, lambda e: e["state"] in (STATES["CLOSING"], STATES["FAILED"]))
+        await lp.run(COLD_BUDGET + 40, lambda e: e["state"] in (STATES["CLOSING"], STATES["FAILED"]))
         end = lp.trace[-1]
         slowest = min(lp.plant.tab.f(c, params["vc_set_v"]) for c in {e["band"] for e in lp.trace
                                                                        if e["state"] == STATES["SEARCHING"]})
