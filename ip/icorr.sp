@@ -98,7 +98,7 @@ XMPH2 s ph VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps
 
 * ---- sum and output: I(IPUMP) ~ 4 x I_S; sets Icp x R x Kvco/f = 0.25 (2 pi f_c / f_REF) ----
 XMNS s s VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNO IPUMP s VSS VSS sky130_fd_pr__nfet_01v8 w=13 l=2 ad=3.77 as=3.77 pd=26.6 ps=26.6          $ x3.25 in W (x~4 in current: MNO's drain sits ~0.4 V above S)
+XMNO IPUMP s VSS VSS sky130_fd_pr__nfet_01v8 w=13.8 l=2 ad=4.00 as=4.00 pd=28.18 ps=28.18      $ x3.45 in W (x~4.2 in current: MNO's drain sits ~0.4 V above S); 13.8 centres the loop's bandwidth over the corners (model bench)
 
 * ---- estimated wire loads ----
 CwPG pg VSS 5f        $ ~50 um gate line over five PMOS mirrors
