@@ -48,9 +48,9 @@ after each band change. At the target the count is W.
    |count − W| is smaller; a tie keeps the faster code.
 3. Fail when the kept code's |count − W| exceeds FAIL_TOL: the target lies outside every band.
 
-A search takes six counts of about 82 REF cycles each, about 495 cycles (9.9 µs) in all; from
-reset the loop closes after about 510 cycles and reports lock after 556–599 (logic bench,
-provisional parameters).
+A search takes six counts of about 82 REF cycles each, about 495 cycles (9.9 µs) in all. From
+reset the logic first waits BIAS_SETTLE = 160 cycles (3.2 µs), which covers the ring's filtered
+fixed share settling after power-up (about 3 µs at slow); the search follows.
 
 ### Lock and loss of lock
 PHERR is asynchronous: it passes a two-flop synchroniser before anything uses it. The loop is
@@ -141,7 +141,8 @@ the register at `addr` at once. The registers take writes from the third REF ris
 `python3 tests/logic/run.py` (from the project's root) builds and runs both tests, prints each
 case as it goes, and ends with `failures`, `checks` and `reset_unknowns`. It takes about 15 s.
 `--params CORNER=FILE ...` names the parameter files; by default it takes
-`tests/cases/params_<corner>.json`, or the provisional file where none exists yet.
+`tests/cases/params_<corner>.json` (generated from the model bench by
+`tests/cases/make_params.py`); a missing or garbled file fails the run.
 
 The bench is cocotb on Icarus, closed around the loop model's plant (`model/loop.py`): at each REF
 rising edge it samples the logic's outputs, runs the plant for one period, drives DIV's edges and
@@ -162,8 +163,9 @@ sets PHERR at REF's falling edge. Each case counts its checks; a failed check do
 | band override | closes on the code without a search; clearing it searches | 7 |
 | lock time-out | a pump too weak to lock: each retry closes on a new code, excluded codes, the search fails in the end, a new N clears the exclusions | 6 |
 
-Results (RTL simulation, cocotb 2.1 on Icarus 13, the provisional parameter file at every
-corner): 235 checks, 0 failures, in 14 s. The reset test, in plain Icarus with DIV stopped and with DIV
+Results (RTL simulation, cocotb 2.1 on Icarus 13, each corner's generated parameter file): 235
+checks, 0 failures, in about 25 s. The slow corner's random-phase searches at N = 24 met DIV down to
+23.8 MHz. The reset test, in plain Icarus with DIV stopped and with DIV
 running at 137 MHz, drives the logic unreset for three cycles (its outputs are then unknown, which
 shows that the test sees an unknown bit), asserts reset, and counts unknown output bits at every
 register address in reset and after release: 0.

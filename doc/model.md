@@ -141,21 +141,16 @@ Run `python3 model/drift.py CAL.json RUN.json [RUN.json ...]` (with `--margin V`
 and solves the lock voltage with each run file. It prints a row an N and exits 1 when any lock
 voltage leaves 0.55..1.25 V or a search fails.
 
-## Results on the provisional file
-Model figures, from `tests/cases/params_provisional.json` (tt figures typed from the run records
-and the tuning plot, not a measured file) and the constants of `rtl/ctrl_pkg.sv`.
+## Results
+The model's figures at each corner, on parameter files measured by the model bench, are in the
+run records (`doc/runs.md`, "Model"). The logic's bench runs on `tests/cases/params_tt.json`,
+`params_slow.json` and `params_fast.json`, which `tests/cases/make_params.py` (`make params`)
+generates from the model bench at each corner.
 
-| figure | value |
-|---|---|
-| bandwidth, every band, 0.5 and 1.3 V | 1.74..2.11 MHz |
-| phase margin, same | 61.9..63.3° |
-| cold lock, N = 16..24 | 11.26..12.06 µs (N = 16, 20, 24: 12.06, 11.88, 11.44) |
-| relock after 100 µs of standby, N = 16..24 | 1.60..1.88 µs (N = 16, 20, 24: 1.88, 1.74, 1.60) |
-| relock, N = 20, first DIV edge 10 VCO cycles after release | 0.24 µs |
-
-The relock is set by where the divider's first edge falls: 22 VCO cycles after release at T/2
-put it 12 ns after the first compared REF edge at N = 20, and the loop takes about 1.5 µs to pull
-that in; an edge N/2 cycles after release meets the REF edge and relocks at once.
+The relock is set by where the divider's first edge falls: with the first edge 22 VCO cycles
+after release at T/2 (the divider before its start was fixed) the first compared DIV edge came
+12 ns after its REF edge at N = 20, and the loop took about 1.5 µs to pull that in; with the
+first edge near N/2 cycles after release it meets the REF edge.
 
 ## Tests
 `python3 -m pytest -q tests/test_model.py` (about 6 s): a hand-worked phase margin with the
