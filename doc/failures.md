@@ -290,3 +290,58 @@ PLL ran about 0.08% off its bench curve; the summed pump charge was 0.07 fC, a s
 the charge was summed over all ten cycles. Fix: each cycle more than 30 ps from the static error must
 deliver net charge of its own sign, C1 must move that way over the leading cycles, and the run starts
 250 ps off.
+
+## ring: integrated jitter 3.8 times the specification's limit
+Failed: the noise budget estimated 45.3 ps rms at slow (N = 24) against 12 ps (model on measured
+sensitivities and device noise). Cause: the ring's bias noise is common to the three stages and
+reached every starve transistor through a 13:2 copy; the fixed share's MR1 (copied ×4, then ×6.5;
+34% at 1 MHz), the NMOS master pair MNN (16%, flicker) and the beta multiplier (7%) led; the stages
+gave 8.0 ps. Fix, first attempt: 1:1 masters with everything ahead ×6.5, and a 100 kHz RC (190 kΩ,
+about 9 pF) on MR3's and XMNF's gates: 16.2 ps; the NMOS master pair still held 26% of the bias
+jitter power (NBN moves the ring twice as hard as SUM), and the filter resistor's own noise and
+the reference loop's noise from 0.1 to 1 MHz passed the 100 kHz corner. Second: NMOS side at three
+times the sum, 560 kΩ with 15 pF (about 18 kHz) and 1 MΩ with 3.8 pF, fold pair at L = 2: 10.5 ps
+at the ring's own lock point (noise driver), 9.6 ps in the model bench after the loop's centring.
+
+## ring: a longer fixed-share mirror moved the reference
+Failed: MR1 and MR3 at 16/2 moved Vgs1 from 0.621 to 0.571 V, I(MR1) −23%, the fixed share −12%
+(slow). Cause: the Vgs/R reference rests on MR1's threshold at L = 1. Fix: kept 8/1.
+
+## ring: supply drift at slow, second attempt
+Failed: with the new fixed share the supply_drift row reads 6.018% at slow (was 6.59%); a shorter RX
+(79 µm) cut the fixed share by 9% and raised Kvco/f at tt to 0.196–0.332 /V. Cause: I(MR1) =
+Vgs1/RF − (VDD − Vgs1)/RX, so a stronger RX lowers the fixed share and raises Kvco/f everywhere.
+Fix: none found in the fixed share; RX back to 82 µm. Still open; the ring is re-sized with its
+layout next.
+
+## ring: MR3 at 28 units
+Failed: slow overlap fell to 24.39% (row 25%) and slow drift rose to 6.27%. Cause: slow's band
+span shrinks with Kvco/f. Fix: back to 26 units.
+
+## ring: wake kick from the filtered fixed share
+Failed: with only a drain switch on the fixed share, MR3 and XMNF sat in triode in standby; at
+VCO_EN they gave charge back to their filtered gates: +8 mV on RAF (12% of MR3's current at slow),
+bled off over about 10 µs; a 0.3 µs bypass after VCO_EN made it worse (the ring ran 4.7% slow).
+Fix: the share is steered into a dummy of MPM in standby; the ring is within 0.03% 100 ns after
+wake at every corner.
+
+## ring: standby oscillation of the Vgs/R loop
+Failed: shorting the whole filter resistor in standby put 16 pF on RA, the Vgs/R loop's node, and the
+loop swung between 0.52 and 0.76 V with a period of about 0.6 µs, so a wake could catch the filter
+anywhere in that swing (30% off frequency). A wake bench started from the DC operating point
+missed it. Fix: the resistor is split so 30 kΩ stays in series with the bypass; the loop is stable
+and the filter within 0.3 mV 3 µs after power-up (slow).
+
+## logic: bias settle shorter than the ring's filtered share
+Failed: after power-up the ring's filtered fixed share takes about 3 µs to settle at slow, while the
+logic waited 16 REF cycles (320 ns) before the band search, which would then count a ring running
+with MR3 nearly off. Cause: the bias settle was sized before the ring's bias was filtered. Fix:
+BIAS_SETTLE = 160 (3.2 µs); cold lock rises by about 2.9 µs (the stretch row, 15 µs, is missed by
+0.3 µs at slow).
+
+## loop: bandwidth under its row at slow
+Failed: 1.2988 MHz at slow, code 0 at 0.5 V (model bench), against 1.3; 2.27–2.67 MHz at fast.
+Cause: Icp·R set before the oscillator's gain was measured at the corners (design review R14).
+Fix: the corrector's output mirror 13 → 13.8 µm: 1.37–2.81 MHz over corners, bands and window ends.
+The spread, 2.05:1, is above the 2.0:1 at which the pump current should follow the oscillator's
+corner; that is not built yet.
