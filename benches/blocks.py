@@ -19,7 +19,8 @@ RING_SETTLE = 6e-9          # after each VCTRL or band step (the V->I settles wi
 RING_CYCLES = 9             # cycles a step at its floor frequency (nine edges counted)
 RING_STEADY = 0.002         # last four periods against the four before them
 START_HOLD = 250e-9         # first step, from VCO_EN's release: the ring's start-up
-LOCKWIN_OFFSETS = [450e-12 + 50e-12 * k for k in range(13)]
+# The lock window's threshold follows its bias: about 0.38 ns at ff 1.71 V 125 C to 1.35 ns at ss -40 C.
+LOCKWIN_OFFSETS = [250e-12 + 50e-12 * k for k in range(16)] + [1.1e-9 + 100e-12 * k for k in range(6)]
 DIODE = "sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
 
 
