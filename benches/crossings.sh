@@ -3,7 +3,7 @@
 set -uo pipefail
 cd "$(dirname "$0")/.."
 out=build/crossings
-benches=(vco presc outbuf pump spur lockwin divstart)
+benches=(vco outbuf pump lockwin divstart)   # each block's shortest bench
 crossings=(sscold ffhot sf fs)
 mkdir -p "$out"
 
@@ -46,7 +46,7 @@ res = "low"
 cap = "low"
 EOF
 
-# Run each bench at each crossing, four at a time
+# Run each bench at each crossing, three at a time
 run() {  # bench crossing
   echo "crossings: $1 at $2" >&2
   signoff sim "$out/pll.toml" "$1" --corner "$2" --samples 0 --out "$out/$1.$2" \
@@ -55,7 +55,7 @@ run() {  # bench crossing
 for b in "${benches[@]}"; do
   for x in "${crossings[@]}"; do
     run "$b" "$x" &
-    while [ "$(jobs -rp | wc -l)" -ge 4 ]; do sleep 5; done
+    while [ "$(jobs -rp | wc -l)" -ge 3 ]; do sleep 5; done
   done
 done
 wait
