@@ -19,9 +19,6 @@ import measure as m  # noqa: E402  (model/measure.py, put on the path by blocks)
 
 N_LOOP = 20                 # 1000 MHz VCO, 500 MHz CLKOUT: the middle of the range
 N_REPORT = (16, 20, 24)
-# The loop bench's tuning grid: 0.2 V steps hold its lock voltage and local gain, in half the time
-# of the model bench's 0.1 V grid.
-LOOP_V = [0.5, 0.7, 0.9, 1.1, 1.3]
 LIMITS = os.path.join(ROOT, "signoff", "pll.limits.toml")
 TAIL = 20                   # reference cycles the lock figures are taken over
 STEP_S = 1e-9               # reference phase step, REF later
@@ -561,7 +558,7 @@ def bench_loop(form):
     t_start = time.time()
     bench, corner, temp = corner_bench()
     mods = model_modules()
-    p, at = measure_blocks(bench, corner, temp, LOOP_V)
+    p, at = measure_blocks(bench, corner, temp)
     print_blocks(p, at)
     n = N_LOOP
     print(f"n = {n}")

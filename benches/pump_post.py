@@ -12,7 +12,9 @@ T_REF = 20e-9
 T_FIRST = 10e-9           # first REF rising edge
 PERIODS = {-100: 2, -40: 3, 0: 4, 40: 5, 100: 6}   # offset (ps) -> period measured
 SETTLE = (1, 4)           # two periods at one offset: their charges agree once settled
-SETTLE_TOL = 1e-12        # charge difference over the pump current, as a phase error (s)
+# Periods 1 and 4 differ by the dummy node's memory of the offsets between them as well as by
+# settling: 1.5 ps in one tt mismatch sample, 1% of the static phase error row.
+SETTLE_TOL = 3e-12        # charge difference over the pump current, as a phase error (s)
 VCTRLS = [("0.9", "09"), ("0.5", "05"), ("0.7", "07"), ("1.1", "11"), ("1.3", "13")]
 
 

@@ -49,7 +49,7 @@ row says *open*, the item stands in ``signoff/pending``.
      - Drift after calibration: −0.5% left after step and count resolution, so any temperature drift forces a re-search.
      - major
      - Drift budget ±3% at fixed code, in the span rule.
-     - Model drift run (``make drift``): calibrate at one end of supply or temperature, lock at the other, both ways, slow and fast, every N: @DRIFT@.
+     - Model drift run (``make drift``): calibrate at one end of supply or temperature, lock at the other, both ways, slow and fast, every N: temperature both ways at fast: none out; the supply falling after the search leaves N = 17 and 23 at slow and N = 23 at fast outside the window less 50 mV (listed, drift_after_search); heating from −40 to 125 °C after the search at slow leaves N = 16 and 20 under the window: 5 of 72 cases out.
    * - R7
      - PM ignored the pump's sampling delay: 54.7° at 2 MHz with f_z = f_c/4.
      - major
@@ -59,7 +59,7 @@ row says *open*, the item stands in ``signoff/pending``.
      - At 0.5 V and ss −40 °C neither input pair of the UGB conducts; the dummy node floats.
      - major
      - lvt or complementary inputs for the UGB and the corrector's low pair.
-     - Pump and spur benches print at 0.5 V at every corner (spe_low_3sigma and ref_spur rows); crossings run at ss −40 °C (``make corners``): @CROSS@.
+     - Pump and spur benches print at 0.5 V at every corner (spe_low_3sigma and ref_spur rows); crossings run at ss −40 °C (``make corners``): spe within −84.3..+48.3 ps at all four crossings; the lock window's threshold follows its bias (0.38 ns at ff 125 °C to 1.35 ns at ss −40 °C), listed.
    * - R9
      - A dead ring gives no DIV edges: the handshake never returns; synchronously reset DIV-domain flops stay unknown.
      - blocking
@@ -113,7 +113,7 @@ row says *open*, the item stands in ``signoff/pending``.
    * - R14
      - Loop gain centred low on the measured Kvco/f: about 1.25–2.36 MHz over corners, the slow corner's low end under 1.3 MHz.
      - blocking
-     - The model measures bandwidth at both ends of every band at every corner; Icp·R centred (corrector's output mirror 13 → 13.8 µm). The spread is @SPREAD@, above the review's 2.0:1 trigger for a pump current that follows the oscillator's corner; that tracking is not built (``signoff/pending``).
+     - The model measures bandwidth at both ends of every band at every corner; Icp·R centred (corrector's output mirror 13 → 13.8 µm). The spread is 2.05:1 (1.37–2.81 MHz), above the review's 2.0:1 trigger for a pump current that follows the oscillator's corner; that tracking is not built (``signoff/pending``).
      - Model rows bandwidth and phase_margin at tt, slow, fast: @BW@; @PM@.
    * - R15
      - Fast: the first DIV edge after DIV_RSTN rose came 13.3 ns in one run and 16.8 ns in the next.
@@ -164,7 +164,7 @@ row says *open*, the item stands in ``signoff/pending``.
      - At slow, codes 0 and 1 share 4.0% of frequency: N = 17, 21, 23 fail the drift after search.
      - major
      - The search's last step keeps the code whose count at VC_SET is nearest W (lock voltage nearest the window's centre); the bands' common span is the ring re-size's (later work).
-     - Model drift run (``make drift``): @DRIFT@.
+     - Model drift run (``make drift``): temperature both ways at fast: none out; the supply falling after the search leaves N = 17 and 23 at slow and N = 23 at fast outside the window less 50 mV (listed, drift_after_search); heating from −40 to 125 °C after the search at slow leaves N = 16 and 20 under the window: 5 of 72 cases out.
    * - R25
      - At slow, N = 24, the count handshake takes up to 9.2 REF cycles: the W + 8 time-out fires on a live ring.
      - blocking
@@ -174,4 +174,4 @@ row says *open*, the item stands in ``signoff/pending``.
      - Clean-clone CI red: the whole loop took 36 min at slow and passed its 40-minute limit at tt and fast.
      - blocking
      - CI runs the two-run form at every corner (settling run with the ring and dividers fitted at the corner, then ten reference cycles of the whole transistor PLL started in lock); the whole loop is ``make loop-whole``.
-     - CI: @CIWALL@. Loop bench minutes a corner: @LOOPMIN@. Whole loop: @WHOLE@.
+     - CI: @CIWALL@. Loop bench minutes a corner: @LOOPMIN@. Whole loop: ``make loop-whole`` at tt, slow, fast: lock rows met (1.93 / 3.89 / 0.16 ps), 34–40 minutes a corner, model against it 12.3 / 16.3 / 23.6% (fast listed).

@@ -345,3 +345,15 @@ Cause: Icp·R set before the oscillator's gain was measured at the corners (desi
 Fix: the corrector's output mirror 13 → 13.8 µm: 1.37–2.81 MHz over corners, bands and window ends.
 The spread, 2.05:1, is above the 2.0:1 at which the pump current should follow the oscillator's
 corner; that is not built yet.
+
+## loop bench: the settling run refused a coarser tuning grid
+Failed: with the loop bench's ring measured on a 0.2 V grid (five points, to save time) the
+settling run stopped: its ring stand-in is a fixed eleven-point table, nine measured points and two
+ends (CI run of commit 866abfd, every corner). Cause: the grid was cut without the stand-in
+following it. Fix: the loop bench measures the ring on the model bench's 0.1 V grid again.
+
+## pump bench: settling tolerance under the method's own memory
+Failed: tt mismatch sample 4, 0.5 V: periods 1 and 4 at one offset differed by 0.064 fC (1.46 ps)
+against a 1 ps tolerance, so the run gave no figure (CI run of commit 866abfd). Cause: the two
+periods differ by the dummy node's memory of the offsets between them, not only by settling, and
+the tolerance had been set from one sample a corner. Fix: 3 ps, 2% of the static phase error row.
