@@ -30,9 +30,9 @@ SETTLED_S = 20e-12          # settle_us: the last edge further than this from th
 OFFSET_S = 250e-12          # run 2's start: DIV late, well above the static phase error
 JUDGED_S = 30e-12           # run 2: cycles this far from the static error have a sign to judge
 CYCLES_2 = 10               # run 2's DIV periods
-# The settling run's largest step: at tt 50 ps kept the trajectory within 18 ps (1.8% of the
-# step) of a 25 ps run, in half its time.
-SETTLE_TMAX = 50e-12
+# The settling run's largest step: 50 ps left a 20 ps beat between the step grid and the stand-in's
+# DIV edges at fast (tail 22.9 ps peak-to-peak, where the whole transistor loop gave 0.16 ps).
+SETTLE_TMAX = 25e-12
 STANDINS = ("ring", "presc45", "ctr", "div2", "outbuf")
 CELLS = ("bias", "refbuf", "pfd", "lockwin", "cp", "icorr", "lf", "ring", "presc45", "ctr",
          "div2", "outbuf")

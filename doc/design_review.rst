@@ -29,17 +29,17 @@ row says *open*, the item stands in ``signoff/pending``.
      - Kvco/f was taken as gm/I of the starving device; a U-shaped Icp on a falling Kvco/f leaves a 3.3:1 loop-gain spread.
      - blocking
      - Degenerated V→I with a fixed share; the corrector fitted to the measured Kvco/f.
-     - Oscillator bench prints Kvco/f in every band; model bench prints bandwidth and phase margin at both ends of every band at every corner: @BW@.
+     - Oscillator bench prints Kvco/f in every band; model bench prints bandwidth and phase margin at both ends of every band at every corner: bandwidth 1.89–2.21 / 1.37–1.61 / 2.40–2.81 MHz (tt / slow / fast, CI run).
    * - R3
      - tt span 640–1500 MHz with a ±25% corner spread tops out at 562 MHz output at slow.
      - blocking
      - Ring sized on the corner benches with margin at both ends.
-     - vco rows range_low, range_high, band_overlap at tt, slow, fast: @RANGE@. The extracted ring is later work (ring layout, pending).
+     - vco rows range_low, range_high, band_overlap at tt, slow, fast: lowest CLKOUT 251.5 / 182.2 / 354.8 MHz, highest 823.3 / 641.1 / 1069 MHz, least overlap 111.3 / 33.9 / 210.6% (tt / slow / fast, CI run): met. The extracted ring is later work (ring layout, pending).
    * - R4
      - A beta-multiplier pump current gives Icp·R ×1.28–1.40 at slow and ×0.75–0.81 at fast.
      - major
      - Pump and corrector reference V/R_REP, R_REP of the filter's own res_high_po unit.
-     - Pump bench prints Icp·R per corner; model rows bandwidth and phase margin at slow and fast: met (@BW@).
+     - Pump bench prints Icp·R per corner; model rows bandwidth and phase margin at slow and fast: met (bandwidth 1.89–2.21 / 1.37–1.61 / 2.40–2.81 MHz (tt / slow / fast, CI run)).
    * - R5
      - REF-domain logic cannot see |REF − DIV|: a REF-clocked sample of DIV is metastable every cycle in lock.
      - blocking
@@ -54,7 +54,7 @@ row says *open*, the item stands in ``signoff/pending``.
      - PM ignored the pump's sampling delay: 54.7° at 2 MHz with f_z = f_c/4.
      - major
      - f_z = f_c/6, f_p = 6·f_c; the model computes PM with e^(−sT/2).
-     - Known-answer test of the model's PM with the delay (``tests/test_model.py``, worked by hand: 62.376° at 2 MHz): passes. Model phase margin @PM@.
+     - Known-answer test of the model's PM with the delay (``tests/test_model.py``, worked by hand: 62.376° at 2 MHz): passes. Model phase margin phase margin 61.2–62.7 / 63.5–64.6 / 59.2–60.9°.
    * - R8
      - At 0.5 V and ss −40 °C neither input pair of the UGB conducts; the dummy node floats.
      - major
@@ -74,7 +74,7 @@ row says *open*, the item stands in ``signoff/pending``.
      - A prescaler that drops edges above the ring's top makes DIV look slow; VCTRL latches at the rail.
      - blocking
      - Prescaler sized with headroom over the ring's highest frequency.
-     - presc_headroom row (≥ 10%): @HEAD@.
+     - presc_headroom row (≥ 10%): 145.0 / 157.9 / 131.4% (tt / slow / fast, CI run): met.
    * - R12
      - Three transistor loops take 10–50 min a corner.
      - major
@@ -89,12 +89,12 @@ row says *open*, the item stands in ``signoff/pending``.
      - Supply drift after search can take VCTRL out of the window.
      - major
      - Fixed share falls as VDD rises (RX); second attempt with the ring's new fixed share.
-     - Project row supply_drift (≤ 6%): @SUPPLY@. Open at slow (``signoff/pending``).
+     - Project row supply_drift (≤ 6%): 3.36 / 6.02 / 0.61% (tt / slow / fast, CI run; 6.59% at slow before the ring's noise fix). Open at slow (``signoff/pending``).
    * - case 2
      - A pipelined 4M + S + 1 counter cannot divide by 16.
      - blocking
      - Conventional pulse swallow, no +1.
-     - Project row divider_modulus: VCO cycles per DIV period less N for N = 16..24 on transistors: @MOD@.
+     - Project row divider_modulus: VCO cycles per DIV period less N for N = 16..24 on transistors: 0 at every N at tt, slow and fast (CI run), after the prescaler bench's count was mended.
    * - case 3
      - A re-search after loss of lock bans the correct band.
      - major
@@ -114,17 +114,17 @@ row says *open*, the item stands in ``signoff/pending``.
      - Loop gain centred low on the measured Kvco/f: about 1.25–2.36 MHz over corners, the slow corner's low end under 1.3 MHz.
      - blocking
      - The model measures bandwidth at both ends of every band at every corner; Icp·R centred (corrector's output mirror 13 → 13.8 µm). The spread is 2.05:1 (1.37–2.81 MHz), above the review's 2.0:1 trigger for a pump current that follows the oscillator's corner; that tracking is not built (``signoff/pending``).
-     - Model rows bandwidth and phase_margin at tt, slow, fast: @BW@; @PM@.
+     - Model rows bandwidth and phase_margin at tt, slow, fast: bandwidth 1.89–2.21 / 1.37–1.61 / 2.40–2.81 MHz (tt / slow / fast, CI run); phase margin 61.2–62.7 / 63.5–64.6 / 59.2–60.9°.
    * - R15
      - Fast: the first DIV edge after DIV_RSTN rose came 13.3 ns in one run and 16.8 ns in the next.
      - blocking
      - Release retimed onto VCO edges inside presc45; every prescaler node driven in reset; counter released on the prescaler's first output edge with a reset state near N/2.
-     - Project row divider_start (divstart bench, six release phases across a VCO period): spread @DIVSTART@ VCO periods (≤ 1). The bench meets its row on the old divider too; the old divider's floating nodes show in a held-state check (``doc/failures.md``).
+     - Project row divider_start (divstart bench, six release phases across a VCO period): spread 0.827 / 0.835 / 0.818 VCO periods (≤ 1). The bench meets its row on the old divider too; the old divider's floating nodes show in a held-state check (``doc/failures.md``).
    * - R16
      - A 20% model comparison on a 0.3 ns start is dominated by the static error.
      - major
      - The loop starts in lock with a 1 ns reference step; the model runs from the same start; each trajectory's final value removed.
-     - loop.model_err_pct at tt, slow, fast: @MODELERR@ (≤ 20).
+     - loop.model_err_pct at tt, slow, fast: 5.9 / 5.2 / 7.6% (CI run, against the settling run) (≤ 20).
    * - R17
      - DIV runs above 50 MHz during a search (up to about 137 MHz).
      - major
@@ -159,7 +159,7 @@ row says *open*, the item stands in ``signoff/pending``.
      - The first CI spent about 380 core-minutes.
      - blocking
      - Each block bench cut to what its measurement needs (one run a point from its operating point, a Tcl driver for the prescaler's three decks, step control with a checked settling); the noise budget runs only where jitter is judged.
-     - CI sign-off run: @CIMIN@ core-minutes; each bench's minutes before and after in ``doc/runs.md``.
+     - CI sign-off run: 213.2 (wall-clock minutes of each run on a loaded 8-core machine; over the 200 budget, listed as ci_time) core-minutes; each bench's minutes before and after in ``doc/runs.md``.
    * - R24
      - At slow, codes 0 and 1 share 4.0% of frequency: N = 17, 21, 23 fail the drift after search.
      - major
@@ -174,4 +174,4 @@ row says *open*, the item stands in ``signoff/pending``.
      - Clean-clone CI red: the whole loop took 36 min at slow and passed its 40-minute limit at tt and fast.
      - blocking
      - CI runs the two-run form at every corner (settling run with the ring and dividers fitted at the corner, then ten reference cycles of the whole transistor PLL started in lock); the whole loop is ``make loop-whole``.
-     - CI: @CIWALL@. Loop bench minutes a corner: @LOOPMIN@. Whole loop: ``make loop-whole`` at tt, slow, fast: lock rows met (1.93 / 3.89 / 0.16 ps), 34–40 minutes a corner, model against it 12.3 / 16.3 / 23.6% (fast listed).
+     - CI: 1862 s (31 minutes) on 8 cores for the clean-clone run of commit 357c373; the sign-off 1852 s. Loop bench minutes a corner: 12–14 minutes in CI, within two thirds of its 20-minute limit. Whole loop: ``make loop-whole`` at tt, slow, fast: lock rows met (1.93 / 3.89 / 0.16 ps), 34–40 minutes a corner, model against it 12.3 / 16.3 / 23.6% (fast listed).

@@ -21,46 +21,73 @@ CMOS Technology", section IV.C, "Correction Circuit").
                  │    └── DIV ◀── ctr: program M (4..6), swallow S (0..3) ◀── presc45 ◀────┘
                  └──▶ lockwin ◀── UP, DN ─▶ PHERR
  bias: beta multiplier + start-up ─▶ one mirror branch per consumer (cp, icorr, ring, lockwin)
+ logic (SystemVerilog, REF domain + a DIV-domain counter): seq · bandsearch · lockdet · regs
+   ─▶ BAND[3:0] N[4:0] VCO_EN CP_EN DIV_RSTN VC_SET C1_ISO   ◀─ REF DIV PHERR
 ```
 f_VCO = N·50 MHz = 800–1200 MHz, N = 16..24 = 4·M + S; CLKOUT = f_VCO/2.
 
 ## Results
-Schematic simulations (SKY130 models, junction areas, estimated wire loads; no layout yet) from
-the CI sign-off run (`bash .ci/run`, `signoff run signoff/pll.toml`) at tt / slow / fast; each run
-is described in `doc/runs.md`, and every unmet or unbuilt row is in `signoff/pending`.
+Every row of the specification at every corner it names, from the CI sign-off run of commit
+357c373 (`bash .ci/run` on a clean clone, HOME empty: `signoff run signoff/pll.toml`), except
+the fast corner's lock rows, which come from the loop bench rerun at fast after its settling run's
+time step was halved (`doc/runs.md`). **S** marks a schematic simulation (kit models, junction
+areas, estimated wire loads; nothing is laid out yet), **M** a model figure (the Python loop and
+noise model on blocks measured at that corner). Every unmet or unbuilt item is in `signoff/pending`.
 
 | row (limit) | tt | slow | fast | bench |
 |---|---|---|---|---|
-| closed loop locks: REF–DIV tail, peak-to-peak (≤ 20 ps) | **3.1 ps** | 1.4 ps | 19.4 ps (little margin: the divider's first edge after reset at fast, doc/runs.md) | loop: whole transistor PLL, N = 20, 1.6 µs |
-| closed loop: output frequency error (±0.1%) | -0.0014% | -0.0005% | -0.0053% | loop |
-| power (≤ 14 mW at tt) | **2.36 mW** | 2.13 mW | 2.75 mW | loop |
-| output range: lowest / highest CLKOUT (≤ 400 / ≥ 600 MHz) | 260.8 / 835.2 MHz | 185.0 / 643.6 | 373.3 / 1093.3 | vco |
-| band overlap, least adjacent pair (≥ 25% of step) | 95.7% | 27.2% | 186.2% | vco |
-| prescaler headroom over the ring's top (≥ 10%) | 151% | 165% | 133% | presc |
-| divide ratio exact for N = 16..24 (project row) | all nine | all nine | all nine | presc |
-| duty, 600/500/400 MHz, 10 mismatch samples (48–52%) | 49.78–50.40% | 50.00–50.95% | 49.88–50.29% | outbuf |
-| static phase error, 5 control voltages, 10 samples (±150 ps) | −76.1…+20.1 ps | −103.4…+64.7 ps | −66.0…+7.2 ps | pump |
-| reference spur, 0.5 / 0.9 / 1.3 V (≤ −35 dBc) | −60.6 dBc worst | −67.0 | −60.8 | spur |
-| lock window: wrong PHERR over offsets of both signs (project row, 0) | 0 | 0 | 0 | lockwin |
-| fixed-code drift over the supply's ±5% (project row, ≤ 6%) | 4.16% | 6.59% (missed) | 1.63% | vco |
-| bandwidth, phase margin, jitter, relock, model agreement | not built: the loop model comes next | | | |
-| logic bench, reset test, flow slack and violations | not built: the logic comes next | | | |
+| lock: REF–DIV peak-to-peak over the last 20 cycles after a 1 ns step (≤ 20 ps), S | 4.17 ps | 4.91 | @LOCKFAST@ | loop, settling run |
+| lock: output frequency error (±0.1%), S | 0.0011% | 0.0014 | 0.0006 | loop, settling run |
+| right count and correction sign, ten cycles of the whole transistor PLL, S | 0 errors, right sign | same | same | loop, run 2 |
+| power, whole analog IP (≤ 14 mW at tt), S | **5.51 mW** | — | — | loop, run 2 |
+| model against the loop on the 1 ns step (≤ 20%), S and M | 5.9% | 5.2 | 7.6 | loop |
+| bandwidth, both ends of every band (1.3–3.0 MHz), M | 1.89–2.21 | 1.37–1.61 | 2.40–2.81 | model |
+| phase margin, same (≥ 50°), M | 61.2–62.7° | 63.5–64.6 | 59.2–60.9 | model |
+| integrated jitter 10 kHz–25 MHz, N = 16, 20, 24 (≤ 12 ps at slow; stretch 9), M | — | **8.84–9.64 ps** | — | model |
+| relock after 100 µs of standby, N = 16, 20, 24 (≤ 2 µs), M | 0.58–1.24 µs | 0.44–1.62 | 0.34–1.02 | model |
+| cold lock through band search (stretch ≤ 15 µs), M | 13.3–14.7 µs | 14.8–15.3 (missed) | 12.7–14.2 | model |
+| output range: lowest / highest CLKOUT (≤ 400 / ≥ 600 MHz), S | 251.5 / 823.3 MHz | 182.2 / 641.1 | 354.8 / 1069 | vco |
+| band overlap, least adjacent pair (≥ 25% of step), S | 111.3% | 33.9 | 210.6 | vco |
+| prescaler headroom (≥ 10%), S | 145% | 157.9 | 131.4 | presc |
+| duty at 600/500/400 MHz, 10 mismatch samples (48–52%), S | 49.78–50.40% | 50.00–50.95 | 49.88–50.29 | outbuf |
+| static phase error at 0.5..1.3 V, 10 samples (±150 ps), S | −76.0…+17.7 ps | −104.5…+63.0 | −60.9…+8.6 | pump |
+| reference spur at 0.5 / 0.9 / 1.3 V (≤ −35 dBc), S | −64.3 dBc worst | −68.1 | −60.1 | spur |
+| logic bench: failures / checks; reset test: unknown outputs | 0 / 235; 0 | | | logic (RTL) |
+| project rows: lock window wrong PHERR (0); divider modulus error (0); first-edge spread (≤ 1 VCO period), S | 0; 0; 0.83 | 0; 0; 0.84 | 0; 0; 0.82 | lockwin, presc, divstart |
+| project row: fixed-code drift over the supply's ±5% (≤ 6%), S | 3.36% | **6.02 (missed)** | 0.61 | vco |
+| flow: slack, routing, antennas | not built | | | |
 
-The technique is in this first loop: the pump's current comes from the folding corrector, which
-flattens Icp·Kvco/f over the control window from 1.56:1 to 1.17:1 (tt, code 7, pump and
-oscillator benches; `doc/plots/correction.png`). Lock transient at tt: `doc/plots/lock_tt.png`;
-tuning curves: `doc/plots/tuning.png`.
+The 3-sigma rows of duty (600, 500, 400 MHz) and static phase error (0.5, 0.9, 1.3 V) are met at
+every corner in the same run (`doc/runs.md`). The whole transistor loop, run outside CI
+(`make loop-whole`), locks from the same 1 ns step at every corner: 1.93 / 3.89 / 0.16 ps, with
+the model 12.3 / 16.3 / 23.6% away (the fast corner is over 20% and listed).
+
+The technique: the pump's current comes from the folding corrector, which flattens Icp·Kvco/f over
+the control window (`doc/plots/correction.png`, first loop's ring); with it the loop's bandwidth
+stays within 1.37–2.81 MHz over every band end at every corner (model). The ring's bias is
+low-passed where it carries no tuning signal, which brought the jitter estimate at slow from 45 to
+under 10 ps (`doc/plots/phase_noise_slow.png`). Lock transient at tt: `doc/plots/lock_tt.png`
+(`make lock` on a clean clone, settling run against the model); tuning curves at the three corners
+from the CI run's oscillator bench: `doc/plots/tuning.png`.
 
 ## Set-up and use
-Two commands do all set-up on a fresh machine of this project's kind (the EDA tools, the
-SKY130 kit under `$PDK_ROOT` and `signoff` come with it; each command installs the Python
-packages it needs):
+Two commands do all set-up on a fresh machine of this project's kind (the EDA tools, Icarus, the
+SKY130 kit under `$PDK_ROOT` and `signoff` come with it; each command installs the Python packages
+it needs, cocotb among them):
 
-    make lock     # the main job: the whole transistor PLL locking at tt, drawn to doc/plots/lock_tt.png
-    make test     # the tests of the measurement code
+    make lock     # the main job: the loop bench at tt (two-run form), drawn to doc/plots/lock_tt.png (12.5 min)
+    make test     # the known-answer tests of the measurement code and the model
 
-`make signoff` runs the whole sign-off as CI does (`.ci/run`); `make corners` and `make swaps`
-are the longer sweeps outside CI (their recorded results are in `doc/runs.md`).
+`make signoff` runs the whole sign-off as CI does (`.ci/run`). The longer runs are make targets
+outside CI, with their recorded results in `doc/runs.md`:
+
+| target | what it runs | time |
+|---|---|---|
+| `make loop-whole` | the whole transistor loop at tt, slow and fast, side by side | about 35–40 minutes |
+| `make drift` | the model's drift run: supply and temperature both ways at slow and fast | about 15 minutes |
+| `make corners` | each block's shortest bench at the crossings | about 25 minutes |
+| `make params` | regenerates the logic bench's parameter files from the model bench | about 10 minutes |
+| `make swaps` | the loop on behavioural stand-ins, blocks swapped for transistors one by one | not run on this version |
 
 ## Sign-off
 The project needs `signoff`, the sign-off tool installed on this kind of machine (`signoff help`).
@@ -75,8 +102,9 @@ yet; CI prints it.
 | folder | what |
 |---|---|
 | `ip/` | one leaf block a file (hand-written SPICE); `ip/pll.sp` is the top that wires them |
-| `benches/` | ngspice decks, their post scripts, the closed-loop script, the behavioural stand-ins |
-| `model/` | measurement code (the loop and noise model is not built yet) |
-| `signoff/` | `pll.toml` (the configuration), `pll.limits.toml` (locked), `pending` |
-| `tests/` | pytest known-answer tests; `tests/cases/` inputs the project writes |
-| `doc/` | datasheet, review table, failure notes, run records, plots |
+| `rtl/` | the control logic (SystemVerilog): sequencer, band search, lock detection, registers |
+| `benches/` | ngspice decks and their post scripts, the loop and model benches (`loop.py`, `blocks.py`), the noise measurement, the behavioural stand-ins, plots, make-target scripts |
+| `model/` | the Python loop model (`loop.py`, `bandsearch.py`, `drift.py`), the noise budget (`noise.py`), the parameter file (`params.py`), the measurement code (`measure.py`) |
+| `signoff/` | `pll.toml` (the configuration), `pll.limits.toml` and `ring.limits.toml` (locked), `pending` |
+| `tests/` | pytest known-answer tests; `tests/logic/` the logic's cocotb bench and reset test; `tests/cases/` inputs the project writes (generated parameter files with their generator); `tests/faults/` planted faults |
+| `doc/` | datasheet, `design_review.rst`, the model's and the logic's guides, failure notes, run records, plots |

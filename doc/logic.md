@@ -131,7 +131,7 @@ the register at `addr` at once. The registers take writes from the third REF ris
 | K | 32 | REF cycles with PHERR low for lock |
 | L | 4 | REF cycles with PHERR high for loss of lock |
 | LOCK_TIMEOUT | 1024 | REF cycles from closing without lock |
-| BIAS_SETTLE | 16 | REF cycles after reset before the search |
+| BIAS_SETTLE | 160 | REF cycles after reset before the search (the ring's filtered fixed share settles in about 3 µs) |
 | WAKE | 8 | REF cycles from VCO_EN to closing on wake |
 | N_MIN, N_MAX, N_RESET | 16, 24, 20 | N's range and its value after reset |
 | COUNT_BITS | 8 | width of a count (saturates at 255) |

@@ -1,58 +1,236 @@
 # Run records
 
-Every figure in the README, the datasheet and the review table names one of these runs. All are
-**schematic** simulations: the kit's models (`libs.tech/combined`), junction areas and estimated
-wire loads; nothing is laid out or extracted yet. Machine: 8 cores, ngspice 45, one thread a run.
+Every figure in the README, the datasheet and the design review names one of these runs and says
+whether it is a **schematic** simulation (the kit's models, `libs.tech/combined`, junction areas
+and estimated wire loads; nothing is laid out or extracted yet) or a **model** figure (the Python
+loop and noise model on parameters that the model bench measured from the schematic at that
+corner). Machine: 8 cores, ngspice 45, one thread a run.
 
-## Block benches (the CI sign-off run)
-`bash .ci/run` on a clean clone (HOME empty), which runs `signoff run signoff/pll.toml` whole:
-every bench at tt, slow and fast, with 10 fixed-seed mismatch samples where the row has samples.
-Values from its `spec/values.csv` (min..max over the values printed at each corner). The runs of
-commits 7368edf and fd8930a (the final code) gave the same block figures; the loop's are below.
+## The CI sign-off run
+`bash .ci/run` on a clean clone of commit 357c373 (HOME empty), which runs `make test` (169
+tests passed) and `signoff run signoff/pll.toml`: every bench at tt, slow and fast, ten fixed-seed
+mismatch samples where a row has samples. The loop rows are the two-run form (a settling run with
+the ring and dividers fitted at the corner and every other block on transistors, from lock with a
+1 ns reference step; then ten reference cycles of the whole transistor PLL started in lock).
+Values from its `spec/values.csv`, min..max over every value printed at the corner. S schematic,
+M model.
 
 | row (limit) | tt | slow | fast |
 |---|---|---|---|
-| range_low: fout_min_mhz (≤ 400) | 260.83 | 185.01 | 373.27 |
-| range_high: fout_max_mhz (≥ 600) | 835.18 | 643.59 | 1093.29 |
-| band_overlap: every adjacent pair (≥ 25%) | 95.68..442.59 | 27.17..287.76 | 186.19..643.84 |
-| presc_headroom (≥ 10%) | 151.2 | 164.5 | 133.3 |
-| divider_modulus, N = 16..24 (project row, 0) | 0 | 0 | 0 |
-| duty: every frequency, every sample (48..52%) | 49.78..50.40 | 50.00..50.95 | 49.88..50.29 |
-| duty_600_3sigma (project row, 48..52%) | 49.39..50.63 | 49.47..51.29 | 49.62..50.43 |
-| spe: every control voltage, every sample (±150 ps) | −76.1..+20.1 | −103.4..+64.7 | −66.0..+7.2 |
-| spe_centre_3sigma (project row, ±150 ps) | −63.5..+15.2 | −80.6..+18.6 | −49.1..+8.7 |
-| ref_spur: 0.5, 0.9, 1.3 V (≤ −35 dBc) | −78.7..−60.6 | −82.5..−67.0 | −74.4..−60.8 |
-| lock_window: wrong PHERR (project row, 0) | 0 | 0 | 0 |
-| supply_drift (project row, ≤ 6%) | 4.16 | 6.59 (missed) | 1.63 |
+| lock, tail_pp_ps (≤ 20), S | 4.17 | 4.91 | 22.94 (missed; see below) |
+| lock_freq, fout_err_pct (±0.1), S | 0.0011 | 0.0014 | 0.0006 |
+| power_mw (≤ 14 at tt), S | 5.51 | — | — |
+| model_agreement, model_err_pct (≤ 20), S and M | 5.93 | 5.20 | 7.62 |
+| bandwidth, bw_mhz, 32 values (1.3–3.0), M | 1.885–2.214 | 1.372–1.608 | 2.399–2.814 |
+| phase_margin, pm_deg (≥ 50), M | 61.17–62.74 | 63.48–64.60 | 59.17–60.93 |
+| jitter, jitter_ps, N = 16, 20, 24 (≤ 12 at slow), M | — | 8.84–9.64 | — |
+| relock, relock_us (≤ 2), M | 0.58–1.24 | 0.44–1.62 | 0.34–1.02 |
+| cold_lock (stretch ≤ 15), M | 13.34–14.72 | 14.76–15.32 | 12.68–14.16 |
+| range_low / range_high, MHz (≤ 400 / ≥ 600), S | 251.5 / 823.3 | 182.2 / 641.1 | 354.8 / 1069 |
+| band_overlap, % (≥ 25), S | 111.3–488.9 | 33.87–310 | 210.6–709.8 |
+| presc_headroom, % (≥ 10), S | 145.0 | 157.9 | 131.4 |
+| duty, %, every frequency and sample (48–52), S | 49.78–50.40 | 50.00–50.95 | 49.88–50.29 |
+| spe, ps, every voltage and sample (±150), S | −75.95–17.66 | −104.5–62.97 | −60.89–8.61 |
+| ref_spur, dBc (≤ −35), S | −79.71 to −64.29 | −80.59 to −68.10 | −77.55 to −60.14 |
+| logic_bench / logic_checks / logic_reset | 0 / 235 / 0 | | |
+| lock_window, divider_modulus (project rows, 0), S | 0, 0 | 0, 0 | 0, 0 |
+| divider_start, VCO periods (project row, ≤ 1), S | 0.827 | 0.835 | 0.818 |
+| supply_drift, % (project row, ≤ 6), S | 3.364 | 6.018 (missed, listed) | 0.605 |
 
-Figures the benches print beside the rows (during design, `signoff sim signoff/pll.toml BENCH
---corner C`): Kvco/f over bands and window 0.17–0.29 /V (tt), 0.12–0.24 (slow), 0.21–0.34 (fast),
-at most 1.79:1 over the window in any band; ring power at code 7 and 0.9 V 1.02 / 0.77 / 1.37 mW;
-Icp·R at 0.9 V 0.876 V (tt), about 0.90 (slow, sample mean), 0.853 (fast); lock-window threshold
-712 / 762 / 663 ps with DIV lagging and 680 / 739 / 616 ps leading, 0 errors in 10 mismatch
-samples at tt; PFD reset pulse 345 / 463 / 272 ps.
+The 3-sigma rows (duty at 600, 500, 400 MHz; static phase error at 0.5, 0.9, 1.3 V) were met at
+every corner in this run. Run 2 of the loop at every corner: count_err 0 in all ten periods,
+correction_sign_ok 1.
 
-The corrector: Icp·Kvco/f over 0.5–1.3 V at code 7, tt, is 1.56:1 with a constant pump current and
-1.17:1 with the corrector (1.63:1 and 1.19:1 at the worst code), from the pump bench's currents
-and the oscillator bench's Kvco/f (`benches/plot_correction.py`, `doc/plots/correction.png`).
+The fast corner's settling run missed the lock row: its phase error carried a beat of about 20 ps
+every seven or eight cycles, between the 50 ps largest time step and the stand-in divider's edges,
+where the whole transistor loop at fast settles to 0.16 ps. The settling run's largest step is
+now 25 ps; @LOOP25@
 
-## Crossings (outside CI, by hand)
-Own headers with the slow corner made cold (ss, 1.71 V, −40 °C) and the fast corner at low supply
-and hot (ff, 1.71 V, 125 °C); sf and fs at 27 °C only where said.
-- bias: 6.74 µA (ss cold) and 16.29 µA (ff hot) an output, against 10.2 µA at tt; starts at both.
-- pfd: reset pulse 449 and 326 ps; UP/DN skews within 16 ps.
-- lockwin: threshold 1347/1291 ps (ss cold, 41 errors) and 383/391 ps (ff hot, 18 errors): the
-  ramp current follows the bias current. Still a usable lock detector (above the 150 ps static
-  phase error limit, below 1.4 ns), but the ±15% band holds only at the three signoff corners.
-- cp: DC check with ideal 10 µA bias: Iup/Idn 0.96–1.05 over 0.5–1.3 V at both crossings.
-- div2 and outbuf: duty at 600 MHz, no mismatch: 49.31% (ss cold), 50.68% (ff hot), 49.79% (sf),
-  49.98% (fs).
-- ring, temperature at fixed code (ring and bias alone, tt process): +0.4% / −2.8% at code 0 between
-  27 °C and −40 / 125 °C; −0.9% / −1.3% at code 7.
-`make corners` (`benches/crossings.sh`) runs every bench at both crossings through signoff; it has
-not been run yet.
+Bench minutes of this run (`benches/run_minutes.py`, wall clock of each run folder, one thread a
+run, on this 8-core machine with `make lock` run alongside on a clean clone for its last 17
+minutes): presc 42.2 (3 runs, longest 15.0), loop 40.4 (14.3), model 34.8 (6 runs: three for the
+rows, three for the circuit fault; 11.9), pump 25.7 (30 samples), vco 18.4, spur 12.2, lockwin
+5.8, divstart 5.4, outbuf 1.8, logic 0.6, and the logic fault's copy 10.3 (its copy's set-up
+counted), with model 50.6 once the circuit fault's three model runs had finished: **213.2
+core-minutes**, over the 200 core-minute budget. The sign-off took 1852 s and the whole CI run
+1862 s (31 minutes) on 8 cores; the faults were both caught (2 of 2). The wall-clock minutes
+overstate the CPU minutes while more runs than cores share the machine, but the budget is not met
+as measured: listed in `signoff/pending` (ci_time). The prescaler
+bench took 15 minutes a corner here against 6–8 when cut, on a machine with nine to ten runs for
+eight cores.
 
-## Closed loop on transistors (R12)
+## The main job on a clean clone
+`make lock` on a fresh clone of commit 357c373 with an empty HOME, as a new user would run it
+(alongside the CI run's last 17 minutes): it installed the Python packages, ran the loop bench at
+tt through `signoff sim` (every loop row met) and drew `doc/plots/lock_tt.png`: exit 0 in 749 s
+(12.5 minutes).
+
+## Bench minutes before and after (design review R23)
+Minutes a run, one thread, wall clock. "Before" is the first loop's code (its CI record, or a tt
+run of the old deck on this machine where the record had none); "after" is from the runs that
+cut each bench, on a machine loaded with four to six other runs, so read them as ±30%. The CI
+sign-off run's own minutes are in the table above.
+
+| bench | before | after (tt / slow / fast) | how |
+|---|---|---|---|
+| vco | 15.7 (CI record; 7.7 at tt here) | 5.2 / 6.7 / 5.2 | one short run a point from its operating point (3 ns, then four whole periods), settling checked |
+| presc | 14.5 (CI record; 13.6 at tt here) | 6.1 / 5.8 / 7.9 | a Tcl driver runs three decks, so no run carries idle sections |
+| pump, a mismatch sample | 3.6–5.3 (CI record) | 0.93 / 0.92 / 1.05 | step control (`trtol=0.5`, 250 ps largest step), settling checked |
+| outbuf | 0.07 | 0.07 | unchanged; settling check and the three 3-sigma figures added |
+| spur | 4.5 (tt here) | 3.5 / 4.7 / 5.0 | step control in the pump runs; zero-charge offset and drift fixed |
+| lockwin | 1.4 (tt here) | 1.4 / 1.6 / 1.75 | unchanged |
+| loop | 16–28 (whole transistor loop, 1.6 µs) | see the CI table | two-run form: blocks at the corner, a settling run with the ring and dividers fitted, ten cycles of the whole transistor PLL |
+| model | (new) | see the CI table | blocks at the corner (ring on a 0.1 V grid, all codes), the model; the noise budget only where jitter is judged (slow) |
+| divstart | (new) | 1.4 / 1.0 / 2.0 | one transient, eight releases |
+
+Figures before and after the cuts agree: range and overlap within 0.04% and 0.1 point, headroom
+equal, duty identical, static phase error within 2.3 ps (a 10 ps fixed step as the reference: the
+new step control is within 0.8 ps at tt and 1.4 ps at fast, the old 20 ps step was 2.9 ps off).
+The spur fell 4 dB at 0.9 and 1.3 V because the old deck's zero-charge offset was 8–10 ps off and
+its drift fit read the filter's charge redistribution as ripple (`doc/failures.md`).
+
+
+## Whole transistor loop (`make loop-whole`, outside CI)
+`signoff sim signoff/pll.toml loop_whole --corner C` at the three corners side by side, on the
+code of commit 866abfd less its last two commits' documents and offsets (the lock-window offsets
+changed after it; nothing it measures): every block on transistors (ip/pll.sp), N = 20, started in
+lock at the measured lock voltage with DIV aligned to REF, a 1 ns reference step after five
+cycles, 2.14 µs, trap with a 20 ps largest step, one thread. Schematic; model_err_pct compares
+the model's step response from the same start.
+
+| corner | band, lock VCTRL | tail_pp_ps (≤ 20) | fout_err_pct (±0.1) | settle_us | model_err_pct | power_mw | minutes |
+|---|---|---|---|---|---|---|---|
+| tt | 5, 0.953 V | 1.93 | 0.0001 | 0.92 | 12.3 | 5.49 | 36.5 (loop run 31.9) |
+| slow | 2, 1.088 V | 3.89 | 0.0012 | 1.06 | 16.3 | 4.89 | 33.7 (29.0) |
+| fast | 11, 0.975 V | 0.16 | 0.0001 | 0.24 | **23.6** | 6.61 | 39.9 (35.1) |
+
+The whole loop locks from the 1 ns step at every corner with wide margin on the lock rows. At fast
+the model differs from the whole transistor loop by 23.6% of the step, over the specification's
+20% (the CI comparison, against the two-run form's settling run, is within it): the whole loop
+settles in 0.24 µs at fast against about 1 µs at tt and slow, faster than the model predicts;
+listed in `signoff/pending` (model_whole_loop). Each corner took 34–40 minutes on one thread
+with three to seven other runs on the machine: over the specification's 30 minutes a corner, so
+CI runs the two-run form.
+
+## Model (design runs before the CI run)
+`signoff sim signoff/pll.toml model --corner C` (`build/lead/model2_*`, the code of commit 432a2b8,
+the centred loop): model figures on the blocks measured at each corner.
+
+| figure (row) | tt | slow | fast |
+|---|---|---|---|
+| bw_mhz, 32 values (1.3–3.0) | 1.88–2.21 | 1.37–1.61 | 2.40–2.81 |
+| pm_deg, 32 values (≥ 50) | 61.2–62.7 | 63.5–64.6 | 59.2–60.9 |
+| jitter_ps, N = 16 / 20 / 24 (≤ 12 at slow) | not run (judged at slow) | 8.84–9.64 | not run |
+| relock_us, N = 16 / 20 / 24 (≤ 2) | 0.64–1.26 | 0.44–1.62 | 0.52–1.04 |
+| coldlock_us, N = 16 / 20 / 24 (stretch ≤ 15) | 13.4–14.7 | 14.8–15.3 | 12.7–14.2 |
+
+Before the centring (corrector output mirror 13 µm, commit 7bd4c2c's parents) the bandwidth was
+1.78–2.10 / 1.299–1.53 / 2.27–2.67 MHz: the slow corner's code 0 at 0.5 V sat under 1.3 MHz.
+
+## Loop bench (design runs)
+`signoff sim build/looper/pll.toml loop --corner C`, the two-run form on the earlier ring (before its
+noise fix) and the earlier corrector: lock rows met at every corner (tail_pp_ps 0.32 / 4.81 / 1.53,
+model_err_pct 6.0 / 5.6 / 9.3, count_err 0 in all ten periods, correction_sign_ok 1).
+
+## Noise budget (model: device noise and simulated sensitivities)
+The estimate, not a periodic-noise analysis: ngspice has none and its devices are silent in
+transient. The ring's impulse sensitivity from 24 charge kicks of 1 fC in one transient (linear
+within 3%: half kicks moved the edge 0.495 and 0.515 as far), device noise from `.noise` at 24 points
+of the cycle, the ring's bias lines by their frequency gradient and `.noise`, the pump's `.noise`
+with UP and DN on over the reset pulse, the filter resistor's 4kTR checked against the filter's
+own `.noise` (ratio 0.9995 at slow), and the edges of the reference buffer, PFD and divider.
+Integrated 10 kHz–25 MHz at CLKOUT.
+
+| source, ps rms (slow, N = 24) | first ring | ring after its noise fix |
+|---|---|---|
+| ring stages | 8.04 | 7.67 |
+| ring bias | 44.58 | 7.01 |
+| pump and its bias | 1.23 | 1.24 |
+| filter R | 0.80 | 0.80 |
+| reference buffer, PFD, divider | 0.09, 0.38, 0.20 | about the same |
+| total | 45.33 | 10.51 |
+
+The first ring's column is the noise driver's run on parameters measured at slow (band 0,
+0.847 V); the second is the same driver on the fixed ring. The model bench's own figure, after
+the loop's centring, is 8.84–9.64 ps for N = 16, 20, 24 (above). The phase noise by source at
+slow is `doc/plots/phase_noise_slow.png`.
+
+## Divider start (design review R15)
+`signoff sim … divstart --corner C`: the ring at the band nearest 1 GHz at 0.9 V with its bias,
+the prescaler and counters with their loads, DIV_RSTN released through 1 kΩ with a 100 ps edge at
+six phases across one VCO period at N = 20, then once at N = 16 and 24. Schematic.
+
+| corner | VCO period | first_edge_ns at N = 20 | spread (≤ 1 VCO period) | offset from N/2 |
+|---|---|---|---|---|
+| tt | 990.5 ps | 10.75–11.58 | 0.85 | +1.25 |
+| slow | 906.8 ps | 10.08–10.83 | 0.84 | +1.51 |
+| fast | 995.8 ps | 10.50–11.34 | 0.82 | +0.95 |
+
+Held-state check (every prescaler node started at mid-supply, clock stopped, 20 ns at fast): on the
+new divider every node ends at a rail; on the old one X3 and Y3 stayed at 0.28 and 1.35 V. The
+divstart bench also meets its row on the old divider, so it shows the fixed first edge but does not
+reproduce the old fault by itself. `divider_modulus` is 0 for N = 16..24 at every corner after the
+prescaler bench's count was mended (`doc/failures.md`).
+
+## Logic bench
+`python3 tests/logic/run.py` (cocotb 2.1 on Icarus 13, the logic closed around the model's plant
+with each corner's generated parameter file): 235 checks, 0 failures, about 25 s; the Icarus reset
+test with DIV stopped and running: 0 unknown output bits. Yosys (`read_slang`, `synth -top
+pll_ctrl`): 841 generic cells, 153 flip-flops, each with an asynchronous reset or set. The planted
+fault `tests/faults/logic_activity_divider.patch`, applied to a copy: 13 failures.
+
+## Drift after band search (`make drift`, design review R6, R24)
+`bash benches/drift.sh`: the model bench's parameters at slow and fast and with the supply or
+temperature at its other end, then `model/drift.py`: search and lock with one, hold the code,
+solve the lock voltage with the other, every N, both ways. Model. A lock voltage inside 0.55–1.25 V
+(the window less 50 mV) counts as in.
+
+| calibrate → run | N out of the window |
+|---|---|
+| slow 1.71 V → slow 1.89 V | none |
+| slow 1.89 V → slow 1.71 V | **N = 17 (1.318 V), N = 23 (1.253 V)** |
+| fast 1.89 V → fast 1.71 V | **N = 23 (1.269 V)** |
+| fast 1.71 V → fast 1.89 V | none |
+| fast −40 °C → fast 125 °C | none |
+| fast 125 °C → fast −40 °C | none |
+| slow 125 °C → slow −40 °C | none |
+| slow −40 °C → slow 125 °C | **N = 16 (0.453 V), N = 20 (0.525 V)** |
+
+Where the supply falls after the search the ring slows and the lock voltage rises: at slow N = 17
+and 23 (and at fast N = 23) sit near the top of their band's span. Where the slow corner heats
+after a search made cold the ring speeds up and N = 16 and 20 fall under the window. 5 of the 72
+cases are out. Listed in `signoff/pending`
+(drift_after_search); the bands' common span is the ring re-size's, with its layout.
+
+## Crossings (`make corners`, outside CI)
+`bash benches/crossings.sh` on this version: each block's shortest bench through `signoff sim`
+with the crossings added to a copy of the configuration, no mismatch. Schematic.
+sscold: ss, 1.71 V, −40 °C, res and cap high; ffhot: ff, 1.71 V, 125 °C, res and cap low; sf:
+1.80 V, 27 °C, res and cap high; fs: 1.80 V, 27 °C, res and cap low.
+
+| bench: figure (row) | sscold | ffhot | sf | fs |
+|---|---|---|---|---|
+| vco: fout_min / fout_max, MHz (≤ 400 / ≥ 600) | 170.2 / 646.4 | 372.7 / 936.4 | 166.5 / 733.3 | 361.0 / 893.8 |
+| vco: least overlap, % (≥ 25) | 57.2 | 62.9 | 127.4 | 68.4 |
+| vco: Kvco/f, /V | 0.155–0.265 | 0.112–0.224 | 0.254–0.465 | 0.122–0.186 |
+| vco: supply drift, % (project row, ≤ 6) | **11.63** | **6.52** | −2.52 | **9.46** |
+| outbuf: duty, 600 / 500 / 400 MHz, % (48–52) | 49.30 / 49.40 / 49.51 | 50.66 / 50.54 / 50.43 | 49.79 / 49.81 / 49.85 | 49.98 / 49.98 / 49.98 |
+| pump: static phase error, 0.5..1.3 V, ps (±150) | −40.6..+27.0 | −84.3..+48.3 | −45.7..+14.7 | −57.9..+3.3 |
+| pump: Icp·R, V | 0.74–1.25 | 0.79–1.22 | 0.79–1.32 | 0.82–1.30 |
+| lockwin: threshold, ps; wrong PHERR (project row, 0) | 1291–1347; **42** | 383–391; **18** | 840–859; **3** | 536–540; **4** |
+| divstart: first-edge spread, VCO periods (project row, ≤ 1) | 0.83 | 0.82 | 0.85 | 0.83 |
+
+What misses at the crossings, listed in `signoff/pending` under `crossings`:
+- the supply drift at fixed code and VCTRL, 11.6% at sscold, 9.5% at fs and 6.5% at ffhot (the
+  ring's fixed share and its starve devices, re-sized with the ring's layout next);
+- the lock window's threshold follows its bias current (0.38 to 1.35 ns), so the lockwin bench's
+  fixed offsets, set for the three sign-off corners, read wrong PHERR at every crossing. The
+  window still separates lock (static phase error under 150 ps) from loss of lock, but its
+  threshold is not held to ±15%.
+- At sf, Kvco/f reaches 0.47 /V, against at most 0.36 at the sign-off corners: the model's
+  bandwidth was not run at the crossings; at the fast corner it already reaches 2.81 MHz of 3.0.
+
+## Earlier runs: the first loop's whole transistor loop (R12)
 `benches/loop.py`, N = 20 (1000 MHz VCO, 500 MHz CLKOUT), trap, 20 ps largest step (50 a VCO
 cycle), one thread. Each run first sweeps the ring at the corner for the preset band and VCTRL
 (about 1.5 minutes), then (since the second version of the bench) runs the PLL with the pump off
@@ -91,7 +269,7 @@ cycles on transistors started in lock), keeping the whole loop as a make target.
 40 minutes before signoff stops it. The whole CI run took about 50 minutes on 8 cores (the sign-off
 step 2994 s), the loop corners starting after the block benches.
 
-## Behavioural stand-ins swapped for transistors (`make swaps`)
+## Earlier runs: behavioural stand-ins swapped for transistors
 The loop closed first on the stand-ins of `benches/standins.sp` (an ideal VCO from a phase
 integrator, XSPICE divider and PFD, ideal pump currents, ideal R and C), then with blocks swapped
 for their transistors. A first pass at tt, 3 µs a step, with the loop script of the signoff run
@@ -109,4 +287,4 @@ above (its stand-in divider is not reset, so each step started about 3.3 ns off)
 
 Step 6 does not lock because the pump takes its current from the corrector, which that step left
 as a stand-in with no current: the pump and corrector now swap together. The steps from the
-lock window on were stopped unfinished to free the machine for CI; `make swaps` runs them all.
+lock window on were stopped unfinished to free the machine for CI; `make swaps` now runs the settling run step by step; it was not run on this version.
