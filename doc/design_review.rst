@@ -124,7 +124,7 @@ row says *open*, the item stands in ``signoff/pending``.
      - A 20% model comparison on a 0.3 ns start is dominated by the static error.
      - major
      - The loop starts in lock with a 1 ns reference step; the model runs from the same start; each trajectory's final value removed.
-     - loop.model_err_pct at tt, slow, fast: 5.9 / 5.2 / 7.6% (CI run, against the settling run) (≤ 20).
+     - loop.model_err_pct at tt, slow, fast: 5.9 / 5.2 / 7.6% (CI run, against the settling run); the lock rows from the 1 ns step: 4.17 / 4.91 ps at tt / slow in the CI run and 22.9 ps at fast, a time-step beat in the settling run, 0.53 ps at fast with the settling step halved (loop bench rerun) (≤ 20).
    * - R17
      - DIV runs above 50 MHz during a search (up to about 137 MHz).
      - major

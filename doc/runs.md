@@ -44,7 +44,10 @@ correction_sign_ok 1.
 The fast corner's settling run missed the lock row: its phase error carried a beat of about 20 ps
 every seven or eight cycles, between the 50 ps largest time step and the stand-in divider's edges,
 where the whole transistor loop at fast settles to 0.16 ps. The settling run's largest step is
-now 25 ps; @LOOP25@
+now 25 ps. The loop bench rerun with it after the CI run (`signoff sim signoff/pll.toml loop
+--corner C`, the three corners side by side, the code of this version) gave tail_pp_ps 1.98 /
+4.88 / 0.53 ps and model_err_pct 5.93 / 5.80 / 6.64% (tt / slow / fast), with settling runs of
+4.3–4.9 minutes against 2.7 with 50 ps. The whole CI was not run again with it.
 
 Bench minutes of this run (`benches/run_minutes.py`, wall clock of each run folder, one thread a
 run, on this 8-core machine with `make lock` run alongside on a clean clone for its last 17
