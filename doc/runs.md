@@ -7,7 +7,7 @@ loop and noise model on parameters that the model bench measured from the schema
 corner). Machine: 8 cores, ngspice 45, one thread a run.
 
 ## The CI sign-off run
-`bash .ci/run` on a clean clone of commit 357c373 (HOME empty), which runs `make test` (169
+`bash .ci/run` on a clean clone of commit 357c373 (HOME empty), which runs `make test` (130
 tests passed) and `signoff run signoff/pll.toml`: every bench at tt, slow and fast, ten fixed-seed
 mismatch samples where a row has samples. The loop rows are the two-run form (a settling run with
 the ring and dividers fitted at the corner and every other block on transistors, from lock with a
