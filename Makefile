@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/pll.toml
 CORNERS := tt slow fast
 
-.PHONY: setup lock test signoff loop-whole params drift corners swaps clean
+.PHONY: setup lock test layout layout-plot signoff loop-whole params drift corners swaps clean
 
 # Install the Python packages the benches, model, plots and tests import.
 setup:
@@ -21,9 +21,22 @@ lock: setup
 test: setup
 	$(PYTHON) -m pytest -q tests
 
+# Draw the ring from the kit's device generators into build/layout/ring.gds.
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	rm -f build/layout/ring.gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/ring.tcl </dev/null
+	test -s build/layout/ring.gds
+
+# Draw doc/plots/ring_layout.png from the built GDS with KLayout's Python.
+PYTHON_EXE ?= python3
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot_ring.py build/layout/ring.gds doc/plots/ring_layout.png
+
 # Run the whole sign-off, as CI does.
-signoff: setup
+signoff: setup layout
 	signoff run $(CONFIG)
+	signoff run signoff/ring.toml
 
 # Run the whole transistor loop at every corner (outside CI; results in doc/runs.md).
 loop-whole: setup

@@ -20,6 +20,7 @@ RING_CYCLES = 9             # cycles a step at its floor frequency (nine edges c
 RING_STEADY = 0.002         # last four periods against the four before them
 START_HOLD = 250e-9         # first step, from VCO_EN's release: the ring's start-up
 # The lock window's threshold follows its bias: about 0.38 ns at ff 1.71 V 125 C to 1.35 ns at ss -40 C.
+F_LOAD = 1e6                # the V->I's gate read where its real part is negligible
 LOCKWIN_OFFSETS = [250e-12 + 50e-12 * k for k in range(16)] + [1.1e-9 + 100e-12 * k for k in range(6)]
 DIODE = "sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
 
@@ -193,14 +194,16 @@ def ring_staircase(bench, name, points, floor, start_hold, tmax):
     steps = ring_schedule(points, floor, start_hold)
     t_en = 2e-9
     body = [f"Vdd VDD 0 {vdd}"] + bench.bias_lines(keep=("ib_ring",))
-    body += [f"Vvc vcs 0 {staircase(steps, lambda s: s[1], vdd)}", "Rvc vcs VCTRL 5k"]
+    # 500 Ohm: the V->I's gate (about 2 pF) settles in about 1 ns of each step
+    body += [f"Vvc vcs 0 {staircase(steps, lambda s: s[1], vdd)}", "Rvc vcs VCTRL 500"]
     for k, bit in enumerate(("b3", "b2", "b1", "b0")):
         body.append(f"V{bit} {bit} 0 "
                     f"{staircase(steps, lambda s, k=k: bits(s[0], 4)[k] * vdd, vdd, skew=(k + 1) * 5e-12)}")
     body += [
         (f"Ven VCO_EN 0 PWL(0 0 {t_en - 50e-12:.4g} 0 {t_en + 50e-12:.4g} {vdd})" if start_hold
          else f"Ven VCO_EN 0 {vdd}"),
-        "xring VDD 0 VCTRL ib_ring b3 b2 b1 b0 VCO_EN vco ring",
+        "xringbias VDD 0 VCTRL ib_ring VCO_EN sum ringbias",
+        "xring VDD 0 sum b3 b2 b1 b0 VCO_EN vco ring",
         "* next stages: the divide-by-2 (running) and the prescaler (dividing by 4)",
         "xdiv2 VDD 0 vco VCO_EN d2 d2b div2",
         f"Vrn rn 0 {vdd}",
@@ -303,9 +306,13 @@ def filter_fit(w_lo, y_lo, w_hi, y_hi, rounds=20):
 def filt(bench, v_ac=0.9, f_lo=1e3, f_hi=50e6):
     """The filter's R, C1, C2 (.ac), VCTRL under VC_SET and C1's leakage while isolated (.op)."""
     vdd = bench.vdd
-    body = [f"Vdd VDD 0 {vdd}"] + bench.bias_lines(keep=("ib_cp", "ib_corr"))
+    body = [f"Vdd VDD 0 {vdd}"] + bench.bias_lines(keep=("ib_cp", "ib_corr", "ib_ring"))
     body += [
         f"Vac VCTRL 0 dc {v_ac} ac 1",
+        "* the ring's V->I on VCTRL, on a source of its own: its gate joins C2 in the loop",
+        f"Vacl vcl 0 dc {v_ac} ac 1", f"Venl enl 0 {vdd}",
+        "xrbl VDD 0 vcl ib_ring enl suml ringbias",
+        "xrgl VDD 0 suml 0 0 0 0 enl vcol ring",
         "Viso iso 0 0", "Vset set 0 0",
         "xlf VDD 0 VCTRL iso set lf",
         "* VC_SET and isolation checks: the same filter with the pump off on its VCTRL",
@@ -321,15 +328,21 @@ def filt(bench, v_ac=0.9, f_lo=1e3, f_hi=50e6):
     ]
     control = [f"ac lin 1 {f_lo} {f_lo}", "wrdata filt_lo.txt i(Vac)",
                f"ac lin 1 {f_hi} {f_hi}", "wrdata filt_hi.txt i(Vac)",
+               f"ac lin 1 {F_LOAD} {F_LOAD}", "wrdata filt_load.txt i(Vacl)",
                "op", "wrdata filt_op.txt v(vc2) i(Vc1)"]
     log("filter: admittance at two frequencies, VC_SET level, isolated leakage")
     bench.run("filter", "loop filter at the corner", body, control)
     y = [-ac_value(os.path.join(bench.workdir, f"filt_{k}.txt")) for k in ("lo", "hi")]
     r, c1, c2 = filter_fit(2 * math.pi * f_lo, y[0], 2 * math.pi * f_hi, y[1])
+    c_load = -ac_value(os.path.join(bench.workdir, "filt_load.txt")).imag / (2 * math.pi * F_LOAD)
+    if not 0 < c_load < 10e-12:
+        raise m.MeasureError(f"the ring's load on VCTRL read {c_load:.3g} F")
+    log(f"filter: C2 {c2 * 1e12:.3f} pF, the ring's V->I adds {c_load * 1e12:.3f} pF")
     w = bench.wave("filt_op.txt")
     vc_set = float(w["v(vc2)"][0])
     c1_leak = float(w["i(vc1)"][0])
-    return {"r_ohm": r, "c1_f": c1, "c2_f": c2, "c1_iso_leak_a": c1_leak}, vc_set
+    return {"r_ohm": r, "c1_f": c1, "c2_f": c2 + c_load, "c2_filter_f": c2,
+            "vctrl_load_f": c_load, "c1_iso_leak_a": c1_leak}, vc_set
 
 
 def ac_value(path):
@@ -439,7 +452,8 @@ def divider(bench, code, v, n):
     body += [f"Vb{3 - k} b{3 - k} 0 {b[k] * vdd}" for k in range(4)]
     body += [f"Vn{4 - k} n{4 - k} 0 {nb[k] * vdd}" for k in range(5)]
     body += [
-        "xring VDD 0 VCTRL ib_ring b3 b2 b1 b0 VCO_EN vco ring",
+        "xringbias VDD 0 VCTRL ib_ring VCO_EN sum ringbias",
+        "xring VDD 0 sum b3 b2 b1 b0 VCO_EN vco ring",
         "xdiv2 VDD 0 vco VCO_EN d2 d2b div2", "Cd2 d2 0 2f", "Cd2b d2b 0 2f",
         "* DIV_RSTN from the logic through 1 kOhm, as at the pll's pin",
         f"Vrs rs 0 PWL(0 0 {t_rel - 50e-12:.4g} 0 {t_rel + 50e-12:.4g} {vdd})",

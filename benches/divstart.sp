@@ -23,7 +23,8 @@ Vb2 band2 0 {b2*vdd}
 Vb1 band1 0 {b1*vdd}
 Vb0 band0 0 {b0*vdd}
 Ven vcoen 0 {vdd}
-Xring vdd 0 vctrl ibring band3 band2 band1 band0 vcoen vco ring
+Xringbias vdd 0 vctrl ibring vcoen sum ringbias
+Xring vdd 0 sum band3 band2 band1 band0 vcoen vco ring
 Cwvco vco 0 5f
 
 * ---- loads on the VCO: divide-by-2 into the output buffer and 100 fF ----------------

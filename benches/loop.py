@@ -33,9 +33,9 @@ CYCLES_2 = 10               # run 2's DIV periods
 # The settling run's largest step: 50 ps left a 20 ps beat between the step grid and the stand-in's
 # DIV edges at fast (tail 22.9 ps peak-to-peak, where the whole transistor loop gave 0.16 ps).
 SETTLE_TMAX = 25e-12
-STANDINS = ("ring", "presc45", "ctr", "div2", "outbuf")
-CELLS = ("bias", "refbuf", "pfd", "lockwin", "cp", "icorr", "lf", "ring", "presc45", "ctr",
-         "div2", "outbuf")
+STANDINS = ("ringbias", "ring", "presc45", "ctr", "div2", "outbuf")
+CELLS = ("bias", "refbuf", "pfd", "lockwin", "cp", "icorr", "lf", "ringbias", "ring", "presc45",
+         "ctr", "div2", "outbuf")
 
 
 def fail(msg):
@@ -321,7 +321,7 @@ def settling_run(bench, p, at, n):
     names = STANDINS + tuple(x for x in os.environ.get("LOOP_STANDINS", "").split(",") if x)
     vals = ring_fit(p, code, n)
     vals["sb_ph0"] = (t0 + at["ref_delay"] + at["static"]) * n * F_REF
-    vals["sb_cvc"] = 60e-15
+    vals["sb_cvc"] = p["filter"]["vctrl_load_f"]
     cells_path = os.path.join(bench.workdir, "cells_settle.spice")
     with open(cells_path, "w") as f:
         f.write(standin_netlist(open(bench.netlist).read(), names, vals))

@@ -26,7 +26,6 @@ F_FLICKER = (1e3, 1e5)         # where device flicker is read, and its slope bet
 F_FILTER_CHECK = (1e4, 1e5)    # where the filter's .noise is flat and compared with 4kTR
 FILTER_TOLERANCE = 0.10
 MID = 0.5                      # trip points are taken at half the supply
-STAGE1 = re.compile(r"^onoise\.m\.xring\.(xmps1|xmpi1|xmni1|xmns1|xb1\.x\w+)\.(msky130_fd_pr__\w+)$")
 
 
 class NoiseBenchError(RuntimeError):
@@ -107,17 +106,84 @@ def expose(text, cell, nodes, new_name):
             break
         k += 1
     ports = " ".join(h.lstrip("+").strip() for h in head).split()[2:]
+    twice = [n for n in nodes if n.lower() in (p.lower() for p in ports)]
+    if twice:
+        raise NoiseBenchError(f"{cell}: {', '.join(twice)} already a port")
     rest = body[k + 1:]
     return [f".subckt {new_name} {' '.join(ports + nodes)}"] + rest
 
 
-def device(text, cell, name):
-    """Model and parameters of one device line inside a subcircuit."""
-    for line in subckt_body(text, cell):
-        f = line.split("$")[0].split(";")[0].split()
-        if f and f[0].lower() == name.lower():
-            return f[5], " ".join(f[6:])
-    raise NoiseBenchError(f"device {name} not in {cell}")
+def subckts(text):
+    """Every subcircuit of a netlist: name -> (ports, element lines), continuations joined."""
+    out, cur, name = {}, None, None
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].split(";")[0].rstrip()
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    for line in lines:
+        f = line.split()
+        low = f[0].lower()
+        if low == ".subckt":
+            name, cur = f[1].lower(), []
+            out[name] = ([p.lower() for p in f[2:] if "=" not in p], cur)
+        elif low == ".ends":
+            cur = None
+        elif cur is not None:
+            cur.append(f)
+    return out
+
+
+def flat_devices(text, cell):
+    """The kit devices under `cell`, flattened: (path, model, nets, parameters).
+
+    Paths are the instance names below the cell joined by dots, as ngspice names noise
+    sources (xb1.xs0 in the schematic, x17 in a flat extraction); inner nets of a nested
+    instance get its path as a prefix.
+    """
+    subs = subckts(text)
+    if cell not in subs:
+        raise NoiseBenchError(f"subcircuit {cell} not in the netlist")
+    out = []
+
+    def walk(name, prefix, netmap):
+        ports, body = subs[name]
+        for f in body:
+            if not f[0].lower().startswith("x"):
+                continue
+            head = [t for t in f[1:] if "=" not in t]
+            model, nets = head[-1].lower(), [t.lower() for t in head[:-1]]
+            nets = [netmap.get(n, n if n in ("vdd", "vss") or not prefix else prefix + n) for n in nets]
+            path = prefix + f[0].lower()
+            if model in subs:
+                sub_ports = subs[model][0]
+                walk(model, path + ".", dict(zip(sub_ports, nets)))
+            elif model.startswith("sky130_fd_pr__"):
+                out.append((path, model, nets, " ".join(t for t in f[1:] if "=" in t)))
+
+    walk(cell, "", {p: p for p in subs[cell][0]})
+    return out
+
+
+def stage_one(devs):
+    """Stage 1's devices: every transistor with a drain or source on P1, N1, Q1 or on a bank
+    plate that hangs from N1."""
+    nodes = {"p1", "n1", "q1"}
+    nodes |= {n for _, model, nets, _ in devs if "cap_mim" in model and nets[0] in nodes for n in nets}
+    nodes |= {n for _, model, nets, _ in devs if "cap_mim" in model and nets[1] in nodes for n in nets}
+    return [d for d in devs if "fet" in d[1] and (d[2][0] in nodes or d[2][2] in nodes)]
+
+
+def starve_units(devs, node, gate, rail):
+    """The starve transistors of one stage: drain (or source) on node, gate on the mirror line,
+    the other side on the rail; the model and parameters of each, for a copy."""
+    out = [(model, par) for _, model, nets, par in devs if "fet" in model and nets[1] == gate
+           and {nets[0], nets[2]} == {node, rail}]
+    if not out:
+        raise NoiseBenchError(f"no starve transistor from {node} to {rail} with its gate on {gate}")
+    return out
 
 
 def bits(value, width):
@@ -141,7 +207,8 @@ def ring_env(vdd, code, v):
         f"Vc vctrl 0 dc {v} ac 1",
         f"Vb3 b3 0 {b[0] * vdd}", f"Vb2 b2 0 {b[1] * vdd}", f"Vb1 b1 0 {b[2] * vdd}",
         f"Vb0 b0 0 {b[3] * vdd}", f"Ven en 0 {vdd}",
-        "xring VDD 0 vctrl ib_ring b3 b2 b1 b0 en vco n1 n2 n3 sum nbn ring_probe",
+        "xringbias VDD 0 vctrl ib_ring en sum ringbias",
+        "xring VDD 0 sum b3 b2 b1 b0 en vco n1 n2 n3 nbn ring_probe",
         "* next stages: prescaler and divide-by-2, 50 um of wire",
         f"Vrst rst 0 {vdd}",
         "xpre VDD 0 vco 0 rst pre presc45", "Cpre pre 0 5f",
@@ -178,7 +245,7 @@ def measure_ring(workdir, header_path, netlist_path, vdd, params, code, v):
     probe = os.path.join(workdir, "ring_probe.sp")
     with open(probe, "w") as f:
         f.write("* ring with its stage nodes and mirror lines as ports\n")
-        f.write("\n".join(expose(text, "ring", ["N1", "N2", "N3", "SUM", "NBN"], "ring_probe")) + "\n")
+        f.write("\n".join(expose(text, "ring", ["N1", "N2", "N3", "NBN"], "ring_probe")) + "\n")
     f_est = ring_f(params, code, v)
     period = 1 / f_est
     tmax = period / STEPS_PER_CYCLE
@@ -292,14 +359,20 @@ def measure_ring(workdir, header_path, netlist_path, vdd, params, code, v):
     vj = [np.interp(tj, t, w[f"v(n{k})"]) for k in (1, 2, 3)]
     vp = float(np.mean(w["v(xring.p1)"][cyc]))
     vq = float(np.mean(w["v(xring.q1)"][cyc]))
-    mp_model, mp_par = device(text, "ring", "XMPS1")
-    mn_model, mn_par = device(text, "ring", "XMNS1")
+    devs = flat_devices(text, "ring")
+    first = stage_one(devs)
+    stage1 = re.compile(r"^onoise\.m\.xring\.(" + "|".join(re.escape(d[0]) for d in first) +
+                        r")\.(msky130_fd_pr__\w+)$")
+    starve_p = starve_units(devs, "p1", "sum", "vdd")
+    starve_n = starve_units(devs, "q1", "nbn", "vss")
     lines = head("ring, held-node noise", header_path, netlist_path, [probe]) + ring_env(vdd, code, v)
     lines += [f"Rh{k} n{k} h{k} 1 noisy=0" for k in (1, 2, 3)]
+    lines += [f"XRP{j} rpd sum VDD VDD {model} {par}" for j, (model, par) in enumerate(starve_p)]
+    lines += [f"XRN{j} rnd nbn 0 0 {model} {par}" for j, (model, par) in enumerate(starve_n)]
     lines += [f"Vh{k} h{k} 0 dc {vj[k - 1][0]:.6f}" for k in (1, 2, 3)]
     lines += ["* copies of a stage's starve devices at its mean drain voltages: the stage current",
-              f"XRP rpd sum VDD VDD {mp_model} {mp_par}", "Rrp rpd rph 1 noisy=0", f"Vrp rph 0 dc {vp:.4f}",
-              f"XRN rnd nbn 0 0 {mn_model} {mn_par}", "Rrn rnd rnh 1 noisy=0", f"Vrn rnh 0 dc {vq:.4f}",
+              "Rrp rpd rph 1 noisy=0", f"Vrp rph 0 dc {vp:.4f}",
+              "Rrn rnd rnh 1 noisy=0", f"Vrn rnh 0 dc {vq:.4f}",
               f"Bdf df 0 v = {k_sum:.6e} * v(sum) + {k_nbn:.6e} * v(nbn)",
               ".control", "set num_threads=1", "set sqrnoise", "set filetype=ascii"]
     for j in range(NOISE_POINTS):
@@ -334,7 +407,7 @@ def measure_ring(workdir, header_path, netlist_path, vdd, params, code, v):
         iw = int(np.argmin(abs(np.log(f / F_WHITE))))
         ia, ib = (int(np.argmin(abs(np.log(f / x)))) for x in F_FLICKER)
         for name, vec in d.items():
-            mt = STAGE1.match(name)
+            mt = stage1.match(name)
             if not mt:
                 continue
             fl = d[name + ".1overf"]
@@ -368,6 +441,13 @@ def measure_ring(workdir, header_path, netlist_path, vdd, params, code, v):
     top = [(re.sub(r"^onoise[._](m|r)\.|\.msky130_fd_pr__\w+$", "", n), float(x)) for n, x in top]
     say("ring bias, largest shares of its frequency noise at 1 MHz: " +
         ", ".join(f"{n} {x * 100:.0f}%" for n, x in top))
+    # group by block: an extracted ring's devices are renumbered, so only the block says whose
+    blocks = {}
+    for n, x in devs.items():
+        blk = re.sub(r"^onoise[._](m|r)\.", "", n).split(".")[0]
+        blocks[blk] = blocks.get(blk, 0.0) + float(x)
+    blocks = sorted(((b, x) for b, x in blocks.items() if x >= 1e-3), key=lambda x: -x[1])
+    say("ring bias, shares by block at 1 MHz: " + ", ".join(f"{b} {x * 100:.0f}%" for b, x in blocks))
     h_rms = float(np.sqrt(np.mean(hk ** 2)))
     h_dc = float(np.mean(hk))
     say(f"ring: f {f_op / 1e6:.2f} MHz, ISF/qmax rms {h_rms:.3e} rad/C, dc/rms {h_dc / h_rms:+.3f}, "
@@ -379,6 +459,7 @@ def measure_ring(workdir, header_path, netlist_path, vdd, params, code, v):
         "white_c": float(c_white), "flicker_c": float(c_flick), "flicker_ef": float(ef),
         "f_exponent": float(a_exp), "k_sum_hz_v": k_sum, "k_nbn_hz_v": k_nbn,
         "bias_share_1mhz": [[n, x] for n, x in top],
+        "bias_share_by_block_1mhz": [[b, x] for b, x in blocks],
         "v_v": ring_v, "i_stage_v_a": i_st[:len(ring_v)],
         "bias_f_hz": [float(x) for x in d["frequency"]], "bias_sf_hz2_hz": [float(max(x, 0.0)) for x in s_df],
     }

@@ -9,11 +9,16 @@
 + sb_v8=1.2 sb_l8=20.79 sb_v9=1.3 sb_l9=20.82 sb_v10=2.0 sb_l10=21.03
 .param sb_icp=40u
 
-* ring: ln f against VCTRL as measured at the corner, end segments extended
-.subckt ring VDD VSS VCTRL IB BAND3 BAND2 BAND1 BAND0 VCO_EN OUT
-Cvc VCTRL VSS {sb_cvc}    $ the V->I device's gate (10/0.5 um lvt) and its wire
+* ringbias: carries VCTRL's voltage onto SUM, where the ring stand-in reads it
+.subckt ringbias VDD VSS VCTRL IB VCO_EN SUM
+Cvc VCTRL VSS {sb_cvc}    $ the V->I's gate on VCTRL, as the model bench reads it (filter .ac)
 XDI IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Bph VSS PH I = 1n*(exp(pwl(v(VCTRL), sb_v0, sb_l0, sb_v1, sb_l1, sb_v2, sb_l2, sb_v3, sb_l3,
+Bs SUM VSS V = v(VCTRL)
+.ends ringbias
+
+* ring: ln f against the control voltage on SUM as measured at the corner, end segments extended
+.subckt ring VDD VSS SUM BAND3 BAND2 BAND1 BAND0 VCO_EN OUT
+Bph VSS PH I = 1n*(exp(pwl(v(SUM), sb_v0, sb_l0, sb_v1, sb_l1, sb_v2, sb_l2, sb_v3, sb_l3,
 + sb_v4, sb_l4, sb_v5, sb_l5, sb_v6, sb_l6, sb_v7, sb_l7, sb_v8, sb_l8, sb_v9, sb_l9,
 + sb_v10, sb_l10))*(0.5+0.5*tanh((v(VCO_EN)-0.5*v(VDD))/0.05)) - sb_fnom)
 Cph PH VSS 1n

@@ -27,7 +27,8 @@ Vb1 BAND1 0 {b1*vdd*ks}
 Vb0 BAND0 0 {b0*vdd*ks}
 Ven VCO_EN 0 {vdd*ks}
 
-Xring VDDR 0 VCTRL IBRING BAND3 BAND2 BAND1 BAND0 VCO_EN OUT ring
+Xringbias VDDR 0 VCTRL IBRING VCO_EN SUM ringbias
+Xring VDDR 0 SUM BAND3 BAND2 BAND1 BAND0 VCO_EN OUT ring
 
 * Load OUT with the /2, the prescaler at /4 and 50 um of wire
 Xdiv2 VDD 0 OUT VDD D2OUT D2OUTB div2
@@ -47,7 +48,7 @@ set wr_vecnames
 save OUT i(Vring)
 echo "vco: slowest period at codes 0 and 15"
 reset
-alter vvc dc = 0.48
+alter vvc dc = 0.50
 tran 10p 12n 0 10p
 meas tran ca3 when v(OUT)=0.9 rise=3
 meas tran ca7 when v(OUT)=0.9 rise=7
@@ -59,14 +60,14 @@ alterparam b2 = 1
 alterparam b1 = 1
 alterparam b0 = 1
 reset
-alter vvc dc = 0.48
+alter vvc dc = 0.50
 tran 10p 30n 0 10p
 meas tran cb3 when v(OUT)=0.9 rise=3
 meas tran cb7 when v(OUT)=0.9 rise=7
 let tp15 = (cb7 - cb3)/4
 set tp15 = "$&tp15"
 destroy all
-echo "vco: period at 0.48 V: $tp0 s (code 0), $tp15 s (code 15)"
+echo "vco: period at 0.50 V: $tp0 s (code 0), $tp15 s (code 15)"
 
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let c = $code
@@ -80,13 +81,13 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam b0 = $&bb0
   reset
   * Four whole periods after 3 ns and two start-up edges, with a period of phase to spare;
-  * the period grows about linearly with the bank, and 0.48 V is the slowest.
+  * the period grows about linearly with the bank, and 0.50 V is the slowest.
   let tp = $tp0 + ($tp15 - $tp0)*c/15
   let tstop = 3e-9 + 5.2*tp
   let tedge = 1e-9 + 6.2*tp
   let tstop = 0.5*(tstop + tedge + abs(tstop - tedge))
   echo "vco: code $code, $&tstop s a point"
-  foreach v 0.48 0.50 0.52 0.88 0.90 0.92 1.28 1.30 1.32
+  foreach v 0.50 0.90 1.30
     alter vvc dc = $v
     tran 10p $&tstop 0 10p
     wrdata fo_c{$code}_v{$v}.txt v(OUT) i(Vring)

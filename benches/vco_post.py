@@ -9,8 +9,7 @@ import measure  # noqa: E402
 
 CODES = range(16)
 CENTRES = (0.5, 0.9, 1.3)
-DV = 0.02
-LEVELS = [round(vc + d, 2) for vc in CENTRES for d in (-DV, 0.0, DV)]
+LEVELS = list(CENTRES)
 # The /2 and /4 loads make alternate ring periods unequal: whole pairs only.
 GROUP = 2
 PERIODS = 4       # last whole periods of each run
@@ -47,6 +46,13 @@ def point(path, supply):
         raise measure.MeasureError(f"{path}: not settled: frequency over the last {PERIODS} periods moved "
                                    f"{100 * drift:+.4f}% from one period earlier")
     return w, f, drift, e0, e1
+
+
+def kvco_over_f(freqs, volts=CENTRES):
+    """Kvco/f at each control voltage: the slope of the parabola of ln f through the points
+    (three runs a band instead of nine keep the drawn ring's bench within minutes)."""
+    a = np.polyfit(np.asarray(volts), np.log(np.asarray(freqs, float)), 2)
+    return [float(2 * a[0] * v + a[1]) for v in volts]
 
 
 def vfmt(v):
@@ -89,14 +95,15 @@ def main():
             print(f"f_mhz = {f[c, v] / 1e6:.2f}")
     kvco = {}
     for c in CODES:
-        for vc in CENTRES:
-            kvco[c, vc] = (f[c, round(vc + DV, 2)] - f[c, round(vc - DV, 2)]) / (2 * DV) / f[c, vc]
-            print(f"kvco_per_v = {kvco[c, vc]:.4f}")
+        for vc, k in zip(CENTRES, kvco_over_f([f[c, v] for v in CENTRES])):
+            kvco[c, vc] = k
+            print(f"kvco_per_v = {k:.4f}")
     print(f"fout_min_mhz = {f[15, 0.5] / 2e6:.2f}")
     print(f"fout_max_mhz = {f[0, 1.3] / 2e6:.2f}")
     for o in overlap:
         print(f"overlap_pct = {o:.2f}")
-    print(f"vdd_drift_pct = {100 * (f_p - f_m) / ((f_p + f_m) / 2):.3f}")
+    # the drift budget is a magnitude: the ring may rise or fall with the supply
+    print(f"vdd_drift_pct = {100 * abs(f_p - f_m) / ((f_p + f_m) / 2):.3f}")
     print(f"ring_power_mw = {p_mw:.3f}")
     print(f"settle_pct = {100 * max(abs(d) for d in drifts):.4f}")
 

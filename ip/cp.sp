@@ -3,7 +3,7 @@
 *
 * IPUMP: the pump's reference current is SUNK from this node by icorr; MPD is the diode-connected
 * PMOS there. MPU mirrors it 1:1 into the UP source; MPR (1/2) feeds the NMOS diode MND and
-* MNDN (x2) makes the DN sink, so UP and DN both equal the IPUMP current (about 38..63 uA).
+* MNDN (x2) makes the DN sink, so UP and DN both equal the IPUMP current (about 24..50 uA at tt).
 * Both sources run all the time; the steering switches send each either to VCTRL or to the
 * dummy node VDUM, which the amplifier holds at VCTRL, so the source drains never jump and no
 * charge is shared when a switch changes over.

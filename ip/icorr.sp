@@ -24,20 +24,17 @@
 *   vhi   high fold point, V at VDD = 1.8 V (moves the right arm)
 *   kss   fold tail current / base current I0 (sets the high-to-low ratio; the corrector's
 *         range, I0 + ISS over I0, is 1 + kss; the ratio reached inside the window is lower)
-* Present fit (to an earlier version of the ring, band code 7, tt, 20 mV either side of 0.5..1.3 V in
-* 0.1 V steps: Kvco/f 0.323 0.331 0.331 0.306 0.283 0.260 0.239 0.219 0.200 /V): no left arm
-* is wanted, so vlo = 0.2 V puts the low fold below the window (its pair parks on the
-* reference side); vhi = 1.05 V and kss = 1.0 (range 2.0) gave Icp x Kvco/f within 1.084:1
-* (DC, pump and corrector together). Against the oscillator bench's later tt figures
-* (Kvco/f 0.284 0.252 0.182 /V at 0.5 0.9 1.3 V, code 7; ratio 1.56, worst code 1.63, so a
-* range of 2.0 is >= 1.2x) the pump bench's Icp leaves 1.17:1 at code 7 and 1.19:1 at the
-* worst code, against 1.56:1 and 1.63:1 with a constant pump current. The fold points are
+* Present fit (the drawn ring's extraction, oscillator bench at tt: Kvco/f 0.49-0.60 /V at
+* 0.5 V and 0.20-0.25 /V at 1.3 V over the codes, 2.4:1 within a band): vlo = 0.2 V keeps the low
+* fold below the window (no left arm is wanted); vhi = 0.85 V and kss = 2.0 (range 3.0) leave the
+* loop's bandwidth within 1.39:1 over every band end at tt (model on the pump's DC currents),
+* of which 1.22:1 is code 0 against code 15, which no function of VCTRL can take out. The fold points are
 * taps of the same string, so they scale with VDD like VREF.
 * EN low: the follower's gate, the PMOS mirror gate and S are clamped, the string is cut: no
 * current. Junctions: ad = as = W x 0.29 um, pd = ps = 2 x (W + 0.29 um).
 
 .subckt icorr VDD VSS VCTRL IB EN IPUMP
-.param vlo=0.2 vhi=1.05 kss=1.0
+.param vlo=0.2 vhi=0.85 kss=2.0
 * string: 180 kOhm from VDD (10 uA); taps vhi, vref = 0.80 V, vlo; res_high_po w = 0.35 um
 * gives R = 963 + 995 x l (ohm, l in um), so each segment's l follows its share of the string.
 .param rtot=180e3 vnom=1.8 vrefn=0.80
@@ -98,7 +95,7 @@ XMPH2 s ph VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps
 
 * ---- sum and output: I(IPUMP) ~ 4 x I_S; sets Icp x R x Kvco/f = 0.25 (2 pi f_c / f_REF) ----
 XMNS s s VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNO IPUMP s VSS VSS sky130_fd_pr__nfet_01v8 w=13.8 l=2 ad=4.00 as=4.00 pd=28.18 ps=28.18      $ x3.45 in W (x~4.2 in current: MNO's drain sits ~0.4 V above S); 13.8 centres the loop's bandwidth over the corners (model bench)
+XMNO IPUMP s VSS VSS sky130_fd_pr__nfet_01v8 w=7.6 l=2 ad=2.20 as=2.20 pd=15.78 ps=15.78        $ x1.9 in W (x~2.3 in current: MNO's drain sits ~0.4 V above S); 7.6 centres the loop's bandwidth over the corners on the drawn ring (model bench)
 
 * ---- estimated wire loads ----
 CwPG pg VSS 5f        $ ~50 um gate line over five PMOS mirrors

@@ -23,7 +23,8 @@ xlw    VDD VSS REF UP DN IB_LW PHERR lockwin
 xcp    VDD VSS UP UPB DN DNB IPUMP IB_CP CP_EN VCTRL cp
 xcorr  VDD VSS VCTRL IB_CORR CP_EN IPUMP icorr
 xlf    VDD VSS VCTRL C1_ISO VC_SET lf
-xring  VDD VSS VCTRL IB_RING BAND3 BAND2 BAND1 BAND0 VCO_EN VCO ring
+xringbias VDD VSS VCTRL IB_RING VCO_EN SUM ringbias
+xring  VDD VSS SUM BAND3 BAND2 BAND1 BAND0 VCO_EN VCO ring
 xpre   VDD VSS VCO MC DIV_RSTN PRE presc45
 xctr   VDD VSS PRE N4 N3 N2 N1 N0 DIV_RSTN MC DIV ctr
 xdiv2  VDD VSS VCO VCO_EN OUT2 OUT2B div2

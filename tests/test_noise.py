@@ -149,6 +149,8 @@ def test_expose_adds_ports():
     lines = bench.expose(text, "ring", ["N1"], "ring_probe")
     assert lines[0] == ".subckt ring_probe VDD VSS OUT N1"
     assert lines[-1].startswith(".ends")
+    with pytest.raises(bench.NoiseBenchError):
+        bench.expose(text, "ring", ["out"], "ring_probe")
 
 
 def test_raw_reader_refuses_garbage(tmp_path):
@@ -159,3 +161,56 @@ def test_raw_reader_refuses_garbage(tmp_path):
         bench.read_raw(str(bad))
     with pytest.raises(bench.NoiseBenchError):
         bench.read_raw(str(tmp_path / "none.raw"))
+
+
+HIER = """.subckt ring VDD VSS SUM NBN_X
+XMPS1 P1 SUM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=26 $ starve
+XMPI1 N1 N3 P1 VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15
+XMNI1 N1 N3 Q1 VSS sky130_fd_pr__nfet_01v8 w=3
++ l=0.15
+XMNS1 Q1 NBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 m=26
+XMPI2 N2 N1 P2 VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15
+XB1 N1 VSS BAND0 ring_bank
+.ends ring
+.subckt ring_bank N VSS BAND0
+XC0 N K0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XS0 K0 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends ring_bank
+"""
+
+FLAT = """.subckt ring VDD VSS SUM
+X0 VDD SUM p1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+X1 p1 SUM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+X2 n1 n3 p1 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15
+X3 q1 nbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.3
+X4 n2 n1 p2 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15
+X5 xb1_k0 n1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+X6 VSS BAND0 xb1_k0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+C0 n1 VSS 1f
+.ends ring
+"""
+
+
+def test_stage_one_in_the_schematic():
+    print("stage 1 of a hierarchical ring: the bank's switch by its plate, not stage 2's inverter")
+    devs = bench.flat_devices(HIER, "ring")
+    names = sorted(d[0] for d in bench.stage_one(devs))
+    assert names == ["xb1.xs0", "xmni1", "xmns1", "xmpi1", "xmps1"]
+    assert bench.starve_units(devs, "p1", "sum", "vdd") == [("sky130_fd_pr__pfet_01v8_lvt", "w=1 l=0.35 m=26")]
+
+
+def test_stage_one_in_a_flat_extraction():
+    print("stage 1 of a flat extracted ring: renumbered devices, drain and source either way round")
+    devs = bench.flat_devices(FLAT, "ring")
+    assert sorted(d[0] for d in bench.stage_one(devs)) == ["x0", "x1", "x2", "x3", "x6"]
+    assert len(bench.starve_units(devs, "p1", "sum", "vdd")) == 2
+    assert len(bench.starve_units(devs, "q1", "nbn", "vss")) == 1
+
+
+def test_starve_units_and_cells_missing():
+    print("a ring without a stage's starve device, or without the ring, must fail")
+    devs = bench.flat_devices(FLAT, "ring")
+    with pytest.raises(bench.NoiseBenchError):
+        bench.starve_units(devs, "q2", "nbn", "vss")
+    with pytest.raises(bench.NoiseBenchError):
+        bench.flat_devices(FLAT, "ringbias")

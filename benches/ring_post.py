@@ -1,0 +1,76 @@
+"""Drawn ring bench figures."""
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), '..', 'model'))
+import measure  # noqa: E402
+
+CODES = range(16)
+V_LO, V_HI = 0.5, 1.3
+# The /2 and /4 loads make alternate ring periods unequal: whole pairs only.
+GROUP = 2
+PERIODS = 4       # last whole periods of each run
+SKIP = 2          # start-up edges before them, at least
+T_SKIP = 3e-9     # and the start-up time
+# Largest frequency change over the last periods against the same count one period earlier.
+SETTLE_TOL = 5e-4
+
+
+def fail(msg):
+    print(f"ring_post: {msg}", file=sys.stderr)
+    sys.exit(1)
+
+
+def point(path, supply):
+    """Settled frequency of one run and how far it still moved."""
+    w = measure.read_wrdata(path)
+    keys = [k for k in w if k.lower() == "v(out)"]
+    if "time" not in w or not keys:
+        raise measure.MeasureError(f"{path}: no time or v(out) vector")
+    f, drift, e0, _ = measure.settled_frequency(w["time"], w[keys[0]], supply / 2, w["time"][0],
+                                                w["time"][-1], group=GROUP, periods=PERIODS,
+                                                skip_edges=SKIP, drift_by="shift")
+    if e0 < T_SKIP:
+        raise measure.MeasureError(f"{path}: the run ends before four whole periods after {T_SKIP * 1e9:.0f} ns")
+    if abs(drift) > SETTLE_TOL:
+        raise measure.MeasureError(f"{path}: not settled: frequency over the last {PERIODS} periods moved "
+                                   f"{100 * drift:+.4f}% from one period earlier")
+    return f, drift
+
+
+def main():
+    run = os.environ.get("SIGNOFF_DIR")
+    if not run:
+        fail("SIGNOFF_DIR is not set")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        fail("SIGNOFF_VDD is missing or not a number")
+
+    f, drifts = {}, []
+    try:
+        for c in CODES:
+            for v in (V_LO, V_HI):
+                f[c, v], dr = point(os.path.join(run, f"fo_c{c}_v{v:.2f}.txt"), vdd)
+                drifts.append(dr)
+        overlap = measure.overlap_pct([f[c, V_LO] for c in CODES], [f[c, V_HI] for c in CODES])
+    except measure.MeasureError as err:
+        fail(str(err))
+
+    for c in CODES:
+        print(f"f_lo_mhz = {f[c, V_LO] / 1e6:.2f}")
+        print(f"f_hi_mhz = {f[c, V_HI] / 1e6:.2f}")
+    print(f"fout_min_mhz = {f[15, V_LO] / 2e6:.2f}")
+    print(f"fout_max_mhz = {f[0, V_HI] / 2e6:.2f}")
+    for o in overlap:
+        print(f"overlap_pct = {o:.2f}")
+    print(f"settle_pct = {100 * max(abs(d) for d in drifts):.4f}")
+
+    with open(os.path.join(run, "f_table.txt"), "w") as out:
+        out.write(f"# VCO frequency (MHz) by band code at VCTRL {V_LO} and {V_HI} V\n")
+        for c in CODES:
+            out.write(f"{c:4d} {f[c, V_LO] / 1e6:8.1f} {f[c, V_HI] / 1e6:8.1f}\n")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,73 @@
+* ringbias -- the ring's V->I and fixed share
+
+.subckt ringbias VDD VSS VCTRL IB VCO_EN SUM
+* enable inverter
+XMPE ENB VCO_EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMNE ENB VCO_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* ---- fixed share: Vgs/R loop, started by a share of IB; on in standby ----
+* I_FIX (~0.9 mA at tt) = 90 x I(MR1) + 23.5 x IB. MR1's Vgs sits across
+* RF; the follower MR2 and the mirror MPC/MPD return MR2's current to MR1's drain. MK0 keeps
+* the loop out of its zero-current state. RX supplies ~15 uA of RF's current, taken from MR2,
+* so I_FIX falls as VDD rises against the ring's own rise (about 12% for +-5% at slow without it);
+* a stronger RX is limited by temperature (MR1 is down to 6.5 uA at slow). XMNF's share
+* of IB rises with temperature and offsets the loop's fall; IB alone (the first cut) drifted
+* the ring -15% / +13% at -40 / 125 C and did not track RVI over corners.
+* Filter MR3's and XMNF's gates: they carry no tuning signal, so the poles cost the loop
+* nothing, and they take out the noise of the loop, the bias block and the IB diode, which
+* the ring's 1:1 masters pass to every stage (45 ps of the slow corner's jitter unfiltered).
+* Keep everything biased in standby: the capacitors stay at their running voltage and FX stays
+* put, so MR3 and XMNF never leave saturation. A drain switch alone let them fall into triode;
+* at wake they handed ~1/3 of their channel charge to their gates, 8 mV on RAF (12% of MR3's
+* current, slow) that the filter bled off over ~10 us. The cost: I_FIX flows in standby.
+XMNB IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ IB diode (10 uA), 2 units so XMNF's 47 give 23.5 x IB
+XRNF IB NBF VSS sky130_fd_pr__res_high_po w=0.35 l=1000                                          $ ~1 MOhm: with CNF a ~40 kHz pole on XMNF's gate
+XCNF VSS NBF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=5 m=18 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ ~3.8 pF MOS capacitor: IB's 10 uA charges it in ~0.3 us; lvt stays inverted at IB's ~0.7 V
+XMNF FX NBF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=47 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ 23.5 x IB (235 uA): its rise with temperature offsets the loop's fall
+XMK0 RC IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ start-up: ~1/8 of IB always drawn from RC
+XMPC RC RC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58      $ lvt, wide: Vsg ~0.6 V leaves MPD saturated at 1.71 V; L = 2 for supply rejection
+XMPD RB RC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58      $ 1:1 into MR1; RB = Vgs1 + Vgs2 ~ 1.25 V
+XMR2 RC RB RA VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58      $ lvt follower: keeps RB low for MPD's headroom
+XMR1 RB RA VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58            $ its Vgs (~0.67 V) is the reference across RF
+XRF RA VSS VSS sky130_fd_pr__res_high_po w=0.35 l=29                                              $ ~30 kOhm: Vgs1/RF ~ 23 uA (tt), of which RX supplies ~15
+XRX VDD RA VSS sky130_fd_pr__res_high_po w=0.35 l=74                                              $ ~74 kOhm: (VDD - Vgs1)/RX ~ 15 uA taken from MR2: I_FIX falls as VDD rises; at 72 kOhm fast fell 7.1% over the supply, at 84 slow rose 11.6%
+XRRF RA RAM VSS sky130_fd_pr__res_high_po w=0.35 l=30                                             $ ~30 kOhm: all that RA sees of CRF while the bypass is on
+XRRF2 RAM RAF VSS sky130_fd_pr__res_high_po w=0.35 l=540                                          $ ~530 kOhm: with RRF and CRF a ~18 kHz pole on MR3's gate
+XCRF VSS RAF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=5 m=72 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ ~15 pF MOS capacitor, plus MR3's own ~4 pF of gate
+XMR3 FX RAF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 m=90 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ x90 of MR1: ~0.67 mA (tt); with XMNF I_FIX ~ 0.9 mA, 1.8 times the first split's: the drawn ring's wiring needs it for slow's top
+XMFS SUM VCO_EN FX VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ fixed share into SUM: ~0.2 V drop (slow) still leaves MR3 saturated
+XMFD FXD ENB FX VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ in standby the fixed share flows on into the dummy diode, as XMFS passes it in use
+XMPMD FXD FXD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=39 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy of the ring's master MPM: holds FX within ~10 mV of its running voltage
+XMRFB RAM ENB RAF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ shorts RRF2 in standby: 16 pF straight on RA made the Vgs/R loop oscillate
+XMNFB IB ENB NBF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ shorts RNF in standby
+
+* ---- degenerated V->I on VCTRL, folded into SUM ----
+* Kvco/f = a (dI_VI/dV) / I_SUM, a the ring's f-against-I exponent (~0.4 slow to 0.8 fast on the
+* drawn ring): it falls from 0.49-0.60 /V at 0.5 V to 0.20-0.25 at 1.3 V (tt, extracted), 2.4:1
+* within a band. Every device is a whole number of the same unit, so the slope keeps its ratio
+* to I_FIX.
+XMVI VID VCTRL VIS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 m=79 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ lvt: conducts at 0.5 V at every corner
+XRVI VIS VIR VSS sky130_fd_pr__res_high_po w=0.35 l=45 m=79                                        $ RVI ~ 0.6 kOhm: 79 of 2 x 23 kOhm, the width RF and RX use, so RVI tracks them
+XMVS VIR VCO_EN VSS VSS sky130_fd_pr__nfet_01v8 w=23 l=0.15 m=4 ad=6.67 as=6.67 pd=46.58 ps=46.58 $ enable switch under RVI (~2 Ohm, 0.4% of RVI)
+XMPV VID VID VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=79 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ wide lvt diode: VID ~ VDD - 0.6 V keeps MVI saturated at 1.3 V, 1.71 V
+XMPV2 VQ VID VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=79 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ 1:1 copy; L = 1: at 0.5 its drain conductance raised I_VI with VDD (slow drift 6.7% against 5.4)
+XMNV VQ VQ VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=79 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ fold diode, L = 2 against flicker
+XMNV2 SUM VQ VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=79 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ sinks I_VI from SUM
+XMNVK VQ ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42    $ park VQ when disabled
+XMPVK VID VCO_EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ park VID at VDD when disabled
+
+* ---- estimated wire loads ----
+CwSUM SUM VSS 5f     $ ~50 um: SUM out to the ring's master
+CwVC VCTRL VSS 5f    $ ~50 um of VCTRL inside the block
+CwVID VID VSS 5f     $ ~50 um over the fold pair's 79 units
+CwVQ VQ VSS 5f       $ ~50 um
+CwRC RC VSS 2f       $ ~20 um: Vgs/R loop, local
+CwRB RB VSS 2f       $ ~20 um
+CwRA RA VSS 3f       $ ~30 um, RF's top
+CwFX FX VSS 5f       $ ~50 um: MR3 and XMNF to the switch
+CwIB IB VSS 3f       $ ~30 um
+CwFXD FXD VSS 2f     $ ~20 um: dummy diode, local
+CwRAF RAF VSS 10f    $ ~100 um: CRF and MR3's gates span the fixed-share block
+CwRAM RAM VSS 2f     $ ~20 um
+CwNBF NBF VSS 5f     $ ~50 um
+.ends ringbias

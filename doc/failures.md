@@ -357,3 +357,74 @@ Failed: tt mismatch sample 4, 0.5 V: periods 1 and 4 at one offset differed by 0
 against a 1 ps tolerance, so the run gave no figure (CI run of commit 866abfd). Cause: the two
 periods differ by the dummy node's memory of the offsets between them, not only by settling, and
 the tolerance had been set from one sample a corner. Fix: 3 ps, 2% of the static phase error row.
+
+## ring layout: the master and starve array sat half a unit low
+Failed: the first drawn ring failed DRC with gate poly on the n-tap ring. Cause: sizes written as
+integers (w = 1) made Tcl's `expr` divide w/2 to 0. Fix: sizes written as decimals, every half as
+`/ 2.0`.
+
+## ring layout: a second PMOS array out of its taps' reach
+Failed: Magic's LU.3 rule (p-diffusion within 15 um of an n-tap) flagged MPN's 2/0.7 um array
+beside the 1 um array. Cause: only the well's outer ring tapped it. Fix: a tap column between the
+arrays; MPN later moved to a well of its own, with its own ring, under the NMOS row.
+
+## ring layout: the MPN well's VDD strap shorted a stage node
+Failed: LVS found N3 and VDD joined, and later VDD and SUM. Cause: the strap's landing sat first
+under bank 3's metal4 top-plate bar, then on SUM's track. Fix: it lands left of the banks and above
+the top track, and the script stops if it cannot.
+
+## ring: the drawn ring ran at 0.6 of its schematic
+Failed: extracted, at tt, code 0, 1.3 V the ring ran 1069.6 MHz against 1742.5 on its schematic
+(0.61), and fout_max at slow read 432 MHz against the specification's 600. Cause: each stage node
+carried about 35 fF of wiring of its own against a 5 fF estimate, crossing a 12 um channel shared
+with every static net; at code 0 the off bits also hang their K nodes' ground capacitance (mostly
+the bottom plates) on the node through the MIM. On the extracted netlist, removing the node's
+wiring gave +52%, removing the K nodes' parasitics +17%. Fix: only the stage nodes cross between
+the rows (static nets in bands outside, static gates on the far pads), on a 1.3 um pitch, with the
+ties' sources on the track beside them (+8.4%); then the starve units and masters at 1.5 times,
+the ring's current at 1.8 times (ringbias) and 2 x 2.6 um plates: fout_max 672.9 MHz at slow,
+extracted (ring configuration, ring bench). A stage node still carries about 29 fF of its own
+wiring; a layout with one compact column a stage is the next lever.
+
+## ring bench: a skipped point lost a code
+Failed: the first cut had no code-0 point at 1.3 V. Cause: skipping the 0.5 V points already run
+with a compound `if … & …` and `continue` did not act as meant in ngspice. Fix: a list of control
+voltages for each code.
+
+## presc bench: the modulus clock's corners
+Failed: the nine modulus runs took about 6 of the bench's 6.5–7.3 minutes a corner. Cause: the
+pulse clock's four corners a cycle each restarted the time step, and the 20 ps largest step held
+about 50 points a nanosecond (19,849 Newton iterations at N = 20, tt). Fix: a tanh(6 sin) source
+with the same 48 ps edges through the same 100 Ω and inverters, a 30 ps largest step, each run
+ending 3N + 14 input cycles after release (the fourth DIV edge comes by 3N + 11.5 at every corner):
+3.0–4.7 minutes a corner, headroom and every modulus identical.
+
+## spur bench: three chains side by side
+Failed: 3.8 / 6.0 / 5.8 minutes (tt / slow / fast). Cause: the three chains, one a control
+voltage, shared one deck; their DIV edges and pump pulses fall at different times, so each chain
+took the time steps of all three. Fix: one chain, run at each control voltage in turn from a
+reset: 1.5–1.9 minutes; spur within 0.47 dB, zero-charge offsets within 0.7 ps.
+
+## spur bench: a value lost between runs
+Failed: the one-chain deck stopped with "&vhi: no such variable". Cause: a `let` vector belongs to
+the plot of the run that made it, and each `tran` starts a new plot. Fix: values a later run needs
+are copied into `set` variables first.
+
+## decks: options set before a reset are dropped
+Failed: `option trtol=0.5` ahead of `reset` left the default in force (965 against 1749 iterations
+over 30 ns of the pump deck). Cause: `reset` rebuilds the circuit with default options. Fix: the
+spur deck sets its options after each reset.
+
+## spur bench: the re-sized ring still settling in its gain runs
+Failed: on the re-sized ring every corner's spur run stopped: at 0.5 V the ring still moved 0.12%
+a period 15 ns after its operating point, against the 0.05% check. Cause: from its operating
+point the re-sized ring settles with a time constant of about 5–6 ns at 0.5 V. Fix: the gain runs
+last 25 ns.
+
+## pump bench: shorter runs that took as long
+Failed: removing one of the seven periods cut iterations by 15% but not run time (43–58 s a sample
+either way); a 1 ns largest step read −8.6 fC for −3.7 fC in one period; tanh edges, one staircase
+run and KLU ran as long or longer; trtol = 1 moved the static phase error 0.7 ps and trtol = 7 by
+19 ps. Cause: the time goes into the first periods, where the lock window's flip-flop inner nodes
+still drift 50 mV, then 11 mV a period. Fix: none yet; the bench stays at 0.73–0.79 minutes a
+sample.
