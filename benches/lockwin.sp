@@ -122,8 +122,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 echo "lockwin: 112 reference cycles"
+save v(VDD) v(REF) v(DIV) v(PHERR) v(VDDL) i(VDDL)
 tran 5p 2270n 0 100p
-wrdata lockwin.txt v(VDD) v(REF) v(DIV) v(UP) v(DN) v(PHERR)
+wrdata lockwin.txt v(VDD) v(REF) v(DIV) v(PHERR)
 * supply power of the two refbufs, the PFD and the lock window (not the bias current)
 let pl = -i(VDDL)*v(VDDL)
 meas tran pl_avg avg pl from=100n to=2260n

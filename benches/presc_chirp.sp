@@ -41,6 +41,7 @@ alterparam fch0 = $f0
 alterparam fch1 = $f1
 alterparam tch = $tch
 reset
+save v(ck4) v(ck5) v(o4) v(o5) v(vdd)
 tran $tmax $tch 0 $tmax
 wrdata chirp.txt v(ck4) v(ck5) v(o4) v(o5) v(vdd)
 .endc

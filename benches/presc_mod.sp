@@ -8,7 +8,10 @@
 Vdd  vdd 0 {vdd}
 
 * Drive presc45 and ctr as the ring does; release RSTN at 3 ns
-Vm ms 0 PULSE(0 {vdd} 0 60p 60p 356.67p 833.33p)
+* A pulse source's four corners a cycle each restart the time step: tanh(6 sin) gives the same
+* 48 ps 10-90% edges, rising through mid-supply at 30 ps, with no breakpoints, and the run takes
+* about half the iterations. The 100 ohm and two inverters give the CMOS edges the prescaler sees.
+Bm ms 0 V = {vdd}*0.5*(1 + tanh(6*sin(6.283185307*1.2e9*time - 0.2262)))
 Rm ms min 100
 XPm1 m1  min vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNm1 m1  min 0   0   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -35,14 +38,17 @@ Cdn dn 0 2f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option method=trap
 * Run each modulus to four DIV edges after release
+* The first DIV edge comes 8.0 to 11.5 input cycles after release (the counter's reset state,
+* near N/2), so the fourth comes by 3N + 12: run to 3N + 14. Cap the step at 30 ps: at 50 ps
+* the fast corner took 11 Newton iterations a time point and ran slower.
 foreach n 16 17 18 19 20 21 22 23 24
   echo "presc: modulus at N = $n"
   alterparam nn = $n
-  let ts = 5e-9 + (4*$n + 1)/1.2e9
   reset
-  tran 20p $&ts 0 20p
+  save v(ckm) v(div) v(vdd)
+  let ts = 3.1e-9 + (3*$n + 14)/1.2e9
+  tran 20p $&ts 0 30p
   wrdata mod_{$n}.txt v(ckm) v(div) v(vdd)
   destroy all
 end

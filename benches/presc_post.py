@@ -54,11 +54,11 @@ def load(run, name, keys):
 def main():
     run = os.environ.get('SIGNOFF_DIR', '.')
     try:
-        w = load(run, 'ring.txt', ('time', 'v(rout)', 'v(vdd)'))
-        vh = 0.5 * float(w['v(vdd)'][-1])
+        w = load(run, 'ring.txt', ('time', 'v(VCO)', 'v(VDD)'))
+        vh = 0.5 * float(w['v(VDD)'][-1])
         t = w['time']
         keep = t > 2e-9
-        fr = measure.frequency(t[keep], w['v(rout)'][keep], vh, skip_edges=2)
+        fr = measure.frequency(t[keep], w['v(VCO)'][keep], vh, skip_edges=2)
 
         w = load(run, 'chirp.txt', ('time', 'v(ck4)', 'v(ck5)', 'v(o4)', 'v(o5)', 'v(vdd)'))
         t = w['time']

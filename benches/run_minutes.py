@@ -12,10 +12,20 @@ def run_folders(top):
             yield folder, files
 
 
-def run_minutes(folder, files):
-    """Minutes from the first file written in a run folder to the last."""
+def run_minutes(folder, files, inner):
+    """Minutes from the first file written in a run folder to the last. A folder that holds
+    other runs (a fault's patched copy) counts only its set-up, up to its first inner run."""
     times = [os.path.getmtime(os.path.join(folder, f)) for f in files]
+    if inner:
+        return max(0.0, min(inner) - min(times)) / 60
     return (max(times) - min(times)) / 60
+
+
+def inner_starts(folder, runs):
+    """Start times of the runs nested below a folder."""
+    prefix = folder + os.sep
+    return [min(os.path.getmtime(os.path.join(f, n)) for n in fs)
+            for f, fs in runs if f.startswith(prefix)]
 
 
 def bench_of(folder, top):
@@ -33,8 +43,10 @@ def main():
     if not os.path.isdir(top):
         sys.exit(f"run_minutes: no folder {top}")
     minutes = collections.defaultdict(list)
-    for folder, files in run_folders(top):
-        minutes[bench_of(folder, top)].append(run_minutes(folder, files))
+    runs = list(run_folders(top))
+    for folder, files in runs:
+        inner = inner_starts(folder, runs)
+        minutes[bench_of(folder, top)].append(run_minutes(folder, files, inner))
     if not minutes:
         sys.exit(f"run_minutes: no run folders under {top}")
     # Print one line a bench

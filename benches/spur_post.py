@@ -45,19 +45,26 @@ def charge(w, key, a, b, path):
 
 
 def deck_offsets(path):
-    """The zero-charge offsets that the deck applied in run c, from its log."""
+    """The zero-charge offset that the deck applied in run c at each control voltage, from its log."""
     try:
         with open(path) as f:
             text = f.read()
     except OSError:
         raise m.MeasureError(f"{path}: no deck log")
-    found = re.findall(r"spur: zero-charge offsets \(s\):\s+(\S+)\s+(\S+)\s+(\S+)", text)
-    if len(found) != 1:
-        raise m.MeasureError(f"{path}: {len(found)} lines of zero-charge offsets, expected one")
-    try:
-        return [float(x) for x in found[0]]
-    except ValueError:
-        raise m.MeasureError(f"{path}: zero-charge offsets {found[0]} are not numbers")
+    found = re.findall(r"spur: zero-charge offset at (\S+) V \(s\):\s+(\S+)", text)
+    z = {}
+    for v, x in found:
+        try:
+            v, x = float(v), float(x)
+        except ValueError:
+            raise m.MeasureError(f"{path}: zero-charge offset {x!r} at {v!r} V is not a number")
+        if v in z:
+            raise m.MeasureError(f"{path}: two zero-charge offsets at {v} V")
+        z[v] = x
+    missing = [v for v in VOLTS if v not in z]
+    if missing:
+        raise m.MeasureError(f"{path}: no zero-charge offset at {missing} V")
+    return z
 
 
 def ring_f(w, key):
@@ -77,50 +84,52 @@ def ring_f(w, key):
     return f
 
 
+def one_voltage(d, v, z_deck):
+    """Spur at one control voltage from its five runs: (v, z, ripple, Kvco, f, dBc, settling)."""
+    files = {x: os.path.join(d, f"spur_{x}_{v}.txt") for x in "abcde"}
+    w = {x: m.read_wrdata(p) for x, p in files.items()}
+    for x in "ab":
+        need(w[x], files[x], ["time", "i(VH)"])
+    need(w["c"], files["c"], ["time", "VCTRL"])
+    for x in "de":
+        need(w[x], files[x], ["time", "VCO"])
+    z = {}
+    for win in (Q_WINDOW, Q_LATE):
+        qa = charge(w["a"], "i(VH)", *win, files["a"])
+        qb = charge(w["b"], "i(VH)", *win, files["b"])
+        if qb <= qa:
+            raise m.MeasureError(f"V = {v}: charge {qa * 1e15:.3f} fC at DIV -40 ps and {qb * 1e15:.3f} fC "
+                                 "at +40 ps does not rise with DIV lag")
+        z[win] = -40e-12 + 80e-12 * (-qa) / (qb - qa)
+    z, z_late = z[Q_WINDOW], z[Q_LATE]
+    if abs(z_late - z) > Z_TOL:
+        raise m.MeasureError(f"V = {v}: not settled: zero-charge offset {z * 1e12:.2f} ps, then "
+                             f"{z_late * 1e12:.2f} ps a period later")
+    if abs(z - z_deck) > Z_TOL:
+        raise m.MeasureError(f"V = {v}: the deck set DIV at {z_deck * 1e12:.2f} ps, the charges "
+                             f"give {z * 1e12:.2f} ps")
+    a, each = m.periodic_ripple(w["c"]["time"], w["c"]["VCTRL"], F_REF, RIPPLE_START, RIPPLE_PERIODS)
+    spread = max(each) / min(each) - 1
+    if spread > RIPPLE_TOL:
+        raise m.MeasureError(f"V = {v}: not settled: ripple {a * 1e6:.2f} uV over the window, "
+                             f"{', '.join(f'{x * 1e6:.2f}' for x in each)} uV period by period")
+    f_lo = ring_f(w["d"], "VCO")
+    f_hi = ring_f(w["e"], "VCO")
+    kvco = (f_hi - f_lo) / (2 * DV)
+    if kvco <= 0:
+        raise m.MeasureError(f"V = {v}: ring frequency {f_lo / 1e6:.2f} -> {f_hi / 1e6:.2f} MHz does "
+                             "not rise with VCTRL")
+    return v, z, a, kvco, 0.5 * (f_lo + f_hi), m.spur_dbc(a, kvco, F_REF), (abs(z_late - z), spread)
+
+
 def main():
     d = os.environ.get("SIGNOFF_DIR", ".")
-    files = {x: os.path.join(d, f"spur_{x}.txt") for x in "abcde"}
     try:
-        w = {x: m.read_wrdata(p) for x, p in files.items()}
-        for x in "ab":
-            need(w[x], files[x], ["time", "i(VH1)", "i(VH2)", "i(VH3)"])
-        need(w["c"], files["c"], ["time", "VC1", "VC2", "VC3"])
-        for x in "de":
-            need(w[x], files[x], ["time", "RO1", "RO2", "RO3"])
         z_deck = deck_offsets(os.path.join(d, "run.log"))
-        rows, settle = [], []
-        for k, v in enumerate(VOLTS, start=1):
-            z = {}
-            for win in (Q_WINDOW, Q_LATE):
-                qa = charge(w["a"], f"i(VH{k})", *win, files["a"])
-                qb = charge(w["b"], f"i(VH{k})", *win, files["b"])
-                if qb <= qa:
-                    raise m.MeasureError(f"V = {v}: charge {qa * 1e15:.3f} fC at DIV -40 ps and {qb * 1e15:.3f} fC "
-                                         "at +40 ps does not rise with DIV lag")
-                z[win] = -40e-12 + 80e-12 * (-qa) / (qb - qa)
-            z, z_late = z[Q_WINDOW], z[Q_LATE]
-            if abs(z_late - z) > Z_TOL:
-                raise m.MeasureError(f"V = {v}: not settled: zero-charge offset {z * 1e12:.2f} ps, then "
-                                     f"{z_late * 1e12:.2f} ps a period later")
-            if abs(z - z_deck[k - 1]) > Z_TOL:
-                raise m.MeasureError(f"V = {v}: the deck set DIV at {z_deck[k - 1] * 1e12:.2f} ps, the charges "
-                                     f"give {z * 1e12:.2f} ps")
-            a, each = m.periodic_ripple(w["c"]["time"], w["c"][f"VC{k}"], F_REF, RIPPLE_START, RIPPLE_PERIODS)
-            spread = max(each) / min(each) - 1
-            if spread > RIPPLE_TOL:
-                raise m.MeasureError(f"V = {v}: not settled: ripple {a * 1e6:.2f} uV over the window, "
-                                     f"{', '.join(f'{x * 1e6:.2f}' for x in each)} uV period by period")
-            settle.append((abs(z_late - z), spread))
-            f_lo = ring_f(w["d"], f"RO{k}")
-            f_hi = ring_f(w["e"], f"RO{k}")
-            kvco = (f_hi - f_lo) / (2 * DV)
-            if kvco <= 0:
-                raise m.MeasureError(f"V = {v}: ring frequency {f_lo / 1e6:.2f} -> {f_hi / 1e6:.2f} MHz does "
-                                     "not rise with VCTRL")
-            rows.append((v, z, a, kvco, 0.5 * (f_lo + f_hi), m.spur_dbc(a, kvco, F_REF)))
+        rows = [one_voltage(d, v, z_deck[v]) for v in VOLTS]
     except m.MeasureError as e:
         fail(str(e))
-    for v, z, a, kvco, f, s in rows:
+    for v, z, a, kvco, f, s, _ in rows:
         print(f"* VCTRL {v} V: zero-charge offset {z * 1e12:.1f} ps, ripple {a * 1e6:.2f} uV at 50 MHz, "
               f"f {f / 1e6:.1f} MHz, Kvco {kvco / 1e6:.1f} MHz/V")
     for r in rows:
@@ -129,8 +138,8 @@ def main():
         print(f"kvco_per_v = {r[3] / r[4]:.4f}")
     for r in rows:
         print(f"ripple_uv = {r[2] * 1e6:.3f}")
-    print(f"settle_ps = {max(x[0] for x in settle) * 1e12:.3f}")
-    print(f"ripple_spread_pct = {100 * max(x[1] for x in settle):.2f}")
+    print(f"settle_ps = {max(r[6][0] for r in rows) * 1e12:.3f}")
+    print(f"ripple_spread_pct = {100 * max(r[6][1] for r in rows):.2f}")
 
 
 if __name__ == "__main__":

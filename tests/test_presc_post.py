@@ -35,3 +35,11 @@ def test_wrong_count_is_seen():
 def test_too_few_edges_fail():
     with pytest.raises(measure.MeasureError):
         p.count_cycles(np.arange(10) * 1e-9, np.array([3e-9]))
+
+
+def test_ring_record_needs_its_vectors(tmp_path, monkeypatch, capsys):
+    # The ring's output is VCO, the ring instance's own port name; an old record fails.
+    (tmp_path / "ring.txt").write_text(" time v(rout) v(VDD)\n 0 0 1.8\n 1e-9 1.8 1.8\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert p.main() == 1
+    assert "no vector v(VCO)" in capsys.readouterr().err

@@ -357,3 +357,41 @@ Failed: tt mismatch sample 4, 0.5 V: periods 1 and 4 at one offset differed by 0
 against a 1 ps tolerance, so the run gave no figure (CI run of commit 866abfd). Cause: the two
 periods differ by the dummy node's memory of the offsets between them, not only by settling, and
 the tolerance had been set from one sample a corner. Fix: 3 ps, 2% of the static phase error row.
+
+## presc bench: the modulus clock's corners
+Failed: the nine modulus runs took about 6 of the bench's 6.5–7.3 minutes a corner. Cause: the
+pulse clock's four corners a cycle each restarted the time step, and the 20 ps largest step held
+about 50 points a nanosecond (19,849 Newton iterations at N = 20, tt). Fix: a tanh(6 sin) source
+with the same 48 ps edges through the same 100 Ω and inverters, a 30 ps largest step, each run
+ending 3N + 14 input cycles after release (the fourth DIV edge comes by 3N + 11.5 at every corner):
+3.0–4.7 minutes a corner, headroom and every modulus identical.
+
+## spur bench: three chains side by side
+Failed: 3.8 / 6.0 / 5.8 minutes (tt / slow / fast). Cause: the three chains, one a control
+voltage, shared one deck; their DIV edges and pump pulses fall at different times, so each chain
+took the time steps of all three. Fix: one chain, run at each control voltage in turn from a
+reset: 1.5–1.9 minutes; spur within 0.47 dB, zero-charge offsets within 0.7 ps.
+
+## spur bench: a value lost between runs
+Failed: the one-chain deck stopped with "&vhi: no such variable". Cause: a `let` vector belongs to
+the plot of the run that made it, and each `tran` starts a new plot. Fix: values a later run needs
+are copied into `set` variables first.
+
+## decks: options set before a reset are dropped
+Failed: `option trtol=0.5` ahead of `reset` left the default in force (965 against 1749 iterations
+over 30 ns of the pump deck). Cause: `reset` rebuilds the circuit with default options. Fix: the
+spur deck sets its options after each reset.
+
+## spur bench: gain runs too short for a slower ring
+Failed: on the re-sized ring of the drawn-ring work (not yet in the loop) every corner's spur run
+stopped: at 0.5 V the ring still moved 0.12% a period 15 ns after its operating point, against the
+0.05% check. Cause: that ring settles from its operating point with a time constant of about
+5–6 ns at 0.5 V. Fix: the gain runs last 25 ns; the present ring settles well within that.
+
+## pump bench: shorter runs that took as long
+Failed: removing one of the seven periods cut iterations by 15% but not run time (43–58 s a sample
+either way); a 1 ns largest step read −8.6 fC for −3.7 fC in one period; tanh edges, one staircase
+run and KLU ran as long or longer; trtol = 1 moved the static phase error 0.7 ps and trtol = 7 by
+19 ps. Cause: the time goes into the first periods, where the lock window's flip-flop inner nodes
+still drift 50 mV, then 11 mV a period. Fix: none yet; the bench stays at 0.73–0.79 minutes a
+sample.

@@ -77,14 +77,23 @@ sign-off run's own minutes are in the table above.
 | bench | before | after (tt / slow / fast) | how |
 |---|---|---|---|
 | vco | 15.7 (CI record; 7.7 at tt here) | 5.2 / 6.7 / 5.2 | one short run a point from its operating point (3 ns, then four whole periods), settling checked |
-| presc | 14.5 (CI record; 13.6 at tt here) | 6.1 / 5.8 / 7.9 | a Tcl driver runs three decks, so no run carries idle sections |
+| presc | 14.5 (CI record; 13.6 at tt here) | 6.1 / 5.8 / 7.9, then 3.75 / 3.0 / 4.2 | a Tcl driver runs three decks, so no run carries idle sections; then a modulus clock without corners (tanh of a sine, same 48 ps edges), a 30 ps largest step and runs ending 3N + 14 input cycles after release |
 | pump, a mismatch sample | 3.6–5.3 (CI record) | 0.93 / 0.92 / 1.05 | step control (`trtol=0.5`, 250 ps largest step), settling checked |
 | outbuf | 0.07 | 0.07 | unchanged; settling check and the three 3-sigma figures added |
-| spur | 4.5 (tt here) | 3.5 / 4.7 / 5.0 | step control in the pump runs; zero-charge offset and drift fixed |
-| lockwin | 1.4 (tt here) | 1.4 / 1.6 / 1.75 | unchanged |
+| spur | 4.5 (tt here) | 3.5 / 4.7 / 5.0, then 1.6 / 1.9 / 2.0 | step control in the pump runs; zero-charge offset and drift fixed; then one chain run at each control voltage in turn instead of three side by side |
+| lockwin | 1.4 (tt here) | 1.4 / 1.6 / 1.75, then 1.6 / 1.3 / 1.7 | only the vectors read are saved |
 | loop | 16–28 (whole transistor loop, 1.6 µs) | see the CI table | two-run form: blocks at the corner, a settling run with the ring and dividers fitted, ten cycles of the whole transistor PLL |
 | model | (new) | see the CI table | blocks at the corner (ring on a 0.1 V grid, all codes), the model; the noise budget only where jitter is judged (slow) |
 | divstart | (new) | 1.4 / 1.0 / 2.0 | one transient, eight releases |
+
+The second cuts of the prescaler and spur benches were compared on the same blocks before and
+after: prescaler top, headroom and every modulus identical at tt, slow and fast (145.0 / 157.9 /
+131.4%); spur within 0.47 dB (tt −79.39 / −71.87 / −64.30 dBc at 0.5 / 0.9 / 1.3 V), zero-charge
+offsets within 0.7 ps; lock window identical. The pump bench was tried shorter (one period fewer,
+a coarser step, tanh edges, one staircase, KLU) and kept as it was: none ran faster
+(`doc/failures.md`). `benches/run_minutes.py` now counts a fault's patched copy by its own set-up
+only: the CI run of commit 357c373 also counted each fault's wrapper folder, whose span covered its
+inner runs and its wait for a core (the logic fault's 10.3 minutes were 0.4 of simulation).
 
 Figures before and after the cuts agree: range and overlap within 0.04% and 0.1 point, headroom
 equal, duty identical, static phase error within 2.3 ps (a 10 ps fixed step as the reference: the
