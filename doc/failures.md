@@ -428,3 +428,34 @@ run and KLU ran as long or longer; trtol = 1 moved the static phase error 0.7 ps
 19 ps. Cause: the time goes into the first periods, where the lock window's flip-flop inner nodes
 still drift 50 mV, then 11 mV a period. Fix: none yet; the bench stays at 0.73–0.79 minutes a
 sample.
+
+## ring: wider bands on the drawable bank moved the ring 8.7% over the supply
+Failed: 8.7% fixed-code drift for the supply's ±5% at slow (schematic with wire loads). Cause: the
+fixed share, the only part of the current that falls as VDD rises, became a smaller share; MPN
+(L 0.35) and the fold PMOS added drain conductance. Fix: MPN at L 0.7 um (6.2%), the fold PMOS at
+L 1 um (5.4%). On the extracted ring the drift reads 8.45% at slow.
+
+## ring: more current alone did not lift the top at slow
+Failed: 1.8 times the current gave code 0 1063 → 1223 MHz (extracted, slow) and Kvco/f 0.16 /V.
+Cause: the 26-unit starve devices left saturation. Fix: 39 units.
+
+## ring: wider inverters slowed the drawn ring
+Failed: inverters of four units read 936–1108 against 974–1131 MHz (schematic plus 55 fF a node).
+Cause: the drawn node is limited by its capacitance, and the inverter gates are most of it. Fix:
+three units kept.
+
+## ring: fast's lowest band above the range with slow's current
+Failed: about 790 MHz (VCO) at code 15, 0.5 V, against 760 needed. Cause: 2 x 2 um plates. Fix:
+2 x 2.6 um plates (11.8 fF at tt), one plate size for every bit: 598 MHz extracted.
+
+## ringbias: no RX centres the supply drift at both slow and fast
+Failed: RX = 84 kOhm gave +11.6% at slow, 72 kOhm −7.1% at fast. Cause: the fixed share's fall acts
+through the ring's f-against-I exponent (about 0.42 at slow, 0.8 at fast), while the ring's own
+rise at fixed current is about 12% at slow and 6% at fast. Fix: 74 kOhm; the drift row stays open.
+
+## model and loop benches: the ring staircase did not settle on the re-sized V->I
+Failed: "code 0 at 0.6 V: the period moved 1.09% within the step" at every corner. Cause: MVI's 79
+units put 0.41–0.73 pF on VCTRL behind the bench's 5 kOhm source, and the fold's 79-unit L = 2
+mirror adds a tail of about 5 ns. Fix, in part: a 500 Ohm source (0.36% left at tt); the tail
+remains. The V->I's gate is also counted in the loop's C2 now (0.46 pF beside the filter's 0.8),
+which the model had not seen. A smaller V->I gate with a copy ratio after it is the next step.
