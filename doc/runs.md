@@ -300,3 +300,25 @@ above (its stand-in divider is not reset, so each step started about 3.3 ns off)
 Step 6 does not lock because the pump takes its current from the corrector, which that step left
 as a stand-in with no current: the pump and corrector now swap together. The steps from the
 lock window on were stopped unfinished to free the machine for CI; `make swaps` now runs the settling run step by step; it was not run on this version.
+
+## The drawn ring (in progress, not yet in the loop)
+`make layout` builds `build/layout/ring.gds` (77.9 x 71.6 um, 5577 um²) from `layout/ring.tcl`;
+`signoff run signoff/ring.toml --only drc,lvs,pex,faults` passed DRC (Magic's full rules and the
+kit's KLayout deck), LVS against `ip/ring.sp`, extraction (1197 fF of wiring), and caught the layout
+fault (bits 0 and 1 of the bank swapped, caught by LVS). The ring bench, one corner at a time
+(`signoff sim signoff/ring.toml ring --corner C`, and `--schematic` for the same core unextracted):
+
+| corner | fout_min (≤ 400 MHz) extracted / schematic | fout_max (≥ 600) | least overlap (≥ 25%) | minutes extracted / schematic |
+|---|---|---|---|---|
+| tt | 242.7 / 294.9 | 875.9 / 1573.9 | 184.1 / 188.5 | 2.7 / 0.7 |
+| slow | 193.1 / 236.0 | 672.9 / 1198.6 | 70.1 / 105.0 | 3.0 / 0.7 |
+| fast | 298.8 / 366.5 | 1138.8 / 2076.4 | 339.8 / 327.0 | 4.9 / 1.3 |
+
+The extracted ring runs at 0.56 of its schematic at fout_max. The oscillator bench on the same
+extraction (nine levels, 17–24 minutes a corner): supply drift 5.34 / 8.45 / 0.36%, ring power
+9.10 / 7.66 / 10.77 mW (tt / slow / fast), Kvco/f 0.195–0.598, 0.121–0.461, 0.222–0.970 /V; the
+smallest common span of adjacent bands 9.3% at slow (codes 3 and 4). The model bench did not run
+through on it: its ring staircase does not settle on the re-sized V->I (`doc/failures.md`). A
+bandwidth estimate from the model's open loop on the pump's DC currents and these Kvco/f, without
+the V->I's 0.46 pF on VCTRL, spreads 1.11–3.27 MHz (2.95:1), outside the 1.3–3.0 MHz row at slow's
+and fast's band ends: the pump current must follow the oscillator's corner.
