@@ -457,5 +457,10 @@ rise at fixed current is about 12% at slow and 6% at fast. Fix: 74 kOhm; the dri
 Failed: "code 0 at 0.6 V: the period moved 1.09% within the step" at every corner. Cause: MVI's 79
 units put 0.41–0.73 pF on VCTRL behind the bench's 5 kOhm source, and the fold's 79-unit L = 2
 mirror adds a tail of about 5 ns. Fix, in part: a 500 Ohm source (0.36% left at tt); the tail
-remains. The V->I's gate is also counted in the loop's C2 now (0.46 pF beside the filter's 0.8),
-which the model had not seen. A smaller V->I gate with a copy ratio after it is the next step.
+remains. A step of VCTRL from 0.5 to 0.6 V (tt, extracted ring, code 0, 500 Ohm source) settles
+to 0.1% of the period in about 13 ns: VQ and VID follow with time constants of about 1.3 and 2.5
+ns, because the fold's diodes are large for their current (MPV/MPV2 79 x 8/1 um, about 11 pF on
+VID; MNV/MNV2 79 x 2/2 um, about 5 pF on VQ; 70-500 uA over the window). The V->I's gate is also
+counted in the loop's C2 now (0.46 pF beside the filter's 0.8), which the model had not seen.
+Next: the V->I and its fold at a fraction of their area, with a copy ratio where the current must
+grow.
