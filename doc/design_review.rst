@@ -124,7 +124,7 @@ row says *open*, the item stands in ``signoff/pending``.
      - A 20% model comparison on a 0.3 ns start is dominated by the static error.
      - major
      - The loop starts in lock with a 1 ns reference step; the model runs from the same start; each trajectory's final value removed.
-     - loop.model_err_pct at tt, slow, fast: 5.9 / 5.2 / 7.6% (CI run, against the settling run); the lock rows from the 1 ns step: 4.17 / 4.91 ps at tt / slow in the CI run and 22.9 ps at fast, a time-step beat in the settling run, 0.53 ps at fast with the settling step halved (loop bench rerun) (≤ 20).
+     - loop.model_err_pct at tt, slow, fast: 5.93 / 5.80 / 6.64% (CI run of commit fe14e83, against the settling run); the lock rows from the 1 ns step: 1.98 / 4.88 / 0.53 ps (≤ 20). The run before it read 22.9 ps at fast, a beat of the settling run's 50 ps time step with the stand-in divider; the step is 25 ps since. Whole loop (``make loop-whole``): 1.93 / 3.89 / 0.16 ps.
    * - R17
      - DIV runs above 50 MHz during a search (up to about 137 MHz).
      - major
@@ -159,7 +159,7 @@ row says *open*, the item stands in ``signoff/pending``.
      - The first CI spent about 380 core-minutes.
      - blocking
      - Each block bench cut to what its measurement needs (one run a point from its operating point, a Tcl driver for the prescaler's three decks, step control with a checked settling); the noise budget runs only where jitter is judged.
-     - CI sign-off run: 213.2 (wall-clock minutes of each run on a loaded 8-core machine; over the 200 budget, listed as ci_time) core-minutes; each bench's minutes before and after in ``doc/runs.md``.
+     - CI sign-off run of commit fe14e83: 170.0 core-minutes (wall clock of each run, 8 cores, nothing else running), within the 200 budget; 26.6 minutes. The run of 357c373 counted 213.2 with a fault's wrapper folder counted whole. Each bench's minutes before and after in ``doc/runs.md``.
    * - R24
      - At slow, codes 0 and 1 share 4.0% of frequency: N = 17, 21, 23 fail the drift after search.
      - major
@@ -174,4 +174,4 @@ row says *open*, the item stands in ``signoff/pending``.
      - Clean-clone CI red: the whole loop took 36 min at slow and passed its 40-minute limit at tt and fast.
      - blocking
      - CI runs the two-run form at every corner (settling run with the ring and dividers fitted at the corner, then ten reference cycles of the whole transistor PLL started in lock); the whole loop is ``make loop-whole``.
-     - CI: 1862 s (31 minutes) on 8 cores for the clean-clone run of commit 357c373; the sign-off 1852 s. Loop bench minutes a corner: 12–14 minutes in CI, within two thirds of its 20-minute limit. Whole loop: ``make loop-whole`` at tt, slow, fast: lock rows met (1.93 / 3.89 / 0.16 ps), 34–40 minutes a corner, model against it 12.3 / 16.3 / 23.6% (fast listed).
+     - CI: 1596 s (26.6 minutes) on 8 cores for the clean-clone run of commit fe14e83; the sign-off 1579 s. Loop bench 12.6–13.6 minutes a corner in CI, within two thirds of its 30-minute limit; lock rows 1.98 / 4.88 / 0.53 ps. Whole loop: ``make loop-whole`` at tt, slow, fast: lock rows met (1.93 / 3.89 / 0.16 ps), 34–40 minutes a corner, model against it 12.3 / 16.3 / 23.6% (fast listed).

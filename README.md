@@ -28,19 +28,17 @@ f_VCO = N·50 MHz = 800–1200 MHz, N = 16..24 = 4·M + S; CLKOUT = f_VCO/2.
 
 ## Results
 Every row of the specification at every corner it names, from the CI sign-off run of commit
-357c373 (`bash .ci/run` on a clean clone, HOME empty: `signoff run signoff/pll.toml`), except
-the fast corner's lock rows, which come from the loop bench rerun at fast after its settling run's
-time step was halved (`doc/runs.md`). **S** marks a schematic simulation (kit models, junction
+fe14e83 (`bash .ci/run` on a clean clone, HOME empty: `signoff run signoff/pll.toml`; `doc/runs.md`). **S** marks a schematic simulation (kit models, junction
 areas, estimated wire loads; nothing is laid out yet), **M** a model figure (the Python loop and
 noise model on blocks measured at that corner). Every unmet or unbuilt item is in `signoff/pending`.
 
 | row (limit) | tt | slow | fast | bench |
 |---|---|---|---|---|
-| lock: REF–DIV peak-to-peak over the last 20 cycles after a 1 ns step (≤ 20 ps), S | 4.17 ps | 4.91 | 0.53 (25 ps step rerun; 22.9 in the CI run, 50 ps step) | loop, settling run |
-| lock: output frequency error (±0.1%), S | 0.0011% | 0.0014 | 0.0006 | loop, settling run |
+| lock: REF–DIV peak-to-peak over the last 20 cycles after a 1 ns step (≤ 20 ps), S | 1.98 ps | 4.88 | 0.53 | loop, settling run |
+| lock: output frequency error (±0.1%), S | 0.0005% | 0.0014 | 0.0000 | loop, settling run |
 | right count and correction sign, ten cycles of the whole transistor PLL, S | 0 errors, right sign | same | same | loop, run 2 |
 | power, whole analog IP (≤ 14 mW at tt), S | **5.51 mW** | — | — | loop, run 2 |
-| model against the loop on the 1 ns step (≤ 20%), S and M | 5.9% | 5.2 | 7.6 | loop |
+| model against the loop on the 1 ns step (≤ 20%), S and M | 5.9% | 5.8 | 6.6 | loop |
 | bandwidth, both ends of every band (1.3–3.0 MHz), M | 1.89–2.21 | 1.37–1.61 | 2.40–2.81 | model |
 | phase margin, same (≥ 50°), M | 61.2–62.7° | 63.5–64.6 | 59.2–60.9 | model |
 | integrated jitter 10 kHz–25 MHz, N = 16, 20, 24 (≤ 12 ps at slow; stretch 9), M | — | **8.84–9.64 ps** | — | model |
@@ -51,7 +49,7 @@ noise model on blocks measured at that corner). Every unmet or unbuilt item is i
 | prescaler headroom (≥ 10%), S | 145% | 157.9 | 131.4 | presc |
 | duty at 600/500/400 MHz, 10 mismatch samples (48–52%), S | 49.78–50.40% | 50.00–50.95 | 49.88–50.29 | outbuf |
 | static phase error at 0.5..1.3 V, 10 samples (±150 ps), S | −76.0…+17.7 ps | −104.5…+63.0 | −60.9…+8.6 | pump |
-| reference spur at 0.5 / 0.9 / 1.3 V (≤ −35 dBc), S | −64.3 dBc worst | −68.1 | −60.1 | spur |
+| reference spur at 0.5 / 0.9 / 1.3 V (≤ −35 dBc), S | −64.3 dBc worst | −68.1 | −60.2 | spur |
 | logic bench: failures / checks; reset test: unknown outputs | 0 / 235; 0 | | | logic (RTL) |
 | project rows: lock window wrong PHERR (0); divider modulus error (0); first-edge spread (≤ 1 VCO period), S | 0; 0; 0.83 | 0; 0; 0.84 | 0; 0; 0.82 | lockwin, presc, divstart |
 | project row: fixed-code drift over the supply's ±5% (≤ 6%), S | 3.36% | **6.02 (missed)** | 0.61 | vco |
@@ -96,7 +94,8 @@ mismatch where matching matters) and holds each figure to the specification's li
 `signoff/pll.limits.toml`, a locked copy that the project never edits. Its last line is its
 verdict, and **only SIGNOFF PASS is signed off**. SIGNOFF OPEN means that everything that
 failed is listed in `signoff/pending`, the one list of unmet figures and of the parts not built
-yet; CI prints it.
+yet; CI prints it. The last CI run (a clean clone of commit fe14e83, 8 cores) ended SIGNOFF OPEN
+in 26.6 minutes and 170 core-minutes (`doc/runs.md`).
 
 ## Layout of the repository
 | folder | what |

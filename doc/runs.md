@@ -7,20 +7,20 @@ loop and noise model on parameters that the model bench measured from the schema
 corner). Machine: 8 cores, ngspice 45, one thread a run.
 
 ## The CI sign-off run
-`bash .ci/run` on a clean clone of commit 357c373 (HOME empty), which runs `make test` (130
+`bash .ci/run` on a clean clone of commit fe14e83 (HOME empty), which runs `make test` (145
 tests passed) and `signoff run signoff/pll.toml`: every bench at tt, slow and fast, ten fixed-seed
 mismatch samples where a row has samples. The loop rows are the two-run form (a settling run with
 the ring and dividers fitted at the corner and every other block on transistors, from lock with a
 1 ns reference step; then ten reference cycles of the whole transistor PLL started in lock).
 Values from its `spec/values.csv`, min..max over every value printed at the corner. S schematic,
-M model.
+M model. Nothing else ran on the machine during it.
 
 | row (limit) | tt | slow | fast |
 |---|---|---|---|
-| lock, tail_pp_ps (≤ 20), S | 4.17 | 4.91 | 22.94 (missed; see below) |
-| lock_freq, fout_err_pct (±0.1), S | 0.0011 | 0.0014 | 0.0006 |
+| lock, tail_pp_ps (≤ 20), S | 1.98 | 4.88 | 0.53 |
+| lock_freq, fout_err_pct (±0.1), S | 0.0005 | 0.0014 | 0.0000 |
 | power_mw (≤ 14 at tt), S | 5.51 | — | — |
-| model_agreement, model_err_pct (≤ 20), S and M | 5.93 | 5.20 | 7.62 |
+| model_agreement, model_err_pct (≤ 20), S and M | 5.93 | 5.80 | 6.64 |
 | bandwidth, bw_mhz, 32 values (1.3–3.0), M | 1.885–2.214 | 1.372–1.608 | 2.399–2.814 |
 | phase_margin, pm_deg (≥ 50), M | 61.17–62.74 | 63.48–64.60 | 59.17–60.93 |
 | jitter, jitter_ps, N = 16, 20, 24 (≤ 12 at slow), M | — | 8.84–9.64 | — |
@@ -31,36 +31,31 @@ M model.
 | presc_headroom, % (≥ 10), S | 145.0 | 157.9 | 131.4 |
 | duty, %, every frequency and sample (48–52), S | 49.78–50.40 | 50.00–50.95 | 49.88–50.29 |
 | spe, ps, every voltage and sample (±150), S | −75.95–17.66 | −104.5–62.97 | −60.89–8.61 |
-| ref_spur, dBc (≤ −35), S | −79.71 to −64.29 | −80.59 to −68.10 | −77.55 to −60.14 |
+| ref_spur, dBc (≤ −35), S | −79.39 to −64.30 | −80.48 to −68.05 | −77.29 to −60.23 |
 | logic_bench / logic_checks / logic_reset | 0 / 235 / 0 | | |
 | lock_window, divider_modulus (project rows, 0), S | 0, 0 | 0, 0 | 0, 0 |
 | divider_start, VCO periods (project row, ≤ 1), S | 0.827 | 0.835 | 0.818 |
 | supply_drift, % (project row, ≤ 6), S | 3.364 | 6.018 (missed, listed) | 0.605 |
 
 The 3-sigma rows (duty at 600, 500, 400 MHz; static phase error at 0.5, 0.9, 1.3 V) were met at
-every corner in this run. Run 2 of the loop at every corner: count_err 0 in all ten periods,
-correction_sign_ok 1.
-
-The fast corner's settling run missed the lock row: its phase error carried a beat of about 20 ps
-every seven or eight cycles, between the 50 ps largest time step and the stand-in divider's edges,
-where the whole transistor loop at fast settles to 0.16 ps. The settling run's largest step is
-now 25 ps. The loop bench rerun with it after the CI run (`signoff sim signoff/pll.toml loop
---corner C`, the three corners side by side, the code of this version) gave tail_pp_ps 1.98 /
-4.88 / 0.53 ps and model_err_pct 5.93 / 5.80 / 6.64% (tt / slow / fast), with settling runs of
-4.3–4.9 minutes against 2.7 with 50 ps. The whole CI was not run again with it.
+every corner in this run (worst: duty 51.29% at 600 MHz, static phase error −122.0 ps at 0.5 V,
+both slow). Run 2 of the loop at every corner: count_err 0 in all ten periods,
+correction_sign_ok 1. The run ended SIGNOFF OPEN: the five items open are the four flow rows and
+supply_drift, all in `signoff/pending`; both faults were caught (2 of 2).
 
 Bench minutes of this run (`benches/run_minutes.py`, wall clock of each run folder, one thread a
-run, on this 8-core machine with `make lock` run alongside on a clean clone for its last 17
-minutes): presc 42.2 (3 runs, longest 15.0), loop 40.4 (14.3), model 34.8 (6 runs: three for the
-rows, three for the circuit fault; 11.9), pump 25.7 (30 samples), vco 18.4, spur 12.2, lockwin
-5.8, divstart 5.4, outbuf 1.8, logic 0.6, and the logic fault's copy 10.3 (its copy's set-up
-counted), with model 50.6 once the circuit fault's three model runs had finished: **213.2
-core-minutes**, over the 200 core-minute budget. The sign-off took 1852 s and the whole CI run
-1862 s (31 minutes) on 8 cores; the faults were both caught (2 of 2). The wall-clock minutes
-overstate the CPU minutes while more runs than cores share the machine, but the budget is not met
-as measured: listed in `signoff/pending` (ci_time). The prescaler
-bench took 15 minutes a corner here against 6–8 when cut, on a machine with nine to ten runs for
-eight cores.
+run, 8 cores): model 44.3 (6 runs: three for the rows, three for the circuit fault; longest 10.4),
+loop 38.8 (13.6), presc 31.7 (11.3), pump 20.0 (30 samples), vco 15.8, spur 6.4, lockwin 5.6,
+divstart 5.5, outbuf 1.5, logic 0.5 (with its fault's copy): **170.0 core-minutes**, within the
+200 budget. The sign-off took 1579 s and the whole CI run 1596 s (26.6 minutes). The prescaler
+bench took 11 minutes a corner here against 3–4 alone: it runs while every core is busy.
+
+The CI run before it (commit 357c373, 1862 s) missed the lock row at fast (22.9 ps): the settling
+run's phase error carried a beat of about 20 ps every seven or eight cycles between its 50 ps
+largest time step and the stand-in divider's edges, where the whole transistor loop at fast
+settles to 0.16 ps. The settling run's largest step has been 25 ps since; its settling runs take
+4.3–4.9 minutes against 2.7. That run counted 213.2 core-minutes, of which 10.3 were the logic
+fault's wrapper folder, whose span held its inner run and its wait for a core (see the cuts below).
 
 ## The main job on a clean clone
 `make lock` on a fresh clone of commit 357c373 with an empty HOME, as a new user would run it
