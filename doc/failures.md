@@ -463,4 +463,6 @@ ns, because the fold's diodes are large for their current (MPV/MPV2 79 x 8/1 um,
 VID; MNV/MNV2 79 x 2/2 um, about 5 pF on VQ; 70-500 uA over the window). The V->I's gate is also
 counted in the loop's C2 now (0.46 pF beside the filter's 0.8), which the model had not seen.
 Next: the V->I and its fold at a fraction of their area, with a copy ratio where the current must
-grow.
+grow. A first look, in the same step deck with the fold's four devices at 26 units instead of 79
+(nothing else changed): settled to 0.03% 7.7 ns after the step, the step's frequency change 4.75%
+against 4.96%, the period at 0.5 V 0.45% longer; the oscillator bench was not run on it.
