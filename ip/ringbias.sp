@@ -49,10 +49,10 @@ XMNFB IB ENB NBF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 XMVI VID VCTRL VIS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 m=79 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ lvt: conducts at 0.5 V at every corner
 XRVI VIS VIR VSS sky130_fd_pr__res_high_po w=0.35 l=45 m=79                                        $ RVI ~ 0.6 kOhm: 79 of 2 x 23 kOhm, the width RF and RX use, so RVI tracks them
 XMVS VIR VCO_EN VSS VSS sky130_fd_pr__nfet_01v8 w=23 l=0.15 m=4 ad=6.67 as=6.67 pd=46.58 ps=46.58 $ enable switch under RVI (~2 Ohm, 0.4% of RVI)
-XMPV VID VID VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=79 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ wide lvt diode: VID ~ VDD - 0.6 V keeps MVI saturated at 1.3 V, 1.71 V
-XMPV2 VQ VID VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=79 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ 1:1 copy; L = 1: at 0.5 its drain conductance raised I_VI with VDD (slow drift 6.7% against 5.4)
-XMNV VQ VQ VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=79 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ fold diode, L = 2 against flicker
-XMNV2 SUM VQ VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=79 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ sinks I_VI from SUM
+XMPV VID VID VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=40 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ wide lvt diode: VID ~ VDD - 0.6 V keeps MVI saturated at 1.3 V, 1.71 V; 40 units: VID's pole (~11 pF at 79) set a 2.5 ns tail
+XMPV2 VQ VID VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=40 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ 1:1 copy; L = 1: at 0.5 its drain conductance raised I_VI with VDD (slow drift 6.7% against 5.4)
+XMNV VQ VQ VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=26 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ fold diode, L = 2 against flicker; 26 units: at 79 VQ's 5 pF settled in ~1.3 ns
+XMNV2 SUM VQ VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=26 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ sinks I_VI from SUM
 XMNVK VQ ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42    $ park VQ when disabled
 XMPVK VID VCO_EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ park VID at VDD when disabled
 
