@@ -317,3 +317,21 @@ through on it: its ring staircase does not settle on the re-sized V->I (`doc/fai
 bandwidth estimate from the model's open loop on the pump's DC currents and these Kvco/f, without
 the V->I's 0.46 pF on VCTRL, spreads 1.11–3.27 MHz (2.95:1), outside the 1.3–3.0 MHz row at slow's
 and fast's band ends: the pump current must follow the oscillator's corner.
+
+### With the V->I's fold at 40 and 26 units (commit dfed21b)
+One run a bench and corner, side by side (six runs on 8 cores), the drawn ring extracted, every
+other block a schematic. Oscillator bench (three levels a band, 6.6 / 8.6 / 9.8 minutes):
+
+| corner | fout_min / fout_max (MHz) | least overlap | supply drift | ring power | Kvco/f (/V) |
+|---|---|---|---|---|---|
+| tt | 241.9 / 868.8 | 179.1% | 4.75% | 8.94 mW | 0.166–0.677 |
+| slow | 192.5 / 666.6 | 63.9% | **8.05%** | 7.53 mW | 0.109–0.454 |
+| fast | 297.9 / 1127.9 | 334.0% | 1.19% | 10.57 mW | 0.233–0.941 |
+
+Model bench (the ring's staircases now settle: largest period change in a step 0.15 / 0.09 /
+0.18%, against 0.2%; the V->I adds 0.47 pF to C2; 22.5 minutes at tt, 25.0 at fast):
+
+| corner | bandwidth, 32 values (1.3–3.0 MHz) | phase margin (≥ 50°) | relock (≤ 2 µs) | cold lock (stretch ≤ 15 µs) |
+|---|---|---|---|---|
+| tt | 1.568–2.367 | 53.4–59.0 | 0.66–1.22 | 14.06–14.76 |
+| fast | 2.344–**3.202** (12 above) | **49.2**–55.0 (8 below) | 0.46–0.92 | 12.54–14.02 |
