@@ -329,9 +329,16 @@ other block a schematic. Oscillator bench (three levels a band, 6.6 / 8.6 / 9.8 
 | fast | 297.9 / 1127.9 | 334.0% | 1.19% | 10.57 mW | 0.233–0.941 |
 
 Model bench (the ring's staircases now settle: largest period change in a step 0.15 / 0.09 /
-0.18%, against 0.2%; the V->I adds 0.47 pF to C2; 22.5 minutes at tt, 25.0 at fast):
+0.18%, against 0.2%; the V->I adds 0.47 pF to C2; 22.5 / 33.5 / 25.0 minutes, the noise budget at slow
+included):
 
 | corner | bandwidth, 32 values (1.3–3.0 MHz) | phase margin (≥ 50°) | relock (≤ 2 µs) | cold lock (stretch ≤ 15 µs) |
 |---|---|---|---|---|
 | tt | 1.568–2.367 | 53.4–59.0 | 0.66–1.22 | 14.06–14.76 |
+| slow | **0.936**–1.627 (17 below) | 57.8–61.5 | 0.50–1.70 | 14.86–**15.16** |
 | fast | 2.344–**3.202** (12 above) | **49.2**–55.0 (8 below) | 0.46–0.92 | 12.54–14.02 |
+
+Jitter at slow (model, N = 16, 20, 24): 6.92–7.69 ps rms (≤ 12; stretch ≤ 9 met). The bandwidth
+spreads 0.94–3.20 MHz (3.4:1) over corners and band ends: the pump current must follow the
+oscillator's corner (design review R14) before the loop is refitted; the model and loop benches'
+22–30 minutes a corner do not fit the 200 core-minute budget as they are.
