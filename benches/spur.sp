@@ -1,11 +1,4 @@
 * spur -- reference spur bench
-* One chain, run at each control voltage in turn (0.5, 0.9, 1.3 V) from a reset. Runs a and b
-* hold VCTRL with DIV 40 ps ahead and behind, for the offset of zero charge; run c frees VCTRL
-* at that offset for the ripple; runs d and e hold VCTRL 20 mV either side with the ring
-* running, for the gain. The ring stops in runs a to c (VCO_EN low), so its 1 GHz switching does
-* not set the time step of runs that need tens of reference periods; its V->I gate still loads
-* VCTRL. One chain a run, not three copies side by side: the copies' edges fall at different
-* times, and each copy then took the time steps of all three.
 
 .param vc=0.5
 
@@ -13,6 +6,7 @@ VDD VDD 0 {vdd}
 VSS VSS 0 0
 VRST RSTN 0 PWL(0 0 4n 0 4.2n {vdd})
 VEN CPEN 0 {vdd}
+* Stop the ring in the charge and ripple runs: its 1 GHz edges would set their time step
 VVCO VCO_EN 0 0
 * band code 7 (0111), the middle of the bank
 VB3 BAND3 0 0
