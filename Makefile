@@ -27,6 +27,9 @@ layout:
 	rm -f build/layout/ring.gds
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/ring.tcl </dev/null
 	test -s build/layout/ring.gds
+	rm -f build/layout/ring.spice
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/ring_ext.tcl </dev/null
+	test -s build/layout/ring.spice
 
 # Draw doc/plots/ring_layout.png from the built GDS with KLayout's Python.
 PYTHON_EXE ?= python3

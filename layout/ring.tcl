@@ -657,6 +657,13 @@ if {[catch {uplevel #0 {
     }
     pin OUT metal2 [lindex $term(MPB2) 2] [expr {($yP + $yN) / 2.0}]
 
+    # ---- inner nets named, for the benches' probes ----
+    foreach key {m:N1 m:N2 m:N3 u:P1 l:Q1 l:NBN} {
+        set net [lindex [split $key :] 1]
+        box [fmt [expr {[lindex $tspan($key) 0] - 0.15}]]um [fmt $ytrk($key)]um [fmt [expr {[lindex $tspan($key) 0] - 0.15}]]um [fmt $ytrk($key)]um
+        label $net c metal3
+    }
+
     puts "ring.tcl: checking metal2 between nets"
     set bad [check_m2]
     if {$bad > 0} { error "$bad metal2 conflicts" }
