@@ -42,7 +42,7 @@ signoff: setup layout
 	signoff run signoff/ring.toml
 
 # Run the whole transistor loop at every corner (outside CI; results in doc/runs.md).
-loop-whole: setup
+loop-whole: setup layout
 	mkdir -p build
 	for c in $(CORNERS); do \
 	  signoff sim $(CONFIG) loop_whole --corner $$c --out build/whole/$$c \
@@ -51,7 +51,7 @@ loop-whole: setup
 	for c in $(CORNERS); do echo "== $$c"; grep -E "^[a-z_]+ = |row |FAIL|error" build/whole.$$c.txt; done
 
 # Regenerate the logic bench's parameter files from the model bench at each corner.
-params: setup
+params: setup layout
 	$(PYTHON) tests/cases/make_params.py
 
 # Run the model's drift run (design review R6, R24): every N, supply and temperature both ways.
@@ -59,11 +59,11 @@ drift: setup
 	bash benches/drift.sh
 
 # Run each block's bench at the crossings (outside CI; results in doc/runs.md).
-corners: setup
+corners: setup layout
 	bash benches/crossings.sh
 
 # Close the loop on behavioural stand-ins, then swap each block for its transistors.
-swaps: setup
+swaps: setup layout
 	bash benches/swaps.sh
 
 clean:

@@ -246,7 +246,8 @@ def pump(bench, volts=PUMP_V):
         f"Ven EN 0 {vdd}", "Viso iso 0 0", "Vset set 0 0",
         "VCT VCTRL 0 0.9",
         "xcp VDD 0 UP UPB DN DNB IPUMP ib_cp EN VCTRL cp",
-        "xcorr VDD 0 VCTRL ib_corr EN IPUMP icorr",
+    ] + pump_lines(vdd, 1) + [
+        "xcorr VDD 0 VCTRL ib_corr EN PUMP1 PUMP0 IPUMP icorr",
         "xlf VDD 0 VCTRL iso set lf",
         "CwIP IPUMP 0 3f",
     ]
@@ -256,11 +257,22 @@ def pump(bench, volts=PUMP_V):
                "alter Vup dc = 0", f"alter Vupb dc = {vdd}",
                f"alter Vdn dc = {vdd}", "alter Vdnb dc = 0", sweep, "wrdata pump_dn.txt i(VCT)",
                "alter Vdn dc = 0", f"alter Vdnb dc = {vdd}",
-               "alter Ven dc = 0", f"alter Viso dc = {vdd}", sweep, "wrdata pump_off.txt i(VCT)"]
-    log(f"pump: DC sweeps at {len(volts)} VCTRL points")
+               "alter Ven dc = 0", f"alter Viso dc = {vdd}", sweep, "wrdata pump_off.txt i(VCT)",
+               f"alter Ven dc = {vdd}", "alter Viso dc = 0"]
+    # UP and DN together at every pump code: the code's gain on both
+    for code in range(4):
+        p1, p0 = bits(code, 2)
+        control += [f"alter Vpump1 dc = {p1 * vdd}", f"alter Vpump0 dc = {p0 * vdd}",
+                    f"alter Vup dc = {vdd}", "alter Vupb dc = 0", sweep,
+                    f"wrdata pump_up{code}.txt i(VCT)",
+                    "alter Vup dc = 0", f"alter Vupb dc = {vdd}",
+                    f"alter Vdn dc = {vdd}", "alter Vdnb dc = 0", sweep,
+                    f"wrdata pump_dn{code}.txt i(VCT)",
+                    "alter Vdn dc = 0", f"alter Vdnb dc = {vdd}"]
+    log(f"pump: DC sweeps at {len(volts)} VCTRL points, four pump codes")
     bench.run("pump", "pump currents against VCTRL", body, control)
     cur = {}
-    for name in ("leak", "up", "dn", "off"):
+    for name in ("leak", "up", "dn", "off") + tuple(f"{d}{k}" for k in range(4) for d in ("up", "dn")):
         w = bench.wave(f"pump_{name}.txt")
         x = w.get("v-sweep", w.get("v(v-sweep)"))
         i = w["i(vct)"]
@@ -272,7 +284,29 @@ def pump(bench, volts=PUMP_V):
     if np.any(i_up <= 0) or np.any(i_dn <= 0):
         raise BlockError("pump: an UP or DN current is not positive: the pump does not steer")
     return {"v_v": list(volts), "i_up_a": i_up.tolist(), "i_dn_a": i_dn.tolist(),
-            "leak_a": cur["leak"].tolist(), "off_leak_a": cur["off"].tolist()}
+            "leak_a": cur["leak"].tolist(), "off_leak_a": cur["off"].tolist(),
+            "code_gain": code_gains(cur, volts)}
+
+
+def code_gains(cur, volts):
+    """Each pump code's UP + DN against code 1's, averaged over the window."""
+    base = (cur["up1"] - cur["leak"]) + (cur["leak"] - cur["dn1"])
+    gains = []
+    for k in range(4):
+        ratio = ((cur[f"up{k}"] - cur["leak"]) + (cur["leak"] - cur[f"dn{k}"])) / base
+        if np.any(ratio <= 0):
+            raise BlockError(f"pump code {k}: a current is not positive")
+        spread = float(ratio.max() / ratio.min() - 1)
+        log(f"pump: code {k} gain {ratio.mean():.4f} (spread {spread * 100:.2f}% over "
+            f"{volts[0]}..{volts[-1]} V)")
+        gains.append(float(ratio.mean()))
+    return gains
+
+
+def pump_lines(vdd, code):
+    """The logic's PUMP1, PUMP0 at a pump code, as sources."""
+    p1, p0 = bits(code, 2)
+    return [f"Vpump1 PUMP1 0 {p1 * vdd}", f"Vpump0 PUMP0 0 {p0 * vdd}"]
 
 
 def filter_fit(w_lo, y_lo, w_hi, y_hi, rounds=20):
@@ -320,7 +354,8 @@ def filt(bench, v_ac=0.9, f_lo=1e3, f_hi=50e6):
         "xlf2 VDD 0 vc2 iso2 set2 lf",
         "Vup UP 0 0", f"Vupb UPB 0 {vdd}", "Vdn DN 0 0", f"Vdnb DNB 0 {vdd}", "Ven EN 0 0",
         "xcp VDD 0 UP UPB DN DNB IPUMP ib_cp EN vc2 cp",
-        "xcorr VDD 0 vc2 ib_corr EN IPUMP icorr",
+        "xcorr VDD 0 vc2 ib_corr EN PUMP1 PUMP0 IPUMP icorr",
+        *pump_lines(vdd, 1),
         f"Viso3 iso3 0 {vdd}", "Vset3 set3 0 0",
         f"Vvc3 vc3 0 {v_ac}",
         "xlf3 VDD 0 vc3 iso3 set3 lf",
@@ -382,7 +417,8 @@ def pfd_lockwin(bench):
         "xlw VDD 0 REF UP DN ib_lw PHERR lockwin", "Cph PHERR 0 3f",
         f"Ven EN 0 {vdd}", "Vvc vcs 0 0.9", "Rvc vcs VCTRL 10k", "Cvc VCTRL 0 24p",
         "xcp VDD 0 UP UPB DN DNB IPUMP ib_cp EN VCTRL cp",
-        "xcorr VDD 0 VCTRL ib_corr EN IPUMP icorr",
+        "xcorr VDD 0 VCTRL ib_corr EN PUMP1 PUMP0 IPUMP icorr",
+        *pump_lines(vdd, 1),
         "CwUP UP 0 2f", "CwDN DN 0 2f", "CwREF REF 0 4f", "CwIP IPUMP 0 3f",
         ".options method=trap klu",
     ]

@@ -114,7 +114,10 @@ VVC vcs 0 0.9
 RVC vcs VCTRL 10k
 CVC VCTRL 0 24p
 XCP VDD VSS UP UPB DN DNB IPUMP IB_CP EN VCTRL cp
-XIC VDD VSS VCTRL IB_CORR EN IPUMP icorr
+* pump code 1, the typical
+VP1 PUMP1 0 0
+VP0 PUMP0 0 {vdd}
+XIC VDD VSS VCTRL IB_CORR EN PUMP1 PUMP0 IPUMP icorr
 
 .option method=trap
 .control

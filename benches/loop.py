@@ -16,6 +16,8 @@ sys.path.insert(0, HERE)
 import blocks  # noqa: E402
 from blocks import BlockError, F_REF, bits  # noqa: E402
 import measure as m  # noqa: E402  (model/measure.py, put on the path by blocks)
+sys.path.insert(0, ROOT)
+from model import bandsearch  # noqa: E402  (the logic's pump-code rule)
 
 N_LOOP = 20                 # 1000 MHz VCO, 500 MHz CLKOUT: the middle of the range
 N_REPORT = (16, 20, 24)
@@ -131,17 +133,23 @@ def measure_blocks(bench, corner, temp, volts=blocks.RING_V):
         "lockwin": {"threshold_s": (th_lag + th_lead) / 2},
     }
     at = {"code": code, "v_lock": v_lock, "ref_delay": ref_delay, "th": (th_lag, th_lead),
+          "pump": bandsearch.pump_code(N_LOOP, code),
           "seconds": time.time() - t0}
     pv = pump["v_v"]
-    at["static"] = static_error(*(float(np.interp(v_lock, pv, pump[k]))
-                                  for k in ("i_up_a", "i_dn_a", "leak_a")), reset, 1 / F_REF)
-    say(f"blocks measured in {at['seconds'] / 60:.1f} min: code {code} for N = {N_LOOP}, "
+    g = pump["code_gain"][at["pump"]]
+    at["static"] = static_error(*(float(np.interp(v_lock, pv, pump[k])) * s
+                                  for k, s in (("i_up_a", g), ("i_dn_a", g), ("leak_a", 1.0))),
+                                reset, 1 / F_REF)
+    say(f"blocks measured in {at['seconds'] / 60:.1f} min: code {code} (pump code {at['pump']}) for N = {N_LOOP}, "
         f"lock at {v_lock:.4f} V, predicted static error {at['static'] * 1e12:.1f} ps")
     return p, at
 
 
 def print_blocks(p, at):
     print(f"band = {at['code']}")
+    print(f"pump_code = {at['pump']}")
+    for g in p["pump"]["code_gain"]:
+        print(f"pump_code_gain = {g:.4f}")
     print(f"vctrl_lock_v = {at['v_lock']:.4f}")
     print(f"vc_set_v = {p['vc_set_v']:.4f}")
     print(f"ring_start_ns = {p['ring']['start_s'] * 1e9:.1f}")
@@ -235,21 +243,21 @@ def ref_pwl(edges, vdd, t_end):
 def pll_deck(bench, name, title, cells_path, code, n, v_lock, ref_edges, t_rel, tstop, tmax,
              probes, ics=()):
     vdd = bench.vdd
-    b, nb = bits(code, 4), bits(n, 5)
+    b, nb, pc = bits(code, 4), bits(n, 5), bits(bandsearch.pump_code(n, code), 2)
     body = [f".include {os.path.join(ROOT, 'ip', 'pll.sp')}", f"Vdd VDD 0 {vdd}",
             "* reference: 50 MHz from a 50 ohm source with 200 ps edges",
             f"Vref refs 0 {ref_pwl(ref_edges, vdd, tstop)}", "Rref refs REF_IN 50",
             "* the logic's outputs, each through 1 kOhm"]
     ctl = {"BAND3": b[0], "BAND2": b[1], "BAND1": b[2], "BAND0": b[3],
            "N4": nb[0], "N3": nb[1], "N2": nb[2], "N1": nb[3], "N0": nb[4],
-           "VCO_EN": 1, "CP_EN": 1, "VC_SET": 0, "C1_ISO": 0}
+           "VCO_EN": 1, "CP_EN": 1, "VC_SET": 0, "C1_ISO": 0, "PUMP1": pc[0], "PUMP0": pc[1]}
     for k, val in ctl.items():
         body += [f"V{k} s{k} 0 {val * vdd}", f"R{k} s{k} {k} 1k"]
     body += [
         f"Vrst sDIV_RSTN 0 PWL(0 0 {t_rel - 50e-12:.6g} 0 {t_rel + 50e-12:.6g} {vdd})",
         "RDIV_RSTN sDIV_RSTN DIV_RSTN 1k",
         "xdut VDD 0 REF_IN CLKOUT DIV PHERR BAND3 BAND2 BAND1 BAND0 N4 N3 N2 N1 N0 VCO_EN CP_EN",
-        "+ DIV_RSTN VC_SET C1_ISO pll",
+        "+ DIV_RSTN VC_SET C1_ISO PUMP1 PUMP0 pll",
         "* loads: the fabric's 100 fF on CLKOUT, a logic input on DIV and PHERR",
         "Cclk CLKOUT 0 100f", "Cdiv DIV 0 5f", "Cph PHERR 0 5f",
         ".ic " + " ".join([f"v(xdut.vctrl)={v_lock:.5f}", f"v(xdut.xlf.c1t)={v_lock:.5f}"] + list(ics)),
@@ -426,8 +434,9 @@ def run_two(bench, p, at, n):
         raise m.MeasureError(f"{len(div)} DIV edges after release, {CYCLES_2 + 1} due")
     counts = count_errors(vco, div[:CYCLES_2 + 1], n)
     err = m.phase_errors(ref[ref > t_rel], div)
-    i_up = float(np.interp(v_lock, p["pump"]["v_v"], p["pump"]["i_up_a"]))
-    i_dn = float(np.interp(v_lock, p["pump"]["v_v"], p["pump"]["i_dn_a"]))
+    g = p["pump"]["code_gain"][bandsearch.pump_code(n, at["code"])]
+    i_up = float(np.interp(v_lock, p["pump"]["v_v"], p["pump"]["i_up_a"])) * g
+    i_dn = float(np.interp(v_lock, p["pump"]["v_v"], p["pump"]["i_dn_a"])) * g
     ok, q, dv = correction_check(t, w["v(xdut.up)"], w["v(xdut.dn)"], w["v(xdut.xlf.c1t)"], lvl,
                                  ref[ref > t_rel][:len(err)], err - at["static"], i_up, i_dn)
     sel = t >= div[0]
@@ -488,6 +497,7 @@ def bench_model():
     path = os.path.join(bench.workdir, "params.json")
     mp.save(p, path)
     say(f"wrote {path}")
+    say("pump code by band, for a lock at VC_SET: " + " ".join(str(ml.pump_code(p, c)) for c in range(16)))
     for v in (0.5, 1.3):
         for code in range(16):
             bw, pm = ml.bandwidth_pm(p, code, v)
@@ -513,7 +523,7 @@ def bench_model():
     try:
         p["noise"] = mods["noise_bench"].measure(os.path.join(bench.workdir, "noise"), bench.header,
                                                  bench.netlist, bench.vdd, p, at["code"],
-                                                 at["v_lock"])
+                                                 at["v_lock"], at["pump"])
     except Exception as e:  # noqa: BLE001  (the noise bench's own errors, and any crash)
         fail(f"the noise bench failed: {type(e).__name__}: {e}")
     mp.save(p, path)

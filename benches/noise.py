@@ -477,7 +477,12 @@ def ring_kvco(params, code, v):
     return ring_f(params, code, v) * (lf[k + 1] - lf[k]) / (rv[k + 1] - rv[k])
 
 
-def measure_pump(workdir, header_path, netlist_path, vdd, v):
+def pump_lines(vdd, pump):
+    """The logic's PUMP1, PUMP0 at a pump code, as sources."""
+    return [f"Vpump1 pump1 0 {(pump >> 1 & 1) * vdd}", f"Vpump0 pump0 0 {(pump & 1) * vdd}"]
+
+
+def measure_pump(workdir, header_path, netlist_path, vdd, v, pump):
     """Noise current into VCTRL with UP and DN both on; the pump's currents."""
     lines = head("pump, both halves on", header_path, netlist_path) + [
         f"Vdd VDD 0 {vdd}",
@@ -486,7 +491,7 @@ def measure_pump(workdir, header_path, netlist_path, vdd, v):
         "XLlw ib_lw ib_lw 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
         f"Vup up 0 {vdd}", "Vupb upb 0 0", f"Vdn dn 0 {vdd}", "Vdnb dnb 0 0", f"Ven en 0 {vdd}",
         "xcp VDD 0 up upb dn dnb ipump ib_cp en vcp cp",
-        "xcorr VDD 0 vcp ib_corr en ipump icorr",
+        "xcorr VDD 0 vcp ib_corr en pump1 pump0 ipump icorr", *pump_lines(vdd, pump),
         "Cwip ipump 0 3f",
         "Rs vcp vh 1 noisy=0", f"Vh vh 0 dc {v} ac 1",
         ".control", "set num_threads=1", "set sqrnoise", "set filetype=ascii",
@@ -551,7 +556,7 @@ def measure_filter(workdir, header_path, netlist_path, vdd, params, v):
             "other_f_hz": [float(x) for x in f], "other_v2_hz": [float(x) for x in other]}
 
 
-def measure_edges(workdir, header_path, netlist_path, vdd, v):
+def measure_edges(workdir, header_path, netlist_path, vdd, v, pump):
     """Edge jitter of the reference buffer, the PFD and the divider: noise at mid-swing over slew."""
     n_div = 16                                     # the divider counts N = 16 from a 1 GHz clock
     n_bits = bits(n_div, 5)
@@ -573,7 +578,7 @@ def measure_edges(workdir, header_path, netlist_path, vdd, v):
         "xlw VDD 0 ref up dn ib_lw pherr lockwin", "Cph pherr 0 3f",
         f"Ven en 0 {vdd}",
         "xcp VDD 0 up upb dn dnb ipump ib_cp en vctrl cp",
-        "xcorr VDD 0 vctrl ib_corr en ipump icorr",
+        "xcorr VDD 0 vctrl ib_corr en pump1 pump0 ipump icorr", *pump_lines(vdd, pump),
         f"Vc vctrl 0 {v}",
         "Cwdiv div 0 6f", "Cwref ref 0 4f", "Cwup up 0 2f", "Cwdn dn 0 2f", "Cwip ipump 0 3f",
         ".options method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
@@ -704,19 +709,19 @@ def measure_edges(workdir, header_path, netlist_path, vdd, v):
             "gates_s": {k: float(x) for k, x in jit.items()}}
 
 
-def measure(workdir, header_path, netlist_path, vdd, params, code, v):
-    """Every noise measurement at one corner, at band `code` and VCTRL `v`: the `noise` object."""
+def measure(workdir, header_path, netlist_path, vdd, params, code, v, pump):
+    """Every noise measurement at one corner, at band `code`, VCTRL `v` and pump code `pump`."""
     os.makedirs(workdir, exist_ok=True)
     for p in (header_path, netlist_path):
         if not os.path.isfile(p):
             raise NoiseBenchError(f"{p}: no such file")
     cpu0 = time.time()
-    out = {"op": {"code": int(code), "vctrl_v": float(v)}}
+    out = {"op": {"code": int(code), "vctrl_v": float(v), "pump_code": int(pump)}}
     out["ring"] = measure_ring(workdir, header_path, netlist_path, vdd, params, code, v)
     out["op"]["f_hz"] = out["ring"]["f_hz"]
-    out["pump"] = measure_pump(workdir, header_path, netlist_path, vdd, v)
+    out["pump"] = measure_pump(workdir, header_path, netlist_path, vdd, v, pump)
     out["filter"] = measure_filter(workdir, header_path, netlist_path, vdd, params, v)
-    out["edges"] = measure_edges(workdir, header_path, netlist_path, vdd, v)
+    out["edges"] = measure_edges(workdir, header_path, netlist_path, vdd, v, pump)
     out["wall_s"] = time.time() - cpu0
     say(f"all decks: {out['wall_s']:.0f} s")
     return out

@@ -40,7 +40,12 @@ xdivbuf VDD 0 DIV_IN DIV refbuf
 xbias VDD 0 0 IB_CP IB_CORR IB_RING IB_LW bias
 xpfd VDD 0 REF DIV RSTN UP UPB DN DNB pfd
 xcp VDD 0 UP UPB DN DNB IPUMP IB_CP CPEN VCTRL cp
-xcorr VDD 0 VCTRL IB_CORR CPEN IPUMP icorr
+* the pump code the logic sets at this corner (model bench: 3 at slow, 1 at tt, 0 at fast),
+* told apart by the corner's supply
+.param pcode={vdd < 1.75 ? 3 : (vdd > 1.85 ? 0 : 1)}
+VP1 PUMP1 0 {vdd * floor(pcode / 2)}
+VP0 PUMP0 0 {vdd * (pcode - 2 * floor(pcode / 2))}
+xcorr VDD 0 VCTRL IB_CORR CPEN PUMP1 PUMP0 IPUMP icorr
 xlf VDD 0 VCTRL 0 0 lf
 * the lock window: the PFD's other load (UP, DN) and the bias block's fourth branch
 xlw VDD 0 REF UP DN IB_LW PHERR lockwin

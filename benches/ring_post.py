@@ -7,13 +7,6 @@ import measure  # noqa: E402
 
 CODES = range(16)
 V_LO, V_HI = 0.5, 1.3
-# The /2 and /4 loads make alternate ring periods unequal: whole pairs only.
-GROUP = 2
-PERIODS = 4       # last whole periods of each run
-SKIP = 2          # start-up edges before them, at least
-T_SKIP = 3e-9     # and the start-up time
-# Largest frequency change over the last periods against the same count one period earlier.
-SETTLE_TOL = 5e-4
 
 
 def fail(msg):
@@ -23,18 +16,7 @@ def fail(msg):
 
 def point(path, supply):
     """Settled frequency of one run and how far it still moved."""
-    w = measure.read_wrdata(path)
-    keys = [k for k in w if k.lower() == "v(out)"]
-    if "time" not in w or not keys:
-        raise measure.MeasureError(f"{path}: no time or v(out) vector")
-    f, drift, e0, _ = measure.settled_frequency(w["time"], w[keys[0]], supply / 2, w["time"][0],
-                                                w["time"][-1], group=GROUP, periods=PERIODS,
-                                                skip_edges=SKIP, drift_by="shift")
-    if e0 < T_SKIP:
-        raise measure.MeasureError(f"{path}: the run ends before four whole periods after {T_SKIP * 1e9:.0f} ns")
-    if abs(drift) > SETTLE_TOL:
-        raise measure.MeasureError(f"{path}: not settled: frequency over the last {PERIODS} periods moved "
-                                   f"{100 * drift:+.4f}% from one period earlier")
+    _, f, drift, _, _ = measure.ring_run(path, supply)
     return f, drift
 
 

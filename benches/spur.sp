@@ -25,7 +25,12 @@ xbias VDD VSS 0 IBCP IBCR IB_RING IBLW bias
 xpfd VDD VSS REF DIV RSTN UP UPB DN DNB pfd
 xlw VDD VSS REF UP DN IBLW PHERR lockwin
 xcp VDD VSS UP UPB DN DNB IPUMP IBCP CPEN VCTRL cp
-xcorr VDD VSS VCTRL IBCR CPEN IPUMP icorr
+* the pump code the logic sets at this corner (model bench: 3 at slow, 1 at tt, 0 at fast),
+* told apart by the corner's supply
+.param pcode={vdd < 1.75 ? 3 : (vdd > 1.85 ? 0 : 1)}
+VP1 PUMP1 0 {vdd * floor(pcode / 2)}
+VP0 PUMP0 0 {vdd * (pcode - 2 * floor(pcode / 2))}
+xcorr VDD VSS VCTRL IBCR CPEN PUMP1 PUMP0 IPUMP icorr
 xlf VDD VSS VCTRL 0 0 lf
 xringbias VDD VSS VCTRL IB_RING VCO_EN SUM ringbias
 xring     VDD VSS SUM BAND3 BAND2 BAND1 BAND0 VCO_EN VCO ring

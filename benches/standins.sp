@@ -100,7 +100,7 @@ R1 IB VSS 90k
 .ends cp
 
 * icorr: no correction (the ideal pump's current is the design point)
-.subckt icorr VDD VSS VCTRL IB EN IPUMP
+.subckt icorr VDD VSS VCTRL IB EN PUMP1 PUMP0 IPUMP
 R1 IB VSS 90k
 .ends icorr
 

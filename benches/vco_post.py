@@ -10,14 +10,6 @@ import measure  # noqa: E402
 CODES = range(16)
 CENTRES = (0.5, 0.9, 1.3)
 LEVELS = list(CENTRES)
-# The /2 and /4 loads make alternate ring periods unequal: whole pairs only.
-GROUP = 2
-PERIODS = 4       # last whole periods of each run
-SKIP = 2          # start-up edges before them, at least
-T_SKIP = 3e-9     # and the start-up time
-# Largest frequency change over the last periods against the same count one period earlier:
-# a run still settling moves it, the /4 load's four-period pattern does not.
-SETTLE_TOL = 5e-4
 
 
 def fail(msg):
@@ -34,18 +26,7 @@ def column(w, name, path):
 
 def point(path, supply):
     """Frequency, drift and the edges used in one run's last periods."""
-    w = measure.read_wrdata(path)
-    if "time" not in w:
-        raise measure.MeasureError(f"{path}: no time vector")
-    t, vout = w["time"], column(w, "v(out)", path)
-    f, drift, e0, e1 = measure.settled_frequency(t, vout, supply / 2, t[0], t[-1], group=GROUP,
-                                                 periods=PERIODS, skip_edges=SKIP, drift_by="shift")
-    if e0 < T_SKIP:
-        raise measure.MeasureError(f"{path}: the run ends before four whole periods after {T_SKIP * 1e9:.0f} ns")
-    if abs(drift) > SETTLE_TOL:
-        raise measure.MeasureError(f"{path}: not settled: frequency over the last {PERIODS} periods moved "
-                                   f"{100 * drift:+.4f}% from one period earlier")
-    return w, f, drift, e0, e1
+    return measure.ring_run(path, supply)
 
 
 def kvco_over_f(freqs, volts=CENTRES):

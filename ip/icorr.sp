@@ -1,5 +1,5 @@
 * icorr -- folding corrector: pump reference current as a U-shaped function of VCTRL.
-* Ports: VDD VSS VCTRL IB EN IPUMP
+* Ports: VDD VSS VCTRL IB EN PUMP1 PUMP0 IPUMP
 *
 * Technique: two imbalanced differential pairs whose outputs are summed with opposite polarity
 * in the current domain (Lam and Razavi, "A 2.6-GHz/5.2-GHz Frequency Synthesizer in 0.4-um
@@ -33,7 +33,7 @@
 * EN low: the follower's gate, the PMOS mirror gate and S are clamped, the string is cut: no
 * current. Junctions: ad = as = W x 0.29 um, pd = ps = 2 x (W + 0.29 um).
 
-.subckt icorr VDD VSS VCTRL IB EN IPUMP
+.subckt icorr VDD VSS VCTRL IB EN PUMP1 PUMP0 IPUMP
 .param vlo=0.2 vhi=0.85 kss=2.0
 * string: 180 kOhm from VDD (10 uA); taps vhi, vref = 0.80 V, vlo; res_high_po w = 0.35 um
 * gives R = 963 + 995 x l (ohm, l in um), so each segment's l follows its share of the string.
@@ -93,9 +93,22 @@ XMB2 VDD vhit tb VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=
 XMPH ph ph VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XMPH2 s ph VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
-* ---- sum and output: I(IPUMP) ~ 4 x I_S; sets Icp x R x Kvco/f = 0.25 (2 pi f_c / f_REF) ----
+* ---- sum and output: I(IPUMP) ~ 4 x I_S x (0.72 + 0.28 PUMP0 + 0.55 PUMP1) ----
+* The logic sets PUMP from the band it found for N: a slow ring (low Kvco/f) gets more current.
+* All legs share IPUMP as drain and S as gate source, so their currents keep the width ratios.
 XMNS s s VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNO IPUMP s VSS VSS sky130_fd_pr__nfet_01v8 w=7.6 l=2 ad=2.20 as=2.20 pd=15.78 ps=15.78        $ x1.9 in W (x~2.3 in current: MNO's drain sits ~0.4 V above S); 7.6 centres the loop's bandwidth over the corners on the drawn ring (model bench)
+XMNO IPUMP s VSS VSS sky130_fd_pr__nfet_01v8 w=6.05 l=2 ad=1.75 as=1.75 pd=12.68 ps=12.68      $ code 0 (fast ring): 0.72 of code 1's 8.35 um, which centres the bandwidth over the corners (model bench, drawn ring)
+XMNO0 IPUMP g0 VSS VSS sky130_fd_pr__nfet_01v8 w=2.3 l=2 ad=0.67 as=0.67 pd=5.18 ps=5.18        $ PUMP0 leg: +0.28
+XMNO1 IPUMP g1 VSS VSS sky130_fd_pr__nfet_01v8 w=4.6 l=2 ad=1.33 as=1.33 pd=9.78 ps=9.78        $ PUMP1 leg: +0.55
+* switch each leg's gate to S, or ground it
+XPI0 p0b PUMP0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ minimum logic
+XNI0 p0b PUMP0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPI1 p1b PUMP1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XNI1 p1b PUMP1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSG0 s PUMP0 g0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42     $ NMOS pass: S sits below 1 V
+XKG0 g0 p0b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSG1 s PUMP1 g1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XKG1 g1 p1b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ---- estimated wire loads ----
 CwPG pg VSS 5f        $ ~50 um gate line over five PMOS mirrors
@@ -104,6 +117,8 @@ CwVG vg VSS 1f        $ ~10 um
 CwVR vr VSS 2f        $ ~20 um to R_REP
 CwVC VCTRL VSS 2f     $ ~20 um to the two fold gates
 CwIP IPUMP VSS 5f     $ ~50 um to the pump
+CwG0 g0 VSS 1f        $ ~10 um
+CwG1 g1 VSS 1f        $ ~10 um
 CwTA ta VSS 0.5f      $ ~5 um
 CwTB tb VSS 0.5f      $ ~5 um
 CwPH ph VSS 1f        $ ~10 um

@@ -3,9 +3,10 @@
 *
 * R = 20 kOhm: two 10 kOhm res_high_po units (w = 0.35 um, l = 9.08 um; R = 963 + 995 l), the
 * same unit as icorr's R_REP, so the pump current's V/R_REP tracks this R (R4).
-* C1 = 24 pF: sixteen cap_mim_m3_1 of 27.3 x 27.3 um (1.51 pF each). C2 = 0.8 pF: one MIM of
-* 19.85 x 19.85 um. MIM drawn area: C1 11,924 um^2, C2 394 um^2, total about 12,300 um^2.
-* f_z = 1/(2 pi R C1) = 332 kHz, f_p = (C1 + C2)/(2 pi R C1 C2) = 10.3 MHz around f_c = 2 MHz.
+* C1 = 24 pF: sixteen cap_mim_m3_1 of 27.3 x 27.3 um (1.51 pF each). C2 = 0.35 pF: one MIM of
+* 13 x 13 um; the ring's V->I gate (0.4-0.7 pF over the corners) sits on VCTRL beside it, so the
+* loop's C2 is about 0.8 pF. MIM drawn area: C1 11,924 um^2, C2 169 um^2, about 12,100 um^2.
+* f_z = 1/(2 pi R C1) = 332 kHz, f_p = (C1 + C2)/(2 pi R C1 C2) = 10 MHz around f_c = 2 MHz.
 *
 * C1 isolation (C1_ISO high): transmission gate between R and C1's top plate; nfet 16/0.15 and
 * lvt pfet 16/0.35 give 40..660 ohm over 0.5..1.3 V and the corners (adds <= 3.3% to R), and
@@ -49,7 +50,7 @@ XC1_13 c1t VSS sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
 XC1_14 c1t VSS sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
 XC1_15 c1t VSS sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
 * ---- C2 ----
-XC2 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+XC2 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 
 * ---- mid-window preset: VDD/2 through a transmission gate while VC_SET is high ----
 XSH dt setb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ header, ~90 uA when set

@@ -11,17 +11,18 @@
 *   VCO_EN CP_EN      ring and pump enables (standby: both low)
 *   DIV_RSTN          divider and PFD reset, released on one REF edge at wake
 *   VC_SET C1_ISO     filter: VCTRL held at mid-window; integrating capacitor isolated
+*   PUMP1 PUMP0       pump-current code from the logic (0: x0.72 .. 3: x1.55)
 *
 * The bias stays on in standby (its PD is tied low here). The output divide-by-2 runs whenever
 * the ring does (its reset is VCO_EN), so CLKOUT needs no wake sequencing of its own.
 .subckt pll VDD VSS REF_IN CLKOUT DIV PHERR BAND3 BAND2 BAND1 BAND0 N4 N3 N2 N1 N0
-+ VCO_EN CP_EN DIV_RSTN VC_SET C1_ISO
++ VCO_EN CP_EN DIV_RSTN VC_SET C1_ISO PUMP1 PUMP0
 xbias  VDD VSS VSS IB_CP IB_CORR IB_RING IB_LW bias
 xref   VDD VSS REF_IN REF refbuf
 xpfd   VDD VSS REF DIV DIV_RSTN UP UPB DN DNB pfd
 xlw    VDD VSS REF UP DN IB_LW PHERR lockwin
 xcp    VDD VSS UP UPB DN DNB IPUMP IB_CP CP_EN VCTRL cp
-xcorr  VDD VSS VCTRL IB_CORR CP_EN IPUMP icorr
+xcorr  VDD VSS VCTRL IB_CORR CP_EN PUMP1 PUMP0 IPUMP icorr
 xlf    VDD VSS VCTRL C1_ISO VC_SET lf
 xringbias VDD VSS VCTRL IB_RING VCO_EN SUM ringbias
 xring  VDD VSS SUM BAND3 BAND2 BAND1 BAND0 VCO_EN VCO ring

@@ -1,4 +1,5 @@
 """Band search and lock sequence."""
+import numbers
 import os
 import re
 
@@ -43,6 +44,40 @@ def read_constants(path=PKG):
         return parse_constants(f.read(), path)
 
 
+# Pump-current code thresholds {T0, T1, T2} on 8N, one triple a band: s = N/Nref = 0.87, 0.93, 1.12,
+# Nref the band's N at VC_SET (model bench, typical corner, the drawn ring's extraction).
+PUMP_T = [
+    (216, 231, 278), (201, 215, 259), (183, 196, 236), (172, 184, 222),
+    (154, 164, 198), (145, 155, 186), (134, 144, 173), (128, 137, 164),
+    (117, 125, 151), (111, 119, 143), (105, 112, 135), (101, 108, 129),
+    (94, 101, 121), (90, 97, 116), (86, 92, 111), (83, 89, 107),
+]
+PUMP_RESET = 1       # the typical code, x1.00 of the pump's current
+
+
+def pump_code_8n(n8, band):
+    """Pump-current code from 8N: 3 for a ring slow against its typical self, down to 0 for a fast one."""
+    if isinstance(n8, bool) or not isinstance(n8, numbers.Integral) or n8 < 0:
+        raise ValueError(f"8N = {n8!r} refused: not a non-negative integer")
+    if isinstance(band, bool) or not isinstance(band, numbers.Integral) or not 0 <= band < N_CODES:
+        raise ValueError(f"band {band!r} refused: not an integer in 0..{N_CODES - 1}")
+    t0, t1, t2 = PUMP_T[band]
+    if n8 < t0:
+        return 3
+    if n8 < t1:
+        return 2
+    if n8 < t2:
+        return 1
+    return 0
+
+
+def pump_code(n, band):
+    """Pump-current code the logic sets at modulus N in a band."""
+    if isinstance(n, bool) or not isinstance(n, numbers.Integral) or not N_MIN <= n <= N_MAX:
+        raise ValueError(f"N = {n!r} refused: not an integer in {N_MIN}..{N_MAX}")
+    return pump_code_8n(8 * n, band)
+
+
 # Analog controls of each sequencer state: vco_en, cp_en, vc_set, c1_iso, div_rstn.
 CONTROLS = {
     "SEARCHING": (1, 0, 1, 0, 1), "PRESETTING": (1, 0, 1, 0, 1), "FAILED": (1, 0, 1, 0, 1),
@@ -78,6 +113,7 @@ class Controller:
         self.override_prev = self.band_valid = self.after_search = self.failed = False
         self.stb_meta = self.stb_q = False
         self.controls = CONTROLS["BIASING"]
+        self.pump = PUMP_RESET
         # Search
         self.s_state, self.step, self.code, self.band = "IDLE", 0, 0, 0
         self.excluded = set()
@@ -110,7 +146,8 @@ class Controller:
     def outputs(self):
         """Logic outputs for the coming period (DIV_RSTN as it stands after REF's falling edge)."""
         vco_en, cp_en, vc_set, c1_iso, div_rstn = self.controls
-        return dict(vco_en=vco_en, cp_en=cp_en, div_rstn=div_rstn, vc_set=vc_set, c1_iso=c1_iso)
+        return dict(vco_en=vco_en, cp_en=cp_en, div_rstn=div_rstn, vc_set=vc_set, c1_iso=c1_iso,
+                    pump=self.pump)
 
     def clock(self, div_edges, pherr):
         """The REF edge that ends a period, given its DIV rising edges and PHERR."""
@@ -156,6 +193,7 @@ class Controller:
         counts = (self.done, self.count, alive, busy)
         start = self.s_count_start or self.l_count_start
         locked = self.locked
+        pump = pump_code(self.n, self.band)
 
         # Clock every block.
         self._search_edge(search_start, search_abort, band_load, band_exclude, n_changed, counts)
@@ -163,6 +201,7 @@ class Controller:
         self._divcount_edge(start, enter)
         self._seq_edge(st, sd, enter, timeout, locked, n_changed or override_event, n_changed)
         self._regs_edge(wr, n_valid)
+        self.pump = pump
 
     def _next_state(self, timeout):
         st, t = self.state, self.timer

@@ -4,8 +4,10 @@ import math
 import numpy as np
 
 try:
+    from . import bandsearch
     from . import params as _params
 except ImportError:
+    import bandsearch
     import params as _params
 
 N_RANGE = range(16, 25)
@@ -55,6 +57,7 @@ class Tables:
         self.i_dn = np.array(pump["i_dn_a"])
         self.leak = np.array(pump["leak_a"])
         self.off_leak = np.array(pump["off_leak_a"])
+        self.code_gain = pump["code_gain"]
 
     def _seg(self, v):
         return np.clip(np.searchsorted(self.rv, v, side="right") - 1, 0, len(self.rv) - 2)
@@ -70,10 +73,16 @@ class Tables:
         k = int(self._seg(v))
         return float(self.f(code, v) * self.slope[code, k])
 
-    def pump(self, v):
-        # Hold the end values outside the pump's points.
-        return tuple(float(np.interp(v, self.pv, a))
-                     for a in (self.i_up, self.i_dn, self.leak, self.off_leak))
+    def pump(self, v, code=1):
+        # Hold the end values outside the pump's points; the code scales UP and DN alike.
+        g = self.code_gain[code]
+        return tuple(float(np.interp(v, self.pv, a)) * k
+                     for a, k in ((self.i_up, g), (self.i_dn, g), (self.leak, 1.0), (self.off_leak, 1.0)))
+
+    def pump_code(self, band):
+        """The logic's pump code for a lock in this band at VC_SET (N taken as f/f_ref there)."""
+        n8 = int(round(8 * float(self.f(band, self.p["vc_set_v"])) / self.p["f_ref_hz"]))
+        return bandsearch.pump_code_8n(n8, band)
 
     def lock_v(self, code, f_target):
         # Invert the monotonic log-linear curve, end segments extrapolated.
@@ -105,14 +114,19 @@ def lock_vctrl(params, code, n):
     return t.lock_v(_check_code(code), check_n(n) * t.p["f_ref_hz"])
 
 
-def open_loop(params, code, v, f_hz):
-    """Open-loop gain G(j2πf), the loop locked at VCTRL v."""
+def pump_code(params, code):
+    """The pump code the logic sets for a lock in band `code` at VC_SET."""
+    return _tables(params).pump_code(_check_code(code))
+
+
+def open_loop(params, code, v, f_hz, pump=None):
+    """Open-loop gain G(j2πf), the loop locked at VCTRL v (pump code: the band's, if None)."""
     t = _tables(params)
     code = _check_code(code)
     p = t.p
     flt = p["filter"]
     r, c1, c2 = flt["r_ohm"], flt["c1_f"], flt["c2_f"]
-    i_up, i_dn, _, _ = t.pump(v)
+    i_up, i_dn, _, _ = t.pump(v, t.pump_code(code) if pump is None else pump)
     icp = 0.5 * (i_up + i_dn)
     n_eff = t.f(code, v) / p["f_ref_hz"]
     s = 2j * np.pi * np.asarray(f_hz, dtype=float)
@@ -122,34 +136,34 @@ def open_loop(params, code, v, f_hz):
         * np.exp(-s / (2 * p["f_ref_hz"]))
 
 
-def _phase_deg(params, code, v, f_hz):
+def _phase_deg(params, code, v, f_hz, pump=None):
     # Z of a passive network lies in -90..0 degrees: no unwrapping needed.
     t = _tables(params)
-    g = open_loop(t, code, v, f_hz)
+    g = open_loop(t, code, v, f_hz, pump)
     delay = np.exp(-2j * np.pi * np.asarray(f_hz) / (2 * t.p["f_ref_hz"]))
     return np.degrees(np.angle(g / delay * 1j) - np.pi / 2
                       - np.pi * np.asarray(f_hz) / t.p["f_ref_hz"])
 
 
-def bandwidth_pm(params, code, v):
+def bandwidth_pm(params, code, v, pump=None):
     """Unity-gain frequency (Hz) and phase margin (degrees) at VCTRL v."""
     t = _tables(params)
     f_nyq = t.p["f_ref_hz"] / 2
     # Scan a log grid, then bisect the highest crossing on log f.
     grid = np.logspace(3, math.log10(f_nyq), 400)
-    mag = np.log(np.abs(open_loop(t, code, v, grid)))
+    mag = np.log(np.abs(open_loop(t, code, v, grid, pump)))
     above = np.nonzero((mag[:-1] > 0) & (mag[1:] <= 0))[0]
     if mag[0] <= 0 or len(above) == 0:
         raise ValueError(f"code {code}, {v:.3f} V: no unity-gain crossing in 1 kHz..{f_nyq:.3g} Hz")
     lo, hi = math.log(grid[above[-1]]), math.log(grid[above[-1] + 1])
     for _ in range(60):
         mid = 0.5 * (lo + hi)
-        if np.log(abs(open_loop(t, code, v, math.exp(mid)))) > 0:
+        if np.log(abs(open_loop(t, code, v, math.exp(mid), pump))) > 0:
             lo = mid
         else:
             hi = mid
     fc = math.exp(0.5 * (lo + hi))
-    return fc, 180.0 + float(_phase_deg(t, code, v, fc))
+    return fc, 180.0 + float(_phase_deg(t, code, v, fc, pump))
 
 
 class Plant:
@@ -174,6 +188,7 @@ class Plant:
         self._vco_en = False
         self._div_rstn = False
         self._pair_new = False
+        self.pump_code = 1
 
     # Read every figure through the tables, so that a bench may swap them mid-run.
     @property
@@ -272,7 +287,7 @@ class Plant:
     def _drive(self, cp_en, vc_set, c1_iso):
         if vc_set:
             return (self.p["vc_set_v"], 0.0, 0.0, False)
-        i_up, i_dn, leak, off = self.tab.pump(self.vctrl_v)
+        i_up, i_dn, leak, off = self.tab.pump(self.vctrl_v, self.pump_code)
         i = leak + (i_up if self.up else 0.0) - (i_dn if self.dn else 0.0) if cp_en else off
         i_c1 = self.p["filter"]["c1_iso_leak_a"] if c1_iso else 0.0
         return (None, i, i_c1, bool(c1_iso))
@@ -285,9 +300,12 @@ class Plant:
         if self.compared is not None:
             self.compared.append((self.up_t, self.dn_t))
 
-    def ref_cycle(self, band, n, vco_en, cp_en, div_rstn, vc_set, c1_iso):
+    def ref_cycle(self, band, n, vco_en, cp_en, div_rstn, vc_set, c1_iso, pump=1):
         """One REF period; return (DIV rising edges in [0, T), PHERR at REF's falling edge)."""
         code = _check_code(band)
+        if pump not in range(_params.N_PUMP_CODES):
+            raise ValueError(f"pump code {pump!r} outside 0..{_params.N_PUMP_CODES - 1}")
+        self.pump_code = pump
         n = check_n(n)
         T, t0 = self.T, self.t_s
         t_end = t0 + T
@@ -374,20 +392,24 @@ def _locked_plant(params, code, v0, n):
     return pl
 
 
-def step_response(params, code, v0, n, step_s, cycles, settle=0):
-    """Phase error (DIV − REF, s) per compared REF edge after REF moves later by step_s."""
+def step_response(params, code, v0, n, step_s, cycles, settle=0, pump=None):
+    """Phase error (DIV − REF, s) per compared REF edge after REF moves later by step_s.
+
+    The pump runs at the code the logic sets for N in this band, unless one is given.
+    """
     code, n = _check_code(code), check_n(n)
+    pump = bandsearch.pump_code(n, code) if pump is None else pump
     pl = _locked_plant(params, code, v0, n)
     if abs(step_s) >= pl.T / 2:
         raise ValueError(f"step {step_s} s: must be under half a reference period")
     for _ in range(settle):
-        pl.ref_cycle(code, n, 1, 1, 1, 0, 0)
+        pl.ref_cycle(code, n, 1, 1, 1, 0, 0, pump)
     start = len(pl.compared)
     pl._ref_at += step_s
     for _ in range(cycles + 4):
         if len(pl.compared) - start >= cycles:
             break
-        pl.ref_cycle(code, n, 1, 1, 1, 0, 0)
+        pl.ref_cycle(code, n, 1, 1, 1, 0, 0, pump)
     err = [d - r for r, d in pl.compared[start:start + cycles]]
     return np.array(err + [math.nan] * (cycles - len(err)))
 

@@ -273,3 +273,27 @@ def periodic_ripple(t, v, f, t0, periods):
         return float(math.hypot(2.0 * np.mean(r[sl] * np.cos(w[sl])), 2.0 * np.mean(r[sl] * np.sin(w[sl]))))
 
     return amp(slice(None)), [amp(slice(k * n, (k + 1) * n)) for k in range(periods)]
+
+
+def ring_run(path, supply, group=2, periods=4, skip=2, t_skip=3e-9, tol=5e-4):
+    """A free-running ring's frequency from one run's v(out): (wave, f, drift, first, last edge).
+
+    The last `periods` whole periods, taken in groups (the /2 and /4 loads make alternate periods
+    unequal), after `skip` start-up edges and `t_skip`; the drift against the same count one
+    period earlier must be under `tol`.
+    """
+    w = read_wrdata(path)
+    keys = [k for k in w if k.lower() == "v(out)"]
+    if "time" not in w or not keys:
+        raise MeasureError(f"{path}: no time or v(out) vector")
+    t = w["time"]
+    f, drift, e0, e1 = settled_frequency(t, w[keys[0]], supply / 2, t[0], t[-1], group=group,
+                                         periods=periods, skip_edges=skip, drift_by="shift")
+    if e0 < t_skip:
+        raise MeasureError(f"{path}: the run ends before {periods} whole periods after "
+                           f"{t_skip * 1e9:.0f} ns")
+    if abs(drift) > tol:
+        raise MeasureError(f"{path}: not settled: frequency over the last {periods} periods moved "
+                           f"{100 * drift:+.4f}% from one period earlier")
+    return w, f, drift, e0, e1
+

@@ -97,9 +97,9 @@ def thermal_v2_hz(r_ohm, temp_c):
     return 4 * K_B * (temp_c + 273.15) * r_ohm
 
 
-def shaping(params, code, v, f_hz):
+def shaping(params, code, v, f_hz, pump=None):
     """|1/(1+G)|^2 for the oscillator's own noise and |G/(1+G)|^2 for the PFD input's."""
-    g = _loop.open_loop(params, code, v, f_hz)
+    g = _loop.open_loop(params, code, v, f_hz, pump)
     return np.abs(1 / (1 + g)) ** 2, np.abs(g / (1 + g)) ** 2
 
 
@@ -110,7 +110,8 @@ def vco_time_psd(params, code, v, n, f_hz):
     f = np.asarray(f_hz, float)
     f_ref = p["f_ref_hz"]
     f_vco = _loop.f_vco(p, code, v)
-    hv, hr = shaping(p, code, v, f)
+    pcode = _loop.bandsearch.pump_code(n, code)
+    hv, hr = shaping(p, code, v, f, pcode)
 
     # ring: measured at one point, scaled as f^2 / I to this one
     ring = nz["ring"]
@@ -125,6 +126,7 @@ def vco_time_psd(params, code, v, n, f_hz):
     pump = nz["pump"]
     pv = p["pump"]["v_v"]
     icp = 0.5 * (np.interp(v, pv, p["pump"]["i_up_a"]) + np.interp(v, pv, p["pump"]["i_dn_a"]))
+    icp *= p["pump"]["code_gain"][pcode]
     icp_meas = 0.5 * (pump["i_up_a"] + pump["i_dn_a"])
     d = p["pfd"]["reset_s"] * f_ref
     s_i = (d * _loglog(f, pump["f_hz"], pump["s_white_a2_hz"]) +

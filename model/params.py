@@ -5,6 +5,7 @@ import math
 import os
 
 N_CODES = 16
+N_PUMP_CODES = 4
 WINDOW_V = (0.5, 1.3)
 
 
@@ -107,6 +108,7 @@ def check(params):
         _set(p, key, _vector(p, key, len(pv), positive=True))
     for key in ("pump.leak_a", "pump.off_leak_a"):
         _set(p, key, _vector(p, key, len(pv)))
+    _set(p, "pump.code_gain", _vector(p, "pump.code_gain", N_PUMP_CODES, positive=True))
     if "noise" in p and not isinstance(p["noise"], dict):
         raise ParamsError("noise: not an object")
     return p

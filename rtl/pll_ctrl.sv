@@ -13,6 +13,7 @@ module pll_ctrl
   input  logic [7:0] wdata,
   output logic [7:0] rdata,
   output logic [3:0] band,
+  output logic [1:0] pump,
   output logic [4:0] n,
   output logic       vco_en,
   output logic       cp_en,
@@ -36,7 +37,7 @@ module pll_ctrl
   regs u_regs (
     .clk(ref_clk), .rst_n(rst_sync_n),
     .wr_en, .addr, .wdata, .rdata,
-    .locked, .search_failed(failed), .in_standby, .band, .state(state_code),
+    .locked, .search_failed(failed), .in_standby, .band, .pump, .state(state_code),
     .n, .n_changed, .override, .override_code, .override_written
   );
 
@@ -57,6 +58,8 @@ module pll_ctrl
     .band, .found(search_found), .failed(search_failed),
     .count_start(search_count_start), .count_done, .count, .alive
   );
+
+  pumpsel u_pumpsel (.clk(ref_clk), .rst_n(rst_sync_n), .n, .band, .pump);
 
   lockdet u_lockdet (
     .clk(ref_clk), .rst_n(rst_sync_n),

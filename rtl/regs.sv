@@ -13,6 +13,7 @@ module regs
   input  logic       search_failed,
   input  logic       in_standby,
   input  logic [3:0] band,
+  input  logic [1:0] pump,
   input  logic [3:0] state,
   output logic [4:0] n,
   output logic       n_changed,
@@ -60,7 +61,7 @@ module regs
       ADDR_N:        rdata = {3'b000, n};
       ADDR_OVERRIDE: rdata = {3'b000, override, override_code};
       ADDR_STATUS:   rdata = {band, in_standby, n_error, search_failed, locked};
-      ADDR_STATE:    rdata = {4'b0000, state};
+      ADDR_STATE:    rdata = {2'b00, pump, state};
       default:       rdata = '0;
     endcase
 endmodule

@@ -386,3 +386,53 @@ def test_drift_flags_window(known):
         if r["code"] is None:
             continue
         assert r["v_run"] - r["v_cal"] == pytest.approx(-math.log(1 / 0.97) / 0.25, abs=2e-3)
+
+
+# ---- pump-current code ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("n, band, code", [(20, 6, 1), (20, 3, 3), (20, 10, 0), (18, 5, 3),
+                                           (18, 6, 1), (16, 7, 2), (16, 11, 1)])
+def test_pump_code_known(n, band, code):
+    assert bandsearch.pump_code(n, band) == code
+
+
+@pytest.mark.parametrize("n, band", [(15, 0), (25, 0), (20, -1), (20, 16), (20.0, 1), (True, 1),
+                                     (20, "3")])
+def test_pump_code_garbled_refused(n, band):
+    with pytest.raises(ValueError):
+        bandsearch.pump_code(n, band)
+
+
+def test_pump_code_scales_loop_gain(known):
+    # Unequal gains: the open loop must follow the code's gain exactly, in both directions.
+    p = copy.deepcopy(known)
+    p["pump"]["code_gain"] = [0.72, 1.0, 1.28, 1.55]
+    f = np.array([1e5, 1e6, 5e6])
+    g1 = loop.open_loop(p, 4, 0.9, f, pump=1)
+    assert np.allclose(loop.open_loop(p, 4, 0.9, f, pump=3) / g1, 1.55, rtol=1e-12)
+    assert np.allclose(loop.open_loop(p, 4, 0.9, f, pump=0) / g1, 0.72, rtol=1e-12)
+    bw3, _ = loop.bandwidth_pm(p, 4, 0.9, pump=3)
+    bw0, _ = loop.bandwidth_pm(p, 4, 0.9, pump=0)
+    assert bw3 > 1.5 * bw0
+
+
+def test_pump_code_of_band_at_vc_set(known):
+    # Code 0 runs 1 GHz at VC_SET = 0.9 V: 8N = 160 against band 0's thresholds gives code 3;
+    # code 15 runs 1 GHz x 0.94^15 = 395 MHz: 8N = 63, below band 15's T0 (83): code 3 too.
+    assert loop.pump_code(known, 0) == bandsearch.pump_code_8n(160, 0) == 3
+    assert loop.pump_code(known, 15) == 3
+
+
+def test_pump_currents_follow_code(known):
+    # UP and DN scale with the code's gain; leakage does not; a code outside 0..3 is refused.
+    p = copy.deepcopy(known)
+    p["pump"]["code_gain"] = [0.72, 1.0, 1.28, 1.55]
+    p["pump"]["leak_a"] = [1e-9] * 9
+    tab = loop.Plant(p).tab
+    up0, dn0, lk0, _ = tab.pump(0.9, 0)
+    up3, dn3, lk3, _ = tab.pump(0.9, 3)
+    assert up3 / up0 == pytest.approx(1.55 / 0.72, rel=1e-12)
+    assert dn3 / dn0 == pytest.approx(1.55 / 0.72, rel=1e-12)
+    assert lk3 == lk0 == pytest.approx(1e-9)
+    with pytest.raises(ValueError):
+        loop.Plant(p).ref_cycle(0, 20, 1, 1, 1, 0, 0, pump=4)

@@ -87,6 +87,7 @@ class Loop:
         self.writes = []
         self.writing = False
         self.pin_slips = 0
+        self.read_addr = ADDR_STATUS
         self.trace = []
 
     async def reset(self):
@@ -110,7 +111,7 @@ class Loop:
         d = self.dut
         return dict(band=int(d.band.value), n=int(d.n.value), vco_en=int(d.vco_en.value),
                     cp_en=int(d.cp_en.value), div_rstn=int(d.u_seq.div_rstn_next.value),
-                    vc_set=int(d.vc_set.value), c1_iso=int(d.c1_iso.value))
+                    vc_set=int(d.vc_set.value), c1_iso=int(d.c1_iso.value), pump=int(d.pump.value))
 
     async def step(self):
         """One REF period: sample the logic, run the plant, drive DIV and PHERR."""
@@ -130,7 +131,7 @@ class Loop:
             self.writing = True
         else:
             d.wr_en.value = 0
-            d.addr.value = ADDR_STATUS
+            d.addr.value = self.read_addr
             self.writing = False
 
         # Count an N outside the divider's range, and run the plant at the last good one
@@ -140,7 +141,8 @@ class Loop:
         else:
             self.n_slips += 1
         rises, pherr = self.plant.ref_cycle(out["band"], self.n_good, out["vco_en"], out["cp_en"],
-                                            out["div_rstn"], out["vc_set"], out["c1_iso"])
+                                            out["div_rstn"], out["vc_set"], out["c1_iso"],
+                                            pump=out["pump"])
         if self.dead:
             rises = []
         pherr = self.pherr_forced.pop(self.cycle, pherr)
@@ -185,9 +187,11 @@ class Loop:
             elif kind == "pin":
                 if int(d.div_rstn.value) != out["div_rstn"]:
                     self.pin_slips += 1
-        status = None if self.writing else int(d.rdata.value)
+        rdata = None if self.writing else int(d.rdata.value)
+        status = rdata if self.read_addr == ADDR_STATUS else None
         self.trace.append(dict(out, cycle=self.cycle, state=self.state(),
                                locked=int(d.u_lockdet.locked.value), status=status,
+                               read=(None if self.writing else self.read_addr, rdata),
                                err=self.plant.phase_error_s, rises=len(rises)))
         await Timer(T_PS - t, unit="ps")
         self.cycle += 1
@@ -216,19 +220,45 @@ def searched_band(entries):
 
 
 def model_band(params, n, seed):
-    """The band that the model's copy of the search keeps on the same plant."""
+    """The band and pump code that the model's copy of the search closes on, same plant."""
     plant = loop.Plant(params, seed=seed)
     ctl = bandsearch.Controller(n, CONSTS)
     for _ in range(COLD_BUDGET + 64):
         rises, pherr = plant.ref_cycle(ctl.band, ctl.n, **ctl.outputs())
         ctl.clock(len(rises), pherr)
         if ctl.state == "CLOSING" or ctl.search_failed:
-            return None if ctl.search_failed else ctl.band
+            return (None, None) if ctl.search_failed else (ctl.band, ctl.pump)
+    return None, None
+
+
+def closing_pump(entries):
+    """The pump code on the first cycle of CLOSING, or None."""
+    for e in entries:
+        if e["state"] == STATES["CLOSING"]:
+            return e["pump"]
     return None
+
+
+def pump_slips(trace):
+    """Cycles whose PUMP is not 1 in reset, or else the model's code of the cycle before's N and band."""
+    slips = []
+    for prev, e in zip([None] + trace, trace):
+        if e["cycle"] < bandsearch.RESET_SYNC:
+            want = bandsearch.PUMP_RESET
+        elif prev is None or prev["cycle"] != e["cycle"] - 1:
+            continue
+        else:
+            want = bandsearch.pump_code(prev["n"], prev["band"])
+        if e["pump"] != want:
+            slips.append((e["cycle"], e["pump"], want))
+    return slips
 
 
 def check_pins(tally, lp):
     tally.check(lp.n_slips == 0, f"N pins within 16..24 ({lp.n_slips} periods outside)")
+    slips = pump_slips(lp.trace)
+    tally.check(lp.trace and not slips, "PUMP is the model's code of N and band one cycle later, "
+                f"1 in reset ({len(slips)} cycles differ, first (cycle, read, expected): {slips[:3]})")
     tally.check(lp.pin_slips == 0,
                 f"DIV_RSTN followed its falling-edge release ({lp.pin_slips} periods slipped)")
     tally.check(all(e["locked"] == 0 for e in lp.trace if e["state"] != STATES["TRACKING"]),
@@ -251,13 +281,16 @@ async def cold_lock(dut, corner, n, tally, seed=1):
     tally.check(locked, f"{corner} N={n}: locked flag set")
     tally.check(band in ok, f"{corner} N={n}: kept band {band}, nearer of two is {sorted(ok)}")
     tally.check(must_fail is not True, f"{corner} N={n}: target inside a band by the plant")
-    mirror = model_band(p, n, seed)
+    mirror, mirror_pump = model_band(p, n, seed)
     tally.check(mirror == band, f"{corner} N={n}: the model's search keeps the same band ({mirror}, {band})")
+    pump = closing_pump(lp.trace)
+    tally.check(mirror_pump is not None and mirror_pump == pump,
+                f"{corner} N={n}: the model's logic closes on the same pump code ({mirror_pump}, {pump})")
     await lp.run(300)
     err = lp.plant.phase_error_s
     lock_at = next((e["cycle"] for e in lp.trace if e["locked"]), None)
-    tally.log(f"{corner} N={n}: band {band} (nearer of two: {sorted(ok)}), locked at cycle {lock_at}, "
-              f"phase error {err * 1e12:.1f} ps, VCTRL {lp.plant.vctrl_v:.3f} V")
+    tally.log(f"{corner} N={n}: band {band} (nearer of two: {sorted(ok)}), pump code {pump}, "
+              f"locked at cycle {lock_at}, phase error {err * 1e12:.1f} ps, VCTRL {lp.plant.vctrl_v:.3f} V")
     tally.check(math.isfinite(err) and abs(err) < SETTLED_S,
                 f"{corner} N={n}: phase error {err * 1e12:.1f} ps at the end (within 100 ps)")
     st = lp.trace[-1]["status"]
@@ -575,6 +608,57 @@ async def lock_timeout(dut, tally):
                 "lock time-out: a new N forgives the codes and searches")
 
 
+# Pump codes worked by hand from the table: (N, band, code, why)
+PUMP_BY_HAND = [
+    (20, 6, 1, "8N = 160 in [T1, T2) = [144, 173)"),
+    (20, 3, 3, "8N = 160 under T0 = 172"),
+    (20, 10, 0, "8N = 160 at or over T2 = 135"),
+    (18, 5, 3, "8N = 144 = T0 - 1"),
+    (18, 6, 1, "8N = 144 = T1"),
+    (17, 7, 2, "8N = 136 = T1 - 1"),
+    (16, 7, 2, "8N = 128 = T0"),
+    (16, 11, 1, "8N = 128 = T2 - 1"),
+    (23, 3, 1, "8N = 184 = T1"),
+]
+
+
+async def pump_table(dut, tally):
+    """Every N and every band forced by the override: PUMP and its read-back against the model."""
+    p = PARAMS["tt"]
+    lp = Loop(dut, p)
+    tally.trace = lp.trace
+    await lp.reset()
+    await lp.run(3)
+    lp.write(ADDR_OVERRIDE, 0x10)
+    await lp.run(CONSTS["BIAS_SETTLE"] + 8, lambda e: e["state"] != STATES["BIASING"])
+    tally.check(lp.trace[-1]["state"] != STATES["BIASING"], "pump table: bias settled")
+    lp.read_addr = ADDR_STATE
+    seen = {}
+    for n in range(bandsearch.N_MIN, bandsearch.N_MAX + 1):
+        lp.write(ADDR_N, n)
+        wrong, garbled = [], []
+        for band in range(16):
+            lp.write(ADDR_OVERRIDE, 0x10 | band)
+            await lp.run(6)
+            e = lp.trace[-1]
+            want = bandsearch.pump_code(n, band)
+            seen[n, band] = e["pump"] if (e["n"], e["band"]) == (n, band) else None
+            if seen[n, band] != want:
+                wrong.append(f"band {band}: read {e['pump']} at N={e['n']} band {e['band']}, model {want}")
+            addr, rdata = e["read"]
+            if addr != ADDR_STATE or rdata is None or rdata != (e["pump"] << 4 | e["state"]):
+                garbled.append(f"band {band}: {rdata!r} at address {addr}")
+        codes = "".join(str(seen[n, b]) for b in range(16))
+        tally.log(f"pump table: N={n}, codes for bands 0..15: {codes}")
+        tally.check(not wrong, f"pump table N={n}: PUMP is the model's code in all 16 bands {wrong[:3]}")
+        tally.check(not garbled, f"pump table N={n}: STATE reads {{00, PUMP, state}} {garbled[:3]}")
+    for n, band, code, why in PUMP_BY_HAND:
+        tally.check(bandsearch.pump_code(n, band) == code and seen.get((n, band)) == code,
+                    f"pump N={n} band {band}: code {code} ({why}); model "
+                    f"{bandsearch.pump_code(n, band)}, logic {seen.get((n, band))}")
+    check_pins(tally, lp)
+
+
 def cases():
     """Every case: (name, coroutine function)."""
     out = []
@@ -596,6 +680,7 @@ def cases():
         ("pherr_at_ref_edges", pherr_at_edges),
         ("band_override", band_override),
         ("lock_timeout", lock_timeout),
+        ("pump_table", pump_table),
     ]
     return out
 

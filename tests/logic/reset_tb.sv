@@ -7,6 +7,7 @@ module reset_tb;
   logic [7:0] wdata = 8'd0;
   logic [7:0] rdata;
   logic [3:0] band;
+  logic [1:0] pump;
   logic [4:0] n;
   logic       vco_en, cp_en, div_rstn, vc_set, c1_iso;
   bit         div_running;
@@ -35,7 +36,7 @@ module reset_tb;
       #0.1;
       found += $countbits(rdata, 1'bx, 1'bz);
     end
-    found += $countbits({band, n, vco_en, cp_en, div_rstn, vc_set, c1_iso}, 1'bx, 1'bz);
+    found += $countbits({band, pump, n, vco_en, cp_en, div_rstn, vc_set, c1_iso}, 1'bx, 1'bz);
   endtask
 
   task automatic count_unknowns(input string when);

@@ -14,7 +14,7 @@ sys.path.insert(0, HERE)
 from checks import parse_reset_log, total  # noqa: E402
 
 RTL = ["ctrl_pkg.sv", "sync2.sv", "rstsync.sv", "divcount.sv", "bandsearch.sv", "lockdet.sv",
-       "regs.sv", "seq.sv", "pll_ctrl.sv"]
+       "regs.sv", "seq.sv", "pumpsel.sv", "pll_ctrl.sv"]
 CORNERS = ("tt", "slow", "fast")
 CASES_DIR = os.path.join(ROOT, "tests", "cases")
 

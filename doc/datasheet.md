@@ -31,6 +31,7 @@ or that miss, are in `signoff/pending`.
 | DIV_RSTN | in | divider and PFD reset (low resets) |
 | VC_SET | in | high holds VCTRL at VDD/2 for band search |
 | C1_ISO | in | high isolates the integrating capacitor (standby) |
+| PUMP1, PUMP0 | in | pump-current code from the logic: 0 ×0.72, 1 ×1.00, 2 ×1.28, 3 ×1.55 (a slower ring gets more current) |
 
 ## Registers (control logic, `rtl/pll_ctrl.sv`)
 You write N (16..24) and the logic searches the band and relocks; any other value is refused and
@@ -41,7 +42,7 @@ sets the error bit. Writes count from the third REF edge after `rst_n` rises.
 | 0 | N | [4:0] modulus, 16..24 | read, write | 20 |
 | 1 | OVERRIDE | [4] enable, [3:0] band code (skips the search) | read, write | 0 |
 | 2 | STATUS | [7:4] band, [3] standby, [2] N refused, [1] search failed, [0] locked | read | 0 |
-| 3 | STATE | [3:0] sequencer state | read | 0 |
+| 3 | STATE | [5:4] pump code, [3:0] sequencer state | read | 0x10 |
 
 ## Operating modes
 | mode | what happens | time |

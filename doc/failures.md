@@ -466,3 +466,18 @@ Next: the V->I and its fold at a fraction of their area, with a copy ratio where
 grow. A first look, in the same step deck with the fold's four devices at 26 units instead of 79
 (nothing else changed): settled to 0.03% 7.7 ns after the step, the step's frequency change 4.75%
 against 4.96%, the period at 0.5 V 0.45% longer; the oscillator bench was not run on it.
+
+## loop: one pump current does not hold the bandwidth over the drawn ring's corners
+Failed: model bench on the drawn ring, MNO refitted to 7.6 um: bandwidth 1.57–2.37 MHz at tt,
+0.94–1.63 at slow (17 values under 1.3), 2.34–3.20 at fast (12 over 3.0); phase margin under 50° in
+8 values at fast. Cause: Kvco/f follows the corner (window averages 0.23–0.30 /V at slow,
+0.35–0.44 at tt, 0.51–0.61 at fast): the ring's f-against-I exponent is about 0.6 at slow and 0.8
+at fast, and no fixed Icp·R centres a 3.4:1 spread in the 2.3:1 row. Fix: a pump-current code from
+the logic (the band found for N against the band's typical N), four binary-weighted output legs in
+the corrector.
+
+## logic: the pump-code table as an array parameter
+Failed: Icarus 13 would not build `pumpsel`. Cause: it supports neither unpacked array parameters
+("sorry: unpacked array parameters are not supported yet") nor packed multi-dimensional ones.
+Fix: one flat 432-bit localparam of 27-bit rows {T0, T1, T2}, band 15 first so that band b sits at
+T[27*b +: 27], split into three 9-bit signals by one assign.

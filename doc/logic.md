@@ -13,6 +13,7 @@ clocked by DIV. Every flip-flop has an asynchronous reset.
 | `bandsearch` | `rtl/bandsearch.sv` | binary search, nearest of two, dead-ring rule, excluded codes |
 | `lockdet` | `rtl/lockdet.sv` | PHERR synchroniser, lock and loss of lock, the count check while locked |
 | `divcount` | `rtl/divcount.sv` | DIV edge counter (DIV domain) with its gate, handshake and activity flag |
+| `pumpsel` | `rtl/pumpsel.sv` | pump-current code from N and the band in use, registered |
 | `regs` | `rtl/regs.sv` | the register port |
 | `sync2`, `rstsync` | `rtl/sync2.sv`, `rtl/rstsync.sv` | two-flop synchroniser; reset synchroniser |
 | `ctrl_pkg` | `rtl/ctrl_pkg.sv` | every constant, once (the loop model reads this file) |
@@ -74,6 +75,25 @@ Writing the override register with its enable set skips the search: the code is 
 presets VCTRL for SETTLE cycles, and the loop closes. While the override is on, a loss of lock or
 a time-out only waits for lock again. Clearing the enable runs a full search.
 
+### Pump-current code
+The loop's gain follows the ring's corner: on the drawn ring Kvco/f, averaged over the window, is 0.23–0.30 /V at slow
+and 0.51–0.61 /V at fast (model bench), and with one pump current the bandwidth spread 3.4:1
+over corners and bands. The band the search keeps for N tells how fast the ring runs against its
+typical self, s = N / Nref(band), where Nref is the band's N at VC_SET at the typical corner.
+PUMP follows N and the band in use (override included) one REF cycle later:
+
+| s | code | pump current |
+|---|---|---|
+| below 0.87 | 3 | ×1.55 |
+| 0.87 to 0.93 | 2 | ×1.28 |
+| 0.93 to 1.12 | 1 | ×1.00 |
+| 1.12 and above | 0 | ×0.72 |
+
+In the logic, 8N is compared with the band's three thresholds T0, T1, T2 (`rtl/pumpsel.sv`,
+model bench, typical corner, the drawn ring's extraction); `model/bandsearch.py` holds the same
+table and the bench checks every N and band against it. The code holds through standby, so a
+wake relocks on the current it locked with.
+
 ### Standby and wake
 STANDBY high (after bias settling) stops the ring and pump, isolates C1, holds the divider and
 PFD in reset and releases VC_SET; the bias stays on and the band and N are kept. When STANDBY
@@ -104,7 +124,7 @@ the register at `addr` at once. The registers take writes from the third REF ris
 | 0 | N | [4:0] modulus, 16..24 | read, write | 20 |
 | 1 | OVERRIDE | [4] enable, [3:0] band code | read, write | 0 |
 | 2 | STATUS | [7:4] band, [3] standby, [2] N refused, [1] search failed, [0] locked | read | 0 |
-| 3 | STATE | [3:0] sequencer state (table above) | read | 0 |
+| 3 | STATE | [5:4] pump code, [3:0] sequencer state (table above) | read | 0x10 |
 
 ## Pins
 | pin | direction | width | function |
@@ -117,6 +137,7 @@ the register at `addr` at once. The registers take writes from the third REF ris
 | wr_en, addr, wdata | in | 1, 2, 8 | register write |
 | rdata | out | 8 | register read |
 | band | out | 4 | BAND[3:0], code 0 the fastest |
+| pump | out | 2 | PUMP[1:0], pump-current code: 0 ×0.72, 1 ×1.00, 2 ×1.28, 3 ×1.55; registered, 1 after reset |
 | n | out | 5 | N[4:0] |
 | vco_en, cp_en, vc_set, c1_iso | out | 1 each | VCO_EN, CP_EN, VC_SET, C1_ISO |
 | div_rstn | out | 1 | DIV_RSTN, changes on REF's falling edge |
@@ -161,6 +182,7 @@ sets PHERR at REF's falling edge. Each case counts its checks; a failed check do
 | standby and wake | 100 µs asleep: outputs, band and N held; wake: ring at once, C1 and pump after WAKE, no search, relock | 13 |
 | PHERR at REF's rising edge | PHERR moved 1 ps before, with or 1 ps after REF's edge: lock; bursts shorter than L keep it; a burst of L loses it exactly two flops after first being sampled | 12 |
 | band override | closes on the code without a search; clearing it searches | 7 |
+| pump code, every N and band | the override forces each band at N = 16..24: PUMP against the model's code, STATE read-back, nine hand-worked codes at and one below a threshold | 32 |
 | lock time-out | a pump too weak to lock: each retry closes on a new code, excluded codes, the search fails in the end, a new N clears the exclusions | 6 |
 
 Results (RTL simulation, cocotb 2.1 on Icarus 13, each corner's generated parameter file): 235
