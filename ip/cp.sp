@@ -1,51 +1,22 @@
-* cp -- current-steering charge pump with a dummy branch held at VCTRL by a unity-gain amplifier.
-* Ports: VDD VSS UP UPB DN DNB IPUMP IB EN VCTRL
-*
-* IPUMP: the pump's reference current is SUNK from this node by icorr; MPD is the diode-connected
-* PMOS there. MPU mirrors it 1:1 into the UP source; MPR (1/2) feeds the NMOS diode MND and
-* MNDN (x2) makes the DN sink, so UP and DN both equal the IPUMP current (about 24..50 uA at tt).
-* Both sources run all the time; the steering switches send each either to VCTRL or to the
-* dummy node VDUM, which the amplifier holds at VCTRL, so the source drains never jump and no
-* charge is shared when a switch changes over.
-*   UP high : MSUP on, UP current into VCTRL; UP low : MSUD on, into VDUM
-*   DN high : MSDN on, DN current out of VCTRL; DN low: MSDD on, out of VDUM
-* Each switch gate comes from a local skewed inverter (make-before-break, below).
-* Compliance: at VCTRL = 1.3 V and VDD = 1.71 V the UP source has 0.41 V less the switch drop,
-* so MPU is wide (Vov about 0.15 V at 60 uA) and L = 2 um keeps its output resistance up; the
-* source's Vds then follows VCTRL, and the DN sink's does the opposite, so the UP/DN ratio
-* moves a few per cent over the window (static phase error = reset overlap x mismatch).
-* Unity-gain amplifier (R8, R10): IB (10 uA from the bias block) into the diode MNB. Two
-* five-transistor OTAs, an lvt NMOS pair and an lvt PMOS pair, with their outputs tied at VDUM
-* (complementary input): at VCTRL = 0.5 V the NMOS half starves and the PMOS half carries the
-* loop; at 1.3 V the other way round. Single stage, VDUM's 1 pF MIM is the dominant pole.
-* In idle the amplifier carries the pump's DC UP-DN difference (a few uA at the window's
-* ends); VDUM's offset is that current over the pair's gm, and an offset moves su and sd
-* between the two steering states (charge shared into VCTRL). Tails are 30 uA (weak
-* inversion, gm ~0.4 mS a half); 10 uA tails left +42 mV at 0.5 V. What remains (DC, tt:
-* +28 mV at 0.5 V, -14 mV at 1.3 V with L = 0.5 um pairs) was mostly the starved half's DIBL:
-* its two input devices sit at very different Vds (diode side ~1.2 V, output side = VDUM), so
-* the pairs are L = 1 um: +14 mV at 0.5 V, 0 at 0.9 V, -10 mV at 1.3 V (DC, tt). The pair gates
-* load VCTRL with about 0.2 pF, mostly bootstrapped by the follower action.
-* EN low: IPUMP pulled to VDD (UP source off) and the DN mirror gate to VSS (DN sink off);
-* icorr also stops sinking IPUMP. The amplifier stays biased so VDUM tracks VCTRL through
-* standby and the first pulse after wake sees no step.
-* Junctions: ad = as = W x 0.29 um, pd = ps = 2 x (W + 0.29 um).
+* cp -- current-steering charge pump
 
 .subckt cp VDD VSS UP UPB DN DNB IPUMP IB EN VCTRL
-* ---- enable inverter ----
+* Junctions: ad = as = W x 0.29 um, pd = ps = 2 x (W + 0.29 um).
+
+* ---- invert the enable ----
 XEIP enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ minimum logic
 XEIN enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMEU IPUMP EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ EN low: MPD gate to VDD
 XMED ndg enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ EN low: MND gate to VSS
 
-* ---- current sources ----
+* ---- mirror IPUMP into UP and DN ----
 XMPD IPUMP IPUMP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=128 l=2 ad=37.1 as=37.1 pd=256.6 ps=256.6   $ reference diode, same device as MPU (1:1)
 XMPU su IPUMP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=128 l=2 ad=37.1 as=37.1 pd=256.6 ps=256.6     $ UP source: W/L 64, Vdsat ~0.15 V at 60 uA; L = 2 um for output resistance
 XMPR ndg IPUMP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.6 as=18.6 pd=128.6 ps=128.6      $ half copy into the NMOS diode (saves 20-30 uA)
 XMND ndg ndg VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6          $ NMOS diode, Vov ~0.15 V
 XMNDN sd ndg VSS VSS sky130_fd_pr__nfet_01v8 w=31 l=2 ad=8.99 as=8.99 pd=62.6 ps=62.6          $ DN sink x2 of MND less 3%: MPR and MNDN sit at higher Vds than their diodes; L = 2 um
 
-* ---- switch drivers: make-before-break ----
+* ---- drive the switches ----
 * A steering pair whose gates cross at mid-rail has both switches off for a moment when its
 * common source (su or sd) sits near the crossing: the source then discharges (sd) or charges
 * (su) that node, and the deficit is refilled from VCTRL on the turn-on and from VDUM on the
@@ -69,18 +40,21 @@ XDD1N gd DNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1
 XDD2P gdd DN VDD VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
 XDD2N gdd DN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* ---- steering switches: each pair is a differential pair; equal gate area on both pairs ----
+* ---- steer the currents ----
+* Each pair is a differential pair; both pairs have equal gate area.
 XMSUP VCTRL gu su VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58      $ UP into VCTRL (gu low while UP is high)
 XMSUD vdum gub su VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58       $ UP into dummy
 XMSDN VCTRL gd sd VSS sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ DN out of VCTRL (gd high while DN is high)
 XMSDD vdum gdd sd VSS sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ DN out of dummy
 
-* ---- unity-gain amplifier: VDUM follows VCTRL ----
+* ---- hold VDUM at VCTRL ----
 XMNB IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58             $ IB diode, 10 uA, Vov ~0.2 V
-XMNT tn IB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.6 ps=24.6            $ NMOS-pair tail 30 uA (see the offset note above)
+XMNT tn IB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.6 ps=24.6            $ NMOS-pair tail 30 uA, gm ~0.4 mS a half: 10 uA tails left +42 mV at 0.5 V
 XMNP pb IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58             $ 10 uA into the PMOS bias diode
 XMPB pb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6             $ PMOS bias diode
 XMPT tp pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.6 ps=48.6            $ PMOS-pair tail 30 uA
+* Pairs L = 1 um against DIBL: the starved half's inputs sit at very different Vds, and at
+* 0.5 um VDUM's offset was +28 mV at 0.5 V (DC, tt); an offset shares charge into VCTRL.
 * NMOS half (works from about 0.7 V up): lvt, weak inversion at 5 uA a side
 XMN1 na VCTRL tn VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XMN2 vdum vdum tn VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6

@@ -1,20 +1,8 @@
-* div2 -- TSPC divide-by-2 for the output clock (muslin-clock)
-* Ports: VDD VSS CK RSTN OUT OUTB
-*   CK  : ring oscillator output (f_VCO, 800..1200 MHz in lock).
-*   OUT, OUTB: f_VCO/2, complementary; OUT feeds outbuf, OUTB is for an equal load.
-*   RSTN low holds Q high (OUT high, OUTB low); the first CK rising edge after release
-*   makes Q fall.
-* One TSPC flip-flop with Q fed back to its input.  Q toggles on every rising edge of
-* CK, so its duty is 50% exactly if Q rises and falls equally late after CK rises:
-*   Q falls through one stage: the stage-3 NMOS stack (CK, Y, RSTN) discharges Q;
-*   Q rises through two: Y falls (stage 2), then the stage-3 PMOS charges Q.
-* The two delays are made equal by sizing: a narrow three-high NMOS stack for the
-* fall, a wide PMOS and a fast stage 2 for the rise.  All devices are twice what speed
-* needs, to hold the duty under mismatch at the slow corner (3-sigma within 2%).  Both paths are strong-inversion
-* NMOS-then-PMOS or NMOS alone from the same CK edge, so they track over process,
-* supply and temperature to first order; the output inverters after Q alternate their
-* edges and cancel their own rise/fall mismatch in pairs.
+* div2 -- TSPC divide-by-2
+
 .subckt div2 VDD VSS CK RSTN OUT OUTB
+* Every device is twice what speed needs, to hold the duty under mismatch at the slow corner
+* (3-sigma within 2%).
 * stage 1: X = NOT Q while CK low
 XP1  n1 Q  VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58    ; stack of 2
 XP1c X  CK n1  VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58

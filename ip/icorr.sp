@@ -1,39 +1,9 @@
-* icorr -- folding corrector: pump reference current as a U-shaped function of VCTRL.
-* Ports: VDD VSS VCTRL IB EN PUMP1 PUMP0 IPUMP
-*
-* Technique: two imbalanced differential pairs whose outputs are summed with opposite polarity
-* in the current domain (Lam and Razavi, "A 2.6-GHz/5.2-GHz Frequency Synthesizer in 0.4-um
-* CMOS Technology", section IV.C). Here the pairs are complementary so that each works where it
-* folds (R8): the low fold is an lvt PMOS pair (VCTRL against VLO), whose VCTRL-side current
-* rises as VCTRL falls below VLO; the high fold is an NMOS pair (VCTRL against VHI), whose
-* VCTRL-side current rises as VCTRL rises above VHI. Each pair is imbalanced by its reference
-* gate sitting off the window's centre (a width ratio gives only ~0.1 V of offset; the folds sit
-* ~0.3 V out). Summed with a base current I0 at node S:
-*     I_S = I0 + ISS * (s_lo(VLO - VCTRL) + s_hi(VCTRL - VHI)),  0 <= s <= 1,
-* high at the window's ends and low in the middle, the inverse of the oscillator's Kvco/f bump.
-* MNO mirrors I_S x4 and SINKS it from the pump's IPUMP diode; the pump mirrors it 1:1.
-*
-* Reference current (R4): I_REF = VREF / R_REP. VREF is a tap (0.444 VDD, 0.80 V at 1.8 V) of
-* this block's res_high_po string from VDD; R_REP is eight 10 kOhm res_high_po units, the same
-* unit as the filter's R (two in series), so Icp x R = 4 x (I_S/I_REF) x VREF x R/R_REP follows
-* VDD only (+-5%), not the resistor corner. An lvt NMOS OTA (IB, 10 uA) servos R_REP's top to
-* VREF through the follower MVI.
-*
-* Refit to the oscillator's measured Kvco/f (one parameter each):
-*   vlo   low fold point, V at VDD = 1.8 V (moves the left arm of the U)
-*   vhi   high fold point, V at VDD = 1.8 V (moves the right arm)
-*   kss   fold tail current / base current I0 (sets the high-to-low ratio; the corrector's
-*         range, I0 + ISS over I0, is 1 + kss; the ratio reached inside the window is lower)
-* Present fit (the drawn ring's extraction, oscillator bench at tt: Kvco/f 0.49-0.60 /V at
-* 0.5 V and 0.20-0.25 /V at 1.3 V over the codes, 2.4:1 within a band): vlo = 0.2 V keeps the low
-* fold below the window (no left arm is wanted); vhi = 0.85 V and kss = 2.0 (range 3.0) leave the
-* loop's bandwidth within 1.39:1 over every band end at tt (model on the pump's DC currents),
-* of which 1.22:1 is code 0 against code 15, which no function of VCTRL can take out. The fold points are
-* taps of the same string, so they scale with VDD like VREF.
-* EN low: the follower's gate, the PMOS mirror gate and S are clamped, the string is cut: no
-* current. Junctions: ad = as = W x 0.29 um, pd = ps = 2 x (W + 0.29 um).
+* icorr -- folding corrector
 
 .subckt icorr VDD VSS VCTRL IB EN PUMP1 PUMP0 IPUMP
+* Junctions: ad = as = W x 0.29 um, pd = ps = 2 x (W + 0.29 um).
+* Fitted to the drawn ring's Kvco/f: vlo = 0.2 V keeps the low fold below the window, where no
+* left arm is wanted.
 .param vlo=0.2 vhi=0.85 kss=2.0
 * string: 180 kOhm from VDD (10 uA); taps vhi, vref = 0.80 V, vlo; res_high_po w = 0.35 um
 * gives R = 963 + 995 x l (ohm, l in um), so each segment's l follows its share of the string.
@@ -44,7 +14,7 @@
 .param lr4={(vlo/vnom*rtot-963)/995}
 .param wss={10*kss}
 
-* ---- enable ----
+* ---- invert the enable ----
 XEIP enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ minimum logic
 XEIN enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMEA vg enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26    $ follower off (overrides the OTA's 10 uA)
@@ -52,13 +22,14 @@ XMEB pg EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.
 XMEC s enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26     $ output mirror off
 XMEF sb EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ string footer, ~6 mV at 10 uA
 
-* ---- reference string (gates only on every tap) ----
+* ---- divide the reference string ----
+* Every tap drives gates only.
 XR1 VDD vhit VSS sky130_fd_pr__res_high_po w=0.35 l={lr1}
 XR2 vhit vref VSS sky130_fd_pr__res_high_po w=0.35 l={lr2}
 XR3 vref vlot VSS sky130_fd_pr__res_high_po w=0.35 l={lr3}
 XR4 vlot sb VSS sky130_fd_pr__res_high_po w=0.35 l={lr4}
 
-* ---- V/R reference: I_REF = VREF / R_REP = 10 uA ----
+* ---- servo I_REF = VREF / R_REP ----
 XMNB IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58             $ IB diode, 10 uA
 XMNT tn IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58             $ OTA tail 10 uA
 XMO1 oa vref tn VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ lvt: 0.8 V input leaves the tail ~0.3 V at ss -40 C
@@ -67,7 +38,7 @@ XMO3 oa oa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 XMO4 vg oa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCC vg VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15                                                 $ 0.5 pF: dominant pole of the servo
 XMVI pg vg vr VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ follower; lvt keeps vg below VDD - 0.2 V
-XRR1 vr rr1 VSS sky130_fd_pr__res_high_po w=0.35 l=9.08                                         $ R_REP: 8 units of 10 kOhm, the filter's unit
+XRR1 vr rr1 VSS sky130_fd_pr__res_high_po w=0.35 l=9.08                                         $ R_REP: 8 units of 10 kOhm, the filter's unit, so Icp x R ignores the resistor corner
 XRR2 rr1 rr2 VSS sky130_fd_pr__res_high_po w=0.35 l=9.08
 XRR3 rr2 rr3 VSS sky130_fd_pr__res_high_po w=0.35 l=9.08
 XRR4 rr3 rr4 VSS sky130_fd_pr__res_high_po w=0.35 l=9.08
@@ -76,7 +47,8 @@ XRR6 rr5 rr6 VSS sky130_fd_pr__res_high_po w=0.35 l=9.08
 XRR7 rr6 rr7 VSS sky130_fd_pr__res_high_po w=0.35 l=9.08
 XRR8 rr7 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=9.08
 
-* ---- PMOS mirror of I_REF (unit W = 10 um at L = 2 um per 10 uA, Vov ~0.25 V) ----
+* ---- mirror I_REF into the folds ----
+* Unit: W = 10 um at L = 2 um per 10 uA, Vov ~0.25 V.
 XMPR pg pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6                $ I_REF diode
 XMPI s pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6                 $ base I0 = I_REF
 XMPTA ta pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w={wss} l=2 ad={wss*0.29} as={wss*0.29} pd={2*wss+0.58} ps={2*wss+0.58}   $ low-fold tail kss x I0
@@ -84,16 +56,16 @@ XMPTB nx pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w={wss} l=2 ad={wss*0.29} as={ws
 XMNX nx nx VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNTB tb nx VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58              $ high-fold tail kss x I0
 
-* ---- low fold: lvt PMOS pair, VCTRL side into S ----
+* ---- fold low: lvt PMOS pair ----
 XMA1 s VCTRL ta VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ W/L 2: full steer over ~+-0.3 V
 XMA2 VSS vlot ta VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* ---- high fold: NMOS pair, VCTRL side into the PMOS diode MPH, mirrored into S ----
+* ---- fold high: NMOS pair ----
 XMB1 ph VCTRL tb VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58             $ W/L 0.5: full steer over ~+-0.3 V
 XMB2 VDD vhit tb VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPH ph ph VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XMPH ph ph VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6                 $ diode: mirrors the high fold into S
 XMPH2 s ph VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
-* ---- sum and output: I(IPUMP) ~ 4 x I_S x (0.72 + 0.28 PUMP0 + 0.55 PUMP1) ----
+* ---- sum and scale by the pump code ----
 * The logic sets PUMP from the band it found for N: a slow ring (low Kvco/f) gets more current.
 * All legs share IPUMP as drain and S as gate source, so their currents keep the width ratios.
 XMNS s s VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -1,30 +1,8 @@
-* lockwin -- phase-error window beside the PFD.
-* PHERR is high after a reference cycle in which |REF - DIV| exceeded the threshold, and
-* low after a cycle within it. Threshold: 700 ps nominal (the lockwin bench measured
-* 680..712 ps at tt, 739..762 ps at slow, 616..663 ps at fast, DIV leading and lagging).
-* It scales as 1/IB: at the crossings ss -40 C and ff 125 C 1.71 V, where the bias block
-* gives 6.7 and 16.3 uA, it measured about 1.3 ns and 0.39 ns.
-*
-* How: the first PFD pulse edge of the cycle (UP or DN rising) fires a start flop; the
-* start flop releases a ramp capacitor charged by a current mirrored from IB (a
-* current-starved delay: T = C x Vtrip / I, set mainly by the bias current and a MIM
-* capacitor rather than by gate speed). When the ramp trips, a flop samples XOR(UP, DN): it is still
-* high if the second edge has not yet arrived (|error| > threshold) and low if the second
-* edge came (both high during the PFD's reset, or both low after it). The sampling clock
-* then resets the start flop and the ramp (self-timed, about 0.3 ns). A second flop
-* retimes the result on REF's falling edge, so PHERR changes at most once per reference
-* cycle, about half a reference period after REF rises, and is stable otherwise.
-* PHERR must still be treated as ASYNCHRONOUS to REF and synchronised with two flops in
-* the logic before use: the first flop's sample can go metastable when |error| is at the
-* threshold, and after a phase jump of about half a period its change lands on REF's
-* falling edge.
-* If DIV stops, UP stays high, the start flop is not fired again and PHERR stays high.
-* PHERR's value is undefined until the first PFD pulse after power-up.
-* IB: 10 uA sourced by the bias block into the diode here. Static current: IB + 30 uA.
-* Junctions: ad = as = W x 0.29 um, pd = ps = 2 x (W + 0.29 um).
+* lockwin -- phase-error window
 
 * ---- clocked (C2MOS) inverter: OUT = !IN while ENN high and ENP low ---------------------
 .subckt lockwin_cinv VDD VSS IN OUT ENP ENN
+* Junctions, here and below: ad = as = W x 0.29 um, pd = ps = 2 x (W + 0.29 um).
 XP1 np IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XP2 OUT ENP np VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XN2 OUT ENN nn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -84,7 +62,8 @@ Cw2 QB VSS 0.3f    $ 3 um
 .ends lockwin_start
 
 .subckt lockwin VDD VSS REF UP DN IB PHERR
-* ---- inputs: n1 = !(UP + DN); first = UP + DN (start clock); x = UP xor DN (data) ------
+* ---- decode UP and DN ----------------------------------------------------------------
+* n1 = !(UP + DN); first = UP + DN (start clock); x = UP xor DN (data)
 * NOR pull-down 0.84 um: n1 falls fast on the first edge (it starts the threshold delay);
 * with the XOR gate, about 6 fF on each PFD output
 XO1P no UP VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
@@ -106,10 +85,10 @@ XX4N x DN nxb VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.2
 XX5N nxb UP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XX3N x n1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* ---- start flop, fired by the cycle's first PFD edge, reset by the sampling clock ------
+* ---- start on the first PFD edge -------------------------------------------------------
 XST VDD VSS first rs rsb start startb lockwin_start
 
-* ---- threshold delay: ramp = I x t / C, I = 2 x IB from a PMOS mirror -----------------
+* ---- time the threshold ----------------------------------------------------------------
 * diode for the 10 uA from the bias block; L = 1 um for matching and output resistance
 XB0 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 1:1 NMOS mirror pulls 10 uA from the PMOS diode
@@ -134,10 +113,11 @@ XT3 VDD VSS smp c3 lockwin_inv
 XT4 VDD VSS c3 rs lockwin_inv
 XT5 VDD VSS rs rsb lockwin_inv
 
-* ---- retiming on REF falling: PHERR changes about half a period after REF rises ----------
+* ---- retime on REF falling -------------------------------------------------------------
 XR0 VDD VSS REF refb lockwin_inv
 XF2 VDD VSS s refb ph lockwin_dff
 * output buffer: 30 um of wire to the logic and its synchroniser flop
+* PHERR stays asynchronous to REF: the logic must pass it through two flops.
 XOB1 VDD VSS ph phb lockwin_inv
 XOBP PHERR phb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XOBN PHERR phb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26

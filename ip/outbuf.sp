@@ -1,12 +1,8 @@
-* outbuf -- output clock buffer into 100 fF (muslin-clock)
-* Ports: VDD VSS IN OUT
-*   IN  : div2 OUT (f_VCO/2, 400..600 MHz).   OUT: CLKOUT, non-inverting.
-* Four inverters tapered from 2x to 14x (2, 4, 8, 14), an even count so that each stage's
-* rise/fall mismatch is cancelled by the next stage's opposite edge.  P/N = 2.4 gives
-* nearly equal rise and fall at tt; the last stage gives ~50 ps edges into 100 fF.
-* L = 0.15 throughout; the first stages see the largest relative mismatch, so they are
-* twice what the taper alone would give (duty 3-sigma within 2% at the slow corner).
+* outbuf -- output clock buffer
+
 .subckt outbuf VDD VSS IN OUT
+* P/N = 2.4 for nearly equal edges at tt. The first stages are twice what the taper gives:
+* they see the largest relative mismatch (duty 3-sigma within 2% at the slow corner).
 XP1 o1  IN VDD VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38    ; 2x
 XN1 o1  IN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP2 o2  o1 VDD VDD sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18    ; 4x

@@ -1,19 +1,11 @@
-* pfd -- tristate phase-frequency detector, rising edges, with a reset delay.
-* Each input drives an edge-triggered "D = 1" flop (pfd_half) made of static AOI/NOR
-* latches, so no node floats through the 20 ns reference period at 125 C. When UP and DN
-* are both high, NAND -> four minimum inverters -> NAND(RSTN) resets both flops: both
-* pump halves stay fully on for the reset time (UP/DN pulse 345 ps at tt, 463 ps at slow,
-* 272 ps at fast with the real pump as load; 150 ps needed) so the dead zone is removed. RSTN low holds both flops, UP and DN, low; a flop whose input is
-* already high when RSTN rises stays low until its next rising edge.
-* UP/UPB (and DN/DNB) come from one node: two inverters give UP, a pass gate that stands
-* in for the first inverter's delay plus one inverter give UPB, so the two cross near mid
-* swing together at the pump's current-steering switches.
-* Junctions: ad = as = W x 0.29 um, pd = ps = 2 x (W + 0.29 um).
+* pfd -- tristate phase-frequency detector
 
 * ---- one edge-triggered flop with D = 1 and active-high reset -------------------------
 * master: mb = !(ckb.rstb + m), m = !(mb + RST): m set while CK is low, held while high
 * slave:  QB = !(CK.m + Q),    Q = !(QB + RST): Q set on CK rising when m is set
+* Static latches: no node floats through the 20 ns reference period at 125 C.
 .subckt pfd_half VDD VSS CK RST RSTB Q QB
+* Junctions, here and below: ad = as = W x 0.29 um, pd = ps = 2 x (W + 0.29 um).
 * clock inverter, minimum: loads the reference/divider line with about 2 fF
 XI1P ckb CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XI1N ckb CK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -76,7 +68,7 @@ XHU VDD VSS REF rst rstb qu qub pfd_half
 XHD VDD VSS DIV rst rstb qd qdb pfd_half
 XOU VDD VSS qu UP UPB pfd_outpair
 XOD VDD VSS qd DN DNB pfd_outpair
-* both high -> x low
+* detect both high: x low
 XNAP x qu VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XNBP x qd VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XNAN x qu nx VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
