@@ -30,7 +30,7 @@ status=0
 for p in slow fast; do
   for other in $( [ $p = slow ] && echo "slow_vdd_high slow_cold" || echo "fast_vdd_low fast_hot" ); do
     for f in "$out/$p.json" "$out/$other.json"; do
-      [ -f "$f" ] || { echo "drift: $f is missing" >&2; exit 1; }
+      [ -f "$f" ] || { echo "drift: $f is missing: pair not run" >&2; status=1; continue 2; }
     done
     python3 model/drift.py "$out/$p.json" "$out/$other.json" || status=1
     python3 model/drift.py "$out/$other.json" "$out/$p.json" || status=1

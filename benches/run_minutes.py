@@ -13,18 +13,23 @@ def run_folders(top):
 
 
 def run_minutes(folder, files, inner):
-    """Minutes from the first file written in a run folder to the last. A folder that holds
-    other runs (a fault's patched copy) counts only its set-up, up to its first inner run."""
+    """Minutes from a run folder's first command line to its last file. A folder that holds
+    other runs (a fault's patched copy) counts only its set-up, up to its first inner run.
+
+    A command bench may copy its decks in with their own older times (Tcl's file copy keeps
+    them), so the run starts at its first command line, not at its oldest file.
+    """
     times = [os.path.getmtime(os.path.join(folder, f)) for f in files]
+    start = min(os.path.getmtime(os.path.join(folder, f)) for f in files if f.endswith(".log.cmd"))
     if inner:
-        return max(0.0, min(inner) - min(times)) / 60
-    return (max(times) - min(times)) / 60
+        return max(0.0, min(inner) - start) / 60
+    return (max(times) - start) / 60
 
 
 def inner_starts(folder, runs):
     """Start times of the runs nested below a folder."""
     prefix = folder + os.sep
-    return [min(os.path.getmtime(os.path.join(f, n)) for n in fs)
+    return [min(os.path.getmtime(os.path.join(f, n)) for n in fs if n.endswith(".log.cmd"))
             for f, fs in runs if f.startswith(prefix)]
 
 

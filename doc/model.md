@@ -23,7 +23,12 @@ outside them, and VCTRL is clamped to 0..VDD. Kvco = f · d(ln f)/dV of the segm
 Open loop, locked at V on band `code`, with N* = f(code, V)/f_ref and T = 1/f_ref:
 
     G(s) = (Icp/2π) · Z(s) · 2π·Kvco / (s·N*) · exp(−sT/2)
-    Z(s) = (R + 1/(sC1)) ∥ 1/(sC2),   Icp = (i_up + i_dn)/2 at V
+    Z(s) = (R + 1/(sC1)) ∥ 1/(sC2),   Icp = g_k · (i_up + i_dn)/2 at V
+
+g_k is the gain of pump code k (`pump.code_gain`). The logic sets k from N and the band it found
+(`bandsearch.pump_code`, the table of `rtl/pumpsel.sv`); the bandwidth and margin of a band are
+taken at the code the logic sets for a lock in that band at VC_SET, with N = f(code, VC_SET)/f_ref
+(`loop.pump_code`).
 
 The bandwidth is the highest frequency where |G| = 1, found by a scan of a log grid from 1 kHz to
 f_ref/2 and bisection on log f; the phase margin is 180° + ∠G there, with ∠G = ∠Z − 90° − 180°·f/f_ref.
@@ -61,6 +66,7 @@ ascending or does not cover 0.5..1.3 V.
 | `pump.i_up_a`, `pump.i_dn_a` | UP current into, DN current out of VCTRL (both positive), with the corrector |
 | `pump.leak_a` | net current into VCTRL, pump on, UP and DN low |
 | `pump.off_leak_a` | net current into VCTRL with CP_EN low |
+| `pump.code_gain` | four gains, UP + DN at each pump code against code 1 (the curves above), averaged over the window |
 | `pfd.reset_s` | UP and DN both high this long each cycle |
 | `filter.r_ohm`, `filter.c1_f`, `filter.c2_f` | R in series with C1, C2 across |
 | `filter.c1_iso_leak_a` | current into C1 while C1_ISO isolates it |
@@ -77,15 +83,16 @@ Pump currents between points are linear in VCTRL and held at the end values outs
 |---|---|
 | `params.load(path)`, `params.check(dict)` | the checked parameters, nested |
 | `params.save(params, path)` | writes the file, one list a line |
-| `loop.open_loop(params, code, v, f_hz)` | G(j2πf), complex (an array for an array of f) |
-| `loop.bandwidth_pm(params, code, v)` | (bandwidth in Hz, phase margin in degrees) |
+| `loop.open_loop(params, code, v, f_hz, pump=None)` | G(j2πf), complex (an array for an array of f); `pump=None` takes the band's code |
+| `loop.bandwidth_pm(params, code, v, pump=None)` | (bandwidth in Hz, phase margin in degrees) |
+| `loop.pump_code(params, code)`, `bandsearch.pump_code(n, band)` | the pump code for a lock in the band at VC_SET; the logic's code for N and band |
 | `loop.f_vco`, `loop.kvco`, `loop.lock_vctrl(params, code, n)` | Hz, Hz/V, the VCTRL where the band runs at N·f_ref |
-| `loop.step_response(params, code, v0, n, step_s, cycles, settle=0)` | numpy array of DIV − REF (s) per compared REF edge; REF moves later by step_s from the first; start in lock at v0 (use `lock_vctrl`), after `settle` periods |
-| `loop.Plant(params, seed=1).ref_cycle(band, n, vco_en, cp_en, div_rstn, vc_set, c1_iso)` | (DIV rising edges in [0, T) of the period, PHERR at REF's falling edge); attributes `t_s`, `vctrl_v`, `f_vco_hz`, `phase_error_s` |
+| `loop.step_response(params, code, v0, n, step_s, cycles, settle=0, pump=None)` | numpy array of DIV − REF (s) per compared REF edge; REF moves later by step_s from the first; start in lock at v0 (use `lock_vctrl`), after `settle` periods |
+| `loop.Plant(params, seed=1).ref_cycle(band, n, vco_en, cp_en, div_rstn, vc_set, c1_iso, pump=1)` | (DIV rising edges in [0, T) of the period, PHERR at REF's falling edge); attributes `t_s`, `vctrl_v`, `f_vco_hz`, `phase_error_s` |
 | `loop.coldlock_us(params, n, consts=None)` | µs from reset to a phase error within 100 ps that stays there; `inf` when the search fails or no lock comes in 20,000 periods |
 | `loop.relock_us(params, n, consts=None)` | µs from waking after 100 µs of standby to the same; `inf` likewise |
 | `bandsearch.read_constants(path)` | the logic's constants from `rtl/ctrl_pkg.sv`; a missing one is an error |
-| `bandsearch.Controller(n, consts, override=None)` | `.outputs()` for the coming period, `.clock(div_edges, pherr)` after it; `write_n(n)`, `write_override(enable, code)` (taken at the next clock), `standby` (the pin); status `locked`, `search_failed`, `band`, `error`, `state`; `log` of (code, count) judged |
+| `bandsearch.Controller(n, consts, override=None)` | `.outputs()` for the coming period, `.clock(div_edges, pherr)` after it; `write_n(n)`, `write_override(enable, code)` (taken at the next clock), `standby` (the pin); status `locked`, `search_failed`, `band`, `pump`, `error`, `state`; `log` of (code, count) judged |
 | `drift.drift(cal, run, consts, margin_v=0.05)` | one row an N: code, VCTRL locked at `cal`, VCTRL at `run`, inside 0.5..1.3 V less the margin |
 
 An N outside 16..24 raises `ValueError` (the controller's `write_n` refuses it, keeps the old N
@@ -100,6 +107,7 @@ A call covers one reference period from a REF rising edge (t = 0). The inputs ho
 | `vco_en` | low stops the ring; after it rises the ring runs `ring.start_s` later |
 | `vc_set` | high holds VCTRL and C1 at `vc_set_v` |
 | `cp_en` | low turns the pump to `off_leak_a` (UP and DN still set) |
+| `pump` | the pump code: UP and DN currents times `pump.code_gain[pump]` |
 | `c1_iso` | high isolates C1 (`c1_iso_leak_a` on it); VCTRL keeps C2 alone |
 | `div_rstn` | low holds divider and PFD in reset; a rise releases both at t = T/2 |
 
@@ -160,4 +168,6 @@ divider's count, PHERR on both sides of the threshold, standby droop, the search
 orders and on a tie, a dead ring and a slow live one, targets above and below every band, the
 fail tolerance on both sides, an excluded code, the band override, the constants' parser, the
 cold lock and lock flag of a known case period by period, relock, the drift run both ways, an N
-outside 16..24, and missing, garbled and wrong files.
+outside 16..24, and missing, garbled and wrong files; the pump code: seven hand-worked codes of
+the logic's table, garbled N and band refused, the open loop and the pump's currents scaled by
+unequal code gains (leakage not), and the band's code at VC_SET.

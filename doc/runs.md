@@ -296,7 +296,45 @@ Step 6 does not lock because the pump takes its current from the corrector, whic
 as a stand-in with no current: the pump and corrector now swap together. The steps from the
 lock window on were stopped unfinished to free the machine for CI; `make swaps` now runs the settling run step by step; it was not run on this version.
 
-## The drawn ring (in progress, not yet in the loop)
+## The drawn ring in the loop (design runs)
+The ring core is drawn (`layout/ring.tcl`), and every bench of both configurations simulates its
+extraction. `layout/ring_ext.tcl` extracts the built GDS as the sign-off's match does (flat, C
+only, no threshold) with parallel devices merged, and both configurations sign off on that netlist
+(`extracted`): 98 devices for 490, the same nets and the same 1196.5 fF of wiring capacitance.
+The model bench's first staircase deck, cut to 150 ns at tt, ran in 26.7 s on it against 97.4 s
+on the unmerged netlist, with identical frequencies (1425.5, 1615.2, 1650.9 MHz over three
+windows). `signoff run signoff/ring.toml` on commit d0d7cf8: SIGNOFF PASS (DRC, LVS, extraction,
+the ring bench at three corners, the layout fault caught by LVS); ring bench, extracted:
+fout_min 241.65 / 192.32 MHz, fout_max 868.69 / 666.43 MHz, least overlap 178.9 / 63.7% (tt /
+slow; 0.9 minutes at tt).
+
+### The pump-current code (commit d0d7cf8)
+With one pump current the bandwidth spread 3.4:1 on the drawn ring (below). The logic now sets a
+2-bit pump code from N and the band it found (`doc/logic.md`), and the corrector's output has four
+binary-weighted legs; the filter's own C2 is 0.35 pF, since the ring's V->I gate sits on VCTRL
+beside it. Model bench, one run a corner side by side (extracted ring, every other block a
+schematic; `build/lead/m2_*`):
+
+| corner | code at every band | code gains 0..3 | C2 seen (pF) | bandwidth, 32 values (1.3–3.0 MHz) | phase margin (≥ 50°) | relock (µs) | cold lock (µs) | jitter (ps) | minutes |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 0.756, 1, 1.287, 1.527 | 0.834 | 1.695–2.586 | 58.7–63.2 | 0.36–1.22 | 14.04–14.76 | — | 5.9 |
+| slow | 3 | 0.755, 1, 1.284, 1.523 | 0.874 | 1.496–2.615 | 56.9–64.5 | 0.40–1.42 | 14.62–**15.04** | 4.96–5.44 | 9.4 |
+| fast | 0 | 0.757, 1, 1.288, 1.527 | 0.799 | 1.959–2.708 | 58.5–61.3 | 0.54–1.00 | 12.60–14.08 | — | 6.6 |
+
+Over every band end and corner the bandwidth spans 1.50–2.71 MHz (1.81:1), within the design
+review's 2.0:1. Loop bench (two-run form, `build/lead/l_*`), every row met:
+
+| corner | lock tail (ps) | frequency error | model against the loop | count errors, sign | power (mW) | core-minutes |
+|---|---|---|---|---|---|---|
+| tt | 2.54 | 0.0007% | 5.5% | 0, right | 11.06 | 16.3 |
+| slow | 4.45 | 0.0012% | 5.1% | 0, right | 9.21 | 15.5 |
+| fast | 0.09 | 0.0001% | 5.0% | 0, right | 12.00 | 17.8 |
+
+At slow, with code 3: static phase error −121.4…+100.3 ps over 0.5..1.3 V (3-sigma of ten
+samples, ±150), reference spur −64.8 dBc worst (≤ −35). Logic bench on the parameter files of
+`make params`: 295 checks, 0 failures; reset test 0 unknown bits.
+
+### First runs on the drawn ring, before the pump code
 `make layout` builds `build/layout/ring.gds` (77.9 x 71.6 um, 5577 um²) from `layout/ring.tcl`;
 `signoff run signoff/ring.toml --only drc,lvs,pex,faults` passed DRC (Magic's full rules and the
 kit's KLayout deck), LVS against `ip/ring.sp`, extraction (1197 fF of wiring), and caught the layout
