@@ -113,8 +113,8 @@ row says *open*, the item stands in ``signoff/pending``.
    * - R14
      - Loop gain centred low on the measured Kvco/f: about 1.25–2.36 MHz over corners, the slow corner's low end under 1.3 MHz.
      - blocking
-     - The model measures bandwidth at both ends of every band at every corner; Icp·R centred (corrector's output mirror 13 → 13.8 µm). The spread is 2.05:1 (1.37–2.81 MHz), above the review's 2.0:1 trigger for a pump current that follows the oscillator's corner; that tracking is not built (``signoff/pending``).
-     - Model rows bandwidth and phase_margin at tt, slow, fast: bandwidth 1.89–2.21 / 1.37–1.61 / 2.40–2.81 MHz (tt / slow / fast, CI run); phase margin 61.2–62.7 / 63.5–64.6 / 59.2–60.9°.
+     - The model measures bandwidth at both ends of every band at every corner. On the drawn ring one pump current spread the bandwidth 3.4:1 (0.94–3.20 MHz), so the pump current follows the oscillator's corner: the logic sets a 2-bit pump code from N and the band it found (s = N/Nref of the band at the typical corner; ``rtl/pumpsel.sv``), and the corrector's output has four binary-weighted legs (×0.72, 1, 1.28, 1.55). The filter's C2 is 0.35 pF beside the V→I's gate on VCTRL.
+     - Model rows bandwidth and phase_margin at tt, slow, fast on the drawn ring (design runs, commit d0d7cf8): bandwidth 1.70–2.59 / 1.50–2.62 / 1.96–2.71 MHz (1.81:1 over all), phase margin 58.7–63.2 / 56.9–64.5 / 58.5–61.3°; codes 1 / 3 / 0 at every band. Logic bench case "pump code, every N and band": 32 checks, 0 failures.
    * - R15
      - Fast: the first DIV edge after DIV_RSTN rose came 13.3 ns in one run and 16.8 ns in the next.
      - blocking
@@ -148,13 +148,13 @@ row says *open*, the item stands in ``signoff/pending``.
    * - R21
      - An extracted ring runs at 0.45–0.8 of its schematic; the slow corner's top would fall under 1200 MHz.
      - blocking
-     - Re-size on the extracted netlist, then refit the corrector and Icp·R.
-     - Not built: the ring's layout is later work (``signoff/pending``, ring_layout).
+     - The ring drawn (``layout/ring.tcl``) and re-sized on its extraction: starve units and masters 1.5 times, current 1.8 times, inverters of three units; the V→I's fold at 40 and 26 units. Every bench simulates the extraction. Then the pump code and Icp·R refitted (R14).
+     - ``signoff run signoff/ring.toml``: SIGNOFF PASS (DRC, LVS, the ring bench at every corner, the layout fault). Extracted ring bench: fout_min 241.7 / 192.3 MHz, fout_max 868.7 / 666.4 MHz, least overlap 178.9 / 63.7% (tt / slow); the extracted ring runs at 0.56 of its schematic at the top. Runs in ``doc/runs.md``.
    * - R22
      - The bank's 1.25 µm unit plate can't be drawn by the kit's MIM generator (2–30 µm).
      - blocking
-     - Re-size the bank on a drawable unit.
-     - Not built: the ring's layout is later work (``signoff/pending``, ring_layout).
+     - The bank on plates of 2 × 2.6 µm (11.8 fF at tt), 1, 2, 4 and 8 plates a bit, one plate size for every bit.
+     - Drawn and LVS-matched (``signoff run signoff/ring.toml``); the layout fault swaps the plate counts of bits 0 and 1 and LVS catches it.
    * - R23
      - The first CI spent about 380 core-minutes.
      - blocking
@@ -163,8 +163,8 @@ row says *open*, the item stands in ``signoff/pending``.
    * - R24
      - At slow, codes 0 and 1 share 4.0% of frequency: N = 17, 21, 23 fail the drift after search.
      - major
-     - The search's last step keeps the code whose count at VC_SET is nearest W (lock voltage nearest the window's centre); the bands' common span is the ring re-size's (later work).
-     - Model drift run (``make drift``): temperature both ways at fast: none out; the supply falling after the search leaves N = 17 and 23 at slow and N = 23 at fast outside the window less 50 mV (listed, drift_after_search); heating from −40 to 125 °C after the search at slow leaves N = 16 and 20 under the window: 5 of 72 cases out.
+     - The search's last step keeps the code whose count at VC_SET is nearest W (lock voltage nearest the window's centre); the drawn ring's bands share at least 63.7% of a step at slow (ring bench).
+     - Model drift run (``make drift``, drawn ring, commit d0d7cf8): supply and temperature both ways at fast and the supply both ways at slow: 1 of 54 cases out (slow, N = 23, supply falling from 1.89 to 1.71 V after the search: 1.355 V); slow cold did not run (its staircase moved 0.23% within a step at code 3, 0.5 V, against 0.2%). Listed, drift_after_search.
    * - R25
      - At slow, N = 24, the count handshake takes up to 9.2 REF cycles: the W + 8 time-out fires on a live ring.
      - blocking
