@@ -13,7 +13,7 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # Run the loop bench at tt as CI does (two-run form), then draw its lock transient.
-lock: setup
+lock: setup layout
 	signoff sim $(CONFIG) loop --corner tt --out build/lock
 	$(PYTHON) benches/plot_lock.py build/lock/spec/loop/tt doc/plots/lock_tt.png
 
