@@ -90,7 +90,8 @@ foreach v 0.5 0.9 1.3
   let td = 9.925e-9 + z + 0.7e-12
   alter @vd[pulse] = [ 0 $vd $&td 150p 150p 8n 20n ]
   alter rh = 1e12
-  tran 10p 80n 0 250p
+  * 120 ns: the ripple is read over the last three periods, after C2 and C1 share through R
+  tran 10p 120n 0 250p
   wrdata spur_c_{$v}.txt VCTRL
   echo "spur: VCTRL $v V, runs d and e, pump off, ring at V -+ 20 mV"
   * 25 ns: from its operating point the ring settles with a time constant of up to 6 ns (0.5 V,

@@ -48,7 +48,7 @@ def make_run(tmp_path, v, qa=-2e-15, qb=6e-15, ripple=100e-6, f_lo=860.0e6, f_hi
     write(tmp_path / f"spur_a_{v}.txt", ["time", "i(VH)"], [t, i])
     t, i = pump_current(qb)
     write(tmp_path / f"spur_b_{v}.txt", ["time", "i(VH)"], [t, i])
-    t = np.linspace(0.0, 81e-9, 8101)
+    t = np.linspace(0.0, 121e-9, 12101)
     vc = v + ripple * np.sin(2 * math.pi * 50e6 * t + 0.4) + 2e3 * 1e-6 * t
     write(tmp_path / f"spur_c_{v}.txt", ["time", "VCTRL"], [t, vc])
     t, r = ring(f_lo)

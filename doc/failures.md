@@ -481,3 +481,16 @@ Failed: Icarus 13 would not build `pumpsel`. Cause: it supports neither unpacked
 ("sorry: unpacked array parameters are not supported yet") nor packed multi-dimensional ones.
 Fix: one flat 432-bit localparam of 27-bit rows {T0, T1, T2}, band 15 first so that band b sits at
 T[27*b +: 27], split into three 9-bit signals by one assign.
+
+## spur bench: the ripple read while C2 and C1 still shared
+Failed: CI run of commit 66186fd, fast, 0.5 V: "not settled: ripple 2.56 uV over the window, 2.45,
+2.59, 2.64 uV period by period" (5% allowed). Cause: with the filter's own C2 at 0.35 pF and pump
+code 0 the ripple is a few uV, and the three periods from 20 ns still held the start of the charge
+sharing between C2 and C1 after VCTRL is released at 0. Fix: the free run lasts 120 ns and the
+ripple is read from 60 ns: 0.63% period to period at fast (spur -59.2 dBc).
+
+## faults: the filter fault no longer applied
+Failed: the same CI run, "1 out of 1 hunk FAILED" on `ip/lf.sp`, so the fault run had no design to
+judge. Cause: the block's comments moved (its header went to the block guide) and the patch's
+context with them. Fix: the patch rebuilt on the present file; a test now dry-runs every planted
+fault against the tree.
