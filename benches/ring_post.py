@@ -21,13 +21,10 @@ def point(path, supply):
 
 
 def main():
-    run = os.environ.get("SIGNOFF_DIR")
-    if not run:
-        fail("SIGNOFF_DIR is not set")
     try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        fail("SIGNOFF_VDD is missing or not a number")
+        run, vdd = measure.run_env()
+    except measure.MeasureError as err:
+        fail(str(err))
 
     f, drifts = {}, []
     try:

@@ -198,6 +198,33 @@ proc siderail {kind x0 y0 x1 y1} {
     r metal1 $x0 $y0 $x1 $y1
 }
 
+# Rise in metal4 from a metal2 end at x y to a track
+proc riser {net x y key} {
+    global ytrk
+    via2 $net $x $y
+    via3 $x $y 0.25
+    r metal4 [expr {$x - 0.3}] [expr {$y - 0.25}] [expr {$x + 0.3}] [expr {$ytrk($key) + 0.25}]
+    via3 $x $ytrk($key)
+    span $key $x
+}
+
+# Draw a tap ring: the strip along the row, the outer rail, both sides, the rail under the
+# matrices from xm, and a side rail at each matrix tap of this side
+proc guard {kind side yRing yEdge xm yRail} {
+    global xL xR mtaps
+    set lo [expr {min($yRing, $yEdge)}]
+    set hi [expr {max($yRing, $yEdge)}]
+    tapstrip $kind $xL [expr {$yRing - 0.085}] $xR [expr {$yRing + 0.085}]
+    rail $kind $xL [expr {$yEdge - 0.2}] $xR [expr {$yEdge + 0.2}]
+    siderail $kind [expr {$xL - 0.2}] $lo [expr {$xL + 0.2}] $hi
+    siderail $kind [expr {$xR - 0.2}] $lo [expr {$xR + 0.2}] $hi
+    rail $kind [expr {$xm + 0.5}] [expr {$yRail - 0.2}] $xR [expr {$yRail + 0.2}]
+    foreach t $mtaps {
+        lassign $t s xt
+        if {$s eq $side} { siderail $kind [expr {$xt - 0.2}] $lo [expr {$xt + 0.2}] $hi }
+    }
+}
+
 # Label a port on metal
 proc pin {name layer x y} {
     box [fmt $x]um [fmt $y]um [fmt $x]um [fmt $y]um
@@ -553,22 +580,14 @@ if {[catch {uplevel #0 {
         # Drains: up from the bar's right end
         set xn [expr {$xb + 0.7}]
         m2rect NBN [expr {$xb - 0.14}] [expr {$ybar - 0.14}] [expr {$xn + 0.14}] [expr {$ybar + 0.14}]
-        via2 NBN $xn $ybar
-        via3 $xn $ybar 0.25
-        r metal4 [expr {$xn - 0.3}] [expr {$ybar - 0.25}] [expr {$xn + 0.3}] [expr {$ytrk(l:NBN) + 0.25}]
-        via3 $xn $ytrk(l:NBN)
-        span l:NBN $xn
+        riser NBN $xn $ybar l:NBN
         # Gate: from the left bar's top up to SUM's track
         foreach g $mgl {
             lassign $g net xg yg side
             if {$side ne "pb" || $xg < $x0 - 1.5 || $xg > $x1} continue
             set xs [expr {$xg - 0.7}]
             m2rect SUM [expr {$xs - 0.14}] [expr {$yg - 0.14}] [expr {$xg + 0.14}] [expr {$yg + 0.14}]
-            via2 SUM $xs $yg
-            via3 $xs $yg 0.25
-            r metal4 [expr {$xs - 0.3}] [expr {$yg - 0.25}] [expr {$xs + 0.3}] [expr {$ytrk(u:SUM) + 0.25}]
-            via3 $xs $ytrk(u:SUM)
-            span u:SUM $xs
+            riser SUM $xs $yg u:SUM
         }
         # Well and its tap ring; the rail's VDD joins the PMOS row's rail in metal4, left of the banks
         set ix0 [expr {$x0 - 2.2}]
@@ -627,27 +646,11 @@ if {[catch {uplevel #0 {
     # NWell and its ring: rails on top, both sides and under the PMOS row
     set yRingP [expr {$yP - 1.15}]
     r nwell [expr {$xL - 0.4}] [expr {$yRingP - 0.45}] [expr {$xR + 0.4}] [expr {$yTopP + 0.4}]
-    tapstrip n $xL [expr {$yRingP - 0.085}] $xR [expr {$yRingP + 0.085}]
-    rail n $xL [expr {$yTopP - 0.2}] $xR [expr {$yTopP + 0.2}]
-    siderail n [expr {$xL - 0.2}] $yRingP [expr {$xL + 0.2}] $yTopP
-    siderail n [expr {$xR - 0.2}] $yRingP [expr {$xR + 0.2}] $yTopP
-    rail n [expr {$xPR + 0.5}] [expr {$yRailP - 0.2}] $xR [expr {$yRailP + 0.2}]
-    foreach t $mtaps {
-        lassign $t side xt
-        if {$side eq "p"} { siderail n [expr {$xt - 0.2}] $yRingP [expr {$xt + 0.2}] $yTopP }
-    }
+    guard n p $yRingP $yTopP $xPR $yRailP
 
     # Substrate ring: rails at the bottom, both sides and under the NMOS row
     set yRingN [expr {$yN + 1.15}]
-    tapstrip p $xL [expr {$yRingN - 0.085}] $xR [expr {$yRingN + 0.085}]
-    rail p $xL [expr {$yBotN - 0.2}] $xR [expr {$yBotN + 0.2}]
-    siderail p [expr {$xL - 0.2}] $yBotN [expr {$xL + 0.2}] $yRingN
-    siderail p [expr {$xR - 0.2}] $yBotN [expr {$xR + 0.2}] $yRingN
-    rail p [expr {$xNR + 0.5}] [expr {$yRailN - 0.2}] $xR [expr {$yRailN + 0.2}]
-    foreach t $mtaps {
-        lassign $t side xt
-        if {$side eq "n"} { siderail p [expr {$xt - 0.2}] $yBotN [expr {$xt + 0.2}] $yRingN }
-    }
+    guard p n $yRingN $yBotN $xNR $yRailN
 
     # ---- ports on metal ----
     pin VDD metal1 [expr {($xL + $xR) / 2.0}] [expr {$yTopP + 0.15}]

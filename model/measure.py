@@ -297,3 +297,14 @@ def ring_run(path, supply, group=2, periods=4, skip=2, t_skip=3e-9, tol=5e-4):
                            f"{100 * drift:+.4f}% from one period earlier")
     return w, f, drift, e0, e1
 
+
+def run_env():
+    """The run folder and the supply of a bench run under the sign-off."""
+    run = os.environ.get("SIGNOFF_DIR")
+    if not run:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    try:
+        return run, float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise MeasureError("SIGNOFF_VDD is missing or not a number") from None
+

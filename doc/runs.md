@@ -1,54 +1,76 @@
 # Run records
 
 Every figure in the README, the datasheet and the design review names one of these runs and says
-whether it is a **schematic** simulation (the kit's models, `libs.tech/combined`, junction areas
-and estimated wire loads; nothing is laid out or extracted yet) or a **model** figure (the Python
-loop and noise model on parameters that the model bench measured from the schematic at that
-corner). Machine: 8 cores, ngspice 45, one thread a run.
+whether it is a transistor simulation with the ring core **extracted** from its drawn layout
+(every other block a schematic), a **schematic** simulation (the kit's models, `libs.tech/combined`,
+junction areas and estimated wire loads), or a **model** figure (the Python loop and noise model
+on parameters that the model bench measured at that corner). Runs before the ring was drawn say
+schematic ring. Machine: 8 cores, ngspice 45, one thread a run.
 
 ## The CI sign-off run
-`bash .ci/run` on a clean clone of commit fe14e83 (HOME empty), which runs `make test` (145
-tests passed) and `signoff run signoff/pll.toml`: every bench at tt, slow and fast, ten fixed-seed
-mismatch samples where a row has samples. The loop rows are the two-run form (a settling run with
-the ring and dividers fitted at the corner and every other block on transistors, from lock with a
-1 ns reference step; then ten reference cycles of the whole transistor PLL started in lock).
-Values from its `spec/values.csv`, min..max over every value printed at the corner. S schematic,
-M model. Nothing else ran on the machine during it.
+`bash .ci/run` on a clean clone of commit 403d910 (HOME empty), which runs `make test` (174
+tests passed), `make layout` (the ring drawn and extracted), `signoff run signoff/pll.toml` and
+`signoff run signoff/ring.toml`: every bench at tt, slow and fast, ten fixed-seed mismatch samples
+where a row has samples, the ring core extracted from its layout in every bench that holds it.
+The loop rows are the two-run form (a settling run with the ring and dividers fitted at the corner
+and every other block on transistors, from lock with a 1 ns reference step; then ten reference
+cycles of the whole transistor PLL, the ring extracted, started in lock). Values from its
+`spec/values.csv`, min..max over every value printed at the corner. E: transistors with the ring
+extracted, every other block a schematic; S: no ring in the bench; M: model on blocks measured
+with the ring extracted. Nothing else ran on the machine during it.
 
 | row (limit) | tt | slow | fast |
 |---|---|---|---|
-| lock, tail_pp_ps (≤ 20), S | 1.98 | 4.88 | 0.53 |
-| lock_freq, fout_err_pct (±0.1), S | 0.0005 | 0.0014 | 0.0000 |
-| power_mw (≤ 14 at tt), S | 5.51 | — | — |
-| model_agreement, model_err_pct (≤ 20), S and M | 5.93 | 5.80 | 6.64 |
-| bandwidth, bw_mhz, 32 values (1.3–3.0), M | 1.885–2.214 | 1.372–1.608 | 2.399–2.814 |
-| phase_margin, pm_deg (≥ 50), M | 61.17–62.74 | 63.48–64.60 | 59.17–60.93 |
-| jitter, jitter_ps, N = 16, 20, 24 (≤ 12 at slow), M | — | 8.84–9.64 | — |
-| relock, relock_us (≤ 2), M | 0.58–1.24 | 0.44–1.62 | 0.34–1.02 |
-| cold_lock (stretch ≤ 15), M | 13.34–14.72 | 14.76–15.32 | 12.68–14.16 |
-| range_low / range_high, MHz (≤ 400 / ≥ 600), S | 251.5 / 823.3 | 182.2 / 641.1 | 354.8 / 1069 |
-| band_overlap, % (≥ 25), S | 111.3–488.9 | 33.87–310 | 210.6–709.8 |
-| presc_headroom, % (≥ 10), S | 145.0 | 157.9 | 131.4 |
+| lock, tail_pp_ps (≤ 20), E | 2.543 | 4.452 | 0.090 |
+| lock_freq, fout_err_pct (±0.1), E | 0.0007 | 0.0012 | 0.0001 |
+| power_mw (≤ 14 at tt), E | 11.06 | — | — |
+| model_agreement, model_err_pct (≤ 20), E and M | 5.53 | 5.11 | 5.03 |
+| pump code at every band, M | 1 | 3 | 0 |
+| bandwidth, bw_mhz, 32 values (1.3–3.0), M | 1.695–2.586 | 1.496–2.615 | 1.959–2.708 |
+| phase_margin, pm_deg (≥ 50), M | 58.67–63.21 | 56.87–64.55 | 58.47–61.27 |
+| jitter, jitter_ps, N = 16, 20, 24 (≤ 12 at slow), M | — | 4.96–5.44 | — |
+| relock, relock_us (≤ 2), M | 0.36–1.22 | 0.40–1.42 | 0.54–1.00 |
+| cold_lock (stretch ≤ 15), M | 14.04–14.76 | 14.62–15.04 | 12.60–14.08 |
+| range_low / range_high, MHz (≤ 400 / ≥ 600), E | 241.9 / 868.8 | 192.5 / 666.6 | 297.9 / 1127.9 |
+| band_overlap, % (≥ 25), E | 179.1–918.5 | 63.85–542.8 | 334.0–1448 |
+| presc_headroom, % (≥ 10), E | 136.1 | 149.4 | 122.0 |
 | duty, %, every frequency and sample (48–52), S | 49.78–50.40 | 50.00–50.95 | 49.88–50.29 |
-| spe, ps, every voltage and sample (±150), S | −75.95–17.66 | −104.5–62.97 | −60.89–8.61 |
-| ref_spur, dBc (≤ −35), S | −79.39 to −64.30 | −80.48 to −68.05 | −77.29 to −60.23 |
-| logic_bench / logic_checks / logic_reset | 0 / 235 / 0 | | |
-| lock_window, divider_modulus (project rows, 0), S | 0, 0 | 0, 0 | 0, 0 |
-| divider_start, VCO periods (project row, ≤ 1), S | 0.827 | 0.835 | 0.818 |
-| supply_drift, % (project row, ≤ 6), S | 3.364 | 6.018 (missed, listed) | 0.605 |
+| spe, ps, every voltage and sample, at the corner's pump code (±150), S | −76.65–26.99 | −104.6–61.54 | −60.21–24.25 |
+| ref_spur, dBc (≤ −35), E | −81.84 to −61.97 | −73.67 to −64.78 | −95.79 to −59.19 |
+| logic_bench / logic_checks / logic_reset | 0 / 295 / 0 | | |
+| lock_window, divider_modulus (project rows, 0), S and E | 0, 0 | 0, 0 | 0, 0 |
+| divider_start, VCO periods (project row, ≤ 1), E | 0.861 | 0.833 | 0.824 |
+| supply_drift, % (project row, ≤ 6), E | 4.752 | 8.052 (missed, listed) | 1.192 |
+| ring configuration: ring_range_low / ring_range_high, MHz, E | 241.65 / 868.69 | 192.32 / 666.43 | 297.46 / 1128.3 |
+| ring configuration: ring_overlap, %, E | 178.9 | 63.72 | 333.75 |
 
 The 3-sigma rows (duty at 600, 500, 400 MHz; static phase error at 0.5, 0.9, 1.3 V) were met at
-every corner in this run (worst: duty 51.29% at 600 MHz, static phase error −122.0 ps at 0.5 V,
+every corner in this run (worst: duty 51.29% at 600 MHz, static phase error −121.4 ps at 0.5 V,
 both slow). Run 2 of the loop at every corner: count_err 0 in all ten periods,
-correction_sign_ok 1. The run ended SIGNOFF OPEN: the five items open are the four flow rows and
-supply_drift, all in `signoff/pending`; both faults were caught (2 of 2).
+correction_sign_ok 1. `signoff/pll.toml` ended SIGNOFF OPEN: the five items open are the four
+flow rows and supply_drift, all in `signoff/pending`; both faults were caught (2 of 2).
+`signoff/ring.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the ring bench at every corner, the
+layout fault caught by LVS).
 
-Bench minutes of this run (`benches/run_minutes.py`, wall clock of each run folder, one thread a
-run, 8 cores): model 44.3 (6 runs: three for the rows, three for the circuit fault; longest 10.4),
-loop 38.8 (13.6), presc 31.7 (11.3), pump 20.0 (30 samples), vco 15.8, spur 6.4, lockwin 5.6,
-divstart 5.5, outbuf 1.5, logic 0.5 (with its fault's copy): **170.0 core-minutes**, within the
-200 budget. The sign-off took 1579 s and the whole CI run 1596 s (26.6 minutes). The prescaler
-bench took 11 minutes a corner here against 3–4 alone: it runs while every core is busy.
+Bench minutes of this run (`benches/run_minutes.py`, from each run folder's first command line
+to its last file, one thread a run, 8 cores): model 56.5 (6 runs: three for the rows, three for the
+circuit fault; longest 12.7), loop 49.7 (17.4), pump 25.8 (30 samples), presc 12.9, vco 8.4, spur
+6.9, divstart 5.3, lockwin 4.5, ring 3.9 (the ring configuration), outbuf 2.3, logic 0.7:
+**176.9 core-minutes**, within the 200 budget. `signoff/pll.toml` took 1905 s, of which the
+circuit fault's three model runs took about 690 s after the rows' runs; the whole CI run took
+2049 s (34.2 minutes), over the 30 minutes aimed at. The ring's own extraction for simulation
+(parallel devices merged) is what brought the drawn ring's benches into the budget: the model
+bench took 22.5–33.5 minutes a corner on the unmerged netlist and 5.9–9.4 on the merged one.
+
+The CI run before it (commit 66186fd, 1300 s) ended SIGNOFF FAIL on two items that were the
+benches' own: the spur bench's ripple at fast had not settled, and the filter fault's patch no
+longer applied (`doc/failures.md`, both fixed in 403d910). Its other figures equal the ones above.
+
+The CI run of commit fe14e83, on the schematic ring (170.0 core-minutes, 26.6 minutes, SIGNOFF
+OPEN with the same five items), read: lock 1.98 / 4.88 / 0.53 ps, power 5.51 mW, bandwidth
+1.372–2.814 MHz, phase margin 59.17–64.60°, jitter 8.84–9.64 ps, range 182.2–354.8 / 641.1–1069
+MHz, least overlap 33.87%, supply drift 6.018% at slow. Its prescaler minutes (31.7) were counted
+from the decks' copy times; the count starts at each run's first command line since.
 
 The CI run before it (commit 357c373, 1862 s) missed the lock row at fast (22.9 ps): the settling
 run's phase error carried a beat of about 20 ps every seven or eight cycles between its 50 ps
@@ -98,6 +120,26 @@ its drift fit read the filter's charge redistribution as ripple (`doc/failures.m
 
 
 ## Whole transistor loop (`make loop-whole`, outside CI)
+### On the drawn ring (commit d0d7cf8)
+The same target with the ring core extracted and the pump code set by the logic's rule, the three
+corners side by side with two to four other runs on the machine; N = 20, 2.14 µs.
+
+| corner | band, pump code, lock VCTRL | tail_pp_ps (≤ 20) | fout_err_pct (±0.1) | settle_us | model_err_pct | power_mw | minutes |
+|---|---|---|---|---|---|---|---|
+| tt | 6, 1, 0.972 V | 0.06 | 0.0000 | 0.38 | **33.6** | 11.00 | 37.7 (loop run 30.0) |
+| slow | 3, 3, 0.927 V | 0.64 | — | 0.34 | **20.4** | 9.11 | 35.7 (27.9) |
+| fast | 10, 0, 0.893 V | 2.67 | −0.0005 | 0.48 | **39.0** | 11.85 | 42.8 (33.8) |
+
+The whole loop locks from the 1 ns step at every corner, and each corner takes over the
+specification's 30 minutes, so CI runs the two-run form. The model differs from it by 20–39% of
+the step: the transistor loop settles without the model's overshoot (tt: −1284, −628, −253 ps at
+compared edges 0, 4 and 8 after the step, the model −1000, −271, +35 ps), where the two-run
+form's settling run, with the ring fitted, agrees within 5.5%. A 30 mV step of VCTRL on the
+extracted ring with its bias (tt, code 6) moves it from 1002.2 to 1012.8 MHz within 20 ns and
+then by 0.006% over 3 µs, so the ring's response has no slow part; the cause is not found
+(listed, model_whole_loop).
+
+### On the schematic ring
 `signoff sim signoff/pll.toml loop_whole --corner C` at the three corners side by side, on the
 code of commit 866abfd less its last two commits' documents and offsets (the lock-window offsets
 changed after it; nothing it measures): every block on transistors (ip/pll.sp), N = 20, started in
@@ -187,6 +229,22 @@ pll_ctrl`): 841 generic cells, 153 flip-flops, each with an asynchronous reset o
 fault `tests/faults/logic_activity_divider.patch`, applied to a copy: 13 failures.
 
 ## Drift after band search (`make drift`, design review R6, R24)
+### On the drawn ring (commit d0d7cf8)
+The same run with the ring extracted and the pump code set by the logic. Model.
+
+| calibrate → run | N out of the window |
+|---|---|
+| slow 1.71 V → slow 1.89 V | none |
+| slow 1.89 V → slow 1.71 V | **N = 23 (1.355 V)** |
+| fast 1.89 V → fast 1.71 V, and back | none |
+| fast −40 °C → fast 125 °C, and back | none |
+| slow 125 °C ↔ slow −40 °C | not run: the model bench at slow, −40 °C stopped on its ring staircase (code 3 at 0.5 V moved 0.23% within a step, against 0.2%) |
+
+1 of the 54 cases run is out (listed, drift_after_search); the drawn ring's bands share at least
+63.7% of a step at slow, against 33.9% on the schematic ring. The script now goes on past a
+condition whose run failed and exits 1.
+
+### On the schematic ring
 `bash benches/drift.sh`: the model bench's parameters at slow and fast and with the supply or
 temperature at its other end, then `model/drift.py`: search and lock with one, hold the code,
 solve the lock voltage with the other, every N, both ways. Model. A lock voltage inside 0.55–1.25 V
