@@ -115,7 +115,7 @@ row says *open*, the item stands in ``signoff/pending``.
      - Loop gain centred low on the measured Kvco/f: about 1.25–2.36 MHz over corners, the slow corner's low end under 1.3 MHz.
      - blocking
      - The model measures bandwidth at both ends of every band at every corner. On the drawn ring one pump current spread the bandwidth 3.4:1 (0.94–3.20 MHz), so the pump current follows the oscillator's corner: the logic sets a 2-bit pump code from N and the band it found (s = N/Nref of the band at the typical corner; ``rtl/pumpsel.sv``), and the corrector's output has four binary-weighted legs (×0.72, 1, 1.28, 1.55). The filter's C2 is 0.35 pF beside the V→I's gate on VCTRL.
-     - Model rows bandwidth and phase_margin at tt, slow, fast on the drawn ring (CI run of commit 403d910; the design runs of d0d7cf8 read the same): bandwidth 1.70–2.59 / 1.50–2.62 / 1.96–2.71 MHz (1.81:1 over all), phase margin 58.7–63.2 / 56.9–64.5 / 58.5–61.3°; codes 1 / 3 / 0 at every band. Logic bench case "pump code, every N and band": 32 checks, 0 failures.
+     - Model rows bandwidth and phase_margin at tt, slow, fast on the drawn ring (CI run of commit bc8143a; the design runs of d0d7cf8 read the same): bandwidth 1.70–2.59 / 1.50–2.62 / 1.96–2.71 MHz (1.81:1 over all), phase margin 58.7–63.2 / 56.9–64.5 / 58.5–61.3°; codes 1 / 3 / 0 at every band. Logic bench case "pump code, every N and band": 32 checks, 0 failures.
    * - R15
      - Fast: the first DIV edge after DIV_RSTN rose came 13.3 ns in one run and 16.8 ns in the next.
      - blocking
@@ -125,7 +125,7 @@ row says *open*, the item stands in ``signoff/pending``.
      - A 20% model comparison on a 0.3 ns start is dominated by the static error.
      - major
      - The loop starts in lock with a 1 ns reference step; the model runs from the same start; each trajectory's final value removed.
-     - loop.model_err_pct at tt, slow, fast: 5.53 / 5.11 / 5.03% (CI run of commit 403d910, drawn ring, against the settling run); the lock rows from the 1 ns step: 2.54 / 4.45 / 0.09 ps (≤ 20). Whole loop on the drawn ring (``make loop-whole``): 0.06 / 0.64 / 2.67 ps, the model 33.6 / 20.4 / 39.0% away (listed, model_whole_loop). Earlier, on the schematic ring (fe14e83): 5.93 / 5.80 / 6.64%, 1.98 / 4.88 / 0.53 ps. The run before it read 22.9 ps at fast, a beat of the settling run's 50 ps time step with the stand-in divider; the step is 25 ps since. Whole loop (``make loop-whole``): 1.93 / 3.89 / 0.16 ps.
+     - loop.model_err_pct at tt, slow, fast: 5.53 / 5.11 / 5.03% (CI run of commit bc8143a, drawn ring, against the settling run); the lock rows from the 1 ns step: 2.54 / 4.45 / 0.09 ps (≤ 20). Whole loop on the drawn ring (``make loop-whole``): 0.06 / 0.64 / 2.67 ps, the model 33.6 / 20.4 / 39.0% away (listed, model_whole_loop). Earlier, on the schematic ring (fe14e83): 5.93 / 5.80 / 6.64%, 1.98 / 4.88 / 0.53 ps. The run before it read 22.9 ps at fast, a beat of the settling run's 50 ps time step with the stand-in divider; the step is 25 ps since. Whole loop (``make loop-whole``): 1.93 / 3.89 / 0.16 ps.
    * - R17
      - DIV runs above 50 MHz during a search (up to about 137 MHz).
      - major
@@ -160,7 +160,7 @@ row says *open*, the item stands in ``signoff/pending``.
      - The first CI spent about 380 core-minutes.
      - blocking
      - Each block bench cut to what its measurement needs (one run a point from its operating point, a Tcl driver for the prescaler's three decks, step control with a checked settling); the noise budget runs only where jitter is judged. With the ring drawn, the benches simulate the project's own extraction of it with parallel devices merged (98 devices for 490, the same nets and capacitance).
-     - CI sign-off run of commit 403d910, drawn ring: 176.9 core-minutes (each run from its first command line, 8 cores, nothing else running), within the 200 budget; 34.2 minutes, over the 30 aimed at (the circuit fault's three model runs follow the rows' runs). On the schematic ring (fe14e83): 170.0 and 26.6. Each bench's minutes in ``doc/runs.md``.
+     - CI sign-off run of commit bc8143a, drawn ring: 161.8 core-minutes (each run from its first command line, 8 cores, nothing else running), within the 200 budget; 30.6 minutes (the circuit fault's three model runs follow the rows' runs; 34.2 minutes and 176.9 in the run of 403d910). On the schematic ring (fe14e83): 170.0 and 26.6. Each bench's minutes in ``doc/runs.md``.
    * - R24
      - At slow, codes 0 and 1 share 4.0% of frequency: N = 17, 21, 23 fail the drift after search.
      - major

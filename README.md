@@ -32,7 +32,7 @@ f_VCO = N·50 MHz = 800–1200 MHz, N = 16..24 = 4·M + S; CLKOUT = f_VCO/2.
 
 ## Results
 Every row of the specification at every corner it names, from the CI sign-off run of commit
-403d910 (`bash .ci/run` on a clean clone, HOME empty: `signoff run signoff/pll.toml`; `doc/runs.md`).
+bc8143a (`bash .ci/run` on a clean clone, HOME empty: `signoff run signoff/pll.toml`; `doc/runs.md`).
 **E** marks a transistor simulation with the ring core extracted from its drawn layout (C only)
 and every other block a schematic (kit models, junction areas, estimated wire loads); **S** one
 without the ring; **M** a model figure (the Python loop and noise model on blocks measured at that
@@ -74,7 +74,7 @@ settles without the model's overshoot, cause not found).
 `make layout` builds the ring core from `layout/ring.tcl` (Magic Tcl, the kit's generators):
 77.9 × 71.6 µm, 5577 µm², `doc/plots/ring_layout.png`. The ring bench (the core biased and loaded
 as in the oscillator bench, every band code at the window's ends), extracted in the CI run of
-403d910 against the same core's schematic (`signoff sim signoff/ring.toml ring --schematic`):
+bc8143a against the same core's schematic (`signoff sim signoff/ring.toml ring --schematic`):
 
 | corner | lowest CLKOUT (≤ 400 MHz), extracted / schematic | highest CLKOUT (≥ 600 MHz) | least band overlap (≥ 25%) |
 |---|---|---|---|
@@ -92,8 +92,9 @@ takes out the corner: with both, the loop's bandwidth stays within 1.50–2.71 M
 end at every corner (model; 0.94–3.20 MHz with one pump current). The ring's bias is low-passed
 where it carries no tuning signal, which keeps the jitter estimate at slow near 5 ps
 (`doc/plots/phase_noise_slow.png`). Lock transient at tt: `doc/plots/lock_tt.png` (settling run
-against the model); tuning curves at the three corners from the CI run's oscillator bench:
-`doc/plots/tuning.png`.
+against the model), tuning curves at the three corners from the oscillator bench and the phase
+noise by source at slow, each drawn from the CI run of 403d910: `doc/plots/tuning.png`,
+`doc/plots/phase_noise_slow.png`.
 
 ## Set-up and use
 Two commands do all set-up on a fresh machine of this project's kind (the EDA tools, Icarus, the
@@ -123,9 +124,9 @@ mismatch where matching matters) and holds each figure to the specification's li
 the drawn ring (DRC, LVS, its extraction's range and band overlap) against `signoff/ring.limits.toml`. Its last line is its
 verdict, and **only SIGNOFF PASS is signed off**. SIGNOFF OPEN means that everything that
 failed is listed in `signoff/pending`, the one list of unmet figures and of the parts not built
-yet; CI prints it. The last CI run (a clean clone of commit 403d910, 8 cores) ended SIGNOFF OPEN
+yet; CI prints it. The last CI run (a clean clone of commit bc8143a, 8 cores) ended SIGNOFF OPEN
 for `signoff/pll.toml` (the four flow rows and the supply drift at slow, listed) and SIGNOFF PASS
-for `signoff/ring.toml`, in 34.2 minutes and 176.9 core-minutes (`doc/runs.md`).
+for `signoff/ring.toml`, in 30.6 minutes and 161.8 core-minutes (`doc/runs.md`).
 
 ## Layout of the repository
 | folder | what |

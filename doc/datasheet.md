@@ -68,7 +68,7 @@ sets the error bit. Writes count from the third REF edge after `rst_n` rises.
 
 ## Results (over the corners)
 Every row of the specification at every corner it names, from the CI sign-off run of commit
-403d910 (`bash .ci/run` on a clean clone, HOME empty: `signoff run signoff/pll.toml`; `doc/runs.md`).
+bc8143a (`bash .ci/run` on a clean clone, HOME empty: `signoff run signoff/pll.toml`; `doc/runs.md`).
 **E** marks a transistor simulation with the ring core extracted from its drawn layout (C only)
 and every other block a schematic (kit models, junction areas, estimated wire loads); **S** one
 without the ring; **M** a model figure (the Python loop and noise model on blocks measured at that
@@ -105,6 +105,12 @@ range and band overlap met at every corner, the layout fault caught. The whole t
 run outside CI (`make loop-whole`, drawn ring), locks from the same 1 ns step at every corner:
 0.06 / 0.64 / 2.67 ps, with the model 33.6 / 20.4 / 39.0% away (listed: the transistor loop
 settles without the model's overshoot, cause not found).
+
+Plots: tuning curves at the three corners (`doc/plots/tuning.png`), the lock transient at tt
+against the model (`doc/plots/lock_tt.png`) and the phase noise by source at slow
+(`doc/plots/phase_noise_slow.png`), each drawn from the CI run of 403d910 (extracted ring); the
+ring core's layout (`doc/plots/ring_layout.png`, from the built GDS); the corrector's flattening
+of Icp·Kvco/f on the first loop's schematic ring (`doc/plots/correction.png`).
 
 ## Integration notes
 - Supplies: one 1.8 V ±5% supply; the analog IP draws 11.06 mW at tt while locked (extracted ring).

@@ -186,13 +186,13 @@ sets PHERR at REF's falling edge. Each case counts its checks; a failed check do
 | lock time-out | a pump too weak to lock: each retry closes on a new code, excluded codes, the search fails in the end, a new N clears the exclusions | 6 |
 
 Results (RTL simulation, cocotb 2.1 on Icarus 13, each corner's generated parameter file, the
-drawn ring's; CI run of commit 403d910): 295 checks, 0 failures, in about 20 s. The reset test, in
+drawn ring's; CI run of commit bc8143a): 295 checks, 0 failures, in about 20 s. The reset test, in
 plain Icarus with DIV stopped and with DIV running at 137 MHz, drives the logic unreset for three
 cycles (its outputs are then unknown, which shows that the test sees an unknown bit), asserts
 reset, and counts unknown output bits at every register address in reset and after release: 0.
 
 The planted fault `tests/faults/logic_activity_divider.patch` moves the activity flag to bit 3;
-the bench reports 13 failures of its 295 checks with it (the CI run's fault run of 403d910).
+the bench reports 13 failures of its 295 checks with it (the CI run's fault run of bc8143a).
 
 Yosys (`read_slang`, `synth -top pll_ctrl`): 971 generic cells, 155 of them flip-flops, every one
-with an asynchronous reset or set (100 $_DFFE_PN0P_, 8 $_DFFE_PN1P_, 44 $_DFF_PN0_, 2 $_DFF_PN1_, 1 $_DFF_NN0_; the RTL of commit 403d910).
+with an asynchronous reset or set (100 $_DFFE_PN0P_, 8 $_DFFE_PN1P_, 44 $_DFF_PN0_, 2 $_DFF_PN1_, 1 $_DFF_NN0_; the RTL of commit bc8143a).

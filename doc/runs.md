@@ -8,7 +8,7 @@ on parameters that the model bench measured at that corner). Runs before the rin
 schematic ring. Machine: 8 cores, ngspice 45, one thread a run.
 
 ## The CI sign-off run
-`bash .ci/run` on a clean clone of commit 403d910 (HOME empty), which runs `make test` (174
+`bash .ci/run` on a clean clone of commit bc8143a (HOME empty), which runs `make test` (174
 tests passed), `make layout` (the ring drawn and extracted), `signoff run signoff/pll.toml` and
 `signoff run signoff/ring.toml`: every bench at tt, slow and fast, ten fixed-seed mismatch samples
 where a row has samples, the ring core extracted from its layout in every bench that holds it.
@@ -53,16 +53,21 @@ flow rows and supply_drift, all in `signoff/pending`; both faults were caught (2
 layout fault caught by LVS).
 
 Bench minutes of this run (`benches/run_minutes.py`, from each run folder's first command line
-to its last file, one thread a run, 8 cores): model 56.5 (6 runs: three for the rows, three for the
-circuit fault; longest 12.7), loop 49.7 (17.4), pump 25.8 (30 samples), presc 12.9, vco 8.4, spur
-6.9, divstart 5.3, lockwin 4.5, ring 3.9 (the ring configuration), outbuf 2.3, logic 0.7:
-**176.9 core-minutes**, within the 200 budget. `signoff/pll.toml` took 1905 s, of which the
-circuit fault's three model runs took about 690 s after the rows' runs; the whole CI run took
-2049 s (34.2 minutes), over the 30 minutes aimed at. The ring's own extraction for simulation
-(parallel devices merged) is what brought the drawn ring's benches into the budget: the model
-bench took 22.5–33.5 minutes a corner on the unmerged netlist and 5.9–9.4 on the merged one.
+to its last file, one thread a run, 8 cores): model 49.4 (6 runs: three for the rows, three for the
+circuit fault; longest 11.5), loop 45.2 (15.9), pump 26.0 (30 samples), presc 11.3, spur 6.9, vco
+6.8, divstart 5.3, lockwin 5.1, ring 3.3 (the ring configuration), outbuf 2.0, logic 0.7:
+**161.8 core-minutes**, within the 200 budget. `signoff/pll.toml` took 1705 s, of which the
+circuit fault's three model runs took about 590 s after the rows' runs; the whole CI run took
+1836 s (30.6 minutes). The ring's own extraction for simulation (parallel devices merged) is what
+brought the drawn ring's benches into the budget: the model bench took 22.5–33.5 minutes a corner
+on the unmerged netlist and 5.9–9.4 on the merged one.
 
-The CI run before it (commit 66186fd, 1300 s) ended SIGNOFF FAIL on two items that were the
+The CI run of commit 403d910 before it (the same design; bc8143a adds documents and recasts two
+layout passes as procedures and the posts' environment reading, with the same extraction) was also
+green: the same figures but for jitter in the fourth digit (4.9623–5.4432 ps) and one spur value
+(−69.40 against −69.38 dBc at tt), 176.9 core-minutes and 2049 s (34.2 minutes).
+
+The CI run before that (commit 66186fd, 1300 s) ended SIGNOFF FAIL on two items that were the
 benches' own: the spur bench's ripple at fast had not settled, and the filter fault's patch no
 longer applied (`doc/failures.md`, both fixed in 403d910). Its other figures equal the ones above.
 
