@@ -101,7 +101,7 @@ Two commands do all set-up on a fresh machine of this project's kind (the EDA to
 SKY130 kit under `$PDK_ROOT` and `signoff` come with it; each command installs the Python packages
 it needs, cocotb among them):
 
-    make lock     # the main job: draws the ring, runs the loop bench at tt (two-run form), draws doc/plots/lock_tt.png (about 17 min)
+    make lock     # the main job: draws the ring, runs the loop bench at tt (two-run form), draws doc/plots/lock_tt.png (15.4 min)
     make test     # the known-answer tests of the measurement code and the model
 
 `make signoff` runs the whole sign-off as CI does (`.ci/run`). The longer runs are make targets

@@ -124,5 +124,5 @@ of Icp·Kvco/f on the first loop's schematic ring (`doc/plots/correction.png`).
 Everything here stands in `signoff/pending`: the logic's flow (slack, routing, antennas), standby
 and wake simulated on transistors with the logic acting, the second circuit fault, the supply
 drift at fixed code at slow (8.05% on the drawn ring), the drift after search in 1 of 54 cases,
-the model against the whole transistor loop (20.4–39.0%), and the crossings, which were not run
-on the drawn ring.
+the model against the whole transistor loop (20.4–39.0%), and at the crossings the supply drift
+(7.4–15.0%) and the lock window's fixed-offset check (its threshold follows its bias).

@@ -85,6 +85,12 @@ settles to 0.16 ps. The settling run's largest step has been 25 ps since; its se
 fault's wrapper folder, whose span held its inner run and its wait for a core (see the cuts below).
 
 ## The main job on a clean clone
+`make lock` on a fresh clone of commit be45115 with an empty HOME, alongside `make corners` (three
+runs): it installed the Python packages, drew and extracted the ring, ran the loop bench at tt
+through `signoff sim` (every loop row met) and drew `doc/plots/lock_tt.png`: exit 0 in 922 s
+(15.4 minutes).
+
+Earlier, on the schematic ring:
 `make lock` on a fresh clone of commit 357c373 with an empty HOME, as a new user would run it
 (alongside the CI run's last 17 minutes): it installed the Python packages, ran the loop bench at
 tt through `signoff sim` (every loop row met) and drew `doc/plots/lock_tt.png`: exit 0 in 749 s
@@ -228,10 +234,11 @@ prescaler bench's count was mended (`doc/failures.md`).
 
 ## Logic bench
 `python3 tests/logic/run.py` (cocotb 2.1 on Icarus 13, the logic closed around the model's plant
-with each corner's generated parameter file): 235 checks, 0 failures, about 25 s; the Icarus reset
-test with DIV stopped and running: 0 unknown output bits. Yosys (`read_slang`, `synth -top
-pll_ctrl`): 841 generic cells, 153 flip-flops, each with an asynchronous reset or set. The planted
-fault `tests/faults/logic_activity_divider.patch`, applied to a copy: 13 failures.
+with each corner's generated parameter file, the drawn ring's): 295 checks, 0 failures, about
+20 s; the Icarus reset test with DIV stopped and running: 0 unknown output bits. Yosys
+(`read_slang`, `synth -top pll_ctrl`): 971 generic cells, 155 flip-flops, each with an
+asynchronous reset or set. The planted fault `tests/faults/logic_activity_divider.patch`: 13
+failures (CI run of bc8143a). Before the pump code: 235 checks, 841 cells, 153 flip-flops.
 
 ## Drift after band search (`make drift`, design review R6, R24)
 ### On the drawn ring (commit d0d7cf8)
@@ -273,6 +280,31 @@ cases are out. Listed in `signoff/pending`
 (drift_after_search); the bands' common span is the ring re-size's, with its layout.
 
 ## Crossings (`make corners`, outside CI)
+### On the drawn ring (commit bc8143a)
+The same script with the ring core extracted. The pump bench takes its pump code from the supply
+(code 3 at 1.71 V, so at sscold and at ffhot, where the logic would set a lower code for the fast
+ring; code 1 at 1.80 V): read its figures as the largest current's at ffhot. No mismatch.
+
+| bench: figure (row) | sscold | ffhot | sf | fs |
+|---|---|---|---|---|
+| vco: fout_min / fout_max, MHz (≤ 400 / ≥ 600), extracted | 176.8 / 681.7 | 348.1 / 938.9 | 150.5 / 794.7 | 343.8 / 917.8 |
+| vco: least overlap, % (≥ 25), extracted | 127.7 | 83.2 | 315.6 | 79.0 |
+| vco: Kvco/f, /V, extracted | 0.188–0.536 | 0.089–0.405 | 0.233–1.163 | 0.123–0.344 |
+| vco: supply drift, % (project row, ≤ 6), extracted | **14.16** | **7.37** | **14.96** | **11.80** |
+| outbuf: duty, 600 / 500 / 400 MHz, % (48–52) | 49.30 / 49.40 / 49.51 | 50.66 / 50.54 / 50.43 | 49.79 / 49.81 / 49.85 | 49.98 / 49.98 / 49.98 |
+| pump: static phase error, 0.5..1.3 V, ps (±150) | −41.3..+21.2 | −82.2..+46.3 | −45.3..+24.1 | −62.5..+14.5 |
+| pump: Icp·R, V | 0.66–1.53 | 0.84–1.40 | 0.51–1.10 | 0.51–0.96 |
+| lockwin: threshold, ps; wrong PHERR (project row, 0) | 1291–1347; **41** | 383–391; **18** | 834–840; **2** | 536–540; **4** |
+| divstart: first-edge spread, VCO periods (project row, ≤ 1), extracted | 0.83 | 0.82 | 0.82 | 0.83 |
+
+Range and band overlap hold at every crossing on the drawn ring. What misses (listed, crossings):
+the supply drift at fixed code, 7.4–15.0% against the project's 6% (8.05% at the slow corner
+itself); the lock window's threshold follows its bias current (0.38 to 1.35 ns), so the bench's
+fixed offsets, set for the three sign-off corners, read wrong PHERR; at sf Kvco/f reaches 1.16 /V
+at its steepest segment, and the model's bandwidth, with the pump code the logic would set there,
+was not run at the crossings.
+
+### On the schematic ring
 `bash benches/crossings.sh` on this version: each block's shortest bench through `signoff sim`
 with the crossings added to a copy of the configuration, no mismatch. Schematic.
 sscold: ss, 1.71 V, −40 °C, res and cap high; ffhot: ff, 1.71 V, 125 °C, res and cap low; sf:
