@@ -62,6 +62,10 @@ circuit fault's three model runs took about 590 s after the rows' runs; the whol
 brought the drawn ring's benches into the budget: the model bench took 22.5–33.5 minutes a corner
 on the unmerged netlist and 5.9–9.4 on the merged one.
 
+A clean clone of commit 9764a75 (documents and the pending list's own rows after bc8143a) ran
+green as well: SIGNOFF OPEN with the same five items, both faults caught, the ring SIGNOFF PASS,
+164.8 core-minutes, 1941 s (32.4 minutes).
+
 The CI run of commit 403d910 before it (the same design; bc8143a adds documents and recasts two
 layout passes as procedures and the posts' environment reading, with the same extraction) was also
 green: the same figures but for jitter in the fourth digit (4.9623–5.4432 ps) and one spur value
