@@ -11,6 +11,8 @@ import numpy as np
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "model"))
 import measure as m  # noqa: E402
+sys.path.insert(0, HERE)
+from blocks import pump_lines  # noqa: E402
 
 K_B = 1.380649e-23
 STEPS_PER_CYCLE = 200          # trap steps a VCO cycle in the kick transient
@@ -475,11 +477,6 @@ def ring_kvco(params, code, v):
     lf = np.log(params["ring"]["f_hz"][code])
     k = int(np.clip(np.searchsorted(rv, v, side="right") - 1, 0, len(rv) - 2))
     return ring_f(params, code, v) * (lf[k + 1] - lf[k]) / (rv[k + 1] - rv[k])
-
-
-def pump_lines(vdd, pump):
-    """The logic's PUMP1, PUMP0 at a pump code, as sources."""
-    return [f"Vpump1 pump1 0 {(pump >> 1 & 1) * vdd}", f"Vpump0 pump0 0 {(pump & 1) * vdd}"]
 
 
 def measure_pump(workdir, header_path, netlist_path, vdd, v, pump):

@@ -431,10 +431,6 @@ def settle_time(pairs, t_from, limit=SETTLED_S):
 
 def coldlock_us(params, n, consts=None, max_cycles=20000, hold=200):
     """From reset, through the band search, to a phase error within 100 ps (µs)."""
-    try:
-        from . import bandsearch
-    except ImportError:
-        import bandsearch
     t = _tables(params)
     n = check_n(n)
     pl = Plant(t)
@@ -461,10 +457,6 @@ def _run_to_lock(pl, ctl, t_from, max_cycles, hold):
 
 def relock_us(params, n, consts=None, standby_s=100e-6, max_cycles=20000, hold=200):
     """After standby_s of standby, wake as the logic does; time to 100 ps (µs)."""
-    try:
-        from . import bandsearch
-    except ImportError:
-        import bandsearch
     t = _tables(params)
     n = check_n(n)
     pl = Plant(t)

@@ -63,6 +63,10 @@ sets the error bit. Writes count from the third REF edge after `rst_n` rises.
 | pump code | set by the logic from N and the band found: 3 when the ring is slow against its typical self (s = N/Nref < 0.87), 2 to 0.93, 1 to 1.12, 0 above; codes 1 / 3 / 0 at tt / slow / fast |
 | filter | R = 20 kΩ (res_high_po), C1 = 24 pF, C2 = 0.35 pF (cap_mim_m3_1, about 12,100 µm²); the ring's V→I gate adds 0.4–0.5 pF on VCTRL, so the loop sees 0.80–0.87 pF |
 | bandwidth, phase margin | 1.50–2.71 MHz and 56.9–64.5° at both ends of every band over tt, slow and fast (model, extracted ring) |
+
+Figures of this table: the model bench's measurements at tt (oscillator extracted, pump and
+filter schematic) in the CI run of bc8143a; the codes and bandwidths over the three corners from
+the same run.
 | PFD reset pulse | 284–482 ps over the corners |
 | divider | TSPC 4/5 prescaler with its release retimed onto the VCO, pulse-swallow counters, exactly N for N = 16..24; first DIV edge 10.1–11.6 ns after release at N = 20 |
 

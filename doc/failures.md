@@ -494,3 +494,11 @@ Failed: the same CI run, "1 out of 1 hunk FAILED" on `ip/lf.sp`, so the fault ru
 judge. Cause: the block's comments moved (its header went to the block guide) and the patch's
 context with them. Fix: the patch rebuilt on the present file; a test now dry-runs every planted
 fault against the tree.
+
+## drift run: the model bench at slow made cold did not settle its ring staircase
+Failed: `make drift` on the drawn ring, slow at -40 C: "ring: code 3 at 0.5 V: the period moved
+0.23% within the step" (0.2% allowed). Cause, as far as read: at ss, -40 C and 0.5 V the V->I runs
+at its least current, so its fold's nodes settle slowest after a band change; the step's 6 ns of
+settling is sized for the three sign-off corners. Fix: none yet; that drift case is listed
+(drift_after_search) and the bench's settling time was not lengthened for it.
+
