@@ -74,7 +74,7 @@ settles without the model's overshoot, cause not found).
 `make layout` builds the ring core from `layout/ring.tcl` (Magic Tcl, the kit's generators):
 77.9 × 71.6 µm, 5577 µm², `doc/plots/ring_layout.png`. The ring bench (the core biased and loaded
 as in the oscillator bench, every band code at the window's ends), extracted in the CI run of
-bc8143a against the same core's schematic (`signoff sim signoff/ring.toml ring --schematic`):
+bc8143a against the same core's schematic (`signoff sim signoff/ring.toml ring --schematic`, design runs in `doc/runs.md`):
 
 | corner | lowest CLKOUT (≤ 400 MHz), extracted / schematic | highest CLKOUT (≥ 600 MHz) | least band overlap (≥ 25%) |
 |---|---|---|---|
@@ -89,7 +89,7 @@ slow corner's top keeps 11% above the 600 MHz row.
 The technique: the pump's current comes from the folding corrector, which flattens Icp·Kvco/f over
 the control window (`doc/plots/correction.png`, first loop's ring), and from the pump code, which
 takes out the corner: with both, the loop's bandwidth stays within 1.50–2.71 MHz over every band
-end at every corner (model; 0.94–3.20 MHz with one pump current). The ring's bias is low-passed
+end at every corner (model, CI run of bc8143a; 0.94–3.20 MHz with one pump current in the design run of dfed21b, `doc/runs.md`). The ring's bias is low-passed
 where it carries no tuning signal, which keeps the jitter estimate at slow near 5 ps
 (`doc/plots/phase_noise_slow.png`). Lock transient at tt: `doc/plots/lock_tt.png` (settling run
 against the model), tuning curves at the three corners from the oscillator bench and the phase

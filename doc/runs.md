@@ -407,6 +407,12 @@ the ring bench at three corners, the layout fault caught by LVS); ring bench, ex
 fout_min 241.65 / 192.32 MHz, fout_max 868.69 / 666.43 MHz, least overlap 178.9 / 63.7% (tt /
 slow; 0.9 minutes at tt).
 
+The ring bench on the same core's schematic (`signoff sim signoff/ring.toml ring --corner C
+--schematic`, commit be45115, one run a corner side by side): fout_min 293.6 / 235.0 / 364.7 MHz,
+fout_max 1560.9 / 1187.4 / 2055.9 MHz, least overlap 182.7 / 96.7 / 320.2% (tt / slow / fast),
+against the extraction's 241.7 / 192.3 / 297.5, 868.7 / 666.4 / 1128.3 and 178.9 / 63.7 / 333.8
+in the CI run of bc8143a.
+
 ### The pump-current code (commit d0d7cf8)
 With one pump current the bandwidth spread 3.4:1 on the drawn ring (below). The logic now sets a
 2-bit pump code from N and the band it found (`doc/logic.md`), and the corrector's output has four
