@@ -3,7 +3,8 @@ import numbers
 import os
 import re
 
-NAMES = ("W", "SETTLE", "DEAD", "FAIL_TOL", "K", "L", "LOCK_TIMEOUT", "BIAS_SETTLE", "WAKE")
+NAMES = ("W", "W_FIRST", "W_COARSE", "SETTLE", "DEAD", "FAIL_TOL", "K", "L", "COUNT_LATE",
+         "LOCK_TIMEOUT", "BIAS_SETTLE", "WAKE")
 OPTIONAL = {"COUNT_BITS": 8, "ACTIVITY_BIT": 2}
 PKG = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "rtl", "ctrl_pkg.sv")
 N_CODES = 16
@@ -96,6 +97,10 @@ class Controller:
                 raise ConstantsError(f"constant {name} is missing")
         for name, val in OPTIONAL.items():
             c.setdefault(name, val)
+        if c["SETTLE"] < 4:
+            raise ConstantsError(f"SETTLE = {c['SETTLE']}: the search's start and arm take 4 of its cycles")
+        if not 1 < c["W_FIRST"] <= c["W_COARSE"] <= c["W"]:
+            raise ConstantsError("count windows out of order: 1 < W_FIRST <= W_COARSE <= W")
         self.c = c
         if not N_MIN <= n <= N_MAX:
             raise ValueError(f"N = {n} refused: outside {N_MIN}..{N_MAX}")
@@ -117,14 +122,16 @@ class Controller:
         # Search
         self.s_state, self.step, self.code, self.band = "IDLE", 0, 0, 0
         self.excluded = set()
-        self.settle = self.quiet = self.result = self.error_low = 0
+        self.settle = self.quiet = self.result = self.saved = 0
         self.found = self.s_failed = self.s_count_start = False
+        self.s_span = c["W"]
         # Lock detector
         self.pherr_meta = self.pherr_q = False
-        self.run_low = self.run_high = 0
+        self.run_low = self.run_high = self.l_quiet = self.waited = 0
         self.locked = self.lost = self.monitoring = self.l_count_start = False
         # DIV counter, REF side and DIV side
         self.d_state, self.gate, self.window, self.ack_seen = "IDLE", False, 0, False
+        self.length = c["W"]
         self.done, self.count = False, 0
         self.ack_meta = self.ack_q = self.act_meta = self.act_q = self.act_d = False
         self.g_meta = self.g_sync = self.g_last = False
@@ -173,6 +180,8 @@ class Controller:
         run_low_done = not self.pherr_q and self.run_low == c["K"] - 1
         run_high_done = self.pherr_q and self.run_high == c["L"] - 1
         count_off = self.done and self.monitoring and not W - 1 <= self.count <= W + 1
+        count_late = self.monitoring and not self.done and self.waited == W + c["COUNT_LATE"] - 1
+        stopped = not alive and self.l_quiet == c["DEAD"] - 1
         override_event = self.override_written and (self.override or self.override_prev)
         timeout = self.state == "TRACKING" and not self.locked and self.timer == 0
         st, sd = self.state, self._next_state(timeout)
@@ -192,13 +201,15 @@ class Controller:
         lock_enable = sd == "TRACKING"
         counts = (self.done, self.count, alive, busy)
         start = self.s_count_start or self.l_count_start
+        span = self.s_span if self.s_count_start else W
         locked = self.locked
         pump = pump_code(self.n, self.band)
 
         # Clock every block.
         self._search_edge(search_start, search_abort, band_load, band_exclude, n_changed, counts)
-        self._lockdet_edge(lock_enable, pherr, run_low_done, run_high_done, count_off, counts)
-        self._divcount_edge(start, enter)
+        self._lockdet_edge(lock_enable, pherr, run_low_done, run_high_done,
+                           (count_off, count_late, stopped), counts)
+        self._divcount_edge(start, span, enter)
         self._seq_edge(st, sd, enter, timeout, locked, n_changed or override_event, n_changed)
         self._regs_edge(wr, n_valid)
         self.pump = pump
@@ -223,6 +234,11 @@ class Controller:
             return "TRACKING"
         return st
 
+    def span(self, step):
+        """Count window of a search step: short for the first binary steps, W from bit 0 on."""
+        c = self.c
+        return c["W_FIRST"] if step == 0 else c["W_COARSE"] if step < 3 else c["W"]
+
     def _search_edge(self, start, abort, load, exclude, forgive, counts):
         c, W = self.c, self.c["W"]
         done, count, alive, _ = counts
@@ -243,83 +259,99 @@ class Controller:
             self.band, self.s_state = self.override_code, "IDLE"
             return
         s = self.s_state
-        if s == "TRY":
-            # Skip an excluded code without counting it.
-            if self.band in excluded_now:
-                self.result, self.s_state = barred, "JUDGE"
-            else:
-                self.settle, self.s_state = c["SETTLE"] - 1, "SETTLING"
+        # Judge a finished count, or an excluded code at once.
+        if s == "TRY" and self.band in excluded_now:
+            self.result = barred
+            self._judge(abs(self.result - W))
+        elif s == "COUNTING" and done:
+            self.result = count
+            self._judge(abs(self.result - W))
+        elif s == "TRY":
+            # Open the gate SETTLE cycles after the band changes (TRY, start, IDLE, ARM take four).
+            self.settle, self.s_state = c["SETTLE"] - 4, "SETTLING"
         elif s == "SETTLING":
             if self.settle == 0:
                 self.s_count_start, self.quiet, self.s_state = True, 0, "COUNTING"
+                self.s_span = self.span(self.step)
             else:
                 self.settle -= 1
         elif s == "COUNTING":
-            if done:
-                self.result, self.s_state = count, "JUDGE"
-            elif alive:
+            if alive:
                 self.quiet = 0
             elif self.quiet == c["DEAD"] - 1:
                 self.s_failed, self.s_state = True, "IDLE"
             else:
                 self.quiet += 1
-        elif s == "JUDGE":
-            self._judge(abs(self.result - W))
 
     def _judge(self, error):
-        W, tol = self.c["W"], self.c["FAIL_TOL"]
+        tol = self.c["FAIL_TOL"]
         self.log.append((self.band, self.result))
         self.s_state = "TRY"
-        if self.step < 4:
-            # Keep a trial at or above the target; the last step returns to the kept code.
-            keep = self.result >= W
-            if keep:
+        # At or above the step's target: the count reached its window.
+        fast = self.result >= self.span(self.step)
+        if self.step < 3:
+            # Keep a trial at or above the target.
+            if fast:
                 self.code = self.band
-            self.band = (self.band if keep else self.code) | (8 >> (self.step + 1))
+            self.band = (self.band if fast else self.code) | (8 >> (self.step + 1))
             self.step += 1
-        elif self.step == 4:
-            self.error_low = error
-            if self.code == N_CODES - 1:
-                self._verdict(error <= tol)
+        elif self.step == 3:
+            # Keep the last trial and count the next slower code, or count the kept code.
+            self.saved = error
+            if fast:
+                self.code = self.band
+                if self.band == N_CODES - 1:
+                    self._verdict(error <= tol)
+                else:
+                    self.band, self.step = self.band + 1, 5
             else:
-                self.band, self.step = self.code + 1, 5
+                self.band, self.step = self.code, 4
+        elif self.step == 4 and not fast and self.code > 0:
+            # A short count let this code pass: compare it with the next faster one.
+            self.saved, self.band, self.step = error, self.code - 1, 6
         else:
-            # The slower code only when strictly nearer; a tie keeps the faster.
-            if error < self.error_low:
-                self._verdict(error <= tol)
-            else:
-                self.band = self.code
-                self._verdict(self.error_low <= tol)
+            # Settle the pair: the slower code only when strictly nearer, a tie keeps the faster.
+            err_fast, err_slow, code_fast = {
+                4: (error, self.saved, self.code),
+                5: (self.saved, error, self.code),
+                6: (error, self.saved, self.code - 1)}[self.step]
+            self.band = code_fast + 1 if err_slow < err_fast else code_fast
+            self._verdict(min(err_fast, err_slow) <= tol)
 
     def _verdict(self, ok):
         self.found, self.s_failed, self.s_state = ok, not ok, "IDLE"
 
-    def _lockdet_edge(self, enable, pherr, low_done, high_done, count_off, counts):
-        done, _, _, busy = counts
+    def _lockdet_edge(self, enable, pherr, low_done, high_done, offs, counts):
+        count_off, count_late, stopped = offs
+        done, _, alive, busy = counts
         pherr_q = self.pherr_q
         self.pherr_q, self.pherr_meta = self.pherr_meta, bool(pherr)
         self.lost, start = False, False
         if not enable:
-            self.run_low = self.run_high = 0
+            self.run_low = self.run_high = self.l_quiet = 0
             self.locked = self.monitoring = False
             self.l_count_start = False
             return
         locked, monitoring = self.locked, self.monitoring
         self.run_low = 0 if pherr_q else (self.run_low if low_done else self.run_low + 1)
         self.run_high = (self.run_high if high_done else self.run_high + 1) if pherr_q else 0
+        self.l_quiet = 0 if alive else (self.l_quiet if stopped else self.l_quiet + 1)
+        # Lock only on a running DIV; lose it on PHERR, a count off W or late, or DIV stopped.
         if not locked:
-            if low_done:
+            if low_done and not stopped:
                 self.locked = True
-        elif high_done or count_off:
+        elif high_done or count_off or count_late or stopped:
             self.locked, self.lost, self.run_low = False, True, 0
         # Check the DIV count once a window while locked.
-        if done:
+        if done or count_late:
             self.monitoring = False
         if locked and not busy and not monitoring and not self.l_count_start:
-            start, self.monitoring = True, True
+            start, self.monitoring, self.waited = True, True, 0
+        elif monitoring:
+            self.waited += 1
         self.l_count_start = start
 
-    def _divcount_edge(self, start, clear):
+    def _divcount_edge(self, start, span, clear):
         c = self.c
         ack = self.ack_q
         self.done = False
@@ -327,10 +359,10 @@ class Controller:
             self.d_state, self.gate = "IDLE", False
         elif self.d_state == "IDLE":
             if start:
-                self.d_state = "ARM"
+                self.d_state, self.length = "ARM", span
         elif self.d_state == "ARM":
             if not ack:
-                self.d_state, self.gate, self.window, self.ack_seen = "GATE", True, c["W"] - 1, False
+                self.d_state, self.gate, self.window, self.ack_seen = "GATE", True, self.length - 1, False
         elif self.d_state == "GATE":
             if ack:
                 self.ack_seen = True

@@ -169,9 +169,11 @@ def bandwidth_pm(params, code, v, pump=None):
 class Plant:
     """The loop's analog part, one reference period a call."""
 
-    def __init__(self, params, seed=1):
+    def __init__(self, params, seed=1, draw_first_edge=False):
         self.tab = _tables(params)
         self.rng = np.random.default_rng(seed)
+        self.draw_first_edge = draw_first_edge  # a bench's random DIV phase, drawn from the seed
+        self.first_edge_cycles = None
         self.t_s = 0.0
         self.vctrl_v = 0.0
         self.vc1_v = 0.0
@@ -356,7 +358,11 @@ class Plant:
                 self.up = self.dn = False
                 self.reset_at = None
             elif kind == "release":
-                self.next_div = self.phase + self.p["divider"]["first_edge_vco_cycles"]
+                first = self.p["divider"]["first_edge_vco_cycles"]
+                if self.draw_first_edge:
+                    first = 1.0 + (n - 1) * float(self.rng.random())
+                self.first_edge_cycles = first
+                self.next_div = self.phase + first
             elif kind == "ref":
                 if self.next_div is not None and self.reset_at is None and not self.up:
                     self.up, self.up_t = True, t

@@ -15,31 +15,72 @@ module bandsearch
   output logic                  found,
   output logic                  failed,
   output logic                  count_start,
+  output logic [$clog2(W+1)-1:0] count_span,
   input  logic                  count_done,
   input  logic [COUNT_BITS-1:0] count,
   input  logic                  alive
 );
+  localparam int WB = $clog2(W + 1);
   localparam int SB = $clog2(SETTLE + 1);
   localparam int DB = $clog2(DEAD + 1);
   localparam logic [COUNT_BITS-1:0] TARGET  = COUNT_BITS'(W);
   localparam logic [COUNT_BITS-1:0] BARRED  = COUNT_BITS'(W + FAIL_TOL + 1);
 
-  typedef enum logic [2:0] {IDLE, TRY, SETTLING, COUNTING, JUDGE} state_t;
+  // Resolve the bands with short counts. A count over S REF cycles holds floor or ceil of
+  // S*f/f_target DIV edges, so a code at or above the target always reaches S and is kept; only
+  // a slower code within 1/S of the target can pass for one at it. That slip is repaired while
+  // only code k + 1 can make it (k the last code at or above the target): the binary steps end
+  // on k or k + 1, and a kept code that counts under W over W is compared with the next faster
+  // one (step 6). A code j > k + 1 runs under 1/(1 + s) of the target, s = f(j-1)/f(j) - 1, so
+  // it never slips while s >= 1/(S - 1): 6.7% at S = 16, 3.2% at 32, 1.6% at W = 64. At VC_SET
+  // the drawn ring's least spacing over tt, slow and fast (model bench) is 8.3% above code 8
+  // (step 0, W_FIRST = 16), 4.0% above codes 4 and 12 (step 1) and 4.5% above 2, 6, 10 and 14
+  // (step 2, both W_COARSE = 32), and 3.2% above the odd codes (step 3, W): 0.8 to 1.6 points
+  // to spare for the ring's drift during a search.
+  function automatic logic [WB-1:0] span_of(input logic [2:0] s);
+    case (s)
+      3'd0:       return WB'(W_FIRST);
+      3'd1, 3'd2: return WB'(W_COARSE);
+      default:    return WB'(W);
+    endcase
+  endfunction
+
+  function automatic logic [COUNT_BITS-1:0] target_of(input logic [2:0] s);
+    return COUNT_BITS'(span_of(s));
+  endfunction
+
+  typedef enum logic [1:0] {IDLE, TRY, SETTLING, COUNTING} state_t;
   state_t state;
 
-  // Steps 0..3 try bits 3..0; step 4 counts the kept code, step 5 the next slower one
+  // Steps 0..3 try bits 3..0 (step 3 over W); 4 counts the kept code, 5 the next slower one,
+  // 6 the next faster one when the kept code runs slow over W
   logic [2:0]            step;
-  logic [3:0]            code;
+  logic [3:0]            code, code_fast;
   logic [15:0]           excluded;
   logic [SB-1:0]         settle;
   logic [DB-1:0]         quiet;
-  logic [COUNT_BITS-1:0] result, error_low, error;
+  logic [COUNT_BITS-1:0] result, saved, error, err_fast, err_slow, err_kept;
+  logic                  judge, at_or_above;
 
   function automatic logic [COUNT_BITS-1:0] distance(input logic [COUNT_BITS-1:0] c);
     return (c >= TARGET) ? c - TARGET : TARGET - c;
   endfunction
 
-  assign error = distance(result);
+  // Judge a finished count, or an excluded code at once as W + FAIL_TOL + 1
+  assign judge       = (state == COUNTING && count_done) || (state == TRY && excluded[band]);
+  assign result      = (state == TRY) ? BARRED : count;
+  assign error       = distance(result);
+  assign at_or_above = (result >= target_of(step));
+
+  // Settle the pair: the slower code only when strictly nearer, so a tie keeps the faster
+  always_comb begin
+    case (step)
+      3'd4:    begin err_fast = error; err_slow = saved; code_fast = code;        end
+      3'd5:    begin err_fast = saved; err_slow = error; code_fast = code;        end
+      default: begin err_fast = error; err_slow = saved; code_fast = code - 1'b1; end
+    endcase
+    err_kept = (err_slow < err_fast) ? err_slow : err_fast;
+  end
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -50,11 +91,11 @@ module bandsearch
       excluded    <= '0;
       settle      <= '0;
       quiet       <= '0;
-      result      <= '0;
-      error_low   <= '0;
+      saved       <= '0;
       found       <= 1'b0;
       failed      <= 1'b0;
       count_start <= 1'b0;
+      count_span  <= WB'(W);
     end else begin
       count_start <= 1'b0;
       found       <= 1'b0;
@@ -75,23 +116,63 @@ module bandsearch
       else if (load) begin
         band  <= load_code;
         state <= IDLE;
+      end else if (judge) begin
+        state <= TRY;
+        case (step)
+          // Keep a trial that runs at or above the target
+          3'd0, 3'd1, 3'd2: begin
+            if (at_or_above) code <= band;
+            band <= (at_or_above ? band : code) | (4'b1000 >> (step + 1'b1));
+            step <= step + 1'b1;
+          end
+
+          // Keep the last trial and count the next slower code, or count the kept code
+          3'd3: begin
+            saved <= error;
+            if (at_or_above) begin
+              code <= band;
+              if (band == 4'd15) begin
+                found  <= (error <= COUNT_BITS'(FAIL_TOL));
+                failed <= (error >  COUNT_BITS'(FAIL_TOL));
+                state  <= IDLE;
+              end else begin
+                band <= band + 1'b1;
+                step <= 3'd5;
+              end
+            end else begin
+              band <= code;
+              step <= 3'd4;
+            end
+          end
+
+          default:
+            if (step == 3'd4 && !at_or_above && code != 4'd0) begin
+              // A short count let this code pass: compare it with the next faster one
+              saved <= error;
+              band  <= code - 1'b1;
+              step  <= 3'd6;
+            end else begin
+              band   <= (err_slow < err_fast) ? code_fast + 1'b1 : code_fast;
+              found  <= (err_kept <= COUNT_BITS'(FAIL_TOL));
+              failed <= (err_kept >  COUNT_BITS'(FAIL_TOL));
+              state  <= IDLE;
+            end
+        endcase
       end else
         case (state)
           IDLE: ;
 
-          // Skip an excluded code without counting it
-          TRY:
-            if (excluded[band]) begin
-              result <= BARRED;
-              state  <= JUDGE;
-            end else begin
-              settle <= SB'(SETTLE - 1);
-              state  <= SETTLING;
-            end
+          // Open the gate SETTLE cycles after the band changes: this state, the start flop and
+          // the counter's IDLE and ARM take four of them
+          TRY: begin
+            settle <= SB'(SETTLE - 4);
+            state  <= SETTLING;
+          end
 
           SETTLING:
             if (settle == '0) begin
               count_start <= 1'b1;
+              count_span  <= span_of(step);
               quiet       <= '0;
               state       <= COUNTING;
             end else
@@ -99,51 +180,13 @@ module bandsearch
 
           // Call the ring dead after DEAD cycles without a DIV toggle
           COUNTING:
-            if (count_done) begin
-              result <= count;
-              state  <= JUDGE;
-            end else if (alive)
+            if (alive)
               quiet <= '0;
             else if (quiet == DB'(DEAD - 1)) begin
               failed <= 1'b1;
               state  <= IDLE;
             end else
               quiet <= quiet + 1'b1;
-
-          JUDGE: begin
-            state <= TRY;
-            case (step)
-              3'd0, 3'd1, 3'd2, 3'd3: begin
-                // Keep a trial that runs at or above the target; step 3 moves on to the kept code
-                if (result >= TARGET) code <= band;
-                band <= (result >= TARGET ? band : code) | (4'b1000 >> (step + 1'b1));
-                step <= step + 1'b1;
-              end
-              3'd4: begin
-                error_low <= error;
-                if (code == 4'd15) begin
-                  if (error > COUNT_BITS'(FAIL_TOL)) failed <= 1'b1;
-                  else                               found  <= 1'b1;
-                  state <= IDLE;
-                end else begin
-                  band <= code + 1'b1;
-                  step <= 3'd5;
-                end
-              end
-              default: begin
-                // Take the slower code only when strictly nearer; a tie keeps the faster
-                if (error < error_low) begin
-                  if (error > COUNT_BITS'(FAIL_TOL)) failed <= 1'b1;
-                  else                               found  <= 1'b1;
-                end else begin
-                  band <= code;
-                  if (error_low > COUNT_BITS'(FAIL_TOL)) failed <= 1'b1;
-                  else                                   found  <= 1'b1;
-                end
-                state <= IDLE;
-              end
-            endcase
-          end
 
           default:
             state <= IDLE;

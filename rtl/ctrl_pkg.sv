@@ -2,11 +2,17 @@
 `timescale 1ns / 1ps
 package ctrl_pkg;
   localparam int W = 64;
+  // Short windows of the first binary steps: the band search states the spacing they resolve.
+  localparam int W_FIRST = 16;
+  localparam int W_COARSE = 32;
+  // At least 4: the search's start and the counter's arm take four of these cycles.
   localparam int SETTLE = 8;
   localparam int DEAD = 16;
   localparam int FAIL_TOL = 12;
   localparam int K = 32;
   localparam int L = 4;
+  // Allow a count W + COUNT_LATE cycles while locked; a later one is outside W +- 1.
+  localparam int COUNT_LATE = 32;
   localparam int LOCK_TIMEOUT = 1024;
   // Cover the ring's filtered fixed share, which settles in about 3 us after power-up (slow).
   localparam int BIAS_SETTLE = 160;

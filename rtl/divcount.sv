@@ -7,6 +7,7 @@ module divcount
   input  logic                  rst_n,
   input  logic                  div,
   input  logic                  start,
+  input  logic [$clog2(W+1)-1:0] span,
   input  logic                  clear,
   output logic                  busy,
   output logic                  done,
@@ -18,7 +19,7 @@ module divcount
   typedef enum logic [1:0] {IDLE, ARM, GATE, DRAIN} state_t;
   state_t state;
   logic   gate;
-  logic   [WB-1:0] window;
+  logic   [WB-1:0] window, length;
   logic   ack, ack_seen;
   logic   activity, activity_d;
 
@@ -54,12 +55,13 @@ module divcount
   assign alive = activity ^ activity_d;
   assign busy  = (state != IDLE);
 
-  // Open the gate for W REF cycles, then wait for the DIV side to close
+  // Open the gate for the asked number of REF cycles, then wait for the DIV side to close
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state    <= IDLE;
       gate     <= 1'b0;
       window   <= '0;
+      length   <= WB'(W);
       ack_seen <= 1'b0;
       done     <= 1'b0;
       count    <= '0;
@@ -71,12 +73,15 @@ module divcount
       end else
         case (state)
           IDLE:
-            if (start) state <= ARM;
+            if (start) begin
+              state  <= ARM;
+              length <= span;
+            end
           ARM:
             if (!ack) begin
               state    <= GATE;
               gate     <= 1'b1;
-              window   <= WB'(W - 1);
+              window   <= length - 1'b1;
               ack_seen <= 1'b0;
             end
           GATE: begin

@@ -21,6 +21,8 @@ module pll_ctrl
   output logic       vc_set,
   output logic       c1_iso
 );
+  localparam int WB = $clog2(W + 1);
+
   logic rst_sync_n;
 
   logic                  n_changed, override, override_written;
@@ -31,6 +33,7 @@ module pll_ctrl
   logic                  count_clear, count_busy, count_done, alive;
   logic                  search_count_start, lock_count_start;
   logic [COUNT_BITS-1:0] count;
+  logic [WB-1:0]         search_span, count_span;
 
   rstsync u_rstsync (.clk(ref_clk), .rst_n, .rst_sync_n);
 
@@ -56,7 +59,7 @@ module pll_ctrl
     .load(band_load), .load_code(override_code),
     .exclude(band_exclude), .forgive(band_forgive),
     .band, .found(search_found), .failed(search_failed),
-    .count_start(search_count_start), .count_done, .count, .alive
+    .count_start(search_count_start), .count_span(search_span), .count_done, .count, .alive
   );
 
   pumpsel u_pumpsel (.clk(ref_clk), .rst_n(rst_sync_n), .n, .band, .pump);
@@ -64,12 +67,15 @@ module pll_ctrl
   lockdet u_lockdet (
     .clk(ref_clk), .rst_n(rst_sync_n),
     .enable(lock_enable), .pherr, .locked, .lost,
-    .count_start(lock_count_start), .count_busy, .count_done, .count
+    .count_start(lock_count_start), .count_busy, .count_done, .count, .alive
   );
+
+  // Count over the search's window, or over W for the lock detector
+  assign count_span = search_count_start ? search_span : WB'(W);
 
   divcount u_divcount (
     .clk(ref_clk), .rst_n(rst_sync_n), .div,
-    .start(search_count_start | lock_count_start), .clear(count_clear),
+    .start(search_count_start | lock_count_start), .span(count_span), .clear(count_clear),
     .busy(count_busy), .done(count_done), .count, .alive
   );
 endmodule

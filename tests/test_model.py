@@ -16,16 +16,19 @@ import loop  # noqa: E402
 import params  # noqa: E402
 
 KNOWN = os.path.join(HERE, "cases", "params_known.json")
-CONSTS = dict(W=64, SETTLE=8, DEAD=16, FAIL_TOL=12, K=32, L=4, LOCK_TIMEOUT=1024,
-              BIAS_SETTLE=16, WAKE=8)
+CONSTS = dict(W=64, W_FIRST=16, W_COARSE=32, SETTLE=8, DEAD=16, FAIL_TOL=12, K=32, L=4,
+              COUNT_LATE=32, LOCK_TIMEOUT=1024, BIAS_SETTLE=16, WAKE=8)
 PKG_TEXT = """
 package ctrl_pkg;
   localparam int W = 64;            // count window
+  localparam int W_FIRST = 'd16;
+  localparam int W_COARSE = 32;     /* the second and third steps */
   localparam int SETTLE = 8;
   localparam int DEAD = 16;
   localparam int FAIL_TOL = 12;
   localparam int K = 32;
   localparam int L = 4;
+  localparam int COUNT_LATE = 32;
   localparam int LOCK_TIMEOUT = 1_024;
   localparam int BIAS_SETTLE = 16;
   localparam int WAKE = 8;
@@ -250,10 +253,36 @@ def test_search_picks_nearer(known, dev3, dev4, pick):
     ctl = search(p, 20)
     assert not ctl.search_failed
     assert ctl.band == pick
-    # Binary steps 8, 4, 2, 3 keep a trial whose count is W or more; then 3 and 4.
-    assert [c for c, _ in ctl.log] == [8, 4, 2, 3, 3, 4]
+    # Binary steps 8, 4, 2 (short windows) and 3 (W) keep a trial whose count reaches its
+    # window; 3 is kept over W, so 4 is counted next and the nearer of the two kept.
+    assert [c for c, _ in ctl.log] == [8, 4, 2, 3, 4]
     counts = dict(ctl.log[-2:])
     assert counts[3] - 64 in ((0, 1) if dev3 < 1 else (4, 5))
+
+
+def test_search_repairs_a_short_count(known):
+    # Code 4 runs 1.5% under 1 GHz (N = 20): over 32 cycles it counts 32 and passes for a code
+    # at the target, over W it counts 63, so the search counts code 3 (4% over) as well and
+    # keeps the nearer, 4.
+    p = bands(known, 1e9 * 0.985 / 0.94 ** 4, {3: 0.985 / 1.04})
+    ctl = search(p, 20)
+    assert ctl.log == [(8, 13), (4, 32), (6, 28), (5, 59), (4, 63), (3, 67)]
+    assert ctl.band == 4 and not ctl.search_failed
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
+def test_short_windows_resolve_band_spacing(corner):
+    # Over S cycles only a code within 1/S under the target can pass for one at it; the
+    # search repairs one such code, k + 1. Each code tried over S must run at least
+    # 1/(S - 1) slower than its faster neighbour, so that no code further down can pass.
+    p = params.load(os.path.join(HERE, "cases", f"params_{corner}.json"))
+    c = bandsearch.read_constants()
+    f = [loop.f_vco(p, code, p["vc_set_v"]) for code in range(16)]
+    ctl = bandsearch.Controller(20, c)
+    for code in range(1, 16):
+        step = 3 - ((code & -code).bit_length() - 1)
+        s = f[code - 1] / f[code] - 1
+        assert s >= 1 / (ctl.span(step) - 1), (code, step, s)
 
 
 def test_search_tie_keeps_faster(known):
@@ -268,13 +297,13 @@ def test_search_tie_keeps_faster(known):
 def test_dead_ring_fails_search(known, rate, dead):
     # The logic hears the ring through bit 2 of the DIV count: a toggle every 4 DIV edges,
     # so DIV under 4 / DEAD = 0.25 edges a REF period reads as dead in the first count;
-    # 0.4 is alive and fails later, on its count.
+    # 0.4 is alive and fails later, on its counts (8, 4, 2 and 1 keep none, then 0 over W).
     p = copy.deepcopy(known)
     f = max(rate, 1e-9) * 20 * 50e6
     p["ring"]["f_hz"] = [[f * (1 + 0.001 * k) for k in range(9)] for _ in range(16)]
     ctl = search(p, 20)
     assert ctl.search_failed
-    assert len(ctl.log) == (0 if dead else 6)
+    assert len(ctl.log) == (0 if dead else 5)
 
 
 def test_override_skips_search(known):
@@ -302,7 +331,7 @@ def test_fail_tolerance(known, dev, fails):
     # Every band faster than 1 GHz: the search ends on code 15 alone, its count dev over W.
     p = bands(known, 1e9 * (1 + dev / 64) / 0.94 ** 15, {})
     ctl = search(p, 20)
-    assert [c for c, _ in ctl.log] == [8, 12, 14, 15, 15]
+    assert [c for c, _ in ctl.log] == [8, 12, 14, 15]
     assert ctl.search_failed is fails
     assert ctl.band == 15
 
@@ -321,6 +350,35 @@ def test_excluded_code_never_chosen(known):
     assert ctl.band == 4 and not ctl.search_failed
 
 
+@pytest.mark.parametrize("dead, within", [(16, 24), (1000, 64 + 32 + 2)])
+def test_lock_lost_when_div_stops(known, dead, within):
+    # DIV stops while locked and PHERR stays low. The activity flag calls it after DEAD quiet
+    # cycles and its two synchroniser flops; with the flag made deaf (DEAD = 1000) the count
+    # under way is still pending W + COUNT_LATE cycles after its start, and counts as off W.
+    c = dict(CONSTS, DEAD=dead)
+    pl, ctl = loop.Plant(known), bandsearch.Controller(20, c)
+    held = 0
+    for _ in range(2000):
+        rises, pherr = pl.ref_cycle(ctl.band, ctl.n, **ctl.outputs())
+        ctl.clock(len(rises), pherr)
+        held = held + 1 if ctl.locked else 0
+        if held == 100:
+            break
+    assert held == 100
+    for k in range(1, 200):
+        ctl.clock(0, False)
+        if not ctl.locked:
+            break
+    assert k <= within
+    states = []
+    for _ in range(60):
+        ctl.clock(0, False)
+        states.append(ctl.state)
+    assert "SEARCHING" in states and not ctl.locked
+    if dead == 16:
+        assert states[-1] == "FAILED"
+
+
 def test_constants_parse():
     c = bandsearch.parse_constants(PKG_TEXT)
     assert c == CONSTS
@@ -334,22 +392,24 @@ def test_constants_parse():
 
 def test_cold_lock_and_relock(known):
     # The logic's own timing, period by period: 2 reset-synchroniser edges and 16 of bias
-    # settle; six counts, each TRY 1, SETTLE 8, start and arm 2, W 64, the drain (three DIV
-    # edges through the gate's flops, then two REF flops) 5 or 6 by the DIV edge's phase, done 1,
-    # judge 1: 82 or 83; then the found flag, the close and the release period. The known
-    # case's first DIV edge (10 VCO cycles after release at T/2) meets the first compared REF
-    # edge: 18 + 2 * 83 + 4 * 82 + 3 = 515 periods, 10.30 us.
+    # settle; five counts, each SETTLE 8 from the band's change to the gate (TRY, start and
+    # arm inside it), the window (16, 32, 32, 64, 64), then the drain (three DIV edges through
+    # the gate's flops, two REF flops) and done, judged on the edge that sees done: 6 periods,
+    # 8 for the first count (code 8 divides to about 31 MHz); then the found flag, the close
+    # and the release period. The known case's first DIV edge (10 VCO cycles after release at
+    # T/2) meets the first compared REF edge: 18 + 32 + 2 * 46 + 2 * 78 + 3 = 301 periods.
     cold = loop.coldlock_us(known, 20, CONSTS)
-    assert cold == pytest.approx(10.30, abs=0.01)
-    # PHERR is low from the close period (513); through two flops the detector sees it from
-    # period 515, and K - 1 = 31 clocks later the flag sets, at the clock that ends 546.
+    assert cold == pytest.approx(6.02, abs=0.01)
+    # PHERR reads low from the close period (299), but for the search's last PFD pair read
+    # once after release (300); through two flops the detector first acts on it low at the
+    # clock that ends 303, and after K = 32 such clocks the flag sets, at the clock that ends 334.
     pl, ctl = loop.Plant(known), bandsearch.Controller(20, CONSTS)
     for k in range(600):
         rises, pherr = pl.ref_cycle(ctl.band, ctl.n, **ctl.outputs())
         ctl.clock(len(rises), pherr)
         if ctl.locked:
             break
-    assert k == 546
+    assert k == 334
     assert loop.relock_us(known, 20, CONSTS) < 2.0
 
 

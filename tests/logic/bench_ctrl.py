@@ -25,7 +25,9 @@ STATES = {"BIASING": 0, "SEARCHING": 1, "PRESETTING": 2, "CLOSING": 3, "TRACKING
           "FAILED": 5, "ASLEEP": 6, "WAKING": 7}
 ADDR_N, ADDR_OVERRIDE, ADDR_STATUS, ADDR_STATE = 0, 1, 2, 3
 SETTLED_S = 100e-12
-SEARCH_BUDGET = 6 * (CONSTS["SETTLE"] + W + 16) + 64
+# Six counts at most: three short binary steps, the last over W, the kept code and a neighbour
+SEARCH_BUDGET = sum(CONSTS["SETTLE"] + w + 16 for w in (CONSTS["W_FIRST"], CONSTS["W_COARSE"],
+                                                       CONSTS["W_COARSE"], W, W, W)) + 64
 COLD_BUDGET = CONSTS["BIAS_SETTLE"] + SEARCH_BUDGET     # from reset: the bias settles first
 
 
@@ -70,14 +72,15 @@ R25_PARAMS = r25_params()
 class Loop:
     """The logic closed around the model's plant, one REF period a step."""
 
-    def __init__(self, dut, params, seed=1):
+    def __init__(self, dut, params, seed=1, draw_first_edge=False):
         self.dut = dut
-        self.plant = loop.Plant(params, seed=seed)
+        self.plant = loop.Plant(params, seed=seed, draw_first_edge=draw_first_edge)
         self.rng = random.Random(seed)
         self.cycle = 0
         self.dead = False
         self.pherr_at_rise = False
         self.pherr_forced = {}
+        self.pherr_stuck = None
         self.pherr_next = 0
         self.pherr_when = None
         self.pherr_mode = None
@@ -146,6 +149,8 @@ class Loop:
         if self.dead:
             rises = []
         pherr = self.pherr_forced.pop(self.cycle, pherr)
+        if self.pherr_stuck is not None:
+            pherr = self.pherr_stuck
         f = max(self.plant.f_vco_hz, 1e8)
         high_ps = max(1, round(4 / f * 1e12))
 
@@ -192,7 +197,9 @@ class Loop:
         self.trace.append(dict(out, cycle=self.cycle, state=self.state(),
                                locked=int(d.u_lockdet.locked.value), status=status,
                                read=(None if self.writing else self.read_addr, rdata),
-                               err=self.plant.phase_error_s, rises=len(rises)))
+                               err=self.plant.phase_error_s, rises=len(rises),
+                               rise0=rises[0] if rises else None,
+                               step=int(d.u_bandsearch.step.value)))
         await Timer(T_PS - t, unit="ps")
         self.cycle += 1
 
@@ -265,8 +272,12 @@ def check_pins(tally, lp):
                 "lock status clear outside tracking")
 
 
-async def cold_lock(dut, corner, n, tally, seed=1):
-    """Reset, search and lock at N; check the band, the lock and the phase error."""
+async def cold_lock(dut, corner, n, tally, seed=1, repair=False):
+    """Reset, search and lock at N; check the band, the lock and the phase error.
+
+    With repair, a short count lets the code under the target pass, and the search must count
+    the next faster code over W as well (its last step).
+    """
     p = PARAMS[corner]
     lp = Loop(dut, p, seed=seed)
     tally.trace = lp.trace
@@ -281,6 +292,10 @@ async def cold_lock(dut, corner, n, tally, seed=1):
     tally.check(locked, f"{corner} N={n}: locked flag set")
     tally.check(band in ok, f"{corner} N={n}: kept band {band}, nearer of two is {sorted(ok)}")
     tally.check(must_fail is not True, f"{corner} N={n}: target inside a band by the plant")
+    if repair:
+        steps = sorted({e["step"] for e in lp.trace if e["state"] == STATES["SEARCHING"]})
+        tally.check(6 in steps, f"{corner} N={n}: the search compared the kept code with the next "
+                    f"faster one (steps {steps})")
     mirror, mirror_pump = model_band(p, n, seed)
     tally.check(mirror == band, f"{corner} N={n}: the model's search keeps the same band ({mirror}, {band})")
     pump = closing_pump(lp.trace)
@@ -289,8 +304,12 @@ async def cold_lock(dut, corner, n, tally, seed=1):
     await lp.run(300)
     err = lp.plant.phase_error_s
     lock_at = next((e["cycle"] for e in lp.trace if e["locked"]), None)
+    begin = first(lp.trace, lambda e: e["state"] == STATES["SEARCHING"])
+    close = first(lp.trace, lambda e: e["state"] == STATES["CLOSING"])
+    took = None if begin is None or close is None else close["cycle"] - begin["cycle"]
     tally.log(f"{corner} N={n}: band {band} (nearer of two: {sorted(ok)}), pump code {pump}, "
-              f"locked at cycle {lock_at}, phase error {err * 1e12:.1f} ps, VCTRL {lp.plant.vctrl_v:.3f} V")
+              f"search {took} cycles, locked at cycle {lock_at}, phase error {err * 1e12:.1f} ps, "
+              f"VCTRL {lp.plant.vctrl_v:.3f} V")
     tally.check(math.isfinite(err) and abs(err) < SETTLED_S,
                 f"{corner} N={n}: phase error {err * 1e12:.1f} ps at the end (within 100 ps)")
     st = lp.trace[-1]["status"]
@@ -380,8 +399,9 @@ async def random_phase(dut, tally, params, n, label, seeds=6):
     ok, must_fail = expected(params, n)
     tally.check(must_fail is False, f"{label}: target inside a band by the plant")
     rng = random.Random(n)
+    edges = []
     for seed in range(1, seeds + 1):
-        lp = Loop(dut, params, seed=seed)
+        lp = Loop(dut, params, seed=seed, draw_first_edge=True)
         await lp.reset()
         await lp.run(3 + rng.randrange(8))
         lp.write(ADDR_N, n)
@@ -389,10 +409,54 @@ async def random_phase(dut, tally, params, n, label, seeds=6):
         end = lp.trace[-1]
         slowest = min(lp.plant.tab.f(c, params["vc_set_v"]) for c in {e["band"] for e in lp.trace
                                                                        if e["state"] == STATES["SEARCHING"]})
-        tally.log(f"{label} seed {seed}: state {end['state']}, band {end['band']} at cycle {end['cycle']}, "
+        # Time the first DIV edge from the release at half the period that releases the divider
+        rel = first(lp.trace, lambda e: e["div_rstn"])
+        div = first(lp.trace, lambda e: rel is not None and e["cycle"] >= rel["cycle"] and e["rise0"] is not None)
+        edge_ns = None if div is None else ((div["cycle"] - rel["cycle"]) * T_PS * 1e-12 + div["rise0"]
+                                            - T_PS * 0.5e-12) * 1e9
+        edges.append(edge_ns)
+        drawn = lp.plant.first_edge_cycles
+        shown = "none" if edge_ns is None else f"{edge_ns:.3f} ns after release"
+        tally.log(f"{label} seed {seed}: first DIV edge {shown} ({drawn:.2f} VCO cycles drawn), "
+                  f"state {end['state']}, band {end['band']} at cycle {end['cycle']}, "
                   f"slowest DIV met {slowest / n / 1e6:.1f} MHz")
         tally.check(end["state"] == STATES["CLOSING"], f"{label} seed {seed}: search found a band")
         tally.check(end["band"] in ok, f"{label} seed {seed}: band {end['band']}, nearer of two {sorted(ok)}")
+    tally.check(None not in edges and len({round(e, 3) for e in edges}) == len(edges),
+                f"{label}: every seed's first DIV edge differs ({edges})")
+
+
+async def div_stopped(dut, tally):
+    """DIV stops while locked and PHERR stays low: lock is lost, the search runs and fails."""
+    p = PARAMS["slow"]
+    lp = await locked_at(dut, p, 20, tally, what="DIV stopped: ")
+    band0 = lp.trace[-1]["band"]
+    lp.dead = True
+    lp.pherr_stuck = False
+    mark = lp.cycle
+    await lp.run(2 * W + 8, lambda e: not e["locked"])
+    lost = first(lp.since(mark), lambda e: not e["locked"])
+    delay = None if lost is None else lost["cycle"] - mark
+    tally.check(delay is not None and delay <= 2 * W,
+                f"DIV stopped: lock lost within two windows, {2 * W} cycles ({delay})")
+    if lost is None:
+        return
+    budget = CONSTS["SETTLE"] + CONSTS["DEAD"] + 16
+    await lp.run(budget + 40, lambda e: e["state"] == STATES["FAILED"])
+    seg = lp.since(lost["cycle"])
+    begin = first(seg, lambda e: e["state"] == STATES["SEARCHING"])
+    end = first(seg, lambda e: e["state"] == STATES["FAILED"])
+    tally.check(begin is not None, "DIV stopped: a search ran after the loss of lock")
+    tally.check(end is not None and begin is not None and end["cycle"] - begin["cycle"] <= budget,
+                f"DIV stopped: the search failed within {budget} cycles (dead ring)")
+    tally.log(f"DIV stopped (slow N=20, band {band0}, PHERR held low): lock lost {delay} cycles after "
+              f"the last DIV edge; search from cycle {begin and begin['cycle']} "
+              f"{'failed at cycle ' + str(end['cycle']) if end else 'did not fail'}")
+    await lp.run(20)
+    tally.check(not any(e["locked"] for e in lp.since(lost["cycle"])), "DIV stopped: never locked again")
+    st = lp.trace[-1]["status"]
+    tally.check(st is not None and (st & 3) == 2, f"DIV stopped: status reads failed, not locked ({st})")
+    check_pins(tally, lp)
 
 
 async def loss_of_lock(dut, tally, disturb):
@@ -525,18 +589,25 @@ async def pherr_at_edges(dut, tally):
     tally.check(await lp.run_to_lock(SEARCH_BUDGET + 1200), "PHERR at edges: locked")
     await lp.run(100)
 
-    # Keep lock through bursts of PHERR high shorter than L
+    # Keep lock through bursts of PHERR high shorter than L. Both edges of a burst change on one
+    # side of REF's edge: a rise just before one edge and a fall just after another spans one
+    # more sampling edge than the burst has periods.
     for length in (L - 1, 1):
-        mark = lp.cycle + 2
-        for c in range(mark, mark + length):
-            lp.pherr_forced[c] = True
-        await lp.run(length + 12, lambda e: not e["locked"])
-        tally.check(first(lp.since(mark), lambda e: not e["locked"]) is None,
-                    f"PHERR burst of {length}: lock kept")
-        await lp.run(20)
+        for when in ("before", "after"):
+            tally.check(lp.trace[-1]["locked"], f"PHERR burst of {length} changing {when} the edge: locked before")
+            mark = lp.cycle + 2
+            for c in range(mark, mark + length):
+                lp.pherr_forced[c] = True
+            lp.pherr_mode = when
+            await lp.run(length + 12, lambda e: not e["locked"])
+            lp.pherr_mode = None
+            tally.check(first(lp.since(mark), lambda e: not e["locked"]) is None,
+                        f"PHERR burst of {length} changing {when} the edge: lock kept")
+            await lp.run(20)
 
     # Lose lock on a burst of L, two synchroniser flops after the edge that first samples it
     for when, delays in (("before", (L + 2,)), ("with", (L + 2, L + 3)), ("after", (L + 3,))):
+        tally.check(lp.trace[-1]["locked"], f"PHERR burst of {L} changing {when} the edge: locked before")
         mark = lp.cycle + 2
         for c in range(mark, mark + L):
             lp.pherr_forced[c] = True
@@ -665,13 +736,21 @@ def cases():
     for corner in PARAMS:
         for n in (16, 20, 24):
             out.append((f"cold_lock_{corner}_n{n}", lambda d, t, c=corner, n=n: cold_lock(d, c, n, t)))
+    # A short count lets the code under the target pass at these two (model, same plant)
+    out += [
+        ("cold_lock_tt_n17_repair", lambda d, t: cold_lock(d, "tt", 17, t, repair=True)),
+        ("cold_lock_fast_n23_repair", lambda d, t: cold_lock(d, "fast", 23, t, repair=True)),
+    ]
     out += [
         ("dead_ring", dead_ring),
         ("bands_too_slow", lambda d, t: out_of_band(d, t, 0.6, 24, 0)),
         ("bands_too_fast", lambda d, t: out_of_band(d, t, 1.8, 16, 15)),
+        # Every count of this search runs DIV at 15.8 to 29 MHz: the ring is never called dead
+        ("bands_far_too_slow", lambda d, t: out_of_band(d, t, 0.45, 24, 0)),
         ("slow_n24_random_phase", lambda d, t: random_phase(d, t, PARAMS["slow"], 24, "slow N=24")),
         # Scale the bands so the first trial, code 8, divides down to the design review's 24.2 MHz (R25)
         ("div_24mhz_random_phase", lambda d, t: random_phase(d, t, R25_PARAMS, 24, "DIV 24.2 MHz N=24")),
+        ("div_stopped_pherr_low", div_stopped),
         ("loss_of_lock_kick", lambda d, t: loss_of_lock(d, t, "kick")),
         ("loss_of_lock_jump", lambda d, t: loss_of_lock(d, t, "jump")),
         ("n_up_down", n_up_down),
