@@ -19,6 +19,14 @@ RING_SETTLE = 6e-9          # after each VCTRL or band step (the V->I settles wi
 RING_CYCLES = 9             # cycles a step at its floor frequency (nine edges counted)
 RING_STEADY = 0.002         # last four periods against the four before them
 START_HOLD = 250e-9         # first step, from VCO_EN's release: the ring's start-up
+LOOP_TMAX = 20e-12          # the loop deck's largest time step
+KVCO_CODES = (0, 7, 15)     # bands whose Kvco is measured at both ends of the window
+KVCO_DV = 0.01              # VCTRL either side of a point for the measured Kvco
+# A 20 mV step moves f by 0.2-0.7%: each side is read to about 0.01% over 40 periods, after a
+# settle long enough for the 0.8 V step before it (6-7 ns to 0.01% after 20 mV at tt).
+KVCO_CYCLES = 41
+KVCO_SETTLE = 20e-9
+KVCO_STEADY = 2e-4          # last 20 periods against the 20 before them
 # The lock window's threshold follows its bias: about 0.38 ns at ff 1.71 V 125 C to 1.35 ns at ss -40 C.
 F_LOAD = 1e6                # the V->I's gate read where its real part is negligible
 LOCKWIN_OFFSETS = [250e-12 + 50e-12 * k for k in range(16)] + [1.1e-9 + 100e-12 * k for k in range(6)]
@@ -101,11 +109,11 @@ def pwl(points):
     return "PWL(" + " ".join(f"{t:.10g} {v:.6g}" for t, v in points) + ")"
 
 
-def ring_schedule(points, floor, start_hold=0.0):
+def ring_schedule(points, floor, start_hold=0.0, cycles=RING_CYCLES, settle=RING_SETTLE):
     """Steps (code, VCTRL, start, end) for (code, VCTRL) points, each long enough to count."""
     steps, t = [], 0.0
     for code, v in points:
-        hold = RING_SETTLE + RING_CYCLES / floor(code, v)
+        hold = settle + cycles / floor(code, v)
         if not steps:
             hold += start_hold
         steps.append((code, v, t, t + hold))
@@ -135,20 +143,20 @@ def staircase(steps, value, vdd, edge=20e-12, skew=0.0):
     return pwl(pts)
 
 
-def step_frequency(t, x, level, start, end):
-    """Frequency over the last eight cycles of one step, and how far its period moved.
+def step_frequency(t, x, level, start, end, cycles=RING_CYCLES, settle=RING_SETTLE):
+    """Frequency over the last cycles - 1 periods of one step, and how far its period moved.
 
     The prescaler and the divide-by-2 load the ring differently from cycle to cycle (periods
-    alternate by about 1%), so periods are compared in blocks of four cycles.
+    alternate by about 1%), so the two halves compared are whole blocks of four cycles.
     """
     e = m.crossings(t, x, level, "rise")
-    e = e[(e > start + RING_SETTLE) & (e < end)]
-    if len(e) < 9:
+    e = e[(e > start + settle) & (e < end)]
+    if len(e) < cycles:
         raise m.MeasureError(f"{len(e)} rising edges in the step from {start * 1e9:.1f} ns, "
-                             "nine needed: the ring did not run or the step is short")
-    e = e[-9:]
-    drift = abs((e[8] - e[4]) / (e[4] - e[0]) - 1.0)
-    return 8 / (e[8] - e[0]), drift
+                             f"{cycles} needed: the ring did not run or the step is short")
+    e, n = e[-cycles:], cycles - 1
+    drift = abs((e[n] - e[n // 2]) / (e[n // 2] - e[0]) - 1.0)
+    return n / (e[n] - e[0]), drift
 
 
 def start_time(t, x, level, t_enable, t_end, f_final):
@@ -170,28 +178,48 @@ def ring(bench, volts=RING_V):
     """f(code, VCTRL) for every code, and the start-up time, on staircase transients.
 
     A probe (codes 15 and 0 at 0.5 V, from VCO_EN's release) gives the start-up time and the
-    frequencies that size each step. The fast codes and the slow ones then run as two
-    staircases, each with the largest time step that keeps 40 steps in its fastest cycle:
-    30 steps (20 ps at 1.67 GHz) read 0.24% slow at tt against 50.
+    frequencies that size each step; the fast codes and the slow ones then run as two
+    staircases. All run at the loop deck's largest step and with its loads, since a frequency
+    read from a transient depends on the step (30 steps a cycle read 0.24% slow against 50).
     """
     probe = ring_staircase(bench, "ring_start", [(15, 0.5), (0, 0.5)],
-                           lambda c, v: f_floor(c, v, 3.0e8, 9.0e8), START_HOLD, 20e-12)
+                           lambda c, v: f_floor(c, v, 3.0e8, 9.0e8), START_HOLD, LOOP_TMAX)
     f_low, f_high = probe["f"][(15, 0.5)], probe["f"][(0, 0.5)]
     floor = lambda c, v: f_floor(c, v, f_low, f_high)  # noqa: E731
     f = {}
     for codes in (CODES[:6], CODES[6:]):
-        top = floor(codes[0], volts[-1]) / 0.95 * 1.1
-        tmax = min(max(1 / (40 * top), 8e-12), 25e-12)
-        run = ring_staircase(bench, f"ring_{codes[0]}", snake(codes, volts), floor, 0.0, tmax)
+        run = ring_staircase(bench, f"ring_{codes[0]}", snake(codes, volts), floor, 0.0, LOOP_TMAX)
         f.update(run["f"])
     return {"f_hz": [[f[(c, v)] for v in volts] for c in CODES], "start_s": probe["start_s"]}
 
 
-def ring_staircase(bench, name, points, floor, start_hold, tmax):
-    """One staircase transient; a step that starts the ring is not held to RING_STEADY: the
-    ring's bias still drifts by up to 1% for hundreds of ns after VCO_EN rises (slow, fast)."""
+def ring_kvco(bench, f_hz, codes, volts):
+    """Kvco (Hz/V) at each (code, VCTRL) from f at VCTRL -+ KVCO_DV, on one staircase.
+
+    f_hz is the table's f(code) row: a step's floor is 0.95 of the band's lowest frequency.
+    Returns {(code, v): (kvco, f below, f above)} and the largest drift within a step.
+    """
+    sides = [x for v in volts for x in (round(v - KVCO_DV, 6), round(v + KVCO_DV, 6))]
+    floor = lambda c, v: 0.95 * min(f_hz[c])  # noqa: E731
+    run = ring_staircase(bench, "ring_kvco", snake(codes, sides), floor, 0.0, LOOP_TMAX,
+                         cycles=KVCO_CYCLES, settle=KVCO_SETTLE, steady=KVCO_STEADY)
+    out = {}
+    for c in codes:
+        for v in volts:
+            lo, hi = run["f"][(c, round(v - KVCO_DV, 6))], run["f"][(c, round(v + KVCO_DV, 6))]
+            out[(c, v)] = ((hi - lo) / (2 * KVCO_DV), lo, hi)
+    return out, run["drift"]
+
+
+def ring_staircase(bench, name, points, floor, start_hold, tmax, cycles=RING_CYCLES,
+                   settle=RING_SETTLE, steady=RING_STEADY):
+    """One staircase transient; a step that starts the ring is not held to its steadiness: the
+    ring's bias still drifts by up to 1% for hundreds of ns after VCO_EN rises (slow, fast).
+    The ring drives the loop deck's loads: the prescaler at /4 into the counter's clock input
+    (DIV_RSTN released through 1 kOhm as at the pin), the divide-by-2 into the output buffer and 100 fF.
+    """
     vdd = bench.vdd
-    steps = ring_schedule(points, floor, start_hold)
+    steps = ring_schedule(points, floor, start_hold, cycles, settle)
     t_en = 2e-9
     body = [f"Vdd VDD 0 {vdd}"] + bench.bias_lines(keep=("ib_ring",))
     # 500 Ohm: the V->I's gate (about 2 pF) settles in about 1 ns of each step
@@ -204,30 +232,35 @@ def ring_staircase(bench, name, points, floor, start_hold, tmax):
          else f"Ven VCO_EN 0 {vdd}"),
         "xringbias VDD 0 VCTRL ib_ring VCO_EN sum ringbias",
         "xring VDD 0 sum b3 b2 b1 b0 VCO_EN vco ring",
-        "* next stages: the divide-by-2 (running) and the prescaler (dividing by 4)",
+        "* next stages as in the loop deck: the prescaler into the counter, the output buffer into 100 fF",
+        f"Vrn srn 0 PWL(0 0 {0.95e-9:.4g} 0 {1.05e-9:.4g} {vdd})", "Rrn srn rn 1k",
+        "* the counter's clock inverters stand in for the counter: at N = 20 (S = 0) it holds MC",
+        "* at /4, and the whole counter read 0.00004% apart at five times the run time (slow, code 0)",
+        "xpre VDD 0 vco 0 rn pre presc45",
+        "xck VDD 0 pre ckb ctr_inv2", "xcki VDD 0 ckb cki ctr_inv2", "Cwck pre 0 0.5f",
         "xdiv2 VDD 0 vco VCO_EN d2 d2b div2",
-        f"Vrn rn 0 {vdd}",
-        "xpre VDD 0 vco 0 rn ps presc45",
-        "Cwvco vco 0 5f", "Cd2 d2 0 2f", "Cd2b d2b 0 2f", "Cps ps 0 3f",
+        "xobuf VDD 0 d2 clkout outbuf",
+        "Cwvco vco 0 5f", "Cwo2 d2 0 3f", "Cclk clkout 0 100f",
         ".options method=trap klu",
     ]
     if not start_hold:
         body.append(".ic v(xring.n1)=0")
     tstop = steps[-1][3]
-    control = ["save v(vco)", f"tran {tmax:.3g} {tstop:.6g} 0 {tmax:.3g}",
+    control = ["save v(vco)", f"tran {tmax / 4:.3g} {tstop:.6g} 0 {tmax:.3g}",
                f"wrdata {name}.txt v(vco)"]
     log(f"ring: {len(points)} points, {tstop * 1e9:.0f} ns, step {tmax * 1e12:.0f} ps")
     bench.run(name, "ring tuning staircase", body, control)
     w = bench.wave(f"{name}.txt")
     f, worst = {}, 0.0
     for code, v, a, b in steps:
-        fr, drift = step_frequency(w["time"], w["v(vco)"], vdd / 2, a + (start_hold if a == 0 else 0), b)
-        if drift > RING_STEADY and not start_hold:
-            raise BlockError(f"ring: code {code} at {v} V: the period moved {drift * 100:.2f}% "
+        fr, drift = step_frequency(w["time"], w["v(vco)"], vdd / 2, a + (start_hold if a == 0 else 0), b,
+                                   cycles, settle)
+        if drift > steady and not start_hold:
+            raise BlockError(f"ring: code {code} at {v} V: the period moved {drift * 100:.3f}% "
                              "within the step: not settled")
         worst = max(worst, drift)
         f[(code, v)] = fr
-    out = {"f": f}
+    out = {"f": f, "drift": worst}
     if start_hold:
         code0, v0 = points[0]
         out["start_s"] = start_time(w["time"], w["v(vco)"], vdd / 2, t_en, steps[0][3],

@@ -498,6 +498,19 @@ def bench_model():
     mp.save(p, path)
     say(f"wrote {path}")
     say("pump code by band, for a lock at VC_SET: " + " ".join(str(ml.pump_code(p, c)) for c in range(16)))
+    say(f"Kvco at {mp.WINDOW_V[0]} and {mp.WINDOW_V[1]} V of codes "
+        f"{', '.join(map(str, blocks.KVCO_CODES))}: kvco_meas_mhz_v from the ring's f at VCTRL "
+        f"-+ {blocks.KVCO_DV * 1e3:.0f} mV (one staircase, {blocks.KVCO_CYCLES - 1} periods a side), "
+        "kvco_model_mhz_v the model's local derivative at the point")
+    kv, drift = blocks.ring_kvco(bench, p["ring"]["f_hz"], blocks.KVCO_CODES, mp.WINDOW_V)
+    for (code, v), (k_meas, f_lo, f_hi) in kv.items():
+        k_model = ml.kvco(p, code, v)
+        print(f"kvco_meas_mhz_v = {k_meas / 1e6:.3f}")
+        print(f"kvco_model_mhz_v = {k_model / 1e6:.3f}")
+        say(f"code {code} at {v} V: measured {k_meas / 1e6:.2f} MHz/V ({f_lo / 1e6:.3f} and "
+            f"{f_hi / 1e6:.3f} MHz), model {k_model / 1e6:.2f} MHz/V ({(k_model / k_meas - 1) * 100:+.1f}%); "
+            f"the two sides' mean against the table's f {((f_lo + f_hi) / 2 / ml.f_vco(p, code, v) - 1) * 100:+.3f}%")
+    say(f"Kvco steps: largest period change within a step {drift * 100:.4f}%")
     for v in (0.5, 1.3):
         for code in range(16):
             bw, pm = ml.bandwidth_pm(p, code, v)
@@ -529,10 +542,18 @@ def bench_model():
     mp.save(p, path)
     print(f"noise_minutes = {(time.time() - t) / 60:.2f}")
     say(f"noise measured in {(time.time() - t) / 60:.1f} min; wrote {path} with it")
+    nf = p["noise"]["filter"]
+    say("filter noise check on one deck (the filter at the lock voltage, its own C2): the series "
+        "branch's .noise (resistor and isolation gate, filter_noise_nv_rthz) against 4kTR of the fitted "
+        "R through the fitted C1 and C2 (filter_4ktr_nv_rthz), at " +
+        " and ".join(f"{x / 1e3:.0f} kHz" for x in nf["f_check_hz"]))
+    for s_n, s_r, ratio in zip(nf["s_noise_v2_hz"], nf["s_4ktr_v2_hz"], nf["ratio"]):
+        print(f"filter_noise_nv_rthz = {math.sqrt(s_n) * 1e9:.4f}")
+        print(f"filter_4ktr_nv_rthz = {math.sqrt(s_r) * 1e9:.4f}")
+        print(f"filter_noise_ratio = {ratio:.4f}")
     for n in N_REPORT:
-        f_set = [log_interp(p["vc_set_v"], p["ring"]["v_v"], f) for f in p["ring"]["f_hz"]]
-        code = search_code(f_set, n * F_REF)
-        v = lock_voltage(p["ring"]["v_v"], p["ring"]["f_hz"][code], n * F_REF)
+        code = search_code([ml.f_vco(p, c, p["vc_set_v"]) for c in range(16)], n * F_REF)
+        v = ml.lock_vctrl(p, code, n)
         j = mods["noise"].jitter(p, code, v, n)
         print(f"jitter_ps = {j['total']:.4f}")
         say(f"jitter at N = {n} (code {code}, {v:.3f} V): " +

@@ -12,7 +12,10 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "model"))
 import measure as m  # noqa: E402
 sys.path.insert(0, HERE)
+import blocks  # noqa: E402
 from blocks import pump_lines  # noqa: E402
+sys.path.append(os.path.dirname(HERE))
+from model.loop import Tables  # noqa: E402
 
 K_B = 1.380649e-23
 STEPS_PER_CYCLE = 200          # trap steps a VCO cycle in the kick transient
@@ -26,7 +29,9 @@ NOISE_POINTS = 24              # bias points of the cycle for the held-node .noi
 F_WHITE = 1e6                  # where device thermal noise is read (flicker taken out)
 F_FLICKER = (1e3, 1e5)         # where device flicker is read, and its slope between
 F_FILTER_CHECK = (1e4, 1e5)    # where the filter's .noise is flat and compared with 4kTR
-FILTER_TOLERANCE = 0.10
+FILTER_FIT_HZ = (1e3, 50e6)    # where the filter's admittance is read for R, C1 and C2
+FILTER_RB = 1e8                # the filter deck's DC path to its VCTRL source
+FILTER_TOLERANCE = 0.02
 MID = 0.5                      # trip points are taken at half the supply
 
 
@@ -468,15 +473,11 @@ def measure_ring(workdir, header_path, netlist_path, vdd, params, code, v):
 
 
 def ring_f(params, code, v):
-    rv = np.array(params["ring"]["v_v"])
-    return float(np.exp(np.interp(v, rv, np.log(params["ring"]["f_hz"][code]))))
+    return float(Tables(params).f(code, v))
 
 
 def ring_kvco(params, code, v):
-    rv = np.array(params["ring"]["v_v"])
-    lf = np.log(params["ring"]["f_hz"][code])
-    k = int(np.clip(np.searchsorted(rv, v, side="right") - 1, 0, len(rv) - 2))
-    return ring_f(params, code, v) * (lf[k + 1] - lf[k]) / (rv[k + 1] - rv[k])
+    return Tables(params).kvco(code, v)
 
 
 def measure_pump(workdir, header_path, netlist_path, vdd, v, pump):
@@ -517,39 +518,56 @@ def measure_pump(workdir, header_path, netlist_path, vdd, v, pump):
 
 
 def measure_filter(workdir, header_path, netlist_path, vdd, params, v):
-    """The filter's own .noise at VCTRL: its resistor against 4kTR, and what else it adds."""
+    """The filter's own .noise at VCTRL against 4kTR on the same circuit, and what else it adds.
+
+    One deck at VCTRL = v: .ac fits R (the resistor and the isolation gate in series), C1 and the
+    filter's own C2; .noise gives the series branch's noise (resistor and gate) and the rest.
+    """
     lines = head("filter noise", header_path, netlist_path) + [
         f"Vdd VDD 0 {vdd}", "Viso iso 0 0", "Vset set 0 0",
         "xlf VDD 0 vctrl iso set lf",
         "* DC path only: 100 MOhm, far above C1's impedance where it is read",
-        "Rb vctrl vb 1e8 noisy=0", f"Vb vb 0 dc {v} ac 1",
+        f"Rb vctrl vb {FILTER_RB:g} noisy=0", f"Vb vb 0 dc {v}",
+        "* 1 A of AC into VCTRL: the filter's impedance, and the noise's input",
+        "Iy 0 vctrl dc 0 ac 1",
         ".control", "set num_threads=1", "set sqrnoise", "set filetype=ascii",
-        "noise v(vctrl) Vb dec 10 1e3 1e8 1", "setplot noise1", "write filter_noise.raw", ".endc", ".end"]
+        "set wr_singlescale", "set wr_vecnames",
+        "noise v(vctrl) Iy dec 10 1e3 1e8 1", "setplot noise1", "write filter_noise.raw",
+        f"ac lin 1 {FILTER_FIT_HZ[0]} {FILTER_FIT_HZ[0]}", "wrdata filter_zlo.txt v(vctrl)",
+        f"ac lin 1 {FILTER_FIT_HZ[1]} {FILTER_FIT_HZ[1]}", "wrdata filter_zhi.txt v(vctrl)",
+        ".endc", ".end"]
     run_deck(workdir, "filter_noise", lines)
+    w_fit = [2 * math.pi * x for x in FILTER_FIT_HZ]
+    y = [1 / blocks.ac_value(os.path.join(workdir, f"filter_z{k}.txt")) - 1 / FILTER_RB for k in ("lo", "hi")]
+    r, c1, c2 = blocks.filter_fit(w_fit[0], y[0], w_fit[1], y[1])
     d = read_raw(os.path.join(workdir, "filter_noise.raw"))
     f = d["frequency"]
     r_th = [n for n in d if re.match(r"^onoise_r\.xlf\.xr\d+\.\w+_thermal$", n)]
-    if not r_th:
-        raise NoiseBenchError("filter: the resistor's thermal noise is not in the .noise output")
-    s_r = sum(d[n] for n in r_th)
-    flt = params["filter"]
-    r, c1, c2 = flt["r_ohm"], flt["c1_f"], flt["c2_f"]
+    gate = [n for n in d if re.match(r"^onoise\.m\.xlf\.xti[np]\.msky130_fd_pr__\w+$", n)]
+    if not r_th or len(gate) != 2:
+        raise NoiseBenchError(f"filter: the resistor's thermal noise ({len(r_th)} sources) or the "
+                              f"isolation gate's ({len(gate)} of 2 devices) is not in the .noise output")
+    s_branch = sum(d[n] for n in r_th + gate)
     temp_k = params["temp_c"] + 273.15
+    say(f"filter at {v:.3f} V: R {r / 1e3:.3f} kOhm (resistor and isolation gate), C1 {c1 * 1e12:.3f} pF, "
+        f"its own C2 {c2 * 1e12:.4f} pF")
     rows = []
     for fc in F_FILTER_CHECK:
         k = int(np.argmin(abs(np.log(f / fc))))
         s = 2j * math.pi * f[k]
         form = 4 * K_B * temp_k * r * abs(1 / (s * c2) / (r + 1 / (s * c1) + 1 / (s * c2))) ** 2
-        rows.append((float(f[k]), float(s_r[k]), form, float(s_r[k]) / form, float(d["onoise_spectrum"][k])))
-        say(f"filter R at {f[k]:.0f} Hz: .noise {s_r[k]:.4e} V^2/Hz, 4kTR {form:.4e} V^2/Hz, "
-            f"ratio {s_r[k] / form:.4f}; the whole filter {d['onoise_spectrum'][k]:.4e} V^2/Hz")
-    for fc, meas, form, ratio, _ in rows:
+        rows.append((float(f[k]), float(s_branch[k]), form, float(s_branch[k]) / form))
+        say(f"filter's series branch at {f[k]:.0f} Hz: .noise {s_branch[k]:.4e} V^2/Hz, 4kTR {form:.4e} V^2/Hz, "
+            f"ratio {s_branch[k] / form:.4f}; the whole filter {d['onoise_spectrum'][k]:.4e} V^2/Hz")
+    for fc, meas, form, ratio in rows:
         if abs(ratio - 1) > FILTER_TOLERANCE:
-            raise NoiseBenchError(f"filter: .noise / 4kTR = {ratio:.3f} at {fc:.0f} Hz, "
+            raise NoiseBenchError(f"filter: .noise / 4kTR = {ratio:.4f} at {fc:.0f} Hz, "
                                   f"outside 1 +- {FILTER_TOLERANCE}")
-    other = np.maximum(d["onoise_spectrum"] - s_r, 0.0)
+    # the model's 4kTR term holds the gate (its resistance is in R): the rest leaves it out
+    other = np.maximum(d["onoise_spectrum"] - s_branch, 0.0)
     return {"f_check_hz": [x[0] for x in rows], "s_noise_v2_hz": [x[1] for x in rows],
             "s_4ktr_v2_hz": [x[2] for x in rows], "ratio": [x[3] for x in rows],
+            "r_ohm": r, "c1_f": c1, "c2_f": c2,
             "other_f_hz": [float(x) for x in f], "other_v2_hz": [float(x) for x in other]}
 
 

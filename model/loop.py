@@ -42,6 +42,19 @@ def check_n(n):
     return i
 
 
+def hermite_slopes(x, y):
+    """dy/dx at each point of y(x) (rows of y along x): the parabola through the point and its two
+    neighbours, one-sided at the ends, held inside Fritsch and Carlson's monotone region."""
+    h, d = np.diff(x), np.diff(y, axis=-1) / np.diff(x)
+    m = np.empty_like(y)
+    m[..., 1:-1] = (h[1:] * d[..., :-1] + h[:-1] * d[..., 1:]) / (h[:-1] + h[1:])
+    m[..., 0] = ((2 * h[0] + h[1]) * d[..., 0] - h[0] * d[..., 1]) / (h[0] + h[1])
+    m[..., -1] = ((2 * h[-1] + h[-2]) * d[..., -1] - h[-1] * d[..., -2]) / (h[-1] + h[-2])
+    d_lo = np.concatenate([d[..., :1], d], axis=-1)
+    d_hi = np.concatenate([d, d[..., -1:]], axis=-1)
+    return np.clip(m, 0.0, 3 * np.minimum(d_lo, d_hi))
+
+
 class Tables:
     """The parameter file's curves, ready to interpolate."""
 
@@ -50,7 +63,10 @@ class Tables:
         self.vdd = p["vdd_v"]
         self.rv = np.array(p["ring"]["v_v"])
         self.logf = np.log(np.array(p["ring"]["f_hz"]))
-        self.slope = np.diff(self.logf, axis=1) / np.diff(self.rv)
+        for code, row in enumerate(self.logf):
+            if np.any(np.diff(row) <= 0):
+                raise ValueError(f"ring.f_hz[{code}]: not rising with VCTRL")
+        self.m = hermite_slopes(self.rv, self.logf)
         pump = p["pump"]
         self.pv = np.array(pump["v_v"])
         self.i_up = np.array(pump["i_up_a"])
@@ -59,19 +75,25 @@ class Tables:
         self.off_leak = np.array(pump["off_leak_a"])
         self.code_gain = pump["code_gain"]
 
-    def _seg(self, v):
-        return np.clip(np.searchsorted(self.rv, v, side="right") - 1, 0, len(self.rv) - 2)
+    def log_f(self, code, v):
+        """ln f and d(ln f)/dv: a cubic Hermite on the measured points, straight past the ends."""
+        k = np.clip(np.searchsorted(self.rv, v, side="right") - 1, 0, len(self.rv) - 2)
+        h = self.rv[k + 1] - self.rv[k]
+        y0, y1 = self.logf[code, k], self.logf[code, k + 1]
+        m0, m1 = self.m[code, k] * h, self.m[code, k + 1] * h
+        t = (v - self.rv[k]) / h
+        u = np.clip(t, 0.0, 1.0)
+        a, b = 3 * (y1 - y0) - 2 * m0 - m1, m0 + m1 - 2 * (y1 - y0)
+        dy = m0 + 2 * a * u + 3 * b * u * u
+        return y0 + m0 * u + a * u * u + b * u ** 3 + dy * (t - u), dy / h
 
     def f(self, code, v):
-        # Interpolate log f linearly; extrapolate the end segments.
-        v = np.clip(v, 0.0, self.vdd)
-        k = self._seg(v)
-        return np.exp(self.logf[code, k] + self.slope[code, k] * (v - self.rv[k]))
+        return np.exp(self.log_f(code, np.clip(v, 0.0, self.vdd))[0])
 
     def kvco(self, code, v):
-        v = min(max(v, 0.0), self.vdd)
-        k = int(self._seg(v))
-        return float(self.f(code, v) * self.slope[code, k])
+        # Kvco = f · d(ln f)/dv at the point.
+        lf, g = self.log_f(code, min(max(float(v), 0.0), self.vdd))
+        return float(np.exp(lf) * g)
 
     def pump(self, v, code=1):
         # Hold the end values outside the pump's points; the code scales UP and DN alike.
@@ -85,13 +107,17 @@ class Tables:
         return bandsearch.pump_code_8n(n8, band)
 
     def lock_v(self, code, f_target):
-        # Invert the monotonic log-linear curve, end segments extrapolated.
-        lf = math.log(f_target)
-        row, sl = self.logf[code], self.slope[code]
-        k = int(np.clip(np.searchsorted(row, lf, side="right") - 1, 0, len(self.rv) - 2))
-        if np.any(np.diff(row) <= 0):
-            raise ValueError(f"ring.f_hz[{code}]: not rising with VCTRL")
-        return float(self.rv[k] + (lf - row[k]) / sl[k])
+        # Newton on ln f from the chord of the bracketing points.
+        lt, row = math.log(f_target), self.logf[code]
+        k = int(np.clip(np.searchsorted(row, lt, side="right") - 1, 0, len(self.rv) - 2))
+        v = self.rv[k] + (lt - row[k]) * (self.rv[k + 1] - self.rv[k]) / (row[k + 1] - row[k])
+        for _ in range(50):
+            lf, g = self.log_f(code, v)
+            step = (lf - lt) / g
+            v -= step
+            if abs(step) < 1e-12:
+                return float(v)
+        raise ValueError(f"ring.f_hz[{code}]: no VCTRL reaches {f_target:.6g} Hz")
 
 
 def _tables(params):
@@ -104,7 +130,7 @@ def f_vco(params, code, v):
 
 
 def kvco(params, code, v):
-    """Kvco (Hz/V): slope of the interpolated curve."""
+    """Kvco (Hz/V): the interpolated curve's local derivative at v."""
     return _tables(params).kvco(_check_code(code), v)
 
 

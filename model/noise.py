@@ -141,7 +141,8 @@ def vco_time_psd(params, code, v, n, f_hz):
     kv = _loop.kvco(p, code, v)
     s_phi = thermal_v2_hz(r, p["temp_c"]) * np.abs(h_r) ** 2 * (kv / f) ** 2
     out["filter_r"] = s_phi * to_t * hv
-    # the rest of the filter's own noise on VCTRL (switches, leakage), as .noise gave it
+    # the rest of the filter's own noise on VCTRL (preset switches, leakage), as .noise gave it;
+    # the isolation gate's is in 4kTR above, its resistance being inside the fitted R
     s_other = _loglog(f, nz["filter"]["other_f_hz"], nz["filter"]["other_v2_hz"])
     out["filter_other"] = s_other * (kv / f) ** 2 * to_t * hv
 

@@ -136,10 +136,69 @@ def test_kvco_and_interpolation(known):
     assert loop.f_vco(known, 0, 0.9) == pytest.approx(1e9, rel=1e-6)
     assert loop.kvco(known, 0, 0.9) == pytest.approx(0.25e9, rel=1e-5)
     assert loop.kvco(known, 0, 1.3) == pytest.approx(0.25 * 1.105171e9, rel=2e-3)
-    # End segment extrapolated below the window.
+    # ln f extended straight past the end points, with the end derivative.
     assert loop.f_vco(known, 0, 0.3) == pytest.approx(1e9 * math.exp(-0.15), rel=1e-5)
     assert loop.lock_vctrl(known, 1, 20) == pytest.approx(0.9 + math.log(1 / 0.94) / 0.25,
                                                            abs=1e-4)
+
+
+def saturating(p, s0=0.24, c=math.log(2) / 0.8):
+    """Band 0 as ln f = ln 1.2 GHz + (s0/c)(1 - exp(-c (v - 0.5))): d(ln f)/dv = s0 exp(-c (v - 0.5))
+    halves over the window, as the drawn ring's Kvco/f does at slow. Returns the table, ln f, d/dv."""
+    q = copy.deepcopy(p)
+    lnf = lambda v: math.log(1.2e9) + s0 / c * (1 - math.exp(-c * (v - 0.5)))  # noqa: E731
+    dlnf = lambda v: s0 * math.exp(-c * (v - 0.5))  # noqa: E731
+    q["ring"]["f_hz"][0] = [math.exp(lnf(v)) for v in q["ring"]["v_v"]]
+    return q, lnf, dlnf
+
+
+def test_kvco_is_the_local_derivative(known):
+    print("Kvco at a point against the analytic derivative of a curved ln f")
+    q, lnf, dlnf = saturating(known)
+    for v in (0.5, 0.55, 0.9, 0.93, 1.25, 1.3):
+        kv = math.exp(lnf(v)) * dlnf(v)
+        print(f"  {v} V: model {loop.kvco(q, 0, v) / 1e6:.3f} MHz/V, analytic {kv / 1e6:.3f} MHz/V")
+        assert loop.kvco(q, 0, v) == pytest.approx(kv, rel=3e-3)
+        assert loop.f_vco(q, 0, v) == pytest.approx(math.exp(lnf(v)), rel=2e-5)
+    # the end segment's slope, which the model no longer takes, reads 4.5% high at 1.3 V
+    v = q["ring"]["v_v"]
+    assert (lnf(v[-1]) - lnf(v[-2])) / (v[-1] - v[-2]) > 1.04 * dlnf(1.3)
+
+
+def test_quadratic_log_f_is_exact(known):
+    print("ln f quadratic in VCTRL: the interpolant and its derivative are exact")
+    q = copy.deepcopy(known)
+    lnf = lambda v: math.log(1e9) + 0.3 * (v - 0.9) - 0.1 * (v - 0.9) ** 2  # noqa: E731
+    q["ring"]["f_hz"][0] = [math.exp(lnf(v)) for v in q["ring"]["v_v"]]
+    for v in np.linspace(0.5, 1.3, 17):
+        kv = math.exp(lnf(v)) * (0.3 - 0.2 * (v - 0.9))
+        assert loop.kvco(q, 0, v) == pytest.approx(kv, rel=1e-9)
+        assert loop.f_vco(q, 0, v) == pytest.approx(math.exp(lnf(v)), rel=1e-12)
+
+
+def test_interpolant_smooth_at_points(known):
+    print("f through the measured points, f and Kvco continuous across each, lock_vctrl its inverse")
+    q, lnf, _ = saturating(known)
+    t = loop.Tables(params.check(q))
+    for v in q["ring"]["v_v"][1:-1]:
+        assert t.f(0, v) == pytest.approx(math.exp(lnf(v)), rel=1e-12)
+        assert t.f(0, v - 1e-9) == pytest.approx(t.f(0, v + 1e-9), rel=1e-7)
+        assert t.kvco(0, v - 1e-9) == pytest.approx(t.kvco(0, v + 1e-9), rel=1e-6)
+    for v in (0.47, 0.5, 0.77, 1.3, 1.33):
+        assert t.lock_v(0, float(t.f(0, v))) == pytest.approx(v, abs=1e-9)
+
+
+def test_open_loop_gain_takes_the_local_kvco(known):
+    print("open-loop gain at 1.3 V on a curved ln f: Icp Kvco |Z| / (2 pi f N) with the analytic Kvco")
+    q, lnf, dlnf = saturating(known)
+    r, c1, c2 = (q["filter"][k] for k in ("r_ohm", "c1_f", "c2_f"))
+    icp = 0.5 * (np.interp(1.3, q["pump"]["v_v"], q["pump"]["i_up_a"]) +
+                 np.interp(1.3, q["pump"]["v_v"], q["pump"]["i_dn_a"])) * q["pump"]["code_gain"][loop.pump_code(q, 0)]
+    f, s = 2e6, 2j * math.pi * 2e6
+    z = (r + 1 / (s * c1)) / (1 + s * c2 * (r + 1 / (s * c1)))
+    n_eff = math.exp(lnf(1.3)) / q["f_ref_hz"]
+    g = icp * abs(z) * math.exp(lnf(1.3)) * dlnf(1.3) / (2 * math.pi * f * n_eff)
+    assert abs(loop.open_loop(q, 0, 1.3, f)) == pytest.approx(g, rel=3e-3)
 
 
 # Time-step loop

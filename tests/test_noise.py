@@ -215,3 +215,14 @@ def test_starve_units_and_cells_missing():
         bench.starve_units(devs, "q2", "nbn", "vss")
     with pytest.raises(bench.NoiseBenchError):
         bench.flat_devices(FLAT, "ringbias")
+
+
+def test_bench_reads_kvco_as_the_model_does():
+    print("the noise bench's ring f and Kvco are the model's interpolant, local at the point")
+    p = base_params()
+    p["ring"]["f_hz"][2] = [F_OP * math.exp(0.3 * (v - 0.9) - 0.1 * (v - 0.9) ** 2) for v in V]
+    for v in (0.5, 0.72, 0.9, 1.3):
+        assert bench.ring_f(p, 2, v) == pytest.approx(mn._loop.f_vco(p, 2, v), rel=1e-12)
+        assert bench.ring_kvco(p, 2, v) == pytest.approx(mn._loop.kvco(p, 2, v), rel=1e-12)
+        kv = F_OP * math.exp(0.3 * (v - 0.9) - 0.1 * (v - 0.9) ** 2) * (0.3 - 0.2 * (v - 0.9))
+        assert bench.ring_kvco(p, 2, v) == pytest.approx(kv, rel=1e-9)

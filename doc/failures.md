@@ -502,3 +502,34 @@ at its least current, so its fold's nodes settle slowest after a band change; th
 settling is sized for the three sign-off corners. Fix: none yet; that drift case is listed
 (drift_after_search) and the bench's settling time was not lengthened for it.
 
+## model: the oscillator gain at the window's ends read from the end segment
+Failed: the model took Kvco at a point as the slope of the table segment holding it, so at 1.3 V
+the 1.2–1.3 V segment's: slow band 0 read 170 MHz/V where the ring's f at 1.3 V ± 10 mV gives
+154 MHz/V, and the band's bandwidth read 1.50 MHz where 1.37 MHz (the model bench on the drawn
+ring, `signoff sim signoff/pll.toml model`). Cause: ln f was interpolated piecewise linearly, and
+ln f is concave in VCTRL (Kvco/f falls about 2:1 over the window). Fix: one cubic Hermite interpolant of ln f through the nine points, its slope at
+each point that of the parabola through the point and its neighbours (one-sided at the ends); f
+and Kvco come from it in the open-loop gain, the bandwidth, the time-step loop and the noise bench.
+The model bench prints the ring's measured Kvco beside the model's at both ends of three bands:
+at 1.3 V they agree within −3.0 to +1.0%; at 0.5 V the model reads 2–12% high, since ln f bends
+inside the first 0.1 V, between the table's points.
+
+## noise bench: the filter's noise check compared unlike circuits
+Failed: the check set the .noise of the filter alone (C2 0.36 pF) against 4kTR shaped by C2 with
+the ring's load (0.83 pF), and the resistor's noise alone against 4kT of a fitted R that holds the
+isolation gate: two errors of about 3% that cancelled to 1.009; the model then counted the gate's
+noise twice (in 4kTR and in the filter's other part). Fix: one deck at the lock voltage fits R, C1
+and the filter's own C2 and gives the series branch's .noise (resistor and gate), held within 2%
+of 4kTR (0.994 at slow, the model bench); the gate's noise leaves the other part, so the model
+counts it once.
+
+## ring table: read at another time step and with other loads than the loop's
+Failed: the staircases that give f(code, VCTRL) ran at an 8–25 ps step with the divide-by-2 and a
+bare prescaler as loads, where the loop deck runs at 20 ps with the prescaler driving the counter
+and the divide-by-2 driving the output buffer into 100 fF; a frequency read from a transient
+depends on the step. Fix: every staircase at the loop's 20 ps largest step with those loads; the
+counter's two clock inverters stand in for the whole counter, which read the same frequency within
+0.00004% at five times the run time (slow, code 0, 0.49 V). Against the parameter files of the
+same extraction the tables moved −0.075 to +0.073% at tt (codes 0–5 about 0.04% slower, codes
+6–15 about 0.04% faster), 0 to +0.05% at slow and −0.23 to +0.13% at fast; the tt lock voltage for
+N = 20 moved by −1.8 mV, a fifth of what the loop's own start needs.
