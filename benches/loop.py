@@ -24,14 +24,24 @@ N_REPORT = (16, 20, 24)
 LIMITS = os.path.join(ROOT, "signoff", "pll.limits.toml")
 TAIL = 20                   # reference cycles the lock figures are taken over
 STEP_S = 1e-9               # reference phase step, REF later
-LOCKED_CYCLES = 5           # compared edges before the step
+LOCKED_CYCLES = 5           # compared edges before the step that judge the start
+# The whole loop's lead: its static error (-30 to -50 ps) is not the blocks' DC prediction (about
+# 0): the first seven edges let the loop reach it, so that the step meets a loop in lock.
+LEAD_WHOLE = 12
 AFTER_STEP = 110            # compared edges after the step in the settling run (tt settles in 63)
-AFTER_STEP_WHOLE = 100      # and in the whole transistor loop
+AFTER_STEP_WHOLE = 100      # and in the whole transistor loop: slow settles slowest (tail 0.6 ps)
 COMPARE = 60                # edges after the step where the model is held to the run
 SETTLED_S = 20e-12          # settle_us: the last edge further than this from the final value
 OFFSET_S = 250e-12          # run 2's start: DIV late, well above the static phase error
 JUDGED_S = 30e-12           # run 2: cycles this far from the static error have a sign to judge
 CYCLES_2 = 10               # run 2's DIV periods
+LOOP_TMAX = 20e-12          # the transistor loop's largest time step
+CAL_PERIODS = 2             # DIV periods an open-loop start run counts over
+T_DIV = 40e-9               # first DIV edge of a transistor loop run: the ring has run 20 ns by release
+DIV_GUESS = 11              # VCO cycles from release to the first DIV edge, before the calibration reads it
+CAL_FREQ = 0.02             # start: frequency error accepted before the step (%)
+CAL_PHASE_S = 20e-12        # start: phase error accepted before the step, against the final value
+CAL_RUNS = 4                # open-loop runs at most
 # The settling run's largest step: 50 ps left a 20 ps beat between the step grid and the stand-in's
 # DIV edges at fast (tail 22.9 ps peak-to-peak, where the whole transistor loop gave 0.16 ps).
 SETTLE_TMAX = 25e-12
@@ -110,18 +120,47 @@ def static_error(i_up, i_dn, leak, reset, period):
     return -q / i_dn if q > 0 else -q / i_up
 
 
-def measure_blocks(bench, corner, temp, volts=blocks.RING_V):
+def ring_for_loop(bench, vc_set, target, volts=blocks.RING_V):
+    """What the loop's runs read of the ring: the band search's points (every code at VC_SET)
+    and the chosen code's curve, at the loop's time step.
+
+    The parameter file's other codes take the chosen code's shape through their own VC_SET
+    point; nothing in the loop bench reads them.
+    """
+    probe = blocks.ring_staircase(bench, "ring_start", [(15, 0.5), (0, 0.5)],
+                                  lambda c, v: blocks.f_floor(c, v, 3.0e8, 9.0e8),
+                                  blocks.START_HOLD, LOOP_TMAX)
+    f_low, f_high = probe["f"][(15, 0.5)], probe["f"][(0, 0.5)]
+    floor = lambda c, v: blocks.f_floor(c, v, f_low, f_high)  # noqa: E731
+    at_set = blocks.ring_staircase(bench, "ring_set", [(c, vc_set) for c in blocks.CODES],
+                                   floor, 0.0, LOOP_TMAX)["f"]
+    f_set = [at_set[(c, vc_set)] for c in blocks.CODES]
+    code = search_code(f_set, target)
+    curve = blocks.ring_staircase(bench, "ring_code", [(code, v) for v in volts], floor, 0.0,
+                                  LOOP_TMAX)["f"]
+    shape = [curve[(code, v)] for v in volts]
+    at_code = log_interp(vc_set, volts, shape)
+    rows = [[f * f_set[c] / at_code for f in shape] for c in blocks.CODES]
+    rows[code] = shape
+    return {"f_hz": rows, "start_s": probe["start_s"]}, code, f_set
+
+
+def measure_blocks(bench, corner, temp, volts=blocks.RING_V, loop=False):
     """Every block at the corner: the parameter file's keys, and what the runs need besides."""
     t0 = time.time()
     filt, vc_set = blocks.filt(bench)
-    ring = blocks.ring(bench, volts)
+    target = N_LOOP * F_REF
+    if loop:
+        ring, code, f_set = ring_for_loop(bench, vc_set, target, volts)
+    else:
+        ring = blocks.ring(bench, volts)
+        f_set = [log_interp(vc_set, volts, f) for f in ring["f_hz"]]
+        code = search_code(f_set, target)
     pump = blocks.pump(bench)
     reset, (th_lag, th_lead), ref_delay = blocks.pfd_lockwin(bench)
-    f_set = [log_interp(vc_set, volts, f) for f in ring["f_hz"]]
-    target = N_LOOP * F_REF
-    code = search_code(f_set, target)
     v_lock = lock_voltage(volts, ring["f_hz"][code], target)
-    first = blocks.divider(bench, code, v_lock, N_LOOP)
+    # the loop bench reads the first DIV edge off its own deck (calibrate_start)
+    first = None if loop else blocks.divider(bench, code, v_lock, N_LOOP)
     p = {
         "corner": corner, "vdd_v": bench.vdd, "temp_c": temp, "f_ref_hz": F_REF,
         "ring": {"v_v": list(volts), "f_hz": ring["f_hz"], "start_s": ring["start_s"]},
@@ -140,6 +179,7 @@ def measure_blocks(bench, corner, temp, volts=blocks.RING_V):
     at["static"] = static_error(*(float(np.interp(v_lock, pv, pump[k])) * s
                                   for k, s in (("i_up_a", g), ("i_dn_a", g), ("leak_a", 1.0))),
                                 reset, 1 / F_REF)
+    at["seconds"] = time.time() - t0
     say(f"blocks measured in {at['seconds'] / 60:.1f} min: code {code} (pump code {at['pump']}) for N = {N_LOOP}, "
         f"lock at {v_lock:.4f} V, predicted static error {at['static'] * 1e12:.1f} ps")
     return p, at
@@ -241,7 +281,7 @@ def ref_pwl(edges, vdd, t_end):
 
 
 def pll_deck(bench, name, title, cells_path, code, n, v_lock, ref_edges, t_rel, tstop, tmax,
-             probes, ics=()):
+             probes, ics=(), cp_en=1):
     vdd = bench.vdd
     b, nb, pc = bits(code, 4), bits(n, 5), bits(bandsearch.pump_code(n, code), 2)
     body = [f".include {os.path.join(ROOT, 'ip', 'pll.sp')}", f"Vdd VDD 0 {vdd}",
@@ -250,7 +290,7 @@ def pll_deck(bench, name, title, cells_path, code, n, v_lock, ref_edges, t_rel, 
             "* the logic's outputs, each through 1 kOhm"]
     ctl = {"BAND3": b[0], "BAND2": b[1], "BAND1": b[2], "BAND0": b[3],
            "N4": nb[0], "N3": nb[1], "N2": nb[2], "N1": nb[3], "N0": nb[4],
-           "VCO_EN": 1, "CP_EN": 1, "VC_SET": 0, "C1_ISO": 0, "PUMP1": pc[0], "PUMP0": pc[1]}
+           "VCO_EN": 1, "CP_EN": cp_en, "VC_SET": 0, "C1_ISO": 0, "PUMP1": pc[0], "PUMP0": pc[1]}
     for k, val in ctl.items():
         body += [f"V{k} s{k} 0 {val * vdd}", f"R{k} s{k} {k} 1k"]
     body += [
@@ -294,10 +334,20 @@ def step_figures(w, vdd, ref_sched, k_step, n):
     final = float(np.mean(e[-TAIL:]))
     away = np.nonzero(np.abs(e - final) > SETTLED_S)[0]
     settle = (ref[k_step + away[-1] + 1] - ref[k_step]) if len(away) else 0.0
+    pre = err[k_step - LOCKED_CYCLES:k_step]
     figs = {"tail_pp_ps": m.tail_pp(e, TAIL) * 1e12, "settle_us": settle * 1e6,
             "step_start_ps": e[0] * 1e12, "pre_step_ps": float(err[k_step - 1]) * 1e12,
-            "final_ps": final * 1e12}
+            "final_ps": final * 1e12,
+            "pre_step_phase_ps": float(np.max(np.abs(pre - final))) * 1e12,
+            "pre_step_freq_pct": pre_step_freq_pct(pre)}
     return figs, ref, err, e
+
+
+def pre_step_freq_pct(pre):
+    """The VCO's frequency error over the edges before the step, from DIV's drift against REF."""
+    if len(pre) < 2:
+        raise m.MeasureError("fewer than two edges before the step")
+    return -100.0 * float(pre[-1] - pre[0]) / ((len(pre) - 1) / F_REF)
 
 
 def fout_err_from_phase(w, t_a, t_b, n):
@@ -306,18 +356,18 @@ def fout_err_from_phase(w, t_a, t_b, n):
     return 100.0 * (ph[1] - ph[0]) / (t_b - t_a) / (n * F_REF / 2)
 
 
-def model_error(e_run, e_model, step):
-    """Largest difference of the two trajectories over the first COMPARE edges, each with its
+def model_error(e_run, e_model, step, compare=COMPARE):
+    """Largest difference of the two trajectories over the first compare edges, each with its
     final value (mean of its last TAIL edges) removed, as a share of the step (%)."""
     e_run, e_model = np.asarray(e_run, float), np.asarray(e_model, float)
-    if len(e_run) < max(COMPARE, TAIL) or len(e_model) != len(e_run):
+    if len(e_run) < max(compare, TAIL) or len(e_model) != len(e_run):
         raise m.MeasureError(f"trajectories of {len(e_run)} and {len(e_model)} edges: "
-                             f"{max(COMPARE, TAIL)} or more of each, as many in both, needed")
+                             f"{max(compare, TAIL)} or more of each, as many in both, needed")
     if not np.all(np.isfinite(e_model)):
         raise m.MeasureError("the model's trajectory has an edge it did not compare")
     a = e_run - np.mean(e_run[-TAIL:])
     b = e_model - np.mean(e_model[-TAIL:])
-    return 100.0 * float(np.max(np.abs(a[:COMPARE] - b[:COMPARE]))) / abs(step)
+    return 100.0 * float(np.max(np.abs(a[:compare] - b[:compare]))) / abs(step)
 
 
 def settling_run(bench, p, at, n):
@@ -350,13 +400,68 @@ def settling_run(bench, p, at, n):
     return figs, ref, err, e
 
 
+# ---- the start in lock: open-loop runs on the loop's own deck ---------------------------
+
+def open_loop_run(bench, p, at, n, v, t_rel, name):
+    """The whole PLL with the pump off, VCTRL held at v: the VCO's frequency error over
+    CAL_PERIODS DIV periods (%) and the first DIV edge after release."""
+    t_first = t_rel + (p["divider"]["first_edge_vco_cycles"] or DIV_GUESS) / (n * F_REF)
+    tstop = t_first + (CAL_PERIODS + 0.5) / F_REF
+    sched = [t_first - at["static"] - at["ref_delay"] + k / F_REF for k in range(CAL_PERIODS + 1)]
+    w = pll_deck(bench, name, "whole PLL on transistors, pump off, start calibration",
+                 bench.netlist, at["code"], n, v, sched, t_rel, tstop, LOOP_TMAX,
+                 ["v(DIV)", "v(xdut.vctrl)"], ics=["v(xdut.xring.n1)=0"], cp_en=0)
+    div = m.crossings(w["time"], w["v(div)"], bench.vdd / 2, "rise")
+    div = div[div > t_rel]
+    if len(div) < CAL_PERIODS + 1:
+        raise m.MeasureError(f"open-loop run at {v:.5f} V: {len(div)} DIV edges after release, "
+                             f"{CAL_PERIODS + 1} due")
+    period = (div[CAL_PERIODS] - div[0]) / CAL_PERIODS
+    drift = float(w["v(xdut.vctrl)"][-1] - w["v(xdut.vctrl)"][0])
+    return 100.0 * (1.0 / (period * F_REF) - 1.0), float(div[0]), drift
+
+
+def calibrate_start(bench, p, at, n, t_rel):
+    """Lock voltage and first DIV edge of the deck that runs: open-loop runs with the pump off
+    at the loop's time step, the voltage corrected by the measured frequency error (the model's
+    local gain, then a secant), until within half of CAL_FREQ."""
+    # the table's local gain for the first correction
+    from model import loop as model_loop
+    pg = dict(p, divider={"first_edge_vco_cycles": DIV_GUESS})
+    gain = model_loop.kvco(pg, at["code"], at["v_lock"]) / model_loop.f_vco(pg, at["code"], at["v_lock"])
+    start = time.time()
+    runs = []
+    v = at["v_lock"]
+    for k in range(CAL_RUNS):
+        ferr, first, drift = open_loop_run(bench, p, at, n, v, t_rel, f"cal{k}")
+        runs.append((v, ferr, first))
+        say(f"start calibration {k}: VCTRL {v:.5f} V, frequency error {ferr:+.4f}%, first DIV "
+            f"edge {first * 1e9:.4f} ns, VCTRL moved {drift * 1e6:.0f} uV")
+        if abs(ferr) < CAL_FREQ / 2:
+            break
+        if len(runs) == 1:
+            v = v - ferr / 100.0 / gain
+        else:
+            (va, ea, _), (vb, eb, _) = runs[-2], runs[-1]
+            v = vb - eb * (vb - va) / (eb - ea)
+    best = min(runs, key=lambda r: abs(r[1]))
+    if abs(best[1]) > CAL_FREQ:
+        raise m.MeasureError(f"the start calibration left {best[1]:+.4f}% of frequency error "
+                             f"after {len(runs)} runs, over {CAL_FREQ}%")
+    return {"v": best[0], "freq_pct": best[1], "first_div": best[2], "runs": len(runs),
+            "t_rel": t_rel, "first_cycles": (best[2] - t_rel) * n * F_REF,
+            "table_v": at["v_lock"], "minutes": (time.time() - start) / 60}
+
+
+def print_calibration(cal):
+    print(f"cal_runs = {cal['runs']}")
+    print(f"cal_vctrl_v = {cal['v']:.5f}")
+    print(f"cal_shift_mv = {(cal['v'] - cal['table_v']) * 1e3:.3f}")
+    print(f"cal_freq_pct = {cal['freq_pct']:.5f}")
+    print(f"cal_minutes = {cal['minutes']:.2f}")
+
+
 # ---- run 2: ten reference cycles on transistors ----------------------------------------
-
-def first_div_release(p, at, n, t_div):
-    """Release time at the pin that puts the first DIV edge at t_div."""
-    f_lock = n * F_REF
-    return t_div - p["divider"]["first_edge_vco_cycles"] / f_lock
-
 
 def count_errors(vco, div, n):
     """VCO rising edges in each DIV period, less N."""
@@ -405,21 +510,18 @@ def correction_check(t, up, dn, c1, lvl, ref, offsets, i_up, i_dn):
     return ok, q_all, dv
 
 
-def run_two(bench, p, at, n):
+def run_two(bench, p, at, n, cal):
     """Run 2: the whole PLL on transistors, started in lock with DIV late by OFFSET_S."""
-    vdd, code, v_lock = bench.vdd, at["code"], at["v_lock"]
-    t_div = 40e-9
-    t_rel = first_div_release(p, at, n, t_div)
-    if t_rel < 5e-9:
-        raise BlockError(f"the divider's first edge comes {t_div - t_rel:.3g} s after release: "
-                         "longer than the run allows")
+    vdd, code = bench.vdd, at["code"]
+    t_rel = cal["t_rel"]
+    v_lock, t_div = cal["v"], cal["first_div"]
     t_ref = t_div - OFFSET_S - at["ref_delay"]
     sched = [t_ref + k / F_REF for k in range(CYCLES_2 + 1)]
     tstop = t_div + CYCLES_2 / F_REF + 2e-9
     say(f"ten cycles on transistors: release at {t_rel * 1e9:.2f} ns, {tstop * 1e9:.0f} ns")
     start = time.time()
     w = pll_deck(bench, "ten", "whole PLL on transistors, ten reference cycles",
-                 bench.netlist, code, n, v_lock, sched, t_rel, tstop, 20e-12,
+                 bench.netlist, code, n, v_lock, sched, t_rel, tstop, LOOP_TMAX,
                  ["v(xdut.ref)", "v(DIV)", "v(xdut.vco)", "v(xdut.up)", "v(xdut.dn)",
                   "v(xdut.vctrl)", "v(xdut.xlf.c1t)", "i(Vdd)"],
                  ics=["v(xdut.xring.n1)=0"])
@@ -443,24 +545,25 @@ def run_two(bench, p, at, n):
     power = -vdd * np.trapezoid(w["i(vdd)"][sel], t[sel]) / (t[sel][-1] - t[sel][0])
     return {"count_err": counts, "correction_sign_ok": int(ok), "power_mw": power * 1e3,
             "start_offset_ps": err[0] * 1e12, "end_offset_ps": err[-1] * 1e12,
+            "start_phase_err_ps": (err[0] - OFFSET_S) * 1e12,
             "net_charge_fc": q * 1e15, "c1_move_uv": dv * 1e6, "wall_min": wall / 60}
 
 
 # ---- the whole transistor loop (make target) -----------------------------------------
 
-def whole_run(bench, p, at, n):
+def whole_run(bench, p, at, n, cal):
     """The whole PLL on transistors from lock, the 1 ns step, AFTER_STEP_WHOLE edges after it."""
-    code, v_lock = at["code"], at["v_lock"]
-    k_step = LOCKED_CYCLES
-    t_div = 40e-9
-    t_rel = first_div_release(p, at, n, t_div)
-    t0 = t_div - at["static"] - at["ref_delay"]
+    code = at["code"]
+    k_step = LEAD_WHOLE
+    t_rel = cal["t_rel"]
+    v_lock = cal["v"]
+    t0 = cal["first_div"] - at["static"] - at["ref_delay"]
     sched = step_schedule(t0, k_step + AFTER_STEP_WHOLE + 1, k_step)
     tstop = sched[-1] + 2.5e-9
-    say(f"whole transistor loop: code {code}, {v_lock:.4f} V, N = {n}, {tstop * 1e6:.2f} us")
+    say(f"whole transistor loop: code {code}, {v_lock:.5f} V, N = {n}, {tstop * 1e6:.2f} us")
     start = time.time()
     w = pll_deck(bench, "whole", "whole PLL on transistors, reference phase step", bench.netlist,
-                 code, n, v_lock, sched, t_rel, tstop, 20e-12,
+                 code, n, v_lock, sched, t_rel, tstop, LOOP_TMAX,
                  ["v(xdut.ref)", "v(DIV)", "v(CLKOUT)", "v(xdut.vctrl)", "i(Vdd)"],
                  ics=["v(xdut.xring.n1)=0"])
     wall = time.time() - start
@@ -577,24 +680,34 @@ def save_phase(bench, ref, err, name="phase_error.txt"):
                header="ref_edge_s div_minus_ref_s")
 
 
-def compare_model(mods, p, at, e, n):
+def compare_model(mods, p, at, e, n, compare=COMPARE):
     if mods["params"] is None or mods["loop"] is None:
         say("the loop model is missing: no model_err_pct")
         return None
-    em = mods["loop"].step_response(p, at["code"], at["v_lock"], n, STEP_S, len(e))
-    return model_error(e, em, STEP_S), em
+    # the model from its own lock, on its own curve
+    v0 = mods["loop"].lock_vctrl(p, at["code"], n)
+    em = mods["loop"].step_response(p, at["code"], v0, n, STEP_S, len(e))
+    return model_error(e, em, STEP_S, compare), em
 
 
 def bench_loop(form):
     t_start = time.time()
     bench, corner, temp = corner_bench()
     mods = model_modules()
-    p, at = measure_blocks(bench, corner, temp)
-    print_blocks(p, at)
+    p, at = measure_blocks(bench, corner, temp, loop=True)
     n = N_LOOP
+    cal = None
+    if form == "settle":
+        p["divider"]["first_edge_vco_cycles"] = blocks.divider(bench, at["code"], at["v_lock"], n)
+    else:
+        cal = calibrate_start(bench, p, at, n, T_DIV - DIV_GUESS / (n * F_REF))
+        p["divider"]["first_edge_vco_cycles"] = cal["first_cycles"]
+    print_blocks(p, at)
     print(f"n = {n}")
+    if cal is not None:
+        print_calibration(cal)
     if form == "whole":
-        figs, ref, err, e = whole_run(bench, p, at, n)
+        figs, ref, err, e = whole_run(bench, p, at, n, cal)
         print("form = whole")
         say("every figure from the whole transistor loop (form whole)")
     else:
@@ -605,14 +718,17 @@ def bench_loop(form):
             "ten reference cycles on transistors")
     save_phase(bench, ref, err)
     for k in ("tail_pp_ps", "fout_err_pct", "settle_us", "step_start_ps", "pre_step_ps",
-              "final_ps", "vctrl_end_v"):
+              "final_ps", "pre_step_phase_ps", "pre_step_freq_pct", "vctrl_end_v"):
         print(f"{k} = {figs[k]:.4f}")
+    say(f"before the step: phase {figs['pre_step_phase_ps']:.1f} ps from the run's final value "
+        f"(accepted {CAL_PHASE_S * 1e12:.0f}), frequency {figs['pre_step_freq_pct']:+.4f}% "
+        f"(accepted {CAL_FREQ}%)")
     print(f"run1_minutes = {figs['wall_min']:.2f}")
     cmp = compare_model(mods, p, at, e, n)
     if cmp is not None:
         print(f"model_err_pct = {cmp[0]:.3f}")
         np.savetxt(os.path.join(bench.workdir, "model_step.txt"),
-                   np.column_stack([ref[LOCKED_CYCLES:], e, cmp[1]]),
+                   np.column_stack([ref[len(err) - len(e):], e, cmp[1]]),
                    header="ref_edge_s run_div_minus_ref_s model_div_minus_ref_s")
     if form == "whole":
         print(f"power_mw = {figs['power_mw']:.4f}")
@@ -620,11 +736,11 @@ def bench_loop(form):
         print(f"standins = {figs['standins']}")
         say("the settling run alone (form settle): no figure of run 2")
     else:
-        two = run_two(bench, p, at, n)
+        two = run_two(bench, p, at, n, cal)
         for c in two["count_err"]:
             print(f"count_err = {c}")
         for k in ("correction_sign_ok", "power_mw", "start_offset_ps", "end_offset_ps",
-                  "net_charge_fc", "c1_move_uv"):
+                  "start_phase_err_ps", "net_charge_fc", "c1_move_uv"):
             print(f"{k} = {two[k]}" if k == "correction_sign_ok" else f"{k} = {two[k]:.4f}")
         print(f"run2_minutes = {two['wall_min']:.2f}")
     print(f"minutes = {(time.time() - t_start) / 60:.2f}")

@@ -23,20 +23,22 @@ def main():
         sys.exit(f"plot_lock: {pe} is missing: run the loop bench first")
     # find which run made the record
     if os.path.exists(os.path.join(run, "whole.txt")):
-        wave, title = "whole.txt", "whole PLL on transistors"
+        wave, title = "whole.txt", "whole PLL on transistors, ring core extracted"
+        label = "whole PLL on transistors (ring extracted)"
     elif os.path.exists(os.path.join(run, "settle.txt")):
         wave, title = "settle.txt", "settling run (oscillator and dividers fitted, the rest transistors)"
+        label = "settling run (ring and dividers fitted)"
     else:
         sys.exit(f"plot_lock: {run} holds neither whole.txt nor settle.txt")
     print(f"plot_lock: reading {pe} and {wave}")
     ref, err = np.loadtxt(pe, unpack=True)
     w = {k.lower(): v for k, v in m.read_wrdata(os.path.join(run, wave)).items()}
     fig, ax = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
-    ax[0].plot(ref * 1e6, err * 1e12, ".", ms=3, label="schematic simulation")
+    ax[0].plot(ref * 1e6, err * 1e12, ".", ms=3, label=label)
     ms = os.path.join(run, "model_step.txt")
     if os.path.exists(ms):
         t_m, _, e_m = np.loadtxt(ms, unpack=True)
-        ax[0].plot(t_m * 1e6, e_m * 1e12, "-", lw=1, label="model, same start")
+        ax[0].plot(t_m * 1e6, e_m * 1e12, "-", lw=1, label="model, from its own lock")
         ax[0].legend(fontsize=7)
     ax[0].set_ylabel("DIV - REF (ps)")
     ax[0].grid(True, alpha=0.3)

@@ -40,24 +40,35 @@ so the divider and PFD leave reset together half a REF period after the state th
 them. STANDBY passes two flip-flops, so each change acts on the third REF rising edge.
 
 ### Band search
-The search holds VCTRL at VC_SET and counts DIV's rising edges over W REF cycles, SETTLE cycles
-after each band change. At the target the count is W.
+The search holds VCTRL at VC_SET and counts DIV's rising edges; each count's gate opens SETTLE
+cycles after the band changes. A count over S REF cycles reaches S at the target.
 
-1. Try bits 3 down to 0: the trial is the kept code with the bit set; a count of at least W keeps
-   the trial (the band runs at or above the target, so the search moves slower).
-2. Count at the kept code and at the next slower one (none after code 15). Keep the one whose
-   |count − W| is smaller; a tie keeps the faster code.
-3. Fail when the kept code's |count − W| exceeds FAIL_TOL: the target lies outside every band.
+1. Try bits 3 down to 1 over short windows: W_FIRST = 16 cycles for code 8, W_COARSE = 32 for
+   the next two steps. A count that reaches its window keeps the trial (the band runs at or above
+   the target, so the search moves slower).
+2. Try bit 0 over W. If it keeps its trial, count the next slower code over W; if not, count the
+   kept code over W. Keep the nearer of the two by |count − W|; a tie keeps the faster code.
+3. If the kept code counts under W over W (a short count let it pass), count the next faster
+   code over W too and keep the nearer of those two.
+4. Fail when the kept code's |count − W| exceeds FAIL_TOL: the target lies outside every band.
 
-A search takes six counts of about 82 REF cycles each, about 495 cycles (9.9 µs) in all. From
-reset the logic first waits BIAS_SETTLE = 160 cycles (3.2 µs), which covers the ring's filtered
-fixed share settling after power-up (about 3 µs at slow); the search follows.
+A short count can only take a code just under the target for one at it, and the windows are
+sized so that only the code next below the target can slip: the bands' spacing at VC_SET is at
+least 8.3% above code 8, 4.0% above codes 4 and 12, 4.5% above 2, 6, 10, 14 and 3.2% above the
+odd codes (the drawn ring over tt, slow and fast), against 1/(S − 1) = 6.7%, 3.2% and 1.6%;
+step 3 repairs that slip. A search takes five counts (three short), 278–283 REF cycles (5.6 µs)
+on the drawn ring (four, 200 cycles, when it ends on code 15), or six (about 360 cycles) when
+step 3 runs. From reset the logic first waits BIAS_SETTLE = 160 cycles (3.2 µs), which covers the
+ring's filtered fixed share settling after power-up (about 3 µs at slow); the search follows.
 
 ### Lock and loss of lock
 PHERR is asynchronous: it passes a two-flop synchroniser before anything uses it. The loop is
 locked after K cycles in a row with the synchronised flag low. Lock is lost after L cycles in a
 row with it high, or when a count taken every window while locked falls outside W ± 1. A burst of
-PHERR that the first flop samples on REF edge E clears the lock on edge E + L + 1.
+PHERR that the first flop samples on REF edge E clears the lock on edge E + L + 1. Lock is lost
+also when DIV stops: the DIV activity flag reaches the lock detector, which loses lock after DEAD
+cycles without a toggle (and never sets it while DIV is quiet), and a count still pending
+W + COUNT_LATE cycles after its start counts as outside W ± 1.
 
 A loss of lock runs a full search, which may return the same code. If the loop closed on a
 searched code and did not lock within LOCK_TIMEOUT cycles, that code is excluded and the search
@@ -112,7 +123,10 @@ asleep), waking runs a full search; after a failed search it wakes into FAILED.
 | R19, a new N | every change of N starts a full search, lock status cleared from the write's edge to the new lock. |
 | R20, PHERR asynchronous | two-flop synchroniser first; K and L count synchronised cycles. |
 | R24, the last step | the nearer of the two bracketing codes by \|count − W\| at VC_SET, so the kept code's lock voltage lies nearest the window's centre (VC_SET), with the most margin on both sides. |
-| R25, the dead-ring rule | the count handshake has no time-out. The ring is called dead after DEAD cycles of a count without a change of the synchronised activity bit, which toggles every 4 DIV edges: at 140 MHz (the fastest DIV) it toggles every 28.6 ns, so REF sees every change; at 15.4 MHz (N = 24 on the slow corner's slowest band at the window's low end, 370 MHz, below anything a search meets at VC_SET) it toggles every 13 REF cycles (14 with sampling), under DEAD = 16. The rule holds while every band runs above 320 MHz at VC_SET. |
+| R25, the dead-ring rule | the search's count has no time-out; the lock detector's count does (W + COUNT_LATE). The ring is called dead after DEAD cycles of a count without a change of the synchronised activity bit, which toggles every 4 DIV edges: at 140 MHz (the fastest DIV) it toggles every 28.6 ns, so REF sees every change; at 15.4 MHz (N = 24 on the slow corner's slowest band at the window's low end, 370 MHz, below anything a search meets at VC_SET) it toggles every 13 REF cycles (14 with sampling), under DEAD = 16. The rule holds while every band runs above 320 MHz at VC_SET. |
+
+| R28, DIV stopped in lock | the activity flag feeds the lock detector; a late count is off W; with PHERR held low and DIV stopped, lock is lost 16 cycles later and the search fails as a dead ring. |
+| R29, random DIV phase | the bench's random-phase cases draw the first DIV edge 1 to N VCO cycles after release from the seed and print it. |
 
 ## Registers
 The port is synchronous to REF: set `wr_en`, `addr` and `wdata` for one REF cycle. `rdata` shows
@@ -145,8 +159,11 @@ the register at `addr` at once. The registers take writes from the third REF ris
 ## Constants
 | name | value | meaning |
 |---|---|---|
-| W | 64 | count window, REF cycles |
-| SETTLE | 8 | REF cycles after a band change or VC_SET before a count |
+| W | 64 | count window, REF cycles (bit 0 and the last compares) |
+| W_FIRST | 16 | count window of the first binary step (code 8), REF cycles |
+| W_COARSE | 32 | count window of the second and third binary steps |
+| COUNT_LATE | 32 | REF cycles past W after which a count pending while locked is off W |
+| SETTLE | 8 | REF cycles from a band change to the count's gate, or of VC_SET preset; at least 4 |
 | DEAD | 16 | REF cycles of a count without DIV activity that call the ring dead |
 | FAIL_TOL | 12 | largest \|count − W\| of a kept code |
 | K | 32 | REF cycles with PHERR low for lock |
@@ -174,13 +191,16 @@ sets PHERR at REF's falling edge. Each case counts its checks; a failed check do
 | cold lock, N = 16, 20, 24 at each corner | no failure, lock flag, the band the nearer of two by the plant's frequencies and the same as the model's copy of the search, phase error within 100 ps at the end, status, DIV_RSTN on the falling edge, N in range, lock clear outside tracking | 10 each |
 | dead ring | the search fails within BIAS_SETTLE + SETTLE + DEAD + 16 cycles, stays failed, status, outputs, a rewrite of N retries and fails again | 11 |
 | bands too slow, bands too fast | bands scaled ×0.6 (N = 24) and ×1.8 (N = 16): the search fails at code 0 or 15 | 8 each |
-| slow corner, N = 24, random DIV phase | six seeds: every search finds the nearer of two | 13 |
-| DIV at 24.2 MHz, random DIV phase | bands scaled until code 8 runs 580 MHz at VC_SET (R25's rate): six seeds, no search fails | 13 |
+| cold lock, repair path, tt N = 17 and fast N = 23 | as cold lock, and the search compared the kept code with the next faster one | 13 each |
+| bands far too slow | bands ×0.45 (N = 24): every count at DIV 15.8–29 MHz, the ring is never called dead, the search fails at code 0 | 9 |
+| slow corner, N = 24, random DIV phase | six seeds: the first DIV edge drawn 1 to N VCO cycles after release, printed, all different; every search finds the nearer of two | 14 |
+| DIV stopped, PHERR low | slow, N = 20, locked: DIV stops, PHERR held low: lock lost within 2W (16 cycles), a search runs and fails as a dead ring, status | 10 |
+| DIV at 24.2 MHz, random DIV phase | bands scaled until code 8 runs 580 MHz at VC_SET (R25's rate): six seeds, first DIV edges drawn and printed, no search fails | 14 |
 | loss of lock: VCTRL kick, frequency jump | lock lost, a full search with lock clear, the same code after the kick, nothing excluded, relock | 11, 10 |
 | N written up and down | 20 → 24 → 16: search from the write's edge, lock clear until it ends, new band, relock; rewriting 16 starts nothing | 13 |
 | N refused | 0, 15, 25, 31, 48: N kept, error bit, no search; an accepted write clears the bit | 20 |
 | standby and wake | 100 µs asleep: outputs, band and N held; wake: ring at once, C1 and pump after WAKE, no search, relock | 13 |
-| PHERR at REF's rising edge | PHERR moved 1 ps before, with or 1 ps after REF's edge: lock; bursts shorter than L keep it; a burst of L loses it exactly two flops after first being sampled | 12 |
+| PHERR at REF's rising edge | PHERR moved 1 ps before, with or 1 ps after REF's edge: lock; bursts of L − 1 and 1 with both edges before, then after REF's edge keep it (locked before each burst); a burst of L loses it exactly two flops after first being sampled | 22 |
 | band override | closes on the code without a search; clearing it searches | 7 |
 | pump code, every N and band | the override forces each band at N = 16..24: PUMP against the model's code, STATE read-back, nine hand-worked codes at and one below a threshold | 32 |
 | lock time-out | a pump too weak to lock: each retry closes on a new code, excluded codes, the search fails in the end, a new N clears the exclusions | 6 |

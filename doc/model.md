@@ -16,9 +16,13 @@ simulated sensitivities, never from a noiseless run.
 | `tests/cases/make_params.py` | writes `tests/cases/params_{tt,slow,fast}.json` from the model bench |
 
 ## Equations
-Oscillator: log f is linear in VCTRL between the points of `ring.v_v`; the end segments extend
-outside them, and VCTRL is clamped to 0..VDD. Kvco = f · d(ln f)/dV of the segment that holds V
-(the end segment at a window end).
+Oscillator: ln f is one smooth curve through the points of `ring.v_v` (cubic Hermite pieces;
+at each point the slope of the parabola through it and its two neighbours, at the ends a
+three-point one-sided slope), straight past the ends, with VCTRL clamped to 0..VDD. Kvco =
+f · d(ln f)/dV is the curve's local derivative at V, the same in the open-loop gain and in the
+time-step loop (design review R30; an end segment's slope read 7–9% high at 1.3 V). The model
+bench prints the ring's Kvco measured from ±10 mV of VCTRL at both window ends of bands 0, 7
+and 15 beside the model's.
 
 Open loop, locked at V on band `code`, with N* = f(code, V)/f_ref and T = 1/f_ref:
 
