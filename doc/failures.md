@@ -533,3 +533,17 @@ counter's two clock inverters stand in for the whole counter, which read the sam
 same extraction the tables moved −0.075 to +0.073% at tt (codes 0–5 about 0.04% slower, codes
 6–15 about 0.04% faster), 0 to +0.05% at slow and −0.23 to +0.13% at fast; the tt lock voltage for
 N = 20 moved by −1.8 mV, a fifth of what the loop's own start needs.
+
+## loop: the transistor loop was not in lock when its step came
+Failed: CI's ten transistor cycles, meant to start in lock with DIV 250 ps late, started 119 /
+445 / 939 ps late (tt / slow / fast), and the whole loop met its 1 ns step while still pulling in
+(−284 ps before the step at tt), so the model, started from its own lock, differed from it by
+20–39%. Cause: the start came from the ring's staircase (its lock voltage 0.29% fast on the loop's
+own deck at tt, 0.19% at slow, 0.41% at fast, even at the loop's step and loads) and from the
+divider bench's first edge, not from the deck that runs; and the whole loop's static error (−30 to
+−50 ps) is not the blocks' DC prediction (about 0). Fix: the loop bench calibrates its start on
+the loop's own deck: open-loop runs with the pump off at the loop's 20 ps step give the frequency
+error (the lock voltage corrected by the model's local gain, then a secant: two runs reach
+0.001%) and the first DIV edge, from which REF is placed; the whole loop leads twelve edges, the
+first seven letting it reach its own static error, and the five before the step are held to 20 ps
+and 0.02%. The two-run form's ten cycles start from the same calibration.
