@@ -12,10 +12,10 @@ CORNERS := tt slow fast
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# Run the loop bench at tt as CI does (two-run form), then draw its lock transient.
+# Run the loop bench at tt as CI does (two-run form), then draw its settling run.
 lock: setup layout
 	signoff sim $(CONFIG) loop --corner tt --out build/lock
-	$(PYTHON) benches/plot_lock.py build/lock/spec/loop/tt doc/plots/lock_tt.png
+	$(PYTHON) benches/plot_lock.py build/lock/spec/loop/tt build/lock/lock_tt.png
 
 # Run the known-answer tests of the measurement code and the model.
 test: setup
@@ -49,6 +49,8 @@ loop-whole: setup layout
 	    > build/whole.$$c.txt 2>&1 & \
 	done; wait; \
 	for c in $(CORNERS); do echo "== $$c"; grep -E "^[a-z_]+ = |row |FAIL|error" build/whole.$$c.txt; done
+	$(PYTHON) benches/run_minutes.py build/whole
+	$(PYTHON) benches/plot_lock.py build/whole/tt/spec/loop_whole/tt doc/plots/lock_tt.png
 
 # Regenerate the logic bench's parameter files from the model bench at each corner.
 params: setup layout

@@ -238,6 +238,25 @@ def model_band(params, n, seed):
     return None, None
 
 
+def repair_n(params, seed=1):
+    """The first N of 16..24 at which the model's search takes its repair step (step 6), or None.
+
+    The step runs only where a short count lets the code under the target pass, which depends on
+    the corner's measured bands: the case picks its N from the parameter file it runs on.
+    """
+    for n in range(16, 25):
+        plant = loop.Plant(params, seed=seed)
+        ctl = bandsearch.Controller(n, CONSTS)
+        for _ in range(COLD_BUDGET + 64):
+            rises, pherr = plant.ref_cycle(ctl.band, ctl.n, **ctl.outputs())
+            ctl.clock(len(rises), pherr)
+            if ctl.step == 6:
+                return n
+            if ctl.state == "CLOSING" or ctl.search_failed:
+                break
+    return None
+
+
 def closing_pump(entries):
     """The pump code on the first cycle of CLOSING, or None."""
     for e in entries:
@@ -270,6 +289,23 @@ def check_pins(tally, lp):
                 f"DIV_RSTN followed its falling-edge release ({lp.pin_slips} periods slipped)")
     tally.check(all(e["locked"] == 0 for e in lp.trace if e["state"] != STATES["TRACKING"]),
                 "lock status clear outside tracking")
+
+
+async def cold_lock_repair(dut, tally):
+    """Cold lock at each corner's first N whose bands make the search repair a short count.
+
+    Whether a short count lets a slower code pass depends on the corner's measured bands, so the
+    case looks for the N in each parameter file; at least one corner must reach the step.
+    """
+    found = {c: repair_n(PARAMS[c]) for c in PARAMS}
+    for corner, n in found.items():
+        dut._log.info(f"{corner}: the model's search repairs a short count at "
+                      + (f"N = {n}" if n is not None else "no N of 16..24"))
+    tally.check(any(n is not None for n in found.values()),
+                "a corner and N at which the search takes its repair step")
+    for corner, n in found.items():
+        if n is not None:
+            await cold_lock(dut, corner, n, tally, repair=True)
 
 
 async def cold_lock(dut, corner, n, tally, seed=1, repair=False):
@@ -738,8 +774,7 @@ def cases():
             out.append((f"cold_lock_{corner}_n{n}", lambda d, t, c=corner, n=n: cold_lock(d, c, n, t)))
     # A short count lets the code under the target pass at these two (model, same plant)
     out += [
-        ("cold_lock_tt_n17_repair", lambda d, t: cold_lock(d, "tt", 17, t, repair=True)),
-        ("cold_lock_fast_n23_repair", lambda d, t: cold_lock(d, "fast", 23, t, repair=True)),
+        ("cold_lock_repair", lambda d, t: cold_lock_repair(d, t)),
     ]
     out += [
         ("dead_ring", dead_ring),

@@ -191,7 +191,7 @@ sets PHERR at REF's falling edge. Each case counts its checks; a failed check do
 | cold lock, N = 16, 20, 24 at each corner | no failure, lock flag, the band the nearer of two by the plant's frequencies and the same as the model's copy of the search, phase error within 100 ps at the end, status, DIV_RSTN on the falling edge, N in range, lock clear outside tracking | 10 each |
 | dead ring | the search fails within BIAS_SETTLE + SETTLE + DEAD + 16 cycles, stays failed, status, outputs, a rewrite of N retries and fails again | 11 |
 | bands too slow, bands too fast | bands scaled ×0.6 (N = 24) and ×1.8 (N = 16): the search fails at code 0 or 15 | 8 each |
-| cold lock, repair path, tt N = 17 and fast N = 23 | as cold lock, and the search compared the kept code with the next faster one | 13 each |
+| cold lock, repair path | at each corner the first N whose measured bands make a short count let a slower code pass (with the parameter files of the model bench runs of `make params`: none at tt, N = 21 at slow, N = 23 at fast): as cold lock, and the search compared the kept code with the next faster one | 27 |
 | bands far too slow | bands ×0.45 (N = 24): every count at DIV 15.8–29 MHz, the ring is never called dead, the search fails at code 0 | 9 |
 | slow corner, N = 24, random DIV phase | six seeds: the first DIV edge drawn 1 to N VCO cycles after release, printed, all different; every search finds the nearer of two | 14 |
 | DIV stopped, PHERR low | slow, N = 20, locked: DIV stops, PHERR held low: lock lost within 2W (16 cycles), a search runs and fails as a dead ring, status | 10 |
