@@ -100,6 +100,110 @@ Earlier, on the schematic ring:
 tt through `signoff sim` (every loop row met) and drew `doc/plots/lock_tt.png`: exit 0 in 749 s
 (12.5 minutes).
 
+## Design runs on the drawn ring with the local Kvco and the new search (commit 0207905's code)
+The model takes f and Kvco from one smooth curve of ln f, Kvco its local derivative (design
+review R30), reads the ring's table at the loop's 20 ps step and loads, and checks the filter's
+noise on one circuit (R32); the band search counts its first three steps over 16, 32 and 32
+cycles, then W = 64, with a repair step; the lock detector sees DIV stop (R28); the loop bench
+calibrates each transistor loop's start on its own deck (R27). All on this machine (8 cores) with
+three to ten other runs at once. E, M and S as in the CI run above.
+
+### Model bench (`make params`)
+`signoff sim signoff/pll.toml model --corner C` at tt, slow and fast, three runs side by side, on
+the working tree of commit 981c953 (the code of 0207905, which commits the parameter files these
+runs wrote): the blocks measured at the corner with the ring extracted, then the model.
+
+| figure (row, limit) | tt | slow | fast |
+|---|---|---|---|
+| bandwidth, bw_mhz, 32 values (1.3–3.0 MHz), M | 1.580–2.597 | 1.372–2.661 | 1.720–2.659 |
+| phase_margin, pm_deg (≥ 50°), M | 58.60–63.51 | 56.49–65.04 | 58.71–61.60 |
+| jitter, jitter_ps, N = 16, 20, 24 (≤ 12 at slow), M | not run (judged at slow) | 4.883–5.475 | not run |
+| relock, relock_us (≤ 2), M | 0.56–1.22 | 0.40–1.42 | 0.54–1.02 |
+| cold_lock, coldlock_us (stretch ≤ 15), M | 9.80–10.46 | 10.32–11.14 | 8.38–9.78 |
+| pump code, band and lock VCTRL for N = 20 (the ring's table), M | 1, 6, 0.9703 V | 3, 3, 0.9263 V | 0, 10, 0.892 V |
+| minutes (three runs side by side) | about 17 | about 17 | about 17 |
+
+**50.8 core-minutes** for the three runs. Every model row is met. Against the CI run of bc8143a
+(Kvco from the end segments, every search count over W): bandwidth 1.695–2.586 / 1.496–2.615 /
+1.959–2.708 MHz, phase margin at least 56.87°, jitter 4.96–5.44 ps, cold lock 14.04–14.76 /
+14.62–**15.04** / 12.60–14.08 µs (the stretch row missed at slow). The least bandwidth now sits
+6.8 / 8.3 / 12.2% lower; over every band end and corner it spans 1.372–2.661 MHz (1.94:1), within
+the design review's 2.0:1. The cold lock meets its stretch row at every corner, and the
+architecture's target of 11 µs (Budgets) at tt and fast, not at slow (11.14 µs).
+
+The ring's Kvco measured from ±10 mV of VCTRL on the extracted ring (E) beside the model's (M), at
+both window ends of bands 0, 7 and 15, MHz/V:
+
+| band, VCTRL | tt, measured / model | slow | fast |
+|---|---|---|---|
+| 0, 0.5 V | 596.5 / 637.4 | 346.5 / 354.4 | 903.0 / 1006.6 |
+| 0, 1.3 V | 327.4 / 326.2 | 154.3 / 155.4 | 564.0 / 552.5 |
+| 7, 0.5 V | 407.1 / 436.0 | 242.3 / 251.4 | 612.8 / 686.5 |
+| 7, 1.3 V | 238.8 / 237.2 | 115.6 / 116.8 | 428.4 / 429.9 |
+| 15, 0.5 V | 273.6 / 294.4 | 156.9 / 163.1 | 420.8 / 472.2 |
+| 15, 1.3 V | 167.0 / 164.1 | 76.7 / 75.7 | 323.6 / 313.8 |
+
+At 1.3 V the model is within −3.0 to +1.0% of the ring; the old end-segment slope read 170.4 MHz/V
+at slow band 0 against 154.3 measured. At 0.5 V the model reads 2–12% high: ln f bends inside the
+first 0.1 V, between the table's points. This is not fixed; the bandwidth and margin rows hold.
+
+The filter's noise check at slow, on one deck at the lock voltage (0.926 V): the series branch's
+`.noise` 22.549 nV/√Hz against 4kTR 22.622 nV/√Hz, a ratio in V²/Hz of 0.9936 at 10 and 100 kHz
+(within 2%; 1.009 before, on unlike circuits). The isolation gate, now counted once, was 2.4% of
+the resistor's term.
+
+### Loop bench at tt
+`signoff sim signoff/pll.toml loop --corner tt`, the two-run form, on commit 754c3d3 with the
+start rows of 981c953: the blocks at the corner; the start calibrated on the whole transistor
+PLL's deck (open-loop runs with the pump off); the settling run (ring and dividers fitted at the
+corner, every other block on transistors), which starts at the table's lock voltage on its fitted
+ring; ten cycles of the whole transistor PLL (E) from the calibrated start. Slow and fast were
+not run on this code.
+
+| figure (row, limit) | tt | run |
+|---|---|---|
+| start calibration: open-loop runs; lock voltage | 2; 0.96243 V, 7.86 mV under the table's 0.9703 V | E |
+| loop_start_freq, cal_freq_pct (±0.02%) | −0.0012 | E |
+| loop_start_offset, start_phase_err_ps (±20) | −3.34 (first DIV − REF 246.66 ps against 250) | E, ten cycles |
+| count_err in all ten periods; correction sign | 0; right | E, ten cycles |
+| power, power_mw (≤ 14 at tt) | 11.04 | E, ten cycles |
+| loop_settle_start, pre_step_phase_ps (≤ 20) | 4.94 | settling run |
+| loop_settle_start_freq, pre_step_freq_pct (±0.02%) | +0.0059 | settling run |
+| lock, tail_pp_ps (≤ 20) | 2.53 | settling run |
+| lock_freq, fout_err_pct (±0.1) | 0.0007 | settling run |
+| model_agreement, model_err_pct (≤ 20) | 4.83 | settling run against M |
+
+Every row met; 17.8 minutes (blocks 4.2, calibration 3.9, settling run 4.9, ten cycles 4.8),
+within two thirds of the bench's 30. Before (CI run of bc8143a, the start from the ring's
+staircase and the divider bench's first edge), the ten cycles started 119 / 445 / 939 ps late
+(tt / slow / fast) where 250 was meant. The whole loop with this start is `make loop-whole`
+(Whole transistor loop, below).
+
+### Second circuit fault
+`tests/faults/lockwin_retime_ref_rising.patch`, a deliberate test bug: the lock window's retiming
+flop clocked from REF instead of its inverted REF, so PHERR is retimed on REF's rising edge. The
+lockwin bench at each corner on a copy of the tree with the patch applied, and on the unpatched
+tree. S.
+
+| corner | wrong PHERR, patched (row lock_window: 0) | wrong PHERR, unpatched | minutes a corner |
+|---|---|---|---|
+| tt | **2** | 0 | 4.5 |
+| slow | **2** | 0 | 4.5 |
+| fast | **2** | 0 | 5.5 |
+
+The row fails at every corner with the patch and holds without it: the fault is caught. The
+sign-off's own fault run of it comes with the next CI run.
+
+### Logic bench
+`python3 tests/logic/run.py` on the parameter files these model runs wrote: 352 checks, 0
+failures. DIV stopped with PHERR low after lock: lock lost 16 cycles later, then the search fails
+as a dead ring (R28). The random-phase case at slow, N = 24, prints six different first DIV edges:
+42.6, 19.0, 16.8, 26.7, 37.5, 20.6 ns after release (R29). The search counts 16, 32 and 32 cycles
+for its first three steps, then W = 64; its repair step is taken at slow N = 21 and fast N = 23
+with these parameter files, at no N at tt. The planted fault (the activity flag moved to bit 3)
+is caught: 1 failure (bands far too slow: band 8 held where 0 is the nearest end). Yosys
+(`read_slang`, `synth`): 1090 cells, 164 flip-flops, each with an asynchronous reset or set.
+
 ## Bench minutes before and after (design review R23)
 Minutes a run, one thread, wall clock. "Before" is the first loop's code (its CI record, or a tt
 run of the old deck on this machine where the record had none); "after" is from the runs that
