@@ -188,31 +188,32 @@ sets PHERR at REF's falling edge. Each case counts its checks; a failed check do
 
 | case | what it checks | checks |
 |---|---|---|
-| cold lock, N = 16, 20, 24 at each corner | no failure, lock flag, the band the nearer of two by the plant's frequencies and the same as the model's copy of the search, phase error within 100 ps at the end, status, DIV_RSTN on the falling edge, N in range, lock clear outside tracking | 10 each |
-| dead ring | the search fails within BIAS_SETTLE + SETTLE + DEAD + 16 cycles, stays failed, status, outputs, a rewrite of N retries and fails again | 11 |
-| bands too slow, bands too fast | bands scaled ×0.6 (N = 24) and ×1.8 (N = 16): the search fails at code 0 or 15 | 8 each |
+| cold lock, N = 16, 20, 24 at each corner | no failure, lock flag, the band the nearer of two by the plant's frequencies and the same as the model's copy of the search, phase error within 100 ps at the end, status, DIV_RSTN on the falling edge, N in range, lock clear outside tracking, the model's copy closes on the same pump code | 12 each |
+| dead ring | the search fails within BIAS_SETTLE + SETTLE + DEAD + 16 cycles, stays failed, status, outputs, a rewrite of N retries and fails again | 12 |
+| bands too slow, bands too fast | bands scaled ×0.6 (N = 24) and ×1.8 (N = 16): the search fails at code 0 or 15 | 9 each |
 | cold lock, repair path | at each corner the first N whose measured bands make a short count let a slower code pass (with the parameter files of the model bench runs of `make params`: none at tt, N = 21 at slow, N = 23 at fast): as cold lock, and the search compared the kept code with the next faster one | 27 |
 | bands far too slow | bands ×0.45 (N = 24): every count at DIV 15.8–29 MHz, the ring is never called dead, the search fails at code 0 | 9 |
 | slow corner, N = 24, random DIV phase | six seeds: the first DIV edge drawn 1 to N VCO cycles after release, printed, all different; every search finds the nearer of two | 14 |
 | DIV stopped, PHERR low | slow, N = 20, locked: DIV stops, PHERR held low: lock lost within 2W (16 cycles), a search runs and fails as a dead ring, status | 10 |
 | DIV at 24.2 MHz, random DIV phase | bands scaled until code 8 runs 580 MHz at VC_SET (R25's rate): six seeds, first DIV edges drawn and printed, no search fails | 14 |
-| loss of lock: VCTRL kick, frequency jump | lock lost, a full search with lock clear, the same code after the kick, nothing excluded, relock | 11, 10 |
-| N written up and down | 20 → 24 → 16: search from the write's edge, lock clear until it ends, new band, relock; rewriting 16 starts nothing | 13 |
-| N refused | 0, 15, 25, 31, 48: N kept, error bit, no search; an accepted write clears the bit | 20 |
-| standby and wake | 100 µs asleep: outputs, band and N held; wake: ring at once, C1 and pump after WAKE, no search, relock | 13 |
+| loss of lock: VCTRL kick, frequency jump | lock lost, a full search with lock clear, the same code after the kick, nothing excluded, relock | 12, 11 |
+| N written up and down | 20 → 24 → 16: search from the write's edge, lock clear until it ends, new band, relock; rewriting 16 starts nothing | 14 |
+| N refused | 0, 15, 25, 31, 48: N kept, error bit, no search; an accepted write clears the bit | 21 |
+| standby and wake | 100 µs asleep: outputs, band and N held; wake: ring at once, C1 and pump after WAKE, no search, relock | 14 |
 | PHERR at REF's rising edge | PHERR moved 1 ps before, with or 1 ps after REF's edge: lock; bursts of L − 1 and 1 with both edges before, then after REF's edge keep it (locked before each burst); a burst of L loses it exactly two flops after first being sampled | 22 |
-| band override | closes on the code without a search; clearing it searches | 7 |
+| band override | closes on the code without a search; clearing it searches | 8 |
 | pump code, every N and band | the override forces each band at N = 16..24: PUMP against the model's code, STATE read-back, nine hand-worked codes at and one below a threshold | 32 |
 | lock time-out | a pump too weak to lock: each retry closes on a new code, excluded codes, the search fails in the end, a new N clears the exclusions | 6 |
 
-Results (RTL simulation, cocotb 2.1 on Icarus 13, each corner's generated parameter file, the
-drawn ring's; CI run of commit bc8143a): 295 checks, 0 failures, in about 20 s. The reset test, in
+Results (RTL simulation, cocotb 2.1 on Icarus 13, each corner's parameter file from `make params`
+on the drawn ring, commit 0207905): 352 checks, 0 failures, in about a minute. The reset test, in
 plain Icarus with DIV stopped and with DIV running at 137 MHz, drives the logic unreset for three
 cycles (its outputs are then unknown, which shows that the test sees an unknown bit), asserts
 reset, and counts unknown output bits at every register address in reset and after release: 0.
 
 The planted fault `tests/faults/logic_activity_divider.patch` moves the activity flag to bit 3;
-the bench reports 13 failures of its 295 checks with it (the CI run's fault run of bc8143a).
+the bench reports 1 failure of its 352 checks with it (bands far too slow: band 8 held where 0 is
+the nearest end; a copy of commit 0207905's tree with the patch applied).
 
-Yosys (`read_slang`, `synth -top pll_ctrl`): 971 generic cells, 155 of them flip-flops, every one
-with an asynchronous reset or set (100 $_DFFE_PN0P_, 8 $_DFFE_PN1P_, 44 $_DFF_PN0_, 2 $_DFF_PN1_, 1 $_DFF_NN0_; the RTL of commit bc8143a).
+Yosys (`read_slang`, `synth -top pll_ctrl`): 1090 generic cells, 164 of them flip-flops, every one
+with an asynchronous reset or set (the RTL of commit 0207905).

@@ -124,25 +124,29 @@ PHERR is high when the last REF–DIV pair compared since the previous sample is
 ## The sequence
 `Controller` is the logic of `rtl/` clock by clock, one REF period a clock: the reset
 synchroniser (two edges), the sequencer (bias settle, search, preset, close, tracking, failed,
-asleep, waking, with STANDBY through two flops), the search (four binary steps, then the nearer
-of `code` and `code + 1` by |count − W|, a tie keeping the faster; an excluded code is judged as
-W + FAIL_TOL + 1 without a count), the lock detector (PHERR through two flops, lock after K
-clocks low, loss after L high or a count outside W ± 1, one count a window while locked) and the
-DIV counter (gate through three DIV-domain flops, handshake back through two REF flops, the ring
-heard through a toggle of bit ACTIVITY_BIT of the DIV count). A count takes 82 or 83 periods at
-one DIV edge a period; a ring whose DIV runs under 4/DEAD edges a period (12.5 MHz) reads as
-dead. The constants come from `rtl/ctrl_pkg.sv`: the nine of the table below are required,
-COUNT_BITS and ACTIVITY_BIT default to 8 and 2.
+asleep, waking, with STANDBY through two flops), the search (binary steps over W_FIRST, W_COARSE,
+W_COARSE and W periods, then the nearer of two codes by |count − W|, a tie keeping the faster,
+and the next faster code counted too when a short count let the kept one pass; an excluded code
+is judged as W + FAIL_TOL + 1 without a count), the lock detector (PHERR through two flops, lock
+after K clocks low, loss after L high, a count outside W ± 1 or not finished within W +
+COUNT_LATE, or DEAD clocks without DIV activity; one count a window while locked) and the DIV
+counter (gate through three DIV-domain flops, handshake back through two REF flops, the ring
+heard through a toggle of bit ACTIVITY_BIT of the DIV count). A search takes 278–283 periods on
+the drawn ring (about 360 with the repair step); a ring whose DIV runs under 4/DEAD edges a period
+(12.5 MHz) reads as dead. The constants come from `rtl/ctrl_pkg.sv`: those of the table below are
+required, COUNT_BITS and ACTIVITY_BIT default to 8 and 2.
 
 | constant | value | meaning |
 |---|---|---|
 | W | 64 | count window, REF periods; the target count |
+| W_FIRST, W_COARSE | 16, 32 | count windows of the first binary step and of the next two |
+| COUNT_LATE | 32 | periods past W after which a count pending while locked is outside W ± 1 |
 | SETTLE | 8 | periods after a band change before a count |
 | DEAD | 16 | periods without a heard DIV toggle that call the ring dead |
 | FAIL_TOL | 12 | largest |count − W| of the kept code |
 | K, L | 32, 4 | periods of PHERR low for lock, high for loss |
 | LOCK_TIMEOUT | 1024 | periods of tracking without lock before the code is excluded |
-| BIAS_SETTLE, WAKE | 16, 8 | periods of bias settle after reset, of ring start before release on wake |
+| BIAS_SETTLE, WAKE | 160, 8 | periods of bias settle after reset, of ring start before release on wake |
 
 The plant takes DIV_RSTN as the value it holds after REF's falling edge, so a release falls at
 T/2 and a reset holds for the whole period.
