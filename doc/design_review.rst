@@ -182,7 +182,7 @@ planned after the specification is built.
      - CI's ten transistor cycles, meant to start in lock with DIV 250 ps late, start 119 / 445 / 939 ps late (tt / slow / fast); the whole loop meets its 1 ns step still pulling in (−284 ps before the step at tt), and the model, started from lock, differs from it by 33.6 / 20.4 / 39.0%.
      - blocking
      - The loop bench calibrates its start on the loop's own deck (``benches/loop.py``): open-loop runs with the pump off at the loop's 20 ps step give the frequency error (the lock voltage corrected by the model's local gain, then a secant) and the first DIV edge, from which REF is placed; the ring's table is measured at the loop's step and loads; the whole loop leads twelve edges, the first seven reaching its own static error. Project rows loop_start_freq, loop_settle_start_freq (±0.02%), loop_start_offset, loop_settle_start (20 ps).
-     - Loop bench at tt, two-run form (design run of commit 754c3d3 with the start rows of 981c953, ring extracted): two open-loop runs put the lock voltage at 0.96243 V, 7.86 mV under the table's, frequency error −0.0012%; the ten cycles' first DIV − REF 246.66 ps against 250 (−3.34 ps), count_err 0 in all ten, correction sign right; the settling run 4.94 ps from its final value and +0.0059% before the step; model_err_pct 4.83% against the settling run; every loop row met at tt. Slow and fast not run on this code. Whole loop: see ``doc/runs.md``, Whole transistor loop; the model against it is *open* until that run is recorded (model_whole_loop in ``signoff/pending``).
+     - Loop bench at tt, two-run form (design run of commit 754c3d3 with the start rows of 981c953, ring extracted): two open-loop runs put the lock voltage at 0.96243 V, 7.86 mV under the table's, frequency error −0.0012%; the ten cycles' first DIV − REF 246.66 ps against 250 (−3.34 ps), count_err 0 in all ten, correction sign right; the settling run 4.94 ps from its final value and +0.0059% before the step; model_err_pct 4.83% against the settling run; every loop row met at tt. Whole transistor loop started in lock the same way (``make loop-whole``, code of commit 981c953, ring extracted): before the step 8.6 / 13.5 / 3.5 ps from the run's final value and +0.0006 / +0.0066 / +0.0005% (tt / slow / fast), the model against it 6.68 / 7.46 / 6.43% (33.6 / 20.4 / 39.0% from the old start), lock rows 1.69 / 4.57 / 0.76 ps; 64–80 minutes a corner, so CI keeps the two-run form (``doc/runs.md``, Whole transistor loop). Met; model_whole_loop left ``signoff/pending``.
    * - R28
      - Slow, locked on band 3: DIV stops and PHERR is held low; status stays locked for 3300 REF cycles.
      - major

@@ -239,7 +239,34 @@ its drift fit read the filter's charge redistribution as ripple (`doc/failures.m
 
 
 ## Whole transistor loop (`make loop-whole`, outside CI)
-### On the drawn ring (commit d0d7cf8)
+### Started in lock on its own deck (commit 981c953's code)
+`make loop-whole`: `signoff sim signoff/pll.toml loop_whole --corner C` at the three corners side
+by side, every block on transistors with the ring core extracted (E), N = 20, from 09:10 to
+10:30 with the loop bench, `make params` and then the CI run of 0207905 on the machine (load 7
+to 11). Each run first calibrates its start on its own deck (two open-loop runs with the pump off
+at the 20 ps step: the lock voltage and the first DIV edge), leads twelve edges so that the loop
+reaches its own static error, steps REF 1 ns later and runs 100 edges after the step (2.28 µs).
+The model's step response starts from its own lock on the same corner's blocks; `model_err_pct`
+holds the two over the first 60 edges after the step, each less its final value (the last 20
+edges). The step settles within 20 ps in 0.9–1.1 µs, 44–55 edges, the loop's zero (R·C1, about
+0.5 µs) setting the tail: the comparison needs the 60 edges and the lock rows' tail the last 20
+of 100, which is the shortest run that serves both.
+
+| corner | band, pump code | table's lock V, calibrated V (runs) | start's frequency error | before the step: phase from final, frequency | tail_pp_ps (≤ 20) | fout_err_pct (±0.1) | settle_us | model_err_pct (≤ 20) | power_mw | minutes (loop run) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 6, 1 | 0.9703, 0.96243 V (2) | −0.0012% | 8.6 ps, +0.0006% | 1.69 | 0.0007 | 1.04 | **6.68** | 11.00 | 71.3 (62.9) |
+| slow | 3, 3 | 0.9266, 0.91908 V (2) | −0.0041% | 13.5 ps, +0.0066% | 4.57 | 0.0011 | 1.10 | **7.46** | 9.11 | 64.5 (56.3) |
+| fast | 11, 0 | 0.9598, 0.95256 V (2) | −0.0058% | 3.5 ps, +0.0005% | 0.76 | 0.0001 | 0.88 | **6.43** | 12.70 | 79.8 (70.2) |
+
+The model agrees with the whole transistor loop within 6.4–7.5% at every corner, where the same
+target from the old start read 33.6 / 20.4 / 39.0%: the cause was the start, not the model
+(design review R27). The loop's own static error is −19 / −33 / −14 ps at the run's end (DIV
+early), against about 0 from the blocks' DC currents. Each corner takes 64–80 minutes with ten
+other runs on the machine (25–31 minutes a microsecond of loop), over the specification's 30
+minutes a corner, so CI keeps the two-run form. `doc/plots/lock_tt.png` is the tt run beside the
+model. 215.6 core-minutes in all (`benches/run_minutes.py build/whole`).
+
+### On the drawn ring (commit d0d7cf8), started from the table
 The same target with the ring core extracted and the pump code set by the logic's rule, the three
 corners side by side with two to four other runs on the machine; N = 20, 2.14 µs.
 
