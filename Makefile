@@ -38,8 +38,8 @@ layout-plot: layout
 
 # Run the whole sign-off, as CI does.
 signoff: setup layout
-	signoff run $(CONFIG)
-	signoff run signoff/ring.toml
+	signoff run -j 4 $(CONFIG)
+	signoff run -j 4 signoff/ring.toml
 
 # Run the whole transistor loop at every corner (outside CI; results in doc/runs.md).
 loop-whole: setup layout

@@ -426,13 +426,14 @@ def ac_value(path):
         raise m.MeasureError(f"{path}: not numbers: {' '.join(lines[1])}")
 
 
-def pfd_lockwin(bench):
+def pfd_lockwin(bench, lw_offsets=None):
     """The PFD's reset pulse, the lock window's threshold both ways, and the reference
     buffer's delay (REF at the PFD after the source's edge), on one transient."""
     vdd = bench.vdd
     period = 1 / F_REF
     t0 = 5e-9
-    offsets = [0.0, 0.0] + LOCKWIN_OFFSETS + [0.0] + [-o for o in LOCKWIN_OFFSETS]
+    lw = LOCKWIN_OFFSETS if lw_offsets is None else lw_offsets
+    offsets = [0.0, 0.0] + lw + [0.0] + [-o for o in lw]
     ref_pts, div_pts = [(0.0, 0.0)], [(0.0, 0.0)]
     for k, off in enumerate(offsets):
         for pts, t in ((ref_pts, t0 + k * period), (div_pts, t0 + k * period + off + 0.7e-12)):
@@ -475,7 +476,7 @@ def pfd_lockwin_figures(w, vdd, offsets, t0, period):
     off = m.phase_errors(ref, div)
     # reset pulse: UP and DN both high, in the zero-offset cycles after the first
     overlaps = []
-    for k in (1, 2 + len(LOCKWIN_OFFSETS)):
+    for k in (1, 2 + (len(offsets) - 3) // 2):
         a, b = ref[k] - 0.5e-9, ref[k] + 3e-9
         ups = [_pulse(t, w[s], lvl, a, b) for s in ("v(up)", "v(dn)")]
         overlaps.append(min(ups[0][1], ups[1][1]) - max(ups[0][0], ups[1][0]))

@@ -25,10 +25,11 @@ LIMITS = os.path.join(ROOT, "signoff", "pll.limits.toml")
 TAIL = 20                   # reference cycles the lock figures are taken over
 STEP_S = 1e-9               # reference phase step, REF later
 LOCKED_CYCLES = 5           # compared edges before the step that judge the start
-# The whole loop's lead: its static error (-30 to -50 ps) is not the blocks' DC prediction (about
-# 0): the first seven edges let the loop reach it, so that the step meets a loop in lock.
-LEAD_WHOLE = 12
-AFTER_STEP = 110            # compared edges after the step in the settling run (tt settles in 63)
+# The lead before the step: a loop's static error (the whole loop's -14 to -33 ps) is not the
+# blocks' DC prediction (about 0): the first seven edges let the loop reach it, so that the step
+# meets a loop in lock (the settling run at slow read 0.022% over its first five edges).
+LEAD = 12
+AFTER_STEP = 80             # compared edges after the step in the settling run (tt settles in 49)
 AFTER_STEP_WHOLE = 100      # and in the whole transistor loop: slow settles slowest (tail 0.6 ps)
 COMPARE = 60                # edges after the step where the model is held to the run
 SETTLED_S = 20e-12          # settle_us: the last edge further than this from the final value
@@ -36,8 +37,9 @@ OFFSET_S = 250e-12          # run 2's start: DIV late, well above the static pha
 JUDGED_S = 30e-12           # run 2: cycles this far from the static error have a sign to judge
 CYCLES_2 = 10               # run 2's DIV periods
 LOOP_TMAX = 20e-12          # the transistor loop's largest time step
-CAL_PERIODS = 2             # DIV periods an open-loop start run counts over
-T_DIV = 40e-9               # first DIV edge of a transistor loop run: the ring has run 20 ns by release
+CAL_PERIODS = 1             # DIV periods an open-loop start run counts over: N VCO cycles each
+T_DIV = 30e-9               # first DIV edge of a transistor loop run: the ring has run 19 ns by release
+LOOP_LW_OFFSETS = [250e-12 * k for k in range(1, 7)]   # lock window offsets the loop bench runs
 DIV_GUESS = 11              # VCO cycles from release to the first DIV edge, before the calibration reads it
 CAL_FREQ = 0.02             # start: frequency error accepted before the step (%)
 CAL_PHASE_S = 20e-12        # start: phase error accepted before the step, against the final value
@@ -157,7 +159,8 @@ def measure_blocks(bench, corner, temp, volts=blocks.RING_V, loop=False):
         f_set = [log_interp(vc_set, volts, f) for f in ring["f_hz"]]
         code = search_code(f_set, target)
     pump = blocks.pump(bench)
-    reset, (th_lag, th_lead), ref_delay = blocks.pfd_lockwin(bench)
+    # the loop reads the reset pulse and REF's delay; the window's threshold only coarsely
+    reset, (th_lag, th_lead), ref_delay = blocks.pfd_lockwin(bench, LOOP_LW_OFFSETS if loop else None)
     v_lock = lock_voltage(volts, ring["f_hz"][code], target)
     # the loop bench reads the first DIV edge off its own deck (calibrate_start)
     first = None if loop else blocks.divider(bench, code, v_lock, N_LOOP)
@@ -374,7 +377,7 @@ def settling_run(bench, p, at, n):
     """Run 1: transistors but for the ring and dividers, fitted stand-ins, from lock, 1 ns step."""
     code, v_lock = at["code"], at["v_lock"]
     t0 = 10e-9
-    k_step = LOCKED_CYCLES
+    k_step = LEAD
     sched = step_schedule(t0, k_step + AFTER_STEP + 1, k_step)
     names = STANDINS + tuple(x for x in os.environ.get("LOOP_STANDINS", "").split(",") if x)
     vals = ring_fit(p, code, n)
@@ -554,7 +557,7 @@ def run_two(bench, p, at, n, cal):
 def whole_run(bench, p, at, n, cal):
     """The whole PLL on transistors from lock, the 1 ns step, AFTER_STEP_WHOLE edges after it."""
     code = at["code"]
-    k_step = LEAD_WHOLE
+    k_step = LEAD
     t_rel = cal["t_rel"]
     v_lock = cal["v"]
     t0 = cal["first_div"] - at["static"] - at["ref_delay"]
