@@ -613,6 +613,19 @@ async def standby_wake(dut, tally):
     check_pins(tally, lp)
 
 
+async def pherr_burst(lp, tally, length, when):
+    """Hold PHERR high for length cycles from two cycles on, changing `when` REF's edge; the first
+    trace entry without lock since then, and the burst's first cycle."""
+    tally.check(lp.trace[-1]["locked"], f"PHERR burst of {length} changing {when} the edge: locked before")
+    mark = lp.cycle + 2
+    for c in range(mark, mark + length):
+        lp.pherr_forced[c] = True
+    lp.pherr_mode = when
+    await lp.run(length + 12, lambda e: not e["locked"])
+    lp.pherr_mode = None
+    return first(lp.since(mark), lambda e: not e["locked"]), mark
+
+
 async def pherr_at_edges(dut, tally):
     """PHERR changing at REF's rising edge passes the two-flop synchroniser."""
     p = PARAMS["tt"]
@@ -630,27 +643,13 @@ async def pherr_at_edges(dut, tally):
     # more sampling edge than the burst has periods.
     for length in (L - 1, 1):
         for when in ("before", "after"):
-            tally.check(lp.trace[-1]["locked"], f"PHERR burst of {length} changing {when} the edge: locked before")
-            mark = lp.cycle + 2
-            for c in range(mark, mark + length):
-                lp.pherr_forced[c] = True
-            lp.pherr_mode = when
-            await lp.run(length + 12, lambda e: not e["locked"])
-            lp.pherr_mode = None
-            tally.check(first(lp.since(mark), lambda e: not e["locked"]) is None,
-                        f"PHERR burst of {length} changing {when} the edge: lock kept")
+            lost, _ = await pherr_burst(lp, tally, length, when)
+            tally.check(lost is None, f"PHERR burst of {length} changing {when} the edge: lock kept")
             await lp.run(20)
 
     # Lose lock on a burst of L, two synchroniser flops after the edge that first samples it
     for when, delays in (("before", (L + 2,)), ("with", (L + 2, L + 3)), ("after", (L + 3,))):
-        tally.check(lp.trace[-1]["locked"], f"PHERR burst of {L} changing {when} the edge: locked before")
-        mark = lp.cycle + 2
-        for c in range(mark, mark + L):
-            lp.pherr_forced[c] = True
-        lp.pherr_mode = when
-        await lp.run(L + 12, lambda e: not e["locked"])
-        lp.pherr_mode = None
-        lost = first(lp.since(mark), lambda e: not e["locked"])
+        lost, mark = await pherr_burst(lp, tally, L, when)
         delay = None if lost is None else lost["cycle"] - mark
         tally.log(f"PHERR burst of {L} changing {when} the edge: lock lost {delay} cycles after it began")
         tally.check(delay in delays, f"PHERR burst of {L} changing {when} the edge: lock lost "

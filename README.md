@@ -101,18 +101,18 @@ Two commands do all set-up on a fresh machine of this project's kind (the EDA to
 SKY130 kit under `$PDK_ROOT` and `signoff` come with it; each command installs the Python packages
 it needs, cocotb among them):
 
-    make lock     # the main job: draws the ring, runs the loop bench at tt (two-run form), draws doc/plots/lock_tt.png (15.4 min)
+    make lock     # the main job: draws the ring, runs the loop bench at tt (two-run form), draws build/lock/lock_tt.png
     make test     # the known-answer tests of the measurement code and the model
 
-`make signoff` runs the whole sign-off as CI does (`.ci/run`). The longer runs are make targets
+`make signoff` runs the whole sign-off as CI does (`.ci/run`, four runs at a time). The longer runs are make targets
 outside CI, with their recorded results in `doc/runs.md`:
 
 | target | what it runs | time |
 |---|---|---|
-| `make loop-whole` | the whole transistor loop at tt, slow and fast, side by side | about 36–43 minutes |
+| `make loop-whole` | the whole transistor loop at tt, slow and fast, side by side, started in lock; draws `doc/plots/lock_tt.png` | 64–80 minutes with ten other runs on the machine |
 | `make drift` | the model's drift run: supply and temperature both ways at slow and fast | about 20 minutes |
 | `make corners` | each block's shortest bench at the crossings | about 25 minutes |
-| `make params` | regenerates the logic bench's parameter files from the model bench | about 10 minutes |
+| `make params` | regenerates the logic bench's parameter files from the model bench | about 21 minutes |
 | `make layout` | draws the ring into `build/layout/ring.gds` and extracts it for the benches | under a minute |
 | `make swaps` | the loop on behavioural stand-ins, blocks swapped for transistors one by one | not run on this version |
 

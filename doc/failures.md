@@ -547,3 +547,15 @@ error (the lock voltage corrected by the model's local gain, then a secant: two 
 0.001%) and the first DIV edge, from which REF is placed; the whole loop leads twelve edges, the
 first seven letting it reach its own static error, and the five before the step are held to 20 ps
 and 0.02%. The two-run form's ten cycles start from the same calibration.
+
+## CI: the loop bench passed its 30 minutes
+Failed: the clean-clone CI run of 0207905 stopped the loop bench at 30 minutes at every corner, so
+every loop row gave no value (the model bench's runs took up to 40.9 of their 45 minutes). Three
+whole-loop runs of `make loop-whole` ran beside the sign-off's eight, eleven in all on the eight
+cores; the two-run form had grown by its start calibration (two open-loop runs of 90 ns) and its
+blocks (4.2, 3.9, 4.9 and 4.8 minutes at tt with about six runs at once). Cause: the calibration
+and a settling run of 110 edges after the step, and a machine whose ngspice runs take 1.6 to 2
+times as long with eight at once as with four. Fix: one DIV period a calibration run and the first
+DIV edge at 30 ns (runs of 60 ns), 80 edges after the settling run's step (its tail at slow 11.0
+ps against 20), the lock window's threshold read coarsely (six offsets a side, the loop does not
+use it); CI runs four sign-off runs at a time.

@@ -238,6 +238,18 @@ The spur fell 4 dB at 0.9 and 1.3 V because the old deck's zero-charge offset wa
 its drift fit read the filter's charge redistribution as ripple (`doc/failures.md`).
 
 
+## A clean-clone CI run that failed (commit 0207905)
+`bash .ci/run` on a clean clone of 0207905 (HOME empty) from 09:40, with the three runs of `make
+loop-whole` on the machine for its first 50 minutes (eleven runs on the eight cores): `make test`
+186 passed; `signoff run signoff/pll.toml`'s rows ended at 2868 s with 23 of 38 items passed: the
+loop bench did not finish within its 30 minutes at any corner, so the lock, power, model agreement
+and start rows gave no value; every other row was met or listed. Bench minutes to the point it
+was stopped (in the fault runs, at 10:52): model 114.6 (5 runs, longest 40.9 of its 45), loop 65.5
+(three time-outs), pump 56.5, presc 35.7, vco 22.0, lockwin 15.6 (with the new fault's three),
+spur 14.6, divstart 11.2, outbuf 3.5, logic 1.5: 340.8 core-minutes. The same benches took 2.1 to
+3.2 times their minutes of the CI run of bc8143a (pump 56.5 against 26.0, vco 22.0 against 6.8).
+Fixed as `doc/failures.md` says (CI: the loop bench passed its 30 minutes).
+
 ## Whole transistor loop (`make loop-whole`, outside CI)
 ### Started in lock on its own deck (commit 981c953's code)
 `make loop-whole`: `signoff sim signoff/pll.toml loop_whole --corner C` at the three corners side
