@@ -162,7 +162,7 @@ planned after the specification is built.
      - The first CI spent about 380 core-minutes.
      - blocking
      - Each block bench cut to what its measurement needs (one run a point from its operating point, a Tcl driver for the prescaler's three decks, step control with a checked settling); the noise budget runs only where jitter is judged. With the ring drawn, the benches simulate the project's own extraction of it with parallel devices merged (98 devices for 490, the same nets and capacitance).
-     - CI sign-off run of commit bc8143a, drawn ring: 161.8 core-minutes (each run from its first command line, 8 cores, nothing else running), within the 200 budget; 30.6 minutes (the circuit fault's three model runs follow the rows' runs; 34.2 minutes and 176.9 in the run of 403d910). On the schematic ring (fe14e83): 170.0 and 26.6. Each bench's minutes in ``doc/runs.md``.
+     - CI sign-off run of commit bc8143a, drawn ring: 161.8 core-minutes (each run from its first command line, 8 cores, nothing else running), within the 200 budget; 30.6 minutes (the circuit fault's three model runs follow the rows' runs; 34.2 minutes and 176.9 in the run of 403d910). On the schematic ring (fe14e83): 170.0 and 26.6. Each bench's minutes in ``doc/runs.md``. CI run of commit 6f9782a on this session's machine (four runs at a time, nothing else running): the rows alone 228.6 core-minutes, over the 200 budget; the same benches took 1.6–2.4 times their minutes of the bc8143a run (pump 43.3 against 26.0); *open*, ci_budget in ``signoff/pending``.
    * - R24
      - At slow, codes 0 and 1 share 4.0% of frequency: N = 17, 21, 23 fail the drift after search.
      - major
@@ -177,7 +177,7 @@ planned after the specification is built.
      - Clean-clone CI red: the whole loop took 36 min at slow and passed its 40-minute limit at tt and fast.
      - blocking
      - CI runs the two-run form at every corner (settling run with the ring and dividers fitted at the corner, then ten reference cycles of the whole transistor PLL started in lock); the whole loop is ``make loop-whole``.
-     - CI run of commit bc8143a (drawn ring, 8 cores, nothing else running): 1836 s (30.6 minutes), the sign-off 1705 s; loop bench 15.9 minutes at its longest corner, within two thirds of its 30-minute limit. Loop bench at tt with the start calibrated on its own deck (design run of commit 754c3d3, three to ten other runs on the machine): 17.8 minutes (blocks 4.2, calibration 3.9, settling run 4.9, ten cycles 4.8), within two thirds. Whole loop (``make loop-whole``): see ``doc/runs.md``, Whole transistor loop (35.7–42.8 minutes a corner on the drawn ring before the calibrated start). Earlier, on the schematic ring (fe14e83): CI 26.6 minutes, loop bench 12.6–13.6 minutes a corner.
+     - CI run of commit bc8143a (drawn ring, 8 cores, nothing else running): 1836 s (30.6 minutes), the sign-off 1705 s; loop bench 15.9 minutes at its longest corner, within two thirds of its 30-minute limit. Loop bench at tt with the start calibrated on its own deck (design run of commit 754c3d3, three to ten other runs on the machine): 17.8 minutes (blocks 4.2, calibration 3.9, settling run 4.9, ten cycles 4.8), within two thirds. Whole loop (``make loop-whole``): see ``doc/runs.md``, Whole transistor loop (35.7–42.8 minutes a corner on the drawn ring before the calibrated start). Earlier, on the schematic ring (fe14e83): CI 26.6 minutes, loop bench 12.6–13.6 minutes a corner. CI run of commit 6f9782a (four runs at a time): loop bench 19.7 / 20.6 / 22.0 minutes (tt / slow / fast), within its 30 minutes but over two thirds of them at slow and fast (ci_budget in ``signoff/pending``); the run of 0207905, with three whole-loop runs beside it, stopped the loop bench at 30 minutes at every corner (``doc/failures.md``).
    * - R27
      - CI's ten transistor cycles, meant to start in lock with DIV 250 ps late, start 119 / 445 / 939 ps late (tt / slow / fast); the whole loop meets its 1 ns step still pulling in (−284 ps before the step at tt), and the model, started from lock, differs from it by 33.6 / 20.4 / 39.0%.
      - blocking

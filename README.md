@@ -32,43 +32,51 @@ f_VCO = N·50 MHz = 800–1200 MHz, N = 16..24 = 4·M + S; CLKOUT = f_VCO/2.
 
 ## Results
 Every row of the specification at every corner it names, from the CI sign-off run of commit
-bc8143a (`bash .ci/run` on a clean clone, HOME empty: `signoff run signoff/pll.toml`; `doc/runs.md`).
-**E** marks a transistor simulation with the ring core extracted from its drawn layout (C only)
-and every other block a schematic (kit models, junction areas, estimated wire loads); **S** one
-without the ring; **M** a model figure (the Python loop and noise model on blocks measured at that
-corner, the ring extracted). Every unmet or unbuilt item is in `signoff/pending`.
+6f9782a (`bash .ci/run` on a clean clone, HOME empty: `signoff run -j 4 signoff/pll.toml`;
+`doc/runs.md`). The marks say what each figure simulated: **E** transistors with the ring core
+extracted from its drawn layout (C only) and every other block a schematic (kit models, junction
+areas, estimated wire loads); **F** the settling run: the ring, prescaler, counter, divide-by-2
+and output buffer as behavioural stand-ins fitted at the corner to the extracted ring's table and
+the divider's first edge, every other block on transistors; **S** transistors without the ring;
+**M** a model figure (the Python loop and noise model on blocks measured at that corner, the ring
+extracted). Every unmet or unbuilt item is in `signoff/pending`.
 
 | row (limit) | tt | slow | fast | bench |
 |---|---|---|---|---|
-| lock: REF–DIV peak-to-peak over the last 20 cycles after a 1 ns step (≤ 20 ps), E | 2.54 ps | 4.45 | 0.09 | loop, settling run |
-| lock: output frequency error (±0.1%), E | 0.0007% | 0.0012 | 0.0001 | loop, settling run |
-| right count and correction sign, ten cycles of the whole transistor PLL, E | 0 errors, right sign | same | same | loop, run 2 |
-| power, whole analog IP (≤ 14 mW at tt), E | **11.06 mW** | — | — | loop, run 2 |
-| model against the loop on the 1 ns step (≤ 20%), E and M | 5.5% | 5.1 | 5.0 | loop |
+| lock: REF–DIV peak-to-peak over the last 20 cycles after a 1 ns step (≤ 20 ps), F | 7.86 ps | 11.00 | 2.44 | loop, settling run |
+| lock: output frequency error (±0.1%), F | 0.0021% | 0.0030 | 0.0006 | loop, settling run |
+| right count and correction sign, ten cycles of the whole transistor PLL started in lock with DIV 250 ps late, E | 0 errors, right sign | same | same | loop, ten cycles |
+| power, whole analog IP (≤ 14 mW at tt), E | **11.04 mW** | — | — | loop, ten cycles |
+| model against the settling run on the 1 ns step (≤ 20%), F and M | 5.0% | 6.9 | 5.8 | loop |
+| model against the whole transistor loop on the same step (≤ 20%), E and M | 6.7% | 7.5 | 6.4 | loop_whole (`make loop-whole`, outside CI) |
 | pump code the logic sets (every band) | 1 | 3 | 0 | model |
-| bandwidth, both ends of every band (1.3–3.0 MHz), M | 1.70–2.59 | 1.50–2.62 | 1.96–2.71 | model |
-| phase margin, same (≥ 50°), M | 58.7–63.2° | 56.9–64.5 | 58.5–61.3 | model |
-| integrated jitter 10 kHz–25 MHz, N = 16, 20, 24 (≤ 12 ps at slow; stretch 9), M | — | **4.96–5.44 ps** | — | model |
-| relock after 100 µs of standby, N = 16, 20, 24 (≤ 2 µs), M | 0.36–1.22 µs | 0.40–1.42 | 0.54–1.00 | model |
-| cold lock through band search (stretch ≤ 15 µs), M | 14.0–14.8 µs | 14.6–15.04 (missed) | 12.6–14.1 | model |
+| bandwidth, both ends of every band (1.3–3.0 MHz), M | 1.58–2.60 | 1.37–2.66 | 1.72–2.66 | model |
+| phase margin, same (≥ 50°), M | 58.6–63.5° | 56.5–65.0 | 58.7–61.6 | model |
+| integrated jitter 10 kHz–25 MHz, N = 16, 20, 24 (≤ 12 ps at slow; stretch 9), M | — | **4.88–5.47 ps** | — | model |
+| relock after 100 µs of standby, N = 16, 20, 24 (≤ 2 µs), M | 0.56–1.22 µs | 0.40–1.42 | 0.54–1.02 | model |
+| cold lock through band search, N = 16, 20, 24 (stretch ≤ 15 µs), M | 9.80–10.46 µs | 10.32–11.14 | 8.38–9.78 | model |
 | output range: lowest / highest CLKOUT (≤ 400 / ≥ 600 MHz), E | 241.9 / 868.8 MHz | 192.4 / 666.6 | 297.9 / 1128 | vco |
 | band overlap, least adjacent pair (≥ 25% of step), E | 179.1% | 63.9 | 334.0 | vco |
 | prescaler headroom (≥ 10%), E | 136.1% | 149.4 | 122.0 | presc |
 | duty at 600/500/400 MHz, 10 mismatch samples (48–52%), S | 49.78–50.40% | 50.00–50.95 | 49.88–50.29 | outbuf |
 | static phase error at 0.5..1.3 V, 10 samples, at the corner's pump code (±150 ps), S | −76.7…+27.0 ps | −104.6…+61.5 | −60.2…+24.3 | pump |
 | reference spur at 0.5 / 0.9 / 1.3 V (≤ −35 dBc), E | −62.0 dBc worst | −64.8 | −59.2 | spur |
-| logic bench: failures / checks; reset test: unknown outputs | 0 / 295; 0 | | | logic (RTL) |
+| logic bench: failures / checks; reset test: unknown outputs | 0 / 352; 0 | | | logic (RTL) |
 | project rows: lock window wrong PHERR (0); divider modulus error (0); first-edge spread (≤ 1 VCO period), E | 0; 0; 0.86 | 0; 0; 0.83 | 0; 0; 0.82 | lockwin, presc, divstart |
+| project rows: the loop's start: the deck's frequency error at the calibrated lock voltage (±0.02%), E; the ten cycles' first offset against 250 ps (±20 ps), E | −0.0012%; −2.5 ps | −0.0069; −1.2 | −0.0037; +2.7 | loop |
+| project rows: the settling run before its step: phase from its final value (≤ 20 ps), frequency (±0.02%), F | 11.4 ps; +0.0015% | 20.0 (at the row's edge); +0.0061 | 4.7; +0.0008 | loop |
 | project row: fixed-code drift over the supply's ±5% (≤ 6%), E | 4.75% | **8.05 (missed)** | 1.19 | vco |
 | flow: slack, routing, antennas | not built | | | |
 
 The 3-sigma rows of duty (600, 500, 400 MHz) and static phase error (0.5, 0.9, 1.3 V) are met at
-every corner in the same run (`doc/runs.md`). The ring configuration (`signoff run
-signoff/ring.toml`) ended SIGNOFF PASS in the same CI run: DRC and LVS clean, the extracted ring's
-range and band overlap met at every corner, the layout fault caught. The whole transistor loop,
-run outside CI (`make loop-whole`, drawn ring), locks from the same 1 ns step at every corner:
-0.06 / 0.64 / 2.67 ps, with the model 33.6 / 20.4 / 39.0% away (listed: the transistor loop
-settles without the model's overshoot, cause not found).
+every corner in the same run (`doc/runs.md`). At slow the settling run's tail has not settled by
+its last 20 edges (it still moves about 0.5 ps an edge towards the −29 ps its lead reached), so
+its start reads 20.0 ps from that final value. Both loop runs start in lock on their own deck: the
+ten cycles from two open-loop runs with the pump off (the lock voltage 7.2–7.9 mV under the ring
+table's, the first DIV edge measured), and each run leads twelve edges before the step so that the
+loop reaches its own static error. The whole transistor loop, started the same way (`make
+loop-whole`, outside CI: 64–80 minutes a corner), locks from the 1 ns step at every corner (1.69 /
+4.57 / 0.76 ps) with the model 6.4–7.5% away (`doc/plots/lock_tt.png`).
 
 ### The drawn ring
 `make layout` builds the ring core from `layout/ring.tcl` (Magic Tcl, the kit's generators):
@@ -87,14 +95,17 @@ extraction (1.5 times the starve units, 1.8 times the current) and the loop refi
 slow corner's top keeps 11% above the 600 MHz row.
 
 The technique: the pump's current comes from the folding corrector, which flattens Icp·Kvco/f over
-the control window (`doc/plots/correction.png`, first loop's ring), and from the pump code, which
-takes out the corner: with both, the loop's bandwidth stays within 1.50–2.71 MHz over every band
-end at every corner (model, CI run of bc8143a; 0.94–3.20 MHz with one pump current in the design run of dfed21b, `doc/runs.md`). The ring's bias is low-passed
-where it carries no tuning signal, which keeps the jitter estimate at slow near 5 ps
-(`doc/plots/phase_noise_slow.png`). Lock transient at tt: `doc/plots/lock_tt.png` (settling run
-against the model), tuning curves at the three corners from the oscillator bench and the phase
-noise by source at slow, each drawn from the CI run of 403d910: `doc/plots/tuning.png`,
-`doc/plots/phase_noise_slow.png`.
+the control window (`doc/plots/correction.png`: at tt, band 7, from 3.2:1 with a constant current
+to 1.8:1, the pump bench's first mismatch sample and the oscillator bench on the drawn ring, CI
+run of 6f9782a; one of its folds idles in the window, design review R34), and from the pump code, which takes out the corner: with both, the
+loop's bandwidth stays within 1.37–2.66 MHz over every band end at every corner (model with Kvco
+as the local derivative, CI run of 6f9782a; 0.94–3.20 MHz with one pump current in the design run
+of dfed21b, `doc/runs.md`). The ring's bias is low-passed where it carries no tuning signal, which
+keeps the jitter estimate at slow near 5 ps (`doc/plots/phase_noise_slow.png`). Lock transient at
+tt: `doc/plots/lock_tt.png` (the whole transistor loop of `make loop-whole` beside the model);
+tuning curves at the three corners from the oscillator bench, drawn from the CI run of 403d910
+(`doc/plots/tuning.png`); the phase noise by source at slow, N = 20, from the model bench of the
+CI run of 6f9782a (`doc/plots/phase_noise_slow.png`, 4.88 ps).
 
 ## Set-up and use
 Two commands do all set-up on a fresh machine of this project's kind (the EDA tools, Icarus, the
@@ -124,9 +135,10 @@ mismatch where matching matters) and holds each figure to the specification's li
 the drawn ring (DRC, LVS, its extraction's range and band overlap) against `signoff/ring.limits.toml`. Its last line is its
 verdict, and **only SIGNOFF PASS is signed off**. SIGNOFF OPEN means that everything that
 failed is listed in `signoff/pending`, the one list of unmet figures and of the parts not built
-yet; CI prints it. The last CI run (a clean clone of commit bc8143a, 8 cores) ended SIGNOFF OPEN
-for `signoff/pll.toml` (the four flow rows and the supply drift at slow, listed) and SIGNOFF PASS
-for `signoff/ring.toml`, in 30.6 minutes and 161.8 core-minutes (`doc/runs.md`).
+yet; CI prints it. The last CI run (a clean clone of commit 6f9782a, 8 cores, four runs at a time)
+ended SIGNOFF OPEN for `signoff/pll.toml` (the four flow rows and the supply drift at slow, listed)
+and SIGNOFF PASS for `signoff/ring.toml`; its rows alone took 228.6 core-minutes on this machine,
+over the 200 budget (listed, ci_budget; `doc/runs.md`).
 
 ## Layout of the repository
 | folder | what |

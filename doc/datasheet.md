@@ -48,9 +48,9 @@ sets the error bit. Writes count from the third REF edge after `rst_n` rises.
 ## Operating modes
 | mode | what happens | time |
 |---|---|---|
-| cold start | bias settle (160 REF cycles, for the ring's filtered bias), band search with VCTRL held at VC_SET (six counts of 64 REF cycles, nearer of the two bracketing codes), pump code set from N and the band, loop closed, lock after 32 cycles with PHERR low | 12.6–15.04 µs to 100 ps phase error (model, N = 16, 20, 24 over the corners; the stretch row is 15 µs) |
-| run | lock watched on PHERR (through two flops); loss after 4 cycles with PHERR high or a count outside 64 ± 1; a full search follows | — |
-| N change | every accepted N starts a full search, lock cleared until it ends | about 10 µs of search |
+| cold start | bias settle (160 REF cycles, for the ring's filtered bias), band search with VCTRL held at VC_SET (counts of 16, 32 and 32 REF cycles for the first three steps, then 64 for bit 0 and the nearer of the two bracketing codes, one more when a short count let a slower code pass), pump code set from N and the band, loop closed, lock after 32 cycles with PHERR low | 8.38–11.14 µs to 100 ps phase error (model, N = 16, 20, 24 over the corners, CI run of 6f9782a; the stretch row is 15 µs) |
+| run | lock watched on PHERR (through two flops); loss after 4 cycles with PHERR high, a count outside 64 ± 1 or not finished within 96 cycles, or 16 cycles without DIV; a full search follows | — |
+| N change | every accepted N starts a full search, lock cleared until it ends | about 5.6 µs of search (278–283 REF cycles), then lock |
 | standby | STANDBY high: ring stages and pump off, C1 isolated, divider and PFD in reset, band and N held; bias and the ring's fixed share stay on (about 0.9 mA at tt, schematic estimate of the fixed share) so the ring restarts at once | — |
 | wake | STANDBY low: ring on (at frequency within about 20 ns), C1 reconnected and the pump on after 8 REF cycles, divider and PFD released together on REF's falling edge; the first DIV edge comes about N/2 VCO cycles later | relock 0.36–1.42 µs to 100 ps after 100 µs of standby (model, the corners; band and pump code held) |
 
@@ -62,59 +62,71 @@ sets the error bit. Writes count from the third REF edge after `rst_n` rises.
 | pump | current steering with a unity-gain dummy driver; Icp = VREF/R_REP shaped by the folding corrector and scaled by the pump code (×0.76, 1, 1.29, 1.53 measured); 25–53 µA over the window at tt, code 1 (Icp·R 0.51–1.08 V) |
 | pump code | set by the logic from N and the band found: 3 when the ring is slow against its typical self (s = N/Nref < 0.87), 2 to 0.93, 1 to 1.12, 0 above; codes 1 / 3 / 0 at tt / slow / fast |
 | filter | R = 20 kΩ (res_high_po), C1 = 24 pF, C2 = 0.35 pF (cap_mim_m3_1, about 12,100 µm²); the ring's V→I gate adds 0.4–0.5 pF on VCTRL, so the loop sees 0.80–0.87 pF |
-| bandwidth, phase margin | 1.50–2.71 MHz and 56.9–64.5° at both ends of every band over tt, slow and fast (model, extracted ring) |
-
-Figures of this table: the model bench's measurements at tt (oscillator extracted, pump and
-filter schematic) in the CI run of bc8143a; the codes and bandwidths over the three corners from
-the same run.
 | PFD reset pulse | 284–482 ps over the corners |
 | divider | TSPC 4/5 prescaler with its release retimed onto the VCO, pulse-swallow counters, exactly N for N = 16..24; first DIV edge 10.1–11.6 ns after release at N = 20 |
+| bandwidth, phase margin | 1.37–2.66 MHz and 56.5–65.0° at both ends of every band over tt, slow and fast (model, extracted ring, Kvco the local derivative; CI run of 6f9782a) |
+
+Figures of this table: the model bench's measurements at tt (oscillator extracted, pump and
+filter schematic) in the CI run of bc8143a; the bandwidth and margin over the three corners from
+the CI run of 6f9782a.
 
 ## Results (over the corners)
 Every row of the specification at every corner it names, from the CI sign-off run of commit
-bc8143a (`bash .ci/run` on a clean clone, HOME empty: `signoff run signoff/pll.toml`; `doc/runs.md`).
-**E** marks a transistor simulation with the ring core extracted from its drawn layout (C only)
-and every other block a schematic (kit models, junction areas, estimated wire loads); **S** one
-without the ring; **M** a model figure (the Python loop and noise model on blocks measured at that
-corner, the ring extracted). Every unmet or unbuilt item is in `signoff/pending`.
+6f9782a (`bash .ci/run` on a clean clone, HOME empty: `signoff run -j 4 signoff/pll.toml`;
+`doc/runs.md`). The marks say what each figure simulated: **E** transistors with the ring core
+extracted from its drawn layout (C only) and every other block a schematic (kit models, junction
+areas, estimated wire loads); **F** the settling run: the ring, prescaler, counter, divide-by-2
+and output buffer as behavioural stand-ins fitted at the corner to the extracted ring's table and
+the divider's first edge, every other block on transistors; **S** transistors without the ring;
+**M** a model figure (the Python loop and noise model on blocks measured at that corner, the ring
+extracted). Every unmet or unbuilt item is in `signoff/pending`.
 
 | row (limit) | tt | slow | fast | bench |
 |---|---|---|---|---|
-| lock: REF–DIV peak-to-peak over the last 20 cycles after a 1 ns step (≤ 20 ps), E | 2.54 ps | 4.45 | 0.09 | loop, settling run |
-| lock: output frequency error (±0.1%), E | 0.0007% | 0.0012 | 0.0001 | loop, settling run |
-| right count and correction sign, ten cycles of the whole transistor PLL, E | 0 errors, right sign | same | same | loop, run 2 |
-| power, whole analog IP (≤ 14 mW at tt), E | **11.06 mW** | — | — | loop, run 2 |
-| model against the loop on the 1 ns step (≤ 20%), E and M | 5.5% | 5.1 | 5.0 | loop |
+| lock: REF–DIV peak-to-peak over the last 20 cycles after a 1 ns step (≤ 20 ps), F | 7.86 ps | 11.00 | 2.44 | loop, settling run |
+| lock: output frequency error (±0.1%), F | 0.0021% | 0.0030 | 0.0006 | loop, settling run |
+| right count and correction sign, ten cycles of the whole transistor PLL started in lock with DIV 250 ps late, E | 0 errors, right sign | same | same | loop, ten cycles |
+| power, whole analog IP (≤ 14 mW at tt), E | **11.04 mW** | — | — | loop, ten cycles |
+| model against the settling run on the 1 ns step (≤ 20%), F and M | 5.0% | 6.9 | 5.8 | loop |
+| model against the whole transistor loop on the same step (≤ 20%), E and M | 6.7% | 7.5 | 6.4 | loop_whole (`make loop-whole`, outside CI) |
 | pump code the logic sets (every band) | 1 | 3 | 0 | model |
-| bandwidth, both ends of every band (1.3–3.0 MHz), M | 1.70–2.59 | 1.50–2.62 | 1.96–2.71 | model |
-| phase margin, same (≥ 50°), M | 58.7–63.2° | 56.9–64.5 | 58.5–61.3 | model |
-| integrated jitter 10 kHz–25 MHz, N = 16, 20, 24 (≤ 12 ps at slow; stretch 9), M | — | **4.96–5.44 ps** | — | model |
-| relock after 100 µs of standby, N = 16, 20, 24 (≤ 2 µs), M | 0.36–1.22 µs | 0.40–1.42 | 0.54–1.00 | model |
-| cold lock through band search (stretch ≤ 15 µs), M | 14.0–14.8 µs | 14.6–15.04 (missed) | 12.6–14.1 | model |
+| bandwidth, both ends of every band (1.3–3.0 MHz), M | 1.58–2.60 | 1.37–2.66 | 1.72–2.66 | model |
+| phase margin, same (≥ 50°), M | 58.6–63.5° | 56.5–65.0 | 58.7–61.6 | model |
+| integrated jitter 10 kHz–25 MHz, N = 16, 20, 24 (≤ 12 ps at slow; stretch 9), M | — | **4.88–5.47 ps** | — | model |
+| relock after 100 µs of standby, N = 16, 20, 24 (≤ 2 µs), M | 0.56–1.22 µs | 0.40–1.42 | 0.54–1.02 | model |
+| cold lock through band search, N = 16, 20, 24 (stretch ≤ 15 µs), M | 9.80–10.46 µs | 10.32–11.14 | 8.38–9.78 | model |
 | output range: lowest / highest CLKOUT (≤ 400 / ≥ 600 MHz), E | 241.9 / 868.8 MHz | 192.4 / 666.6 | 297.9 / 1128 | vco |
 | band overlap, least adjacent pair (≥ 25% of step), E | 179.1% | 63.9 | 334.0 | vco |
 | prescaler headroom (≥ 10%), E | 136.1% | 149.4 | 122.0 | presc |
 | duty at 600/500/400 MHz, 10 mismatch samples (48–52%), S | 49.78–50.40% | 50.00–50.95 | 49.88–50.29 | outbuf |
 | static phase error at 0.5..1.3 V, 10 samples, at the corner's pump code (±150 ps), S | −76.7…+27.0 ps | −104.6…+61.5 | −60.2…+24.3 | pump |
 | reference spur at 0.5 / 0.9 / 1.3 V (≤ −35 dBc), E | −62.0 dBc worst | −64.8 | −59.2 | spur |
-| logic bench: failures / checks; reset test: unknown outputs | 0 / 295; 0 | | | logic (RTL) |
+| logic bench: failures / checks; reset test: unknown outputs | 0 / 352; 0 | | | logic (RTL) |
 | project rows: lock window wrong PHERR (0); divider modulus error (0); first-edge spread (≤ 1 VCO period), E | 0; 0; 0.86 | 0; 0; 0.83 | 0; 0; 0.82 | lockwin, presc, divstart |
+| project rows: the loop's start: the deck's frequency error at the calibrated lock voltage (±0.02%), E; the ten cycles' first offset against 250 ps (±20 ps), E | −0.0012%; −2.5 ps | −0.0069; −1.2 | −0.0037; +2.7 | loop |
+| project rows: the settling run before its step: phase from its final value (≤ 20 ps), frequency (±0.02%), F | 11.4 ps; +0.0015% | 20.0 (at the row's edge); +0.0061 | 4.7; +0.0008 | loop |
 | project row: fixed-code drift over the supply's ±5% (≤ 6%), E | 4.75% | **8.05 (missed)** | 1.19 | vco |
 | flow: slack, routing, antennas | not built | | | |
 
 The 3-sigma rows of duty (600, 500, 400 MHz) and static phase error (0.5, 0.9, 1.3 V) are met at
-every corner in the same run (`doc/runs.md`). The ring configuration (`signoff run
-signoff/ring.toml`) ended SIGNOFF PASS in the same CI run: DRC and LVS clean, the extracted ring's
-range and band overlap met at every corner, the layout fault caught. The whole transistor loop,
-run outside CI (`make loop-whole`, drawn ring), locks from the same 1 ns step at every corner:
-0.06 / 0.64 / 2.67 ps, with the model 33.6 / 20.4 / 39.0% away (listed: the transistor loop
-settles without the model's overshoot, cause not found).
+every corner in the same run (`doc/runs.md`). At slow the settling run's tail has not settled by
+its last 20 edges (it still moves about 0.5 ps an edge towards the −29 ps its lead reached), so
+its start reads 20.0 ps from that final value. Both loop runs start in lock on their own deck: the
+ten cycles from two open-loop runs with the pump off (the lock voltage 7.2–7.9 mV under the ring
+table's, the first DIV edge measured), and each run leads twelve edges before the step so that the
+loop reaches its own static error. The whole transistor loop, started the same way (`make
+loop-whole`, outside CI: 64–80 minutes a corner), locks from the 1 ns step at every corner (1.69 /
+4.57 / 0.76 ps) with the model 6.4–7.5% away (`doc/plots/lock_tt.png`).
 
-Plots: tuning curves at the three corners (`doc/plots/tuning.png`), the lock transient at tt
-against the model (`doc/plots/lock_tt.png`) and the phase noise by source at slow
-(`doc/plots/phase_noise_slow.png`), each drawn from the CI run of 403d910 (extracted ring); the
-ring core's layout (`doc/plots/ring_layout.png`, from the built GDS); the corrector's flattening
-of Icp·Kvco/f on the first loop's schematic ring (`doc/plots/correction.png`).
+Plots: tuning curves at the three corners (`doc/plots/tuning.png`, the CI run of 403d910,
+extracted ring); the phase noise by source at slow, N = 20 (`doc/plots/phase_noise_slow.png`, the
+model bench of the CI run of 6f9782a, 4.88 ps); the
+lock transient at tt of the whole transistor loop beside the model (`doc/plots/lock_tt.png`, `make
+loop-whole`, code of 981c953, extracted ring); the ring core's layout (`doc/plots/ring_layout.png`,
+from the built GDS); the corrector's flattening of Icp·Kvco/f (`doc/plots/correction.png`, at tt,
+band 7, 3.2:1 with a constant current to 1.8:1: the pump bench's first mismatch sample and the
+oscillator bench, CI run of 6f9782a, extracted ring; one fold idles in the window, design review
+R34).
 
 ## Integration notes
 - Supplies: one 1.8 V ±5% supply; the analog IP draws 11.06 mW at tt while locked (extracted ring).
@@ -126,7 +138,7 @@ of Icp·Kvco/f on the first loop's schematic ring (`doc/plots/correction.png`).
 
 ## Not met or not built
 Everything here stands in `signoff/pending`: the logic's flow (slack, routing, antennas), standby
-and wake simulated on transistors with the logic acting, the second circuit fault, the supply
-drift at fixed code at slow (8.05% on the drawn ring), the drift after search in 1 of 54 cases,
-the model against the whole transistor loop (20.4–39.0%), and at the crossings the supply drift
-(7.4–15.0%) and the lock window's fixed-offset check (its threshold follows its bias).
+and wake simulated on transistors with the logic acting, the supply drift at fixed code at slow
+(8.05% on the drawn ring), the drift after search in 1 of 54 cases, and at the crossings the
+supply drift (7.4–15.0%) and the lock window's fixed-offset check (its threshold follows its
+bias). Standby still leaves the ring's fixed share on (about 0.9 mA at tt).

@@ -7,7 +7,60 @@ junction areas and estimated wire loads), or a **model** figure (the Python loop
 on parameters that the model bench measured at that corner). Runs before the ring was drawn say
 schematic ring. Machine: 8 cores, ngspice 45, one thread a run.
 
-## The CI sign-off run
+## The CI sign-off run (commit 6f9782a)
+`bash .ci/run` on a clean clone of commit 6f9782a (HOME empty), started at 10:52 with nothing else
+running on the machine: `make test` (186 passed), `make layout`, `signoff run -j 4
+signoff/pll.toml` and `signoff run -j 4 signoff/ring.toml`. The loop rows are the two-run form,
+both runs started in lock on their own deck: the settling run (F: ring, prescaler, counter,
+divide-by-2 and output buffer as stand-ins fitted at the corner, every other block on transistors)
+leads twelve edges, steps REF 1 ns later and runs 80 edges after it; the ten cycles of the whole
+transistor PLL (E) start from two open-loop calibration runs. Values from its `spec/values.csv`,
+min..max over every value printed at the corner; the marks as in the README.
+
+| row (limit) | tt | slow | fast |
+|---|---|---|---|
+| lock, tail_pp_ps (≤ 20), F | 7.865 | 11.001 | 2.440 |
+| lock_freq, fout_err_pct (±0.1), F | 0.0021 | 0.0030 | 0.0006 |
+| power_mw (≤ 14 at tt), E | 11.04 | — | — |
+| model_agreement, model_err_pct against the settling run (≤ 20), F and M | 5.02 | 6.92 | 5.83 |
+| loop_start_freq, cal_freq_pct (±0.02, project), E | −0.00117 | −0.0069 | −0.00369 |
+| loop_start_offset, start_phase_err_ps (±20, project), E | −2.53 | −1.20 | +2.73 |
+| loop_settle_start, pre_step_phase_ps (≤ 20, project), F | 11.39 | 19.995 | 4.70 |
+| loop_settle_start_freq, pre_step_freq_pct (±0.02, project), F | 0.0015 | 0.0061 | 0.0008 |
+| calibrated lock voltage, against the ring table's (2 runs each), E | 0.96241 V, −7.89 mV | 0.91903 V, −7.55 | 0.95258 V, −7.20 |
+| ten cycles: count_err, correction sign, E | 0 in all ten, right | same | same |
+| pump code at every band, M | 1 | 3 | 0 |
+| bandwidth, bw_mhz, 32 values (1.3–3.0), M | 1.580–2.597 | 1.372–2.661 | 1.720–2.659 |
+| phase_margin, pm_deg (≥ 50), M | 58.60–63.51 | 56.49–65.04 | 58.71–61.60 |
+| jitter, jitter_ps, N = 16, 20, 24 (≤ 12 at slow), M | — | 4.882–5.473 | — |
+| relock, relock_us (≤ 2), M | 0.56–1.22 | 0.40–1.42 | 0.54–1.02 |
+| cold_lock (stretch ≤ 15), M | 9.80–10.46 | 10.32–11.14 | 8.38–9.78 |
+| range_low / range_high, MHz (≤ 400 / ≥ 600), E | 241.9 / 868.8 | 192.5 / 666.6 | 297.9 / 1127.9 |
+| band_overlap, % (≥ 25), E | 179.1–918.5 | 63.85–542.8 | 334.0–1448 |
+| presc_headroom, % (≥ 10), E | 136.1 | 149.4 | 122.0 |
+| duty, %, every frequency and sample (48–52), S | 49.78–50.40 | 50.00–50.95 | 49.88–50.29 |
+| spe, ps, every voltage and sample (±150), S | −76.65–26.99 | −104.6–61.54 | −60.21–24.25 |
+| ref_spur, dBc (≤ −35), E | −81.84 to −61.97 | −73.67 to −64.78 | −95.79 to −59.19 |
+| logic_bench / logic_checks / logic_reset | 0 / 352 / 0 | | |
+| lock_window, divider_modulus (project rows, 0), S and E | 0, 0 | 0, 0 | 0, 0 |
+| divider_start, VCO periods (project row, ≤ 1), E | 0.861 | 0.833 | 0.824 |
+| supply_drift, % (project row, ≤ 6), E | 4.752 | 8.052 (missed, listed) | 1.192 |
+
+The rows took 3549 s and ended OPEN with five items, all in `signoff/pending`: the four flow rows
+and supply_drift at slow. At slow the settling run's start reads 19.995 ps against its row's 20:
+its tail has not settled by its last 20 edges (still about 0.5 ps an edge towards the −29 ps its
+lead reached), so the final value it is held to lies 20 ps from the lead's end.
+
+Bench minutes of the rows (`benches/run_minutes.py`, each run from its first command line to its
+last file, four runs at a time): loop 62.3 (three runs, longest 22.0: over two thirds of its 30
+minutes), model 59.4 (23.4), pump 43.3 (30 samples), presc 17.8, spur 13.9, vco 10.9, divstart
+9.5, lockwin 8.3, outbuf 2.3, logic 0.8: **228.6 core-minutes** for the rows alone, over the 200
+budget on this machine. The same benches took 1.6 to 2.4 times their minutes of the CI run of
+bc8143a with eight runs at a time there (pump 43.3 against 26.0, vco 10.9 against 6.8, spur 13.9
+against 6.9), and the rows' own additions are the loop's start calibration (3.5–4.3 minutes a
+corner) and the model's Kvco staircase (about 4 minutes a corner).
+
+## An earlier CI sign-off run (commit bc8143a)
 `bash .ci/run` on a clean clone of commit bc8143a (HOME empty), which runs `make test` (174
 tests passed), `make layout` (the ring drawn and extracted), `signoff run signoff/pll.toml` and
 `signoff run signoff/ring.toml`: every bench at tt, slow and fast, ten fixed-seed mismatch samples
