@@ -559,3 +559,13 @@ times as long with eight at once as with four. Fix: one DIV period a calibration
 DIV edge at 30 ns (runs of 60 ns), 80 edges after the settling run's step (its tail at slow 11.0
 ps against 20), the lock window's threshold read coarsely (six offsets a side, the loop does not
 use it); CI runs four sign-off runs at a time.
+
+## faults: the filter fault errored the model bench at slow instead of failing its row
+Failed: in the CI run of 6f9782a the filter fault (R paralleled) was not caught: at slow the model
+bench exited before its figures, because the noise bench's filter check, tightened to 2% on one
+circuit, read .noise / 4kTR = 0.978 on the faulted filter (R 6.5 kOhm, where the isolation gate's
+channel noise is a larger share of the series branch than 4kT of its resistance); tt and fast read
+0.77-1.07 MHz against 1.3. Cause: a self-check of the noise measurement that ends the bench, set on
+the design's own filter only. Fix (not made yet): compare the resistor's own .noise with 4kTR of the
+resistor alone, so the check holds for any filter, and let the bench print its bandwidth rows
+before the noise budget can fail.

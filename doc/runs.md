@@ -60,6 +60,11 @@ bc8143a with eight runs at a time there (pump 43.3 against 26.0, vco 10.9 agains
 against 6.9), and the rows' own additions are the loop's start calibration (3.5–4.3 minutes a
 corner) and the model's Kvco staircase (about 4 minutes a corner).
 
+The run ended with exit 1 after 6705 s (111.8 minutes; `signoff/pll.toml` 6488 s): SIGNOFF FAIL
+for `signoff/pll.toml` because the filter fault was not caught (the model bench errored at slow in
+its noise check, `doc/failures.md`); the lock window fault and the logic fault were caught;
+`signoff/ring.toml` SIGNOFF PASS (170 s). 329.1 core-minutes in all with the fault runs.
+
 ## An earlier CI sign-off run (commit bc8143a)
 `bash .ci/run` on a clean clone of commit bc8143a (HOME empty), which runs `make test` (174
 tests passed), `make layout` (the ring drawn and extracted), `signoff run signoff/pll.toml` and
