@@ -38,8 +38,8 @@ layout-plot: layout
 
 # Run the whole sign-off, as CI does.
 signoff: setup layout
-	signoff run -j 4 $(CONFIG)
-	signoff run -j 4 signoff/ring.toml
+	signoff run -j 6 $(CONFIG)
+	signoff run -j 6 signoff/ring.toml
 
 # Run the whole transistor loop at every corner (outside CI; results in doc/runs.md).
 loop-whole: setup layout

@@ -2,7 +2,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 
@@ -10,6 +9,8 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
 import measure as m  # noqa: E402
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import simcache  # noqa: E402
 
 F_REF = 50e6
 RING_V = [0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3]
@@ -22,11 +23,12 @@ START_HOLD = 250e-9         # first step, from VCO_EN's release: the ring's star
 LOOP_TMAX = 20e-12          # the loop deck's largest time step
 KVCO_CODES = (0, 7, 15)     # bands whose Kvco is measured at both ends of the window
 KVCO_DV = 0.01              # VCTRL either side of a point for the measured Kvco
-# A 20 mV step moves f by 0.2-0.7%: each side is read to about 0.01% over 40 periods, after a
-# settle long enough for the 0.8 V step before it (6-7 ns to 0.01% after 20 mV at tt).
-KVCO_CYCLES = 41
-KVCO_SETTLE = 20e-9
-KVCO_STEADY = 2e-4          # last 20 periods against the 20 before them
+# A 20 mV step moves f by 0.2-0.7%: each side is read to about 0.01% over 20 periods, after a
+# settle long enough for the 0.8 V step before it (6-7 ns to 0.01% after 20 mV at tt; 40 periods
+# and 20 ns read within 1.4% of these Kvco figures at tt, for 1.8 times the run time).
+KVCO_CYCLES = 21
+KVCO_SETTLE = 12e-9
+KVCO_STEADY = 2e-4          # last 10 periods against the 10 before them
 # The lock window's threshold follows its bias: about 0.38 ns at ff 1.71 V 125 C to 1.35 ns at ss -40 C.
 F_LOAD = 1e6                # the V->I's gate read where its real part is negligible
 LOCKWIN_OFFSETS = [250e-12 + 50e-12 * k for k in range(16)] + [1.1e-9 + 100e-12 * k for k in range(6)]
@@ -77,17 +79,15 @@ class Bench:
         path = self.deck(name, title, body, control)
         log_path = os.path.join(self.workdir, f"{name}.log")
         start = time.time()
-        with open(log_path, "w") as out:
-            r = subprocess.run(["ngspice", "-b", path], stdout=out, stderr=subprocess.STDOUT,
-                               cwd=self.workdir)
+        rc, cached = simcache.run(path, log_path, self.workdir)
         wall = time.time() - start
         self.minutes[name] = self.minutes.get(name, 0.0) + wall / 60
         text = open(log_path).read()
-        if (r.returncode != 0 or re.search(r"^\s*(Error|error)\b", text, re.M)
+        if (rc != 0 or re.search(r"^\s*(Error|error)\b", text, re.M)
                 or "simulation(s) aborted" in text or "Timestep too small" in text):
             tail = "\n".join(text.splitlines()[-12:])
             raise BlockError(f"ngspice failed on {name}.sp (see {log_path}):\n{tail}")
-        log(f"{name}: {wall:.0f} s")
+        log(f"{name}: {wall:.0f} s" + (f", from the run cache ({cached[:12]})" if cached else ""))
         return text
 
     def wave(self, name):
@@ -422,6 +422,22 @@ def ac_value(path):
         raise m.MeasureError(f"{path}: not one frequency with one complex vector")
     try:
         return complex(float(lines[1][1]), float(lines[1][2]))
+    except ValueError:
+        raise m.MeasureError(f"{path}: not numbers: {' '.join(lines[1])}")
+
+
+def ac_values(path):
+    """The complex values of an .ac record at one frequency, one for each vector written."""
+    if not os.path.exists(path):
+        raise m.MeasureError(f"{path}: no such record (did the simulation run?)")
+    lines = [l.split() for l in open(path) if l.strip()]
+    if len(lines) != 2 or len(lines[0]) != len(lines[1]) or len(lines[0]) % 2 == 0 or len(lines[0]) < 3:
+        raise m.MeasureError(f"{path}: not one frequency with complex vectors")
+    names, row = lines[0][1:], lines[1][1:]
+    if any(names[k] != names[k + 1] for k in range(0, len(names), 2)):
+        raise m.MeasureError(f"{path}: the columns are not real and imaginary pairs")
+    try:
+        return [complex(float(row[k]), float(row[k + 1])) for k in range(0, len(row), 2)]
     except ValueError:
         raise m.MeasureError(f"{path}: not numbers: {' '.join(lines[1])}")
 

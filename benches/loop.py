@@ -649,9 +649,9 @@ def bench_model():
     print(f"noise_minutes = {(time.time() - t) / 60:.2f}")
     say(f"noise measured in {(time.time() - t) / 60:.1f} min; wrote {path} with it")
     nf = p["noise"]["filter"]
-    say("filter noise check on one deck (the filter at the lock voltage, its own C2): the series "
-        "branch's .noise (resistor and isolation gate, filter_noise_nv_rthz) against 4kTR of the fitted "
-        "R through the fitted C1 and C2 (filter_4ktr_nv_rthz), at " +
+    say("filter noise check on one deck (the filter at the lock voltage, its own C2): the resistor's "
+        ".noise (filter_noise_nv_rthz) against 4kTR of its share of the fitted R, split from the gate "
+        "by their drops, through the fitted C1 and C2 (filter_4ktr_nv_rthz), at " +
         " and ".join(f"{x / 1e3:.0f} kHz" for x in nf["f_check_hz"]))
     for s_n, s_r, ratio in zip(nf["s_noise_v2_hz"], nf["s_4ktr_v2_hz"], nf["ratio"]):
         print(f"filter_noise_nv_rthz = {math.sqrt(s_n) * 1e9:.4f}")

@@ -2,7 +2,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 
@@ -14,6 +13,7 @@ import measure as m  # noqa: E402
 sys.path.insert(0, HERE)
 import blocks  # noqa: E402
 from blocks import pump_lines  # noqa: E402
+import simcache  # noqa: E402
 sys.path.append(os.path.dirname(HERE))
 from model.loop import Tables  # noqa: E402
 
@@ -75,16 +75,15 @@ def run_deck(workdir, name, lines):
     with open(deck, "w") as f:
         f.write("\n".join(lines) + "\n")
     t0 = time.time()
-    with open(log, "w") as f:
-        r = subprocess.run(["ngspice", "-b", deck], cwd=workdir, stdout=f, stderr=subprocess.STDOUT)
+    rc, cached = simcache.run(deck, log, workdir)
     text = open(log).read()
     bad = re.search(r"^\s*(Error|error)\b.*$|simulation\(s\) aborted|Timestep too small|"
                     r"no such vector|not available", text, re.M)
-    if r.returncode != 0 or bad:
+    if rc != 0 or bad:
         tail = "\n".join(text.splitlines()[-12:])
-        raise NoiseBenchError(f"ngspice failed on {name}.sp ({bad.group(0) if bad else r.returncode}); "
+        raise NoiseBenchError(f"ngspice failed on {name}.sp ({bad.group(0) if bad else rc}); "
                               f"see {log}:\n{tail}")
-    say(f"{name}: {time.time() - t0:.1f} s")
+    say(f"{name}: {time.time() - t0:.1f} s" + (f", from the run cache ({cached[:12]})" if cached else ""))
     return text
 
 
@@ -521,7 +520,8 @@ def measure_filter(workdir, header_path, netlist_path, vdd, params, v):
     """The filter's own .noise at VCTRL against 4kTR on the same circuit, and what else it adds.
 
     One deck at VCTRL = v: .ac fits R (the resistor and the isolation gate in series), C1 and the
-    filter's own C2; .noise gives the series branch's noise (resistor and gate) and the rest.
+    filter's own C2, and splits R by the drops across the resistor and the gate; .noise gives the
+    resistor's noise (checked against 4kT of its own share), the gate's and the rest.
     """
     lines = head("filter noise", header_path, netlist_path) + [
         f"Vdd VDD 0 {vdd}", "Viso iso 0 0", "Vset set 0 0",
@@ -534,12 +534,16 @@ def measure_filter(workdir, header_path, netlist_path, vdd, params, v):
         "set wr_singlescale", "set wr_vecnames",
         "noise v(vctrl) Iy dec 10 1e3 1e8 1", "setplot noise1", "write filter_noise.raw",
         f"ac lin 1 {FILTER_FIT_HZ[0]} {FILTER_FIT_HZ[0]}", "wrdata filter_zlo.txt v(vctrl)",
+        "wrdata filter_split.txt v(vctrl)-v(xlf.nr) v(xlf.nr)-v(xlf.c1t)",
         f"ac lin 1 {FILTER_FIT_HZ[1]} {FILTER_FIT_HZ[1]}", "wrdata filter_zhi.txt v(vctrl)",
         ".endc", ".end"]
     run_deck(workdir, "filter_noise", lines)
     w_fit = [2 * math.pi * x for x in FILTER_FIT_HZ]
     y = [1 / blocks.ac_value(os.path.join(workdir, f"filter_z{k}.txt")) - 1 / FILTER_RB for k in ("lo", "hi")]
     r, c1, c2 = blocks.filter_fit(w_fit[0], y[0], w_fit[1], y[1])
+    # split R by the drops: one current flows through the resistor and the gate
+    drop_r, drop_g = (abs(x) for x in blocks.ac_values(os.path.join(workdir, "filter_split.txt")))
+    r_res = r * drop_r / (drop_r + drop_g)
     d = read_raw(os.path.join(workdir, "filter_noise.raw"))
     f = d["frequency"]
     r_th = [n for n in d if re.match(r"^onoise_r\.xlf\.xr\d+\.\w+_thermal$", n)]
@@ -547,21 +551,24 @@ def measure_filter(workdir, header_path, netlist_path, vdd, params, v):
     if not r_th or len(gate) != 2:
         raise NoiseBenchError(f"filter: the resistor's thermal noise ({len(r_th)} sources) or the "
                               f"isolation gate's ({len(gate)} of 2 devices) is not in the .noise output")
-    s_branch = sum(d[n] for n in r_th + gate)
+    s_res = sum(d[n] for n in r_th)
+    s_branch = s_res + sum(d[n] for n in gate)
     temp_k = params["temp_c"] + 273.15
-    say(f"filter at {v:.3f} V: R {r / 1e3:.3f} kOhm (resistor and isolation gate), C1 {c1 * 1e12:.3f} pF, "
-        f"its own C2 {c2 * 1e12:.4f} pF")
+    say(f"filter at {v:.3f} V: R {r / 1e3:.3f} kOhm (resistor {r_res / 1e3:.3f}, isolation gate "
+        f"{(r - r_res):.0f} Ohm), C1 {c1 * 1e12:.3f} pF, its own C2 {c2 * 1e12:.4f} pF")
     rows = []
     for fc in F_FILTER_CHECK:
         k = int(np.argmin(abs(np.log(f / fc))))
         s = 2j * math.pi * f[k]
-        form = 4 * K_B * temp_k * r * abs(1 / (s * c2) / (r + 1 / (s * c1) + 1 / (s * c2))) ** 2
-        rows.append((float(f[k]), float(s_branch[k]), form, float(s_branch[k]) / form))
-        say(f"filter's series branch at {f[k]:.0f} Hz: .noise {s_branch[k]:.4e} V^2/Hz, 4kTR {form:.4e} V^2/Hz, "
-            f"ratio {s_branch[k] / form:.4f}; the whole filter {d['onoise_spectrum'][k]:.4e} V^2/Hz")
+        h2 = abs(1 / (s * c2) / (r + 1 / (s * c1) + 1 / (s * c2))) ** 2
+        form = 4 * K_B * temp_k * r_res * h2
+        rows.append((float(f[k]), float(s_res[k]), form, float(s_res[k]) / form))
+        say(f"filter's resistor at {f[k]:.0f} Hz: .noise {s_res[k]:.4e} V^2/Hz, 4kTR {form:.4e} V^2/Hz, "
+            f"ratio {s_res[k] / form:.4f}; with the gate {s_branch[k]:.4e} against 4kTR of both "
+            f"{4 * K_B * temp_k * r * h2:.4e}; the whole filter {d['onoise_spectrum'][k]:.4e} V^2/Hz")
     for fc, meas, form, ratio in rows:
         if abs(ratio - 1) > FILTER_TOLERANCE:
-            raise NoiseBenchError(f"filter: .noise / 4kTR = {ratio:.4f} at {fc:.0f} Hz, "
+            raise NoiseBenchError(f"filter: the resistor's .noise / 4kTR = {ratio:.4f} at {fc:.0f} Hz, "
                                   f"outside 1 +- {FILTER_TOLERANCE}")
     # the model's 4kTR term holds the gate (its resistance is in R): the rest leaves it out
     other = np.maximum(d["onoise_spectrum"] - s_branch, 0.0)
