@@ -162,7 +162,7 @@ planned after the specification is built.
      - The first CI spent about 380 core-minutes.
      - blocking
      - Each block bench cut to what its measurement needs (one run a point from its operating point, a Tcl driver for the prescaler's three decks, step control with a checked settling); the noise budget runs only where jitter is judged. With the ring drawn, the benches simulate the project's own extraction of it with parallel devices merged (98 devices for 490, the same nets and capacitance).
-     - CI sign-off run of commit bc8143a, drawn ring: 161.8 core-minutes (each run from its first command line, 8 cores, nothing else running), within the 200 budget; 30.6 minutes (the circuit fault's three model runs follow the rows' runs; 34.2 minutes and 176.9 in the run of 403d910). On the schematic ring (fe14e83): 170.0 and 26.6. Each bench's minutes in ``doc/runs.md``. CI run of commit 6f9782a on this session's machine (four runs at a time, nothing else running): the rows alone 228.6 core-minutes, over the 200 budget; the same benches took 1.6–2.4 times their minutes of the bc8143a run (pump 43.3 against 26.0); *open*, ci_budget in ``signoff/pending``.
+     - CI sign-off run of commit bc8143a, drawn ring: 161.8 core-minutes (each run from its first command line, 8 cores, nothing else running), within the 200 budget; 30.6 minutes (the circuit fault's three model runs follow the rows' runs; 34.2 minutes and 176.9 in the run of 403d910). On the schematic ring (fe14e83): 170.0 and 26.6. Each bench's minutes in ``doc/runs.md``. CI run of commit 6f9782a on this session's machine (four runs at a time, nothing else running): the rows alone 228.6 core-minutes, over the 200 budget; the same benches took 1.6–2.4 times their minutes of the bc8143a run (pump 43.3 against 26.0); *open*, ci_budget in ``signoff/pending``. CI run of commit 9dc28bc (8 cores, six runs at a time, nothing else running): 129.3 core-minutes with the fault runs and 27.0 minutes, every run within two thirds of its limit (loop 10.72 of 30 at its longest corner, model 11.73 of 45); the benches run their decks through a run cache keyed by the circuit each reaches, so a fault's copy re-simulates only what its patch touches (the filter fault's model runs 0.12-0.25 minutes a corner).
    * - R24
      - At slow, codes 0 and 1 share 4.0% of frequency: N = 17, 21, 23 fail the drift after search.
      - major
@@ -206,8 +206,8 @@ planned after the specification is built.
    * - R32
      - The noise bench compared the filter's .noise (C2 0.36 pF) with 4kTR shaped by C2 with the ring's load (0.83 pF): two errors of about 3% cancelled to 1.009; the model counted the isolation gate's noise twice, 2.4% of the resistor's term.
      - minor
-     - One deck at the lock voltage fits R, C1 and the filter's own C2 and gives the series branch's .noise (resistor and gate); the gate's noise leaves the filter's other part, so the model counts it once.
-     - Model bench at slow (``make params``, design run of commit 0207905's code), one deck at 0.926 V: .noise 22.549 nV/√Hz against 4kTR 22.622, a ratio in V²/Hz of 0.9936 at 10 and 100 kHz (within 2%; 1.009 before): met. Jitter 4.883–5.475 ps (≤ 12; 4.96–5.44 in the CI run of bc8143a).
+     - One deck at the lock voltage fits R, C1 and the filter's own C2 and gives the resistor's .noise, held to 4kT of its own share of R (split from the gate by the AC drops across each, so the check holds for any filter, the planted one too); the gate's noise leaves the filter's other part, so the model counts it once.
+     - Model bench at slow (``make params``, design run of commit 0207905's code), one deck at 0.926 V: .noise 22.549 nV/√Hz against 4kTR 22.622, a ratio in V²/Hz of 0.9936 at 10 and 100 kHz (within 2%; 1.009 before): met. Jitter 4.883–5.475 ps (≤ 12; 4.96–5.44 in the CI run of bc8143a). CI run of commit 9dc28bc: the resistor's ratio 0.9995 and 0.9996 at slow; under the filter fault 1.0000, and the bandwidth row fails as planted (in the CI run of 6f9782a the faulted filter's branch read 0.978 and ended the bench before its figures).
    * - R33
      - The README marks the model agreement (settling run: ring and dividers fitted) as extracted; ``doc/plots/correction.png`` is the first loop's ring; ``doc/plots/lock_tt.png`` is the settling run; this table's R2–R4 quoted the first loop's bandwidths.
      - minor

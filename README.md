@@ -32,7 +32,7 @@ f_VCO = N·50 MHz = 800–1200 MHz, N = 16..24 = 4·M + S; CLKOUT = f_VCO/2.
 
 ## Results
 Every row of the specification at every corner it names, from the CI sign-off run of commit
-6f9782a (`bash .ci/run` on a clean clone, HOME empty: `signoff run -j 4 signoff/pll.toml`;
+9dc28bc (`bash .ci/run` on a clean clone, HOME empty: `signoff run -j 6 signoff/pll.toml`;
 `doc/runs.md`). The marks say what each figure simulated: **E** transistors with the ring core
 extracted from its drawn layout (C only) and every other block a schematic (kit models, junction
 areas, estimated wire loads); **F** the settling run: the ring, prescaler, counter, divide-by-2
@@ -53,7 +53,7 @@ extracted). Every unmet or unbuilt item is in `signoff/pending`.
 | bandwidth, both ends of every band (1.3–3.0 MHz), M | 1.58–2.60 | 1.37–2.66 | 1.72–2.66 | model |
 | phase margin, same (≥ 50°), M | 58.6–63.5° | 56.5–65.0 | 58.7–61.6 | model |
 | integrated jitter 10 kHz–25 MHz, N = 16, 20, 24 (≤ 12 ps at slow; stretch 9), M | — | **4.88–5.47 ps** | — | model |
-| relock after 100 µs of standby, N = 16, 20, 24 (≤ 2 µs), M | 0.56–1.22 µs | 0.40–1.42 | 0.54–1.02 | model |
+| relock after 100 µs of standby, N = 16, 20, 24 (≤ 2 µs), M | 0.58–1.22 µs | 0.40–1.42 | 0.54–1.02 | model |
 | cold lock through band search, N = 16, 20, 24 (stretch ≤ 15 µs), M | 9.80–10.46 µs | 10.32–11.14 | 8.38–9.78 | model |
 | output range: lowest / highest CLKOUT (≤ 400 / ≥ 600 MHz), E | 241.9 / 868.8 MHz | 192.4 / 666.6 | 297.9 / 1128 | vco |
 | band overlap, least adjacent pair (≥ 25% of step), E | 179.1% | 63.9 | 334.0 | vco |
@@ -115,7 +115,7 @@ it needs, cocotb among them):
     make lock     # the main job: draws the ring, runs the loop bench at tt (two-run form), draws build/lock/lock_tt.png
     make test     # the known-answer tests of the measurement code and the model
 
-`make signoff` runs the whole sign-off as CI does (`.ci/run`, four runs at a time). The longer runs are make targets
+`make signoff` runs the whole sign-off as CI does (`.ci/run`, six runs at a time). The longer runs are make targets
 outside CI, with their recorded results in `doc/runs.md`:
 
 | target | what it runs | time |
@@ -135,10 +135,13 @@ mismatch where matching matters) and holds each figure to the specification's li
 the drawn ring (DRC, LVS, its extraction's range and band overlap) against `signoff/ring.limits.toml`. Its last line is its
 verdict, and **only SIGNOFF PASS is signed off**. SIGNOFF OPEN means that everything that
 failed is listed in `signoff/pending`, the one list of unmet figures and of the parts not built
-yet; CI prints it. The last CI run (a clean clone of commit 6f9782a, 8 cores, four runs at a time)
+yet; CI prints it. The last CI run (a clean clone of commit 9dc28bc, 8 cores, six runs at a time)
 ended SIGNOFF OPEN for `signoff/pll.toml` (the four flow rows and the supply drift at slow, listed)
-and SIGNOFF PASS for `signoff/ring.toml`; its rows alone took 228.6 core-minutes on this machine,
-over the 200 budget (listed, ci_budget; `doc/runs.md`).
+and SIGNOFF PASS for `signoff/ring.toml`, with every planted fault caught; it took 27.0 minutes and
+129.3 core-minutes with the fault runs (`doc/runs.md`). The benches run each ngspice deck through a
+run cache (`benches/simcache.py`): a deck whose circuit and commands equal an earlier run's, with
+the subcircuits it does not reach left out, takes that run's outputs from `build/simcache/`, so a
+planted fault re-simulates only the decks its patch reaches.
 
 ## Layout of the repository
 | folder | what |

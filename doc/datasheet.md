@@ -72,7 +72,7 @@ the CI run of 6f9782a.
 
 ## Results (over the corners)
 Every row of the specification at every corner it names, from the CI sign-off run of commit
-6f9782a (`bash .ci/run` on a clean clone, HOME empty: `signoff run -j 4 signoff/pll.toml`;
+9dc28bc (`bash .ci/run` on a clean clone, HOME empty: `signoff run -j 6 signoff/pll.toml`;
 `doc/runs.md`). The marks say what each figure simulated: **E** transistors with the ring core
 extracted from its drawn layout (C only) and every other block a schematic (kit models, junction
 areas, estimated wire loads); **F** the settling run: the ring, prescaler, counter, divide-by-2
@@ -93,7 +93,7 @@ extracted). Every unmet or unbuilt item is in `signoff/pending`.
 | bandwidth, both ends of every band (1.3–3.0 MHz), M | 1.58–2.60 | 1.37–2.66 | 1.72–2.66 | model |
 | phase margin, same (≥ 50°), M | 58.6–63.5° | 56.5–65.0 | 58.7–61.6 | model |
 | integrated jitter 10 kHz–25 MHz, N = 16, 20, 24 (≤ 12 ps at slow; stretch 9), M | — | **4.88–5.47 ps** | — | model |
-| relock after 100 µs of standby, N = 16, 20, 24 (≤ 2 µs), M | 0.56–1.22 µs | 0.40–1.42 | 0.54–1.02 | model |
+| relock after 100 µs of standby, N = 16, 20, 24 (≤ 2 µs), M | 0.58–1.22 µs | 0.40–1.42 | 0.54–1.02 | model |
 | cold lock through band search, N = 16, 20, 24 (stretch ≤ 15 µs), M | 9.80–10.46 µs | 10.32–11.14 | 8.38–9.78 | model |
 | output range: lowest / highest CLKOUT (≤ 400 / ≥ 600 MHz), E | 241.9 / 868.8 MHz | 192.4 / 666.6 | 297.9 / 1128 | vco |
 | band overlap, least adjacent pair (≥ 25% of step), E | 179.1% | 63.9 | 334.0 | vco |

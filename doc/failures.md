@@ -566,6 +566,22 @@ bench exited before its figures, because the noise bench's filter check, tighten
 circuit, read .noise / 4kTR = 0.978 on the faulted filter (R 6.5 kOhm, where the isolation gate's
 channel noise is a larger share of the series branch than 4kT of its resistance); tt and fast read
 0.77-1.07 MHz against 1.3. Cause: a self-check of the noise measurement that ends the bench, set on
-the design's own filter only. Fix (not made yet): compare the resistor's own .noise with 4kTR of the
-resistor alone, so the check holds for any filter, and let the bench print its bandwidth rows
-before the noise budget can fail.
+the design's own filter only. Fix: the check compares the resistor's own .noise with 4kT of its
+share of the fitted R, split from the gate by the AC drops across each (one current flows through
+both). Model bench at slow on 1caec8b with this change (`signoff sim`, one run each): the design's
+filter reads 0.9995 and 0.9996 at 10 and 100 kHz (R 23.99 kOhm: resistor 23.27, gate 0.72), every
+row as before (jitter 4.88-5.47 ps); with the fault's patch 1.0000 and 1.0001, the bench runs
+through and the bandwidth row reads 0.64-1.01 MHz (32 of 32 outside 1.3-3.0), phase margin
+31.4-42.2 deg. The bench already printed its bandwidth rows before the noise budget; what lost
+them was the bench's exit.
+
+## CI: the run of 1caec8b passed its 120 minutes on the project's CI machine
+Failed: on the project's CI machine (four sign-off runs at a time) the rows of `signoff/pll.toml`
+took 4296 s and its fault runs did not finish within the CI's 7200 s. Cause: each fault's copy ran
+its row's benches in full, and the filter fault's row is the model bench (8 to 14 minutes a corner,
+the noise budget at slow); with four runs at a time the rows alone took over an hour on that
+machine. Fix: the benches run every ngspice deck through a run cache keyed by the deck's circuit
+(the subcircuits it reaches) and commands, so the filter fault's model runs re-simulate only the
+filter, the pump's DC sweeps and the filter's noise deck (0.12-0.25 minutes a corner); CI runs six
+at a time. CI run of 9dc28bc, a clean clone on an 8-core machine of this kind: 27.0 minutes, 129.3 core-minutes, faults
+stage 177 s.

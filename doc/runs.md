@@ -7,7 +7,46 @@ junction areas and estimated wire loads), or a **model** figure (the Python loop
 on parameters that the model bench measured at that corner). Runs before the ring was drawn say
 schematic ring. Machine: 8 cores, ngspice 45, one thread a run.
 
-## The CI sign-off run (commit 6f9782a)
+## The CI sign-off run (commit 9dc28bc)
+`bash .ci/run` on a clean clone of commit 9dc28bc (HOME empty), started at 15:24 with nothing else
+running on the machine: `make test` (189 passed), `make layout`, `signoff run -j 6
+signoff/pll.toml` and `signoff run -j 6 signoff/ring.toml`. Exit 0 after **1622 s** (27.0
+minutes) on 8 cores: `signoff/pll.toml` SIGNOFF OPEN (1501 s: rows 1324 s, faults 177 s) with the
+five listed items only (the four flow rows, supply_drift at slow), `signoff/ring.toml` SIGNOFF PASS
+(91 s). All three faults of `signoff/pll.toml` were caught: the filter's R paralleled (bandwidth
+0.84-1.01 MHz at slow, as low at tt and fast), the lock window's retiming flop on REF, the logic's
+activity bit; the ring's layout fault by LVS.
+
+Every row's figure equals the CI run of 6f9782a's below, except the jitter at slow, 4.8817-5.4727
+ps (5.4738 there), and relock at tt, 0.58-1.22 us (0.56 there, one reference cycle apart). The
+ring's table moves by up to 5e-5 between two runs of the same deck on two extractions of the same
+layout (the model bench at tt of this run against a design run of 1caec8b's code that day), within
+ngspice's reltol of 1e-4; relock counts whole reference cycles.
+The benches' code differs from 6f9782a's in the noise bench's filter check (the resistor's
+.noise against 4kT of its own share of R: 0.9995 and 0.9996 at slow), the Kvco staircase (20
+periods a side after 12 ns, was 40 after 20 ns: kvco_meas_mhz_v within 1.4% of the old at tt), and
+the run cache: `benches/blocks.py` and `benches/noise.py` run each ngspice deck through
+`benches/simcache.py`, which keys the deck by its text with the project's includes inlined, the
+subcircuits that no instance reaches left out, comments dropped and ngspice's version, and reuses
+the outputs of an earlier run with the same key from `build/simcache/`. In a fault's copy only the
+decks whose circuit the patch reaches run again: under the filter fault the model bench re-ran the
+filter, the pump's DC sweeps and the filter's noise deck, and took the ring's staircases, the PFD,
+the divider and the rest of the noise budget from the rows' runs (0.12-0.25 minutes a corner
+against 8.1-11.7).
+
+Bench minutes (`benches/run_minutes.py`, each run from its first command line to its last file, six
+runs at a time): model 29.25 (six runs: 8.11 / 11.73 / 8.88 at tt / slow / fast, the fault's three
+0.12-0.25; limit 45), loop 28.64 (9.17 / 8.74 / 10.72; limit 30), pump 23.71 (30 samples, longest
+0.95), lockwin 10.63 (six runs, longest 2.33), presc 9.67, spur 9.04, divstart 6.59, vco 6.44, ring
+3.02, outbuf 1.43, logic 0.87: **129.3 core-minutes** in all with the fault runs, within the 200
+budget, and every run within two thirds of its limit. The same benches took about half their
+minutes of the CI run of 6f9782a (pump 23.7 against 43.3 for the same 30 samples), so the machine
+differs between runs: an ngspice run of the pump deck took 38 s alone, 44 s with four at once and
+52 s with eight on this machine that day. The CI run of 1caec8b on the project's CI machine (four
+runs at a time) took 4296 s for `signoff/pll.toml`'s rows alone and did not finish within its 120
+minutes (its fault runs repeated the model bench in full); CI now runs six at a time.
+
+## An earlier CI sign-off run (commit 6f9782a)
 `bash .ci/run` on a clean clone of commit 6f9782a (HOME empty), started at 10:52 with nothing else
 running on the machine: `make test` (186 passed), `make layout`, `signoff run -j 4
 signoff/pll.toml` and `signoff run -j 4 signoff/ring.toml`. The loop rows are the two-run form,
