@@ -26,7 +26,7 @@ planned after the specification is built.
    * - R1
      - tt, N = 24: a one-sided 4-step search keeps the band just above target and must pull −5.8% with a ±5.5% half-span; VCTRL pins, re-search returns the same code.
      - blocking
-     - The search ends nearer-of-two by \|count − W\| (logic, ``rtl/bandsearch.sv``; model, ``model/bandsearch.py``). Its first three steps count over 16, 32 and 32 cycles, the last two over W = 64, with a repair step when a short count let a slower code pass.
+     - The search ends on one of the two bracketing codes by \|count − W\|, the slower kept only when nearer by more than SLOWER_BY = 1 count (logic, ``rtl/bandsearch.sv``; model, ``model/bandsearch.py``; R24). Its first three steps count over 16, 32 and 32 cycles, the last two over W = 64, with a repair step when a short count let a slower code pass.
      - Logic bench on the parameter files of ``make params`` (commit 0207905): cold lock for N = 16, 20, 24 at each corner, the kept band the nearer of the two bracketing codes; the repair step taken at slow N = 21 and fast N = 23, at no N at tt; 352 checks, 0 failures. Model bench of ``make params`` (design runs of commit 0207905's code): cold lock to 100 ps at every corner, 9.80–10.46 / 10.32–11.14 / 8.38–9.78 µs (tt / slow / fast; stretch ≤ 15).
    * - R2
      - Kvco/f was taken as gm/I of the starving device; a U-shaped Icp on a falling Kvco/f leaves a 3.3:1 loop-gain spread.
@@ -52,7 +52,7 @@ planned after the specification is built.
      - Drift after calibration: −0.5% left after step and count resolution, so any temperature drift forces a re-search.
      - major
      - Drift budget ±3% at fixed code, in the span rule.
-     - Model drift run (``make drift``): calibrate at one end of supply or temperature, lock at the other, both ways, slow and fast, every N. On the drawn ring (commit d0d7cf8): 1 of 54 cases out (slow, N = 23, the supply falling from 1.89 to 1.71 V after the search: 1.355 V against the window less 50 mV); the slow corner made cold did not run (R24). *open*: drift_after_search in ``signoff/pending``. On the schematic ring: 5 of 72 cases out.
+     - Model drift run (``make drift``): calibrate at one end of supply or temperature, lock at the other, both ways, slow and fast, every N. On the drawn ring with the last step's lean (commit 9dc28bc's circuits, R24): 0 of 54 cases out, the least margin 57 mV inside the window less 50 mV (fast, N = 23, the supply falling after the search: 1.193 V); the slow corner made cold did not run (R24). *open*: drift_after_search in ``signoff/pending``. With the nearer of two (same measurements): 2 of 54 out. On the schematic ring: 5 of 72 cases out.
    * - R7
      - PM ignored the pump's sampling delay: 54.7° at 2 MHz with f_z = f_c/4.
      - major
@@ -166,8 +166,8 @@ planned after the specification is built.
    * - R24
      - At slow, codes 0 and 1 share 4.0% of frequency: N = 17, 21, 23 fail the drift after search.
      - major
-     - The search's last step keeps the code whose count at VC_SET is nearest W (lock voltage nearest the window's centre); the drawn ring's bands share at least 63.7% of a step at slow (ring bench).
-     - Model drift run (``make drift``, drawn ring, commit d0d7cf8): supply and temperature both ways at fast and the supply both ways at slow: 1 of 54 cases out (slow, N = 23, supply falling from 1.89 to 1.71 V after the search: 1.355 V); slow cold did not run (its staircase moved 0.23% within a step at code 3, 0.5 V, against 0.2%). *open*: drift_after_search in ``signoff/pending``; not run again on the parameter files of ``make params``.
+     - The search's last step keeps the faster of the two bracketing codes unless the slower's \|count − W\| at VC_SET is smaller by more than SLOWER_BY = 1: the window holds more of a band below VC_SET than above it, 0.3–0.7 counts more at 1.71 V, 2.9–3.6 at 1.8 V, 5.4–11.0 at 1.89 V (model benches of the drift run and, at 1.8 V, of ``make params`` at tt; VC_SET follows VDD/2), so the nearer code by count is not the one with the most margin on both sides; the lean is the least of these, rounded up. The drawn ring's bands share at least 63.7% of a step at slow (ring bench).
+     - Model drift run (``make drift``, drawn ring, commit 9dc28bc's circuits with the lean): supply and temperature both ways at fast and the supply both ways at slow: 0 of 54 cases out (least margin 57 mV, fast, N = 23, 1.89 → 1.71 V: 1.193 V); with the nearer of two on the same measurements, 2 out (slow, 1.89 → 1.71 V: N = 19 at 1.341 V, N = 23 at 1.360 V, each a pair whose counts differ by one). Slow cold did not run: its model bench's ring staircase moved 0.216% within a step at code 1, 0.5 V, against 0.2% (the steps that come down to 0.5 V settle with a time constant of about 3.5 ns at ss −40 °C, against the bench's 6 ns wait). Logic bench: 368 checks, 0 failures, with a case on either side of the lean. *open*: drift_after_search in ``signoff/pending``.
    * - R25
      - At slow, N = 24, the count handshake takes up to 9.2 REF cycles: the W + 8 time-out fires on a live ring.
      - blocking

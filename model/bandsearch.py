@@ -3,8 +3,8 @@ import numbers
 import os
 import re
 
-NAMES = ("W", "W_FIRST", "W_COARSE", "SETTLE", "DEAD", "FAIL_TOL", "K", "L", "COUNT_LATE",
-         "LOCK_TIMEOUT", "BIAS_SETTLE", "WAKE")
+NAMES = ("W", "W_FIRST", "W_COARSE", "SETTLE", "DEAD", "FAIL_TOL", "SLOWER_BY", "K", "L",
+         "COUNT_LATE", "LOCK_TIMEOUT", "BIAS_SETTLE", "WAKE")
 OPTIONAL = {"COUNT_BITS": 8, "ACTIVITY_BIT": 2}
 PKG = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "rtl", "ctrl_pkg.sv")
 N_CODES = 16
@@ -310,13 +310,14 @@ class Controller:
             # A short count let this code pass: compare it with the next faster one.
             self.saved, self.band, self.step = error, self.code - 1, 6
         else:
-            # Settle the pair: the slower code only when strictly nearer, a tie keeps the faster.
+            # Settle the pair: the slower code only when nearer by more than SLOWER_BY counts.
             err_fast, err_slow, code_fast = {
                 4: (error, self.saved, self.code),
                 5: (self.saved, error, self.code),
                 6: (error, self.saved, self.code - 1)}[self.step]
-            self.band = code_fast + 1 if err_slow < err_fast else code_fast
-            self._verdict(min(err_fast, err_slow) <= tol)
+            slower = err_slow + self.c["SLOWER_BY"] < err_fast
+            self.band = code_fast + 1 if slower else code_fast
+            self._verdict((err_slow if slower else err_fast) <= tol)
 
     def _verdict(self, ok):
         self.found, self.s_failed, self.s_state = ok, not ok, "IDLE"

@@ -60,7 +60,7 @@ module bandsearch
   logic [SB-1:0]         settle;
   logic [DB-1:0]         quiet;
   logic [COUNT_BITS-1:0] result, saved, error, err_fast, err_slow, err_kept;
-  logic                  judge, at_or_above;
+  logic                  judge, at_or_above, slower;
 
   function automatic logic [COUNT_BITS-1:0] distance(input logic [COUNT_BITS-1:0] c);
     return (c >= TARGET) ? c - TARGET : TARGET - c;
@@ -72,14 +72,16 @@ module bandsearch
   assign error       = distance(result);
   assign at_or_above = (result >= target_of(step));
 
-  // Settle the pair: the slower code only when strictly nearer, so a tie keeps the faster
+  // Settle the pair: the slower code only when nearer by more than SLOWER_BY counts, since the
+  // window holds less of a band above VC_SET than below it
   always_comb begin
     case (step)
       3'd4:    begin err_fast = error; err_slow = saved; code_fast = code;        end
       3'd5:    begin err_fast = saved; err_slow = error; code_fast = code;        end
       default: begin err_fast = error; err_slow = saved; code_fast = code - 1'b1; end
     endcase
-    err_kept = (err_slow < err_fast) ? err_slow : err_fast;
+    slower   = ({1'b0, err_slow} + (COUNT_BITS + 1)'(SLOWER_BY)) < {1'b0, err_fast};
+    err_kept = slower ? err_slow : err_fast;
   end
 
   always_ff @(posedge clk or negedge rst_n)
@@ -152,7 +154,7 @@ module bandsearch
               band  <= code - 1'b1;
               step  <= 3'd6;
             end else begin
-              band   <= (err_slow < err_fast) ? code_fast + 1'b1 : code_fast;
+              band   <= slower ? code_fast + 1'b1 : code_fast;
               found  <= (err_kept <= COUNT_BITS'(FAIL_TOL));
               failed <= (err_kept >  COUNT_BITS'(FAIL_TOL));
               state  <= IDLE;

@@ -9,6 +9,8 @@ package ctrl_pkg;
   localparam int SETTLE = 8;
   localparam int DEAD = 16;
   localparam int FAIL_TOL = 12;
+  // The last step keeps the slower code only when nearer by more than this many counts.
+  localparam int SLOWER_BY = 1;
   localparam int K = 32;
   localparam int L = 4;
   // Allow a count W + COUNT_LATE cycles while locked; a later one is outside W +- 1.

@@ -16,8 +16,8 @@ import loop  # noqa: E402
 import params  # noqa: E402
 
 KNOWN = os.path.join(HERE, "cases", "params_known.json")
-CONSTS = dict(W=64, W_FIRST=16, W_COARSE=32, SETTLE=8, DEAD=16, FAIL_TOL=12, K=32, L=4,
-              COUNT_LATE=32, LOCK_TIMEOUT=1024, BIAS_SETTLE=16, WAKE=8)
+CONSTS = dict(W=64, W_FIRST=16, W_COARSE=32, SETTLE=8, DEAD=16, FAIL_TOL=12, SLOWER_BY=1, K=32,
+              L=4, COUNT_LATE=32, LOCK_TIMEOUT=1024, BIAS_SETTLE=16, WAKE=8)
 PKG_TEXT = """
 package ctrl_pkg;
   localparam int W = 64;            // count window
@@ -26,6 +26,7 @@ package ctrl_pkg;
   localparam int SETTLE = 8;
   localparam int DEAD = 16;
   localparam int FAIL_TOL = 12;
+  localparam int SLOWER_BY = 1;
   localparam int K = 32;
   localparam int L = 4;
   localparam int COUNT_LATE = 32;
@@ -350,6 +351,16 @@ def test_search_tie_keeps_faster(known):
     ctl = search(p, 20)
     assert ctl.log[-2:] == [(3, 66), (4, 62)]
     assert ctl.band == 3 and not ctl.search_failed
+
+
+@pytest.mark.parametrize("slow_count, pick", [(62, 3), (63, 4)])
+def test_search_keeps_slower_only_when_nearer_by_more_than_lean(known, slow_count, pick):
+    # Code 3 counts W + 3; code 4 counts W - 2 (nearer by 1 = SLOWER_BY: the faster is kept) or
+    # W - 1 (nearer by 2: the slower is kept).
+    p = bands(known, 1e9 * (67 / 64) / 0.94 ** 3, {3: slow_count / 67})
+    ctl = search(p, 20)
+    assert ctl.log[-2:] == [(3, 67), (4, slow_count)]
+    assert ctl.band == pick and not ctl.search_failed
 
 
 @pytest.mark.parametrize("rate, dead", [(0.0, True), (0.18, True), (0.4, False)])

@@ -57,7 +57,8 @@ def scaled(params, factor):
 def expected(params, n):
     """Codes the search may keep at N, and whether it must fail."""
     freqs = [loop.f_vco(params, c, params["vc_set_v"]) for c in range(16)]
-    return band_choice(freqs, n * params["f_ref_hz"], W, CONSTS["FAIL_TOL"])
+    return band_choice(freqs, n * params["f_ref_hz"], W, CONSTS["FAIL_TOL"],
+                       slower_by=CONSTS["SLOWER_BY"])
 
 
 def r25_params():
@@ -257,6 +258,35 @@ def repair_n(params, seed=1):
     return None
 
 
+def last_pair(params, n, seed=1):
+    """The model's search at N: its last two counts, [(code, count), (code, count)]."""
+    plant = loop.Plant(params, seed=seed)
+    ctl = bandsearch.Controller(n, CONSTS)
+    for _ in range(COLD_BUDGET + 64):
+        rises, pherr = plant.ref_cycle(ctl.band, ctl.n, **ctl.outputs())
+        ctl.clock(len(rises), pherr)
+        if ctl.state == "CLOSING" or ctl.search_failed:
+            break
+    return ctl.log[-2:]
+
+
+def lean_scale(params, n, margin, seed=1):
+    """The first scale of the corner's bands, 0.85 up to 1.15, at which the model's search ends on a
+    pair that brackets the target with its slower code nearer by exactly `margin` counts, or None.
+
+    Returns (scale, faster code, slower code, faster count, slower count).
+    """
+    for k in range(151):
+        factor = 0.85 + 0.002 * k
+        pair = last_pair(scaled(params, factor), n, seed)
+        if len(pair) < 2 or abs(pair[0][0] - pair[1][0]) != 1:
+            continue
+        (c_fast, n_fast), (c_slow, n_slow) = sorted(pair)
+        if n_fast >= W > n_slow and (n_fast - W) - (W - n_slow) == margin:
+            return factor, c_fast, c_slow, n_fast, n_slow
+    return None
+
+
 def closing_pump(entries):
     """The pump code on the first cycle of CLOSING, or None."""
     for e in entries:
@@ -353,6 +383,41 @@ async def cold_lock(dut, corner, n, tally, seed=1, repair=False):
                 f"{corner} N={n}: status reads locked, band {band}, no error (read {st})")
     check_pins(tally, lp)
     return lp
+
+
+async def last_step_lean(dut, tally):
+    """The last step keeps the slower code only when it is nearer by more than SLOWER_BY counts.
+
+    The typical corner's bands are scaled until the model's search ends on a pair whose slower code
+    is nearer by SLOWER_BY counts (the faster is kept), then by SLOWER_BY + 1 (the slower is kept);
+    the logic runs on the same plant and must keep the same code and lock.
+    """
+    lean, n = CONSTS["SLOWER_BY"], 20
+    for margin, keep in ((lean, "faster"), (lean + 1, "slower")):
+        found = lean_scale(PARAMS["tt"], n, margin)
+        tally.check(found is not None, f"a scale of the typical bands whose last pair has its slower "
+                    f"code nearer by {margin}")
+        if found is None:
+            continue
+        factor, c_fast, c_slow, n_fast, n_slow = found
+        want = c_fast if keep == "faster" else c_slow
+        p = scaled(PARAMS["tt"], factor)
+        lp = Loop(dut, p)
+        tally.trace = lp.trace
+        await lp.reset()
+        await lp.run(3)
+        lp.write(ADDR_N, n)
+        locked = await lp.run_to_lock(SEARCH_BUDGET + 1200)
+        band = searched_band(lp.trace)
+        tally.log(f"lean x{factor:.3f} N={n}: counts {n_fast} (code {c_fast}) and {n_slow} (code {c_slow}), "
+                  f"slower nearer by {margin}: band {band}, the {keep} code {want} expected")
+        tally.check(band == want, f"lean x{factor:.3f} N={n}: kept band {band}, the {keep} code is {want} "
+                    f"(counts {n_fast} and {n_slow}, SLOWER_BY = {lean})")
+        mirror, _ = model_band(p, n, 1)
+        tally.check(mirror == band, f"lean x{factor:.3f} N={n}: the model's search keeps the same band "
+                    f"({mirror}, {band})")
+        tally.check(locked, f"lean x{factor:.3f} N={n}: locked flag set")
+        check_pins(tally, lp)
 
 
 async def locked_at(dut, params, n, tally, seed=1, what=""):
@@ -774,6 +839,7 @@ def cases():
     # A short count lets the code under the target pass at these two (model, same plant)
     out += [
         ("cold_lock_repair", lambda d, t: cold_lock_repair(d, t)),
+        ("last_step_lean", last_step_lean),
     ]
     out += [
         ("dead_ring", dead_ring),

@@ -29,12 +29,13 @@ class Tally:
                 "missed": list(self.missed), "crashed": self.crashed}
 
 
-def band_choice(freqs_hz, target_hz, w, fail_tol, slack=2.0):
+def band_choice(freqs_hz, target_hz, w, fail_tol, slack=2.0, slower_by=0):
     """Codes the search may keep, and whether it must fail (None where it may go either way).
 
-    A code's count is W·f/f_target. The search keeps the nearer by |count − W| of the last code
-    at or above the target and the next slower one; counts are whole edges, so two codes whose
-    distances differ by less than `slack` counts are both accepted.
+    A code's count is W·f/f_target. The search compares the last code at or above the target
+    with the next slower one by |count − W| and keeps the slower only when it is nearer by more
+    than `slower_by` counts; it fails when the kept code is off by more than `fail_tol`. Counts
+    are whole edges, so two codes whose scores differ by less than `slack` counts are both accepted.
     """
     if len(freqs_hz) != N_CODES:
         raise ValueError(f"{len(freqs_hz)} band frequencies, expected {N_CODES}")
@@ -50,9 +51,10 @@ def band_choice(freqs_hz, target_hz, w, fail_tol, slack=2.0):
     code = fast[-1] if fast else 0
     cands = [code] + ([code + 1] if code < N_CODES - 1 else [])
     dist = {c: abs(counts[c] - w) for c in cands}
-    best = min(dist.values())
-    ok = {c for c in cands if dist[c] - best < slack}
-    if best > fail_tol + slack:
+    score = {c: dist[c] + (slower_by if c != code else 0) for c in cands}
+    best = min(score.values())
+    ok = {c for c in cands if score[c] - best < slack}
+    if min(dist[c] for c in ok) > fail_tol + slack:
         must_fail = True
     elif max(dist[c] for c in ok) < fail_tol - slack:
         must_fail = False

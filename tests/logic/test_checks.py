@@ -31,6 +31,17 @@ def test_near_tie_accepts_both():
     assert ok == {6, 7}
 
 
+def test_slower_code_kept_only_when_nearer_by_more_than_the_lean():
+    # Counts at 985 MHz: code 6 67.26 (3.26 off), code 7 62.55 (1.45 off): nearer by 1.81
+    ok, must_fail = band_choice(BANDS, 985e6, W, FAIL_TOL, slack=1.0)
+    assert ok == {7} and must_fail is False
+    ok, must_fail = band_choice(BANDS, 985e6, W, FAIL_TOL, slack=1.0, slower_by=3)
+    assert ok == {6} and must_fail is False
+    # Counts at 964 MHz: code 6 68.73 (4.73 off), code 7 63.91 (0.09 off): nearer by 4.64
+    ok, _ = band_choice(BANDS, 964e6, W, FAIL_TOL, slack=1.0, slower_by=3)
+    assert ok == {7}
+
+
 def test_target_above_every_band_fails_at_code_0():
     # Code 0 counts 40.96 at 2500 MHz: 23 off
     ok, must_fail = band_choice(BANDS, 2500e6, W, FAIL_TOL)

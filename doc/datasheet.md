@@ -48,7 +48,7 @@ sets the error bit. Writes count from the third REF edge after `rst_n` rises.
 ## Operating modes
 | mode | what happens | time |
 |---|---|---|
-| cold start | bias settle (160 REF cycles, for the ring's filtered bias), band search with VCTRL held at VC_SET (counts of 16, 32 and 32 REF cycles for the first three steps, then 64 for bit 0 and the nearer of the two bracketing codes, one more when a short count let a slower code pass), pump code set from N and the band, loop closed, lock after 32 cycles with PHERR low | 8.38–11.14 µs to 100 ps phase error (model, N = 16, 20, 24 over the corners, CI run of 6f9782a; the stretch row is 15 µs) |
+| cold start | bias settle (160 REF cycles, for the ring's filtered bias), band search with VCTRL held at VC_SET (counts of 16, 32 and 32 REF cycles for the first three steps, then 64 for bit 0 and the two bracketing codes, the slower kept only when nearer to the target by more than one count, one more when a short count let a slower code pass), pump code set from N and the band, loop closed, lock after 32 cycles with PHERR low | 8.38–11.14 µs to 100 ps phase error (model, N = 16, 20, 24 over the corners, CI run of 6f9782a; the stretch row is 15 µs) |
 | run | lock watched on PHERR (through two flops); loss after 4 cycles with PHERR high, a count outside 64 ± 1 or not finished within 96 cycles, or 16 cycles without DIV; a full search follows | — |
 | N change | every accepted N starts a full search, lock cleared until it ends | about 5.6 µs of search (278–283 REF cycles), then lock |
 | standby | STANDBY high: ring stages and pump off, C1 isolated, divider and PFD in reset, band and N held; bias and the ring's fixed share stay on (about 0.9 mA at tt, schematic estimate of the fixed share) so the ring restarts at once | — |

@@ -497,10 +497,25 @@ fault against the tree.
 
 ## drift run: the model bench at slow made cold did not settle its ring staircase
 Failed: `make drift` on the drawn ring, slow at -40 C: "ring: code 3 at 0.5 V: the period moved
-0.23% within the step" (0.2% allowed). Cause, as far as read: at ss, -40 C and 0.5 V the V->I runs
-at its least current, so its fold's nodes settle slowest after a band change; the step's 6 ns of
-settling is sized for the three sign-off corners. Fix: none yet; that drift case is listed
-(drift_after_search) and the bench's settling time was not lengthened for it.
+0.23% within the step" (0.2% allowed); again with commit 9dc28bc's circuits, at code 1 (0.216%).
+Cause: only the steps that bring VCTRL down from 0.6 to 0.5 V fail (0.22-0.23% at codes 1, 3 and
+5); a band change at 0.5 V settles within 0.006%, and the steps up from 0.5 to 0.6 V reach 0.06-0.14%.
+After the step down the period starts 2-3.5% short and its excess halves about every 2.5 ns (a
+time constant of about 3.5 ns): at ss, -40 C and 0.5 V the V->I is nearly off, so its fold's nodes
+charge on little current, and the step's 6 ns of settling is sized for the three sign-off corners.
+The same staircases with 12 ns a step (a diagnostic run from the failed run's header and cells)
+move at most 0.077% within a step. Fix: none yet; the slow corner's cold drift pairs are not run
+(drift_after_search), and the bench's settling time was not lengthened for it.
+
+## band search: the nearer of two left room for the drift on one side only
+Failed: `make drift` on the drawn ring (commit 9dc28bc's circuits): calibrated at slow 1.89 V and
+locked at 1.71 V, N = 19 and N = 23 locked at 1.341 and 1.360 V. Cause: the window holds more of a
+band below VC_SET than above it (VC_SET follows VDD/2, and Kvco/f falls across the window): 0.3-0.7
+counts more at 1.71 V, 2.9-3.6 at 1.8 V, 5.4-11.0 at 1.89 V. At 1.89 V both pairs' counts differed
+by one (68 and 61 at N = 23), and the nearer by count, the slower code, had the least room above.
+Fix: the last step keeps the slower code only when nearer by more than SLOWER_BY = 1 count (the
+least of those asymmetries, rounded up); 0 of the 54 cases run are out. A lean of 2 or more moves
+slow, N = 18 to 0.592 V, so no single lean balances every supply: the logic can't tell the supply.
 
 ## model: the oscillator gain at the window's ends read from the end segment
 Failed: the model took Kvco at a point as the slope of the table segment holding it, so at 1.3 V

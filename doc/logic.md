@@ -10,7 +10,7 @@ clocked by DIV. Every flip-flop has an asynchronous reset.
 |---|---|---|
 | `pll_ctrl` | `rtl/pll_ctrl.sv` | the top: wires the blocks below |
 | `seq` | `rtl/seq.sv` | the sequencer: states, analog controls, lock time-out, standby and wake |
-| `bandsearch` | `rtl/bandsearch.sv` | binary search, nearest of two, dead-ring rule, excluded codes |
+| `bandsearch` | `rtl/bandsearch.sv` | binary search, the last step's pick of two, dead-ring rule, excluded codes |
 | `lockdet` | `rtl/lockdet.sv` | PHERR synchroniser, lock and loss of lock, the count check while locked |
 | `divcount` | `rtl/divcount.sv` | DIV edge counter (DIV domain) with its gate, handshake and activity flag |
 | `pumpsel` | `rtl/pumpsel.sv` | pump-current code from N and the band in use, registered |
@@ -47,9 +47,11 @@ cycles after the band changes. A count over S REF cycles reaches S at the target
    the next two steps. A count that reaches its window keeps the trial (the band runs at or above
    the target, so the search moves slower).
 2. Try bit 0 over W. If it keeps its trial, count the next slower code over W; if not, count the
-   kept code over W. Keep the nearer of the two by |count − W|; a tie keeps the faster code.
+   kept code over W. Keep the slower of the two only when its |count − W| is smaller than the
+   faster's by more than SLOWER_BY; otherwise keep the faster, since the window holds more of a
+   band below VC_SET than above it.
 3. If the kept code counts under W over W (a short count let it pass), count the next faster
-   code over W too and keep the nearer of those two.
+   code over W too and settle those two the same way.
 4. Fail when the kept code's |count − W| exceeds FAIL_TOL: the target lies outside every band.
 
 A short count can only take a code just under the target for one at it, and the windows are
@@ -122,7 +124,7 @@ asleep), waking runs a full search; after a failed search it wakes into FAILED.
 | R18, re-search after loss of lock | loss of lock excludes nothing; only a lock time-out after a search excludes the code closed on. |
 | R19, a new N | every change of N starts a full search, lock status cleared from the write's edge to the new lock. |
 | R20, PHERR asynchronous | two-flop synchroniser first; K and L count synchronised cycles. |
-| R24, the last step | the nearer of the two bracketing codes by \|count − W\| at VC_SET, so the kept code's lock voltage lies nearest the window's centre (VC_SET), with the most margin on both sides. |
+| R24, the last step | the faster of the two bracketing codes unless the slower is nearer by \|count − W\| at VC_SET by more than SLOWER_BY = 1 count. The window holds more of a band below VC_SET than above it: W·(ln f(VC_SET) − ln f(0.55 V)) less W·(ln f(1.25 V) − ln f(VC_SET)) is 0.3–0.7 counts at 1.71 V, 2.9–3.6 at 1.8 V and 5.4–11.0 at 1.89 V (model benches on the drawn ring: the drift run's, and at 1.8 V that of `make params` at tt; VC_SET follows VDD/2), so the nearer code by count is not the one with the most margin on both sides. SLOWER_BY is the least of these, rounded up: a larger lean moves the lock at slow, N = 18 from 1.033 to 0.592 V. With it the model's drift run holds every case it ran (Run records, "Drift after band search"). |
 | R25, the dead-ring rule | the search's count has no time-out; the lock detector's count does (W + COUNT_LATE). The ring is called dead after DEAD cycles of a count without a change of the synchronised activity bit, which toggles every 4 DIV edges: at 140 MHz (the fastest DIV) it toggles every 28.6 ns, so REF sees every change; at 15.4 MHz (N = 24 on the slow corner's slowest band at the window's low end, 370 MHz, below anything a search meets at VC_SET) it toggles every 13 REF cycles (14 with sampling), under DEAD = 16. The rule holds while every band runs above 320 MHz at VC_SET. |
 
 | R28, DIV stopped in lock | the activity flag feeds the lock detector; a late count is off W; with PHERR held low and DIV stopped, lock is lost 16 cycles later and the search fails as a dead ring. |
@@ -166,6 +168,7 @@ the register at `addr` at once. The registers take writes from the third REF ris
 | SETTLE | 8 | REF cycles from a band change to the count's gate, or of VC_SET preset; at least 4 |
 | DEAD | 16 | REF cycles of a count without DIV activity that call the ring dead |
 | FAIL_TOL | 12 | largest \|count − W\| of a kept code |
+| SLOWER_BY | 1 | counts by which the slower of the last two codes must be nearer to be kept |
 | K | 32 | REF cycles with PHERR low for lock |
 | L | 4 | REF cycles with PHERR high for loss of lock |
 | LOCK_TIMEOUT | 1024 | REF cycles from closing without lock |
@@ -188,12 +191,13 @@ sets PHERR at REF's falling edge. Each case counts its checks; a failed check do
 
 | case | what it checks | checks |
 |---|---|---|
-| cold lock, N = 16, 20, 24 at each corner | no failure, lock flag, the band the nearer of two by the plant's frequencies and the same as the model's copy of the search, phase error within 100 ps at the end, status, DIV_RSTN on the falling edge, N in range, lock clear outside tracking, the model's copy closes on the same pump code | 12 each |
+| cold lock, N = 16, 20, 24 at each corner | no failure, lock flag, the band the last step's pick of two by the plant's frequencies and the same as the model's copy of the search, phase error within 100 ps at the end, status, DIV_RSTN on the falling edge, N in range, lock clear outside tracking, the model's copy closes on the same pump code | 12 each |
 | dead ring | the search fails within BIAS_SETTLE + SETTLE + DEAD + 16 cycles, stays failed, status, outputs, a rewrite of N retries and fails again | 12 |
 | bands too slow, bands too fast | bands scaled ×0.6 (N = 24) and ×1.8 (N = 16): the search fails at code 0 or 15 | 9 each |
 | cold lock, repair path | at each corner the first N whose measured bands make a short count let a slower code pass (with the parameter files of the model bench runs of `make params`: none at tt, N = 21 at slow, N = 23 at fast): as cold lock, and the search compared the kept code with the next faster one | 27 |
+| last step's lean | the typical bands scaled until the model's search ends on a pair whose slower code is nearer by SLOWER_BY counts (×0.850, counts 68 and 61: the faster, 3, kept), then by SLOWER_BY + 1 (×0.864, 69 and 61: the slower, 4, kept): the logic keeps the same code as the rule and the model's copy, locks, pins | 16 |
 | bands far too slow | bands ×0.45 (N = 24): every count at DIV 15.8–29 MHz, the ring is never called dead, the search fails at code 0 | 9 |
-| slow corner, N = 24, random DIV phase | six seeds: the first DIV edge drawn 1 to N VCO cycles after release, printed, all different; every search finds the nearer of two | 14 |
+| slow corner, N = 24, random DIV phase | six seeds: the first DIV edge drawn 1 to N VCO cycles after release, printed, all different; every search finds the last step's pick of two | 14 |
 | DIV stopped, PHERR low | slow, N = 20, locked: DIV stops, PHERR held low: lock lost within 2W (16 cycles), a search runs and fails as a dead ring, status | 10 |
 | DIV at 24.2 MHz, random DIV phase | bands scaled until code 8 runs 580 MHz at VC_SET (R25's rate): six seeds, first DIV edges drawn and printed, no search fails | 14 |
 | loss of lock: VCTRL kick, frequency jump | lock lost, a full search with lock clear, the same code after the kick, nothing excluded, relock | 12, 11 |
@@ -206,14 +210,15 @@ sets PHERR at REF's falling edge. Each case counts its checks; a failed check do
 | lock time-out | a pump too weak to lock: each retry closes on a new code, excluded codes, the search fails in the end, a new N clears the exclusions | 6 |
 
 Results (RTL simulation, cocotb 2.1 on Icarus 13, each corner's parameter file from `make params`
-on the drawn ring, commit 0207905): 352 checks, 0 failures, in about a minute. The reset test, in
+on the drawn ring, commit 9dc28bc with the last step's lean): 368 checks, 0 failures, in about
+half a minute. The reset test, in
 plain Icarus with DIV stopped and with DIV running at 137 MHz, drives the logic unreset for three
 cycles (its outputs are then unknown, which shows that the test sees an unknown bit), asserts
 reset, and counts unknown output bits at every register address in reset and after release: 0.
 
 The planted fault `tests/faults/logic_activity_divider.patch` moves the activity flag to bit 3;
-the bench reports 1 failure of its 352 checks with it (bands far too slow: band 8 held where 0 is
-the nearest end; a copy of commit 0207905's tree with the patch applied).
+the bench reports 1 failure of its 368 checks with it (bands far too slow: band 8 held where 0 is
+the nearest end; a copy of the tree with the last step's lean and the patch applied).
 
-Yosys (`read_slang`, `synth -top pll_ctrl`): 1090 generic cells, 164 of them flip-flops, every one
-with an asynchronous reset or set (the RTL of commit 0207905).
+Yosys (`read_slang`, `synth -top pll_ctrl`): 1099 generic cells, 164 of them flip-flops, every one
+with an asynchronous reset or set (the RTL with the last step's lean; 1090 before it).

@@ -125,8 +125,9 @@ PHERR is high when the last REF–DIV pair compared since the previous sample is
 `Controller` is the logic of `rtl/` clock by clock, one REF period a clock: the reset
 synchroniser (two edges), the sequencer (bias settle, search, preset, close, tracking, failed,
 asleep, waking, with STANDBY through two flops), the search (binary steps over W_FIRST, W_COARSE,
-W_COARSE and W periods, then the nearer of two codes by |count − W|, a tie keeping the faster,
-and the next faster code counted too when a short count let the kept one pass; an excluded code
+W_COARSE and W periods, then of two codes the slower only when its |count − W| is smaller by
+more than SLOWER_BY, else the faster, and the next faster code counted too when a short count let
+the kept one pass; an excluded code
 is judged as W + FAIL_TOL + 1 without a count), the lock detector (PHERR through two flops, lock
 after K clocks low, loss after L high, a count outside W ± 1 or not finished within W +
 COUNT_LATE, or DEAD clocks without DIV activity; one count a window while locked) and the DIV
@@ -173,7 +174,7 @@ first edge near N/2 cycles after release it meets the REF edge.
 sampling delay, the architecture's margins at 1.3 and 3 MHz, the step response against a
 second-order loop's closed form, the static phase error of a known mismatch in both signs, the
 divider's count, PHERR on both sides of the threshold, standby droop, the search's pick in both
-orders and on a tie, a dead ring and a slow live one, targets above and below every band, the
+orders, on a tie and on either side of the lean SLOWER_BY, a dead ring and a slow live one, targets above and below every band, the
 fail tolerance on both sides, an excluded code, the band override, the constants' parser, the
 cold lock and lock flag of a known case period by period, relock, the drift run both ways, an N
 outside 16..24, and missing, garbled and wrong files; the pump code: seven hand-worked codes of

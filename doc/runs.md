@@ -438,6 +438,15 @@ reproduce the old fault by itself. `divider_modulus` is 0 for N = 16..24 at ever
 prescaler bench's count was mended (`doc/failures.md`).
 
 ## Logic bench
+### With the last step's lean (commit 9dc28bc's code, SLOWER_BY = 1)
+`python3 tests/logic/run.py` on the parameter files in `tests/cases/`: 368 checks, 0 failures, in
+half a minute; reset test 0 unknown bits. The new case (last step's lean, 16 checks) keeps code 3
+of the pair counted 68 and 61 and code 4 of 69 and 61; with the lean left out of the RTL alone it
+reports 2 failures. The planted fault (activity flag on bit 3): 1 failure of 368 (bands far too
+slow). Yosys (`read_slang`, `synth -top pll_ctrl`): 1099 cells, 164 flip-flops (1090 before).
+`python3 -m pytest -q tests`: 192 passed.
+
+### Earlier
 `python3 tests/logic/run.py` (cocotb 2.1 on Icarus 13, the logic closed around the model's plant
 with each corner's generated parameter file, the drawn ring's): 295 checks, 0 failures, about
 20 s; the Icarus reset test with DIV stopped and running: 0 unknown output bits. Yosys
@@ -446,6 +455,39 @@ asynchronous reset or set. The planted fault `tests/faults/logic_activity_divide
 failures (CI run of bc8143a). Before the pump code: 235 checks, 841 cells, 153 flip-flops.
 
 ## Drift after band search (`make drift`, design review R6, R24)
+### With the last step's lean (commit 9dc28bc's circuits, SLOWER_BY = 1)
+`benches/drift.sh`'s six model benches (`signoff sim … model --corner C --samples 0 --at …`, two at
+a time on a shared machine, 10–16 minutes each), then its pairs with `model/drift.py`. Model, the
+ring extracted. Each cell is the code the search keeps at the first condition and the lock voltage
+at the second, in volts; a lock voltage inside 0.55–1.25 V counts as in.
+
+| N | slow 1.71 → 1.89 V | slow 1.89 → 1.71 V | fast 1.89 → 1.71 V | fast 1.71 → 1.89 V | fast −40 → 125 °C | fast 125 → −40 °C |
+|---|---|---|---|---|---|---|
+| 16 | 5, 0.868 | 5, 0.823 | 15, 0.976 | 13, 0.767 | 15, 0.857 | 15, 0.876 |
+| 17 | 4, 0.857 | 4, 0.814 | 14, 1.074 | 12, 0.796 | 14, 0.922 | 14, 0.924 |
+| 18 | 4, 0.959 | 4, 1.033 | 12, 0.996 | 10, 0.738 | 12, 0.865 | 12, 0.881 |
+| 19 | 3, 0.807 | 3, 0.747 | 11, 0.985 | 9, 0.738 | 11, 0.844 | 11, 0.871 |
+| 20 | 2, 0.779 | 3, 0.925 | 10, 1.031 | 8, 0.741 | 10, 0.873 | 10, 0.891 |
+| 21 | 2, 0.858 | 2, 0.871 | 9, 1.023 | 8, 0.809 | 9, 0.859 | 9, 0.884 |
+| 22 | 1, 0.744 | 2, 1.076 | 8, 1.023 | 7, 0.761 | 8, 0.863 | 8, 0.881 |
+| 23 | 1, 0.816 | 1, 0.821 | 8, 1.193 | 6, 0.759 | 8, 0.971 | 8, 0.958 |
+| 24 | 0, 0.779 | 1, 1.001 | 7, 1.063 | 5, 0.726 | 7, 0.863 | 7, 0.892 |
+
+0 of the 54 cases run are out; the least margin is 57 mV (fast, N = 23, the supply falling after
+the search). The same measurements with the nearer of two leave 2 out, both slow 1.89 → 1.71 V:
+N = 19 (code 4, 1.341 V) and N = 23 (code 2, 1.360 V); at 1.89 V each pair's counts differed by
+one, and the window holds 8.8–10.0 counts more of those bands below VC_SET than above it. The
+lean keeps the faster code in 13 of the 54 cases (calibrated at slow 1.89 V: N = 19, 21, 23; at
+fast: N = 18, in both its pairs; at fast 1.71 V: N = 18–20; at fast 125 °C: N = 18–22).
+
+slow 125 °C ↔ slow −40 °C did not run: the model bench at slow, −40 °C stopped on its ring
+staircase (code 1 at 0.5 V moved 0.216% within a step, against 0.2%), so the script exits 1. Each
+step that comes down from 0.6 to 0.5 V there settles with a time constant of about 3.5 ns (the
+period 2–3.5% short 1.3 ns after the step, the excess halving about every 2.5 ns), against the
+bench's 6 ns wait: at ss −40 °C the V→I is nearly off at 0.5 V, and its fold's nodes charge on
+little current. The same staircases with 12 ns a step (a diagnostic run outside the model bench)
+move at most 0.077% within a step (code 1, 0.5 V).
+
 ### On the drawn ring (commit d0d7cf8)
 The same run with the ring extracted and the pump code set by the logic. Model.
 
