@@ -17,6 +17,10 @@ RING_V = [0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3]
 CODES = list(range(16))
 PUMP_V = RING_V
 RING_SETTLE = 6e-9          # after each VCTRL or band step (the V->I settles with 1-1.5 ns)
+# At 0.5 V the V->I is nearly off and settles with about 3.5 ns at ss -40 C (the steps down to
+# 0.5 V moved 0.22% within the step there against RING_STEADY, the Kvco steps at 0.51 V 0.029%
+# against KVCO_STEADY): the staircases' bottom steps wait longer.
+LOW_HOLD = 6e-9
 RING_CYCLES = 9             # cycles a step at its floor frequency (nine edges counted)
 RING_STEADY = 0.002         # last four periods against the four before them
 START_HOLD = 250e-9         # first step, from VCO_EN's release: the ring's start-up
@@ -109,11 +113,12 @@ def pwl(points):
     return "PWL(" + " ".join(f"{t:.10g} {v:.6g}" for t, v in points) + ")"
 
 
-def ring_schedule(points, floor, start_hold=0.0, cycles=RING_CYCLES, settle=RING_SETTLE):
-    """Steps (code, VCTRL, start, end) for (code, VCTRL) points, each long enough to count."""
+def ring_schedule(points, floor, start_hold=0.0, cycles=RING_CYCLES, settle=RING_SETTLE, low_hold=0.0):
+    """Steps (code, VCTRL, start, end) for (code, VCTRL) points, each long enough to count;
+    low_hold more at the window's bottom."""
     steps, t = [], 0.0
     for code, v in points:
-        hold = settle + cycles / floor(code, v)
+        hold = settle + cycles / floor(code, v) + (low_hold if v < RING_V[0] + 0.05 else 0.0)
         if not steps:
             hold += start_hold
         steps.append((code, v, t, t + hold))
@@ -188,7 +193,8 @@ def ring(bench, volts=RING_V):
     floor = lambda c, v: f_floor(c, v, f_low, f_high)  # noqa: E731
     f = {}
     for codes in (CODES[:6], CODES[6:]):
-        run = ring_staircase(bench, f"ring_{codes[0]}", snake(codes, volts), floor, 0.0, LOOP_TMAX)
+        run = ring_staircase(bench, f"ring_{codes[0]}", snake(codes, volts), floor, 0.0, LOOP_TMAX,
+                             low_hold=LOW_HOLD)
         f.update(run["f"])
     return {"f_hz": [[f[(c, v)] for v in volts] for c in CODES], "start_s": probe["start_s"]}
 
@@ -202,7 +208,8 @@ def ring_kvco(bench, f_hz, codes, volts):
     sides = [x for v in volts for x in (round(v - KVCO_DV, 6), round(v + KVCO_DV, 6))]
     floor = lambda c, v: 0.95 * min(f_hz[c])  # noqa: E731
     run = ring_staircase(bench, "ring_kvco", snake(codes, sides), floor, 0.0, LOOP_TMAX,
-                         cycles=KVCO_CYCLES, settle=KVCO_SETTLE, steady=KVCO_STEADY)
+                         cycles=KVCO_CYCLES, settle=KVCO_SETTLE, steady=KVCO_STEADY,
+                         low_hold=KVCO_SETTLE)
     out = {}
     for c in codes:
         for v in volts:
@@ -212,14 +219,14 @@ def ring_kvco(bench, f_hz, codes, volts):
 
 
 def ring_staircase(bench, name, points, floor, start_hold, tmax, cycles=RING_CYCLES,
-                   settle=RING_SETTLE, steady=RING_STEADY):
+                   settle=RING_SETTLE, steady=RING_STEADY, low_hold=0.0):
     """One staircase transient; a step that starts the ring is not held to its steadiness: the
     ring's bias still drifts by up to 1% for hundreds of ns after VCO_EN rises (slow, fast).
     The ring drives the loop deck's loads: the prescaler at /4 into the counter's clock input
     (DIV_RSTN released through 1 kOhm as at the pin), the divide-by-2 into the output buffer and 100 fF.
     """
     vdd = bench.vdd
-    steps = ring_schedule(points, floor, start_hold, cycles, settle)
+    steps = ring_schedule(points, floor, start_hold, cycles, settle, low_hold)
     t_en = 2e-9
     body = [f"Vdd VDD 0 {vdd}"] + bench.bias_lines(keep=("ib_ring",))
     # 500 Ohm: the V->I's gate (about 2 pF) settles in about 1 ns of each step

@@ -375,6 +375,34 @@ other runs on the machine (25–31 minutes a microsecond of loop), over the spec
 minutes a corner, so CI keeps the two-run form. `doc/plots/lock_tt.png` is the tt run beside the
 model. 215.6 core-minutes in all (`benches/run_minutes.py build/whole`).
 
+### The slow corner made cold (the staircases' bottom steps held 6 ns longer)
+With the ring and Kvco staircases' bottom steps (0.5 V and the 0.49 / 0.51 V Kvco points) held
+6 ns (12 ns for Kvco) longer (`LOW_HOLD`, `benches/blocks.py`), the model bench at slow, −40 °C
+measured its table (`signoff sim signoff/pll.toml model --corner slow --samples 0 --at temp=-40
+--out build/drift2/slow_cold`, beside the same at slow, one run each). Its Kvco staircase then
+stopped at code 0, 0.51 V (0.029% within the step against 0.02%, with the 12 ns settle of the
+change before it; the longer bottom hold came after this run), so the run exited 1 after writing
+its parameter file; the drift pairs read only the table, pump and filter. Slow at 125 °C with the
+longer hold: bandwidth 1.363–2.665 MHz, phase margin 56.46–65.07°, jitter 4.88–5.47 ps, relock
+0.40–1.42 µs (against 1.372, 56.49, 5.47 and 1.42 in CI). Model.
+
+| N | slow 125 → −40 °C | slow −40 → 125 °C |
+|---|---|---|
+| 16 | 5, 1.034 | 4, 0.635 |
+| 17 | 4, 1.001 | 3, **0.440** |
+| 18 | 4, 1.209 | 3, 0.592 |
+| 19 | 3, 0.966 | 2, 0.557 |
+| 20 | 2, 0.894 | 2, 0.705 |
+| 21 | 2, 1.046 | 1, **0.531** |
+| 22 | 1, 0.847 | 1, 0.670 |
+| 23 | 1, 0.977 | 0, 0.614 |
+| 24 | 0, 0.836 | 0, 0.758 |
+
+2 of these 18 are out: calibrated cold and run hot, N = 17 locks at 0.440 V and N = 21 at 0.531 V.
+The ring at slow runs about 11% faster hot than cold at 0.5 V, far over the ±3% drift budget the
+band spacing assumes (design review R6), and a cold search wants the opposite lean to a 1.89 V
+one, so no last-step rule holds both. Listed (drift_after_search).
+
 ### On the drawn ring (commit d0d7cf8), started from the table
 The same target with the ring core extracted and the pump code set by the logic's rule, the three
 corners side by side with two to four other runs on the machine; N = 20, 2.14 µs.
