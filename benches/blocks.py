@@ -21,6 +21,9 @@ RING_SETTLE = 6e-9          # after each VCTRL or band step (the V->I settles wi
 # 0.5 V moved 0.22% within the step there against RING_STEADY, the Kvco steps at 0.51 V 0.029%
 # against KVCO_STEADY): the staircases' bottom steps wait longer.
 LOW_HOLD = 6e-9
+WAKE_OFF = 0.25e-6          # the wake kick's run: VCO_EN falls here (the ring runs from its op)
+WAKE_ON = 0.45e-6           # and rises here
+WAKE_AFTER = 2.5e-6         # ringbias closes its filters 2.16-2.33 us after VCO_EN rises
 RING_CYCLES = 9             # cycles a step at its floor frequency (nine edges counted)
 RING_STEADY = 0.002         # last four periods against the four before them
 START_HOLD = 250e-9         # first step, from VCO_EN's release: the ring's start-up
@@ -275,6 +278,51 @@ def ring_staircase(bench, name, points, floor, start_hold, tmax, cycles=RING_CYC
         log(f"ring: start-up {out['start_s'] * 1e9:.1f} ns at code {code0}, {v0} V")
     log(f"ring: largest period change within a step {worst * 100:.3f}%")
     return out
+
+
+def wake_kick(bench, code, v, t_off=WAKE_OFF, t_on=WAKE_ON, t_after=WAKE_AFTER):
+    """The ring's frequency after VCO_EN rises against before standby, at (code, VCTRL), with
+    the loads of the ring's table: (first group's error, fitted amplitude, time constant, floor)
+    as fractions and seconds, counted from VCO_EN's rise."""
+    import kick as sp
+    vdd = bench.vdd
+    tstop = t_on + t_after
+    b = bits(code, 4)
+    body = [f"Vdd VDD 0 {vdd}"] + bench.bias_lines(keep=("ib_ring",))
+    body += [f"Vvc vcs 0 {v}", "Rvc vcs VCTRL 500"]
+    body += [f"V{n} {n} 0 {x * vdd}" for n, x in zip(("b3", "b2", "b1", "b0"), b)]
+    body += [
+        f"Ven VCO_EN 0 PWL(0 {vdd} {t_off:.6g} {vdd} {t_off + 100e-12:.6g} 0 {t_on:.6g} 0 "
+        f"{t_on + 100e-12:.6g} {vdd})",
+        "xringbias VDD 0 VCTRL ib_ring VCO_EN sum ringbias",
+        "xring VDD 0 sum b3 b2 b1 b0 VCO_EN vco ring",
+        f"Vrn srn 0 {vdd}", "Rrn srn rn 1k",
+        "xpre VDD 0 vco 0 rn pre presc45",
+        "xck VDD 0 pre ckb ctr_inv2", "xcki VDD 0 ckb cki ctr_inv2", "Cwck pre 0 0.5f",
+        "xdiv2 VDD 0 vco VCO_EN d2 d2b div2",
+        "xobuf VDD 0 d2 clkout outbuf",
+        "Cwvco vco 0 5f", "Cwo2 d2 0 3f", "Cclk clkout 0 100f",
+        ".options method=trap klu", ".ic v(xring.n1)=0",
+    ]
+    control = ["save v(vco)", f"tran {LOOP_TMAX / 4:.3g} {tstop:.6g} 0 {LOOP_TMAX:.3g}",
+               "wrdata wake.txt v(vco)"]
+    log(f"wake kick: code {code} at {v:.3f} V, standby {t_off * 1e6:.2f}..{t_on * 1e6:.2f} us, "
+        f"{t_after * 1e6:.1f} us after wake")
+    bench.run("wake", "ring's wake kick", body, control)
+    w = bench.wave("wake.txt")
+    try:
+        f0, tw, err, ripple = sp.wake_figures(w["time"], w["v(vco)"], vdd, t_off, t_on)
+        keep = tw >= sp.KICK_FROM
+        tw, err = tw[keep], err[keep]
+        fit = tw <= sp.FIT_TO
+        a, tau, c = sp.kick_fit(tw[fit], err[fit])
+    except m.MeasureError as e:
+        raise BlockError(f"wake kick: {e}")
+    end = float(np.mean(err[tw > tw[-1] - 0.2e-6]))
+    log(f"wake kick: before standby {f0 / 1e6:.2f} MHz; first group {tw[0] * 1e9:.0f} ns after "
+        f"wake {err[0] * 100:+.4f}%, fit {a * 100:+.4f}% x exp(-t / {tau * 1e6:.3f} us) "
+        f"{c * 100:+.4f}%, last 0.2 us {end * 100:+.4f}%")
+    return {"first": float(err[0]), "a": a, "tau_s": tau, "floor": c, "end": end, "f_hz": f0}
 
 
 def pump(bench, volts=PUMP_V):

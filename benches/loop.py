@@ -597,6 +597,14 @@ def bench_model():
     mods = model_modules()
     p, at = measure_blocks(bench, corner, temp)
     print_blocks(p, at)
+    # the ring's wake kick at the loop's lock: the model's relock takes it
+    kick = blocks.wake_kick(bench, at["code"], at["v_lock"])
+    p["ring"].update(wake_kick=kick["a"], wake_tau_s=kick["tau_s"], wake_floor=kick["floor"])
+    print(f"wake_kick_pct = {kick['first'] * 100:.4f}")
+    print(f"wake_kick_fit_pct = {kick['a'] * 100:.4f}")
+    print(f"wake_kick_tau_us = {kick['tau_s'] * 1e6:.4f}")
+    print(f"wake_floor_pct = {kick['floor'] * 100:.4f}")
+    print(f"wake_err_end_pct = {kick['end'] * 100:.4f}")
     if mods["params"] is None or mods["loop"] is None:
         fail("the loop model (model/params.py, model/loop.py) is missing: no model figures")
     mp, ml = mods["params"], mods["loop"]

@@ -5,7 +5,17 @@
 XMPE ENB VCO_EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMNE ENB VCO_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* ---- fixed share: Vgs/R loop, started by a share of IB; on in standby ----
+* ---- wake delay: EN2 rises ~2.2 us after VCO_EN, falls with it ----
+XMPDR DLY VCO_EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ reset DLY to VDD in standby
+XMNDS DLY VCO_EN DLS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ start DLY's ramp at wake
+XMNDI DLS IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42         $ ~0.4 uA from IB's diode: DLY falls about 0.4 V/us
+XCDL VSS DLY VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=5 m=5 ad=1.45 as=1.45 pd=10.58 ps=10.58        $ ~1 pF MOS capacitor: EN2 rises 2.14-2.37 us after wake, about seven of the kick's time constants
+XMPI1 EN2 DLY VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMNI1 EN2 DLY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMPI2 EN2B EN2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMNI2 EN2B EN2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* ---- fixed share: Vgs/R loop, started by a share of IB; stopped in standby ----
 * I_FIX (~0.9 mA at tt) = 90 x I(MR1) + 23.5 x IB. MR1's Vgs sits across
 * RF; the follower MR2 and the mirror MPC/MPD return MR2's current to MR1's drain. MK0 keeps
 * the loop out of its zero-current state. RX supplies ~15 uA of RF's current, taken from MR2,
@@ -16,10 +26,12 @@ XMNE ENB VCO_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 * Filter MR3's and XMNF's gates: they carry no tuning signal, so the poles cost the loop
 * nothing, and they take out the noise of the loop, the bias block and the IB diode, which
 * the ring's 1:1 masters pass to every stage (45 ps of the slow corner's jitter unfiltered).
-* Keep everything biased in standby: the capacitors stay at their running voltage and FX stays
-* put, so MR3 and XMNF never leave saturation. A drain switch alone let them fall into triode;
-* at wake they handed ~1/3 of their channel charge to their gates, 8 mV on RAF (12% of MR3's
-* current, slow) that the filter bled off over ~10 us. The cost: I_FIX flows in standby.
+* In standby XMFS stops the share and MR3 and XMNF fall into triode; the Vgs/R loop runs on
+* (~30 uA) and the bypasses hold RAF and NBF at RA and IB, so nothing droops however long the
+* standby. At wake the two leave triode and hand their gates part of their channel charge
+* (+21 mV on RAF, +13 mV on NBF at tt); YC falls with FX and XMC3 and XMCN take back about as
+* much. The rest bleeds through the bypasses, on until EN2 rises, and the filters close at
+* their running voltage.
 XMNB IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ IB diode (10 uA), 2 units so XMNF's 47 give 23.5 x IB
 XRNF IB NBF VSS sky130_fd_pr__res_high_po w=0.35 l=1000                                          $ ~1 MOhm: with CNF a ~40 kHz pole on XMNF's gate
 XCNF VSS NBF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=5 m=18 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ ~3.8 pF MOS capacitor: IB's 10 uA charges it in ~0.3 us; lvt stays inverted at IB's ~0.7 V
@@ -35,11 +47,20 @@ XRRF RA RAM VSS sky130_fd_pr__res_high_po w=0.35 l=30                           
 XRRF2 RAM RAF VSS sky130_fd_pr__res_high_po w=0.35 l=540                                          $ ~530 kOhm: with RRF and CRF a ~18 kHz pole on MR3's gate
 XCRF VSS RAF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=5 m=72 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ ~15 pF MOS capacitor, plus MR3's own ~4 pF of gate
 XMR3 FX RAF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 m=90 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ x90 of MR1: ~0.67 mA (tt); with XMNF I_FIX ~ 0.9 mA, 1.8 times the first split's: the drawn ring's wiring needs it for slow's top
-XMFS SUM VCO_EN FX VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ fixed share into SUM: ~0.2 V drop (slow) still leaves MR3 saturated
-XMFD FXD ENB FX VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ in standby the fixed share flows on into the dummy diode, as XMFS passes it in use
-XMPMD FXD FXD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=39 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy of the ring's master MPM: holds FX within ~10 mV of its running voltage
-XMRFB RAM ENB RAF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ shorts RRF2 in standby: 16 pF straight on RA made the Vgs/R loop oscillate
-XMNFB IB ENB NBF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ shorts RNF in standby
+XMFS SUM VCO_EN FX VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ fixed share into SUM, off in standby: ~0.2 V drop (slow) still leaves MR3 saturated
+XMRFB RAM EN2B RAF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ shorts RRF2 in standby and ~2.2 us after wake: 16 pF straight on RA made the Vgs/R loop oscillate; the kick on RAF bleeds through RRF in ~0.3 us
+XMNFB IB EN2B NBF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ shorts RNF in standby and ~2.2 us after wake: the kick on NBF bleeds into IB's diode in ~35 ns
+XMRFD RAF EN2 RAF VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08    $ dummy: takes up XMRFB's charge as it opens (0.5 left -0.01 mV on RAF, 1.0 +0.02)
+XMNFD NBF EN2 NBF VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08    $ dummy: without it XMNFB left -0.14 mV on NBF (I_SUM -0.06% for ~5 us); 0.5 left -0.04, 1.0 +0.06
+
+* ---- wake kick compensation ----
+* The compensator's overlap swings with VDD where MR3's swings with FX, so its length sets how
+* it tracks over the corners: at L = 1 it left -0.31 mV on RAF at slow and +0.39 at fast, at
+* 0.22 um +1.02 and -0.84; 0.6 um sits between.
+XMPY YC VCO_EN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ YC high in standby, falls within 1 ns of FX's rise at wake
+XMNY YC VCO_EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC3 YC RAF YC VSS sky130_fd_pr__nfet_01v8 w=8 l=0.6 m=30 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ its channel forms as MR3's shrinks: -0.18 / +0.15 / +0.02 mV left on RAF 20 ns after wake (tt / slow / fast), of +21 mV
+XMCN YC NBF YC VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ the same for XMNF: -0.29 / -0.38 / -0.06 mV left on NBF, of +13 mV, bled in ~35 ns
 
 * ---- degenerated V->I on VCTRL, folded into SUM ----
 * Kvco/f = a (dI_VI/dV) / I_SUM, a the ring's f-against-I exponent (~0.4 slow to 0.8 fast on the
@@ -66,7 +87,8 @@ CwRB RB VSS 2f       $ ~20 um
 CwRA RA VSS 3f       $ ~30 um, RF's top
 CwFX FX VSS 5f       $ ~50 um: MR3 and XMNF to the switch
 CwIB IB VSS 3f       $ ~30 um
-CwFXD FXD VSS 2f     $ ~20 um: dummy diode, local
+CwDLY DLY VSS 2f     $ ~20 um: wake delay, local
+CwYC YC VSS 10f      $ ~100 um: YC runs beside RAF over the compensators
 CwRAF RAF VSS 10f    $ ~100 um: CRF and MR3's gates span the fixed-share block
 CwRAM RAM VSS 2f     $ ~20 um
 CwNBF NBF VSS 5f     $ ~50 um

@@ -214,6 +214,7 @@ class Plant:
         self.compared = None                    # list of (REF, DIV) edge times when recording
         self._ref_at = 0.0                      # REF edge within the period (moved only by step_response)
         self._vco_en = False
+        self.en_at = None                       # VCO_EN's last rise: the wake kick counts from it
         self._div_rstn = False
         self._pair_new = False
         self.pump_code = 1
@@ -257,7 +258,7 @@ class Plant:
         ring = self.ring_on_at is not None and t_a >= self.ring_on_at
         hold, i_node, i_c1, iso = drive
         if hold is not None:
-            f0 = float(self.tab.f(code, hold)) if ring else 0.0
+            f0 = float(self.tab.f(code, hold)) * self._kick(t_a) if ring else 0.0
             t_c = None
             if ring and target is not None:
                 need = target - self.phase
@@ -280,7 +281,7 @@ class Plant:
             self.vctrl_v, self.vc1_v = self._clamp(vs[-1]), self._clamp(v1s[-1])
             self.f_vco_hz = 0.0
             return None
-        fs = self.tab.f(code, vs)
+        fs = self.tab.f(code, vs) * self._kick(t_a + ts)
         h = ts[1] - ts[0]
         cum = np.concatenate(([0.0], np.cumsum(0.5 * h * (fs[:-1] + fs[1:]))))
         t_c = None
@@ -308,6 +309,14 @@ class Plant:
         self.vctrl_v, self.vc1_v = self._clamp(vs[-1]), self._clamp(v1s[-1])
         self.f_vco_hz = float(fs[-1])
         return None
+
+    def _kick(self, t):
+        """The ring's frequency after VCO_EN rises against its running frequency (wake kick)."""
+        ring = self.p["ring"]
+        a, tau, c = ring.get("wake_kick", 0.0), ring.get("wake_tau_s", 0.0), ring.get("wake_floor", 0.0)
+        if self.en_at is None or tau <= 0.0:
+            return 1.0
+        return 1.0 + c + a * np.exp(-np.maximum(np.asarray(t) - self.en_at, 0.0) / tau)
 
     def _clamp(self, v):
         return min(max(float(v), 0.0), self.tab.vdd)
@@ -339,6 +348,7 @@ class Plant:
         t_end = t0 + T
         if vco_en and not self._vco_en:
             self.ring_on_at = t0 + self.p["ring"]["start_s"]
+            self.en_at = t0
         elif not vco_en:
             self.ring_on_at = None
         release = None

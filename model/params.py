@@ -95,6 +95,11 @@ def check(params):
         _set(p, key, _number(p, key, nonneg=True))
     for key in ("temp_c", "filter.c1_iso_leak_a"):
         _set(p, key, _number(p, key))
+    # the wake kick, where the model bench measured it: none in older parameter files
+    if any(k in p["ring"] for k in ("wake_kick", "wake_tau_s", "wake_floor")):
+        _set(p, "ring.wake_kick", _number(p, "ring.wake_kick"))
+        _set(p, "ring.wake_tau_s", _number(p, "ring.wake_tau_s", positive=True))
+        _set(p, "ring.wake_floor", _number(p, "ring.wake_floor"))
     rv = _axis(p, "ring.v_v")
     _set(p, "ring.v_v", rv)
     fl = _get(p, "ring.f_hz")

@@ -259,16 +259,21 @@ Kvco/f is a × (dI_VI/dV) / I_SUM, with a the ring's frequency-against-current e
 drawn ring it falls from 0.49–0.60 /V at 0.5 V to 0.20–0.25 /V at 1.3 V (tt, extracted). Every
 device of the V→I is a whole number of one unit, so the slope keeps its ratio to I_FIX.
 
-In standby (VCO_EN low) the V→I is parked and off, but the fixed share stays biased: it flows on
-into a dummy of the ring's master diode, and the filter resistors are bypassed, so the filter
-capacitors keep their running voltage and the ring restarts at once. The cost is that I_FIX flows
-in standby.
+In standby (VCO_EN low) the V→I is parked and off and the fixed share stops: XMFS opens and MR3
+and XMNF fall into triode. The Vgs/R loop runs on (about 30 µA), and the filter resistors are
+bypassed, so RAF and NBF stay at the loop's RA and the IB diode however long the standby lasts.
+At wake MR3 and XMNF leave triode and hand their gates part of their channel charge (about +21 mV
+on RAF and +13 mV on NBF at tt); YC falls with FX, and the compensators XMC3 and XMCN, MOS
+capacitors whose channels form as YC falls, take back about as much. What is left bleeds through
+the bypasses, which a delay (a ramp of IB's current on about 1 pF) holds on for about 2.2 µs after
+wake; then the filters close at their running voltage, dummies taking up the bypass switches'
+charge.
 
 | port | direction | function |
 |---|---|---|
 | VCTRL | in | control voltage into the V→I |
 | IB | in | 10 µA sourced by the bias into the diode here |
-| VCO_EN | in | high runs the ring's current; low parks the V→I |
+| VCO_EN | in | high runs the ring's current; low parks the V→I and stops the fixed share |
 | SUM | out (current) | sinks I_SUM = I_FIX + I_VI from the ring's master diode |
 
 ## ring

@@ -51,7 +51,7 @@ sets the error bit. Writes count from the third REF edge after `rst_n` rises.
 | cold start | bias settle (160 REF cycles, for the ring's filtered bias), band search with VCTRL held at VC_SET (counts of 16, 32 and 32 REF cycles for the first three steps, then 64 for bit 0 and the two bracketing codes, the slower kept only when nearer to the target by more than one count, one more when a short count let a slower code pass), pump code set from N and the band, loop closed, lock after 32 cycles with PHERR low | 8.38–11.14 µs to 100 ps phase error (model, N = 16, 20, 24 over the corners, CI run of 6f9782a; the stretch row is 15 µs) |
 | run | lock watched on PHERR (through two flops); loss after 4 cycles with PHERR high, a count outside 64 ± 1 or not finished within 96 cycles, or 16 cycles without DIV; a full search follows | — |
 | N change | every accepted N starts a full search, lock cleared until it ends | about 5.6 µs of search (278–283 REF cycles), then lock |
-| standby | STANDBY high: ring stages and pump off, C1 isolated, divider and PFD in reset, band and N held; bias and the ring's fixed share stay on (about 0.9 mA at tt, schematic estimate of the fixed share) so the ring restarts at once | — |
+| standby | STANDBY high: ring stages, the ring's fixed share and the pump off, C1 isolated, divider and PFD in reset, band and N held; the bias stays on, and the ring's Vgs/R loop holds its filtered gates at their running voltage so the ring restarts at frequency | whole IP's supply current: `standby_current` row (standby bench) |
 | wake | STANDBY low: ring on (at frequency within about 20 ns), C1 reconnected and the pump on after 8 REF cycles, divider and PFD released together on REF's falling edge; the first DIV edge comes about N/2 VCO cycles later | relock 0.36–1.42 µs to 100 ps after 100 µs of standby (model, the corners; band and pump code held) |
 
 ## Loop
@@ -141,4 +141,4 @@ Everything here stands in `signoff/pending`: the logic's flow (slack, routing, a
 and wake simulated on transistors with the logic acting, the supply drift at fixed code at slow
 (8.05% on the drawn ring), the drift after search in 1 of 54 cases, and at the crossings the
 supply drift (7.4–15.0%) and the lock window's fixed-offset check (its threshold follows its
-bias). Standby still leaves the ring's fixed share on (about 0.9 mA at tt).
+bias). The whole IP's standby current at tt is above its 0.2 mA target (`standby_current`).

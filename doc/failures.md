@@ -332,6 +332,56 @@ anywhere in that swing (30% off frequency). A wake bench started from the DC ope
 missed it. Fix: the resistor is split so 30 kΩ stays in series with the bypass; the loop is stable
 and the filter within 0.3 mV 3 µs after power-up (slow).
 
+## ring: fixed share stopped in standby, gates left to bleed alone
+Failed: with the drain switch stopping the share in standby and the bypasses held on for about 2 µs
+after wake (the dummy diode gone), MR3 and XMNF handed +21.3 mV to RAF and +12.8 mV to NBF at wake
+(tt; RAF +21.8 mV at slow, +19.8 mV at fast, 20 ns after wake); I_SUM ran 16–21% high and fell with
+about 0.35 µs as RAF bled through RRF (ringbias with the ring's master side as load, schematic, the
+sign-off's models). Cause: the channel's change from triode to saturation and FX's rise through the
+overlap, onto RAF's 21 pF. Fix: compensators on RAF and NBF (MOS capacitors whose channel forms as
+YC falls with FX).
+
+## ring: wake compensator's length
+Failed: at L = 0.22 µm (44 units of 8 µm) the compensator left +1.02 mV on RAF at slow and −0.84 mV
+at fast, 20 ns after wake (I_SUM +0.78% and −0.61%); at L = 1 µm (22 units) −0.31 and +0.39 mV. The
+0.22 µm was first tuned on the kit's corner libraries, where it tracked within 0.25 mV: the
+sign-off's models lean the other way. Cause: the compensator's overlap swings with VDD where MR3's
+swings with FX, and the share of channel and overlap in each differs with L. Fix: 30 units of 8/0.6
+µm, tuned on the sign-off's models: −0.18 / +0.15 / +0.02 mV at tt / slow / fast.
+
+## ring: bypasses opened by the wake delay's ramp
+Failed: driving XMRFB and XMNFB from the delay's ramp (DLY) itself opened them gradually from about
+0.5 µs after wake at slow, before RAF had bled: −0.3 mV stayed on RAF (I_SUM −0.21%, decaying with
+the filter's 9 µs; the kit's corner libraries). Cause: the switches turn off as DLY passes VDD less
+about 1.2 V, not at the inverter's threshold. Fix: two inverters on DLY; the bypasses open
+2.14–2.37 µs after wake.
+
+## ring: bypass charge left on the filters as they close
+Failed: as XMNFB opened it left −0.14 mV on NBF (I_SUM −0.06% at tt, decaying over about 5 µs).
+Cause: its channel charge, split onto NBF's 4.6 pF. Fix: dummies of 0.75 µm on NBF and RAF driven
+by EN2 (+0.01 mV left; 0.5 µm left −0.04 mV, 1.0 µm +0.06 mV).
+
+## ring: a shorter resistor for the kick's bleed
+Failed: bypassing part of RRF during the wake phase to bleed the kick faster made the Vgs/R loop
+oscillate in standby at 5 kΩ (173 mV peak to peak on RA at slow); 7.5 kΩ rang (0.13 mV) and 10 kΩ
+overshot; 15 kΩ bled 1.5 times as fast as 30 kΩ (the kit's corner libraries). Cause: RA's loop
+against the filter's capacitance, as in the standby oscillation above. Fix: none taken: the whole
+30 kΩ stays in series (a 0.33 µs decay at tt).
+
+## standby current above its target
+Failed: with the fixed share stopped the whole IP draws 0.213 mA in standby at tt against the 0.2
+mA target (0.219 at slow, 0.231 at fast; standby bench, the top at its standby pins, ring
+extracted). Cause: what stays on at tt: the bias generator 62 µA, the pump 69 µA (its VDUM buffer's
+two tails of about 30 µA), the ring's Vgs/R loop 31 µA (it holds RA for the bypasses), the lock
+window 29 µA, the corrector 22 µA. Fix: open; stopping the Vgs/R loop too needs RAF held on CRF
+alone and a second delay for the loop's restart.
+
+## ring: N3 floats in standby
+Failed: in the standby bench the ring (extracted) drew 27.5 µA in standby at tt and 35.0 µA at fast
+after its stop, 0.9 µA at slow, and 0.1 µA at tt after a stop at another phase. Cause: the holds
+fix N1 low and N2 high, but N3 is left where the stop put it, and at mid-rail the dummy inverter on
+N3 conducts. Fix: open (a hold on N3 changes the drawn ring).
+
 ## logic: bias settle shorter than the ring's filtered share
 Failed: after power-up the ring's filtered fixed share takes about 3 µs to settle at slow, while the
 logic waited 16 REF cycles (320 ns) before the band search, which would then count a ring running
