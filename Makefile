@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/pll.toml
 CORNERS := tt slow fast
 
-.PHONY: setup lock test layout layout-plot signoff loop-whole params drift corners swaps clean
+.PHONY: setup lock test layout layout-plot signoff loop-whole wake params drift corners swaps clean
 
 # Install the Python packages the benches, model, plots and tests import.
 setup:
@@ -51,6 +51,17 @@ loop-whole: setup layout
 	for c in $(CORNERS); do echo "== $$c"; grep -E "^[a-z_]+ = |row |FAIL|error" build/whole.$$c.txt; done
 	$(PYTHON) benches/run_minutes.py build/whole
 	$(PYTHON) benches/plot_lock.py build/whole/tt/spec/loop_whole/tt doc/plots/lock_tt.png
+
+# Run standby and wake on the whole transistor PLL with the logic acting, at every corner (outside CI).
+wake: setup layout
+	mkdir -p build
+	for c in $(CORNERS); do \
+	  signoff sim $(CONFIG) wake --corner $$c --out build/wake/$$c \
+	    > build/wake.$$c.txt 2>&1 & \
+	done; wait; \
+	for c in $(CORNERS); do echo "== $$c"; grep -E "^[a-z_]+ = |row |FAIL|error" build/wake.$$c.txt; done
+	$(PYTHON) benches/run_minutes.py build/wake
+	$(PYTHON) benches/plot_wake.py build/wake/tt/spec/wake/tt doc/plots/wake_tt.png
 
 # Regenerate the logic bench's parameter files from the model bench at each corner.
 params: setup layout

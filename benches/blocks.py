@@ -75,14 +75,17 @@ class Bench:
             f.write("\n".join(lines) + "\n")
         return path
 
-    def run(self, name, title, body, control):
+    def run(self, name, title, body, control, benign=None):
+        """Run a deck; benign, a pattern of whole log lines that are not errors of the run."""
         path = self.deck(name, title, body, control)
         log_path = os.path.join(self.workdir, f"{name}.log")
         start = time.time()
         rc, cached = simcache.run(path, log_path, self.workdir)
         wall = time.time() - start
         self.minutes[name] = self.minutes.get(name, 0.0) + wall / 60
-        text = open(log_path).read()
+        text = open(log_path, errors="replace").read()
+        if benign:
+            text = "\n".join(l for l in text.splitlines() if not re.fullmatch(benign, l.strip()))
         if (rc != 0 or re.search(r"^\s*(Error|error)\b", text, re.M)
                 or "simulation(s) aborted" in text or "Timestep too small" in text):
             tail = "\n".join(text.splitlines()[-12:])

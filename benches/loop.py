@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 """Loop and model benches."""
 import argparse
+import hashlib
 import importlib.util
 import math
 import os
 import re
+import subprocess
 import sys
 import time
 
@@ -284,7 +286,9 @@ def ref_pwl(edges, vdd, t_end):
 
 
 def pll_deck(bench, name, title, cells_path, code, n, v_lock, ref_edges, t_rel, tstop, tmax,
-             probes, ics=(), cp_en=1):
+             probes, ics=(), cp_en=1, logic=None):
+    """The whole PLL from lock. With logic (logic_lines' arguments), the logic drives the pins:
+    its wrapper holds them at this deck's levels until the hand-over, then passes its outputs."""
     vdd = bench.vdd
     b, nb, pc = bits(code, 4), bits(n, 5), bits(bandsearch.pump_code(n, code), 2)
     body = [f".include {os.path.join(ROOT, 'ip', 'pll.sp')}", f"Vdd VDD 0 {vdd}",
@@ -294,11 +298,15 @@ def pll_deck(bench, name, title, cells_path, code, n, v_lock, ref_edges, t_rel, 
     ctl = {"BAND3": b[0], "BAND2": b[1], "BAND1": b[2], "BAND0": b[3],
            "N4": nb[0], "N3": nb[1], "N2": nb[2], "N1": nb[3], "N0": nb[4],
            "VCO_EN": 1, "CP_EN": cp_en, "VC_SET": 0, "C1_ISO": 0, "PUMP1": pc[0], "PUMP0": pc[1]}
-    for k, val in ctl.items():
-        body += [f"V{k} s{k} 0 {val * vdd}", f"R{k} s{k} {k} 1k"]
+    if logic:
+        body += logic_lines(vdd, dict(ctl, DIV_RSTN=0), **logic)
+        body += [f"R{k} s{k} {k} 1k" for k in WAKE_PINS]
+    else:
+        for k, val in ctl.items():
+            body += [f"V{k} s{k} 0 {val * vdd}", f"R{k} s{k} {k} 1k"]
+        body += [f"Vrst sDIV_RSTN 0 PWL(0 0 {t_rel - 50e-12:.6g} 0 {t_rel + 50e-12:.6g} {vdd})",
+                 "RDIV_RSTN sDIV_RSTN DIV_RSTN 1k"]
     body += [
-        f"Vrst sDIV_RSTN 0 PWL(0 0 {t_rel - 50e-12:.6g} 0 {t_rel + 50e-12:.6g} {vdd})",
-        "RDIV_RSTN sDIV_RSTN DIV_RSTN 1k",
         "xdut VDD 0 REF_IN CLKOUT DIV PHERR BAND3 BAND2 BAND1 BAND0 N4 N3 N2 N1 N0 VCO_EN CP_EN",
         "+ DIV_RSTN VC_SET C1_ISO PUMP1 PUMP0 pll",
         "* loads: the fabric's 100 fF on CLKOUT, a logic input on DIV and PHERR",
@@ -311,7 +319,10 @@ def pll_deck(bench, name, title, cells_path, code, n, v_lock, ref_edges, t_rel, 
     try:
         control = [f"save {' '.join(probes)}", f"tran {tmax / 4:.3g} {tstop:.6g} 0 {tmax:.3g}",
                    f"wrdata {name}.txt {' '.join(probes)}"]
-        bench.run(name, title, body, control)
+        if logic:
+            # ngspice lowers trtol to 1 when an XSPICE device is present: keep the start's 7
+            control.insert(0, "set xtrtol=7")
+        bench.run(name, title, body, control, benign=COSIM_WAIT if logic else None)
     finally:
         bench.netlist = bench.netlist_saved
     return bench.wave(f"{name}.txt")
@@ -582,6 +593,322 @@ def whole_run(bench, p, at, n, cal):
     return figs, ref, err, e
 
 
+# ---- standby and wake with the logic acting (form wake) -----------------------------------
+
+WAKE_EDGE = LEAD            # REF edge at which the logic goes to sleep; the edges before it run in lock
+SYNC_EDGES = 2              # STANDBY passes two flip-flops: it acts on the third REF rising edge
+STANDBY_SETUP = 2e-9        # STANDBY changes this long before a REF edge
+ASLEEP_CYCLES = 4           # REF cycles asleep in the run
+STANDBY_S = 100e-6          # the standby the run stands for: the rest of it goes in as charge
+INJECT_GUARD = 4e-9         # that charge goes in this far inside the asleep cycles, over 1 ns ramps
+WAKE_RUN_S = 1.6e-6         # run after STANDBY falls: the model relocks in 0.54-0.84 us at N = 20
+RELOCK_S = 100e-12          # wake_relock_us: to a phase error within this, as the model's relock
+HAND_AFTER = 3e-9           # the logic takes the pins this long after the start's release
+# The wrapper's output vector, most significant bit first (benches/wake_ctl.sv).
+WAKE_PINS = ("BAND3", "BAND2", "BAND1", "BAND0", "N4", "N3", "N2", "N1", "N0", "PUMP1", "PUMP0",
+             "VCO_EN", "CP_EN", "DIV_RSTN", "VC_SET", "C1_ISO")
+STATES = {0: "BIASING", 1: "SEARCHING", 2: "PRESETTING", 3: "CLOSING", 4: "TRACKING",
+          5: "FAILED", 6: "ASLEEP", 7: "WAKING"}
+# Icarus's shim says this when SPICE's next step ends before a time the logic has reached (after
+# a step cut short for the logic's own timed output, here DIV_RSTN's start release): the logic
+# waits for SPICE to catch up. The output itself is checked by d_cosim's own warnings (COSIM_LATE).
+COSIM_WAIT = r"Error: time reversal \([-+.\de]+->[-+.\de]+\) in Icarus Shim VPI!"
+COSIM_LATE = re.compile(r"output scheduled with impossible delay|requested output in the past")
+LOG_STATE = re.compile(r"wake_ctl: (-?[\d.]+) ns state (\d+) locked (\d+)")
+LOG_TRACK = re.compile(r"wake_ctl: tracking at (-?[\d.]+) ns on REF from here: ([a-z_ \d]+)")
+
+
+def build_logic(workdir, code, held=0, t_rel=0.0, t_hand=0.0):
+    """rtl/ and the bench's wrapper compiled for Icarus into the run folder: the band override
+    at code, the pins held at the bits of held (WAKE_PINS' order) with DIV_RSTN released at
+    t_rel, and the logic's outputs passed from t_hand. The file is named by a hash of the
+    sources and parameters (a .vvp file holds the compiler's pointers, which change from run to
+    run), so the run cache keys on the logic."""
+    rtl = os.path.join(ROOT, "rtl")
+    srcs = [os.path.join(rtl, "ctrl_pkg.sv")]
+    srcs += sorted(os.path.join(rtl, f) for f in os.listdir(rtl)
+                   if f.endswith(".sv") and f != "ctrl_pkg.sv")
+    srcs.append(os.path.join(HERE, "wake_ctl.sv"))
+    params = [f"-Pwake_ctl.BAND={code}", f"-Pwake_ctl.HELD={held}",
+              f"-Pwake_ctl.T_REL={t_rel * 1e9:.3f}", f"-Pwake_ctl.T_HAND={t_hand * 1e9:.3f}"]
+    version = subprocess.run(["iverilog", "-V"], capture_output=True, text=True).stdout.split("\n")[0]
+    h = hashlib.sha256("\n".join([version] + params).encode())
+    for src in srcs:
+        h.update(os.path.basename(src).encode() + b"\n" + open(src, "rb").read())
+    path = os.path.join(workdir, f"wake_ctl_{h.hexdigest()[:12]}.vvp")
+    r = subprocess.run(["iverilog", "-g2012", "-s", "wake_ctl"] + params + ["-o", path] + srcs,
+                       capture_output=True, text=True)
+    if r.returncode != 0 or not os.path.isfile(path):
+        raise BlockError("iverilog failed on the logic:\n" + (r.stderr + r.stdout)[-2000:])
+    if r.stderr.strip():
+        say(f"iverilog: {r.stderr.strip()}")
+    return path
+
+
+def held_bits(levels):
+    """The wrapper's HELD: each pin's starting level, WAKE_PINS' first the most significant bit."""
+    return sum(int(levels[k]) << (len(WAKE_PINS) - 1 - i) for i, k in enumerate(WAKE_PINS))
+
+
+def logic_lines(vdd, levels, vvp, standby, inject):
+    """The logic on Icarus between the PLL's pins, and the standby's charge sources. A pin that
+    starts high takes an inverting bridge: ngspice starts every digital output at 0, and the
+    wrapper sends each bit relative to its starting level."""
+    lines = ["* the logic: rtl/ on Icarus, its ports packed by benches/wake_ctl.sv",
+             f"Vstb STANDBY 0 {standby}",
+             "aadc [REF_IN DIV PHERR STANDBY] [d_ref d_div d_pherr d_stb] wake_adc",
+             f".model wake_adc adc_bridge in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} "
+             "rise_delay=1e-12 fall_delay=1e-12",
+             "actl [d_ref d_div d_pherr d_stb] [" + " ".join(f"d_{k}" for k in WAKE_PINS) + "] wake_ctl",
+             f'.model wake_ctl d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1e-12',
+             f".model wake_dac dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p",
+             f".model wake_dac_inv dac_bridge out_low={vdd} out_high=0 t_rise=100p t_fall=100p"]
+    lines += [f"adac{k} [d_{k}] [s{k}] {'wake_dac_inv' if levels[k] else 'wake_dac'}" for k in WAKE_PINS]
+    lines.append("* the rest of the standby's leakage, as charge while asleep")
+    lines += [f"I{name} 0 {node} {pwl}" for name, node, pwl in inject]
+    return lines
+
+
+def charge_pwl(a, b, q):
+    """A current pulse from a to b with 1 ns ramps that carries charge q."""
+    i = q / (b - a - 1e-9)
+    return blocks.pwl([(0.0, 0.0), (a, 0.0), (a + 1e-9, i), (b - 1e-9, i), (b, 0.0)])
+
+
+def logic_record(text, t_hand):
+    """The wrapper's lines: its outputs on reaching tracking, and (time, state, locked) at each change."""
+    if "wake_ctl: started" not in text:
+        raise m.MeasureError("the logic did not run: no line from its wrapper in the log")
+    mt = LOG_TRACK.search(text)
+    if not mt:
+        raise m.MeasureError("the logic never reached tracking on its fast clock")
+    t_track = float(mt.group(1)) * 1e-9
+    if t_track >= t_hand:
+        raise m.MeasureError(f"the logic reached tracking at {t_track * 1e9:.2f} ns, after the "
+                             f"hand-over at {t_hand * 1e9:.2f} ns")
+    outs = {k: int(v) for k, v in re.findall(r"([a-z][a-z_0-9]*) (\d+)", mt.group(2))}
+    events = [(float(t) * 1e-9, int(st), int(lk)) for t, st, lk in LOG_STATE.findall(text)]
+    return outs, events
+
+
+def state_changes(events, t_from):
+    """(time, state) at each change of state from t_from on, the state held at t_from first."""
+    before = [e for e in events if e[0] <= t_from]
+    if not before:
+        raise m.MeasureError("the logic reported no state before the hand-over")
+    out = [(t_from, before[-1][1])]
+    for t, st, _ in events:
+        if t > t_from and st != out[-1][1]:
+            out.append((t, st))
+    return out
+
+
+def edges_between(edges, a, b):
+    return int(np.count_nonzero((edges > a) & (edges <= b)))
+
+
+def first_after(edges, t, what):
+    e = edges[edges > t]
+    if not len(e):
+        raise m.MeasureError(f"no {what} after {t * 1e9:.2f} ns")
+    return float(e[0])
+
+
+def vco_cycles(vco, t_a, t_b):
+    """VCO cycles from t_a to t_b at the ring's frequency over the edges just before t_b."""
+    e = vco[(vco > t_a - 3e-9) & (vco < t_b)]
+    if len(e) < 4:
+        raise m.MeasureError(f"the ring was not running around {t_a * 1e9:.2f} ns")
+    return float((t_b - t_a) * (len(e) - 1) / (e[-1] - e[0]))
+
+
+def wake_run(bench, p, at, n, cal):
+    """The whole PLL on transistors from lock into standby and out again, the logic acting."""
+    vdd, code, T = bench.vdd, at["code"], 1 / F_REF
+    t_rel, v_lock = cal["t_rel"], cal["v"]
+    t0 = cal["first_div"] - at["static"] - at["ref_delay"]
+    t_hand = t_rel + HAND_AFTER
+    if t_hand > t0 - 2e-9:
+        raise m.MeasureError(f"the hand-over at {t_hand * 1e9:.2f} ns is not before the first REF "
+                             f"edge at {t0 * 1e9:.2f} ns")
+    t_on = t0 + (WAKE_EDGE - SYNC_EDGES) * T - STANDBY_SETUP
+    t_off = t_on + ASLEEP_CYCLES * T
+    tstop = t_off + WAKE_RUN_S
+    sched = [t0 + k * T for k in range(int((tstop - t0) / T) + 1)]
+    # the rest of the standby's leakage: C1's (filter bench) and VCTRL's with the pump off (pump bench)
+    rest = STANDBY_S - ASLEEP_CYCLES * T
+    q_c1 = p["filter"]["c1_iso_leak_a"] * rest
+    q_vc = float(np.interp(v_lock, p["pump"]["v_v"], p["pump"]["off_leak_a"])) * rest
+    inj = (sched[WAKE_EDGE] + INJECT_GUARD, sched[WAKE_EDGE + ASLEEP_CYCLES] - INJECT_GUARD)
+    droop_c1 = q_c1 / p["filter"]["c1_f"]
+    drift_vc = q_vc / p["filter"]["c2_f"]
+    b, nb, pc = bits(code, 4), bits(n, 5), bits(bandsearch.pump_code(n, code), 2)
+    levels = dict(zip(WAKE_PINS, b + nb + pc + [1, 1, 0, 0, 0]))
+    # DIV_RSTN rises as the start's source does: the bridge ramps 100 ps from 1 ps after the event
+    vvp = build_logic(os.path.abspath(bench.workdir), code, held_bits(levels),
+                      t_rel - 50e-12 - 1e-12, t_hand)
+    say(f"standby and wake: code {code}, {v_lock:.5f} V, N = {n}; STANDBY from {t_on * 1e9:.1f} to "
+        f"{t_off * 1e9:.1f} ns, {tstop * 1e6:.2f} us; the rest of {STANDBY_S * 1e6:.0f} us of standby "
+        f"as charge: C1 {droop_c1 * 1e3:+.3f} mV, VCTRL {drift_vc * 1e3:+.3f} mV; logic {vvp}")
+    standby = blocks.pwl([(0.0, 0.0), (t_on - 50e-12, 0.0), (t_on + 50e-12, vdd),
+                          (t_off - 50e-12, vdd), (t_off + 50e-12, 0.0)])
+    logic = {"vvp": vvp, "standby": standby,
+             "inject": [("c1", "xdut.xlf.c1t", charge_pwl(*inj, q_c1)),
+                        ("vc", "xdut.vctrl", charge_pwl(*inj, q_vc))]}
+    probes = ["v(REF_IN)", "v(xdut.ref)", "v(DIV)", "v(xdut.vco)", "v(xdut.up)", "v(xdut.dn)",
+              "v(xdut.vctrl)", "v(xdut.xlf.c1t)", "v(STANDBY)", "v(VCO_EN)", "v(CP_EN)",
+              "v(C1_ISO)", "v(DIV_RSTN)"]
+    if os.path.exists(os.path.join(bench.workdir, "wake_ctl.txt")):
+        os.remove(os.path.join(bench.workdir, "wake_ctl.txt"))
+    start = time.time()
+    w = pll_deck(bench, "wake", "whole PLL on transistors, standby and wake with the logic acting",
+                 bench.netlist, code, n, v_lock, sched, t_rel, tstop, LOOP_TMAX, probes,
+                 ics=["v(xdut.xring.n1)=0"], logic=logic)
+    wall = time.time() - start
+    log = open(os.path.join(bench.workdir, "wake.log"), errors="replace").read()
+    late = COSIM_LATE.search(log)
+    if late:
+        raise m.MeasureError(f"d_cosim: the logic's output came late ({late.group(0)}): see wake.log")
+    record = os.path.join(bench.workdir, "wake_ctl.txt")
+    if not os.path.isfile(record):
+        raise m.MeasureError("the logic did not run: its wrapper wrote no wake_ctl.txt")
+    outs, events = logic_record(open(record).read(), t_hand)
+    want = {"band": code, "n": n, "pump": bandsearch.pump_code(n, code), "vco_en": 1, "cp_en": 1,
+            "div_rstn": 1, "vc_set": 0, "c1_iso": 0}
+    wrong = {k: (outs.get(k), v) for k, v in want.items() if outs.get(k) != v}
+    if wrong:
+        raise m.MeasureError("the logic's outputs at the hand-over are not the run's presets: " +
+                             ", ".join(f"{k} {g} (preset {v})" for k, (g, v) in wrong.items()))
+    seq = state_changes(events, t_hand)
+    names = " -> ".join(f"{STATES.get(st, st)} ({st}) at {t * 1e9:.2f} ns" for t, st in seq)
+    say(f"the logic: {names}")
+    if [st for _, st in seq] != [4, 6, 7, 4]:
+        raise m.MeasureError(f"the logic went {names}, where TRACKING, ASLEEP, WAKING, TRACKING was due")
+    t_asleep, t_waking, t_track = seq[1][0], seq[2][0], seq[3][0]
+    locks = [t for t, st, lk in events if t > t_track and lk == 1]
+    figs = {"wall_min": wall / 60, "c1_droop_mv": droop_c1 * 1e3, "vctrl_drift_mv": drift_vc * 1e3,
+            "cosim_waits": len(re.findall(COSIM_WAIT, log))}
+    if locks:
+        figs["logic_locked_us"] = (locks[0] - t_off) * 1e6
+        say(f"the logic's lock flag rose {figs['logic_locked_us']:.3f} us after STANDBY fell")
+    else:
+        say("the logic's lock flag did not rise within the run (K = 32 REF cycles of PHERR low)")
+
+    t, lvl = w["time"], vdd / 2
+    rise = lambda k: m.crossings(t, w[k], lvl, "rise")  # noqa: E731
+    fall = lambda k: m.crossings(t, w[k], lvl, "fall")  # noqa: E731
+    ref_in, ref_in_f, ref = rise("v(ref_in)"), fall("v(ref_in)"), rise("v(xdut.ref)")
+    div, vco = rise("v(div)"), rise("v(xdut.vco)")
+    stb_on, stb_off = first_after(rise("v(standby)"), 0.0, "STANDBY rise"), first_after(
+        fall("v(standby)"), 0.0, "STANDBY fall")
+    figs["asleep_ref_edges"] = edges_between(ref_in, stb_on, t_asleep + 0.5e-9)
+    figs["wake_ref_edges"] = edges_between(ref_in, stb_off, t_waking + 0.5e-9)
+    figs["waking_ref_cycles"] = edges_between(ref_in, t_waking + 0.5e-9, t_track + 0.5e-9)
+    # the pins: the logic acts on them
+    ven_off = first_after(fall("v(vco_en)"), t_hand, "VCO_EN fall (the logic did not act)")
+    ven_on = first_after(rise("v(vco_en)"), ven_off, "VCO_EN rise")
+    cp_on = first_after(rise("v(cp_en)"), ven_on, "CP_EN rise")
+    iso_off = first_after(fall("v(c1_iso)"), ven_on, "C1_ISO fall")
+    rst_off = first_after(fall("v(div_rstn)"), t_hand, "DIV_RSTN fall")
+    rel = first_after(rise("v(div_rstn)"), rst_off, "DIV_RSTN release on wake")
+    rel0 = first_after(rise("v(div_rstn)"), 0.0, "DIV_RSTN release at the start")
+    figs["vco_en_asleep_ns"] = (ven_on - ven_off) * 1e9
+    figs["waking_ns"] = (cp_on - ven_on) * 1e9
+    figs["c1_reconnect_ns"] = (iso_off - ven_on) * 1e9
+    figs["release_ref_fall_ps"] = (rel - float(ref_in_f[ref_in_f < rel][-1])) * 1e12
+    # the PFD: held in reset while DIV_RSTN is low, first compare on the first REF edge after release
+    ups, dns = rise("v(xdut.up)"), rise("v(xdut.dn)")
+    figs["pfd_pulses_in_reset"] = (edges_between(ups, rst_off + 1e-9, rel) +
+                                   edges_between(dns, rst_off + 1e-9, rel))
+    ref_w = ref[(ref > rel) & (ref < t[-1] - 2e-9)]
+    up1 = first_after(ups, rel, "UP pulse after the release")
+    k_up = int(np.argmin(np.abs(ref_w - up1)))
+    if abs(ref_w[k_up] - up1) > 1e-9:
+        raise m.MeasureError(f"the first UP pulse after the release, at {up1 * 1e9:.2f} ns, is on no REF edge")
+    figs["pfd_first_ref_edge"] = k_up + 1
+    # the first DIV edge: VCO cycles from the release, against the start's on the same deck
+    d1, d0 = first_after(div, rel, "DIV edge after the wake's release"), first_after(div, rel0, "DIV edge")
+    figs["wake_first_div_cycles"] = vco_cycles(vco, rel, d1)
+    figs["start_first_div_cycles"] = vco_cycles(vco, rel0, d0)
+    figs["first_div_shift_cycles"] = figs["wake_first_div_cycles"] - figs["start_first_div_cycles"]
+    # the start against its calibration: the same deck until the hand-over
+    figs["start_div_err_ps"] = (d0 - cal["first_div"]) * 1e12
+    if abs(d0 - cal["first_div"]) > CAL_PHASE_S:
+        raise m.MeasureError(f"the run's first DIV edge is {figs['start_div_err_ps']:.1f} ps from its "
+                             "calibration's: the start is not the calibrated one")
+    # phase error at the PFD: in lock before standby, and the pull-in after wake
+    ref_pre = ref[(ref > rel0) & (ref < t_asleep - 1e-9)]
+    if len(ref_pre) < LOCKED_CYCLES:
+        raise m.MeasureError(f"{len(ref_pre)} compared REF edges before standby, {LOCKED_CYCLES} needed")
+    err_pre = m.phase_errors(ref_pre, div[div < t_asleep])
+    err = m.phase_errors(ref_w, div[div > rel])
+    if len(err) < TAIL:
+        raise m.MeasureError(f"{len(err)} compared edges after wake, {TAIL} needed")
+    # the loop's own static error before standby: the tail after wake is still closing on it
+    pre = err_pre[-LOCKED_CYCLES:]
+    figs["pre_standby_ps"] = float(np.mean(pre)) * 1e12
+    figs["pre_standby_pp_ps"] = float(np.ptp(pre)) * 1e12
+    figs["pre_standby_freq_pct"] = pre_step_freq_pct(pre)
+    figs["wake_first_err_ps"] = float(err[0]) * 1e12
+    figs["wake_err_peak_ps"] = float(np.max(np.abs(err))) * 1e12
+    figs["wake_end_ps"] = float(err[-1]) * 1e12
+    figs["wake_tail_ps"] = float(err[-1] - np.mean(pre)) * 1e12
+    bad = np.nonzero(np.abs(err) > RELOCK_S)[0]
+    k_in = int(bad[-1]) + 1 if len(bad) else 0
+    if len(err) - k_in < TAIL:
+        raise m.MeasureError(f"the phase error is within {RELOCK_S * 1e12:.0f} ps for only "
+                             f"{len(err) - k_in} edges at the run's end, {TAIL} needed: no relock seen")
+    figs["wake_relock_us"] = (ref_w[k_in] - stb_off) * 1e6
+    vc, c1 = w["v(xdut.vctrl)"], w["v(xdut.xlf.c1t)"]
+    figs["vctrl_pre_standby_v"] = float(np.interp(ven_off - 1e-9, t, vc))
+    figs["c1_pre_standby_v"] = float(np.interp(ven_off - 1e-9, t, c1))
+    figs["c1_at_wake_v"] = float(np.interp(iso_off - 1e-9, t, c1))
+    figs["vctrl_at_release_v"] = float(np.interp(rel, t, vc))
+    figs["vctrl_end_v"] = float(vc[-1])
+    np.savetxt(os.path.join(bench.workdir, "wake_phase.txt"), np.column_stack([ref_w, err]),
+               header=f"ref_edge_s div_minus_ref_s (STANDBY fell at {stb_off:.6e} s)")
+    return figs
+
+
+WAKE_FIGURES = ("cosim_waits", "asleep_ref_edges", "wake_ref_edges", "waking_ref_cycles",
+                "pfd_pulses_in_reset", "pfd_first_ref_edge")
+
+
+def bench_wake():
+    t_start = time.time()
+    bench, corner, temp = corner_bench()
+    mods = model_modules()
+    p, at = measure_blocks(bench, corner, temp, loop=True)
+    n = N_LOOP
+    cal = calibrate_start(bench, p, at, n, T_DIV - DIV_GUESS / (n * F_REF))
+    p["divider"]["first_edge_vco_cycles"] = cal["first_cycles"]
+    print_blocks(p, at)
+    print(f"n = {n}")
+    print_calibration(cal)
+    print("form = wake")
+    figs = wake_run(bench, p, at, n, cal)
+    for k in WAKE_FIGURES:
+        print(f"{k} = {figs[k]}")
+    for k in ("vco_en_asleep_ns", "waking_ns", "c1_reconnect_ns", "release_ref_fall_ps",
+              "start_div_err_ps", "wake_first_div_cycles", "start_first_div_cycles",
+              "first_div_shift_cycles", "pre_standby_ps", "pre_standby_pp_ps",
+              "pre_standby_freq_pct", "c1_droop_mv", "vctrl_drift_mv", "vctrl_pre_standby_v",
+              "c1_pre_standby_v", "c1_at_wake_v", "vctrl_at_release_v", "vctrl_end_v",
+              "wake_first_err_ps", "wake_err_peak_ps", "wake_end_ps", "wake_tail_ps",
+              "wake_relock_us", "logic_locked_us"):
+        if k in figs:
+            print(f"{k} = {figs[k]:.4f}")
+    say(f"before standby: the loop at {figs['pre_standby_ps']:.1f} ps, {figs['pre_standby_pp_ps']:.1f} ps "
+        f"peak to peak over {LOCKED_CYCLES} edges (accepted {CAL_PHASE_S * 1e12:.0f}), frequency "
+        f"{figs['pre_standby_freq_pct']:+.4f}% (accepted {CAL_FREQ}%); its first DIV edge "
+        f"{figs['start_div_err_ps']:+.1f} ps from the calibration's")
+    print(f"wake_run_minutes = {figs['wall_min']:.2f}")
+    if mods["loop"] is None:
+        fail("the loop model (model/loop.py) is missing: no model relock to hold the run to")
+    print(f"model_relock_us = {mods['loop'].relock_us(p, n):.4f}")
+    print(f"minutes = {(time.time() - t_start) / 60:.2f}")
+
+
 # ---- the benches ---------------------------------------------------------------------
 
 def corner_bench():
@@ -754,11 +1081,13 @@ def bench_loop(form):
 def main():
     ap = argparse.ArgumentParser(description="loop and model benches")
     ap.add_argument("bench", choices=("model", "loop"))
-    ap.add_argument("--form", choices=("two-run", "whole", "settle"), default="two-run")
+    ap.add_argument("--form", choices=("two-run", "whole", "settle", "wake"), default="two-run")
     a = ap.parse_args()
     try:
         if a.bench == "model":
             bench_model()
+        elif a.form == "wake":
+            bench_wake()
         else:
             bench_loop(a.form)
     except (BlockError, m.MeasureError) as e:

@@ -569,3 +569,15 @@ channel noise is a larger share of the series branch than 4kT of its resistance)
 the design's own filter only. Fix (not made yet): compare the resistor's own .noise with 4kTR of the
 resistor alone, so the check holds for any filter, and let the bench print its bandwidth rows
 before the noise budget can fail.
+
+## wake bench: the logic's pins behind behavioural switches ran a hundred times slower
+Failed: with each pin driven by a B-source that chose between its start level and the logic's
+bridge output (the hand-over at 22 ns), the whole PLL took steps of about 2 ps at tt: 500 points
+and 100 s a nanosecond against the start runs' 53 points and about 1 s, so 1.9 µs would have run
+for two days. Setting trtol back to 7 (ngspice lowers it to 1 when an XSPICE device is present)
+did not help, nor did a preroll clock a thousand times faster. Cause: the B-sources on the pins
+themselves (with no XSPICE device left in the deck they still took 527 points a nanosecond); why
+they cut the step was not found. Fix: no analog switch: the bench's wrapper holds each pin at its
+start level until the hand-over and sends every bit relative to that level, a pin that starts high
+takes an inverting bridge (ngspice starts every digital output at 0), and `set xtrtol=7` keeps the
+start runs' time-step control. 25 ns then ran in 26 s at 51 points a nanosecond.
