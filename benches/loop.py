@@ -31,7 +31,8 @@ LOCKED_CYCLES = 5           # compared edges before the step that judge the star
 # blocks' DC prediction (about 0): the first seven edges let the loop reach it, so that the step
 # meets a loop in lock (the settling run at slow read 0.022% over its first five edges).
 LEAD = 12
-AFTER_STEP = 80             # compared edges after the step in the settling run (tt settles in 49)
+AFTER_STEP = 100            # compared edges after the step in the settling run (tt settles in 49; at slow
+                            # the tail decays with about 34 edges, so 80 left its final value 20 ps short)
 AFTER_STEP_WHOLE = 100      # and in the whole transistor loop: slow settles slowest (tail 0.6 ps)
 COMPARE = 60                # edges after the step where the model is held to the run
 SETTLED_S = 20e-12          # settle_us: the last edge further than this from the final value

@@ -375,34 +375,6 @@ other runs on the machine (25–31 minutes a microsecond of loop), over the spec
 minutes a corner, so CI keeps the two-run form. `doc/plots/lock_tt.png` is the tt run beside the
 model. 215.6 core-minutes in all (`benches/run_minutes.py build/whole`).
 
-### The slow corner made cold (the staircases' bottom steps held 6 ns longer)
-With the ring and Kvco staircases' bottom steps (0.5 V and the 0.49 / 0.51 V Kvco points) held
-6 ns (12 ns for Kvco) longer (`LOW_HOLD`, `benches/blocks.py`), the model bench at slow, −40 °C
-measured its table (`signoff sim signoff/pll.toml model --corner slow --samples 0 --at temp=-40
---out build/drift2/slow_cold`, beside the same at slow, one run each). Its Kvco staircase then
-stopped at code 0, 0.51 V (0.029% within the step against 0.02%, with the 12 ns settle of the
-change before it; the longer bottom hold came after this run), so the run exited 1 after writing
-its parameter file; the drift pairs read only the table, pump and filter. Slow at 125 °C with the
-longer hold: bandwidth 1.363–2.665 MHz, phase margin 56.46–65.07°, jitter 4.88–5.47 ps, relock
-0.40–1.42 µs (against 1.372, 56.49, 5.47 and 1.42 in CI). Model.
-
-| N | slow 125 → −40 °C | slow −40 → 125 °C |
-|---|---|---|
-| 16 | 5, 1.034 | 4, 0.635 |
-| 17 | 4, 1.001 | 3, **0.440** |
-| 18 | 4, 1.209 | 3, 0.592 |
-| 19 | 3, 0.966 | 2, 0.557 |
-| 20 | 2, 0.894 | 2, 0.705 |
-| 21 | 2, 1.046 | 1, **0.531** |
-| 22 | 1, 0.847 | 1, 0.670 |
-| 23 | 1, 0.977 | 0, 0.614 |
-| 24 | 0, 0.836 | 0, 0.758 |
-
-2 of these 18 are out: calibrated cold and run hot, N = 17 locks at 0.440 V and N = 21 at 0.531 V.
-The ring at slow runs about 11% faster hot than cold at 0.5 V, far over the ±3% drift budget the
-band spacing assumes (design review R6), and a cold search wants the opposite lean to a 1.89 V
-one, so no last-step rule holds both. Listed (drift_after_search).
-
 ### On the drawn ring (commit d0d7cf8), started from the table
 The same target with the ring core extracted and the pump code set by the logic's rule, the three
 corners side by side with two to four other runs on the machine; N = 20, 2.14 µs.
@@ -487,6 +459,63 @@ The first ring's column is the noise driver's run on parameters measured at slow
 the loop's centring, is 8.84–9.64 ps for N = 16, 20, 24 (above). The phase noise by source at
 slow is `doc/plots/phase_noise_slow.png`.
 
+## Standby and wake (design review R15, R31)
+### The ring's fixed share stopped in standby (design runs of df64190's ring bias)
+The standby bench of the design (`benches/standby.tcl` with, at the time, the ring's wake deck:
+band 7 at 0.9 V, 3 µs of standby, 4 µs after wake; `signoff sim signoff/pll.toml standby --corner
+C`), the ring bias before the change run on the same bench from a copy of the earlier tree. The
+ring extracted, every other block a schematic. Wake figures: the ring's frequency after VCO_EN
+rises against its frequency before standby.
+
+| | tt | slow | fast |
+|---|---|---|---|
+| whole IP in standby (mA), before → after | 1.128 → **0.213** | 1.033 → 0.219 | 1.234 → 0.231 |
+| ring bias in standby (µA), before → after | 946 → 31.2 | 840 → 25.6 | 1041 → 36.9 |
+| error 20 ns after wake (%), before → after | −0.289 → −0.126 | −0.230 → −0.024 | −0.359 → −0.020 |
+| error at 160 ns (%), before → after | −0.268 → −0.054 | −0.202 → +0.021 | −0.325 → +0.017 |
+| error at 1 µs (%), before → after | −0.242 → −0.005 | −0.182 → +0.010 | −0.288 → +0.002 |
+| fitted time constant (µs), before → after | 7.0 → 0.33 | 5.3 → 1.06 (mostly a +0.009% offset) | 5.6 → 0.45 |
+
+What stays on in standby at tt: the bias generator 62 µA, the pump 69 µA (its VDUM buffer's two
+tails), the ring's Vgs/R loop 31 µA (it holds the filtered gates through the bypasses), the lock
+window 29 µA, the corrector 22 µA: 0.213 mA against the 0.2 mA target (listed). The current is read
+from the top's operating point with the ring stopped there; the ring's N3 is not held in standby,
+and where the ring stops with N3 near mid-rail its dummy inverter draws a further 27.5 µA (tt) or
+35 µA (fast), which the reading does not show (`doc/failures.md`). The oscillator bench after the
+change: range, overlap and supply drift within 0.05 MHz and 0.05% of before at every corner
+(slow 192.43 / 666.55 MHz, 63.9%, 8.05%); the ring configuration's ring bench: tt 241.63 / 868.69
+MHz, 178.9%; slow 192.3 / 666.41, 63.77%; fast 297.46 / 1128.26, 333.75%. The bypasses close the
+filters 2.14–2.37 µs after wake with a blip of −0.016% (tt) / −0.038% (fast) for about 0.1 µs. CI
+reads the standby current (the top alone, seconds a run) and the model bench reads the wake kick at
+the loop's lock (the ring's table loads, 0.2 µs of standby, 2.5 µs after wake): the model's relock
+takes the fitted kick and its floor. Model bench at tt with df64190's code (`signoff sim`, one run):
+−0.0707% 23 ns after wake, fit −0.0614% × exp(−t / 0.311 µs), relock 0.62–1.22 µs (0.58–1.22
+without the kick), 14.5 minutes.
+
+### Wake on transistors with the logic acting (`make wake`, outside CI)
+The whole transistor PLL started in lock on its own deck, the logic (`rtl/` compiled by Icarus) in
+the run through ngspice's d_cosim: STANDBY rises, the sequencer puts the PLL to sleep for four REF
+cycles (the rest of 100 µs of standby's leakage applied to C1 and VCTRL as charge), wakes it and it
+relocks. tt, on the ring bias before its standby change (`signoff sim signoff/pll.toml wake
+--corner tt`, one run, 34.8 minutes with other runs on the machine). Transistors, the ring
+extracted.
+
+| figure | tt |
+|---|---|
+| the logic's states | TRACKING → ASLEEP at 269.9 ns → WAKING at 349.9 ns → TRACKING at 509.9 ns |
+| REF edges asleep / waking; WAKING's REF cycles | 3 / 3; 8 |
+| PFD pulses while in reset; first PFD edge from REF | 0; REF |
+| first DIV edge after release (VCO cycles), against the start's | 10.864, against 11.001 (−0.137) |
+| before standby: phase from the final value, frequency | 13.1 ps, +0.0009% |
+| VCTRL before standby / at release / at the end | 0.9623 / 0.9565 / 0.9638 V |
+| phase error: first after wake, peak, final | 858 ps, 964 ps, −39.8 ps |
+| **wake_relock_us** (to 100 ps, ≤ 2) | **0.742** (model 0.68) |
+| the logic's lock flag after STANDBY fell | 1.042 µs |
+
+34.8 minutes a run is over two thirds of the 30-minute limit, so CI does not run it and no
+wake_relock_us row stands yet (listed, standby_wake). Slow and fast were started; their figures
+are not recorded here.
+
 ## Divider start (design review R15)
 `signoff sim … divstart --corner C`: the ring at the band nearest 1 GHz at 0.9 V with its bias,
 the prescaler and counters with their loads, DIV_RSTN released through 1 kΩ with a 100 ps edge at
@@ -554,6 +583,34 @@ period 2–3.5% short 1.3 ns after the step, the excess halving about every 2.5 
 bench's 6 ns wait: at ss −40 °C the V→I is nearly off at 0.5 V, and its fold's nodes charge on
 little current. The same staircases with 12 ns a step (a diagnostic run outside the model bench)
 move at most 0.077% within a step (code 1, 0.5 V).
+
+### The slow corner made cold (the staircases' bottom steps held 6 ns longer)
+With the ring and Kvco staircases' bottom steps (0.5 V and the 0.49 / 0.51 V Kvco points) held
+6 ns (12 ns for Kvco) longer (`LOW_HOLD`, `benches/blocks.py`), the model bench at slow, −40 °C
+measured its table (`signoff sim signoff/pll.toml model --corner slow --samples 0 --at temp=-40
+--out build/drift2/slow_cold`, beside the same at slow, one run each). Its Kvco staircase then
+stopped at code 0, 0.51 V (0.029% within the step against 0.02%, with the 12 ns settle of the
+change before it; the longer bottom hold came after this run), so the run exited 1 after writing
+its parameter file; the drift pairs read only the table, pump and filter. Slow at 125 °C with the
+longer hold: bandwidth 1.363–2.665 MHz, phase margin 56.46–65.07°, jitter 4.88–5.47 ps, relock
+0.40–1.42 µs (against 1.372, 56.49, 5.47 and 1.42 in CI). Model.
+
+| N | slow 125 → −40 °C | slow −40 → 125 °C |
+|---|---|---|
+| 16 | 5, 1.034 | 4, 0.635 |
+| 17 | 4, 1.001 | 3, **0.440** |
+| 18 | 4, 1.209 | 3, 0.592 |
+| 19 | 3, 0.966 | 2, 0.557 |
+| 20 | 2, 0.894 | 2, 0.705 |
+| 21 | 2, 1.046 | 1, **0.531** |
+| 22 | 1, 0.847 | 1, 0.670 |
+| 23 | 1, 0.977 | 0, 0.614 |
+| 24 | 0, 0.836 | 0, 0.758 |
+
+2 of these 18 are out: calibrated cold and run hot, N = 17 locks at 0.440 V and N = 21 at 0.531 V.
+The ring at slow runs about 11% faster hot than cold at 0.5 V, far over the ±3% drift budget the
+band spacing assumes (design review R6), and a cold search wants the opposite lean to a 1.89 V
+one, so no last-step rule holds both. Listed (drift_after_search).
 
 ### On the drawn ring (commit d0d7cf8)
 The same run with the ring extracted and the pump code set by the logic. Model.
