@@ -48,8 +48,8 @@ def main():
     ax[2].set_xlabel("time (us)")
     ax[2].grid(True, alpha=0.3)
     corner = os.path.basename(os.path.normpath(run))
-    fig.suptitle(f"standby and wake, N = 20, corner {corner}: whole PLL on transistors, ring core "
-                 "extracted, the logic on Icarus", fontsize=8)
+    fig.suptitle(f"wake bench at {corner}, N = 20: whole PLL on transistors (ring core extracted), "
+                 "the logic of rtl/ on Icarus", fontsize=8)
     fig.tight_layout()
     fig.savefig(out, dpi=80)
     print(f"plot_wake: wrote {out}")

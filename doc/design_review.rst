@@ -201,8 +201,8 @@ planned after the specification is built.
    * - R31
      - In standby the ring's fixed share (about 0.9 mA at tt) flows on into a dummy diode: the IP draws 1.12 / 1.01 / 1.23 mA in standby (tt / slow / fast), about 18% of its running current at tt, where the specification says standby powers down the ring and pump.
      - blocking
-     - None yet: standby and wake are later work. Planned: stop the fixed share in standby and hold its filtered gates on their capacitors, switched so that the wake kick is small, with relock kept within 2 µs.
-     - *open*: standby_wake in ``signoff/pending``. Planned test: a project row for the standby supply current at tt on transistors (target at most 0.2 mA) and the wake bench showing the ring back at frequency and the loop pulling in; not run.
+     - The ring's fixed share stops in standby (its drain switch opens, the dummy diode is gone); the Vgs/R loop runs on (about 30 µA) and bypasses hold the filtered gates at RA and IB however long the standby; at wake compensators take back the big devices' channel charge and the bypasses stay on for about 2.2 µs before the filters close. The model bench measures the ring's wake kick at the loop's lock and the model's relock takes it.
+     - Standby bench (design runs of df64190's ring bias, ring extracted): the whole IP draws 0.213 / 0.219 / 0.231 mA in standby (tt / slow / fast; 1.128 / 1.033 / 1.234 before), against the 0.2 mA target at tt: *open*, standby_current in ``signoff/pending`` (the pump's VDUM buffer 69 µA and the lock window 29 µA stay on; the ring's N3 is not held in standby). Wake error 20 ns after wake −0.126 / −0.024 / −0.020% (−0.289 / −0.230 / −0.359 before), decaying with 0.33 / 1.06 / 0.45 µs (7.0 / 5.3 / 5.6 before). Oscillator bench and ring bench unchanged within 0.05 MHz and 0.05%. Wake on transistors with the logic acting (``make wake``, tt, the ring bias before the change): relock 0.742 µs (model 0.68), 34.8 minutes a run, outside CI: standby_wake in ``signoff/pending``.
    * - R32
      - The noise bench compared the filter's .noise (C2 0.36 pF) with 4kTR shaped by C2 with the ring's load (0.83 pF): two errors of about 3% cancelled to 1.009; the model counted the isolation gate's noise twice, 2.4% of the resistor's term.
      - minor

@@ -32,7 +32,7 @@ f_VCO = N·50 MHz = 800–1200 MHz, N = 16..24 = 4·M + S; CLKOUT = f_VCO/2.
 
 ## Results
 Every row of the specification at every corner it names, from the CI sign-off run of commit
-9dc28bc (`bash .ci/run` on a clean clone, HOME empty: `signoff run -j 6 signoff/pll.toml`;
+62aa3da (`bash .ci/run` on a clean clone, HOME empty: `signoff run -j 6 signoff/pll.toml`;
 `doc/runs.md`). The marks say what each figure simulated: **E** transistors with the ring core
 extracted from its drawn layout (C only) and every other block a schematic (kit models, junction
 areas, estimated wire loads); **F** the settling run: the ring, prescaler, counter, divide-by-2
@@ -43,35 +43,36 @@ extracted). Every unmet or unbuilt item is in `signoff/pending`.
 
 | row (limit) | tt | slow | fast | bench |
 |---|---|---|---|---|
-| lock: REF–DIV peak-to-peak over the last 20 cycles after a 1 ns step (≤ 20 ps), F | 7.86 ps | 11.00 | 2.44 | loop, settling run |
-| lock: output frequency error (±0.1%), F | 0.0021% | 0.0030 | 0.0006 | loop, settling run |
+| lock: REF–DIV peak-to-peak over the last 20 cycles after a 1 ns step (≤ 20 ps), F | 4.26 ps | 6.66 | 1.00 | loop, settling run |
+| lock: output frequency error (±0.1%), F | 0.0011% | 0.0017 | 0.0003 | loop, settling run |
 | right count and correction sign, ten cycles of the whole transistor PLL started in lock with DIV 250 ps late, E | 0 errors, right sign | same | same | loop, ten cycles |
 | power, whole analog IP (≤ 14 mW at tt), E | **11.04 mW** | — | — | loop, ten cycles |
-| model against the settling run on the 1 ns step (≤ 20%), F and M | 5.0% | 6.9 | 5.8 | loop |
+| model against the settling run on the 1 ns step (≤ 20%), F and M | 5.0% | 6.8 | 5.9 | loop |
 | model against the whole transistor loop on the same step (≤ 20%), E and M | 6.7% | 7.5 | 6.4 | loop_whole (`make loop-whole`, outside CI) |
 | pump code the logic sets (every band) | 1 | 3 | 0 | model |
-| bandwidth, both ends of every band (1.3–3.0 MHz), M | 1.58–2.60 | 1.37–2.66 | 1.72–2.66 | model |
-| phase margin, same (≥ 50°), M | 58.6–63.5° | 56.5–65.0 | 58.7–61.6 | model |
-| integrated jitter 10 kHz–25 MHz, N = 16, 20, 24 (≤ 12 ps at slow; stretch 9), M | — | **4.88–5.47 ps** | — | model |
-| relock after 100 µs of standby, N = 16, 20, 24 (≤ 2 µs), M | 0.58–1.22 µs | 0.40–1.42 | 0.54–1.02 | model |
-| cold lock through band search, N = 16, 20, 24 (stretch ≤ 15 µs), M | 9.80–10.46 µs | 10.32–11.14 | 8.38–9.78 | model |
+| bandwidth, both ends of every band (1.3–3.0 MHz), M | 1.58–2.60 | 1.36–2.67 | 1.72–2.66 | model |
+| phase margin, same (≥ 50°), M | 58.6–63.5° | 56.4–65.1 | 58.7–61.6 | model |
+| integrated jitter 10 kHz–25 MHz, N = 16, 20, 24 (≤ 12 ps at slow; stretch 9), M | — | **4.86–5.45 ps** | — | model |
+| relock after 100 µs of standby with the measured wake kick, N = 16, 20, 24 (≤ 2 µs), M | 0.62–1.22 µs | 0.40–1.42 | 0.54–1.00 | model |
+| cold lock through band search, N = 16, 20, 24 (stretch ≤ 15 µs), M | 9.80–10.48 µs | 10.34–11.14 | 8.40–9.78 | model |
 | output range: lowest / highest CLKOUT (≤ 400 / ≥ 600 MHz), E | 241.9 / 868.8 MHz | 192.4 / 666.6 | 297.9 / 1128 | vco |
 | band overlap, least adjacent pair (≥ 25% of step), E | 179.1% | 63.9 | 334.0 | vco |
 | prescaler headroom (≥ 10%), E | 136.1% | 149.4 | 122.0 | presc |
 | duty at 600/500/400 MHz, 10 mismatch samples (48–52%), S | 49.78–50.40% | 50.00–50.95 | 49.88–50.29 | outbuf |
 | static phase error at 0.5..1.3 V, 10 samples, at the corner's pump code (±150 ps), S | −76.7…+27.0 ps | −104.6…+61.5 | −60.2…+24.3 | pump |
 | reference spur at 0.5 / 0.9 / 1.3 V (≤ −35 dBc), E | −62.0 dBc worst | −64.8 | −59.2 | spur |
-| logic bench: failures / checks; reset test: unknown outputs | 0 / 352; 0 | | | logic (RTL) |
+| logic bench: failures / checks; reset test: unknown outputs | 0 / 368; 0 | | | logic (RTL) |
 | project rows: lock window wrong PHERR (0); divider modulus error (0); first-edge spread (≤ 1 VCO period), E | 0; 0; 0.86 | 0; 0; 0.83 | 0; 0; 0.82 | lockwin, presc, divstart |
-| project rows: the loop's start: the deck's frequency error at the calibrated lock voltage (±0.02%), E; the ten cycles' first offset against 250 ps (±20 ps), E | −0.0012%; −2.5 ps | −0.0069; −1.2 | −0.0037; +2.7 | loop |
-| project rows: the settling run before its step: phase from its final value (≤ 20 ps), frequency (±0.02%), F | 11.4 ps; +0.0015% | 20.0 (at the row's edge); +0.0061 | 4.7; +0.0008 | loop |
+| project rows: the loop's start: the deck's frequency error at the calibrated lock voltage (±0.02%), E; the ten cycles' first offset against 250 ps (±20 ps), E | −0.0010%; −2.4 ps | −0.0042; −1.2 | −0.0023; +3.0 | loop |
+| project rows: the settling run before its step: phase from its final value (≤ 20 ps), frequency (±0.02%), F | 4.9 ps; +0.0015% | 10.6; +0.0061 | 2.5; +0.0006 | loop |
 | project row: fixed-code drift over the supply's ±5% (≤ 6%), E | 4.75% | **8.05 (missed)** | 1.19 | vco |
+| project row: whole IP's supply current in standby (≤ 0.2 mA at tt), E | **0.213 mA (missed)** | — | — | standby |
+| the ring's wake kick at the loop's lock: error 23 ns after wake; fitted decay, M input, E | −0.071%; −0.061% × e^(−t/0.31 µs) | −0.022%; −0.032% × e^(−t/0.10 µs), floor +0.007% | +0.006%; +0.007% × e^(−t/0.38 µs) | model |
 | flow: slack, routing, antennas | not built | | | |
 
 The 3-sigma rows of duty (600, 500, 400 MHz) and static phase error (0.5, 0.9, 1.3 V) are met at
-every corner in the same run (`doc/runs.md`). At slow the settling run's tail has not settled by
-its last 20 edges (it still moves about 0.5 ps an edge towards the −29 ps its lead reached), so
-its start reads 20.0 ps from that final value. Both loop runs start in lock on their own deck: the
+every corner in the same run (`doc/runs.md`). The settling run runs 100 edges after its step (at slow its
+tail decays with about 34 edges), and its start reads 10.6 ps from the run's final value there. Both loop runs start in lock on their own deck: the
 ten cycles from two open-loop runs with the pump off (the lock voltage 7.2–7.9 mV under the ring
 table's, the first DIV edge measured), and each run leads twelve edges before the step so that the
 loop reaches its own static error. The whole transistor loop, started the same way (`make
@@ -121,7 +122,8 @@ outside CI, with their recorded results in `doc/runs.md`:
 | target | what it runs | time |
 |---|---|---|
 | `make loop-whole` | the whole transistor loop at tt, slow and fast, side by side, started in lock; draws `doc/plots/lock_tt.png` | 64–80 minutes with ten other runs on the machine |
-| `make drift` | the model's drift run: supply and temperature both ways at slow and fast | about 20 minutes |
+| `make wake` | the whole transistor PLL from lock into standby and out with the logic's sequencer acting (d_cosim on Icarus), at tt, slow and fast; draws `doc/plots/wake_tt.png` | 24–39 minutes a corner |
+| `make drift` | the model's drift run: supply and temperature both ways at slow and fast | 30–40 minutes, four runs at a time |
 | `make corners` | each block's shortest bench at the crossings | about 25 minutes |
 | `make params` | regenerates the logic bench's parameter files from the model bench | about 21 minutes |
 | `make layout` | draws the ring into `build/layout/ring.gds` and extracts it for the benches | under a minute |
@@ -135,10 +137,10 @@ mismatch where matching matters) and holds each figure to the specification's li
 the drawn ring (DRC, LVS, its extraction's range and band overlap) against `signoff/ring.limits.toml`. Its last line is its
 verdict, and **only SIGNOFF PASS is signed off**. SIGNOFF OPEN means that everything that
 failed is listed in `signoff/pending`, the one list of unmet figures and of the parts not built
-yet; CI prints it. The last CI run (a clean clone of commit 9dc28bc, 8 cores, six runs at a time)
-ended SIGNOFF OPEN for `signoff/pll.toml` (the four flow rows and the supply drift at slow, listed)
-and SIGNOFF PASS for `signoff/ring.toml`, with every planted fault caught; it took 27.0 minutes and
-129.3 core-minutes with the fault runs (`doc/runs.md`). The benches run each ngspice deck through a
+yet; CI prints it. The last CI run (a clean clone of commit 62aa3da, 8 cores, six runs at a time)
+ended SIGNOFF OPEN for `signoff/pll.toml` (the four flow rows, the supply drift at slow and the
+standby current at tt, listed) and SIGNOFF PASS for `signoff/ring.toml`, with every planted fault
+caught; it took 31.3 minutes and 156.4 core-minutes with the fault runs (`doc/runs.md`). The benches run each ngspice deck through a
 run cache (`benches/simcache.py`): a deck whose circuit and commands equal an earlier run's, with
 the subcircuits it does not reach left out, takes that run's outputs from `build/simcache/`, so a
 planted fault re-simulates only the decks its patch reaches.

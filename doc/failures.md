@@ -666,3 +666,12 @@ they cut the step was not found. Fix: no analog switch: the bench's wrapper hold
 start level until the hand-over and sends every bit relative to that level, a pin that starts high
 takes an inverting bridge (ngspice starts every digital output at 0), and `set xtrtol=7` keeps the
 start runs' time-step control. 25 ns then ran in 26 s at 51 points a nanosecond.
+
+## loop: the settling run's start at slow crossed its row
+Failed: in the CI run of 301a2a1 (the ring bias's standby change and the lean in the search) the
+settling run's start at slow read 20.0104 ps against its row's 20 (19.995 in the runs before):
+the five edges before the step sat at −28.9 ps, and the run's final value, the mean of its last 20
+edges, at about −9 ps, its tail still moving 0.5 ps an edge. Cause: at slow the tail after the step
+decays with about 34 edges, so 80 edges after the step end about 20 ps short of the lead's value;
+any small change moved the figure across its row. Fix: 100 edges after the step (the residual about
+11 ps by that decay).

@@ -7,7 +7,51 @@ junction areas and estimated wire loads), or a **model** figure (the Python loop
 on parameters that the model bench measured at that corner). Runs before the ring was drawn say
 schematic ring. Machine: 8 cores, ngspice 45, one thread a run.
 
-## The CI sign-off run (commit 9dc28bc)
+## The CI sign-off run (commit 62aa3da)
+`bash .ci/run` on a clean clone of commit 62aa3da (HOME empty, 8 cores; one `make wake` run on the
+machine for its first minutes): `make test` (204 passed), `make layout`, `signoff run -j 6
+signoff/pll.toml`, `signoff run -j 6 signoff/ring.toml`. Exit 0 after **1877 s** (31.3 minutes):
+`signoff/pll.toml` SIGNOFF OPEN (1730 s: rows 1546 s, faults 183 s) with the six listed items only
+(the four flow rows, supply_drift 8.05% at slow, standby_current 0.213 mA at tt), all three faults
+caught; `signoff/ring.toml` SIGNOFF PASS (116 s). The code against 9dc28bc's: the ring bias's
+standby change, the standby bench, the model's wake kick, the search's lean, the staircases'
+longer bottom steps, 100 edges after the settling run's step, the wake bench outside the rows.
+
+| row (limit) | tt | slow | fast |
+|---|---|---|---|
+| lock, tail_pp_ps (≤ 20), F | 4.263 | 6.661 | 1.001 |
+| lock_freq (±0.1%), F | 0.0011 | 0.0017 | 0.0003 |
+| power_mw (≤ 14 at tt), E | 11.04 | — | — |
+| model_agreement (≤ 20%), F and M | 4.955 | 6.754 | 5.868 |
+| loop_start_freq (±0.02%), E | −0.0010 | −0.00418 | −0.00225 |
+| loop_start_offset (±20 ps), E | −2.39 | −1.20 | +3.00 |
+| loop_settle_start (≤ 20 ps), F | 4.92 | 10.60 | 2.48 |
+| loop_settle_start_freq (±0.02%), F | 0.0015 | 0.0061 | 0.0006 |
+| bandwidth (1.3–3.0 MHz), M | 1.579–2.604 | 1.363–2.670 | 1.716–2.660 |
+| phase_margin (≥ 50°), M | 58.55–63.51 | 56.43–65.07 | 58.70–61.60 |
+| jitter, N = 16, 20, 24 (≤ 12 ps at slow), M | — | 4.863–5.447 | — |
+| relock with the wake kick (≤ 2 µs), M | 0.62–1.22 | 0.40–1.42 | 0.54–1.00 |
+| cold_lock (stretch ≤ 15 µs), M | 9.80–10.48 | 10.34–11.14 | 8.40–9.78 |
+| wake kick: 23 ns after wake; fit; floor (model bench), E | −0.0707%; −0.0614% × e^(−t/0.312 µs); −0.0002% | −0.0222%; −0.0322% × e^(−t/0.096 µs); +0.0071% | +0.0059%; +0.0068% × e^(−t/0.383 µs); +0.0007% |
+| standby_current (≤ 0.2 mA at tt, project), E | 0.2131 (missed, listed) | — | — |
+| logic_bench / logic_checks / logic_reset | 0 / 368 / 0 | | |
+| range, overlap, presc headroom, duty, spe, spur, lock window, modulus, divider start, supply drift | as in 9dc28bc's run within 0.05 MHz, 0.05% and 0.05 dB | | |
+
+Bench minutes (six runs at a time): model 53.68 (six runs; 19.46 at slow, the longest, of its 45:
+the wake kick adds about 5.5 minutes a corner; the fault's three from the cache), loop 32.00
+(longest 11.64 of 30), pump 23.37, presc 11.26, lockwin 9.79, spur 7.72, vco 7.26, divstart 5.15,
+ring 3.78, outbuf 1.52, logic 0.77, standby 0.07: **156.4 core-minutes** with the fault runs,
+within the 200 budget, every run within two thirds of its limit.
+
+## A CI run that failed (commit 301a2a1)
+`bash .ci/run` on a clean clone of 301a2a1 (the ring bias's standby change, the standby bench,
+the model's wake kick, the search's lean, the wake bench outside the rows), with one wake run of
+`make wake` beside it: exit 1 after 1822 s, 148.4 core-minutes (model 50.40 in six runs, the
+longest 19.16 at slow; loop 26.23; pump 25.44; standby 0.05). `signoff/pll.toml` SIGNOFF FAIL on one
+row not listed: the settling run's start at slow, 20.0104 ps against 20 (`doc/failures.md`);
+standby_current 0.213 mA at tt, listed; every fault caught; `signoff/ring.toml` SIGNOFF PASS.
+
+## An earlier CI sign-off run (commit 9dc28bc)
 `bash .ci/run` on a clean clone of commit 9dc28bc (HOME empty), started at 15:24 with nothing else
 running on the machine: `make test` (189 passed), `make layout`, `signoff run -j 6
 signoff/pll.toml` and `signoff run -j 6 signoff/ring.toml`. Exit 0 after **1622 s** (27.0
@@ -493,28 +537,39 @@ takes the fitted kick and its floor. Model bench at tt with df64190's code (`sig
 without the kick), 14.5 minutes.
 
 ### Wake on transistors with the logic acting (`make wake`, outside CI)
-The whole transistor PLL started in lock on its own deck, the logic (`rtl/` compiled by Icarus) in
-the run through ngspice's d_cosim: STANDBY rises, the sequencer puts the PLL to sleep for four REF
-cycles (the rest of 100 µs of standby's leakage applied to C1 and VCTRL as charge), wakes it and it
-relocks. tt, on the ring bias before its standby change (`signoff sim signoff/pll.toml wake
---corner tt`, one run, 34.8 minutes with other runs on the machine). Transistors, the ring
-extracted.
+The whole transistor PLL started in lock on its own deck, the logic (`rtl/` compiled by Icarus,
+with `benches/wake_ctl.sv` holding each pin's start level and reaching TRACKING through the band
+override before the first REF edge) in the run through ngspice's d_cosim: STANDBY rises, the
+sequencer puts the PLL to sleep for four REF cycles (the rest of 100 µs of standby's leakage
+applied to C1 and VCTRL as charge: C1's isolated leakage and VCTRL's pump-off leakage), wakes it
+and it relocks. N = 20, code ffb2aba (the ring bias before its standby change), one run a corner
+with two to five other runs on the machine (`signoff sim … wake --corner C`). Transistors, the ring
+extracted. `doc/plots/wake_tt.png` is the tt run.
 
-| figure | tt |
-|---|---|
-| the logic's states | TRACKING → ASLEEP at 269.9 ns → WAKING at 349.9 ns → TRACKING at 509.9 ns |
-| REF edges asleep / waking; WAKING's REF cycles | 3 / 3; 8 |
-| PFD pulses while in reset; first PFD edge from REF | 0; REF |
-| first DIV edge after release (VCO cycles), against the start's | 10.864, against 11.001 (−0.137) |
-| before standby: phase from the final value, frequency | 13.1 ps, +0.0009% |
-| VCTRL before standby / at release / at the end | 0.9623 / 0.9565 / 0.9638 V |
-| phase error: first after wake, peak, final | 858 ps, 964 ps, −39.8 ps |
-| **wake_relock_us** (to 100 ps, ≤ 2) | **0.742** (model 0.68) |
-| the logic's lock flag after STANDBY fell | 1.042 µs |
+| | tt | slow | fast |
+|---|---|---|---|
+| band, pump code, start VCTRL | 6, 1, 0.96241 V | 3, 3, 0.91903 V | 11, 0, 0.95258 V |
+| **wake_relock_us** (to 100 ps, ≤ 2; the model's relock) | **0.742** (0.680) | **0.982** (0.820) | **0.782** (0.580) |
+| first / peak phase error after wake | +858 / 964 ps | +893 / 893 ps | +1106 / 1252 ps |
+| first DIV edge after release, wake / start (VCO cycles) | 10.86 / 11.00 | 11.01 / 11.26 | 11.08 / 10.83 |
+| DIV_RSTN's rise after REF's falling edge | 69.8 ps | 69.6 ps | 69.0 ps |
+| the logic's lock flag after STANDBY fell | 1.042 µs | 1.022 µs | 1.042 µs |
+| before standby: static error, peak-to-peak over 5 edges, frequency | −27.2 ps, 0.7 ps, +0.0009% | −43.8 ps, 5.5 ps, +0.0069% | −16.8 ps, 1.8 ps, +0.0017% |
+| the rest of 100 µs as charge: C1 / VCTRL | +0.002 / +0.010 mV | +0.705 / +40.2 mV | +0.001 / −0.006 mV |
+| wake run minutes | 21.6 | 21.2 | 27.9 |
 
-34.8 minutes a run is over two thirds of the 30-minute limit, so CI does not run it and no
-wake_relock_us row stands yet (listed, standby_wake). Slow and fast were started; their figures
-are not recorded here.
+At every corner the logic went TRACKING → ASLEEP (the third REF edge after STANDBY) → WAKING
+(three edges after STANDBY fell; eight cycles, CP_EN and C1_ISO on one REF edge 160 ns after
+VCO_EN) → TRACKING; DIV_RSTN rose on the next REF falling edge with the PFD's reset, which gave no
+pulse while held and its first UP pulse on the first REF edge after release. The first DIV edge
+comes N/2 + 1 VCO cycles after release, 0.86–1.11 ns after the REF edge it meets: most of the
+pull-in. The transistors relock 9–35% slower than the model (most at fast): at release VCTRL sits
+about 6 mV low at tt and fast and 22 mV high at slow, and the model has no V→I parking kick. With
+the blocks and the start's calibration a corner takes 24–39 minutes, over two thirds of the
+30-minute limit, so CI does not run it and no wake_relock_us row stands yet (listed,
+standby_wake). Not simulated: the path to TRACKING through a real search, N other than 20, the
+ring bias after its standby change, and the V→I's state after a real 100 µs (after four cycles
+asleep the parked V→I has pulled VCTRL about 0.3 V up and is still moving).
 
 ## Divider start (design review R15)
 `signoff sim … divstart --corner C`: the ring at the band nearest 1 GHz at 0.9 V with its bias,
