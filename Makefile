@@ -41,26 +41,25 @@ signoff: setup layout
 	signoff run -j 6 $(CONFIG)
 	signoff run -j 6 signoff/ring.toml
 
-# Run the whole transistor loop at every corner (outside CI; results in doc/runs.md).
-loop-whole: setup layout
+# Run a bench at every corner side by side: $(call at_corners,BENCH,FOLDER under build)
+define at_corners
 	mkdir -p build
 	for c in $(CORNERS); do \
-	  signoff sim $(CONFIG) loop_whole --corner $$c --out build/whole/$$c \
-	    > build/whole.$$c.txt 2>&1 & \
+	  signoff sim $(CONFIG) $(1) --corner $$c --out build/$(2)/$$c \
+	    > build/$(2).$$c.txt 2>&1 & \
 	done; wait; \
-	for c in $(CORNERS); do echo "== $$c"; grep -E "^[a-z_]+ = |row |FAIL|error" build/whole.$$c.txt; done
-	$(PYTHON) benches/run_minutes.py build/whole
+	for c in $(CORNERS); do echo "== $$c"; grep -E "^[a-z_]+ = |row |FAIL|error" build/$(2).$$c.txt; done
+	$(PYTHON) benches/run_minutes.py build/$(2)
+endef
+
+# Run the whole transistor loop at every corner (outside CI; results in doc/runs.md).
+loop-whole: setup layout
+	$(call at_corners,loop_whole,whole)
 	$(PYTHON) benches/plot_lock.py build/whole/tt/spec/loop_whole/tt doc/plots/lock_tt.png
 
 # Run standby and wake on the whole transistor PLL with the logic acting, at every corner (outside CI).
 wake: setup layout
-	mkdir -p build
-	for c in $(CORNERS); do \
-	  signoff sim $(CONFIG) wake --corner $$c --out build/wake/$$c \
-	    > build/wake.$$c.txt 2>&1 & \
-	done; wait; \
-	for c in $(CORNERS); do echo "== $$c"; grep -E "^[a-z_]+ = |row |FAIL|error" build/wake.$$c.txt; done
-	$(PYTHON) benches/run_minutes.py build/wake
+	$(call at_corners,wake,wake)
 	$(PYTHON) benches/plot_wake.py build/wake/tt/spec/wake/tt doc/plots/wake_tt.png
 
 # Regenerate the logic bench's parameter files from the model bench at each corner.

@@ -227,16 +227,24 @@ def searched_band(entries):
     return None
 
 
-def model_band(params, n, seed):
-    """The band and pump code that the model's copy of the search closes on, same plant."""
+def model_search(params, n, seed=1, stop=lambda ctl: False):
+    """The model's copy of the search at N on the same plant, until it closes, fails or stop(ctl)."""
     plant = loop.Plant(params, seed=seed)
     ctl = bandsearch.Controller(n, CONSTS)
     for _ in range(COLD_BUDGET + 64):
         rises, pherr = plant.ref_cycle(ctl.band, ctl.n, **ctl.outputs())
         ctl.clock(len(rises), pherr)
-        if ctl.state == "CLOSING" or ctl.search_failed:
-            return (None, None) if ctl.search_failed else (ctl.band, ctl.pump)
-    return None, None
+        if stop(ctl) or ctl.state == "CLOSING" or ctl.search_failed:
+            break
+    return ctl
+
+
+def model_band(params, n, seed):
+    """The band and pump code that the model's copy of the search closes on, same plant."""
+    ctl = model_search(params, n, seed)
+    if ctl.search_failed or ctl.state != "CLOSING":
+        return None, None
+    return ctl.band, ctl.pump
 
 
 def repair_n(params, seed=1):
@@ -246,28 +254,14 @@ def repair_n(params, seed=1):
     the corner's measured bands: the case picks its N from the parameter file it runs on.
     """
     for n in range(16, 25):
-        plant = loop.Plant(params, seed=seed)
-        ctl = bandsearch.Controller(n, CONSTS)
-        for _ in range(COLD_BUDGET + 64):
-            rises, pherr = plant.ref_cycle(ctl.band, ctl.n, **ctl.outputs())
-            ctl.clock(len(rises), pherr)
-            if ctl.step == 6:
-                return n
-            if ctl.state == "CLOSING" or ctl.search_failed:
-                break
+        if model_search(params, n, seed, stop=lambda ctl: ctl.step == 6).step == 6:
+            return n
     return None
 
 
 def last_pair(params, n, seed=1):
     """The model's search at N: its last two counts, [(code, count), (code, count)]."""
-    plant = loop.Plant(params, seed=seed)
-    ctl = bandsearch.Controller(n, CONSTS)
-    for _ in range(COLD_BUDGET + 64):
-        rises, pherr = plant.ref_cycle(ctl.band, ctl.n, **ctl.outputs())
-        ctl.clock(len(rises), pherr)
-        if ctl.state == "CLOSING" or ctl.search_failed:
-            break
-    return ctl.log[-2:]
+    return model_search(params, n, seed).log[-2:]
 
 
 def lean_scale(params, n, margin, seed=1):
