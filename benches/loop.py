@@ -596,13 +596,19 @@ def whole_run(bench, p, at, n, cal):
 
 # ---- standby and wake with the logic acting (form wake) -----------------------------------
 
-WAKE_EDGE = LEAD            # REF edge at which the logic goes to sleep; the edges before it run in lock
+# REF edge at which the logic goes to sleep; the edges before it run in lock. Six, not the settling
+# run's twelve: the phase error after 100 us of standby is 0.86-1.1 ns whatever the loop's last
+# picoseconds before it, and five compared edges still read the loop's state before standby.
+WAKE_EDGE = 6
 SYNC_EDGES = 2              # STANDBY passes two flip-flops: it acts on the third REF rising edge
 STANDBY_SETUP = 2e-9        # STANDBY changes this long before a REF edge
 ASLEEP_CYCLES = 4           # REF cycles asleep in the run
 STANDBY_S = 100e-6          # the standby the run stands for: the rest of it goes in as charge
 INJECT_GUARD = 4e-9         # that charge goes in this far inside the asleep cycles, over 1 ns ramps
-WAKE_RUN_S = 1.6e-6         # run after STANDBY falls: the model relocks in 0.54-0.84 us at N = 20
+# Run after STANDBY falls, a corner: the transistors relocked 0.74 / 0.98 / 0.78 us after it
+# (make wake at ffb2aba), and TAIL edges within RELOCK_S must follow.
+WAKE_RUN_S = {"tt": 1.3e-6, "slow": 1.55e-6, "fast": 1.35e-6}
+WAKE_RUN_OTHER_S = 1.6e-6   # at a corner without its own figure
 RELOCK_S = 100e-12          # wake_relock_us: to a phase error within this, as the model's relock
 HAND_AFTER = 3e-9           # the logic takes the pins this long after the start's release
 # The wrapper's output vector, most significant bit first (benches/wake_ctl.sv).
@@ -723,7 +729,7 @@ def vco_cycles(vco, t_a, t_b):
     return float((t_b - t_a) * (len(e) - 1) / (e[-1] - e[0]))
 
 
-def wake_run(bench, p, at, n, cal):
+def wake_run(bench, p, at, n, cal, corner):
     """The whole PLL on transistors from lock into standby and out again, the logic acting."""
     vdd, code, T = bench.vdd, at["code"], 1 / F_REF
     t_rel, v_lock = cal["t_rel"], cal["v"]
@@ -734,7 +740,7 @@ def wake_run(bench, p, at, n, cal):
                              f"edge at {t0 * 1e9:.2f} ns")
     t_on = t0 + (WAKE_EDGE - SYNC_EDGES) * T - STANDBY_SETUP
     t_off = t_on + ASLEEP_CYCLES * T
-    tstop = t_off + WAKE_RUN_S
+    tstop = t_off + WAKE_RUN_S.get(corner, WAKE_RUN_OTHER_S)
     sched = [t0 + k * T for k in range(int((tstop - t0) / T) + 1)]
     # the rest of the standby's leakage: C1's (filter bench) and VCTRL's with the pump off (pump bench)
     rest = STANDBY_S - ASLEEP_CYCLES * T
@@ -887,7 +893,7 @@ def bench_wake():
     print(f"n = {n}")
     print_calibration(cal)
     print("form = wake")
-    figs = wake_run(bench, p, at, n, cal)
+    figs = wake_run(bench, p, at, n, cal, corner)
     for k in WAKE_FIGURES:
         print(f"{k} = {figs[k]}")
     for k in ("vco_en_asleep_ns", "waking_ns", "c1_reconnect_ns", "release_ref_fall_ps",
