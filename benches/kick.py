@@ -13,7 +13,6 @@ RESTART_EDGES = 3     # start-up edges after wake left out (the ring leaves its 
 KICK_FROM = 20e-9     # the ring's own restart from its parked nodes and SUM's fall from VDD take ~15 ns
 FIT_TO = 2.0e-6       # the filters close 2.14-2.37 us after wake (ringbias's EN2): fit before that
 FIT_TAUS = np.geomspace(5e-9, 50e-6, 400)
-CHECK_AT = (0.16e-6, 0.5e-6, 1e-6, 2e-6)   # the loop closes 8 REF cycles after VCO_EN
 
 
 def group_freqs(edges, group=GROUP):

@@ -10,10 +10,10 @@ XMPDR DLY VCO_EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244
 XMNDS DLY VCO_EN DLS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ start DLY's ramp at wake
 XMNDI DLS IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42         $ ~0.4 uA from IB's diode: DLY falls about 0.4 V/us
 XCDL VSS DLY VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=5 m=5 ad=1.45 as=1.45 pd=10.58 ps=10.58        $ ~1 pF MOS capacitor: EN2 rises 2.14-2.37 us after wake, about seven of the kick's time constants
-XMPI1 EN2 DLY VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMNI1 EN2 DLY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMPI2 EN2B EN2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMNI2 EN2B EN2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMPI1 EN2 DLY VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ minimum logic: DLY's slow ramp crosses it once
+XMNI1 EN2 DLY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum logic
+XMPI2 EN2B EN2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ minimum logic: squares EN2 for the bypass gates
+XMNI2 EN2B EN2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum logic
 
 * ---- fixed share: Vgs/R loop, started by a share of IB; stopped in standby ----
 * I_FIX (~0.9 mA at tt) = 90 x I(MR1) + 23.5 x IB. MR1's Vgs sits across
@@ -58,7 +58,7 @@ XMNFD NBF EN2 NBF VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218 pd
 * it tracks over the corners: at L = 1 it left -0.31 mV on RAF at slow and +0.39 at fast, at
 * 0.22 um +1.02 and -0.84; 0.6 um sits between.
 XMPY YC VCO_EN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ YC high in standby, falls within 1 ns of FX's rise at wake
-XMNY YC VCO_EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNY YC VCO_EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ pulls YC, the compensators' channels, down at wake
 XMC3 YC RAF YC VSS sky130_fd_pr__nfet_01v8 w=8 l=0.6 m=30 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ its channel forms as MR3's shrinks: -0.18 / +0.15 / +0.02 mV left on RAF 20 ns after wake (tt / slow / fast), of +21 mV
 XMCN YC NBF YC VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ the same for XMNF: -0.29 / -0.38 / -0.06 mV left on NBF, of +13 mV, bled in ~35 ns
 
