@@ -764,7 +764,7 @@ def wake_run(bench, p, at, n, cal, corner):
                         ("vc", "xdut.vctrl", charge_pwl(*inj, q_vc))]}
     probes = ["v(REF_IN)", "v(xdut.ref)", "v(DIV)", "v(xdut.vco)", "v(xdut.up)", "v(xdut.dn)",
               "v(xdut.vctrl)", "v(xdut.xlf.c1t)", "v(STANDBY)", "v(VCO_EN)", "v(CP_EN)",
-              "v(C1_ISO)", "v(DIV_RSTN)"]
+              "v(C1_ISO)", "v(DIV_RSTN)", "v(xdut.xcp.vdum)"]
     if os.path.exists(os.path.join(bench.workdir, "wake_ctl.txt")):
         os.remove(os.path.join(bench.workdir, "wake_ctl.txt"))
     start = time.time()
@@ -833,6 +833,11 @@ def wake_run(bench, p, at, n, cal, corner):
     if abs(ref_w[k_up] - up1) > 1e-9:
         raise m.MeasureError(f"the first UP pulse after the release, at {up1 * 1e9:.2f} ns, is on no REF edge")
     figs["pfd_first_ref_edge"] = k_up + 1
+    # the pump's VDUM buffer, stopped in standby, against VCTRL at the first UP pulse after wake
+    vdum = w["v(xdut.xcp.vdum)"] - w["v(xdut.vctrl)"]
+    figs["vdum_sleep_mv"] = float(np.interp(cp_on - 1e-9, t, vdum)) * 1e3
+    figs["vdum_first_up_mv"] = float(np.interp(up1, t, vdum)) * 1e3
+    figs["vdum_locked_mv"] = float(np.interp(ven_off - 1e-9, t, vdum)) * 1e3
     # the first DIV edge: VCO cycles from the release, against the start's on the same deck
     d1, d0 = first_after(div, rel, "DIV edge after the wake's release"), first_after(div, rel0, "DIV edge")
     figs["wake_first_div_cycles"] = vco_cycles(vco, rel, d1)
@@ -902,7 +907,8 @@ def bench_wake():
               "pre_standby_freq_pct", "c1_droop_mv", "vctrl_drift_mv", "vctrl_pre_standby_v",
               "c1_pre_standby_v", "c1_at_wake_v", "vctrl_at_release_v", "vctrl_end_v",
               "wake_first_err_ps", "wake_err_peak_ps", "wake_end_ps", "wake_tail_ps",
-              "wake_relock_us", "logic_locked_us"):
+              "wake_relock_us", "logic_locked_us", "vdum_locked_mv", "vdum_sleep_mv",
+              "vdum_first_up_mv"):
         if k in figs:
             print(f"{k} = {figs[k]:.4f}")
     say(f"before standby: the loop at {figs['pre_standby_ps']:.1f} ps, {figs['pre_standby_pp_ps']:.1f} ps "
