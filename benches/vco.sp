@@ -86,6 +86,8 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let tstop = 3e-9 + 5.2*tp
   let tedge = 1e-9 + 6.2*tp
   let tstop = 0.5*(tstop + tedge + abs(tstop - tedge))
+  * Round up to the 10 ps step: a last step of 1e-23 s ended a run at sscold (timestep too small).
+  let tstop = 10e-12*ceil(tstop/10e-12)
   echo "vco: code $code, $&tstop s a point"
   foreach v 0.50 0.90 1.30
     alter vvc dc = $v
@@ -104,6 +106,7 @@ let tp = $tp0 + ($tp15 - $tp0)*7/15
 let tstop = 3e-9 + 5.2*tp
 let tedge = 1e-9 + 6.2*tp
 let tstop = 0.5*(tstop + tedge + abs(tstop - tedge))
+let tstop = 10e-12*ceil(tstop/10e-12)
 foreach s 0.95 1.05
   alterparam ks = $s
   reset
