@@ -49,15 +49,17 @@ XMSDD vdum gdd sd VSS sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58
 
 * ---- hold VDUM at VCTRL ----
 XMNB IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58             $ IB diode, 10 uA, Vov ~0.2 V
-XMNT tns IB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.6 ps=24.6           $ NMOS-pair tail 30 uA, gm ~0.4 mS a half: 10 uA tails left +42 mV at 0.5 V
-XMNP pbs IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58            $ 10 uA into the PMOS bias diode
-* Stop the buffer in standby (70 uA). VDUM holds on CD meanwhile; on wake CP_EN rises one REF
-* cycle before the first pulse, about eight of the buffer's 2.5 ns time constants.
-XMNTS tn EN tns VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ tail switch: ~4 mV at 30 uA, tn >= 0.25 V
+XMNT tns IB VSS VSS sky130_fd_pr__nfet_01v8 w=11 l=2 ad=3.19 as=3.19 pd=22.6 ps=22.6           $ NMOS-pair tail 27.5 uA, switched; with XMNTK 30 uA, gm ~0.4 mS a half: 10 uA tails left +42 mV at 0.5 V
+XMNTK tn IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58             $ 2.5 uA kept in standby
+XMNP pbs IB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58            $ 7.5 uA into the PMOS bias diode, switched
+XMNPK pb IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58             $ 2.5 uA kept in standby
+* Run the buffer at a twelfth in standby (13 of 70 uA): VDUM must stay at VCTRL, or the steering
+* pair's overlap at each UP or DN edge shares CD's charge into VCTRL (a buffer stopped outright
+* moved VCTRL 46 mV on one edge with the pump off) and the off switches leak between them.
+XMNTS tn EN tns VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ tail switch: ~4 mV at 27.5 uA, tn >= 0.25 V
 XMNPS pb EN pbs VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58         $ bias-diode switch
-XMPBU pb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42    $ EN low: PMOS tail gate to VDD
 XMPB pb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6             $ PMOS bias diode
-XMPT tp pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.6 ps=48.6            $ PMOS-pair tail 30 uA
+XMPT tp pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.6 ps=48.6            $ PMOS-pair tail 30 uA (7.5 in standby)
 * Pairs L = 1 um against DIBL: the starved half's inputs sit at very different Vds, and at
 * 0.5 um VDUM's offset was +28 mV at 0.5 V (DC, tt); an offset shares charge into VCTRL.
 * NMOS half (works from about 0.7 V up): lvt, weak inversion at 5 uA a side
