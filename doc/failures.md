@@ -373,8 +373,20 @@ Failed: with the fixed share stopped the whole IP draws 0.213 mA in standby at t
 mA target (0.219 at slow, 0.231 at fast; standby bench, the top at its standby pins, ring
 extracted). Cause: what stays on at tt: the bias generator 62 µA, the pump 69 µA (its VDUM buffer's
 two tails of about 30 µA), the ring's Vgs/R loop 31 µA (it holds RA for the bypasses), the lock
-window 29 µA, the corrector 22 µA. Fix: open; stopping the Vgs/R loop too needs RAF held on CRF
-alone and a second delay for the loop's restart.
+window 29 µA, the corrector 22 µA. Fix: the pump's VDUM buffer runs at a twelfth of its current
+while CP_EN is low (below); the Vgs/R loop was left on: stopping it needs RAF held on CRF alone and
+a second delay for the loop's restart.
+
+## pump: the VDUM buffer stopped in standby moved VCTRL
+Failed: with switches that stopped the VDUM buffer whenever CP_EN was low (0.145 / 0.149 / 0.162 mA
+in standby, tt / slow / fast), the start calibration of the loop and wake benches (the PLL with the
+pump off, the PFD running) saw VCTRL jump 46 mV at the first DIV edge (tt), so the wake run started
+1.6% off its lock; the pump's off leakage into VCTRL over 100 µs of standby rose from 40 mV to 296 mV
+at slow. Cause: VDUM, left floating on CD, drifted 0.1-0.2 V from VCTRL within 80 ns, and at each
+UP or DN edge the steering pair's overlap shared CD's charge into VCTRL; between edges the off
+switches leak from VCTRL towards VDUM. Fix: a keeper device beside each switched tail keeps the
+buffer at a twelfth (13 of 70 µA) in standby, so VDUM stays at VCTRL: the calibration deck's DIV
+edge within 0.03 ps and VCTRL within 0.03 mV of the unswitched pump's; 0.155 / 0.161 / 0.172 mA.
 
 ## ring: N3 floats in standby
 Failed: in the standby bench the ring (extracted) drew 27.5 µA in standby at tt and 35.0 µA at fast
@@ -675,3 +687,11 @@ edges, at about −9 ps, its tail still moving 0.5 ps an edge. Cause: at slow th
 decays with about 34 edges, so 80 edges after the step end about 20 ps short of the lead's value;
 any small change moved the figure across its row. Fix: 100 edges after the step (the residual about
 11 ps by that decay).
+
+## oscillator bench: a run's last step at the slow corner made cold
+Failed: in `make corners` on fc532de the oscillator bench at sscold stopped three runs of code 6
+with "timestep too small" at their stop time (a last step of 1.25e-23 s), so range, overlap and
+drift read no value there; the same deck had run on bc8143a's ring bias. Cause: each run's stop was
+the computed length printed to six digits, which left a last interval far below the smallest step.
+Fix: each stop rounded up to the 10 ps step; sscold then read 176.8 / 681.7 MHz, as before.
+

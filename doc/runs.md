@@ -706,6 +706,27 @@ cases are out. Listed in `signoff/pending`
 (drift_after_search); the bands' common span is the ring re-size's, with its layout.
 
 ## Crossings (`make corners`, outside CI)
+### After the ring bias's standby change and the pump's VDUM switch (commit fc532de)
+`make corners` (`bash benches/crossings.sh`) on fc532de, the ring core extracted, no mismatch; the
+oscillator bench at sscold stopped with "timestep too small" on one run's last step (1e-23 s before
+its stop) and ran again with ba46a7b's stop rounded up to the 10 ps step. Pump code by the supply,
+as below.
+
+| bench: figure (row) | sscold | ffhot | sf | fs |
+|---|---|---|---|---|
+| vco: fout_min / fout_max, MHz (≤ 400 / ≥ 600), extracted | 176.8 / 681.7 | 348.0 / 938.8 | 150.5 / 794.7 | 343.8 / 917.8 |
+| vco: least overlap, % (≥ 25), extracted | 127.7 | 83.3 | 315.6 | 79.0 |
+| vco: supply drift, % (project row, ≤ 6), extracted | **14.16** | **7.37** | **14.96** | **11.80** |
+| outbuf: duty, 600 / 500 / 400 MHz, % (48–52) | 49.30 / 49.40 / 49.51 | 50.66 / 50.54 / 50.43 | 49.79 / 49.81 / 49.85 | 49.98 / 49.98 / 49.98 |
+| pump: static phase error, 0.5..1.3 V, ps (±150) | −41.4..+21.2 | −82.0..+46.2 | −45.4..+24.1 | −62.2..+14.5 |
+| pump: Icp·R, V | 0.66–1.53 | 0.83–1.40 | 0.51–1.11 | 0.52–0.96 |
+| lockwin: threshold, ps; wrong PHERR (project row, 0) | 1291–1347; **41** | 383–391; **18** | 834–840; **2** | 536–540; **4** |
+| divstart: first-edge spread, VCO periods (project row, ≤ 1), extracted | 0.83 | 0.82 | 0.82 | 0.83 |
+
+Every figure is within 0.3 ps, 0.1 MHz and 0.02% of bc8143a's below: the ring bias's standby
+devices and the pump's switches leave the running circuits as they were. The same rows miss
+(listed, crossings).
+
 ### On the drawn ring (commit bc8143a)
 The same script with the ring core extracted. The pump bench takes its pump code from the supply
 (code 3 at 1.71 V, so at sscold and at ffhot, where the logic would set a lower code for the fast
