@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/pll.toml
 CORNERS := tt slow fast
 
-.PHONY: setup lock test layout layout-plot signoff loop-whole wake params drift corners swaps clean
+.PHONY: setup lock test layout layout-plot flow flow-plot signoff loop-whole wake params drift corners swaps clean
 
 # Install the Python packages the benches, model, plots and tests import.
 setup:
@@ -35,6 +35,14 @@ layout:
 PYTHON_EXE ?= python3
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot_ring.py build/layout/ring.gds doc/plots/ring_layout.png
+
+# Take the logic through ORFS on sky130hd and time it at slow and fast, as the flow bench does.
+flow:
+	signoff sim $(CONFIG) flow --corner tt --out build/flowrun
+
+# Draw doc/plots/logic_layout.png from the flow's GDS with KLayout's Python.
+flow-plot: flow
+	$(PYTHON_EXE) flow/plot_logic.py build/flow/results/sky130hd/pll_ctrl/base/6_final.gds doc/plots/logic_layout.png
 
 # Run the whole sign-off, as CI does.
 signoff: setup layout
