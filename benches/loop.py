@@ -608,7 +608,7 @@ INJECT_GUARD = 4e-9         # that charge goes in this far inside the asleep cyc
 # Run after STANDBY falls, a corner: the transistors relocked 0.86 / 1.40 / 0.80 us after it
 # (make wake at 3035fd2), and TAIL edges within RELOCK_S must follow. Slow's first error after
 # wake moves by up to a VCO cycle with the ring's phase at release (0.89 and 1.75 ns seen).
-WAKE_RUN_S = {"tt": 1.3e-6, "slow": 1.9e-6, "fast": 1.35e-6}
+WAKE_RUN_S = {"tt": 1.45e-6, "slow": 1.9e-6, "fast": 1.35e-6}
 WAKE_RUN_OTHER_S = 1.6e-6   # at a corner without its own figure
 RELOCK_S = 100e-12          # wake_relock_us: to a phase error within this, as the model's relock
 HAND_AFTER = 3e-9           # the logic takes the pins this long after the start's release

@@ -4,6 +4,9 @@ import collections
 import os
 import sys
 
+# Threads a run of these benches uses (ORFS runs on two cores); every other run is one thread.
+THREADS = {"flow": 2}
+
 
 def run_folders(top):
     """Folders holding one simulation run: signoff writes its command line there first."""
@@ -55,10 +58,11 @@ def main():
     if not minutes:
         sys.exit(f"run_minutes: no run folders under {top}")
     # Print one line a bench
-    print("== bench minutes (one thread a run): bench, runs, longest, total")
+    print("== bench minutes: bench, runs, longest, total, threads a run")
     for bench, runs in sorted(minutes.items(), key=lambda kv: -sum(kv[1])):
-        print(f"{bench:<12} {len(runs):>3} {max(runs):7.2f} {sum(runs):8.2f}")
-    print(f"core-minutes = {sum(sum(r) for r in minutes.values()):.1f}")
+        print(f"{bench:<12} {len(runs):>3} {max(runs):7.2f} {sum(runs):8.2f} {THREADS.get(bench, 1):>3}")
+    core = sum(sum(r) * THREADS.get(b, 1) for b, r in minutes.items())
+    print(f"core-minutes = {core:.1f}")
 
 
 if __name__ == "__main__":
