@@ -131,8 +131,8 @@ planned after the specification is built.
    * - R17
      - DIV runs above 50 MHz during a search (up to about 137 MHz).
      - major
-     - DIV-domain counter timed for a 7 ns period.
-     - Flow slack rows: *open*, the flow is later work (flow, flow_setup and flow_hold in ``signoff/pending``).
+     - DIV-domain counter timed for a 7 ns period: the flow's SDC (``flow/pll_ctrl.sdc``) clocks DIV at 7 ns beside REF at 20 ns, in asynchronous groups.
+     - Flow bench (``flow/flow.tcl``, ORFS on sky130hd, OpenSTA one corner a session, 5% derate; design run of commit 5634e26's tree): setup slack 2.769 ns at slow (the DIV domain's ``div_count[0]`` to itself) and 5.588 ns at fast, hold 0.376 / 0.172 ns; 0 route and 0 antenna violations: met. The slow Liberty is ss 100 °C 1.60 V, the kit's slowest (``doc/runs.md``).
    * - R18
      - = case 3.
      - major

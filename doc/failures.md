@@ -695,3 +695,13 @@ drift read no value there; the same deck had run on bc8143a's ring bias. Cause: 
 the computed length printed to six digits, which left a last interval far below the smallest step.
 Fix: each stop rounded up to the 10 ps step; sscold then read 176.8 / 681.7 MHz, as before.
 
+## flow: a core too tight for the router
+Failed: at 65% of a 121 µm core the detailed router spent about 16 minutes on stubborn tiles before
+it reached 0 violations, and the whole flow took 19 minutes. Cause: the crossings' synchronisers
+and the counters crowd the routing at that density. Fix: a 135 µm die (58% of the core): 3.5 minutes.
+
+## flow: no antenna count to read
+Failed: the flow script's first reading found no antenna figure: the router's antenna log and its
+DRC report are empty files when there is nothing to report. Fix: the counts come from the last
+DRT-0199 and ANT-0001/0002 lines of the detailed-route log, held against the DRC report's count.
+

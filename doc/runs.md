@@ -536,6 +536,28 @@ takes the fitted kick and its floor. Model bench at tt with df64190's code (`sig
 −0.0707% 23 ns after wake, fit −0.0614% × exp(−t / 0.311 µs), relock 0.62–1.22 µs (0.58–1.22
 without the kick), 14.5 minutes.
 
+### The pump's VDUM buffer at a twelfth in standby (commit 3035fd2)
+The same standby bench (`signoff sim signoff/pll.toml standby --corner C`, design runs; the ring
+extracted, every other block a schematic), the pump changed: while CP_EN is low its VDUM buffer
+runs on keeper devices beside its switched tails, 13 of its 70 µA.
+
+| | tt | slow | fast |
+|---|---|---|---|
+| whole IP in standby (mA, ≤ 0.2 at tt) | **0.155** | 0.161 | 0.172 |
+| the same with the buffer stopped outright (commit fc532de, not kept) | 0.145 | 0.149 | 0.162 |
+
+What stays on at tt: the bias generator 62 µA, the ring's Vgs/R loop 31 µA, the lock window 29
+µA, the corrector 22 µA, the pump 13 µA. The ring's N3 is still not held in standby: where the
+ring stops with N3 near mid-rail its dummy inverter would add 27.5 µA at tt (0.183 mA). The
+stopped buffer was not kept: it let VCTRL jump 46 mV at an edge with the pump off
+(`doc/failures.md`); with the keepers the start calibration's deck at tt gives its DIV edge within
+0.03 ps and VCTRL within 0.03 mV of the unswitched pump's. Pump bench with mismatch at tt and slow
+on 3035fd2: static phase error −82.5…+31.1 ps (tt) and −109.1…+62.8 ps (slow), 3-sigma rows met
+(worst −127.5 ps at slow, 0.5 V), against −76.7…+27.0 and −104.6…+61.5 before. Without mismatch
+at tt (`--samples 0`): −47.99…+16.18 ps and Icp 25.14–52.04 µA, against −48.05…+16.36 ps and
+25.14–52.02 µA on 77477ff's pump: the running pump is unchanged, and the spread with mismatch moves
+with the samples, which now draw for the new devices too.
+
 ### Wake on transistors with the logic acting (`make wake`, outside CI)
 The whole transistor PLL started in lock on its own deck, the logic (`rtl/` compiled by Icarus,
 with `benches/wake_ctl.sv` holding each pin's start level and reaching TRACKING through the band
@@ -604,6 +626,36 @@ with each corner's generated parameter file, the drawn ring's): 295 checks, 0 fa
 (`read_slang`, `synth -top pll_ctrl`): 971 generic cells, 155 flip-flops, each with an
 asynchronous reset or set. The planted fault `tests/faults/logic_activity_divider.patch`: 13
 failures (CI run of bc8143a). Before the pump code: 235 checks, 841 cells, 153 flip-flops.
+
+## Flow (`make flow`, design review R17)
+`signoff sim signoff/pll.toml flow --corner tt --out build/flowrun` (the flow bench, `tclsh
+flow/flow.tcl`) on commit 5634e26's tree, HOME empty, two cores, alone on the machine: 3.5
+minutes, 2.7 of them detailed routing; the same figures from a second run with an empty HOME and
+from `make flow`. ORFS as installed at `$FLOW_HOME` (the copy records no release), OpenROAD 26Q2,
+Yosys 0.69 with `read_slang`, KLayout 0.30.8. Slack is OpenSTA's on the routed ODB and its
+OpenRCX SPEF, one corner a session, with a 5% derate; REF 20 ns and DIV 7 ns in asynchronous
+groups, the synchronisers' first stages excepted.
+
+| figure | slow (ss, 100 °C, 1.60 V) | fast (ff, −40 °C, 1.95 V) |
+|---|---|---|
+| setup slack, ns (≥ 0) | **2.769** (DIV domain: `div_count[0]` to itself) | 5.588 |
+| hold slack, ns (≥ 0) | 0.376 | **0.172** (removal: the reset synchroniser's output to `u_divcount.window[2]`) |
+
+| figure | value |
+|---|---|
+| die | 135 × 135 µm = 18,225 µm² |
+| cells (fill, decap and taps left out) | 1104, 164 of them flip-flops |
+| cell area | 10,884 µm² |
+| detailed-route DRC violations (0) | 0 |
+| antenna violations after routing (0) | 0 |
+
+The flow's own final report, both corners in one session, gave 2.769 / 0.163 ns (9 ps from the
+one-corner hold figure). What the figures do not cover: the library has no 125 °C view, so the
+slow corner is the kit's ss at 100 °C and 1.60 V (against the analog slow corner's 125 °C at 1.71
+V); the platform has one extraction rule set, so both corners use typical wiring RC and only the
+5% derate covers its spread; the clock-domain crossings are false paths and asynchronous groups,
+with no bound on their delay. `doc/plots/logic_layout.png` is this run's routed logic (`make
+flow-plot`).
 
 ## Drift after band search (`make drift`, design review R6, R24)
 ### With the last step's lean (commit 9dc28bc's circuits, SLOWER_BY = 1)
@@ -707,7 +759,9 @@ cases are out. Listed in `signoff/pending`
 
 ## Crossings (`make corners`, outside CI)
 ### After the ring bias's standby change and the pump's VDUM switch (commit fc532de)
-`make corners` (`bash benches/crossings.sh`) on fc532de, the ring core extracted, no mismatch; the
+`make corners` (`bash benches/crossings.sh`) on fc532de (its pump stopped the VDUM buffer in
+standby; the pump of 3035fd2 on, which keeps a twelfth of it, was not run at the crossings: with
+CP_EN high both carry the same devices' current), the ring core extracted, no mismatch; the
 oscillator bench at sscold stopped with "timestep too small" on one run's last step (1e-23 s before
 its stop) and ran again with ba46a7b's stop rounded up to the 10 ps step. Pump code by the supply,
 as below.
