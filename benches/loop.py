@@ -920,6 +920,9 @@ def bench_wake():
     if mods["loop"] is None:
         fail("the loop model (model/loop.py) is missing: no model relock to hold the run to")
     print(f"model_relock_us = {mods['loop'].relock_us(p, n):.4f}")
+    # the model with this run's own first DIV edge after wake, for a like-for-like comparison
+    same = dict(p, divider=dict(p["divider"], first_edge_vco_cycles=figs["wake_first_div_cycles"]))
+    print(f"model_relock_same_edge_us = {mods['loop'].relock_at_us(same, n):.4f}")
     print(f"minutes = {(time.time() - t_start) / 60:.2f}")
 
 

@@ -497,9 +497,25 @@ def _run_to_lock(pl, ctl, t_from, max_cycles, hold):
     return math.inf
 
 
-def relock_us(params, n, consts=None, standby_s=100e-6, max_cycles=20000, hold=200):
-    """After standby_s of standby, wake as the logic does; time to 100 ps (µs)."""
-    t = _tables(params)
+# The divider retimes its release onto the ring, so the first DIV edge after a release falls
+# anywhere within one VCO period (the divider start's row) of the count the bench measured once.
+FIRST_SPREAD = 1.0
+
+
+def relock_us(params, n, consts=None, standby_s=100e-6, max_cycles=20000, hold=200,
+              first_spread=FIRST_SPREAD):
+    """After standby_s of standby, wake as the logic does; time to 100 ps (µs), the slowest of the
+    first DIV edge at the measured count and first_spread VCO cycles either side of it."""
+    base = _tables(params).p
+    first = base["divider"]["first_edge_vco_cycles"]
+    shifts = (0.0, -first_spread, first_spread) if first_spread else (0.0,)
+    return max(relock_at_us(dict(base, divider=dict(base["divider"], first_edge_vco_cycles=first + d)),
+                            n, consts, standby_s, max_cycles, hold) for d in shifts)
+
+
+def relock_at_us(params, n, consts=None, standby_s=100e-6, max_cycles=20000, hold=200):
+    """relock_us with the first DIV edge at the parameter file's count alone."""
+    t = Tables(params) if not isinstance(params, Tables) else params
     n = check_n(n)
     pl = Plant(t)
     pl.compared = []

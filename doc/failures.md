@@ -705,3 +705,11 @@ Failed: the flow script's first reading found no antenna figure: the router's an
 DRC report are empty files when there is nothing to report. Fix: the counts come from the last
 DRT-0199 and ANT-0001/0002 lines of the detailed-route log, held against the DRC report's count.
 
+## wake bench: runs after wake cut too short
+Failed: cut to fit the CI budget (six edges in lock, 1.3 / 1.55 / 1.35 µs after STANDBY fell at tt /
+slow / fast), the wake bench at slow on 3035fd2's circuits saw the phase error within 100 ps for
+only 8 edges at the run's end, 20 needed, and ended without a relock figure; tt's relock at 0.86
+µs left 22 edges. Cause: at slow the release fell 0.6 VCO cycles later against the ring than the
+start's did, so the first error after wake was 1.75 ns instead of about 0.9 and the relock 1.40 µs.
+Fix: 1.9 µs after STANDBY at slow and 1.45 µs at tt.
+

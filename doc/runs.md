@@ -558,40 +558,51 @@ at tt (`--samples 0`): −47.99…+16.18 ps and Icp 25.14–52.04 µA, against �
 25.14–52.02 µA on 77477ff's pump: the running pump is unchanged, and the spread with mismatch moves
 with the samples, which now draw for the new devices too.
 
-### Wake on transistors with the logic acting (`make wake`, outside CI)
+### Wake on transistors with the logic acting (`make wake`; its row at tt in CI)
 The whole transistor PLL started in lock on its own deck, the logic (`rtl/` compiled by Icarus,
 with `benches/wake_ctl.sv` holding each pin's start level and reaching TRACKING through the band
-override before the first REF edge) in the run through ngspice's d_cosim: STANDBY rises, the
-sequencer puts the PLL to sleep for four REF cycles (the rest of 100 µs of standby's leakage
-applied to C1 and VCTRL as charge: C1's isolated leakage and VCTRL's pump-off leakage), wakes it
-and it relocks. N = 20, code ffb2aba (the ring bias before its standby change), one run a corner
-with two to five other runs on the machine (`signoff sim … wake --corner C`). Transistors, the ring
-extracted. `doc/plots/wake_tt.png` is the tt run.
+override before the first REF edge) in the run through ngspice's d_cosim: six REF edges in lock,
+then STANDBY rises and the sequencer puts the PLL to sleep for four REF cycles (the rest of 100 µs
+of standby's leakage applied to C1 and VCTRL as charge: C1's isolated leakage and VCTRL's pump-off
+leakage), wakes it, and it relocks. N = 20, the circuits of commit 3035fd2 (the ring bias with its
+standby change, the pump with its keepers), one run a corner (`signoff sim … wake --corner C`
+with two to seven other runs on the machine; tt and slow with the blocks and the calibration from
+the run cache, fast without). Transistors, the ring extracted. `doc/plots/wake_tt.png` is the tt
+run.
 
 | | tt | slow | fast |
 |---|---|---|---|
-| band, pump code, start VCTRL | 6, 1, 0.96241 V | 3, 3, 0.91903 V | 11, 0, 0.95258 V |
-| **wake_relock_us** (to 100 ps, ≤ 2; the model's relock) | **0.742** (0.680) | **0.982** (0.820) | **0.782** (0.580) |
-| first / peak phase error after wake | +858 / 964 ps | +893 / 893 ps | +1106 / 1252 ps |
-| first DIV edge after release, wake / start (VCO cycles) | 10.86 / 11.00 | 11.01 / 11.26 | 11.08 / 10.83 |
-| DIV_RSTN's rise after REF's falling edge | 69.8 ps | 69.6 ps | 69.0 ps |
-| the logic's lock flag after STANDBY fell | 1.042 µs | 1.022 µs | 1.042 µs |
-| before standby: static error, peak-to-peak over 5 edges, frequency | −27.2 ps, 0.7 ps, +0.0009% | −43.8 ps, 5.5 ps, +0.0069% | −16.8 ps, 1.8 ps, +0.0017% |
+| band, pump code, start VCTRL | 6, 1, 0.96241 V | 3, 3, 0.91928 V | 11, 0, 0.95265 V |
+| **wake_relock_us** (to 100 ps, ≤ 2; the model's relock) | **0.862** (0.680) | **1.402** (0.840) | **0.802** (0.580) |
+| first / peak phase error after wake | +874 / 932 ps | +1750 / 1750 ps | +1028 / 1102 ps |
+| first DIV edge after release, wake / start (VCO cycles) | 10.89 / 11.00 | 11.87 / 11.26 | 11.01 / 10.83 |
+| DIV_RSTN's rise after REF's falling edge | 69.8 ps | 69.6 ps | 70.2 ps |
+| the logic's lock flag after STANDBY fell | 1.042 µs | 1.082 µs | 1.042 µs |
+| before standby: error, peak-to-peak over 5 edges, frequency | −16.0 ps, 17.5 ps, +0.022% | −21.6 ps, 28.4 ps, +0.036% | −11.4 ps, 13.5 ps, +0.017% |
 | the rest of 100 µs as charge: C1 / VCTRL | +0.002 / +0.010 mV | +0.705 / +40.2 mV | +0.001 / −0.006 mV |
-| wake run minutes | 21.6 | 21.2 | 27.9 |
+| VDUM − VCTRL: in lock / at the end of standby / at the first UP after wake | −1.8 / −2.2 / −1.7 mV | −0.2 / −2.5 / +1.6 mV | −1.3 / −1.4 / −1.3 mV |
+| run after STANDBY fell; wake run minutes; bench minutes | 1.45 µs; 11.9; 11.9 | 1.9 µs; 14.2; 14.2 | 1.35 µs; 12.3; 16.3 |
 
 At every corner the logic went TRACKING → ASLEEP (the third REF edge after STANDBY) → WAKING
 (three edges after STANDBY fell; eight cycles, CP_EN and C1_ISO on one REF edge 160 ns after
 VCO_EN) → TRACKING; DIV_RSTN rose on the next REF falling edge with the PFD's reset, which gave no
-pulse while held and its first UP pulse on the first REF edge after release. The first DIV edge
-comes N/2 + 1 VCO cycles after release, 0.86–1.11 ns after the REF edge it meets: most of the
-pull-in. The transistors relock 9–35% slower than the model (most at fast): at release VCTRL sits
-about 6 mV low at tt and fast and 22 mV high at slow, and the model has no V→I parking kick. With
-the blocks and the start's calibration a corner takes 24–39 minutes, over two thirds of the
-30-minute limit, so CI does not run it and no wake_relock_us row stands yet (listed,
-standby_wake). Not simulated: the path to TRACKING through a real search, N other than 20, the
-ring bias after its standby change, and the V→I's state after a real 100 µs (after four cycles
-asleep the parked V→I has pulled VCTRL about 0.3 V up and is still moving).
+pulse while held and its first UP pulse on the first REF edge after release; VDUM stayed within
+2.5 mV of VCTRL through standby and wake. The first DIV edge comes N/2 + 1 VCO cycles after release
+give or take the release's phase against the ring (the divider start's spread, under one VCO
+period): 0.87–1.75 ns after the REF edge it meets, most of the pull-in. At slow the release fell
+0.6 VCO cycles later than the start's, so the first error was twice tt's and the relock 1.40 µs,
+where the model, which takes the start's first-edge count, gives 0.84 µs: the model's relock is
+not a bound on the transistors' by the width of the divider start's spread. The bench begins
+six edges before standby, so the loop is still closing on its static error there (the peak-to-peak
+above); after 100 µs of standby the error is about 0.9–1.8 ns whatever those picoseconds. CI runs
+this bench at tt for the project row wake_relock_us: about 15 minutes with its blocks and
+calibration, within two thirds of its 30. Not simulated: the path to TRACKING through a real
+search, N other than 20, and the V→I's state after a real 100 µs (while asleep the parked V→I pulls
+VCTRL, on C2 alone, about 0.3 V up in four cycles; it returns when VCO_EN rises).
+
+The same bench before the ring bias's standby change (code ffb2aba; twelve edges in lock, 1.6 µs
+after STANDBY fell): relock 0.742 / 0.982 / 0.782 µs, first error +858 / +893 / +1106 ps, 21.6 /
+21.2 / 27.9 minutes a wake run.
 
 ## Divider start (design review R15)
 `signoff sim … divstart --corner C`: the ring at the band nearest 1 GHz at 0.9 V with its bias,
