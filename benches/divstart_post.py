@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""divstart bench: the divider's first edge after DIV_RSTN's release."""
+"""Divider start bench figures."""
 import os
 import sys
 

@@ -1,4 +1,4 @@
-"""Wake kick of the ring: groups of periods and the decay's fit."""
+"""Wake kick of the ring."""
 import os
 import sys
 

@@ -1,8 +1,4 @@
 * lockwin -- lock window bench
-* REF and DIV come from 50 ohm sources with 200 ps edges, each through a refbuf, so the PFD's
-* inputs have matched drive. DIV's schedule (DIV minus REF; the cell's threshold is 700 ps):
-* 3 cycles at 0, 3 each at +-0.3, +-0.7, +-1.4, +-2 x 700 ps, 2 at 0, a lagging sweep
-* 300..1300 ps in 25 ps steps, 2 at 0, a leading sweep -300..-1300 ps. RSTN rises at 20 ns.
 
 VDD VDD 0 {vdd}
 VSS VSS 0 0
@@ -14,6 +10,9 @@ VR rs 0 PULSE(0 {vdd} 5n 200p 200p 9.8n 20n)
 RR rs REF_IN 50
 XRBR VDDL VSS REF_IN REF refbuf
 * divider output: same edges, offsets from the schedule above
+* REF and DIV each pass a refbuf, so the PFD's inputs have matched drive. DIV minus REF (the
+* cell's threshold is 700 ps): 3 cycles at 0, 3 each at +-0.3, +-0.7, +-1.4, +-2 x 700 ps, 2 at
+* 0, a lagging sweep 300..1300 ps in 25 ps steps, 2 at 0, a leading sweep -300..-1300 ps.
 VD ds 0 PWL(
 + 0.0000n 0 5.0000n 0 5.2000n {vdd} 14.8000n {vdd} 15.0000n 0 25.0000n 0
 + 25.2000n {vdd} 34.8000n {vdd} 35.0000n 0 45.0000n 0 45.2000n {vdd} 54.8000n {vdd}

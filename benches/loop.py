@@ -661,14 +661,17 @@ def held_bits(levels):
 def logic_lines(vdd, levels, vvp, standby, inject):
     """The logic on Icarus between the PLL's pins, and the standby's charge sources. A pin that
     starts high takes an inverting bridge: ngspice starts every digital output at 0, and the
-    wrapper sends each bit relative to its starting level."""
+    wrapper sends each bit relative to its starting level. The compiled logic is named without
+    its folder, so the deck runs in the folder that holds it: ngspice lowers the case of a
+    .model line, sim_args too, so a path with capitals (a CI run's temporary folder) is lost."""
     lines = ["* the logic: rtl/ on Icarus, its ports packed by benches/wake_ctl.sv",
              f"Vstb STANDBY 0 {standby}",
              "aadc [REF_IN DIV PHERR STANDBY] [d_ref d_div d_pherr d_stb] wake_adc",
              f".model wake_adc adc_bridge in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} "
              "rise_delay=1e-12 fall_delay=1e-12",
              "actl [d_ref d_div d_pherr d_stb] [" + " ".join(f"d_{k}" for k in WAKE_PINS) + "] wake_ctl",
-             f'.model wake_ctl d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1e-12',
+             f'.model wake_ctl d_cosim simulation="ivlng" sim_args=["{os.path.basename(vvp)}"] '
+             "delay=1e-12",
              f".model wake_dac dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p",
              f".model wake_dac_inv dac_bridge out_low={vdd} out_high=0 t_rise=100p t_fall=100p"]
     lines += [f"adac{k} [d_{k}] [s{k}] {'wake_dac_inv' if levels[k] else 'wake_dac'}" for k in WAKE_PINS]

@@ -1,4 +1,4 @@
-"""Noise bench: device noise and sensitivities at one corner."""
+"""Noise bench."""
 import math
 import os
 import re

@@ -1,11 +1,11 @@
 * outbuf -- divider and output buffer bench
-* The clock comes from 50 ohm with 100 ps edges through two inverters sized like the ring's
-* output buffer, so div2 sees a real CMOS edge; OUTB carries a copy of outbuf's first stage.
 .param fin=1.2e9
 .param tper={1/fin}
 Vdd    vdd    0 {vdd}
 Vddd   vdd_d  0 {vdd}
 Vddo   vdd_o  0 {vdd}
+* Drive through two inverters sized like the ring's output buffer, so that div2 sees a real CMOS
+* edge; OUTB carries a copy of outbuf's first stage.
 Vsrc src 0 PULSE(0 {vdd} 0 100p 100p {0.5*tper-100p} {tper})
 Rsrc src ckin 50
 XPa ck1 ckin vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18

@@ -1,21 +1,5 @@
 #!/usr/bin/env python3
-"""Plot of the pump-current correction: Icp x Kvco/f across VCTRL, before and after the corrector.
-
-    python3 benches/plot_correction.py [PUMP_RUN_LOG [VCO_RUN_LOG [OUT_PNG]]]
-
-Defaults: the pump bench's and the oscillator bench's figures at tt from signoff, in the run
-folders build/signoff/pll.sim.pump/spec/pump/tt/ and build/signoff/pll.sim.vco/spec/vco/tt/
-(post.log, where the post scripts' figures land, else run.log), and doc/plots/correction.png.
-
-From the pump bench: icp_ua at VCTRL = 0.9, 0.5, 0.7, 1.1, 1.3 V (its print order). From the
-oscillator bench: kvco_per_v for every band code at 0.5, 0.9 and 1.3 V (code-major); Kvco/f at
-0.7 and 1.1 V is read off the parabola through a code's three points. "Before" is a constant
-pump current (icorr replaced by a constant reference: the pump's own small change with VCTRL
-is left out), "after" is the measured pump current. Each curve is scaled to its own mean
-(relative units). Band code 7 is drawn; the thin lines are the other codes after correction.
-Prints the flatness (max/min over the five voltages) before and after, for code 7 and the worst
-code. Exits non-zero with a message when a log is missing or lacks its figures.
-"""
+"""Correction plot."""
 import os
 import re
 import sys
@@ -23,6 +7,10 @@ import sys
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+# Read the pump bench's icp_ua at VCTRL = 0.9, 0.5, 0.7, 1.1, 1.3 V (its print order) and the
+# oscillator bench's kvco_per_v for every band at 0.5, 0.9, 1.3 V; Kvco/f at 0.7 and 1.1 V comes
+# off the parabola through a band's three points. "Before" is a constant pump current (the pump's
+# own small change with VCTRL left out), "after" the measured one, each scaled to its own mean.
 PUMP_ORDER = [0.9, 0.5, 0.7, 1.1, 1.3]
 V = np.array([0.5, 0.7, 0.9, 1.1, 1.3])
 CODE = 7

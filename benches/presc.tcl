@@ -1,6 +1,4 @@
 # presc -- prescaler bench
-# One circuit a run: ngspice's .if would keep the idle sections out of one deck, but it breaks
-# the kit's forward parameter references, and the idle sections tripled the cost of a step.
 
 set dir $env(SIGNOFF_DIR)
 set root [pwd]
@@ -32,6 +30,9 @@ proc simulate {deck args} {
 }
 
 cd $dir
+
+# One circuit a run from here on: ngspice's .if would keep the idle sections out of one deck, but
+# it breaks the kit's forward parameter references, and the idle sections tripled a step's cost.
 
 # Find the ring's top
 set text [simulate presc_ring.sp]

@@ -1,9 +1,4 @@
 * pump -- static phase error bench
-* VCTRL is held by VCT at each control voltage, so the pump's charge in a reference period is
-* the integral of i(VCT). One run a control voltage, not a staircase: after each step the
-* filter's C1 would recharge through R (480 ns), and that current flows through VCT too.
-* DIV leads or lags REF by -100, -40, 0, +40, +100 ps in periods 2 to 6, after two periods at
-* 0 ps; period 1 is compared with period 4 to check that the pump has settled.
 
 VDD VDD 0 {vdd}
 VREF refs 0 PWL(
@@ -17,6 +12,8 @@ VREF refs 0 PWL(
 + 140.0750n 0
 + )
 RREF refs REF_IN 50
+* DIV leads or lags REF by -100, -40, 0, +40, +100 ps in periods 2 to 6, after two periods at
+* 0 ps; period 1 is compared with period 4 to check that the pump has settled.
 * DIV high for 8 ns; its edges sit 0.7 ps off the nominal offsets so that no DIV breakpoint
 * falls on a REF one (coincident source breakpoints stall ngspice's time step here)
 VDIV divs 0 PWL(
@@ -32,6 +29,9 @@ VDIV divs 0 PWL(
 RDIV divs DIV_IN 50
 VRST RSTN 0 PWL(0 0 4n 0 4.2n {vdd})
 VEN CPEN 0 {vdd}
+* Hold VCTRL: the pump's charge in a reference period is the integral of i(VCT). One run a
+* control voltage, not a staircase: after each step the filter's C1 would recharge through R
+* (480 ns), and that current flows through VCT too.
 VCT vct_s 0 0.9
 RCT vct_s VCTRL 1
 

@@ -61,7 +61,7 @@ foreach v 0.5 0.9 1.3
   * The pump's net charge is a small difference of two pulses within a nanosecond of each
   * edge: trtol=0.5 shrinks the step to a few ps there and lets it grow to 250 ps between the
   * edges. Options go after the reset, which drops them.
-  option trtol=0.5
+  option trtol=0.5 vntol=1e-8
   echo "spur: VCTRL $v V, run a, DIV 40 ps ahead"
   tran 10p 65n 0 250p
   let vd = v(VDD)[0]

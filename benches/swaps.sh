@@ -1,9 +1,5 @@
 #!/usr/bin/env bash
 # Stand-ins swapped for transistors
-# The settling run (benches/loop.py loop --form settle) first with every block a behavioural
-# stand-in of benches/standins.sp, then with the blocks swapped back one at a time, at tt, with
-# the header and cells of the last `make lock` run; the ring and dividers stay fitted stand-ins
-# in every step (the whole transistor loop is `make lock`). Not part of CI.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 src=build/signoff/pll.sim.loop/spec/loop/tt

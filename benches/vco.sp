@@ -1,7 +1,4 @@
 * vco -- oscillator bench
-* One short run a point, each from its operating point, not a control staircase: after a
-* 20 mV step the ring's frequency took 6 to 7 ns to settle within 0.01%, and longer after a
-* 0.4 V step (tt), where a run from its operating point settles in about 3 ns.
 
 .param ks=1 b3=0 b2=0 b1=0 b0=0
 
@@ -69,6 +66,9 @@ set tp15 = "$&tp15"
 destroy all
 echo "vco: period at 0.50 V: $tp0 s (code 0), $tp15 s (code 15)"
 
+* One short run a point, each from its operating point, not a control staircase: after a
+* 20 mV step the ring's frequency took 6 to 7 ns to settle within 0.01%, and longer after a
+* 0.4 V step (tt), where a run from its operating point settles in about 3 ns.
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let c = $code
   let bb3 = floor(c/8)

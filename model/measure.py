@@ -1,10 +1,4 @@
-"""Measurements on simulated waveforms: edges, frequency, duty, phase error, band overlap, spur.
-
-Every bench's post script and the loop script take their figures through these functions, so
-each one has a known-answer test in tests/test_measure.py. Each raises MeasureError, with a
-message naming what is wrong, on a missing, short or garbled input: a figure that can't be
-measured is never returned as a number.
-"""
+"""Measurements on simulated waveforms."""
 import math
 import os
 

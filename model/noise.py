@@ -1,4 +1,4 @@
-"""Noise budget: phase noise and jitter by source."""
+"""Noise budget."""
 import math
 
 import numpy as np

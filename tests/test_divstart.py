@@ -1,4 +1,4 @@
-"""Known-answer tests of the divider start bench's measurements (benches/divstart_post.py)."""
+"""Divider start bench tests."""
 import os
 import sys
 

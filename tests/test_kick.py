@@ -1,4 +1,4 @@
-"""Wake kick: groups of periods and the decay's fit."""
+"""Wake kick tests."""
 import math
 import os
 import sys

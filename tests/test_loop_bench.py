@@ -1,4 +1,4 @@
-"""Known-answer tests of the loop and model benches' measurements."""
+"""Loop and model bench tests."""
 import math
 import os
 import sys

@@ -1,4 +1,4 @@
-"""Known-answer tests of the measurement code (model/measure.py)."""
+"""Measurement code tests."""
 import math
 import os
 import sys

@@ -1,4 +1,4 @@
-"""Known-answer tests of the noise budget."""
+"""Noise budget tests."""
 import copy
 import math
 import os

@@ -1,4 +1,4 @@
-"""Known-answer tests of the prescaler bench's cycle count (benches/presc_post.py)."""
+"""Prescaler bench tests."""
 import os
 import sys
 

@@ -1,4 +1,4 @@
-"""Known-answer tests of the pump bench's static phase error (benches/pump_post.py)."""
+"""Pump bench tests."""
 import os
 import sys
 

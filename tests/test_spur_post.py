@@ -1,4 +1,4 @@
-"""Known-answer tests of the reference spur bench's figures (benches/spur_post.py)."""
+"""Spur bench tests."""
 import math
 import os
 import sys

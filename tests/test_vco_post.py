@@ -1,4 +1,4 @@
-"""Oscillator bench post: Kvco/f from three control voltages."""
+"""Oscillator bench tests."""
 import math
 import os
 import sys

@@ -1,4 +1,4 @@
-"""Known-answer tests of the wake bench's logic record, charge and the logic on d_cosim."""
+"""Wake bench tests."""
 import importlib.util
 import os
 import subprocess
@@ -73,6 +73,9 @@ def test_logic_on_d_cosim(tmp_path):
     its release, STANDBY acts on the third REF edge, WAKE = 8 cycles, DIV_RSTN rises on REF's
     falling edge, and the output vector's bits land on the right pins."""
     levels = dict(zip(lb.WAKE_PINS, [0, 1, 1, 0, 1, 0, 1, 0, 0, 0, 1, 1, 1, 0, 0, 0]))
+    # a folder with capitals, as a CI run's temporary folder has
+    tmp_path = tmp_path / "RunFolder"
+    tmp_path.mkdir()
     vvp = lb.build_logic(str(tmp_path), 6, lb.held_bits(levels), 10e-9 - 51e-12, 20e-9)
     assert os.path.basename(vvp).startswith("wake_ctl_")
     standby = blocks.pwl([(0, 0), (228e-9, 0), (228.1e-9, 1.8), (308e-9, 1.8), (308.1e-9, 0)])

@@ -713,3 +713,14 @@ only 8 edges at the run's end, 20 needed, and ended without a relock figure; tt'
 start's did, so the first error after wake was 1.75 ns instead of about 0.9 and the relock 1.40 µs.
 Fix: 1.9 µs after STANDBY at slow and 1.45 µs at tt.
 
+## model: the relock took the divider's first edge at one release phase
+Failed: the wake bench at slow relocked in 1.40 µs where the model, on the same corner's blocks,
+gave 0.84 µs (tt 0.86 against 0.68). Cause, in part: the model's relock put the first DIV edge after
+wake at the count the bench measured once, at the start's release; the divider retimes its release
+onto the ring, so the count moves by up to a VCO period with the ring's phase at release (at slow
+the wake's came 0.62 cycles after the start's, and the first error was 1.75 ns against 0.87 at
+tt). Fix: the relock row takes the slowest of the measured count and one VCO period either side
+(the divider start's row bounds the spread at one period): on the logic bench's parameter files
+1.22-1.42 µs became 1.34-1.58 µs at N = 16 (tt, slow). The wake bench also prints the model with
+the run's own first edge, so that the rest of the gap shows on its own.
+
