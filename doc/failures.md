@@ -724,3 +724,20 @@ tt). Fix: the relock row takes the slowest of the measured count and one VCO per
 1.22-1.42 µs became 1.34-1.58 µs at N = 16 (tt, slow). The wake bench also prints the model with
 the run's own first edge, so that the rest of the gap shows on its own.
 
+## CI: the wake bench's logic lost in a folder with capitals
+Failed: in the CI run of 4d28de3 the wake bench ended with "the logic did not run": Icarus could not
+open the compiled logic, whose path ngspice had lowered to small letters (a .model line's
+sim_args are not spared) while the CI's temporary folder has capitals; the bench's own check
+caught it. Cause: the deck named the compiled logic by its full path. Fix: the deck names it
+without its folder and runs in the folder that holds it; the d_cosim test now runs in a folder with
+capitals (it fails on the old deck).
+
+## spur bench: a ripple at the simulator's voltage tolerance
+Failed: in the same CI run the spur bench at fast read its 0.5 V ripple as 2.77, 5.33 and 5.79 µV
+period by period and stopped as not settled (the periods must agree within 5%); on 77477ff's pump
+the same run read 2.65 µV with the periods within 0.6%. Cause: a ripple of a few µV is a few times
+ngspice's default voltage tolerance (1 µV), so the period-by-period figures carry the solver's
+error; the keepers added to the pump changed the time steps. Fix: the bench's runs set vntol to
+10 nV: at fast 0.5 V the periods then agree within 1.4% (5.51 µV, −89.4 dBc), and the worst spur at
+fast reads −59.13 dBc as before (−59.14).
+

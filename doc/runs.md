@@ -43,6 +43,19 @@ the wake kick adds about 5.5 minutes a corner; the fault's three from the cache)
 ring 3.78, outbuf 1.52, logic 0.77, standby 0.07: **156.4 core-minutes** with the fault runs,
 within the 200 budget, every run within two thirds of its limit.
 
+## A CI run that failed (commit 4d28de3)
+`bash .ci/run` on a clean clone of 4d28de3 (the pump's keepers, the standby and wake rows, the
+flow bench), HOME empty, 8 cores, with one wake run beside it for its first 10 minutes: exit 1
+after 1966 s, 126.9 core-minutes (model 36.81 in six runs, the longest 13.48; loop 20.66; pump
+16.77; wake 11.59; flow 3.57 on two threads). `signoff/pll.toml` SIGNOFF FAIL on two rows that gave
+no value: ref_spur at fast (the 0.5 V ripple's periods disagreed at a few µV) and wake_relock_us
+(the compiled logic's path lost its capitals); both in `doc/failures.md`. Every other row as the
+CI run of 62aa3da within its run-to-run spread, except: standby_current 0.155 mA (met), the four
+flow rows met (setup 2.769 ns, hold 0.172 ns, 0 and 0), static phase error with mismatch
+−109.05…+62.83 ps at slow (−127.5 ps the worst 3-sigma; the samples now draw for the pump's new
+devices) and the ten cycles' first offset at fast −12.6 ps (+3.0 before; ±20). Every fault caught;
+`signoff/ring.toml` SIGNOFF PASS.
+
 ## A CI run that failed (commit 301a2a1)
 `bash .ci/run` on a clean clone of 301a2a1 (the ring bias's standby change, the standby bench,
 the model's wake kick, the search's lean, the wake bench outside the rows), with one wake run of
