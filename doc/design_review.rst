@@ -37,7 +37,7 @@ planned after the specification is built.
      - tt span 640–1500 MHz with a ±25% corner spread tops out at 562 MHz output at slow.
      - blocking
      - Ring sized on the corner benches with margin at both ends, then re-sized on its extraction (R21).
-     - vco rows range_low, range_high, band_overlap at tt, slow, fast, drawn ring extracted: lowest CLKOUT 241.9 / 192.5 / 297.9 MHz, highest 868.8 / 666.6 / 1127.9 MHz, least overlap 179.1 / 63.85 / 334.0% (tt / slow / fast, CI run of commit bc8143a): met.
+     - vco rows range_low, range_high, band_overlap at tt, slow, fast, drawn ring extracted: lowest CLKOUT 241.9 / 192.4 / 297.9 MHz, highest 868.8 / 666.6 / 1127.9 MHz, least overlap 179.1 / 63.9 / 334.0% (tt / slow / fast, CI run of commit e797dad; the same to 0.1 MHz in the CI run of bc8143a): met.
    * - R4
      - A beta-multiplier pump current gives Icp·R ×1.28–1.40 at slow and ×0.75–0.81 at fast.
      - major
@@ -62,7 +62,7 @@ planned after the specification is built.
      - At 0.5 V and ss −40 °C neither input pair of the UGB conducts; the dummy node floats.
      - major
      - lvt or complementary inputs for the UGB and the corrector's low pair.
-     - Pump and spur benches print at 0.5 V at every corner: spe_low_3sigma and ref_spur met (worst static phase error −121.4 ps at slow, 0.5 V; spur −59.2 dBc at worst, fast; CI run of commit bc8143a). Crossings on the drawn ring, ss −40 °C among them (``make corners``, commit bc8143a): spe within −82.2..+46.3 ps at all four; the lock window's threshold follows its bias (0.38 ns at ff 125 °C to 1.35 ns at ss −40 °C): *open*, crossings in ``signoff/pending``.
+     - Pump and spur benches print at 0.5 V at every corner: spe_low_3sigma and ref_spur met (worst static phase error −127.5 ps at slow, 0.5 V; spur −59.1 dBc at worst, fast, 1.3 V; CI run of commit e797dad). Crossings on the drawn ring, ss −40 °C among them (``make corners``, commit bc8143a): spe within −82.2..+46.3 ps at all four; the lock window's threshold follows its bias (0.38 ns at ff 125 °C to 1.35 ns at ss −40 °C): *open*, crossings in ``signoff/pending``.
    * - R9
      - A dead ring gives no DIV edges: the handshake never returns; synchronously reset DIV-domain flops stay unknown.
      - blocking
@@ -77,7 +77,7 @@ planned after the specification is built.
      - A prescaler that drops edges above the ring's top makes DIV look slow; VCTRL latches at the rail.
      - blocking
      - Prescaler sized with headroom over the ring's highest frequency.
-     - presc_headroom row (≥ 10%), drawn ring extracted: 136.1 / 149.4 / 122.0% (tt / slow / fast, CI run of commit bc8143a): met.
+     - presc_headroom row (≥ 10%), drawn ring extracted: 136.1 / 149.4 / 122.0% (tt / slow / fast, CI run of commit e797dad): met.
    * - R12
      - Three transistor loops take 10–50 min a corner.
      - major
@@ -92,7 +92,7 @@ planned after the specification is built.
      - Supply drift after search can take VCTRL out of the window.
      - major
      - Fixed share falls as VDD rises (RX); then the filtered fixed share; then RX retuned on the drawn ring, where no RX centres both slow and fast (``doc/failures.md``).
-     - Project row supply_drift (≤ 6%), drawn ring extracted: 4.75 / 8.05 / 1.19% (tt / slow / fast, CI run of commit bc8143a; 6.02% at slow on the schematic ring). *open* at slow: supply_drift in ``signoff/pending``; 7.4–15.0% at the crossings (crossings).
+     - Project row supply_drift (≤ 6%), drawn ring extracted: 4.75 / 8.05 / 1.19% (tt / slow / fast, CI run of commit e797dad; 6.02% at slow on the schematic ring). *open* at slow: supply_drift in ``signoff/pending``; 7.4–15.0% at the crossings (crossings).
    * - case 2
      - A pipelined 4M + S + 1 counter cannot divide by 16.
      - blocking
@@ -122,12 +122,12 @@ planned after the specification is built.
      - Fast: the first DIV edge after DIV_RSTN rose came 13.3 ns in one run and 16.8 ns in the next.
      - blocking
      - Release retimed onto VCO edges inside presc45; every prescaler node driven in reset; counter released on the prescaler's first output edge with a reset state near N/2.
-     - Project row divider_start (divstart bench, six release phases across a VCO period, drawn ring extracted): spread 0.861 / 0.833 / 0.824 VCO periods (≤ 1; CI run of commit bc8143a). The bench meets its row on the old divider too; the old divider's floating nodes show in a held-state check (``doc/failures.md``).
+     - Project row divider_start (divstart bench, six release phases across a VCO period, drawn ring extracted): spread 0.861 / 0.833 / 0.824 VCO periods (≤ 1; CI run of commit e797dad). The bench meets its row on the old divider too; the old divider's floating nodes show in a held-state check (``doc/failures.md``). At wake on transistors with the logic acting (``make wake``, commit 3035fd2's circuits) the PFD gave no pulse in reset and its first UP on the first REF edge after release; the first DIV edge came 10.89 / 11.87 / 11.01 VCO cycles after release against the start's 11.00 / 11.26 / 10.83, so the model's relock row takes the first edge anywhere within one VCO period of the measured count (``doc/failures.md``).
    * - R16
      - A 20% model comparison on a 0.3 ns start is dominated by the static error.
      - major
      - The loop starts in lock with a 1 ns reference step; the model runs from the same start; each trajectory's final value removed.
-     - loop.model_err_pct against the settling run: 4.83% at tt (loop bench with the start calibrated on its own deck, design run of commit 754c3d3 with the start rows of 981c953), 5.11 / 5.03% at slow / fast (CI run of commit bc8143a, before that start); the lock rows from the 1 ns step (≤ 20): 2.53 ps at tt (the same design run), 4.45 / 0.09 ps at slow / fast (CI run of bc8143a). The model against the whole loop: R27. Earlier, on the schematic ring (fe14e83): 5.93 / 5.80 / 6.64%, 1.98 / 4.88 / 0.53 ps; whole loop 1.93 / 3.89 / 0.16 ps. The run before it read 22.9 ps at fast, a beat of the settling run's 50 ps time step with the stand-in divider; the step is 25 ps since.
+     - loop.model_err_pct against the settling run: 4.83% at tt (loop bench with the start calibrated on its own deck, design run of commit 754c3d3 with the start rows of 981c953), 5.11 / 5.03% at slow / fast (CI run of commit bc8143a, before that start); the lock rows from the 1 ns step (≤ 20): 2.53 ps at tt (the same design run), 4.45 / 0.09 ps at slow / fast (CI run of bc8143a). The model against the whole loop: R27. Earlier, on the schematic ring (fe14e83): 5.93 / 5.80 / 6.64%, 1.98 / 4.88 / 0.53 ps; whole loop 1.93 / 3.89 / 0.16 ps. The run before it read 22.9 ps at fast, a beat of the settling run's 50 ps time step with the stand-in divider; the step is 25 ps since. CI run of commit e797dad: model_err_pct 4.95 / 6.74 / 5.87%, lock 4.26 / 6.65 / 1.00 ps (tt / slow / fast): met.
    * - R17
      - DIV runs above 50 MHz during a search (up to about 137 MHz).
      - major
@@ -152,7 +152,7 @@ planned after the specification is built.
      - An extracted ring runs at 0.45–0.8 of its schematic; the slow corner's top would fall under 1200 MHz.
      - blocking
      - The ring drawn (``layout/ring.tcl``) and re-sized on its extraction: starve units and masters 1.5 times, current 1.8 times, inverters of three units; the V→I's fold at 40 and 26 units. Every bench simulates the extraction. Then the pump code and Icp·R refitted (R14).
-     - ``signoff run signoff/ring.toml`` (CI run of commit bc8143a): SIGNOFF PASS (DRC, LVS, the ring bench at every corner, the layout fault). Extracted ring bench: fout_min 241.7 / 192.3 MHz, fout_max 868.7 / 666.4 MHz, least overlap 178.9 / 63.7% (tt / slow); the extracted ring runs at 0.56 of its schematic at the top. Runs in ``doc/runs.md``.
+     - ``signoff run signoff/ring.toml`` (CI run of commit bc8143a): SIGNOFF PASS (DRC, LVS, the ring bench at every corner, the layout fault). Extracted ring bench: fout_min 241.7 / 192.3 MHz, fout_max 868.7 / 666.4 MHz, least overlap 178.9 / 63.7% (tt / slow); the extracted ring runs at 0.56 of its schematic at the top. Runs in ``doc/runs.md``. CI run of commit e797dad: ``signoff/ring.toml`` SIGNOFF PASS; the oscillator bench on the extraction 241.9 / 192.4 / 297.9 MHz lowest and 868.8 / 666.6 / 1127.9 MHz highest CLKOUT.
    * - R22
      - The bank's 1.25 µm unit plate can't be drawn by the kit's MIM generator (2–30 µm).
      - blocking
@@ -162,7 +162,7 @@ planned after the specification is built.
      - The first CI spent about 380 core-minutes.
      - blocking
      - Each block bench cut to what its measurement needs (one run a point from its operating point, a Tcl driver for the prescaler's three decks, step control with a checked settling); the noise budget runs only where jitter is judged. With the ring drawn, the benches simulate the project's own extraction of it with parallel devices merged (98 devices for 490, the same nets and capacitance).
-     - CI sign-off run of commit bc8143a, drawn ring: 161.8 core-minutes (each run from its first command line, 8 cores, nothing else running), within the 200 budget; 30.6 minutes (the circuit fault's three model runs follow the rows' runs; 34.2 minutes and 176.9 in the run of 403d910). On the schematic ring (fe14e83): 170.0 and 26.6. Each bench's minutes in ``doc/runs.md``. CI run of commit 6f9782a on this session's machine (four runs at a time, nothing else running): the rows alone 228.6 core-minutes, over the 200 budget; the same benches took 1.6–2.4 times their minutes of the bc8143a run (pump 43.3 against 26.0); *open*, ci_budget in ``signoff/pending``. CI run of commit 9dc28bc (8 cores, six runs at a time, nothing else running): 129.3 core-minutes with the fault runs and 27.0 minutes, every run within two thirds of its limit (loop 10.72 of 30 at its longest corner, model 11.73 of 45); the benches run their decks through a run cache keyed by the circuit each reaches, so a fault's copy re-simulates only what its patch touches (the filter fault's model runs 0.12-0.25 minutes a corner).
+     - CI sign-off run of commit bc8143a, drawn ring: 161.8 core-minutes (each run from its first command line, 8 cores, nothing else running), within the 200 budget; 30.6 minutes (the circuit fault's three model runs follow the rows' runs; 34.2 minutes and 176.9 in the run of 403d910). On the schematic ring (fe14e83): 170.0 and 26.6. Each bench's minutes in ``doc/runs.md``. CI run of commit 6f9782a on this session's machine (four runs at a time, nothing else running): the rows alone 228.6 core-minutes, over the 200 budget; the same benches took 1.6–2.4 times their minutes of the bc8143a run (pump 43.3 against 26.0); *open*, ci_budget in ``signoff/pending``. CI run of commit 9dc28bc (8 cores, six runs at a time, nothing else running): 129.3 core-minutes with the fault runs and 27.0 minutes, every run within two thirds of its limit (loop 10.72 of 30 at its longest corner, model 11.73 of 45); the benches run their decks through a run cache keyed by the circuit each reaches, so a fault's copy re-simulates only what its patch touches (the filter fault's model runs 0.12-0.25 minutes a corner). CI run of commit e797dad (8 cores, six runs at a time, with the wake bench at tt and the flow bench added): 129.4 core-minutes with the fault runs, every run within two thirds of its limit (model 13.72 of 45, loop 7.52 of 30, wake 12.54 of 30); 34.1 minutes, the wake bench, started 17 minutes in, the last to end.
    * - R24
      - At slow, codes 0 and 1 share 4.0% of frequency: N = 17, 21, 23 fail the drift after search.
      - major
@@ -177,7 +177,7 @@ planned after the specification is built.
      - Clean-clone CI red: the whole loop took 36 min at slow and passed its 40-minute limit at tt and fast.
      - blocking
      - CI runs the two-run form at every corner (settling run with the ring and dividers fitted at the corner, then ten reference cycles of the whole transistor PLL started in lock); the whole loop is ``make loop-whole``.
-     - CI run of commit bc8143a (drawn ring, 8 cores, nothing else running): 1836 s (30.6 minutes), the sign-off 1705 s; loop bench 15.9 minutes at its longest corner, within two thirds of its 30-minute limit. Loop bench at tt with the start calibrated on its own deck (design run of commit 754c3d3, three to ten other runs on the machine): 17.8 minutes (blocks 4.2, calibration 3.9, settling run 4.9, ten cycles 4.8), within two thirds. Whole loop (``make loop-whole``): see ``doc/runs.md``, Whole transistor loop (35.7–42.8 minutes a corner on the drawn ring before the calibrated start). Earlier, on the schematic ring (fe14e83): CI 26.6 minutes, loop bench 12.6–13.6 minutes a corner. CI run of commit 6f9782a (four runs at a time): loop bench 19.7 / 20.6 / 22.0 minutes (tt / slow / fast), within its 30 minutes but over two thirds of them at slow and fast (ci_budget in ``signoff/pending``); the run of 0207905, with three whole-loop runs beside it, stopped the loop bench at 30 minutes at every corner (``doc/failures.md``).
+     - CI run of commit bc8143a (drawn ring, 8 cores, nothing else running): 1836 s (30.6 minutes), the sign-off 1705 s; loop bench 15.9 minutes at its longest corner, within two thirds of its 30-minute limit. Loop bench at tt with the start calibrated on its own deck (design run of commit 754c3d3, three to ten other runs on the machine): 17.8 minutes (blocks 4.2, calibration 3.9, settling run 4.9, ten cycles 4.8), within two thirds. Whole loop (``make loop-whole``): see ``doc/runs.md``, Whole transistor loop (35.7–42.8 minutes a corner on the drawn ring before the calibrated start). Earlier, on the schematic ring (fe14e83): CI 26.6 minutes, loop bench 12.6–13.6 minutes a corner. CI run of commit 6f9782a (four runs at a time): loop bench 19.7 / 20.6 / 22.0 minutes (tt / slow / fast), within its 30 minutes but over two thirds of them at slow and fast (ci_budget in ``signoff/pending``); the run of 0207905, with three whole-loop runs beside it, stopped the loop bench at 30 minutes at every corner (``doc/failures.md``). CI run of commit e797dad: loop bench 7.52 minutes at its longest corner, within two thirds of 30.
    * - R27
      - CI's ten transistor cycles, meant to start in lock with DIV 250 ps late, start 119 / 445 / 939 ps late (tt / slow / fast); the whole loop meets its 1 ns step still pulling in (−284 ps before the step at tt), and the model, started from lock, differs from it by 33.6 / 20.4 / 39.0%.
      - blocking
@@ -201,18 +201,18 @@ planned after the specification is built.
    * - R31
      - In standby the ring's fixed share (about 0.9 mA at tt) flows on into a dummy diode: the IP draws 1.12 / 1.01 / 1.23 mA in standby (tt / slow / fast), about 18% of its running current at tt, where the specification says standby powers down the ring and pump.
      - blocking
-     - The ring's fixed share stops in standby (its drain switch opens, the dummy diode is gone); the Vgs/R loop runs on (about 30 µA) and bypasses hold the filtered gates at RA and IB however long the standby; at wake compensators take back the big devices' channel charge and the bypasses stay on for about 2.2 µs before the filters close. The model bench measures the ring's wake kick at the loop's lock and the model's relock takes it.
-     - Standby bench (design runs of df64190's ring bias, ring extracted): the whole IP draws 0.213 / 0.219 / 0.231 mA in standby (tt / slow / fast; 1.128 / 1.033 / 1.234 before), against the 0.2 mA target at tt: *open*, standby_current in ``signoff/pending`` (the pump's VDUM buffer 69 µA and the lock window 29 µA stay on; the ring's N3 is not held in standby). Wake error 20 ns after wake −0.126 / −0.024 / −0.020% (−0.289 / −0.230 / −0.359 before), decaying with 0.33 / 1.06 / 0.45 µs (7.0 / 5.3 / 5.6 before). Oscillator bench and ring bench unchanged within 0.05 MHz and 0.05%. Wake on transistors with the logic acting (``make wake``, tt, the ring bias before the change): relock 0.742 µs (model 0.68), 34.8 minutes a run, outside CI: standby_wake in ``signoff/pending``.
+     - The ring's fixed share stops in standby (its drain switch opens, the dummy diode is gone); the Vgs/R loop runs on (about 30 µA) and bypasses hold the filtered gates at RA and IB however long the standby; at wake compensators take back the big devices' channel charge and the bypasses stay on for about 2.2 µs before the filters close. The pump's VDUM buffer runs at a twelfth of its current while CP_EN is low (keepers beside its switched tails; stopped outright, VDUM drifted and the steering pair shared its charge into VCTRL). The model bench measures the ring's wake kick at the loop's lock and the model's relock takes it.
+     - Standby bench (design runs of commit 3035fd2's circuits, ring extracted): the whole IP draws 0.155 / 0.161 / 0.172 mA in standby (tt / slow / fast; 1.128 / 1.033 / 1.234 before the ring's change, 0.213 / 0.219 / 0.231 before the pump's): met (≤ 0.2 at tt; 0.155 in the CI run of 4d28de3). Wake error 20 ns after wake −0.126 / −0.024 / −0.020% (−0.289 / −0.230 / −0.359 before), decaying with 0.33 / 1.06 / 0.45 µs. Wake on transistors with the logic acting (``make wake``, 3035fd2's circuits): relock 0.862 / 1.402 / 0.802 µs to 100 ps (≤ 2), VDUM within 2.5 mV of VCTRL through standby and wake; the project row wake_relock_us at tt in CI. The ring's N3 is not held in standby (a further 27.5 µA at tt where it stops mid-rail, 0.183 mA).
    * - R32
      - The noise bench compared the filter's .noise (C2 0.36 pF) with 4kTR shaped by C2 with the ring's load (0.83 pF): two errors of about 3% cancelled to 1.009; the model counted the isolation gate's noise twice, 2.4% of the resistor's term.
      - minor
      - One deck at the lock voltage fits R, C1 and the filter's own C2 and gives the resistor's .noise, held to 4kT of its own share of R (split from the gate by the AC drops across each, so the check holds for any filter, the planted one too); the gate's noise leaves the filter's other part, so the model counts it once.
-     - Model bench at slow (``make params``, design run of commit 0207905's code), one deck at 0.926 V: .noise 22.549 nV/√Hz against 4kTR 22.622, a ratio in V²/Hz of 0.9936 at 10 and 100 kHz (within 2%; 1.009 before): met. Jitter 4.883–5.475 ps (≤ 12; 4.96–5.44 in the CI run of bc8143a). CI run of commit 9dc28bc: the resistor's ratio 0.9995 and 0.9996 at slow; under the filter fault 1.0000, and the bandwidth row fails as planted (in the CI run of 6f9782a the faulted filter's branch read 0.978 and ended the bench before its figures).
+     - Model bench at slow (``make params``, design run of commit 0207905's code), one deck at 0.926 V: .noise 22.549 nV/√Hz against 4kTR 22.622, a ratio in V²/Hz of 0.9936 at 10 and 100 kHz (within 2%; 1.009 before): met. Jitter 4.883–5.475 ps (≤ 12; 4.96–5.44 in the CI run of bc8143a). CI run of commit 9dc28bc: the resistor's ratio 0.9995 and 0.9996 at slow; under the filter fault 1.0000, and the bandwidth row fails as planted (in the CI run of 6f9782a the faulted filter's branch read 0.978 and ended the bench before its figures). CI run of commit e797dad: jitter 4.862–5.446 ps at slow (N = 16, 20, 24).
    * - R33
      - The README marks the model agreement (settling run: ring and dividers fitted) as extracted; ``doc/plots/correction.png`` is the first loop's ring; ``doc/plots/lock_tt.png`` is the settling run; this table's R2–R4 quoted the first loop's bandwidths.
      - minor
      - Each figure and plot from the run that made it, labelled by what was simulated: this table's rows quote their runs; ``make loop-whole`` draws ``doc/plots/lock_tt.png`` from the whole loop, and ``make lock`` draws its settling run under ``build/``.
-     - Reading against ``doc/runs.md``: R2–R4, R7, R14 quote the model bench of ``make params``, and every changed row names its run. The README labels the correction plot as the first loop's ring and the lock plot as the settling run; the lock plot is redrawn when ``make loop-whole`` ends and the correction plot with R34. Not yet done: the README's model-agreement row still reads E and M.
+     - Reading against ``doc/runs.md``: R2–R4, R7, R14 quote the model bench of ``make params``, and every changed row names its run. The README labels the correction plot as the first loop's ring and the lock plot as the settling run; the lock plot is redrawn when ``make loop-whole`` ends and the correction plot with R34. The README's and the datasheet's rows now say F and M for the model against the settling run and E and M against the whole loop.
    * - R34
      - The corrector's low pair has its reference (0.2 V) 0.3 V under the window, so it is fully steered over 0.5–1.3 V: within a band the bandwidth moves 1.25:1 at tt (band 0: 2.11 to 1.69 MHz) and 1.5–1.75:1 over a corner's bands. The row holds: the technique's quality, not a miss.
      - minor

@@ -32,7 +32,7 @@ f_VCO = N·50 MHz = 800–1200 MHz, N = 16..24 = 4·M + S; CLKOUT = f_VCO/2.
 
 ## Results
 Every row of the specification at every corner it names, from the CI sign-off run of commit
-62aa3da (`bash .ci/run` on a clean clone, HOME empty: `signoff run -j 6 signoff/pll.toml`;
+e797dad (`bash .ci/run` on a clean clone, HOME empty: `signoff run -j 6 signoff/pll.toml`;
 `doc/runs.md`). The marks say what each figure simulated: **E** transistors with the ring core
 extracted from its drawn layout (C only) and every other block a schematic (kit models, junction
 areas, estimated wire loads); **F** the settling run: the ring, prescaler, counter, divide-by-2
@@ -53,22 +53,23 @@ extracted). Every unmet or unbuilt item is in `signoff/pending`.
 | bandwidth, both ends of every band (1.3–3.0 MHz), M | 1.58–2.60 | 1.36–2.67 | 1.72–2.66 | model |
 | phase margin, same (≥ 50°), M | 58.6–63.5° | 56.4–65.1 | 58.7–61.6 | model |
 | integrated jitter 10 kHz–25 MHz, N = 16, 20, 24 (≤ 12 ps at slow; stretch 9), M | — | **4.86–5.45 ps** | — | model |
-| relock after 100 µs of standby with the measured wake kick, N = 16, 20, 24 (≤ 2 µs), M | 0.62–1.22 µs | 0.40–1.42 | 0.54–1.00 | model |
+| relock after 100 µs of standby with the measured wake kick, N = 16, 20, 24, the first DIV edge within one VCO period of its measured count (≤ 2 µs), M | 0.88–1.36 µs | 0.82–1.58 | 0.82–1.10 | model |
+| project row: relock after standby on the whole transistor PLL with the logic acting, N = 20 (≤ 2 µs), E | **0.862 µs** | 1.402 (`make wake`) | 0.802 (`make wake`) | wake |
 | cold lock through band search, N = 16, 20, 24 (stretch ≤ 15 µs), M | 9.80–10.48 µs | 10.34–11.14 | 8.40–9.78 | model |
 | output range: lowest / highest CLKOUT (≤ 400 / ≥ 600 MHz), E | 241.9 / 868.8 MHz | 192.4 / 666.6 | 297.9 / 1128 | vco |
 | band overlap, least adjacent pair (≥ 25% of step), E | 179.1% | 63.9 | 334.0 | vco |
 | prescaler headroom (≥ 10%), E | 136.1% | 149.4 | 122.0 | presc |
 | duty at 600/500/400 MHz, 10 mismatch samples (48–52%), S | 49.78–50.40% | 50.00–50.95 | 49.88–50.29 | outbuf |
-| static phase error at 0.5..1.3 V, 10 samples, at the corner's pump code (±150 ps), S | −76.7…+27.0 ps | −104.6…+61.5 | −60.2…+24.3 | pump |
-| reference spur at 0.5 / 0.9 / 1.3 V (≤ −35 dBc), E | −62.0 dBc worst | −64.8 | −59.2 | spur |
+| static phase error at 0.5..1.3 V, 10 samples, at the corner's pump code (±150 ps), S | −82.5…+31.1 ps | −109.1…+62.8 | −67.2…+27.6 | pump |
+| reference spur at 0.5 / 0.9 / 1.3 V (≤ −35 dBc), E | −62.0 dBc worst | −64.7 | −59.1 | spur |
 | logic bench: failures / checks; reset test: unknown outputs | 0 / 368; 0 | | | logic (RTL) |
 | project rows: lock window wrong PHERR (0); divider modulus error (0); first-edge spread (≤ 1 VCO period), E | 0; 0; 0.86 | 0; 0; 0.83 | 0; 0; 0.82 | lockwin, presc, divstart |
-| project rows: the loop's start: the deck's frequency error at the calibrated lock voltage (±0.02%), E; the ten cycles' first offset against 250 ps (±20 ps), E | −0.0010%; −2.4 ps | −0.0042; −1.2 | −0.0023; +3.0 | loop |
+| project rows: the loop's start: the deck's frequency error at the calibrated lock voltage (±0.02%), E; the ten cycles' first offset against 250 ps (±20 ps), E | −0.0023%; −2.4 ps | −0.0043; −1.2 | −0.0030; −12.6 | loop |
 | project rows: the settling run before its step: phase from its final value (≤ 20 ps), frequency (±0.02%), F | 4.9 ps; +0.0015% | 10.6; +0.0061 | 2.5; +0.0006 | loop |
 | project row: fixed-code drift over the supply's ±5% (≤ 6%), E | 4.75% | **8.05 (missed)** | 1.19 | vco |
-| project row: whole IP's supply current in standby (≤ 0.2 mA at tt), E | **0.213 mA (missed)** | — | — | standby |
+| project row: whole IP's supply current in standby (≤ 0.2 mA at tt), E | **0.155 mA** | 0.161 (design run) | 0.172 (design run) | standby |
 | the ring's wake kick at the loop's lock: error 23 ns after wake; fitted decay, M input, E | −0.071%; −0.061% × e^(−t/0.31 µs) | −0.022%; −0.032% × e^(−t/0.10 µs), floor +0.007% | +0.006%; +0.007% × e^(−t/0.38 µs) | model |
-| flow: slack, routing, antennas | not built | | | |
+| logic through the kit's stock OpenROAD flow: setup / hold slack at the library's slow and fast corners, 5% derate (≥ 0 ns); route / antenna violations (0) | 2.769 / 0.172 ns at the worse corner of each; 0 / 0 | | | flow |
 
 The 3-sigma rows of duty (600, 500, 400 MHz) and static phase error (0.5, 0.9, 1.3 V) are met at
 every corner in the same run (`doc/runs.md`). The settling run runs 100 edges after its step (at slow its
@@ -98,15 +99,17 @@ slow corner's top keeps 11% above the 600 MHz row.
 The technique: the pump's current comes from the folding corrector, which flattens Icp·Kvco/f over
 the control window (`doc/plots/correction.png`: at tt, band 7, from 3.2:1 with a constant current
 to 1.8:1, the pump bench's first mismatch sample and the oscillator bench on the drawn ring, CI
-run of 6f9782a; one of its folds idles in the window, design review R34), and from the pump code, which takes out the corner: with both, the
-loop's bandwidth stays within 1.37–2.66 MHz over every band end at every corner (model with Kvco
-as the local derivative, CI run of 6f9782a; 0.94–3.20 MHz with one pump current in the design run
-of dfed21b, `doc/runs.md`). The ring's bias is low-passed where it carries no tuning signal, which
-keeps the jitter estimate at slow near 5 ps (`doc/plots/phase_noise_slow.png`). Lock transient at
-tt: `doc/plots/lock_tt.png` (the whole transistor loop of `make loop-whole` beside the model);
-tuning curves at the three corners from the oscillator bench, drawn from the CI run of 403d910
-(`doc/plots/tuning.png`); the phase noise by source at slow, N = 20, from the model bench of the
-CI run of 6f9782a (`doc/plots/phase_noise_slow.png`, 4.88 ps).
+run of e797dad; one of its folds idles in the window, design review R34), and from the pump code,
+which takes out the corner: with both, the loop's bandwidth stays within 1.36–2.67 MHz over every
+band end at every corner (model with Kvco as the local derivative, CI run of e797dad; 0.94–3.20
+MHz with one pump current in the design run of dfed21b, `doc/runs.md`). The ring's bias is
+low-passed where it carries no tuning signal, which keeps the jitter estimate at slow near 5 ps.
+Plots: the tuning curves of all 16 bands at the three corners from the model bench's staircase
+(`doc/plots/tuning.png`, CI run of e797dad, extracted ring); the phase noise by source at slow, N =
+20, from the same run's model bench (`doc/plots/phase_noise_slow.png`, 4.86 ps); the lock
+transient at tt of the whole transistor loop beside the model (`doc/plots/lock_tt.png`, `make
+loop-whole`); standby and wake on transistors with the logic acting (`doc/plots/wake_tt.png`,
+`make wake`); the routed logic (`doc/plots/logic_layout.png`, `make flow-plot`).
 
 ## Set-up and use
 Two commands do all set-up on a fresh machine of this project's kind (the EDA tools, Icarus, the
@@ -122,9 +125,10 @@ outside CI, with their recorded results in `doc/runs.md`:
 | target | what it runs | time |
 |---|---|---|
 | `make loop-whole` | the whole transistor loop at tt, slow and fast, side by side, started in lock; draws `doc/plots/lock_tt.png` | 64–80 minutes with ten other runs on the machine |
-| `make wake` | the whole transistor PLL from lock into standby and out with the logic's sequencer acting (d_cosim on Icarus), at tt, slow and fast; draws `doc/plots/wake_tt.png` | 24–39 minutes a corner |
+| `make wake` | the whole transistor PLL from lock into standby and out with the logic's sequencer acting (d_cosim on Icarus), at tt, slow and fast; draws `doc/plots/wake_tt.png` (CI runs it at tt) | 12–16 minutes a corner with the blocks cached, about 3 more without |
+| `make flow` | the logic through ORFS on sky130hd, timed at slow and fast, as the flow bench in CI; `make flow-plot` draws `doc/plots/logic_layout.png` | 3.5 minutes on two cores |
 | `make drift` | the model's drift run: supply and temperature both ways at slow and fast | 30–40 minutes, four runs at a time |
-| `make corners` | each block's shortest bench at the crossings | about 25 minutes |
+| `make corners` | each block's shortest bench at the crossings | about 15 minutes |
 | `make params` | regenerates the logic bench's parameter files from the model bench | about 21 minutes |
 | `make layout` | draws the ring into `build/layout/ring.gds` and extracts it for the benches | under a minute |
 | `make swaps` | the loop on behavioural stand-ins, blocks swapped for transistors one by one | not run on this version |
@@ -137,10 +141,10 @@ mismatch where matching matters) and holds each figure to the specification's li
 the drawn ring (DRC, LVS, its extraction's range and band overlap) against `signoff/ring.limits.toml`. Its last line is its
 verdict, and **only SIGNOFF PASS is signed off**. SIGNOFF OPEN means that everything that
 failed is listed in `signoff/pending`, the one list of unmet figures and of the parts not built
-yet; CI prints it. The last CI run (a clean clone of commit 62aa3da, 8 cores, six runs at a time)
-ended SIGNOFF OPEN for `signoff/pll.toml` (the four flow rows, the supply drift at slow and the
-standby current at tt, listed) and SIGNOFF PASS for `signoff/ring.toml`, with every planted fault
-caught; it took 31.3 minutes and 156.4 core-minutes with the fault runs (`doc/runs.md`). The benches run each ngspice deck through a
+yet; CI prints it. The last CI run (a clean clone of commit e797dad, 8 cores, six runs at a time)
+ended SIGNOFF OPEN for `signoff/pll.toml` (the supply drift at slow, listed with three attempts)
+and SIGNOFF PASS for `signoff/ring.toml`, with every planted fault caught; it took 34.1 minutes
+and 129.4 core-minutes with the fault runs (`doc/runs.md`). The benches run each ngspice deck through a
 run cache (`benches/simcache.py`): a deck whose circuit and commands equal an earlier run's, with
 the subcircuits it does not reach left out, takes that run's outputs from `build/simcache/`, so a
 planted fault re-simulates only the decks its patch reaches.
@@ -150,6 +154,7 @@ planted fault re-simulates only the decks its patch reaches.
 |---|---|
 | `ip/` | one leaf block a file (hand-written SPICE); `ip/pll.sp` is the top that wires them |
 | `rtl/` | the control logic (SystemVerilog): sequencer, band search, lock detection, pump code, registers |
+| `flow/` | the logic's flow through ORFS on sky130hd (`flow.tcl`, `config.mk`, the SDC, two hooks) and the routed logic's plot |
 | `layout/` | the ring core's layout (`ring.tcl`, Magic Tcl), its extraction for the benches (`ring_ext.tcl`), the layout plot |
 | `benches/` | ngspice decks and their post scripts, the loop and model benches (`loop.py`, `blocks.py`), the noise measurement, the behavioural stand-ins, plots, make-target scripts |
 | `model/` | the Python loop model (`loop.py`, `bandsearch.py`, `drift.py`), the noise budget (`noise.py`), the parameter file (`params.py`), the measurement code (`measure.py`) |

@@ -7,7 +7,61 @@ junction areas and estimated wire loads), or a **model** figure (the Python loop
 on parameters that the model bench measured at that corner). Runs before the ring was drawn say
 schematic ring. Machine: 8 cores, ngspice 45, one thread a run.
 
-## The CI sign-off run (commit 62aa3da)
+## The CI sign-off run (commit e797dad)
+`bash .ci/run` on a clean clone of commit e797dad (HOME empty, 8 cores; a wake run beside it for
+its first six minutes): `make test` (204 passed), `make layout`, `signoff run -j 6
+signoff/pll.toml`, `signoff run -j 6 signoff/ring.toml`. Exit 0 after **2046 s** (34.1 minutes):
+`signoff/pll.toml` SIGNOFF OPEN (1933 s: rows 1773 s, faults 160 s) with one listed item
+(supply_drift 8.05% at slow), all three faults caught; `signoff/ring.toml` SIGNOFF PASS (87 s).
+The code against 62aa3da's: the pump's VDUM buffer at a twelfth in standby, the wake bench in CI
+at tt (wake_relock_us), the flow bench, the model's relock over the divider start's spread, the
+spur bench's vntol, the oscillator bench's rounded stops.
+
+| row (limit) | tt | slow | fast |
+|---|---|---|---|
+| lock, tail_pp_ps (≤ 20), F | 4.262 | 6.655 | 0.996 |
+| lock_freq (±0.1%), F | 0.0011 | 0.0017 | 0.0003 |
+| power_mw (≤ 14 at tt), E | 11.04 | — | — |
+| model_agreement (≤ 20%), F and M | 4.95 | 6.74 | 5.87 |
+| loop_start_freq (±0.02%), E | −0.00226 | −0.00429 | −0.00300 |
+| loop_start_offset (±20 ps), E | −2.39 | −1.20 | −12.57 |
+| loop_settle_start (≤ 20 ps), F | 4.92 | 10.60 | 2.44 |
+| loop_settle_start_freq (±0.02%), F | 0.0015 | 0.0061 | 0.0005 |
+| bandwidth (1.3–3.0 MHz), M | 1.579–2.604 | 1.363–2.670 | 1.716–2.660 |
+| phase_margin (≥ 50°), M | 58.55–63.51 | 56.43–65.07 | 58.70–61.60 |
+| jitter, N = 16, 20, 24 (≤ 12 ps at slow), M | — | 4.862–5.446 | — |
+| relock, the wake kick and the first edge within a VCO period (≤ 2 µs), M | 0.88–1.36 | 0.82–1.58 | 0.82–1.10 |
+| cold_lock (stretch ≤ 15 µs), M | 9.80–10.48 | 10.34–11.14 | 8.40–9.78 |
+| wake kick: 23 ns after wake; fit; floor (model bench), E | −0.0707%; −0.0614% × e^(−t/0.312 µs); −0.0002% | −0.0222%; −0.0322% × e^(−t/0.096 µs); +0.0071% | +0.0061%; +0.0071% × e^(−t/0.383 µs); +0.0007% |
+| **wake_relock_us** (≤ 2, project, tt), E with the logic acting | **0.862** (model with the run's own first edge 0.62; over the spread 0.98) | — | — |
+| **standby_current** (≤ 0.2 mA at tt, project), E | **0.155** | — | — |
+| range_low / range_high (≤ 400 / ≥ 600 MHz), E | 241.88 / 868.75 | 192.43 / 666.55 | 297.87 / 1127.9 |
+| band_overlap (≥ 25%), E | 179.1 | 63.9 | 334.0 |
+| presc_headroom (≥ 10%), E | 136.1 | 149.4 | 122.0 |
+| duty, every sample (48–52%), S | 49.78–50.40 | 50.00–50.95 | 49.88–50.29 |
+| spe, every sample (±150 ps), S | −82.52…+31.12 | −109.05…+62.83 | −67.19…+27.56 |
+| ref_spur (≤ −35 dBc), E | −81.94…−62.00 | −73.65…−64.74 | −89.41…−59.13 |
+| lock_window / divider_modulus / divider_start (0 / 0 / ≤ 1), E | 0 / 0 / 0.861 | 0 / 0 / 0.833 | 0 / 0 / 0.824 |
+| supply_drift (≤ 6%, project), E | 4.75 | **8.05** (listed) | 1.19 |
+| logic_bench / logic_checks / logic_reset | 0 / 368 / 0 | | |
+| flow: setup / hold slack (≥ 0 ns), route / antenna violations (0) | 2.769 / 0.172 (the worse corner of each); 0 / 0 | | |
+
+The 3-sigma rows of duty (worst 51.29% at slow, 600 MHz) and static phase error (worst −127.5 ps
+at slow, 0.5 V) are met at every corner. The static phase error's samples moved against 62aa3da's
+(−104.6 ps there) with the pump's new devices; without mismatch the pump is unchanged (the pump's
+keepers section below). The ten cycles' first offset at fast moved from +3.0 to −12.6 ps: their
+start is calibrated with the pump off, where the VDUM buffer now runs at a twelfth.
+
+Bench minutes (six runs at a time): model 38.02 (six runs; 13.72 the longest, of its 45), loop 20.89
+(7.52 of 30), pump 16.26, **wake 12.54** (one run at tt, of its 30; the blocks and the calibration
+came from the run cache after the loop bench), lockwin 7.58, presc 7.57, spur 5.61, vco 5.37,
+divstart 4.01, **flow 3.34 on two threads**, ring 2.89, outbuf 1.21, logic 0.67, standby 0.06:
+**129.4 core-minutes** with the fault runs, within the 200 budget, every run within two thirds of
+its limit. The wall time is over the 30 minutes CI aims at: the wake bench, started among the
+last, ran to the end of the rows' stage. This machine ran the benches about 1.4 times faster than
+on the day of 62aa3da's run (the same model bench took 19.46 minutes at slow there).
+
+## An earlier CI sign-off run (commit 62aa3da)
 `bash .ci/run` on a clean clone of commit 62aa3da (HOME empty, 8 cores; one `make wake` run on the
 machine for its first minutes): `make test` (204 passed), `make layout`, `signoff run -j 6
 signoff/pll.toml`, `signoff run -j 6 signoff/ring.toml`. Exit 0 after **1877 s** (31.3 minutes):
