@@ -597,7 +597,7 @@ def whole_run(bench, p, at, n, cal):
 # ---- standby and wake with the logic acting (form wake) -----------------------------------
 
 # REF edge at which the logic goes to sleep; the edges before it run in lock. Six, not the settling
-# run's twelve: the phase error after 100 us of standby is 0.86-1.1 ns whatever the loop's last
+# run's twelve: the phase error after 100 us of standby is 0.9-1.8 ns whatever the loop's last
 # picoseconds before it, and five compared edges still read the loop's state before standby.
 WAKE_EDGE = 6
 SYNC_EDGES = 2              # STANDBY passes two flip-flops: it acts on the third REF rising edge
@@ -837,7 +837,7 @@ def wake_run(bench, p, at, n, cal, corner):
     if abs(ref_w[k_up] - up1) > 1e-9:
         raise m.MeasureError(f"the first UP pulse after the release, at {up1 * 1e9:.2f} ns, is on no REF edge")
     figs["pfd_first_ref_edge"] = k_up + 1
-    # the pump's VDUM buffer, stopped in standby, against VCTRL at the first UP pulse after wake
+    # the pump's VDUM buffer, at a twelfth in standby, against VCTRL up to the first UP pulse after wake
     vdum = w["v(xdut.xcp.vdum)"] - w["v(xdut.vctrl)"]
     figs["vdum_sleep_mv"] = float(np.interp(cp_on - 1e-9, t, vdum)) * 1e3
     figs["vdum_first_up_mv"] = float(np.interp(up1, t, vdum)) * 1e3

@@ -515,7 +515,7 @@ def relock_us(params, n, consts=None, standby_s=100e-6, max_cycles=20000, hold=2
 
 def relock_at_us(params, n, consts=None, standby_s=100e-6, max_cycles=20000, hold=200):
     """relock_us with the first DIV edge at the parameter file's count alone."""
-    t = Tables(params) if not isinstance(params, Tables) else params
+    t = _tables(params)
     n = check_n(n)
     pl = Plant(t)
     pl.compared = []

@@ -483,6 +483,15 @@ def test_cold_lock_and_relock(known):
     assert loop.relock_us(known, 20, CONSTS) < 2.0
 
 
+def test_relock_over_the_first_edge_spread(known):
+    # The relock row is the slowest of the measured first edge and one VCO period either side.
+    at = [loop.relock_at_us(dict(known, divider=dict(known["divider"], first_edge_vco_cycles=
+                                                    known["divider"]["first_edge_vco_cycles"] + d)),
+                            20, CONSTS) for d in (-1.0, 0.0, 1.0)]
+    assert loop.relock_us(known, 20, CONSTS) == max(at)
+    assert loop.relock_us(known, 20, CONSTS, first_spread=0) == at[1]
+
+
 def test_standby_droop(known):
     # 100 periods (2 us) isolated: C1 moves by i t / C1, VCTRL on C2 by i_off t / C2.
     p = copy.deepcopy(known)
