@@ -61,6 +61,13 @@ its limit. The wall time is over the 30 minutes CI aims at: the wake bench, star
 last, ran to the end of the rows' stage. This machine ran the benches about 1.4 times faster than
 on the day of 62aa3da's run (the same model bench took 19.46 minutes at slow there).
 
+A clean clone of the later commit 4e8ba8a (records, the layout plots' shared helper, comments, the
+model's relock checking its parameters, a model test; CI's folder this time with capitals) ran
+`bash .ci/run` to exit 0 as well: 2077 s (34.6 minutes), 132.0 core-minutes (wake 12.74 of 30,
+model 13.82 of 45, loop 8.51 of 30, flow 3.61 on two threads), make test 205 passed, the same
+verdicts and every row's value the same except bandwidth, phase margin and jitter within 0.01 MHz,
+0.03° and 0.002 ps (their extremes unchanged); wake_relock_us 0.862 µs.
+
 ## An earlier CI sign-off run (commit 62aa3da)
 `bash .ci/run` on a clean clone of commit 62aa3da (HOME empty, 8 cores; one `make wake` run on the
 machine for its first minutes): `make test` (204 passed), `make layout`, `signoff run -j 6
@@ -658,8 +665,15 @@ pulse while held and its first UP pulse on the first REF edge after release; VDU
 give or take the release's phase against the ring (the divider start's spread, under one VCO
 period): 0.87–1.75 ns after the REF edge it meets, most of the pull-in. At slow the release fell
 0.6 VCO cycles later than the start's, so the first error was twice tt's and the relock 1.40 µs,
-where the model, which takes the start's first-edge count, gives 0.84 µs: the model's relock is
-not a bound on the transistors' by the width of the divider start's spread. The bench begins
+where the model, which took the start's first-edge count, gave 0.84 µs. The model's relock row
+now takes the slowest of the measured count and one VCO period either side (0.98 µs at tt, 1.16 at
+slow, N = 20), and the wake bench prints the model with the run's own first edge: 0.62 µs at tt
+against the transistors' 0.862 (CI run of e797dad). So the model still relocks faster than the
+transistors by about a quarter of a microsecond. The likeliest part of the gap, not resolved: at
+release VCTRL sits 6 mV below its value before standby at tt and 22 mV above it at slow, and the
+model has no term for the V→I's parking while the ring is off. At slow the transistors'
+1.40 µs at N = 20 is above the model's 1.16 over the spread; N = 16 at slow, the model's slowest
+(1.58 µs), was not run on transistors. The bench begins
 six edges before standby, so the loop is still closing on its static error there (the peak-to-peak
 above); after 100 µs of standby the error is about 0.9–1.8 ns whatever those picoseconds. CI runs
 this bench at tt for the project row wake_relock_us: about 15 minutes with its blocks and
