@@ -44,8 +44,8 @@ CAL_PERIODS = 1             # DIV periods an open-loop start run counts over: N 
 T_DIV = 30e-9               # first DIV edge of a transistor loop run: the ring has run 19 ns by release
 LOOP_LW_OFFSETS = [250e-12 * k for k in range(1, 7)]   # lock window offsets the loop bench runs
 DIV_GUESS = 11              # VCO cycles from release to the first DIV edge, before the calibration reads it
-CAL_FREQ = 0.02             # start: frequency error accepted before the step (%)
-CAL_PHASE_S = 20e-12        # start: phase error accepted before the step, against the final value
+CAL_FREQ = 0.02             # start: frequency error the calibration accepts (%), the aim before the step
+CAL_PHASE_S = 20e-12        # start: the first DIV edge against its calibration; the aim before the step
 CAL_RUNS = 4                # open-loop runs at most
 # The settling run's largest step: 50 ps left a 20 ps beat between the step grid and the stand-in's
 # DIV edges at fast (tail 22.9 ps peak-to-peak, where the whole transistor loop gave 0.16 ps).
@@ -150,11 +150,11 @@ def ring_for_loop(bench, vc_set, target, volts=blocks.RING_V):
     return {"f_hz": rows, "start_s": probe["start_s"]}, code, f_set
 
 
-def measure_blocks(bench, corner, temp, volts=blocks.RING_V, loop=False):
+def measure_blocks(bench, corner, temp, volts=blocks.RING_V, loop=False, n=N_LOOP):
     """Every block at the corner: the parameter file's keys, and what the runs need besides."""
     t0 = time.time()
     filt, vc_set = blocks.filt(bench)
-    target = N_LOOP * F_REF
+    target = n * F_REF
     if loop:
         ring, code, f_set = ring_for_loop(bench, vc_set, target, volts)
     else:
@@ -165,8 +165,15 @@ def measure_blocks(bench, corner, temp, volts=blocks.RING_V, loop=False):
     # the loop reads the reset pulse and REF's delay; the window's threshold only coarsely
     reset, (th_lag, th_lead), ref_delay = blocks.pfd_lockwin(bench, LOOP_LW_OFFSETS if loop else None)
     v_lock = lock_voltage(volts, ring["f_hz"][code], target)
-    # the loop bench reads the first DIV edge off its own deck (calibrate_start)
-    first = None if loop else blocks.divider(bench, code, v_lock, N_LOOP)
+    # the loop bench reads the first DIV edge off its own deck (calibrate_start); the model bench
+    # measures it at each reported N, on that N's band at its lock voltage, for the relock
+    first = None if loop else blocks.divider(bench, code, v_lock, n)
+    by_n = {}
+    if not loop:
+        for k in N_REPORT:
+            c = search_code(f_set, k * F_REF)
+            by_n[str(k)] = first if k == n and c == code else \
+                blocks.divider(bench, c, lock_voltage(volts, ring["f_hz"][c], k * F_REF), k)
     p = {
         "corner": corner, "vdd_v": bench.vdd, "temp_c": temp, "f_ref_hz": F_REF,
         "ring": {"v_v": list(volts), "f_hz": ring["f_hz"], "start_s": ring["start_s"]},
@@ -174,11 +181,11 @@ def measure_blocks(bench, corner, temp, volts=blocks.RING_V, loop=False):
         "pfd": {"reset_s": reset},
         "filter": filt,
         "vc_set_v": vc_set,
-        "divider": {"first_edge_vco_cycles": first},
+        "divider": {"first_edge_vco_cycles": first, **({"first_edge_by_n": by_n} if by_n else {})},
         "lockwin": {"threshold_s": (th_lag + th_lead) / 2},
     }
     at = {"code": code, "v_lock": v_lock, "ref_delay": ref_delay, "th": (th_lag, th_lead),
-          "pump": bandsearch.pump_code(N_LOOP, code),
+          "pump": bandsearch.pump_code(n, code),
           "seconds": time.time() - t0}
     pv = pump["v_v"]
     g = pump["code_gain"][at["pump"]]
@@ -186,7 +193,7 @@ def measure_blocks(bench, corner, temp, volts=blocks.RING_V, loop=False):
                                   for k, s in (("i_up_a", g), ("i_dn_a", g), ("leak_a", 1.0))),
                                 reset, 1 / F_REF)
     at["seconds"] = time.time() - t0
-    say(f"blocks measured in {at['seconds'] / 60:.1f} min: code {code} (pump code {at['pump']}) for N = {N_LOOP}, "
+    say(f"blocks measured in {at['seconds'] / 60:.1f} min: code {code} (pump code {at['pump']}) for N = {n}, "
         f"lock at {v_lock:.4f} V, predicted static error {at['static'] * 1e12:.1f} ps")
     return p, at
 
@@ -206,6 +213,8 @@ def print_blocks(p, at):
     print(f"filter_c1_pf = {p['filter']['c1_f'] * 1e12:.3f}")
     print(f"filter_c2_pf = {p['filter']['c2_f'] * 1e12:.4f}")
     print(f"divider_first_edge_cycles = {p['divider']['first_edge_vco_cycles']:.3f}")
+    for k, c in p["divider"].get("first_edge_by_n", {}).items():
+        say(f"first DIV edge at N = {k}: {c:.3f} VCO cycles")
     print(f"static_error_ps = {at['static'] * 1e12:.2f}")
     print(f"blocks_minutes = {at['seconds'] / 60:.2f}")
 
@@ -626,8 +635,8 @@ LOG_STATE = re.compile(r"wake_ctl: (-?[\d.]+) ns state (\d+) locked (\d+)")
 LOG_TRACK = re.compile(r"wake_ctl: tracking at (-?[\d.]+) ns on REF from here: ([a-z_ \d]+)")
 
 
-def build_logic(workdir, code, held=0, t_rel=0.0, t_hand=0.0):
-    """rtl/ and the bench's wrapper compiled for Icarus into the run folder: the band override
+def build_logic(workdir, code, held=0, t_rel=0.0, t_hand=0.0, n=N_LOOP):
+    """rtl/ and the bench's wrapper compiled for Icarus into the run folder: N at n, the band override
     at code, the pins held at the bits of held (WAKE_PINS' order) with DIV_RSTN released at
     t_rel, and the logic's outputs passed from t_hand. The file is named by a hash of the
     sources and parameters (a .vvp file holds the compiler's pointers, which change from run to
@@ -637,7 +646,7 @@ def build_logic(workdir, code, held=0, t_rel=0.0, t_hand=0.0):
     srcs += sorted(os.path.join(rtl, f) for f in os.listdir(rtl)
                    if f.endswith(".sv") and f != "ctrl_pkg.sv")
     srcs.append(os.path.join(HERE, "wake_ctl.sv"))
-    params = [f"-Pwake_ctl.BAND={code}", f"-Pwake_ctl.HELD={held}",
+    params = [f"-Pwake_ctl.BAND={code}", f"-Pwake_ctl.N_DIV={n}", f"-Pwake_ctl.HELD={held}",
               f"-Pwake_ctl.T_REL={t_rel * 1e9:.3f}", f"-Pwake_ctl.T_HAND={t_hand * 1e9:.3f}"]
     version = subprocess.run(["iverilog", "-V"], capture_output=True, text=True).stdout.split("\n")[0]
     h = hashlib.sha256("\n".join([version] + params).encode())
@@ -733,7 +742,7 @@ def vco_cycles(vco, t_a, t_b):
     return float((t_b - t_a) * (len(e) - 1) / (e[-1] - e[0]))
 
 
-def wake_run(bench, p, at, n, cal, corner):
+def wake_run(bench, p, at, n, cal, corner, run_s=None):
     """The whole PLL on transistors from lock into standby and out again, the logic acting."""
     vdd, code, T = bench.vdd, at["code"], 1 / F_REF
     t_rel, v_lock = cal["t_rel"], cal["v"]
@@ -744,7 +753,7 @@ def wake_run(bench, p, at, n, cal, corner):
                              f"edge at {t0 * 1e9:.2f} ns")
     t_on = t0 + (WAKE_EDGE - SYNC_EDGES) * T - STANDBY_SETUP
     t_off = t_on + ASLEEP_CYCLES * T
-    tstop = t_off + WAKE_RUN_S.get(corner, WAKE_RUN_OTHER_S)
+    tstop = t_off + (run_s or WAKE_RUN_S.get(corner, WAKE_RUN_OTHER_S))
     sched = [t0 + k * T for k in range(int((tstop - t0) / T) + 1)]
     # the rest of the standby's leakage: C1's (filter bench) and VCTRL's with the pump off (pump bench)
     rest = STANDBY_S - ASLEEP_CYCLES * T
@@ -757,7 +766,7 @@ def wake_run(bench, p, at, n, cal, corner):
     levels = dict(zip(WAKE_PINS, b + nb + pc + [1, 1, 0, 0, 0]))
     # DIV_RSTN rises as the start's source does: the bridge ramps 100 ps from 1 ps after the event
     vvp = build_logic(os.path.abspath(bench.workdir), code, held_bits(levels),
-                      t_rel - 50e-12 - 1e-12, t_hand)
+                      t_rel - 50e-12 - 1e-12, t_hand, n)
     say(f"standby and wake: code {code}, {v_lock:.5f} V, N = {n}; STANDBY from {t_on * 1e9:.1f} to "
         f"{t_off * 1e9:.1f} ns, {tstop * 1e6:.2f} us; the rest of {STANDBY_S * 1e6:.0f} us of standby "
         f"as charge: C1 {droop_c1 * 1e3:+.3f} mV, VCTRL {drift_vc * 1e3:+.3f} mV; logic {vvp}")
@@ -890,19 +899,18 @@ WAKE_FIGURES = ("cosim_waits", "asleep_ref_edges", "wake_ref_edges", "waking_ref
                 "pfd_pulses_in_reset", "pfd_first_ref_edge")
 
 
-def bench_wake():
+def bench_wake(n=N_LOOP, run_s=None):
     t_start = time.time()
     bench, corner, temp = corner_bench()
     mods = model_modules()
-    p, at = measure_blocks(bench, corner, temp, loop=True)
-    n = N_LOOP
+    p, at = measure_blocks(bench, corner, temp, loop=True, n=n)
     cal = calibrate_start(bench, p, at, n, T_DIV - DIV_GUESS / (n * F_REF))
     p["divider"]["first_edge_vco_cycles"] = cal["first_cycles"]
     print_blocks(p, at)
     print(f"n = {n}")
     print_calibration(cal)
     print("form = wake")
-    figs = wake_run(bench, p, at, n, cal, corner)
+    figs = wake_run(bench, p, at, n, cal, corner, run_s)
     for k in WAKE_FIGURES:
         print(f"{k} = {figs[k]}")
     for k in ("vco_en_asleep_ns", "waking_ns", "c1_reconnect_ns", "release_ref_fall_ps",
@@ -916,8 +924,8 @@ def bench_wake():
         if k in figs:
             print(f"{k} = {figs[k]:.4f}")
     say(f"before standby: the loop at {figs['pre_standby_ps']:.1f} ps, {figs['pre_standby_pp_ps']:.1f} ps "
-        f"peak to peak over {LOCKED_CYCLES} edges (accepted {CAL_PHASE_S * 1e12:.0f}), frequency "
-        f"{figs['pre_standby_freq_pct']:+.4f}% (accepted {CAL_FREQ}%); its first DIV edge "
+        f"peak to peak over {LOCKED_CYCLES} edges (the start aims within {CAL_PHASE_S * 1e12:.0f}, not "
+        f"enforced), frequency {figs['pre_standby_freq_pct']:+.4f}% (aim {CAL_FREQ}%); its first DIV edge "
         f"{figs['start_div_err_ps']:+.1f} ps from the calibration's")
     print(f"wake_run_minutes = {figs['wall_min']:.2f}")
     if mods["loop"] is None:
@@ -1079,8 +1087,8 @@ def bench_loop(form):
               "final_ps", "pre_step_phase_ps", "pre_step_freq_pct", "vctrl_end_v"):
         print(f"{k} = {figs[k]:.4f}")
     say(f"before the step: phase {figs['pre_step_phase_ps']:.1f} ps from the run's final value "
-        f"(accepted {CAL_PHASE_S * 1e12:.0f}), frequency {figs['pre_step_freq_pct']:+.4f}% "
-        f"(accepted {CAL_FREQ}%)")
+        f"(the start aims within {CAL_PHASE_S * 1e12:.0f}, not enforced), frequency "
+        f"{figs['pre_step_freq_pct']:+.4f}% (aim {CAL_FREQ}%)")
     print(f"run1_minutes = {figs['wall_min']:.2f}")
     cmp = compare_model(mods, p, at, e, n)
     if cmp is not None:
@@ -1110,12 +1118,18 @@ def main():
     ap = argparse.ArgumentParser(description="loop and model benches")
     ap.add_argument("bench", choices=("model", "loop"))
     ap.add_argument("--form", choices=("two-run", "whole", "settle", "wake"), default="two-run")
+    ap.add_argument("--n", type=int, default=N_LOOP, help="the wake form's N (16..24)")
+    ap.add_argument("--run-us", type=float, help="the wake form's run after wake, us")
     a = ap.parse_args()
+    if not 16 <= a.n <= 24:
+        ap.error(f"N = {a.n} is outside 16..24")
+    if a.n != N_LOOP and a.form != "wake":
+        ap.error("--n serves the wake form only")
     try:
         if a.bench == "model":
             bench_model()
         elif a.form == "wake":
-            bench_wake()
+            bench_wake(a.n, a.run_us * 1e-6 if a.run_us else None)
         else:
             bench_loop(a.form)
     except (BlockError, m.MeasureError) as e:

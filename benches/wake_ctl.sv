@@ -2,6 +2,7 @@
 `timescale 1ns / 1ps
 module wake_ctl #(
   parameter int          BAND   = 0,
+  parameter int          N_DIV  = 20,
   parameter logic [15:0] HELD   = 16'h0,
   parameter real         T_REL  = 0.0,
   parameter real         T_HAND = 0.0
@@ -43,12 +44,15 @@ module wake_ctl #(
   // The band override stands in for the search: its 5.6 us can't be run on transistors.
   initial begin
     fd = $fopen("wake_ctl.txt", "w");
-    $display("wake_ctl: started, band override %0d", BAND);
-    $fdisplay(fd, "wake_ctl: started, band override %0d", BAND);
+    $display("wake_ctl: started, N %0d, band override %0d", N_DIV, BAND);
+    $fdisplay(fd, "wake_ctl: started, N %0d, band override %0d", N_DIV, BAND);
     rst_n = 1'b0;
     #0.05 rst_n = 1'b1;
     repeat (4) @(negedge fclk);
     wr_en = 1'b1;
+    addr  = 2'd0;
+    wdata = 8'(N_DIV);
+    @(negedge fclk);
     addr  = 2'd1;
     wdata = 8'(16 + BAND);
     @(negedge fclk);

@@ -394,7 +394,7 @@ class Plant:
                 self.up = self.dn = False
                 self.reset_at = None
             elif kind == "release":
-                first = self.p["divider"]["first_edge_vco_cycles"]
+                first = first_edge_cycles(self.tab, n)
                 if self.draw_first_edge:
                     first = 1.0 + (n - 1) * float(self.rng.random())
                 self.first_edge_cycles = first
@@ -502,19 +502,36 @@ def _run_to_lock(pl, ctl, t_from, max_cycles, hold):
 FIRST_SPREAD = 1.0
 
 
+def first_edge_cycles(params, n):
+    """VCO cycles from the divider's release to its first DIV edge at N: the count measured at
+    that N, else the line through the nearest measured N on either side, else the one count."""
+    d = _tables(params).p["divider"]
+    by = {int(k): v for k, v in d.get("first_edge_by_n", {}).items()}
+    if not by:
+        return d["first_edge_vco_cycles"]
+    if n in by:
+        return by[n]
+    lo = max((k for k in by if k < n), default=None)
+    hi = min((k for k in by if k > n), default=None)
+    if lo is None or hi is None:
+        raise ValueError(f"N = {n} lies outside the measured first edges at N = {sorted(by)}")
+    return by[lo] + (by[hi] - by[lo]) * (n - lo) / (hi - lo)
+
+
 def relock_us(params, n, consts=None, standby_s=100e-6, max_cycles=20000, hold=200,
               first_spread=FIRST_SPREAD):
     """After standby_s of standby, wake as the logic does; time to 100 ps (µs), the slowest of the
-    first DIV edge at the measured count and first_spread VCO cycles either side of it."""
+    first DIV edge at N's measured count and first_spread VCO cycles either side of it."""
     base = _tables(params).p
-    first = base["divider"]["first_edge_vco_cycles"]
+    first = first_edge_cycles(base, check_n(n))
+    div = {k: v for k, v in base["divider"].items() if k != "first_edge_by_n"}
     shifts = (0.0, -first_spread, first_spread) if first_spread else (0.0,)
-    return max(relock_at_us(dict(base, divider=dict(base["divider"], first_edge_vco_cycles=first + d)),
+    return max(relock_at_us(dict(base, divider=dict(div, first_edge_vco_cycles=first + d)),
                             n, consts, standby_s, max_cycles, hold) for d in shifts)
 
 
 def relock_at_us(params, n, consts=None, standby_s=100e-6, max_cycles=20000, hold=200):
-    """relock_us with the first DIV edge at the parameter file's count alone."""
+    """relock_us with the first DIV edge at N's count alone."""
     t = _tables(params)
     n = check_n(n)
     pl = Plant(t)

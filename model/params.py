@@ -6,6 +6,7 @@ import os
 
 N_CODES = 16
 N_PUMP_CODES = 4
+N_RANGE = (16, 24)
 WINDOW_V = (0.5, 1.3)
 
 
@@ -93,6 +94,18 @@ def check(params):
         _set(p, key, _number(p, key, positive=True))
     for key in ("pfd.reset_s", "divider.first_edge_vco_cycles"):
         _set(p, key, _number(p, key, nonneg=True))
+    # the first DIV edge at each N the model bench measured: none in older parameter files
+    if "first_edge_by_n" in p["divider"]:
+        by = p["divider"]["first_edge_by_n"]
+        if not isinstance(by, dict) or not by:
+            raise ParamsError("divider.first_edge_by_n: not an object of N and VCO cycles")
+        out = {}
+        for k in by:
+            if not str(k).isdigit() or not N_RANGE[0] <= int(k) <= N_RANGE[1]:
+                raise ParamsError(f"divider.first_edge_by_n: {k!r} is not an N in "
+                                  f"{N_RANGE[0]}..{N_RANGE[1]}")
+            out[str(int(k))] = _number(p, f"divider.first_edge_by_n.{k}", nonneg=True)
+        _set(p, "divider.first_edge_by_n", out)
     for key in ("temp_c", "filter.c1_iso_leak_a"):
         _set(p, key, _number(p, key))
     # the wake kick, where the model bench measured it: none in older parameter files

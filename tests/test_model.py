@@ -492,6 +492,33 @@ def test_relock_over_the_first_edge_spread(known):
     assert loop.relock_us(known, 20, CONSTS, first_spread=0) == at[1]
 
 
+def test_first_edge_by_n(known):
+    # The count measured at N, the line between the measured N either side, else the one count.
+    assert loop.first_edge_cycles(known, 16) == known["divider"]["first_edge_vco_cycles"]
+    by = copy.deepcopy(known)
+    by["divider"]["first_edge_by_n"] = {"16": 8.0, "20": 11.0, "24": 13.0}
+    assert loop.first_edge_cycles(by, 16) == 8.0
+    assert loop.first_edge_cycles(by, 18) == pytest.approx(9.5)
+    assert loop.first_edge_cycles(by, 23) == pytest.approx(12.5)
+    part = copy.deepcopy(known)
+    part["divider"]["first_edge_by_n"] = {"20": 11.0, "24": 13.0}
+    with pytest.raises(ValueError, match="outside the measured"):
+        loop.first_edge_cycles(part, 17)
+    for bad in ({"15": 8.0}, {"x": 8.0}, {"16": -1.0}, {}):
+        q = copy.deepcopy(known)
+        q["divider"]["first_edge_by_n"] = bad
+        with pytest.raises(params.ParamsError, match="first_edge_by_n"):
+            params.check(q)
+
+
+def test_relock_takes_the_first_edge_at_its_n(known):
+    # At N = 16 the relock starts from N = 16's count, not the file's one count.
+    by = copy.deepcopy(known)
+    by["divider"]["first_edge_by_n"] = {"16": 9.0, "24": 13.0}
+    one = dict(known, divider=dict(known["divider"], first_edge_vco_cycles=9.0))
+    assert loop.relock_us(by, 16, CONSTS) == loop.relock_us(one, 16, CONSTS)
+
+
 def test_standby_droop(known):
     # 100 periods (2 us) isolated: C1 moves by i t / C1, VCTRL on C2 by i_off t / C2.
     p = copy.deepcopy(known)

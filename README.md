@@ -77,8 +77,9 @@ tail decays with about 34 edges), and its start reads 10.6 ps from the run's fin
 ten cycles from two open-loop runs with the pump off (the lock voltage 7.2–7.9 mV under the ring
 table's, the first DIV edge measured), and each run leads twelve edges before the step so that the
 loop reaches its own static error. The whole transistor loop, started the same way (`make
-loop-whole`, outside CI: 64–80 minutes a corner), locks from the 1 ns step at every corner (1.69 /
-4.57 / 0.76 ps) with the model 6.4–7.5% away (`doc/plots/lock_tt.png`).
+loop-whole`, outside CI: 19–24 minutes a corner on a light machine), locks from the 1 ns step at
+every corner (tail 1.70 / 4.57 / 1.86 ps) with the model 6.8–8.5% away (transistors, the ring
+extracted, commit 3266588's circuits; `doc/plots/lock_tt.png`).
 
 ### The drawn ring
 `make layout` builds the ring core from `layout/ring.tcl` (Magic Tcl, the kit's generators):
@@ -124,7 +125,7 @@ outside CI, with their recorded results in `doc/runs.md`:
 
 | target | what it runs | time |
 |---|---|---|
-| `make loop-whole` | the whole transistor loop at tt, slow and fast, side by side, started in lock; draws `doc/plots/lock_tt.png` | 64–80 minutes with ten other runs on the machine |
+| `make loop-whole` | the whole transistor loop at tt, slow and fast, side by side, started in lock; draws `doc/plots/lock_tt.png` | 19–24 minutes a corner with three to five other runs on the machine, 64–80 with ten |
 | `make wake` | the whole transistor PLL from lock into standby and out with the logic's sequencer acting (d_cosim on Icarus), at tt, slow and fast; draws `doc/plots/wake_tt.png` (CI runs it at tt) | 12–16 minutes a corner with the blocks cached, about 3 more without |
 | `make flow` | the logic through ORFS on sky130hd, timed at slow and fast, as the flow bench in CI; `make flow-plot` draws `doc/plots/logic_layout.png` | 3.5 minutes on two cores |
 | `make drift` | the model's drift run: supply and temperature both ways at slow and fast | 30–40 minutes, four runs at a time |

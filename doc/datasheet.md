@@ -126,7 +126,7 @@ every corner in the same run (worst 51.29% at slow, 600 MHz; −127.5 ps at slow
 |---|---|---|---|
 | `doc/plots/tuning.png` | the ring's 16 bands over VCTRL at each corner | `benches/plot_tuning.py` | the model bench's staircase, CI run of e797dad, E |
 | `doc/plots/correction.png` | Icp·Kvco/f with a constant current and with the corrector, tt, band 7 | `benches/plot_correction.py` | pump and vco benches, CI run of e797dad, E (drawn ring) |
-| `doc/plots/lock_tt.png` | the whole transistor loop's lock from a 1 ns step beside the model | `benches/plot_lock.py` | `make loop-whole`, code of 981c953, E |
+| `doc/plots/lock_tt.png` | the whole transistor loop's lock from a 1 ns step beside the model | `benches/plot_lock.py` | `signoff sim … loop_whole --corner tt` (`make loop-whole`'s run), circuits of 3266588, E |
 | `doc/plots/phase_noise_slow.png` | phase noise by source at slow, N = 20 | `benches/plot_noise.py` | the model bench of the CI run of e797dad, M (4.86 ps) |
 | `doc/plots/wake_tt.png` | standby and wake on transistors with the logic acting | `benches/plot_wake.py` | `make wake`, 3035fd2's circuits, tt, E |
 | `doc/plots/ring_layout.png` | the ring core's layout | `layout/plot_ring.py` | `make layout` |

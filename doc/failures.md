@@ -741,3 +741,14 @@ error; the keepers added to the pump changed the time steps. Fix: the bench's ru
 10 nV: at fast 0.5 V the periods then agree within 1.4% (5.51 µV, −89.4 dBc), and the worst spur at
 fast reads −59.13 dBc as before (−59.14).
 
+## model: the relock took N = 20's first DIV edge at every N
+Failed: the model's relock at slow, N = 16, read 1.58 µs, the slowest of its rows, where the whole
+transistor PLL woken at N = 16 at slow relocked in 0.522 µs (the wake bench with `--n 16`). Cause:
+the model bench measured the divider's first edge after release once, at N = 20 (11.2 VCO cycles),
+and the model put it there at every N; at N = 16 the divider's first edge comes at 8.2 cycles, so
+the model woke three VCO periods (3.7 ns) further from lock than the circuit. Fix: the model bench
+measures the first edge at each reported N on that N's band (`divider.first_edge_by_n`); the
+relock takes N's own count (at an N between two measured ones, the line through them) with the
+spread of one VCO period either side: 0.88 / 1.16 / 0.82 µs at slow (N = 16 / 20 / 24). The wake
+bench takes N (`--n`) to run others.
+

@@ -76,6 +76,7 @@ ascending or does not cover 0.5..1.3 V.
 | `filter.c1_iso_leak_a` | current into C1 while C1_ISO isolates it |
 | `vc_set_v` | VCTRL while VC_SET is high |
 | `divider.first_edge_vco_cycles` | VCO cycles from DIV_RSTN's release to the first DIV rising edge |
+| `divider.first_edge_by_n` | the same at each reported N (16, 20, 24), on that N's band; the relock takes N's own (the line between two measured N for one between); optional, older files have the one count |
 | `lockwin.threshold_s` | PHERR is high beyond this REF–DIV distance |
 | `noise` | the noise budget's object; optional here |
 | `generated_by` | the command that wrote the file, or what a hand-made file is |

@@ -466,6 +466,26 @@ spur 14.6, divstart 11.2, outbuf 3.5, logic 1.5: 340.8 core-minutes. The same be
 Fixed as `doc/failures.md` says (CI: the loop bench passed its 30 minutes).
 
 ## Whole transistor loop (`make loop-whole`, outside CI)
+### After the standby changes (commit 3266588's circuits)
+`signoff sim signoff/pll.toml loop_whole --corner C --out build/lw_C`, tt first, then slow and fast
+side by side, with three to five other runs on the machine; the same deck and start as below
+(commit 981c953's code), on the ring bias with its standby devices and the pump with its keepers.
+Transistors, the ring core extracted (E), N = 20, 2.27 µs.
+
+| corner | band, pump code | calibrated V (runs) | before the step: phase from final, frequency | tail_pp_ps (≤ 20) | fout_err_pct (±0.1) | settle_us | model_err_pct (≤ 20) | final_ps | power_mw | minutes (loop run) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 6, 1 | 0.96241 V (2) | 7.9 ps, +0.0015% | 1.70 | 0.0007 | 1.06 | **6.80** | −19.3 | 10.99 | 22.8 (20.7) |
+| slow | 3, 3 | 0.91928 V (2) | 13.6 ps, +0.0064% | 4.57 | 0.0011 | 1.10 | **7.41** | −33.4 | 9.11 | 18.9 (17.5) |
+| fast | 11, 0 | 0.95265 V (2) | **29.2 ps**, −0.0042% | 1.86 | 0.0004 | 0.88 | **8.48** | −12.8 | 12.69 | 23.8 (20.0) |
+
+Within 0.14 of the earlier run's figures at tt and slow. At fast the loop stood 29.2 ps from its
+final value before the step (3.5 ps before), over the 20 ps the start aims at (the bench reports it
+and goes on): its start is calibrated with the pump off, where the VDUM buffer now runs at a twelfth
+(the ten cycles' first offset at fast moved the same way in CI), and the model's error rose from
+6.43 to 8.48%. `doc/plots/lock_tt.png` is this tt run beside the model. With a light machine the
+whole loop took 19–24 minutes a corner, under the specification's 30; CI keeps the two-run form,
+whose rows were set on it.
+
 ### Started in lock on its own deck (commit 981c953's code)
 `make loop-whole`: `signoff sim signoff/pll.toml loop_whole --corner C` at the three corners side
 by side, every block on transistors with the ring core extracted (E), N = 20, from 09:10 to
@@ -490,8 +510,7 @@ target from the old start read 33.6 / 20.4 / 39.0%: the cause was the start, not
 (design review R27). The loop's own static error is −19 / −33 / −14 ps at the run's end (DIV
 early), against about 0 from the blocks' DC currents. Each corner takes 64–80 minutes with ten
 other runs on the machine (25–31 minutes a microsecond of loop), over the specification's 30
-minutes a corner, so CI keeps the two-run form. `doc/plots/lock_tt.png` is the tt run beside the
-model. 215.6 core-minutes in all (`benches/run_minutes.py build/whole`).
+minutes a corner, so CI keeps the two-run form. 215.6 core-minutes in all (`benches/run_minutes.py build/whole`).
 
 ### On the drawn ring (commit d0d7cf8), started from the table
 The same target with the ring core extracted and the pump code set by the logic's rule, the three
@@ -672,14 +691,26 @@ against the transistors' 0.862 (CI run of e797dad). So the model still relocks f
 transistors by about a quarter of a microsecond. The likeliest part of the gap, not resolved: at
 release VCTRL sits 6 mV below its value before standby at tt and 22 mV above it at slow, and the
 model has no term for the V→I's parking while the ring is off. At slow the transistors'
-1.40 µs at N = 20 is above the model's 1.16 over the spread; N = 16 at slow, the model's slowest
-(1.58 µs), was not run on transistors. The bench begins
+1.40 µs at N = 20 is above the model's 1.16 over the spread; N = 16 at slow is below. The bench begins
 six edges before standby, so the loop is still closing on its static error there (the peak-to-peak
 above); after 100 µs of standby the error is about 0.9–1.8 ns whatever those picoseconds. CI runs
 this bench at tt for the project row wake_relock_us: about 15 minutes with its blocks and
 calibration, within two thirds of its 30. Not simulated: the path to TRACKING through a real
-search, N other than 20, and the V→I's state after a real 100 µs (while asleep the parked V→I pulls
+search, N other than 20 (but for N = 16 at slow, below), and the V→I's state after a real 100 µs (while asleep the parked V→I pulls
 VCTRL, on C2 alone, about 0.3 V up in four cycles; it returns when VCO_EN rises).
+
+At N = 16 at slow (`python3 benches/loop.py loop --form wake --n 16 --run-us 2.4` through a copy
+of the configuration under `build/wake16/`, `signoff sim … wake --corner slow --samples 0`, the
+circuits of 3266588, four other runs on the machine): band 5 at 0.819 V, pump code 3; the logic went
+TRACKING → ASLEEP → WAKING → TRACKING as at N = 20, the first DIV edge after release 7.84 VCO
+cycles (the start's 8.05), the first error −322 ps, the peak 540 ps; **relock 0.522 µs**, the
+lock flag 0.822 µs after STANDBY fell; 19.7 minutes. Before standby the loop stood at −26.7 ps with
+32.9 ps peak to peak over five edges and +0.041% (over the 20 ps and 0.02% the start aims at: at
+N = 16 six edges in lock leave more of the pull-in than at N = 20). The model's relock there was
+1.58 µs, the slowest of its rows, because it took N = 20's first-edge count (11.2 VCO cycles) at
+every N; with the count measured at each N (8.22 / 11.22 / 11.22 at N = 16 / 20 / 24, the model
+bench at slow, `build/model_slow`) it gives 0.88 / 1.16 / 0.82 µs (`doc/failures.md`). Transistors,
+the ring extracted.
 
 The same bench before the ring bias's standby change (code ffb2aba; twelve edges in lock, 1.6 µs
 after STANDBY fell): relock 0.742 / 0.982 / 0.782 µs, first error +858 / +893 / +1106 ps, 21.6 /
