@@ -16,7 +16,7 @@ XMPI2 EN2B EN2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 p
 XMNI2 EN2B EN2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum logic
 
 * ---- fixed share: Vgs/R loop, started by a share of IB; stopped in standby ----
-* I_FIX (~0.9 mA at tt) = 90 x I(MR1) + 23.5 x IB. MR1's Vgs sits across
+* I_FIX (~0.9 mA at tt) = 106 x I(MR1) + 11.5 x IB. MR1's Vgs sits across
 * RF; the follower MR2 and the mirror MPC/MPD return MR2's current to MR1's drain. MK0 keeps
 * the loop out of its zero-current state. RX supplies ~15 uA of RF's current, taken from MR2,
 * so I_FIX falls as VDD rises against the ring's own rise (about 12% for +-5% at slow without it);
@@ -32,10 +32,10 @@ XMNI2 EN2B EN2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 * (+21 mV on RAF, +13 mV on NBF at tt); YC falls with FX and XMC3 and XMCN take back about as
 * much. The rest bleeds through the bypasses, on until EN2 rises, and the filters close at
 * their running voltage.
-XMNB IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ IB diode (10 uA), 2 units so XMNF's 47 give 23.5 x IB
+XMNB IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ IB diode (10 uA), 2 units so XMNF's 23 give 11.5 x IB
 XRNF IB NBF VSS sky130_fd_pr__res_high_po w=0.35 l=1000                                          $ ~1 MOhm: with CNF a ~40 kHz pole on XMNF's gate
 XCNF VSS NBF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=5 m=18 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ ~3.8 pF MOS capacitor: IB's 10 uA charges it in ~0.3 us; lvt stays inverted at IB's ~0.7 V
-XMNF FX NBF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=47 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ 23.5 x IB (235 uA): its rise with temperature offsets the loop's fall
+XMNF FX NBF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=23 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ 11.5 x IB (115 uA): rises with temperature; at 47 units slow ran 10.6% faster hot than cold
 XMK0 RC IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ start-up: ~1/8 of IB always drawn from RC
 XMPC RC RC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58      $ lvt, wide: Vsg ~0.6 V leaves MPD saturated at 1.71 V; L = 2 for supply rejection
 XMPD RB RC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58      $ 1:1 into MR1; RB = Vgs1 + Vgs2 ~ 1.25 V
@@ -46,7 +46,7 @@ XRX VDD RA VSS sky130_fd_pr__res_high_po w=0.35 l=74                            
 XRRF RA RAM VSS sky130_fd_pr__res_high_po w=0.35 l=30                                             $ ~30 kOhm: all that RA sees of CRF while the bypass is on
 XRRF2 RAM RAF VSS sky130_fd_pr__res_high_po w=0.35 l=540                                          $ ~530 kOhm: with RRF and CRF a ~18 kHz pole on MR3's gate
 XCRF VSS RAF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=5 m=72 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ ~15 pF MOS capacitor, plus MR3's own ~4 pF of gate
-XMR3 FX RAF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 m=90 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ x90 of MR1: ~0.67 mA (tt); with XMNF I_FIX ~ 0.9 mA, 1.8 times the first split's: the drawn ring's wiring needs it for slow's top
+XMR3 FX RAF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 m=106 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ x106 of MR1: ~0.79 mA (tt); falls with temperature and VDD: against XMNF's 47 at 90, slow's drift over temperature 10.6 -> 4.2%, its supply drift 8.05 -> 5.78%
 XMFS SUM VCO_EN FX VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ fixed share into SUM, off in standby: ~0.2 V drop (slow) still leaves MR3 saturated
 XMRFB RAM EN2B RAF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ shorts RRF2 in standby and ~2.2 us after wake: 16 pF straight on RA made the Vgs/R loop oscillate; the kick on RAF bleeds through RRF in ~0.3 us
 XMNFB IB EN2B NBF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ shorts RNF in standby and ~2.2 us after wake: the kick on NBF bleeds into IB's diode in ~35 ns
@@ -59,8 +59,8 @@ XMNFD NBF EN2 NBF VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218 pd
 * 0.22 um +1.02 and -0.84; 0.6 um sits between.
 XMPY YC VCO_EN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ YC high in standby, falls within 1 ns of FX's rise at wake
 XMNY YC VCO_EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ pulls YC, the compensators' channels, down at wake
-XMC3 YC RAF YC VSS sky130_fd_pr__nfet_01v8 w=8 l=0.6 m=30 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ its channel forms as MR3's shrinks: -0.18 / +0.15 / +0.02 mV left on RAF 20 ns after wake (tt / slow / fast), of +21 mV
-XMCN YC NBF YC VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ the same for XMNF: -0.29 / -0.38 / -0.06 mV left on NBF, of +13 mV, bled in ~35 ns
+XMC3 YC RAF YC VSS sky130_fd_pr__nfet_01v8 w=8 l=0.6 m=35 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ its channel forms as MR3's shrinks; 35 for MR3's 106 as 30 were for 90 (30 left -0.18 / +0.15 / +0.02 mV on RAF 20 ns after wake, of +21 mV)
+XMCN YC NBF YC VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ the same for XMNF: 6 for its 23 as 12 were for 47 (12 left -0.29 / -0.38 / -0.06 mV on NBF, of +13 mV)
 
 * ---- degenerated V->I on VCTRL, folded into SUM ----
 * Kvco/f = a (dI_VI/dV) / I_SUM, a the ring's f-against-I exponent (~0.4 slow to 0.8 fast on the

@@ -752,3 +752,65 @@ relock takes N's own count (at an N between two measured ones, the line through 
 spread of one VCO period either side: 0.88 / 1.16 / 0.82 µs at slow (N = 16 / 20 / 24). The wake
 bench takes N (`--n`) to run others.
 
+## ringbias: the slow corner's drift over temperature at a fixed code
+Failed: at slow the ring at a fixed code runs +5.4 to +10.6% faster at 125 °C than at −40 °C at
+0.5 V, +1.2 to +6.9% at 0.9 V and −2.2 to +3.8% at 1.3 V, against the ±3% the band spacing assumes
+(design review R6); calibrated cold and run hot, the model's drift run locks N = 17 and 21 below
+the window. tt reads +2.8 to +6.1 / −2.1 to +2.1 / −5.7 to −1.1%, fast +5.5 to +8.5 / −2.7 to +1.0 /
+−7.8 to −4.0% (oscillator bench at each corner and with `--at temp=-40` or `125`, ring extracted).
+Cause: three parts. The drawn ring at a fixed current runs 16–18% faster at 125 °C near 1 mA at
+every corner, 2–7% near 1.8 mA (current forced into SUM, ring extracted). The V->I gains 80–120 µA
+hot wherever MVI conducts, as its threshold falls (at ss −40 °C it carries 21 µA at 0.5 V, against
+105 µA at 125 °C), and nothing at 1.3 V, where RVI's rise takes it back. The fixed share falls least
+at slow, to 0.80 of its cold value against 0.72 at tt and 0.76 at fast: MR1's current is
+Vgs1/RF − (VDD − Vgs1)/RX, a difference nearest zero at fast's higher supply and lower Vgs1 (bias
+diagnostic, schematic, SUM loaded by a copy of MPM). Every share moves by about as many µA at each
+corner, and the ring follows its current about twice as hard at fast, so no mix of the present
+shares lowers slow's hot current without lowering fast's; nor does the fixed share's supply
+slope, set by RX and MR3's copy, move at slow without moving at fast. A temperature-tracking offset
+in the V->I is the same move: it subtracts a current that grows with temperature, and a share of
+IB large enough to matter would switch MVI off at 0.5 V at ss −40 °C. A negative-TC resistor in RVI
+(res_xhigh_po) would lift the hot slope, but ngspice 45 gives it no temperature coefficient (its
+body is a resistor set by an expression: 16.11 kΩ at −40 °C, 16.09 kΩ at 125 °C), so it can't be
+checked. Fix: the fixed share rebalanced toward MR3 (below, kept): slow's drift within 4.2%.
+
+## ringbias: the Vgs/R loop off at fast, 125 °C
+Failed: at fast and 125 °C RF's and RX's currents are equal (19.4 µA), MR2 carries none, RB sits at
+0.10 V and MR1, in triode, sinks MK0's start-up current through MPC and MPD (2.8 µA of its 3.3 µA):
+RA is then the RX–RF divider of VDD and MR3's share follows it (bias diagnostic, schematic). The
+ring there moves 12.6% over the supply's ±5% (oscillator bench, fast, 125 °C). Cause: RX's current
+rises with VDD and with temperature as Vgs1 falls, and at fast it meets RF's. Fix: none yet; every
+change of RX or MK0 moves fast's drift over temperature by several percent for this reason.
+
+## ringbias: the fixed share rebalanced, the V->I and MK0 holding Kvco/f
+Failed: MR3 104 units, XMNF 39, MK0 1.05 µm, the V->I at 83 units (fold 42 / 27), the wake
+compensators at 35 / 10, sized on the bias diagnostic to hold Kvco/f and the bias's own supply
+slope: slow's drift fell to +1.9 to +6.9 / −0.7 to +4.9 / −3.3 to +2.7% (0.5 / 0.9 / 1.3 V), but
+fast's grew to 9.4% at code 0, 1.3 V (6.7% over codes 7–15, the bands its search keeps, against 8.1)
+and tt's to 6.9% (6.1); the supply drift read 8.31 / 5.25 / 0.60% at slow / tt / fast against
+8.05 / 4.75 / 1.19, the ring power 9.48 mW at tt (+6.0%); ranges and overlap met (oscillator bench
+as above). Cause: the ring's own rise with its supply grows with its current (14.3% at 1.2 mA,
+16.1% at 1.6 mA, slow, code 7, a fixed current), which the bias's supply slope does not show; the
+fixed share's steeper fall lowers tt's and fast's hot current as well. Fix: none taken.
+
+## ringbias: the fixed share rebalanced toward MR3 alone (kept)
+Tried: MR3 106 units and XMNF 23 (the wake compensators 35 / 6), nothing else: slow's drift −0.1 to
++4.2 / −1.6 to +3.6 / −3.8 to +1.9%, and slow's supply drift 5.78% (8.05); but fast's supply drift
+grew to −3.44% (−1.19), fast's drift over temperature to −6.9 to −3.2 / −7.0 to −4.6 / −9.9 to −6.9%
+(9.9% at code 0, 1.3 V; 7.7% over codes 7–15, against 8.1) and tt's to 7.8% (6.1), every code at tt
+and fast now slower hot; ring power −1.5 to +0.8%, ranges and overlap met (oscillator bench as
+above). Cause: MR3's share is the one that falls with both temperature and supply, and its supply
+slope is steepest at fast, where MR1's current is the smallest difference of RF's and RX's; more of
+it turns fast's supply drift negative and lowers fast's and tt's hot current as much as slow's.
+Kept: it meets the supply drift row at every corner (5.78 / 2.72 / 3.44%) and brings slow within
+about 4% over temperature, against fast's and tt's drift over temperature (both already over the
+budget's ±3% before it, and fast's bands in use move less than before).
+
+## ringbias: the fixed share rebalanced with every supply drift held
+Failed: MR3 96 units, XMNF 42, MK0 1.05 µm (the wake compensators 32 / 11), sized on the bias
+diagnostic to hold the supply drift at every corner: slow's drift over temperature fell only to +3.8
+to +8.8 / +0.4 to +6.0 / −2.6 to +3.3%; fast read 8.6% at code 0, 1.3 V (8.5; 5.8% over codes 7–15),
+tt 6.2% (6.1); the supply drift 8.09 / 4.78 / 1.24% (8.05 / 4.75 / 1.19), ring power +1.6% at tt
+(oscillator bench as above). Cause: with the supply drift held, MR3's extra share is limited to the
+supply slope that XMNF and MK0 give back, and both follow IB, which rises with temperature, so the
+fixed share's fall with temperature grows little. Fix: none taken.

@@ -781,6 +781,37 @@ with no bound on their delay. `doc/plots/logic_layout.png` is this run's routed 
 flow-plot`).
 
 ## Drift after band search (`make drift`, design review R6, R24)
+### After the fixed share's rebalance (MR3 106 units, XMNF 23)
+`bash benches/drift.sh` on the circuits of the commit that rebalanced the fixed share (the lock
+window's change not yet in; it does not enter these runs), four model benches and then two side by
+side with one to three other runs on the machine, 10–15 minutes each; the slow corner made cold
+ran through (the bottom steps' longer hold). Model, the ring extracted. Each cell is the code the
+search keeps at the first condition and the lock voltage at the second.
+
+| N | slow 1.71 → 1.89 V | slow 1.89 → 1.71 V | slow 125 → −40 °C | slow −40 → 125 °C | fast 1.89 → 1.71 V | fast 1.71 → 1.89 V | fast −40 → 125 °C | fast 125 → −40 °C |
+|---|---|---|---|---|---|---|---|---|
+| 16 | 5, 0.966 | 5, 0.857 | 5, 0.970 | 4, 0.671 | 15, 0.927 | 14, 0.817 | 15, 0.969 | 14, 0.817 |
+| 17 | 4, 0.956 | 4, 0.848 | 4, 0.936 | 4, 0.848 | 14, 1.025 | 12, 0.784 | 14, 1.032 | 13, 0.842 |
+| 18 | 3, 0.832 | 3, 0.630 | 3, 0.749 | 3, 0.630 | 13, 1.082 | 11, 0.779 | 13, 1.062 | 12, 0.870 |
+| 19 | 3, 0.907 | 3, 0.781 | 3, 0.901 | 2, 0.597 | 11, 0.936 | 10, 0.801 | 11, 0.955 | 10, 0.801 |
+| 20 | 2, 0.879 | 2, 0.740 | 2, 0.827 | 2, 0.740 | 10, 0.982 | 9, 0.797 | 10, 0.984 | 9, 0.797 |
+| 21 | 2, 0.957 | 2, 0.905 | 2, 0.982 | 1, 0.572 | 9, 0.975 | 8, 0.797 | 9, 0.970 | 8, 0.797 |
+| 22 | 1, 0.845 | 1, 0.706 | 1, 0.778 | 1, 0.706 | 8, 0.975 | 7, 0.749 | 8, 0.974 | 8, 0.870 |
+| 23 | 1, 0.915 | 1, 0.855 | 1, 0.912 | 1, 0.855 | 8, 1.145 | 6, 0.747 | 8, 1.082 | 7, 0.813 |
+| 24 | 0, 0.879 | 0, 0.792 | 0, 0.767 | 0, 0.792 | 7, 1.015 | 6, 0.809 | 7, 0.974 | 6, 0.809 |
+
+**0 of the 72 cases are out** of 0.55–1.25 V; the least margins are 22 mV (slow calibrated at −40 °C
+and run at 125 °C, N = 21, 0.572 V) and 105 mV (fast, N = 23, the supply falling, 1.145 V). The
+same pairs before the rebalance left 2 of 72 out (below). The model benches of this run read, at
+slow: bandwidth 1.41–2.83 MHz, phase margin 55.1–64.9°, jitter 4.93–5.54 ps, relock 0.80–1.08 µs;
+at slow, −40 °C: 1.40–2.49 MHz, 58.2–64.8°, 4.85–5.17 ps; at fast: 1.70–2.60 MHz, 59.0–61.6°.
+At slow, 1.89 V (125 °C) the model reads bandwidth 3.15–7.84 MHz and phase margin 15.6–52.7°
+(26 of 32 points under 50°); the earlier drift run's benches (commit 9dc28bc's circuits) read
+2.75–6.52 MHz and 25.2–56.0° there. The ring's Kvco/f at code 0 rises from about 0.24 /V at 1.71 V
+to 0.61 /V at 1.89 V: the fixed share's Vgs/R loop starves as RX's current meets RF's (the same
+loop is off at fast, 125 °C; `doc/failures.md`). Not a sign-off corner, but inside the
+specification's ranges: listed (fixed_share_high_supply).
+
 ### With the last step's lean (commit 9dc28bc's circuits, SLOWER_BY = 1)
 `benches/drift.sh`'s six model benches (`signoff sim … model --corner C --samples 0 --at …`, two at
 a time on a shared machine, 10–16 minutes each), then its pairs with `model/drift.py`. Model, the
