@@ -912,6 +912,24 @@ cases are out. Listed in `signoff/pending`
 (drift_after_search); the bands' common span is the ring re-size's, with its layout.
 
 ## Crossings (`make corners`, outside CI)
+### After the fixed share's rebalance (commit 0797872's ring bias)
+The oscillator and divider-start benches of `benches/crossings.sh` at its four crossings
+(`signoff sim build/crossings/pll.toml B --corner X --samples 0`, three at a time), the ring core
+extracted; the pump and output-buffer benches do not carry the ring bias and were not run again.
+
+| bench: figure (row) | sscold | ffhot | sf | fs |
+|---|---|---|---|---|
+| vco: fout_min / fout_max, MHz (≤ 400 / ≥ 600), extracted | 185.1 / 689.6 | 337.6 / 932.0 | 144.6 / 788.5 | 346.2 / 919.5 |
+| vco: least overlap, % (≥ 25), extracted | 104.0 | 100.0 | 336.0 | 75.1 |
+| vco: supply drift, % (project row, ≤ 6), extracted | **14.17** (14.16) | 4.79 (7.37) | **22.71** (14.96) | **10.96** (11.80) |
+| divstart: first-edge spread, VCO periods (project row, ≤ 1), extracted | 0.83 | 0.82 | 0.85 | 0.86 |
+
+In brackets the figures before the rebalance (commit fc532de's run below). The rebalance that meets
+the supply drift at the three sign-off corners moves it at the crossings both ways: met at ffhot,
+a little lower at fs, the same at sscold and half as much again at sf. The fixed share's supply
+compensation (RX's current against RF's) is set by the sign-off corners' devices and does not hold
+at the skewed ones (listed, crossings).
+
 ### After the ring bias's standby change and the pump's VDUM switch (commit fc532de)
 `make corners` (`bash benches/crossings.sh`) on fc532de (its pump stopped the VDUM buffer in
 standby; the pump of 3035fd2 on, which keeps a twelfth of it, was not run at the crossings: with
