@@ -47,12 +47,12 @@ planned after the specification is built.
      - REF-domain logic cannot see \|REF − DIV\|: a REF-clocked sample of DIV is metastable every cycle in lock.
      - blocking
      - Transistor lock-window cell gives PHERR; lockdet counts it.
-     - lockwin bench (project row lock_window): 0 wrong PHERR at every corner. Logic bench drives PHERR from the model: lock and loss-of-lock cases, 0 failures.
+     - lockwin bench (project row lock_window): 0 wrong PHERR at every corner, and at the four crossings with the ratio timing (threshold 633–744 ps over all seven, schematic; ``doc/runs.md``, Crossings). Logic bench drives PHERR from the model: lock and loss-of-lock cases, 0 failures.
    * - R6
      - Drift after calibration: −0.5% left after step and count resolution, so any temperature drift forces a re-search.
      - major
      - Drift budget ±3% at fixed code, in the span rule.
-     - Model drift run (``make drift``): calibrate at one end of supply or temperature, lock at the other, both ways, slow and fast, every N. On the drawn ring with the last step's lean (commit 9dc28bc's circuits, R24): 0 of 54 cases out, the least margin 57 mV inside the window less 50 mV (fast, N = 23, the supply falling after the search: 1.193 V); the slow corner made cold did not run (R24). *open*: drift_after_search in ``signoff/pending``. With the nearer of two (same measurements): 2 of 54 out. On the schematic ring: 5 of 72 cases out.
+     - Model drift run (``make drift``): calibrate at one end of supply or temperature, lock at the other, both ways, slow and fast, every N. With the fixed share rebalanced toward MR3 (commit 0797872's circuits, the lean of R24): **0 of 72 cases out**, the least margin 22 mV inside the window less 50 mV (slow calibrated at −40 °C and run at 125 °C, N = 21: 0.572 V); the ring at slow within 4.2% hot against cold at fixed code (oscillator bench, −40 and 125 °C; 10.6% before, when 2 of 72 were out). tt and fast still move 7.8% and 9.9% at code 0, 1.3 V, over the ±3% budget; fast's bands in use 7.7%, and its pairs hold. Model, ring extracted.
    * - R7
      - PM ignored the pump's sampling delay: 54.7° at 2 MHz with f_z = f_c/4.
      - major
@@ -62,7 +62,7 @@ planned after the specification is built.
      - At 0.5 V and ss −40 °C neither input pair of the UGB conducts; the dummy node floats.
      - major
      - lvt or complementary inputs for the UGB and the corrector's low pair.
-     - Pump and spur benches print at 0.5 V at every corner: spe_low_3sigma and ref_spur met (worst static phase error −127.5 ps at slow, 0.5 V; spur −59.1 dBc at worst, fast, 1.3 V; CI run of commit e797dad). Crossings on the drawn ring, ss −40 °C among them (``make corners``, commit bc8143a): spe within −82.2..+46.3 ps at all four; the lock window's threshold follows its bias (0.38 ns at ff 125 °C to 1.35 ns at ss −40 °C): *open*, crossings in ``signoff/pending``.
+     - Pump and spur benches print at 0.5 V at every corner: spe_low_3sigma and ref_spur met (worst static phase error −127.5 ps at slow, 0.5 V; spur −59.1 dBc at worst, fast, 1.3 V; CI run of commit e797dad). Crossings on the drawn ring, ss −40 °C among them (``make corners``, commit bc8143a): spe within −82.2..+46.3 ps at all four; the lock window's threshold followed its bias there (0.38 ns at ff 125 °C to 1.35 ns at ss −40 °C) until its ratio timing: 633–740 ps at the four, 0 wrong PHERR.
    * - R9
      - A dead ring gives no DIV edges: the handshake never returns; synchronously reset DIV-domain flops stay unknown.
      - blocking
@@ -92,7 +92,7 @@ planned after the specification is built.
      - Supply drift after search can take VCTRL out of the window.
      - major
      - Fixed share falls as VDD rises (RX); then the filtered fixed share; then RX retuned on the drawn ring, where no RX centres both slow and fast (``doc/failures.md``).
-     - Project row supply_drift (≤ 6%), drawn ring extracted: 4.75 / 8.05 / 1.19% (tt / slow / fast, CI run of commit e797dad; 6.02% at slow on the schematic ring). *open* at slow: supply_drift in ``signoff/pending``; 7.4–15.0% at the crossings (crossings).
+     - Project row supply_drift (≤ 6%), drawn ring extracted, with the fixed share rebalanced toward MR3 (the fourth attempt, ``doc/failures.md``): 2.72 / 5.78 / 3.44% (tt / slow / fast, oscillator bench on commit 0797872's ring bias; 4.75 / 8.05 / 1.19% before). At the crossings 14.17 / 4.79 / 22.71 / 10.96% (sscold / ffhot / sf / fs): *open*, crossings in ``signoff/pending``.
    * - case 2
      - A pipelined 4M + S + 1 counter cannot divide by 16.
      - blocking
@@ -167,7 +167,7 @@ planned after the specification is built.
      - At slow, codes 0 and 1 share 4.0% of frequency: N = 17, 21, 23 fail the drift after search.
      - major
      - The search's last step keeps the faster of the two bracketing codes unless the slower's \|count − W\| at VC_SET is smaller by more than SLOWER_BY = 1: the window holds more of a band below VC_SET than above it, 0.3–0.7 counts more at 1.71 V, 2.9–3.6 at 1.8 V, 5.4–11.0 at 1.89 V (model benches of the drift run and, at 1.8 V, of ``make params`` at tt; VC_SET follows VDD/2), so the nearer code by count is not the one with the most margin on both sides; the lean is the least of these, rounded up. The drawn ring's bands share at least 63.7% of a step at slow (ring bench).
-     - Model drift run (``make drift``, drawn ring, commit 9dc28bc's circuits with the lean): supply and temperature both ways at fast and the supply both ways at slow: 0 of 54 cases out (least margin 57 mV, fast, N = 23, 1.89 → 1.71 V: 1.193 V); with the nearer of two on the same measurements, 2 out (slow, 1.89 → 1.71 V: N = 19 at 1.341 V, N = 23 at 1.360 V, each a pair whose counts differ by one). Slow cold did not run: its model bench's ring staircase moved 0.216% within a step at code 1, 0.5 V, against 0.2% (the steps that come down to 0.5 V settle with a time constant of about 3.5 ns at ss −40 °C, against the bench's 6 ns wait). Logic bench: 368 checks, 0 failures, with a case on either side of the lean. *open*: drift_after_search in ``signoff/pending``.
+     - Model drift run (``make drift``, drawn ring, commit 9dc28bc's circuits with the lean): supply and temperature both ways at fast and the supply both ways at slow: 0 of 54 cases out (least margin 57 mV, fast, N = 23, 1.89 → 1.71 V: 1.193 V); with the nearer of two on the same measurements, 2 out (slow, 1.89 → 1.71 V: N = 19 at 1.341 V, N = 23 at 1.360 V, each a pair whose counts differ by one). Slow cold did not run: its model bench's ring staircase moved 0.216% within a step at code 1, 0.5 V, against 0.2% (the steps that come down to 0.5 V settle with a time constant of about 3.5 ns at ss −40 °C, against the bench's 6 ns wait). Logic bench: 368 checks, 0 failures, with a case on either side of the lean. With the fixed share rebalanced (commit 0797872's circuits) the slow corner made cold ran too: 0 of 72 cases out (R6).
    * - R25
      - At slow, N = 24, the count handshake takes up to 9.2 REF cycles: the W + 8 time-out fires on a live ring.
      - blocking

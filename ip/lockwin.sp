@@ -15,6 +15,38 @@ XP OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.2
 XN OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends lockwin_inv
 
+* ---- slow inverter: L = 0.6 um, for the reset pulse's width ------------------------------
+.subckt lockwin_sinv VDD VSS IN OUT
+XP OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.6 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XN OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends lockwin_sinv
+
+* ---- 2-input NAND ------------------------------------------------------------------------
+.subckt lockwin_nand2 VDD VSS A B Y
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XNA Y A n VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XNB n B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+.ends lockwin_nand2
+
+* ---- 3-input NAND ------------------------------------------------------------------------
+.subckt lockwin_nand3 VDD VSS A B C Y
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XPC Y C VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XNA Y A n1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+XNB n1 B n2 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+XNC n2 C VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+.ends lockwin_nand3
+
+* ---- 2-input NOR -------------------------------------------------------------------------
+.subckt lockwin_nor2 VDD VSS A B Y
+XPA p A VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XPB Y B p VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends lockwin_nor2
+
 * ---- static C2MOS master-slave flop, rising edge: Q = D sampled on CK rising -------------
 .subckt lockwin_dff VDD VSS D CK Q
 XI0 VDD VSS CK ckb lockwin_inv
@@ -31,6 +63,18 @@ Cw1 ckb VSS 0.5f   $ 5 um
 Cw2 a VSS 0.3f     $ 3 um
 Cw3 c VSS 0.3f     $ 3 um
 .ends lockwin_dff
+
+* ---- delay of a rising edge: a copy of the IB diode discharges 2.6 fF of MIM ---------------
+* OUT rises about 1 ns after IN, going as 1/IB; it falls one gate after IN. The switch sits
+* below the current device: above long devices, their gate-channel capacitance took X down
+* at once.
+.subckt lockwin_dly VDD VSS IN OUT IB
+XP x IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XI x IB xi VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN xi IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XC x VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XO VDD VSS x OUT lockwin_inv
+.ends lockwin_dly
 
 * ---- start flop: D = 1, rising edge, active-high reset (as the PFD's flop) ----------------
 * master: mb = !(ckb.rstb + m), m = !(mb + RST); slave: QB = !(CK.m + Q), Q = !(QB + RST)
@@ -49,7 +93,6 @@ XB1N2 m RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2
 XA2P1 n_sp CK VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XA2P2 n_sp m VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XA2P3 QB Q n_sp VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-* series pair 1.26 um: QB (the ramp clamp's gate) falls fast on the first edge
 XA2N1 QB CK n_sn VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 XA2N2 n_sn m VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 XA2N3 QB Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -63,60 +106,128 @@ Cw2 QB VSS 0.3f    $ 3 um
 
 .subckt lockwin VDD VSS REF UP DN IB PHERR
 * ---- decode UP and DN ----------------------------------------------------------------
-* n1 = !(UP + DN); first = UP + DN (start clock); x = UP xor DN (data)
-* NOR pull-down 0.84 um: n1 falls fast on the first edge (it starts the threshold delay);
-* with the XOR gate, about 6 fF on each PFD output
+* n1 = !(UP + DN) falls on the first edge, bothb = !(UP.DN) on the second; about 6 fF on
+* each PFD output
 XO1P no UP VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XO2P n1 DN no VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XO1N n1 UP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XO2N n1 DN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* 2x inverter: "first" drives the start flop's clock inverter and slave AOI
+* UP.DN as two stacks, one with UP on top and one with DN on top, so bothb falls as fast
+* whichever edge comes second (the threshold is the same for DIV lagging and leading)
+XA1P bothb UP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XA2P bothb DN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XA1N bothb UP nba VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XA2N nba DN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XA3N bothb DN nbb VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XA4N nbb UP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* 2x inverter: "first" clocks the start flop
 XIFP first n1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XIFN first n1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* x = !(UP.DN + n1)
-XX1P nxp UP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XX2P nxp DN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XX3P x n1 nxp VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* UP.DN pull-down as two stacks, one with UP on top and one with DN on top, so x falls as
-* fast whichever edge comes second (the threshold is the same for DIV lagging and leading)
-XX1N x UP nxa VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XX2N nxa DN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XX4N x DN nxb VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XX5N nxb UP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XX3N x n1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIB VDD VSS bothb both lockwin_inv
 
 * ---- start on the first PFD edge -------------------------------------------------------
 XST VDD VSS first rs rsb start startb lockwin_start
 
-* ---- time the threshold ----------------------------------------------------------------
-* diode for the 10 uA from the bias block; L = 1 um for matching and output resistance
-XB0 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 1:1 NMOS mirror pulls 10 uA from the PMOS diode
-XB1 pb IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* PMOS diode and ramp source at L = 0.5 um: small drain junction on the ramp node
-XB2 pb pb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* ramp source: 2x the PMOS diode (20 uA), always on, so its drain never collapses and no
-* charge is shared into the ramp when it starts; saturated up to the trip point at 1.71 V
-XB3 vr pb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* clamp: holds the ramp near VSS (20 uA at about 20 mV) until the start flop fires
-XDS vr startb VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-* ramp capacitor: MIM 1.55 x 1.55 um, about 4.8 fF, with about 6 fF of junction, gate and
-* wire: 20 uA reach the trip point (about 1 V) in about 0.5 ns
-XCR vr VSS sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55
-* trip inverter (ratio 2, trip near mid-rail) and clock buffer
-XT1 VDD VSS vr c1 lockwin_inv
-XT2 VDD VSS c1 smp lockwin_inv
-* sampling flop: x at the ramp's trip
-XF1 VDD VSS x smp s lockwin_dff
-* self-reset: two inverters after the sampling clock give the flop its hold time
-XT3 VDD VSS smp c3 lockwin_inv
-XT4 VDD VSS c3 rs lockwin_inv
-XT5 VDD VSS rs rsb lockwin_inv
+* ---- mirror the bias ------------------------------------------------------------------
+* The threshold is T_REF x (B's current / A's current): 25 unit devices against one set it,
+* not IB. Units W/L = 0.5/8 (0.75 uA at tt): 4 um2 of gate keeps one unit's mismatch near 2%.
+* diode W/L = 1 against the units' 0.5/8: A draws about twice IB (19 uA), so it moves about
+* 0.4 mV/ps, well above the bench's time-step noise of a few mV
+XB0 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA da IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=25 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMB db IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* 24 idle units give db the junctions of da's 25; L = 1 um keeps their leakage under 0.2% of
+* B's current at 125 C
+XMBD db VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=24 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* ---- retime on REF falling -------------------------------------------------------------
+* ---- steer the error current -----------------------------------------------------------
+* Idle, both switches are on and hold A at VDD. The first edge opens the dump switch (sd):
+* A and da are released together, as B and db are when rs ends. The second edge opens A's
+* switch (sa), and a latch keeps it open until rs, so the PFD's reset does not reach A. sd
+* closes only after sa has opened.
+* sd = !(n1 + sad), series PMOS 3.36 um: sd rises into the 4 um dump switch about as fast as
+* sa into its 2 um switch, so the window keeps its width at sf and fs
+XS1P1 sdp sad VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
+XS1P2 sd n1 sdp VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
+XS1N1 sd n1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS1N2 sd sad VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS2 VDD VSS holdb bothb sa lockwin_nand2
+XS3 VDD VSS sa sa1 lockwin_inv
+XS4 VDD VSS sa1 sad lockwin_inv
+XS5 VDD VSS sa sab lockwin_inv
+XS6 VDD VSS sd sdb lockwin_inv
+* hold A's switch open from the second edge to rs
+XH1 VDD VSS both hold holdb lockwin_nor2
+XH2 VDD VSS rs holdb hold lockwin_nor2
+
+* ---- integrate the error on A ----------------------------------------------------------
+* dump switch, 4 um: 19 uA drop about 13 mV across it
+XSD VDD sd da VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Half-size dummies, each on one gate after its switch turns off, take back the switch's
+* channel charge; B's side has the same ones.
+XDD da sdb da VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSA A sa da VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDA A sab A VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* MIM 3 x 3 um, 20 fF; junctions, switches and the comparator gate bring A to about 47 fF
+XCA A VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+
+* ---- integrate the reference on B over the REF period -------------------------------------
+* A's copy, device for device, so A and B carry equal capacitance and take equal charges from
+* their switches and the comparator: XRB as XSD (on during rs), XSB as XSA (open from REF
+* falling until c0)
+XRB VDD rsx db VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDR db rsxb db VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSB B bsw db VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDB B bswb B VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCB B VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+
+* ---- time the sample on REF falling ------------------------------------------------------
 XR0 VDD VSS REF refb lockwin_inv
-XF2 VDD VSS s refb ph lockwin_dff
-* output buffer: 30 um of wire to the logic and its synchroniser flop
+* sample about 1 ns after REF falls, with the comparator's speed (both go as IB)
+XD1 VDD VSS refb smp IB lockwin_dly
+* c0 four gates after smp
+XT1 VDD VSS smp w1 lockwin_inv
+XT2 VDD VSS w1 w2 lockwin_inv
+XT3 VDD VSS w2 w3 lockwin_inv
+XT4 VDD VSS w3 c0 lockwin_inv
+XT5 VDD VSS c0 c0b lockwin_inv
+* sample clock: smp to c0, in a cycle the first PFD edge started
+XT6 VDD VSS smp c0b start smpn lockwin_nand3
+XT7 VDD VSS smpn smpg lockwin_inv
+* open B's switch from REF falling to c0
+XT8 VDD VSS REF c0 bsw lockwin_nor2
+XT9 VDD VSS bsw bswb lockwin_inv
+* reset pulse rs, c0 to c0d: three slow gates (0.65 ns at tt) slow down as the switches do,
+* so rs lasts over 6 of B's time constants at every corner
+XT10 VDD VSS c0b u2 lockwin_sinv
+XT11 VDD VSS u2 u3 lockwin_sinv
+XT12 VDD VSS u3 c0d lockwin_sinv
+XT13 VDD VSS c0b c0d rs lockwin_nor2
+XT14 VDD VSS rs rsb lockwin_inv
+XT15 VDD VSS rs VSS rsx lockwin_nor2
+XT16 VDD VSS rsx rsxb lockwin_inv
+
+* ---- compare A with B -------------------------------------------------------------------
+* A continuous two-stage comparator, not a latch: the bench's time step (up to 100 ps) does
+* not resolve a latch's regeneration. Inputs sit 0.2..0.6 V below VDD; lvt loads keep the
+* input pair saturated there at 1.71 V.
+* input pair W/L = 1/0.5; tail 8 units, 6 uA
+XC1 d1 B tc VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XC2 o1 A tc VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCT tc IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* lvt mirror at the minimum L (0.35 um): little gate on o1
+XC3 d1 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XC4 o1 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* second stage: XC3's copy against 4 units, half the tail, so it trips where the first balances
+XC5 o2 o1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XC6 o2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* err high: A below B, an error
+XC7 VDD VSS o2 err lockwin_inv
+
+* ---- sample the decision: ph = 1 after an error -------------------------------------------
+XF1 VDD VSS err smpg ph lockwin_dff
+
+* ---- output buffer: 30 um of wire to the logic and its synchroniser flop ----------------
 * PHERR stays asynchronous to REF: the logic must pass it through two flops.
 XOB1 VDD VSS ph phb lockwin_inv
 XOBP PHERR phb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
@@ -124,15 +235,17 @@ XOBN PHERR phb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 p
 
 Cw1 n1 VSS 0.3f     $ 3 um
 Cw2 first VSS 0.5f  $ 5 um
-Cw3 x VSS 0.5f      $ 5 um
+Cw3 bothb VSS 0.5f  $ 5 um
 Cw4 IB VSS 2f       $ 20 um of bias line inside the cell
-Cw5 pb VSS 1f       $ 10 um
-Cw7 vr VSS 0.5f     $ 5 um
-Cw8 smp VSS 1f      $ 10 um
+Cw5 da VSS 1f       $ 10 um along the 25 units
+Cw6 db VSS 1f       $ 10 um along the 25 units
+Cw7 A VSS 0.5f      $ 5 um
+Cw8 B VSS 0.5f      $ 5 um
 Cw9 rs VSS 0.5f     $ 5 um
-Cw10 start VSS 0.3f $ 3 um
-Cw11 startb VSS 0.5f $ 5 um
-Cw12 s VSS 0.5f     $ 5 um
+Cw10 start VSS 0.5f $ 5 um
+Cw11 startb VSS 0.3f $ 3 um
+Cw12 o1 VSS 0.3f    $ 3 um
 Cw13 refb VSS 0.5f  $ 5 um
-Cw14 PHERR VSS 3f   $ 30 um to the logic
+Cw14 bsw VSS 0.5f   $ 5 um
+Cw15 PHERR VSS 3f   $ 30 um to the logic
 .ends lockwin

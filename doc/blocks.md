@@ -97,28 +97,34 @@ inverter give UPB, so the two cross near mid-swing together at the pump's steeri
 
 ## lockwin
 A phase-error window beside the PFD. PHERR is high after a reference cycle in which |REF − DIV|
-exceeded the threshold, and low after a cycle within it. The threshold is 700 ps nominal; the
-lock-window bench measured 680..712 ps at tt, 739..762 ps at slow and 616..663 ps at fast, with
-DIV leading and lagging (schematic). It scales as 1/IB: at the crossings ss −40 °C and
-ff 125 °C 1.71 V, where the bias gives 6.7 and 16.3 µA, it measured about 1.3 ns and 0.39 ns.
+exceeded the threshold, and low after a cycle within it. The threshold is about 700 ps, set by a
+ratio of devices and the reference period, not by the bias current or gate speed: the lock-window
+bench measured 708–718 ps at tt, 650–659 ps at slow and 728–744 ps at fast, and 633–740 ps at the
+four crossings (sscold, ffhot, sf, fs), DIV leading and lagging (schematic, commit of this block's
+ratio timing; `doc/runs.md`).
 
-The first PFD edge of the cycle (UP or DN rising) fires a start flop, which releases a ramp
-capacitor charged by twice IB from a PMOS mirror: a current-starved delay, T = C × Vtrip / I, set
-mainly by the bias current and a MIM capacitor rather than by gate speed. When the ramp trips, a
-flop samples UP xor DN: still high if the second edge has not arrived (error above the
-threshold), low if it has. The sampling clock then resets the start flop and the ramp (self-timed,
-about 0.3 ns). A second flop retimes the result on REF's falling edge, so PHERR changes at most once
-per reference cycle, about half a period after REF rises.
+From the first PFD edge of a cycle to the second, 25 unit NMOS sources (about twice IB) discharge
+node A (a 3 × 3 µm MIM, about 47 fF with its switches and the comparator's gate) from VDD; a latch
+holds A's switch open from the second edge until the cycle's reset, so the PFD's own reset does not
+reach A. Node B, A's copy device for device, is discharged by one unit source over the reference
+period (from the end of the previous reset to REF's falling edge, most of the period). A falls below
+B when the error exceeds that time over 25, so the threshold follows the REF period and the units'
+match (about 2% a unit), not the bias. About 1 ns after REF falls (a delay that scales with IB, as
+the comparator's speed does) a continuous two-stage comparator's decision is sampled into the output
+flop, in a cycle that a PFD edge started; a reset pulse then returns A and B to VDD. PHERR changes
+at most once per reference cycle, about half a period after REF rises. Since B integrates over the
+period, the threshold scales with the reference period: at 50 MHz it is about 0.7 ns.
 
-You must still treat PHERR as asynchronous to REF and pass it through two flops in the logic:
-the first flop's sample can go metastable when the error sits at the threshold, and after a phase
-jump of about half a period its change lands on REF's falling edge. If DIV stops, UP stays high,
-the start flop is not fired again and PHERR stays high. PHERR is undefined until the first PFD
-pulse after power-up. Its static current is IB + 30 µA.
+You must still treat PHERR as asynchronous to REF and pass it through two flops in the logic: the
+comparator can be slow to decide when the error sits at the threshold, and after a phase jump of
+about half a period its change lands near REF's falling edge. PHERR is undefined until the first PFD
+pulse after power-up. The cell draws 108–167 µW from VDD on the lock-window bench (sscold to ffhot;
+138 µW at tt). With DIV stopped, this design was not run: the logic's DIV-activity flag, not PHERR,
+calls the loss of lock then (design review R28).
 
 | port | direction | function |
 |---|---|---|
-| REF | in | reference; its falling edge retimes PHERR |
+| REF | in | reference: its period sets the threshold, its falling edge times PHERR's change |
 | UP, DN | in | the PFD's pulses |
 | IB | in | 10 µA sourced by the bias into the diode here |
 | PHERR | out | high after a cycle whose phase error exceeded the threshold |

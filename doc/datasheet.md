@@ -148,14 +148,14 @@ every corner in the same run (worst 51.29% at slow, 600 MHz; −127.5 ps at slow
   noise analysis): treat it as a design figure.
 
 ## Not met or not built
-All of it stands in `signoff/pending` with its figures:
-- the supply drift at fixed code at slow, 8.05% against the project's 6% (three attempts in
-  `doc/failures.md`); at the crossings 7.4–15.0%;
-- at the crossings the lock window's threshold follows its bias (0.38 to 1.35 ns), so its
-  bench's fixed offsets read wrong PHERR there;
-- the drift after a band search made cold and run hot at slow: 2 of 72 cases leave the window,
-  since the ring at slow runs about 11% faster hot than cold at 0.5 V;
-- the wake on transistors is run at N = 20 through the band override; a real search to lock is
-  not simulated on transistors.
+The first two stand in `signoff/pending` with their figures; the last is a limit of the benches:
+- at the crossings (outside the sign-off corners) the supply drift at fixed code: 14.2% at ss,
+  1.71 V, −40 °C, 22.7% at sf and 11.0% at fs against the project's 6%; the fixed share's supply
+  compensation holds at the sign-off corners only;
+- at ss, 1.89 V, 125 °C (inside the ranges, not a sign-off corner) the fixed share starves and the
+  model's phase margin falls to 15.6° with a bandwidth up to 7.8 MHz: do not rely on the loop's
+  dynamics there;
+- the wake on transistors is run through the band override (N = 20 at every corner, N = 16 at
+  slow); a real search to lock is not simulated on transistors.
 The ring's N3 is not held in standby; where the ring stops with N3 near mid-rail the whole IP
 would draw about 0.183 mA at tt (still under 0.2).

@@ -814,3 +814,15 @@ tt 6.2% (6.1); the supply drift 8.09 / 4.78 / 1.24% (8.05 / 4.75 / 1.19), ring p
 (oscillator bench as above). Cause: with the supply drift held, MR3's extra share is limited to the
 supply slope that XMNF and MK0 give back, and both follow IB, which rises with temperature, so the
 fixed share's fall with temperature grows little. Fix: none taken.
+
+## lock window: the threshold followed the bias current
+Failed: at the crossings the lock window's threshold read 1291–1347 ps at ss, 1.71 V, −40 °C and
+383–391 ps at ff, 1.71 V, 125 °C (700 nominal), and its bench's fixed offsets read 41 and 18 wrong
+PHERR there (`make corners`). Cause: the threshold was a ramp of twice IB into about 11 fF tripping
+an inverter, T = C × Vtrip / I, and the beta multiplier's IB follows mobility and the resistor; at
+the three sign-off corners process and temperature happened to cancel. Fix: ratio timing. The
+error current (25 units) and a reference current (one unit) discharge two matched capacitors, the
+first over the phase error and the second over the reference period, and a comparator samples
+which is lower after REF falls, so the threshold is the period over 25 and IB cancels: 633–744 ps
+at all seven conditions, 0 wrong PHERR (lockwin bench).
+

@@ -396,7 +396,8 @@ staircase and the divider bench's first edge), the ten cycles started 119 / 445 
 
 ### Second circuit fault
 `tests/faults/lockwin_retime_ref_rising.patch`, a deliberate test bug: the lock window's retiming
-flop clocked from REF instead of its inverted REF, so PHERR is retimed on REF's rising edge. The
+flop clocked from REF instead of its inverted REF, so PHERR is retimed on REF's rising edge (on the
+lock window before its ratio timing; the patch now starts the sample delay from REF instead). The
 lockwin bench at each corner on a copy of the tree with the patch applied, and on the unpatched
 tree. S.
 
@@ -912,8 +913,10 @@ cases are out. Listed in `signoff/pending`
 (drift_after_search); the bands' common span is the ring re-size's, with its layout.
 
 ## Crossings (`make corners`, outside CI)
-### After the fixed share's rebalance (commit 0797872's ring bias)
-The oscillator and divider-start benches of `benches/crossings.sh` at its four crossings
+### After the fixed share's rebalance (commit 0797872's ring bias) and the lock window's ratio timing
+The oscillator and divider-start benches of `benches/crossings.sh` at its four crossings, and the
+lock window with its ratio timing (the same runs, `--out build/lw_X`, 137.6 / 129.3 / 151.0 µW and
+708–718 / 650–659 / 728–744 ps at tt / slow / fast)
 (`signoff sim build/crossings/pll.toml B --corner X --samples 0`, three at a time), the ring core
 extracted; the pump and output-buffer benches do not carry the ring bias and were not run again.
 
@@ -923,6 +926,7 @@ extracted; the pump and output-buffer benches do not carry the ring bias and wer
 | vco: least overlap, % (≥ 25), extracted | 104.0 | 100.0 | 336.0 | 75.1 |
 | vco: supply drift, % (project row, ≤ 6), extracted | **14.17** (14.16) | 4.79 (7.37) | **22.71** (14.96) | **10.96** (11.80) |
 | divstart: first-edge spread, VCO periods (project row, ≤ 1), extracted | 0.83 | 0.82 | 0.85 | 0.86 |
+| lockwin (ratio timing): threshold, both sides, ps; wrong PHERR (project row, 0) | 633–648; 0 | 734–740; 0 | 664–667; 0 | 715–732; 0 |
 
 In brackets the figures before the rebalance (commit fc532de's run below). The rebalance that meets
 the supply drift at the three sign-off corners moves it at the crossings both ways: met at ffhot,
