@@ -161,7 +161,7 @@ XH1 VDD VSS both hold holdb lockwin_nor2
 XH2 VDD VSS rs holdb hold lockwin_nor2
 
 * ---- integrate the error on A ----------------------------------------------------------
-* dump switch, 4 um: 19 uA drop about 13 mV across it
+* dump switch, 4 um: 19 uA drop about 17 mV across it
 XSD VDD sd da VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Half-size dummies, each on one gate after its switch turns off, take back the switch's
 * channel charge; B's side has the same ones.
@@ -197,7 +197,7 @@ XT7 VDD VSS smpn smpg lockwin_inv
 * open B's switch from REF falling to c0
 XT8 VDD VSS REF c0 bsw lockwin_nor2
 XT9 VDD VSS bsw bswb lockwin_inv
-* reset pulse rs, c0 to c0d: three slow gates (0.65 ns at tt) slow down as the switches do,
+* reset pulse rs, c0 to c0d: three slow gates (0.6 ns at tt) slow down as the switches do,
 * so rs lasts over 6 of B's time constants at every corner
 XT10 VDD VSS c0b u2 lockwin_sinv
 XT11 VDD VSS u2 u3 lockwin_sinv
@@ -243,9 +243,8 @@ Cw7 A VSS 0.5f      $ 5 um
 Cw8 B VSS 0.5f      $ 5 um
 Cw9 rs VSS 0.5f     $ 5 um
 Cw10 start VSS 0.5f $ 5 um
-Cw11 startb VSS 0.3f $ 3 um
-Cw12 o1 VSS 0.3f    $ 3 um
-Cw13 refb VSS 0.5f  $ 5 um
-Cw14 bsw VSS 0.5f   $ 5 um
-Cw15 PHERR VSS 3f   $ 30 um to the logic
+Cw11 o1 VSS 0.3f    $ 3 um
+Cw12 refb VSS 0.5f  $ 5 um
+Cw13 bsw VSS 0.5f   $ 5 um
+Cw14 PHERR VSS 3f   $ 30 um to the logic
 .ends lockwin

@@ -397,7 +397,8 @@ staircase and the divider bench's first edge), the ten cycles started 119 / 445 
 ### Second circuit fault
 `tests/faults/lockwin_retime_ref_rising.patch`, a deliberate test bug: the lock window's retiming
 flop clocked from REF instead of its inverted REF, so PHERR is retimed on REF's rising edge (on the
-lock window before its ratio timing; the patch now starts the sample delay from REF instead). The
+lock window before its ratio timing; the patch now closes the reference node's integration on
+REF's rising edge, which halves the threshold: 387 and 414 ps at tt, 18 offsets read wrong). The
 lockwin bench at each corner on a copy of the tree with the patch applied, and on the unpatched
 tree. S.
 
