@@ -47,7 +47,7 @@ planned after the specification is built.
      - REF-domain logic cannot see \|REF − DIV\|: a REF-clocked sample of DIV is metastable every cycle in lock.
      - blocking
      - Transistor lock-window cell gives PHERR; lockdet counts it.
-     - lockwin bench (project row lock_window): 0 wrong PHERR at every corner, and at the four crossings with the ratio timing (threshold 633–744 ps over all seven, schematic; ``doc/runs.md``, Crossings). Logic bench drives PHERR from the model: lock and loss-of-lock cases, 0 failures.
+     - lockwin bench (project row lock_window): 0 wrong PHERR at every corner, and at the four crossings with the ratio timing (threshold 633–770 ps over all seven, schematic; ``doc/runs.md``, Crossings). Logic bench drives PHERR from the model: lock and loss-of-lock cases, 0 failures.
    * - R6
      - Drift after calibration: −0.5% left after step and count resolution, so any temperature drift forces a re-search.
      - major

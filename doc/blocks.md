@@ -59,7 +59,7 @@ start-up and turns every output off.
 | IB_CP | out | 10 µA sourced into the pump's amplifier bias |
 | IB_CORR | out | 10 µA sourced into the corrector's OTA bias |
 | IB_RING | out | 10 µA sourced into the ring bias |
-| IB_LW | out | 10 µA sourced into the lock window's ramp mirror |
+| IB_LW | out | 10 µA sourced into the lock window's mirror diode |
 
 ## refbuf
 Two static inverters. REF_IN arrives from a 50 Ω source with about 200 ps edges; the first stage
@@ -99,7 +99,7 @@ inverter give UPB, so the two cross near mid-swing together at the pump's steeri
 A phase-error window beside the PFD. PHERR is high after a reference cycle in which |REF − DIV|
 exceeded the threshold, and low after a cycle within it. The threshold is about 700 ps, set by a
 ratio of devices and the reference period, not by the bias current or gate speed: the lock-window
-bench measured 708–718 ps at tt, 650–659 ps at slow and 728–744 ps at fast, and 633–740 ps at the
+bench measured 708–718 ps at tt, 650–659 ps at slow and 728–770 ps at fast, and 633–740 ps at the
 four crossings (sscold, ffhot, sf, fs), DIV leading and lagging (schematic, commit of this block's
 ratio timing; `doc/runs.md`).
 
@@ -118,8 +118,9 @@ period, the threshold scales with the reference period: at 50 MHz it is about 0.
 You must still treat PHERR as asynchronous to REF and pass it through two flops in the logic: the
 comparator can be slow to decide when the error sits at the threshold, and after a phase jump of
 about half a period its change lands near REF's falling edge. PHERR is undefined until the first PFD
-pulse after power-up. The cell draws 108–167 µW from VDD on the lock-window bench (sscold to ffhot;
-138 µW at tt). With DIV stopped, this design was not run: the logic's DIV-activity flag, not PHERR,
+pulse after power-up. The cell draws about 50 µA from VDD besides IB's 10 µA (50.2 / 49.6 / 53.2 µA
+at tt / slow / fast, a copy of the bench with the cell on a supply of its own; 38–42 µA before the
+ratio timing). With DIV stopped, this design was not run: the logic's DIV-activity flag, not PHERR,
 calls the loss of lock then (design review R28).
 
 | port | direction | function |

@@ -823,6 +823,76 @@ an inverter, T = C × Vtrip / I, and the beta multiplier's IB follows mobility a
 the three sign-off corners process and temperature happened to cancel. Fix: ratio timing. The
 error current (25 units) and a reference current (one unit) discharge two matched capacitors, the
 first over the phase error and the second over the reference period, and a comparator samples
-which is lower after REF falls, so the threshold is the period over 25 and IB cancels: 633–744 ps
+which is lower after REF falls, so the threshold is the period over 25 and IB cancels: 633–770 ps
 at all seven conditions, 0 wrong PHERR (lockwin bench).
 
+## lock window: a passive RC threshold moved with the resistor and capacitor corners
+Failed: a res_high_po of 0.35 x 20 µm into a 10 x 10 µm cap_mim_m3_1 charged to 50% in 0.81 to
+1.24 times its tt time over the three corners and the four crossings (a scratch deck of the
+two devices, schematic: 1.24 at slow, 1.22 at sf, 1.16 at ss −40 °C, 0.81 at fast and at fs),
+against the ±15% the window allows, before any gate delay. Cause: in the kit's corners the
+resistor and the MIM capacitor move together, res and cap high at slow, sf and ss −40 °C, and
+the resistor's temperature coefficient adds 6% at 125 °C; a trip point that is a fixed share of
+VDD removes neither. Fix: no absolute time: the window compares the charge of an error current
+over the PFD's pulse with that of a unit current over the REF period, so only the ratio of 25
+unit devices to one and the reference period set it (633–770 ps over the seven corners).
+
+## lock window: A and B unequal when released and when compared
+Failed: with A reset by a device of its own and B reset through its current node, A started a
+cycle 15 mV above B, and a latch decided A against B with B still tied to its current node while
+A was cut from its own: 905 and 965 ps at tt (lockwin bench, schematic). An earlier clamp on A,
+gated by the PFD's pulse, had let 56 mV onto A each time the pulse ended. Cause: the release's
+and the comparator's charges landed on unequal capacitance, the units' drain junctions on B and
+not on A. Fix: A idles on VDD through its own switch and the dump switch, and the first PFD edge
+releases A with its current node, as the reset's end releases B; B's switch opens on REF falling
+as A's does on the second edge, before the comparison; every switch on A has its copy on B.
+
+## lock window: a latch decided against 46..130 mV at the bench's time step
+Failed: a StrongARM latch between A and B, clocked after REF falls, read PHERR high with A above B
+by 46 mV at tt and by 130 mV at ss −40 °C 1.71 V, in some cycles and not others (lockwin bench,
+schematic). Cause: the bench steps up to 100 ps; ngspice took 4 to 9 steps across the latch's whole
+decision, too few for a regeneration of about 20 ps, so its outcome followed the step sizes. The
+same latch alone, where its clock's own edge forces fine steps, decided 4 mV right. Fix: a
+continuous two-stage comparator whose output follows A − B smoothly, sampled by a flop 1 ns after
+REF falls; the error current doubled to about 19 µA, so A moves 0.4 mV/ps against the few mV of
+step noise.
+
+## lock window: the comparator settled too slowly after B crossed A
+Failed: the first continuous comparator read A 47 mV above B as an error at tt (sample 1.4 ns
+after REF falls). Cause: its second stage's gate (8.5 fF at W/L = 1/1) loaded the first stage's
+output, which slewed at 0.15 V/ns; near the threshold B crosses A only 2–3 ns before REF falls,
+since B moves 17 mV/ns. Two ways round it failed, both leaving the output away from its next
+gate's trip when released: holding the first stage balanced while REF is high raised the
+threshold by 130 ps and more (1029–1071 ps at fs), and holding the A-side gate on B left PHERR
+low at every offset. Fix: lvt loads at L = 0.35 µm, a 6 µA tail and a 3 µA second stage: the
+comparator now trips 20–45 mV early, a steady 55–80 ps over the corners that the unit ratio
+takes up.
+
+## lock window: a starved delay fell at once
+Failed: a delay made of a switch above 12 long unit devices pulled its node from VDD to 0.15 V in
+80 ps instead of about 2 ns. Cause: the units sat in triode below the open switch, and their
+gate-channel capacitance, about 200 fF, took the node's 12 fF at once. Fix: one short device as
+the current source, its drain on the node, with the switch below it. Delays set this way, going
+as 1/IB, also widened the window's spread over the corners (627–794 ps) when they set the dead
+time before B's release; only the sample delay goes as 1/IB now, and the reset pulse is three
+slow gates.
+
+## lock window: a node named ib shorted the bias input
+Failed: with the comparator's outputs buffered to nodes ia and ib, A and B stopped moving and
+PHERR read low at every offset. Cause: SPICE names are not case-sensitive, so ib was the cell's
+IB port; the buffer held the bias line at 24 mV. Fix: the buffer's nodes were renamed.
+
+## lock window: B's release charge moved from cycle to cycle
+Failed: B's level just after its release varied by about ±7 mV from cycle to cycle (tt), and so did
+the threshold, by about ±20 ps. Cause: the reset switch's channel charge, about 50 mV on B, split
+between B and VDD by its gate's edge, which shifted by some 20 ps with the load on the reset pulse.
+Fix, in part: half-size dummies on the current nodes, switched one gate after the reset and dump
+switches, on B and on A alike. B's level still varies by about ±7 mV, but with the dummies the
+seven corners read 633–770 ps, and in a trial without them 575–739 ps, with an error at tt.
+
+## lock window: B not reset by the end of the reset pulse
+Failed: with a reset pulse of three gates at L = 0.5 µm (0.45 ns at tt), B stood up to 13 mV below
+VDD at its release at tt, 5 mV at slow and 8 mV at ss −40 °C. Cause: B's 47 fF through its switch
+and reset device take about 90 ps a time constant, and the reset device's gate rises slowly. Fix:
+the pulse's gates at L = 0.6 µm (0.6 ns at tt, 0.8 ns at slow): B is within 1.3 mV of VDD before
+its release at tt and within 0.7 mV at slow.

@@ -916,8 +916,8 @@ cases are out. Listed in `signoff/pending`
 ## Crossings (`make corners`, outside CI)
 ### After the fixed share's rebalance (commit 0797872's ring bias) and the lock window's ratio timing
 The oscillator and divider-start benches of `benches/crossings.sh` at its four crossings, and the
-lock window with its ratio timing (the same runs, `--out build/lw_X`, 137.6 / 129.3 / 151.0 µW and
-708–718 / 650–659 / 728–744 ps at tt / slow / fast)
+lock window with its ratio timing (the same runs, `--out build/lw_X`; at tt / slow / fast 708–718 / 650–659 /
+728–770 ps, and 137.6 / 129.3 / 151.0 µW for the bench's two refbufs, PFD and window together)
 (`signoff sim build/crossings/pll.toml B --corner X --samples 0`, three at a time), the ring core
 extracted; the pump and output-buffer benches do not carry the ring bias and were not run again.
 
