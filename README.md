@@ -32,7 +32,7 @@ f_VCO = N·50 MHz = 800–1200 MHz, N = 16..24 = 4·M + S; CLKOUT = f_VCO/2.
 
 ## Results
 Every row of the specification at every corner it names, from the CI sign-off run of commit
-e797dad (`bash .ci/run` on a clean clone, HOME empty: `signoff run -j 6 signoff/pll.toml`;
+ac681cd (`bash .ci/run` on a clean clone, HOME empty: `signoff run -j 6 signoff/pll.toml`;
 `doc/runs.md`). The marks say what each figure simulated: **E** transistors with the ring core
 extracted from its drawn layout (C only) and every other block a schematic (kit models, junction
 areas, estimated wire loads); **F** the settling run: the ring, prescaler, counter, divide-by-2
@@ -43,32 +43,32 @@ extracted). Every unmet or unbuilt item is in `signoff/pending`.
 
 | row (limit) | tt | slow | fast | bench |
 |---|---|---|---|---|
-| lock: REF–DIV peak-to-peak over the last 20 cycles after a 1 ns step (≤ 20 ps), F | 4.26 ps | 6.66 | 1.00 | loop, settling run |
-| lock: output frequency error (±0.1%), F | 0.0011% | 0.0017 | 0.0003 | loop, settling run |
+| lock: REF–DIV peak-to-peak over the last 20 cycles after a 1 ns step (≤ 20 ps), F | 3.29 ps | 4.45 | 0.31 | loop, settling run |
+| lock: output frequency error (±0.1%), F | 0.0009% | 0.0012 | 0.0001 | loop, settling run |
 | right count and correction sign, ten cycles of the whole transistor PLL started in lock with DIV 250 ps late, E | 0 errors, right sign | same | same | loop, ten cycles |
-| power, whole analog IP (≤ 14 mW at tt), E | **11.04 mW** | — | — | loop, ten cycles |
-| model against the settling run on the 1 ns step (≤ 20%), F and M | 5.0% | 6.8 | 5.9 | loop |
-| model against the whole transistor loop on the same step (≤ 20%), E and M | 6.7% | 7.5 | 6.4 | loop_whole (`make loop-whole`, outside CI) |
+| power, whole analog IP (≤ 14 mW at tt), E | **11.07 mW** | — | — | loop, ten cycles |
+| model against the settling run on the 1 ns step (≤ 20%), F and M | 4.4% | 5.9 | 6.5 | loop |
+| model against the whole transistor loop on the same step (≤ 20%), E and M | 6.8% | 7.4 | 8.5 | loop_whole (`make loop-whole`'s runs, outside CI, the circuits of 3266588) |
 | pump code the logic sets (every band) | 1 | 3 | 0 | model |
-| bandwidth, both ends of every band (1.3–3.0 MHz), M | 1.58–2.60 | 1.36–2.67 | 1.72–2.66 | model |
-| phase margin, same (≥ 50°), M | 58.6–63.5° | 56.4–65.1 | 58.7–61.6 | model |
-| integrated jitter 10 kHz–25 MHz, N = 16, 20, 24 (≤ 12 ps at slow; stretch 9), M | — | **4.86–5.45 ps** | — | model |
-| relock after 100 µs of standby with the measured wake kick, N = 16, 20, 24, the first DIV edge within one VCO period of its measured count (≤ 2 µs), M | 0.88–1.36 µs | 0.82–1.58 | 0.82–1.10 | model |
-| project row: relock after standby on the whole transistor PLL with the logic acting, N = 20 (≤ 2 µs), E | **0.862 µs** | 1.402 (`make wake`) | 0.802 (`make wake`) | wake |
-| cold lock through band search, N = 16, 20, 24 (stretch ≤ 15 µs), M | 9.80–10.48 µs | 10.34–11.14 | 8.40–9.78 | model |
-| output range: lowest / highest CLKOUT (≤ 400 / ≥ 600 MHz), E | 241.9 / 868.8 MHz | 192.4 / 666.6 | 297.9 / 1128 | vco |
-| band overlap, least adjacent pair (≥ 25% of step), E | 179.1% | 63.9 | 334.0 | vco |
-| prescaler headroom (≥ 10%), E | 136.1% | 149.4 | 122.0 | presc |
+| bandwidth, both ends of every band (1.3–3.0 MHz), M | 1.57–2.61 | 1.41–2.83 | 1.70–2.60 | model |
+| phase margin, same (≥ 50°), M | 58.5–63.5° | 55.1–64.9 | 59.0–61.6 | model |
+| integrated jitter 10 kHz–25 MHz, N = 16, 20, 24 (≤ 12 ps at slow; stretch 9), M | — | **4.93–5.54 ps** | — | model |
+| relock after 100 µs of standby with the measured wake kick, N = 16, 20, 24, the first DIV edge within one VCO period of the count measured at each N (≤ 2 µs), M | 0.76–0.98 µs | 0.80–1.08 | 0.74–0.84 | model |
+| project row: relock after standby on the whole transistor PLL with the logic acting, N = 20 (≤ 2 µs), E | **0.782 µs** | 1.402 (`make wake`, 3035fd2's circuits; N = 16: 0.522, 3266588's) | 0.802 (`make wake`, 3035fd2's circuits) | wake |
+| cold lock through band search, N = 16, 20, 24 (stretch ≤ 15 µs), M | 9.10–10.44 µs | 9.66–10.96 | 8.36–9.90 | model |
+| output range: lowest / highest CLKOUT (≤ 400 / ≥ 600 MHz), E | 241.5 / 868.5 MHz | 188.8 / 663.7 | 302.0 / 1131 | vco |
+| band overlap, least adjacent pair (≥ 25% of step), E | 180.1% | 72.6 | 325.4 | vco |
+| prescaler headroom (≥ 10%), E | 136.1% | 149.4 | 121.9 | presc |
 | duty at 600/500/400 MHz, 10 mismatch samples (48–52%), S | 49.78–50.40% | 50.00–50.95 | 49.88–50.29 | outbuf |
-| static phase error at 0.5..1.3 V, 10 samples, at the corner's pump code (±150 ps), S | −82.5…+31.1 ps | −109.1…+62.8 | −67.2…+27.6 | pump |
-| reference spur at 0.5 / 0.9 / 1.3 V (≤ −35 dBc), E | −62.0 dBc worst | −64.7 | −59.1 | spur |
+| static phase error at 0.5..1.3 V, 10 samples, at the corner's pump code (±150 ps), S | −80.5…+33.1 ps | −106.7…+65.0 | −66.2…+28.8 | pump |
+| reference spur at 0.5 / 0.9 / 1.3 V (≤ −35 dBc), E | −61.7 dBc worst | −64.4 | no figure: the bench did not settle at 0.5 V (`doc/failures.md`) | spur |
 | logic bench: failures / checks; reset test: unknown outputs | 0 / 368; 0 | | | logic (RTL) |
-| project rows: lock window wrong PHERR (0); divider modulus error (0); first-edge spread (≤ 1 VCO period), E | 0; 0; 0.86 | 0; 0; 0.83 | 0; 0; 0.82 | lockwin, presc, divstart |
-| project rows: the loop's start: the deck's frequency error at the calibrated lock voltage (±0.02%), E; the ten cycles' first offset against 250 ps (±20 ps), E | −0.0023%; −2.4 ps | −0.0043; −1.2 | −0.0030; −12.6 | loop |
-| project rows: the settling run before its step: phase from its final value (≤ 20 ps), frequency (±0.02%), F | 4.9 ps; +0.0015% | 10.6; +0.0061 | 2.5; +0.0006 | loop |
-| project row: fixed-code drift over the supply's ±5% (≤ 6%), E | 4.75% | **8.05 (missed)** | 1.19 | vco |
-| project row: whole IP's supply current in standby (≤ 0.2 mA at tt), E | **0.155 mA** | 0.161 (design run) | 0.172 (design run) | standby |
-| the ring's wake kick at the loop's lock: error 23 ns after wake; fitted decay, M input, E | −0.071%; −0.061% × e^(−t/0.31 µs) | −0.022%; −0.032% × e^(−t/0.10 µs), floor +0.007% | +0.006%; +0.007% × e^(−t/0.38 µs) | model |
+| project rows: lock window wrong PHERR (0); divider modulus error (0); first-edge spread (≤ 1 VCO period), E | 0; 0; 0.86 | 0; 0; 0.83 | 0; 0; 0.85 | lockwin, presc, divstart |
+| project rows: the loop's start: the deck's frequency error at the calibrated lock voltage (±0.02%), E; the ten cycles' first offset against 250 ps (±20 ps), E | −0.0073%; −2.2 ps | −0.0087; −0.6 | −0.0084; +1.5 | loop |
+| project rows: the settling run before its step: phase from its final value (≤ 20 ps), frequency (±0.02%), F | 4.5 ps; +0.0012% | 10.1; +0.0034 | 0.8; −0.0003 | loop |
+| project row: fixed-code drift over the supply's ±5% (≤ 6%), E | 2.72% | 5.78 | 3.44 | vco |
+| project row: whole IP's supply current in standby (≤ 0.2 mA at tt), E | **0.149 mA** | 0.161 (design run, before the fixed share's rebalance) | 0.172 (same) | standby |
+| the ring's wake kick at the loop's lock: error 23 ns after wake; fitted decay, M input, E | −0.040%; −0.034% × e^(−t/0.37 µs) | +0.082%; +0.079% × e^(−t/0.40 µs), floor +0.010% | +0.025%; +0.027% × e^(−t/0.39 µs) | model |
 | logic through the kit's stock OpenROAD flow: setup / hold slack at the library's slow and fast corners, 5% derate (≥ 0 ns); route / antenna violations (0) | 2.769 / 0.172 ns at the worse corner of each; 0 / 0 | | | flow |
 
 The 3-sigma rows of duty (600, 500, 400 MHz) and static phase error (0.5, 0.9, 1.3 V) are met at
@@ -142,7 +142,9 @@ mismatch where matching matters) and holds each figure to the specification's li
 the drawn ring (DRC, LVS, its extraction's range and band overlap) against `signoff/ring.limits.toml`. Its last line is its
 verdict, and **only SIGNOFF PASS is signed off**. SIGNOFF OPEN means that everything that
 failed is listed in `signoff/pending`, the one list of unmet figures and of the parts not built
-yet; CI prints it. The last CI run (a clean clone of commit e797dad, 8 cores, six runs at a time)
+yet; CI prints it. The CI run of commit ac681cd, whose figures the results table gives, has no
+spur figure at fast (the bench's settling test at 0.5 V, `doc/failures.md`), so it is not green. The
+last green CI run (a clean clone of commit e797dad, 8 cores, six runs at a time)
 ended SIGNOFF OPEN for `signoff/pll.toml` (the supply drift at slow, listed with three attempts)
 and SIGNOFF PASS for `signoff/ring.toml`, with every planted fault caught; it took 34.1 minutes
 and 129.4 core-minutes with the fault runs (`doc/runs.md`). The benches run each ngspice deck through a

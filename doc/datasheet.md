@@ -12,8 +12,8 @@ locks, and tells you when it is locked. CLKOUT = N × 25 MHz.
   the corner.
 - Control logic in synthesisable SystemVerilog (REF domain plus a DIV-domain counter), taken
   through the kit's stock OpenROAD flow on sky130hd.
-- Standby at 0.155 mA (tt) with the band held; relock in 0.86 µs at tt on transistors, at most
-  1.58 µs in the model over N and the corners.
+- Standby at 0.149 mA (tt) with the band held; relock in 0.782 µs at tt on transistors, at most
+  1.08 µs in the model over N and the corners.
 
 Every figure below names its run (`doc/runs.md`) and says what was simulated: **E** transistors
 with the ring core extracted from its layout (C only) and every other block a schematic (kit
@@ -81,32 +81,33 @@ error bit. Writes count from the third REF edge after `rst_n` rises.
 | run | lock watched on PHERR through two flops; lost after 4 cycles with PHERR high, a count outside 64 ± 1 or not done within 96 cycles, or 16 cycles without DIV; a full search follows | — |
 | N change | every accepted N starts a full search, lock cleared until it ends | about 5.6 µs of search (278–283 REF cycles), then lock |
 | standby | `standby` high: ring stages, the ring's fixed share and the pump off (the pump's VDUM buffer at a twelfth), C1 isolated, divider and PFD in reset, band, pump code and N held; the bias and the ring's Vgs/R loop stay on and hold its filtered gates | 0.155 mA at tt (E) |
-| wake | `standby` low: the ring on at once (within 0.13% of its frequency 20 ns after wake at tt), C1 reconnected and the pump on after 8 REF cycles, divider and PFD released together on REF's falling edge; the first DIV edge comes about N/2 + 1 VCO cycles later | relock to 100 ps in 0.86 µs on transistors at tt (E, logic acting); at most 1.58 µs in the model over N and corners |
+| wake | `standby` low: the ring on at once (within 0.13% of its frequency 20 ns after wake at tt), C1 reconnected and the pump on after 8 REF cycles, divider and PFD released together on REF's falling edge; the first DIV edge comes about 8 (N = 16) to 11 (N = 20, 24) VCO cycles later | relock to 100 ps in 0.782 µs on transistors at tt (E, logic acting); at most 1.08 µs in the model over N and corners |
 
 ## Characteristics
 Minimum and maximum over the three sign-off corners, typical at tt, from the CI sign-off run of
-commit e797dad (`bash .ci/run` on a clean clone; `doc/runs.md`) unless the row names another run.
+commit ac681cd (`bash .ci/run` on a clean clone; `doc/runs.md`) unless the row names another run.
 
 | parameter | condition | min | typ | max | limit | kind, bench |
 |---|---|---|---|---|---|---|
-| CLKOUT range, lowest / highest | band 15 at 0.5 V / band 0 at 1.3 V | 192.4 / 666.6 MHz (slow) | 241.9 / 868.8 | 297.9 / 1128 (fast) | ≤ 400 / ≥ 600 | E, vco |
-| band overlap, least adjacent pair | share of the band step | 63.9% (slow) | 179.1 | 334.0 | ≥ 25% | E, vco |
-| lock: REF–DIV peak to peak | last 20 cycles after a 1 ns step, N = 20 | 1.00 ps (fast) | 4.26 | 6.65 (slow) | ≤ 20 ps | F, loop |
-| lock: output frequency error | same | 0.0003% | 0.0011 | 0.0017 | ±0.1% | F, loop |
-| loop bandwidth | both ends of every band | 1.36 MHz (slow) | 1.58–2.60 | 2.67 (slow) | 1.3–3.0 MHz | M, model |
-| phase margin | same | 56.4° (slow) | 58.6–63.5 | 65.1 | ≥ 50° | M, model |
-| integrated jitter | 10 kHz–25 MHz, N = 16, 20, 24, slow | 4.86 ps | — | 5.45 | ≤ 12 ps (stretch 9) | M, model |
-| relock after 100 µs of standby | N = 16, 20, 24, the first DIV edge within one VCO period of its measured count | 0.82 µs (slow, fast) | 0.88–1.36 | 1.58 (slow, N = 16) | ≤ 2 µs | M, model |
-| relock after standby, on transistors | N = 20, the logic acting, tt | — | 0.862 µs | 1.402 (slow, `make wake`) | ≤ 2 µs (project row) | E, wake |
-| cold lock | from reset through the band search | 8.40 µs (fast) | 9.80–10.48 | 11.14 (slow) | stretch ≤ 15 µs | M, model |
-| static phase error | 0.5..1.3 V, 10 mismatch samples, the corner's pump code | −109.1 ps (slow) | −82.5…+31.1 | +62.8 (slow) | ±150 ps | S, pump |
+| CLKOUT range, lowest / highest | band 15 at 0.5 V / band 0 at 1.3 V | 188.8 / 663.7 MHz (slow) | 241.5 / 868.5 | 302.0 / 1131 (fast) | ≤ 400 / ≥ 600 | E, vco |
+| band overlap, least adjacent pair | share of the band step | 72.6% (slow) | 180.1 | 325.4 | ≥ 25% | E, vco |
+| lock: REF–DIV peak to peak | last 20 cycles after a 1 ns step, N = 20 | 0.31 ps (fast) | 3.29 | 4.45 (slow) | ≤ 20 ps | F, loop |
+| lock: output frequency error | same | 0.0001% | 0.0009 | 0.0012 | ±0.1% | F, loop |
+| loop bandwidth | both ends of every band | 1.41 MHz (slow) | 1.57–2.61 | 2.83 (slow) | 1.3–3.0 MHz | M, model |
+| phase margin | same | 55.1° (slow) | 58.5–63.5 | 64.9 | ≥ 50° | M, model |
+| integrated jitter | 10 kHz–25 MHz, N = 16, 20, 24, slow | 4.93 ps | — | 5.54 | ≤ 12 ps (stretch 9) | M, model |
+| relock after 100 µs of standby | N = 16, 20, 24, the first DIV edge within one VCO period of the count measured at each N | 0.74 µs (fast) | 0.76–0.98 | 1.08 (slow, N = 20) | ≤ 2 µs | M, model |
+| relock after standby, on transistors | N = 20, the logic acting, tt | — | 0.782 µs | 1.402 (slow, `make wake`, 3035fd2's circuits) | ≤ 2 µs (project row) | E, wake |
+| cold lock | from reset through the band search | 8.36 µs (fast) | 9.10–10.44 | 10.96 (slow) | stretch ≤ 15 µs | M, model |
+| static phase error | 0.5..1.3 V, 10 mismatch samples, the corner's pump code | −106.7 ps (slow) | −80.5…+33.1 | +65.0 (slow) | ±150 ps | S, pump |
 | reference spur | 0.5, 0.9, 1.3 V | −89.4 dBc (fast, 0.5 V) | −81.9…−62.0 | −59.1 (fast, 1.3 V) | ≤ −35 dBc | E, spur |
 | CLKOUT duty | 600 / 500 / 400 MHz, 10 samples | 49.78% | 49.78–50.40 | 50.95 (slow) | 48–52% | S, outbuf |
-| prescaler headroom | over the ring's top | 122.0% (fast) | 136.1 | 149.4 | ≥ 10% | E, presc |
-| supply drift at fixed code | supply ±5%, band 7, 0.9 V | 1.19% (fast) | 4.75 | **8.05 (slow, missed)** | ≤ 6% (project row) | E, vco |
-| power | whole analog IP, locked | — | 11.04 mW | — | ≤ 14 mW at tt | E, loop |
-| standby current | whole IP, standby pins | — | 0.155 mA | 0.172 (fast, design run) | ≤ 0.2 mA at tt (project row) | E, standby |
-| divider first-edge spread | six release phases | 0.82 | 0.86 | 0.86 VCO periods | ≤ 1 (project row) | E, divstart |
+| prescaler headroom | over the ring's top | 121.9% (fast) | 136.1 | 149.4 | ≥ 10% | E, presc |
+| supply drift at fixed code | supply ±5%, band 7, 0.9 V | 2.72% (tt) | 2.72 | 5.78 (slow) | ≤ 6% (project row) | E, vco |
+| power | whole analog IP, locked | — | 11.07 mW | — | ≤ 14 mW at tt | E, loop |
+| standby current | whole IP, standby pins | — | 0.149 mA | 0.172 (fast, design run before the fixed share's rebalance) | ≤ 0.2 mA at tt (project row) | E, standby |
+| lock window threshold | DIV leading and lagging, 50 MHz REF | 650 ps (slow) | 708–718 | 770 (fast) | 700 ± 15% (project row: 0 wrong PHERR) | S, lockwin |
+| divider first-edge spread | six release phases | 0.83 | 0.86 | 0.86 VCO periods | ≤ 1 (project row) | E, divstart |
 | logic: setup / hold slack | slow and fast Liberty, 5% derate | 2.769 / 0.172 ns | — | 5.588 / 0.376 | ≥ 0 | flow |
 | logic: route / antenna violations | routed sky130hd | — | 0 / 0 | — | 0 | flow |
 

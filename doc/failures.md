@@ -896,3 +896,14 @@ VDD at its release at tt, 5 mV at slow and 8 mV at ss −40 °C. Cause: B's 47 f
 and reset device take about 90 ps a time constant, and the reset device's gate rises slowly. Fix:
 the pulse's gates at L = 0.6 µm (0.6 ns at tt, 0.8 ns at slow): B is within 1.3 mV of VDD before
 its release at tt and within 0.7 mV at slow.
+
+## CI: the spur bench at fast, 0.5 V, not settled after the fixed share's rebalance
+Failed: in the CI run of ac681cd the spur bench at fast gave no figure: "V = 0.5: not settled:
+ripple 6.56 uV over the window, 8.52, 5.77, 5.66 uV period by period" (its post log), so the
+ref_spur row has no value at fast; the stopped run of d9ce1c3 printed no spur figure at fast
+either. Cause, not confirmed: at fast and 0.5 V the ripple is a few microvolts (about −89 dBc, far
+under the −35 dBc row), and the bench's settling test is a relative spread of the periods'
+ripples, which at that level reads the solver's noise; the rebalanced fixed share changed the
+run's time steps. Fix: none yet. Next: run the bench at fast alone and read the periods; judge the
+spread against a floor tied to the row's limit, or report the largest period's ripple.
+

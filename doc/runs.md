@@ -7,7 +7,52 @@ junction areas and estimated wire loads), or a **model** figure (the Python loop
 on parameters that the model bench measured at that corner). Runs before the ring was drawn say
 schematic ring. Machine: 8 cores, ngspice 45, one thread a run.
 
-## The CI sign-off run (commit e797dad)
+## The CI sign-off run (commit ac681cd)
+`bash .ci/run` on a clean clone of commit ac681cd (HOME empty, 8 cores): `make test` (207
+passed), `make layout`, `signoff run -j 6 signoff/pll.toml`, `signoff run -j 6 signoff/ring.toml`.
+Its rows' stage had run every bench when this record was written; its faults stage, the ring
+configuration, its verdict and its exit code were not seen before the session ended. One row has
+no figure: the spur bench at fast stopped on its own settling test at 0.5 V (`doc/failures.md`),
+so `signoff/pll.toml` cannot end better than SIGNOFF FAIL in this run. The code against e797dad's: the fixed share rebalanced toward MR3, the lock window's
+ratio timing and its rebuilt fault, the model's relock at each N's own first DIV edge (two more
+divider runs a corner in the model bench), the wake bench's N. Two runs before it on this line
+were stopped by hand (d9ce1c3, without the lock window's change, and 669d95a, whose planted fault
+left the lockwin bench without a figure, which the sign-off does not count as a catch); no
+figure of theirs is used.
+
+| row (limit) | tt | slow | fast |
+|---|---|---|---|
+| lock, tail_pp_ps (≤ 20), F | 3.288 | 4.450 | 0.308 |
+| lock_freq (±0.1%), F | 0.0009 | 0.0012 | 0.0001 |
+| power_mw (≤ 14 at tt), E | 11.07 | — | — |
+| model_agreement (≤ 20%), F and M | 4.38 | 5.92 | 6.45 |
+| loop_start_freq (±0.02%), E | −0.00730 | −0.00869 | −0.00837 |
+| loop_start_offset (±20 ps), E | −2.18 | −0.58 | +1.45 |
+| loop_settle_start (≤ 20 ps), F | 4.51 | 10.12 | 0.83 |
+| bandwidth (1.3–3.0 MHz), M | 1.569–2.610 | 1.412–2.830 | 1.696–2.599 |
+| phase_margin (≥ 50°), M | 58.52–63.54 | 55.10–64.90 | 58.99–61.61 |
+| jitter, N = 16, 20, 24 (≤ 12 ps at slow), M | — | 4.930–5.540 | — |
+| relock, each N's own first edge within a VCO period (≤ 2 µs), M | 0.76–0.98 | 0.80–1.08 | 0.74–0.84 |
+| cold_lock (stretch ≤ 15 µs), M | 9.10–10.44 | 9.66–10.96 | 8.36–9.90 |
+| wake kick: 23 ns after wake; fit; floor (model bench), E | −0.0404%; −0.0336% × e^(−t/0.375 µs); +0.0003% | +0.0817%; +0.0785% × e^(−t/0.402 µs); +0.0096% | +0.0249%; +0.0273% × e^(−t/0.392 µs); +0.0008% |
+| **wake_relock_us** (≤ 2, project, tt), E with the logic acting | **0.782** | — | — |
+| **standby_current** (≤ 0.2 mA at tt, project), E | **0.149** | — | — |
+| range_low / range_high (≤ 400 / ≥ 600 MHz), E | 241.46 / 868.47 | 188.82 / 663.72 | 302.04 / 1131.2 |
+| band_overlap (≥ 25%), E | 180.1 | 72.6 | 325.4 |
+| presc_headroom (≥ 10%), E | 136.1 | 149.4 | 121.9 |
+| duty, every sample (48–52%), S | 49.78–50.40 | 50.00–50.95 | 49.88–50.29 |
+| spe, every sample (±150 ps), S | −80.52…+33.08 | −106.72…+65.02 | −66.19…+28.75 |
+| ref_spur (≤ −35 dBc), E | −81.43…−61.74 | −73.10…−64.41 | no figure |
+| lock_window: threshold both sides, ps; wrong PHERR (0), S | 708.4–717.7; 0 | 650.4–658.7; 0 | 728.2–769.8; 0 |
+| divider_modulus / divider_start (0 / ≤ 1), E | 0 / 0.855 | 0 / 0.826 | 0 / 0.849 |
+| **supply_drift** (≤ 6%, project), E | 2.72 | **5.78** | 3.44 |
+| logic_bench / logic_checks / logic_reset | 0 / 368 / 0 | | |
+| flow: setup / hold slack (≥ 0 ns), route / antenna violations (0) | 2.769 / 0.172 (the worse corner of each); 0 / 0 | | |
+
+Bench minutes of the runs seen (six at a time): model 13.8 / 17.2 / 14.9 (tt / slow / fast), loop
+9.9 / 9.6 / 10.8, wake 15.8 at tt; the rest were not summed before the session ended.
+
+## An earlier CI sign-off run (commit e797dad)
 `bash .ci/run` on a clean clone of commit e797dad (HOME empty, 8 cores; a wake run beside it for
 its first six minutes): `make test` (204 passed), `make layout`, `signoff run -j 6
 signoff/pll.toml`, `signoff run -j 6 signoff/ring.toml`. Exit 0 after **2046 s** (34.1 minutes):
