@@ -10,10 +10,11 @@ schematic ring. Machine: 8 cores, ngspice 45, one thread a run.
 ## The CI sign-off run (commit ac681cd)
 `bash .ci/run` on a clean clone of commit ac681cd (HOME empty, 8 cores): `make test` (207
 passed), `make layout`, `signoff run -j 6 signoff/pll.toml`, `signoff run -j 6 signoff/ring.toml`.
-Its rows' stage had run every bench when this record was written; its faults stage, the ring
-configuration, its verdict and its exit code were not seen before the session ended. One row has
-no figure: the spur bench at fast stopped on its own settling test at 0.5 V (`doc/failures.md`),
-so `signoff/pll.toml` cannot end better than SIGNOFF FAIL in this run. The code against e797dad's: the fixed share rebalanced toward MR3, the lock window's
+Exit 1 after 2631 s (43.9 minutes, two stopped runs' processes beside it for its first minutes),
+164.8 core-minutes: `signoff/pll.toml` SIGNOFF FAIL (2511 s), spec 39 of 40 items passed, the one
+error ref_spur at fast, whose bench stopped on its own settling test at 0.5 V (`doc/failures.md`);
+all three faults caught (the lock window's rebuilt one among them); `signoff/ring.toml` DRC, LVS
+and extraction passed. The spur at fast is now listed (pll:spec:ref_spur). The code against e797dad's: the fixed share rebalanced toward MR3, the lock window's
 ratio timing and its rebuilt fault, the model's relock at each N's own first DIV edge (two more
 divider runs a corner in the model bench), the wake bench's N. Two runs before it on this line
 were stopped by hand (d9ce1c3, without the lock window's change, and 669d95a, whose planted fault
