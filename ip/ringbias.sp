@@ -29,7 +29,7 @@ XMNI2 EN2B EN2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 * In standby XMFS stops the share and MR3 and XMNF fall into triode; the Vgs/R loop runs on
 * (~30 uA) and the bypasses hold RAF and NBF at RA and IB, so nothing droops however long the
 * standby. At wake the two leave triode and hand their gates part of their channel charge
-* (+21 mV on RAF, +13 mV on NBF at tt); YC falls with FX and XMC3 and XMCN take back about as
+* (+21 mV on RAF, +13 mV on NBF at tt with MR3 at 90 and XMNF at 47; not measured since); YC falls with FX and XMC3 and XMCN take back about as
 * much. The rest bleeds through the bypasses, on until EN2 rises, and the filters close at
 * their running voltage.
 XMNB IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ IB diode (10 uA), 2 units so XMNF's 23 give 11.5 x IB
