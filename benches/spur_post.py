@@ -19,6 +19,9 @@ T_START = 3e-9                 # ring start-up before its periods are measured
 F_TOL = 5e-4                   # ring frequency over four periods against one period earlier
 Z_TOL = 1e-12                  # zero-charge offset: deck against post, and period against period
 RIPPLE_TOL = 0.05              # largest over least ripple of the periods, less one
+# Solver floor: the same circuit with its extracted elements in another order read periods 2.9 uV
+# apart at 0.5 V; a spread under this is taken as the solver's and the largest period is reported.
+RIPPLE_FLOOR = 5e-6
 
 
 def fail(msg):
@@ -111,8 +114,12 @@ def one_voltage(d, v, z_deck):
     a, each = m.periodic_ripple(w["c"]["time"], w["c"]["VCTRL"], F_REF, RIPPLE_START, RIPPLE_PERIODS)
     spread = max(each) / min(each) - 1
     if spread > RIPPLE_TOL:
-        raise m.MeasureError(f"V = {v}: not settled: ripple {a * 1e6:.2f} uV over the window, "
-                             f"{', '.join(f'{x * 1e6:.2f}' for x in each)} uV period by period")
+        if max(each) - min(each) > RIPPLE_FLOOR:
+            raise m.MeasureError(f"V = {v}: not settled: ripple {a * 1e6:.2f} uV over the window, "
+                                 f"{', '.join(f'{x * 1e6:.2f}' for x in each)} uV period by period")
+        print(f"* VCTRL {v} V: periods {', '.join(f'{x * 1e6:.2f}' for x in each)} uV differ by under "
+              f"{RIPPLE_FLOOR * 1e6:.0f} uV, the solver's floor: the largest is taken")
+        a = max(each)
     f_lo = ring_f(w["d"], "VCO")
     f_hi = ring_f(w["e"], "VCO")
     kvco = (f_hi - f_lo) / (2 * DV)

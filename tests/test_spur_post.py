@@ -42,14 +42,15 @@ def ring(f, t_end=15e-9, dt=2e-12, rise=40e-12):
 
 
 def make_run(tmp_path, v, qa=-2e-15, qb=6e-15, ripple=100e-6, f_lo=860.0e6, f_hi=869.2e6,
-             z_log=None):
+             z_log=None, first=None):
     """The five files of one control voltage: zero charge at -20 ps, 230 MHz/V."""
     t, i = pump_current(qa)
     write(tmp_path / f"spur_a_{v}.txt", ["time", "i(VH)"], [t, i])
     t, i = pump_current(qb)
     write(tmp_path / f"spur_b_{v}.txt", ["time", "i(VH)"], [t, i])
     t = np.linspace(0.0, 121e-9, 12101)
-    vc = v + ripple * np.sin(2 * math.pi * 50e6 * t + 0.4) + 2e3 * 1e-6 * t
+    amp = np.where((t >= 60e-9) & (t < 80e-9), ripple if first is None else first, ripple)
+    vc = v + amp * np.sin(2 * math.pi * 50e6 * t + 0.4) + 2e3 * 1e-6 * t
     write(tmp_path / f"spur_c_{v}.txt", ["time", "VCTRL"], [t, vc])
     t, r = ring(f_lo)
     write(tmp_path / f"spur_d_{v}.txt", ["time", "VCO"], [t, r])
@@ -76,6 +77,22 @@ def test_twice_the_ripple_is_6_db(tmp_path):
     make_run(tmp_path, 0.5, ripple=200e-6)
     two = s.one_voltage(str(tmp_path), 0.5, -20e-12)[5]
     assert two - one == pytest.approx(6.02, abs=0.05)
+
+
+def test_unsettled_ripple_fails(tmp_path):
+    make_run(tmp_path, 0.9, ripple=100e-6, first=150e-6)
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        s.one_voltage(str(tmp_path), 0.9, -20e-12)
+
+
+def test_spread_under_the_solver_floor_takes_the_largest_period(tmp_path, capsys):
+    make_run(tmp_path, 0.5, ripple=5.6e-6, first=8.5e-6)
+    a = s.one_voltage(str(tmp_path), 0.5, -20e-12)[2]
+    assert a == pytest.approx(8.5e-6, rel=0.05)
+    assert "the largest is taken" in capsys.readouterr().out
+    make_run(tmp_path, 0.5, ripple=5.6e-6, first=13.0e-6)
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        s.one_voltage(str(tmp_path), 0.5, -20e-12)
 
 
 def test_charge_falling_with_lag_fails(tmp_path):

@@ -901,9 +901,12 @@ its release at tt and within 0.7 mV at slow.
 Failed: in the CI run of ac681cd the spur bench at fast gave no figure: "V = 0.5: not settled:
 ripple 6.56 uV over the window, 8.52, 5.77, 5.66 uV period by period" (its post log), so the
 ref_spur row has no value at fast; the stopped run of d9ce1c3 printed no spur figure at fast
-either. Cause, not confirmed: at fast and 0.5 V the ripple is a few microvolts (about −89 dBc, far
-under the −35 dBc row), and the bench's settling test is a relative spread of the periods'
-ripples, which at that level reads the solver's noise; the rebalanced fixed share changed the
-run's time steps. Fix: none yet. Next: run the bench at fast alone and read the periods; judge the
-spread against a floor tied to the row's limit, or report the largest period's ripple.
-
+either, and the project's CI run of 21581a7 (the same circuits) read it and passed. Cause: the
+bench run alone at fast on the same circuits read the periods 5.39, 5.56 and 5.42 µV; its
+extracted ring held the same elements as the CI run's in another order (Magic's extraction wrote
+them so), and that order alone moved VCTRL's period-start samples by up to 6 µV. At fast and
+0.5 V the ripple (about −89 dBc, far under the −35 dBc row) is at the solver's resolution, and
+the bench's settling test, a relative spread of the periods' ripples, read that noise. Fix: a
+spread under 5 µV between the periods is taken as the solver's and the largest period's ripple is
+reported (the CI run's records then read −85.78 dBc at 0.5 V, −59.05 dBc worst); a larger spread
+still stops the bench. Tests in tests/test_spur_post.py.
