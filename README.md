@@ -32,7 +32,7 @@ f_VCO = N·50 MHz = 800–1200 MHz, N = 16..24 = 4·M + S; CLKOUT = f_VCO/2.
 
 ## Results
 Every row of the specification at every corner it names, from the CI sign-off run of commit
-ac681cd (`bash .ci/run` on a clean clone, HOME empty: `signoff run -j 6 signoff/pll.toml`;
+fecf60a (`bash .ci/run` on a clean clone, HOME empty: `signoff run -j 6 signoff/pll.toml`;
 `doc/runs.md`). The marks say what each figure simulated: **E** transistors with the ring core
 extracted from its drawn layout (C only) and every other block a schematic (kit models, junction
 areas, estimated wire loads); **F** the settling run: the ring, prescaler, counter, divide-by-2
@@ -61,7 +61,7 @@ extracted). Every unmet or unbuilt item is in `signoff/pending`.
 | prescaler headroom (≥ 10%), E | 136.1% | 149.4 | 121.9 | presc |
 | duty at 600/500/400 MHz, 10 mismatch samples (48–52%), S | 49.78–50.40% | 50.00–50.95 | 49.88–50.29 | outbuf |
 | static phase error at 0.5..1.3 V, 10 samples, at the corner's pump code (±150 ps), S | −80.5…+33.1 ps | −106.7…+65.0 | −66.2…+28.8 | pump |
-| reference spur at 0.5 / 0.9 / 1.3 V (≤ −35 dBc), E | −61.7 dBc worst | −64.4 | no figure: the bench did not settle at 0.5 V (`doc/failures.md`) | spur |
+| reference spur at 0.5 / 0.9 / 1.3 V (≤ −35 dBc), E | −61.7 dBc worst | −64.4 | −59.1 | spur |
 | logic bench: failures / checks; reset test: unknown outputs | 0 / 368; 0 | | | logic (RTL) |
 | project rows: lock window wrong PHERR (0); divider modulus error (0); first-edge spread (≤ 1 VCO period), E | 0; 0; 0.86 | 0; 0; 0.83 | 0; 0; 0.85 | lockwin, presc, divstart |
 | project rows: the loop's start: the deck's frequency error at the calibrated lock voltage (±0.02%), E; the ten cycles' first offset against 250 ps (±20 ps), E | −0.0073%; −2.2 ps | −0.0087; −0.6 | −0.0084; +1.5 | loop |
@@ -142,12 +142,10 @@ mismatch where matching matters) and holds each figure to the specification's li
 the drawn ring (DRC, LVS, its extraction's range and band overlap) against `signoff/ring.limits.toml`. Its last line is its
 verdict, and **only SIGNOFF PASS is signed off**. SIGNOFF OPEN means that everything that
 failed is listed in `signoff/pending`, the one list of unmet figures and of the parts not built
-yet; CI prints it. The CI run of commit ac681cd, whose figures the results table gives, has no
-spur figure at fast (the bench's settling test at 0.5 V, `doc/failures.md`), so it is not green. The
-last green CI run (a clean clone of commit e797dad, 8 cores, six runs at a time)
-ended SIGNOFF OPEN for `signoff/pll.toml` (the supply drift at slow, listed with three attempts)
-and SIGNOFF PASS for `signoff/ring.toml`, with every planted fault caught; it took 34.1 minutes
-and 129.4 core-minutes with the fault runs (`doc/runs.md`). The benches run each ngspice deck through a
+yet; CI prints it. The CI run of commit fecf60a, whose figures the results table gives (a clean
+clone, 8 cores, six runs at a time), ended SIGNOFF PASS for `signoff/pll.toml` and for
+`signoff/ring.toml`, with every planted fault caught; it took 47.1 minutes (two design runs beside
+it) and 170.7 core-minutes with the fault runs (`doc/runs.md`). The benches run each ngspice deck through a
 run cache (`benches/simcache.py`): a deck whose circuit and commands equal an earlier run's, with
 the subcircuits it does not reach left out, takes that run's outputs from `build/simcache/`, so a
 planted fault re-simulates only the decks its patch reaches.

@@ -85,7 +85,7 @@ error bit. Writes count from the third REF edge after `rst_n` rises.
 
 ## Characteristics
 Minimum and maximum over the three sign-off corners, typical at tt, from the CI sign-off run of
-commit ac681cd (`bash .ci/run` on a clean clone; `doc/runs.md`) unless the row names another run.
+commit fecf60a (`bash .ci/run` on a clean clone; `doc/runs.md`) unless the row names another run.
 
 | parameter | condition | min | typ | max | limit | kind, bench |
 |---|---|---|---|---|---|---|
@@ -100,7 +100,7 @@ commit ac681cd (`bash .ci/run` on a clean clone; `doc/runs.md`) unless the row n
 | relock after standby, on transistors | N = 20, the logic acting, tt | — | 0.782 µs | 1.402 (slow, `make wake`, 3035fd2's circuits) | ≤ 2 µs (project row) | E, wake |
 | cold lock | from reset through the band search | 8.36 µs (fast) | 9.10–10.44 | 10.96 (slow) | stretch ≤ 15 µs | M, model |
 | static phase error | 0.5..1.3 V, 10 mismatch samples, the corner's pump code | −106.7 ps (slow) | −80.5…+33.1 | +65.0 (slow) | ±150 ps | S, pump |
-| reference spur | 0.5, 0.9, 1.3 V | −89.4 dBc (fast, 0.5 V) | −81.9…−62.0 | −59.1 (fast, 1.3 V) | ≤ −35 dBc | E, spur |
+| reference spur | 0.5, 0.9, 1.3 V | −89.6 dBc (fast, 0.5 V) | −81.4…−61.7 | −59.1 (fast, 1.3 V) | ≤ −35 dBc | E, spur |
 | CLKOUT duty | 600 / 500 / 400 MHz, 10 samples | 49.78% | 49.78–50.40 | 50.95 (slow) | 48–52% | S, outbuf |
 | prescaler headroom | over the ring's top | 121.9% (fast) | 136.1 | 149.4 | ≥ 10% | E, presc |
 | supply drift at fixed code | supply ±5%, band 7, 0.9 V | 2.72% (tt) | 2.72 | 5.78 (slow) | ≤ 6% (project row) | E, vco |

@@ -909,4 +909,5 @@ them so), and that order alone moved VCTRL's period-start samples by up to 6 µV
 the bench's settling test, a relative spread of the periods' ripples, read that noise. Fix: a
 spread under 5 µV between the periods is taken as the solver's and the largest period's ripple is
 reported (the CI run's records then read −85.78 dBc at 0.5 V, −59.05 dBc worst); a larger spread
-still stops the bench. Tests in tests/test_spur_post.py.
+still stops the bench. Tests in tests/test_spur_post.py. In the CI run of fecf60a the same point
+read 3.61, 5.21 and 5.49 µV, and the bench took 5.49 µV (−89.59 dBc).

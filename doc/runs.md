@@ -7,19 +7,18 @@ junction areas and estimated wire loads), or a **model** figure (the Python loop
 on parameters that the model bench measured at that corner). Runs before the ring was drawn say
 schematic ring. Machine: 8 cores, ngspice 45, one thread a run.
 
-## The CI sign-off run (commit ac681cd)
-`bash .ci/run` on a clean clone of commit ac681cd (HOME empty, 8 cores): `make test` (207
-passed), `make layout`, `signoff run -j 6 signoff/pll.toml`, `signoff run -j 6 signoff/ring.toml`.
-Exit 1 after 2631 s (43.9 minutes, two stopped runs' processes beside it for its first minutes),
-164.8 core-minutes: `signoff/pll.toml` SIGNOFF FAIL (2511 s), spec 39 of 40 items passed, the one
-error ref_spur at fast, whose bench stopped on its own settling test at 0.5 V (`doc/failures.md`);
-all three faults caught (the lock window's rebuilt one among them); `signoff/ring.toml` DRC, LVS
-and extraction passed. The spur at fast is now listed (pll:spec:ref_spur). The code against e797dad's: the fixed share rebalanced toward MR3, the lock window's
-ratio timing and its rebuilt fault, the model's relock at each N's own first DIV edge (two more
-divider runs a corner in the model bench), the wake bench's N. Two runs before it on this line
-were stopped by hand (d9ce1c3, without the lock window's change, and 669d95a, whose planted fault
-left the lockwin bench without a figure, which the sign-off does not count as a catch); no
-figure of theirs is used.
+## The CI sign-off run (commit fecf60a)
+`bash .ci/run` on a clean clone of commit fecf60a (HOME empty, 8 cores; two design runs of one or
+two ngspice processes each beside it throughout): `make test` (209 passed), `make layout`, `signoff
+run -j 6 signoff/pll.toml`, `signoff run -j 6 signoff/ring.toml`. Exit 0 after 2825 s (47.1
+minutes), 170.7 core-minutes with the fault runs: `signoff/pll.toml` **SIGNOFF PASS** (2706 s:
+spec 40 of 40 items passed in 2483 s, all three faults caught in 222 s); `signoff/ring.toml`
+**SIGNOFF PASS** (83 s: DRC, LVS, extraction, its four rows, its fault caught). The code against
+ac681cd's: the spur bench takes a spread of its periods' ripples under 5 µV as the solver's and
+reports the largest period (`doc/failures.md`); records. Its figures equal the CI run of ac681cd's
+(below) to the digits shown, except the spur at fast, jitter at slow 4.931–5.541 ps (4.930–5.540)
+and the wake kick's floor at tt and fast (+0.0001 and +0.0007%): the extracted ring's elements
+came out of Magic in another order.
 
 | row (limit) | tt | slow | fast |
 |---|---|---|---|
@@ -32,10 +31,10 @@ figure of theirs is used.
 | loop_settle_start (≤ 20 ps), F | 4.51 | 10.12 | 0.83 |
 | bandwidth (1.3–3.0 MHz), M | 1.569–2.610 | 1.412–2.830 | 1.696–2.599 |
 | phase_margin (≥ 50°), M | 58.52–63.54 | 55.10–64.90 | 58.99–61.61 |
-| jitter, N = 16, 20, 24 (≤ 12 ps at slow), M | — | 4.930–5.540 | — |
+| jitter, N = 16, 20, 24 (≤ 12 ps at slow), M | — | 4.931–5.541 | — |
 | relock, each N's own first edge within a VCO period (≤ 2 µs), M | 0.76–0.98 | 0.80–1.08 | 0.74–0.84 |
 | cold_lock (stretch ≤ 15 µs), M | 9.10–10.44 | 9.66–10.96 | 8.36–9.90 |
-| wake kick: 23 ns after wake; fit; floor (model bench), E | −0.0404%; −0.0336% × e^(−t/0.375 µs); +0.0003% | +0.0817%; +0.0785% × e^(−t/0.402 µs); +0.0096% | +0.0249%; +0.0273% × e^(−t/0.392 µs); +0.0008% |
+| wake kick: 23 ns after wake; fit; floor (model bench), E | −0.0405%; −0.0337% × e^(−t/0.375 µs); +0.0001% | +0.0817%; +0.0785% × e^(−t/0.402 µs); +0.0096% | +0.0248%; +0.0273% × e^(−t/0.392 µs); +0.0007% |
 | **wake_relock_us** (≤ 2, project, tt), E with the logic acting | **0.782** | — | — |
 | **standby_current** (≤ 0.2 mA at tt, project), E | **0.149** | — | — |
 | range_low / range_high (≤ 400 / ≥ 600 MHz), E | 241.46 / 868.47 | 188.82 / 663.72 | 302.04 / 1131.2 |
@@ -43,15 +42,33 @@ figure of theirs is used.
 | presc_headroom (≥ 10%), E | 136.1 | 149.4 | 121.9 |
 | duty, every sample (48–52%), S | 49.78–50.40 | 50.00–50.95 | 49.88–50.29 |
 | spe, every sample (±150 ps), S | −80.52…+33.08 | −106.72…+65.02 | −66.19…+28.75 |
-| ref_spur (≤ −35 dBc), E | −81.43…−61.74 | −73.10…−64.41 | no figure |
+| ref_spur (≤ −35 dBc), E | −81.44…−61.74 | −73.10…−64.41 | −89.59…−59.05 |
 | lock_window: threshold both sides, ps; wrong PHERR (0), S | 708.4–717.7; 0 | 650.4–658.7; 0 | 728.2–769.8; 0 |
 | divider_modulus / divider_start (0 / ≤ 1), E | 0 / 0.855 | 0 / 0.826 | 0 / 0.849 |
 | **supply_drift** (≤ 6%, project), E | 2.72 | **5.78** | 3.44 |
 | logic_bench / logic_checks / logic_reset | 0 / 368 / 0 | | |
 | flow: setup / hold slack (≥ 0 ns), route / antenna violations (0) | 2.769 / 0.172 (the worse corner of each); 0 / 0 | | |
 
-Bench minutes of the runs seen (six at a time): model 13.8 / 17.2 / 14.9 (tt / slow / fast), loop
-9.9 / 9.6 / 10.8, wake 15.8 at tt; the rest were not summed before the session ended.
+Bench minutes (six runs at a time, CI's table; limit a run in brackets): model 13.26 / 16.61 /
+14.60 (tt / slow / fast; 45), loop 9.72 / 9.69 / 10.62 (30), wake 18.89 at tt (30), pump 26.84 in
+30 runs, lockwin 10.75 in 6, presc 8.26 in 3 (longest 3.32), spur 7.89 in 3 (2.89), vco 5.76 in 3,
+divstart 4.55 in 3, flow 3.86 on two threads, ring 2.69 in 8, outbuf 1.22 in 30, logic 0.69,
+standby 0.06. The wake run, at 18.89 of its 30 minutes, is the one bench near two thirds of its
+limit (20 minutes); it read 15.8 minutes with nothing beside the CI run (ac681cd's).
+
+## An earlier CI sign-off run (commit ac681cd)
+`bash .ci/run` on a clean clone of commit ac681cd: exit 1 after 2631 s (43.9 minutes, two stopped
+runs' processes beside it for its first minutes), 164.8 core-minutes: `signoff/pll.toml` SIGNOFF
+FAIL, spec 39 of 40 items passed, the one error ref_spur at fast, whose bench stopped on its own
+settling test at 0.5 V (periods 8.52, 5.77, 5.66 µV; `doc/failures.md`); all three faults caught;
+`signoff/ring.toml` DRC, LVS and extraction passed. Every other figure is in the table above. The
+code against e797dad's: the fixed share rebalanced toward MR3, the lock window's ratio timing and
+its rebuilt fault, the model's relock at each N's own first DIV edge (two more divider runs a
+corner in the model bench), the wake bench's N. Two runs before it on this line were stopped by
+hand (d9ce1c3, without the lock window's change, and 669d95a, whose planted fault left the lockwin
+bench without a figure, which the sign-off does not count as a catch); no figure of theirs is used.
+The project's CI run of 21581a7 (the same circuits, records after ac681cd) passed its spur at fast
+and failed only because the pending list still held the row.
 
 ## An earlier CI sign-off run (commit e797dad)
 `bash .ci/run` on a clean clone of commit e797dad (HOME empty, 8 cores; a wake run beside it for
