@@ -1,12 +1,10 @@
-# muslin-clock: set-up, the main job, the tests and the longer sweeps.
-# `signoff` (installed on the machine, `signoff help`) is the project's sign-off: only a last line
-# SIGNOFF PASS is signed off.
+# muslin-clock make targets
 
 PYTHON  ?= python3
 CONFIG  := signoff/pll.toml
 CORNERS := tt slow fast
 
-.PHONY: setup lock test layout layout-plot flow flow-plot signoff loop-whole wake params drift corners swaps clean
+.PHONY: setup lock test layout layout-plot flow flow-plot signoff loop-whole wake params drift corners lockwin-mc swaps clean
 
 # Install the Python packages the benches, model, plots and tests import.
 setup:
@@ -81,6 +79,10 @@ drift: setup
 # Run each block's bench at the crossings (outside CI; results in doc/runs.md).
 corners: setup layout
 	bash benches/crossings.sh
+
+# Run the lock window under mismatch (outside CI; results in doc/runs.md).
+lockwin-mc: setup
+	bash benches/lockwin_mc.sh
 
 # Close the loop on behavioural stand-ins, then swap each block for its transistors.
 swaps: setup layout

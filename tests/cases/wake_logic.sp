@@ -1,4 +1,4 @@
-* wake bench's logic on pulses: REF at 50 MHz from 30 ns, DIV 200 ps after it, PHERR low
+* wake logic test deck
 Vref REF_IN 0 PULSE(0 1.8 30n 100p 100p 9.9n 20n)
 Vdiv DIV 0 PULSE(0 1.8 30.2n 100p 100p 9.9n 20n)
 Vph PHERR 0 0
