@@ -100,14 +100,14 @@ slow corner's top keeps 11% above the 600 MHz row.
 The technique: the pump's current comes from the folding corrector, which flattens Icp·Kvco/f over
 the control window (`doc/plots/correction.png`: at tt, band 7, from 3.2:1 with a constant current
 to 1.8:1, the pump bench's first mismatch sample and the oscillator bench on the drawn ring, CI
-run of e797dad; one of its folds idles in the window, design review R34), and from the pump code,
-which takes out the corner: with both, the loop's bandwidth stays within 1.36–2.67 MHz over every
-band end at every corner (model with Kvco as the local derivative, CI run of e797dad; 0.94–3.20
+run of fecf60a; one of its folds idles in the window, design review R34), and from the pump code,
+which takes out the corner: with both, the loop's bandwidth stays within 1.41–2.83 MHz over every
+band end at every corner (model with Kvco as the local derivative, CI run of fecf60a; 0.94–3.20
 MHz with one pump current in the design run of dfed21b, `doc/runs.md`). The ring's bias is
 low-passed where it carries no tuning signal, which keeps the jitter estimate at slow near 5 ps.
 Plots: the tuning curves of all 16 bands at the three corners from the model bench's staircase
-(`doc/plots/tuning.png`, CI run of e797dad, extracted ring); the phase noise by source at slow, N =
-20, from the same run's model bench (`doc/plots/phase_noise_slow.png`, 4.86 ps); the lock
+(`doc/plots/tuning.png`, CI run of fecf60a, extracted ring); the phase noise by source at slow, N =
+20, from the same run's model bench (`doc/plots/phase_noise_slow.png`, 5.25 ps); the lock
 transient at tt of the whole transistor loop beside the model (`doc/plots/lock_tt.png`, `make
 loop-whole`); standby and wake on transistors with the logic acting (`doc/plots/wake_tt.png`,
 `make wake`); the routed logic (`doc/plots/logic_layout.png`, `make flow-plot`).

@@ -125,22 +125,22 @@ every corner in the same run (worst 51.29% at slow, 600 MHz; −127.5 ps at slow
 ## Plots
 | plot | what | script | run |
 |---|---|---|---|
-| `doc/plots/tuning.png` | the ring's 16 bands over VCTRL at each corner | `benches/plot_tuning.py` | the model bench's staircase, CI run of e797dad, E |
-| `doc/plots/correction.png` | Icp·Kvco/f with a constant current and with the corrector, tt, band 7 | `benches/plot_correction.py` | pump and vco benches, CI run of e797dad, E (drawn ring) |
+| `doc/plots/tuning.png` | the ring's 16 bands over VCTRL at each corner | `benches/plot_tuning.py` | the model bench's staircase, CI run of fecf60a, E |
+| `doc/plots/correction.png` | Icp·Kvco/f with a constant current and with the corrector, tt, band 7 | `benches/plot_correction.py` | the pump bench's first mismatch sample and the vco bench, CI run of fecf60a, E (drawn ring) |
 | `doc/plots/lock_tt.png` | the whole transistor loop's lock from a 1 ns step beside the model | `benches/plot_lock.py` | `signoff sim … loop_whole --corner tt` (`make loop-whole`'s run), circuits of 3266588, E |
-| `doc/plots/phase_noise_slow.png` | phase noise by source at slow, N = 20 | `benches/plot_noise.py` | the model bench of the CI run of e797dad, M (4.86 ps) |
+| `doc/plots/phase_noise_slow.png` | phase noise by source at slow, N = 20 | `benches/plot_noise.py` | the model bench of the CI run of fecf60a, M (5.25 ps, code 2, 0.740 V) |
 | `doc/plots/wake_tt.png` | standby and wake on transistors with the logic acting | `benches/plot_wake.py` | `make wake`, 3035fd2's circuits, tt, E |
 | `doc/plots/ring_layout.png` | the ring core's layout | `layout/plot_ring.py` | `make layout` |
 | `doc/plots/logic_layout.png` | the routed logic | `flow/plot_logic.py` | `make flow`, 5634e26 |
 
 ## Integration notes
-- Supplies: one 1.8 V ± 5% supply for the analog IP; it draws 11.04 mW at tt while locked. The
+- Supplies: one 1.8 V ± 5% supply for the analog IP; it draws 11.07 mW at tt while locked. The
   logic runs on the standard-cell supply.
 - Reference: drive REF_IN from a 50 Ω source with edges of about 200 ps, and clock the logic's
   `ref_clk` from the same reference.
 - Load: CLKOUT drives the fabric's 100 fF; DIV and PHERR go to the logic only.
 - Start-up: hold `rst_n` low until the supply is up. The logic waits 3.2 µs for the bias and
-  the loop reaches 100 ps 8.4–11.1 µs after reset (model; the lock flag follows 32 REF cycles of PHERR low).
+  the loop reaches 100 ps 8.4–11.0 µs after reset (model; the lock flag follows 32 REF cycles of PHERR low).
 - What the logic needs from your chip: the 50 MHz reference on `ref_clk`, a reset, the register
   bus in the REF domain (inputs 6 ns after REF, outputs read 6 ns before the next edge, as the
   flow's SDC budgets them), and nothing on the DIV domain: DIV is its own clock (up to about
