@@ -815,6 +815,45 @@ tt 6.2% (6.1); the supply drift 8.09 / 4.78 / 1.24% (8.05 / 4.75 / 1.19), ring p
 supply slope that XMNF and MK0 give back, and both follow IB, which rises with temperature, so the
 fixed share's fall with temperature grows little. Fix: none taken.
 
+## ringbias: the supply slope taken out of the Vgs/R loop
+Tried: RX removed, so MR1 carries Vgs1/RF (RF 60 kΩ, ~13 µA at tt) at every supply; MR3 (106 units)
+mirrors a new master MRD (4/1 µm, 212:1), fed by a 1.4 x copy of MPC less (VDD − Vgs)/RS (RS 80 kΩ
+into a 40/1 µm diode in weak inversion, mirrored 1:1 out of MRD); XMNF and the wake compensators
+unchanged; the new branch runs on in standby, as RX did (standby current not measured). The loop no
+longer starves: at ss, 125 °C, 0.9 V, I_SUM falls 1.353 → 1.061 mA from 1.71 to 1.89 V (1.251 →
+0.861 before) and MRD 3.37 → 1.90 µA (bias diagnostic, schematic ring). Oscillator bench (bias and
+ringbias schematic, ring extracted; run folders build/fsa_c1_* against build/fsa_base_*): supply
+drift +1.52 / +7.90 / −7.62% at tt / slow / fast (+2.72 / +5.78 / −3.44), +8.43% at ff, 1.71 V,
+125 °C (+4.79), −6.09% at slow, 1.89 V (+5.72); ring power 9.11 mW at tt (8.93); ranges and overlap
+met; slow over temperature −4.1 to +3.2% (within 4.2), fast up to +12.9% at 0.5 V (9.9% before, code
+0, 1.3 V). Kvco/f at code 0 and 0.5 / 0.9 / 1.3 V, slow, 1.89 V: 0.647 / 0.407 / 0.167 /V (1.036 /
+0.610 / 0.185 before; 0.304 / 0.203 / 0.102 at 1.71 V). The model bench was not run: the candidate
+misses two supply-drift rows. Subtracting at the output instead (an lvt PMOS diode over 80 kΩ,
+mirrored x114 into FX) needs MR3's gross share near 2.5 mA: the block's supply current read 2.71 mA
+against 1.06 at tt, 1.80 V (+1.65 mA, about a third of the ring's power), and I_SUM fell only
+0.065 mA from 1.71 to 1.89 V at tt (0.291 before), MR3's share rising with FX and MR1's with VDD
+(bias diagnostic). Cause: the slope set by RS alone is the same at every corner, while the ring
+needs more at slow than at fast; the old loop got that difference from its steepening as MR1's
+current fell, the mechanism that starves it above 1.8 V. Kvco/f at 1.89 V still doubles with I_SUM
+only 22% down, which points to the ring's f-against-I exponent growing with the supply: neither
+slope tried here holds Kvco/f. Fix: none taken; RX kept.
+
+## ringbias: a supply slope that stops near 1.8 V
+Tried: the same branch with RS at 40 kΩ behind an lvt PMOS limiter (9 x 16/2 µm) that copies a
+quarter of MR1's current through a 16/2 µm diode, so the slope flattens near 1.8 V; MPR 66 µm, XMNF
+35 units (the wake compensators not rescaled). Oscillator bench as above (run folders
+build/fsa_k1_*): supply drift +0.54 / +6.86 / −5.76% at tt / slow / fast, +1.05% at slow, 1.89 V;
+ring power 9.04 mW at tt; Kvco/f at code 0, slow, 1.89 V, 0.588 / 0.375 / 0.161 /V (0.289 / 0.194 /
+0.100 at 1.71 V). A copy of the bench's two supply runs (code 7, 0.9 V; within 0.4% of the bench)
+read +17.1% at slow, −40 °C and −10.0% at fast, 125 °C (+14.0 and +12.7 before), and, with XMNF at
+23, a limiter 5% wider moved fast's drift from −5.0 to −11.0%. With half of IB added to the
+limiter's reference (three quarters of MR1's current plus half of IB, copied x1.9), slow and fast
+read +2.2 and −0.3%, but slow, 1.89 V read −18.8% and slow's hot current fell to 0.65 of its cold
+value (0.85 before; bias diagnostic). Cause: the ring's own rise with supply flattens above about
+1.8 V (the linear slope reads +7.9% below it and −6.1% above, slow), so a slope that stops there
+suits it; but the knee falls inside fast's supply travel, and its position moves with every corner.
+Fix: none taken.
+
 ## lock window: the threshold followed the bias current
 Failed: at the crossings the lock window's threshold read 1291–1347 ps at ss, 1.71 V, −40 °C and
 383–391 ps at ff, 1.71 V, 125 °C (700 nominal), and its bench's fixed offsets read 41 and 18 wrong
