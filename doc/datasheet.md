@@ -40,7 +40,7 @@ logic's analog-facing pins wire straight to the IP's.
 
 | pin | block | type | direction | voltage | load or drive | function |
 |---|---|---|---|---|---|---|
-| VDD, VSS | IP | supply | — | 1.71–1.89 V | 6.1 mA at tt (11.04 mW) | analog supply and ground |
+| VDD, VSS | IP | supply | — | 1.71–1.89 V | 6.1 mA at tt (11.07 mW) | analog supply and ground |
 | REF_IN | IP | digital | in | 0 / VDD | refbuf's input gate; benches drive it from 50 Ω, 200 ps edges | 50 MHz reference |
 | CLKOUT | IP | digital | out | 0 / VDD | 100 fF | f_VCO / 2, 50% duty |
 | DIV | IP | digital | out | 0 / VDD | the logic's `div` | divider output, f_REF in lock (up to about 137 MHz during a search) |

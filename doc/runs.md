@@ -29,6 +29,7 @@ came out of Magic in another order.
 | loop_start_freq (±0.02%), E | −0.00730 | −0.00869 | −0.00837 |
 | loop_start_offset (±20 ps), E | −2.18 | −0.58 | +1.45 |
 | loop_settle_start (≤ 20 ps), F | 4.51 | 10.12 | 0.83 |
+| loop_settle_start_freq (±0.02%), F | +0.0012 | +0.0034 | −0.0003 |
 | bandwidth (1.3–3.0 MHz), M | 1.569–2.610 | 1.412–2.830 | 1.696–2.599 |
 | phase_margin (≥ 50°), M | 58.52–63.54 | 55.10–64.90 | 58.99–61.61 |
 | jitter, N = 16, 20, 24 (≤ 12 ps at slow), M | — | 4.931–5.541 | — |
@@ -44,7 +45,7 @@ came out of Magic in another order.
 | spe, every sample (±150 ps), S | −80.52…+33.08 | −106.72…+65.02 | −66.19…+28.75 |
 | ref_spur (≤ −35 dBc), E | −81.44…−61.74 | −73.10…−64.41 | −89.59…−59.05 |
 | lock_window: threshold both sides, ps; wrong PHERR (0), S | 708.4–717.7; 0 | 650.4–658.7; 0 | 728.2–769.8; 0 |
-| divider_modulus / divider_start (0 / ≤ 1), E | 0 / 0.855 | 0 / 0.826 | 0 / 0.849 |
+| divider_modulus (0), S (a 1.2 GHz source, no ring) / divider_start (≤ 1), E | 0 / 0.855 | 0 / 0.826 | 0 / 0.849 |
 | **supply_drift** (≤ 6%, project), E | 2.72 | **5.78** | 3.44 |
 | logic_bench / logic_checks / logic_reset | 0 / 368 / 0 | | |
 | flow: setup / hold slack (≥ 0 ns), route / antenna violations (0) | 2.769 / 0.172 (the worse corner of each); 0 / 0 | | |
@@ -847,7 +848,7 @@ flow-plot`).
 
 ## Drift after band search (`make drift`, design review R6, R24)
 ### After the fixed share's rebalance (MR3 106 units, XMNF 23)
-`bash benches/drift.sh` on the circuits of the commit that rebalanced the fixed share (the lock
+`bash benches/drift.sh` on the circuits of commit 0797872, which rebalanced the fixed share (the lock
 window's change not yet in; it does not enter these runs), four model benches and then two side by
 side with one to three other runs on the machine, 10–15 minutes each; the slow corner made cold
 ran through (the bottom steps' longer hold). Model, the ring extracted. Each cell is the code the
