@@ -1074,6 +1074,23 @@ What misses at the crossings, listed in `signoff/pending` under `crossings`:
 - At sf, Kvco/f reaches 0.47 /V, against at most 0.36 at the sign-off corners: the model's
   bandwidth was not run at the crossings; at the fast corner it already reaches 2.81 MHz of 3.0.
 
+## Lock window under mismatch (`make lockwin-mc`, outside CI)
+### The cell of commit 65ed1aa (ratio timing, comparator input pair 1/0.5 µm)
+`bash benches/lockwin_mc.sh`: the lockwin bench with the kit's mismatch, 10 samples (seeds 1–10)
+at each of tt, slow and fast, the three corners side by side, one thread a run, about 25 minutes;
+schematic. The lock_window row's copy judges every sample (0 wrong PHERR outside 700 ps ± 15%).
+
+| corner | threshold, ps (least–most over both sides) | σ | wrong PHERR | samples with any |
+|---|---|---|---|---|
+| tt | 551.9–817.6 | 64.7 | 0–2 | 2 of 10 |
+| slow | 550.0–820.3 | 75.9 | 0–3 | 4 of 10 |
+| fast | 625.3–869.7 | 63.5 | 0–3 | 1 of 10 |
+
+Without mismatch the same bench reads 708–718 / 650–659 / 728–770 ps with 0 wrong (CI run of
+fecf60a). The cell's own estimate of one unit's mismatch (about 2%) is far from the 9–11% of 700 ps
+seen here. Supply current under mismatch 133–147 / 125–137 / 146–162 µW of power from the cell's
+own supply (tt / slow / fast). PHERR changed at most once a cycle, 8.41–9.01 ns from any REF edge.
+
 ## Earlier runs: the first loop's whole transistor loop (R12)
 `benches/loop.py`, N = 20 (1000 MHz VCO, 500 MHz CLKOUT), trap, 20 ps largest step (50 a VCO
 cycle), one thread. Each run first sweeps the ring at the corner for the preset band and VCTRL
