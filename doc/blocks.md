@@ -253,7 +253,7 @@ from VCTRL but junction leakage.
 
 ## ringbias
 The ring's bias sinks I_SUM from the ring's master diode as the sum of a fixed share and a
-V→I on VCTRL. The fixed share, I_FIX (about 0.9 mA at tt) = 90 × I(MR1) + 23.5 × IB, comes from a
+V→I on VCTRL. The fixed share, I_FIX (about 0.9 mA at tt) = 106 × I(MR1) + 11.5 × IB, comes from a
 Vgs/R loop: MR1's Vgs sits across RF, and the follower MR2 with the mirror MPC/MPD returns its
 current; MK0 keeps the loop out of its zero-current state. RX takes part of RF's current from
 VDD, so I_FIX falls as VDD rises, against the ring's own rise with the supply; XMNF's share of IB

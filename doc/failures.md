@@ -515,6 +515,33 @@ Failed: RX = 84 kOhm gave +11.6% at slow, 72 kOhm −7.1% at fast. Cause: the fi
 through the ring's f-against-I exponent (about 0.42 at slow, 0.8 at fast), while the ring's own
 rise at fixed current is about 12% at slow and 6% at fast. Fix: 74 kOhm; the drift row stays open.
 
+## ringbias: a floor on MR1's current at high supply
+Failed: at ss, 1.89 V, 125 °C RX's current meets RF's (15.5 µA each), MR1 falls to MK0's 2.1 µA
+and I_SUM at 0.9 V from 1.251 to 0.861 mA; the ring's Kvco/f at code 0, 0.9 V reads 0.610 /V against
+0.241 at 1.71 V (oscillator bench, extracted ring). Tried: a floor on I(MR1) of about 0.38 × IB: half
+of MR1 (gate RA) against IB/6 from a PMOS mirror sets a node FQ whose NMOS draws up to IB/2 more from
+RC, which MPD copies into MR1; about 1.3 pF on FQ (without it MR1 swung 3.2–6 µA, at 0.2 pF it rang at
+wake). At the three sign-off corners over their ±5% MR1 stays at least 10% above the floor (4.79
+against 4.33 µA at slow, 1.7955 V) and the benches read as before: supply drift 2.722 / 5.781 /
+3.436% (tt / slow / fast), range and overlap unchanged, slow at −40 °C within 4.01% of slow. At ss,
+1.89 V, 125 °C I_SUM at 0.9 V held 1.068 mA and Kvco/f at code 0, 0.9 V 0.398 /V (0.610 before); the
+ring at a fixed code moved −8.3 to +13.3% from 1.71 to 1.89 V (−31.6 to +7.5% before). The model
+bench there read bandwidth 2.05–5.41 MHz (27 of 32 outside 1.3–3.0) and phase margin 33.9–61.4°
+(16 under 50°), against 3.15–7.84 MHz and 15.6–52.7° before. At fast, 125 °C (1.89 V) the floor holds
+MR1 at 6.4 µA where the loop had fallen to 3.3 µA, and the ring ran up to 14.5% away from fast at a
+fixed code (code 5, 0.5 V), against 9.9% before; at fast, 1.71 V, 125 °C the floor meets MR1 at
+1.7955 V and the supply drift reads 7.45%. Cause: a flat floor cannot hold Kvco/f, because at 1.89 V
+the ring's f-against-I exponent is larger (about 0.43 against 0.33 at 1.71 V, code 0, 0.9 V) and
+Kvco/f falls about as I_SUM⁻² there: I_SUM would have to end about 10% above its 1.71 V value, while
+slow's own supply drift needs I_SUM to fall 19.5% up to 1.7955 V. The fast corner's balance over
+temperature was set on the loop already fallen at 125 °C. A floor on MPC's current that feeds MR1
+beyond MPD (RA then rises with VDD, so I_SUM rises past the floor) gave 1.275 mA at ss, 1.89 V with no
+margin at 1.7955 V, and 2.20 mA at ff, 1.89 V, 125 °C (1.285 before); not run on the benches.
+Fix: none kept; the fixed share is unchanged. Runs: build/fsb_base_vco_slow189 (before),
+build/fsb_vco_slow189, build/fsb_vco_slow, build/fsb_vco_tt, build/fsb_vco_fast,
+build/fsb_vco_slowcold, build/fsb_vco_fast125, build/fsb_vco_fast171h, build/fsb_model_slow189
+(schematic blocks, the ring extracted).
+
 ## model and loop benches: the ring staircase did not settle on the re-sized V->I
 Failed: "code 0 at 0.6 V: the period moved 1.09% within the step" at every corner. Cause: MVI's 79
 units put 0.41–0.73 pF on VCTRL behind the bench's 5 kOhm source, and the fold's 79-unit L = 2
@@ -935,6 +962,37 @@ VDD at its release at tt, 5 mV at slow and 8 mV at ss −40 °C. Cause: B's 47 f
 and reset device take about 90 ps a time constant, and the reset device's gate rises slowly. Fix:
 the pulse's gates at L = 0.6 µm (0.6 ns at tt, 0.8 ns at slow): B is within 1.3 mV of VDD before
 its release at tt and within 0.7 mV at slow.
+
+## lock window: the threshold spread 65–76 ps under the kit's mismatch
+Failed: with 10 mismatch samples a corner (make lockwin-mc, schematic) the threshold read
+551.9–817.6 ps at tt (sigma 64.7 ps), 550.0–820.3 at slow (75.9) and 625.3–869.7 at fast (63.5),
+with up to 2, 3 and 3 wrong PHERR (2, 4 and 1 samples of 10 outside the row); without mismatch
+708–718, 650–659 and 728–770 ps. Cause: the comparator, not the units. Each device's gate shifted
+by 10 mV in a DC copy of the comparator and the units (tt), times the kit's mismatch for its
+area: the input pair (1/0.5, 7.2 mV each) moves the trip 7.2 mV each, the lvt loads (1/0.35,
+18.4 mV each) 9.3 and 10.3 mV, the second stage 1.1 mV, the tail and second-stage units under
+0.2 mV; 100 draws of the same copy read 16.2 mV (about 43 ps at A's 0.38 mV/ps). The units
+(0.5/8, 2.5 mV; the kit draws A's m = 25 as one device) spread B's ratio to A by 2.0% (14 ps),
+and the MIM caps by 0.2% (1.5 ps). The rest, about 45 ps in quadrature, is not separated: the
+minimum-size gates that time A's window and the PFD and reference buffers ahead of it are the
+candidates (the kit gives a 0.42/0.15 NMOS about 55 mV). Tried: units at 1/16 (ratio 0.7%, 100
+draws) and the comparator at 2/0.5 with loads 2/0.7 (8.3 mV, 60 draws of the DC copy); see the next
+note for the larger comparator. Nominal: 657–718 ps at tt,
+650–659 at slow, 728–744 at fast, 0 wrong PHERR (lockwin bench). Under mismatch, the first 6 samples at tt
+(build/lwmc/mc/tt): 576.3–722.2 ps, sigma 38.5 ps, against 551.9–723.3 ps and 50.8 ps for the
+same samples before; sample 4 still reads 1 wrong PHERR (590 ps; 2 before). Not yet the
+aim of 30 ps: the unseparated part above is now the larger. Slow and fast not run under mismatch.
+Not kept: the resized cell was not run in the loop, wake and fault benches before the release's CI
+run; the cell stays as it was and the spread stands listed (lockwin_mismatch).
+
+## lock window: a larger comparator decided too late at fast
+Failed: the comparator at 3/1 with lvt loads 3/1.5 (about 4 mV of offset, 100 draws of the DC
+copy) and units at 1/16 read 733–768 ps at tt and 675–735 at slow, but 803–847 ps at fast with
+2 wrong PHERR (lockwin bench, schematic, no mismatch). Cause: the comparator: the units alone at
+1/16 read 728–744 ps at fast and the comparator alone 778–847 with 4 wrong PHERR. Its mirror
+node carries about 50 fF of load gate, several times the first design's, and at fast the
+decision lands later against B's ramp. Fix: loads of the old W/L at 2/0.7 and the pair at 2/0.5,
+a smaller step (previous note).
 
 ## CI: the spur bench at fast, 0.5 V, not settled after the fixed share's rebalance
 Failed: in the CI run of ac681cd the spur bench at fast gave no figure: "V = 0.5: not settled:
