@@ -47,7 +47,7 @@ planned after the specification is built.
      - REF-domain logic cannot see \|REF − DIV\|: a REF-clocked sample of DIV is metastable every cycle in lock.
      - blocking
      - Transistor lock-window cell gives PHERR; lockdet counts it.
-     - lockwin bench (project row lock_window), schematic: threshold 708.4–717.7 / 650.4–658.7 / 728.2–769.8 ps, 0 wrong PHERR at every corner (tt / slow / fast, CI run of commit fecf60a); at the four crossings with the ratio timing 633–740 ps, 0 wrong PHERR (``make corners``, commit 0797872's ring bias; Run records, Crossings): 633–770 ps over all seven: met. Logic bench drives PHERR from the model: lock and loss-of-lock cases, 0 failures (the same CI run).
+     - lockwin bench (project row lock_window), schematic: threshold 708.4–717.7 / 650.4–658.7 / 728.2–769.8 ps, 0 wrong PHERR at every corner (tt / slow / fast, CI run of commit fecf60a); at the four crossings with the ratio timing 633–740 ps, 0 wrong PHERR (``make corners``, commit 0797872's ring bias; Run records, Crossings): 633–770 ps over all seven: met. Under the kit's mismatch (``make lockwin-mc``, 10 samples a corner, commit 65ed1aa's cell, schematic): σ 64.7 / 75.9 / 63.5 ps, up to 3 wrong PHERR in 7 of 30 samples; the comparator's offset dominates; one resizing (σ 38.5 ps over 6 samples at tt) not kept: *open*, lockwin_mismatch in ``signoff/pending``. Logic bench drives PHERR from the model: lock and loss-of-lock cases, 0 failures (the same CI run).
    * - R6
      - Drift after calibration: −0.5% left after step and count resolution, so any temperature drift forces a re-search.
      - major
@@ -92,7 +92,7 @@ planned after the specification is built.
      - Supply drift after search can take VCTRL out of the window.
      - major
      - Fixed share falls as VDD rises (RX); then the filtered fixed share; then RX retuned on the drawn ring, where no RX centres both slow and fast (``doc/failures.md``).
-     - Project row supply_drift (≤ 6%), drawn ring extracted, the fixed share rebalanced toward MR3: 2.72 / 5.78 / 3.44% (tt / slow / fast, CI run of commit fecf60a; 8.05% at slow before the rebalance): met at the sign-off corners. At the crossings 14.17 / 4.79 / 22.71 / 10.96% (sscold / ffhot / sf / fs; ``make corners``, commit 0797872's ring bias): *open*, crossings in ``signoff/pending``. At ss, 1.89 V, 125 °C (inside the specification's ranges) the fixed share's Vgs/R loop starves as RX's current meets RF's: the model reads bandwidth 3.15–7.84 MHz and phase margin down to 15.6° (``make drift``'s model bench, commit 0797872's circuits): *open*, fixed_share_high_supply in ``signoff/pending``.
+     - Project row supply_drift (≤ 6%), drawn ring extracted, the fixed share rebalanced toward MR3: 2.72 / 5.78 / 3.44% (tt / slow / fast, CI run of commit fecf60a; 8.05% at slow before the rebalance): met at the sign-off corners. At the crossings 14.17 / 4.79 / 22.71 / 10.96% (sscold / ffhot / sf / fs; ``make corners``, commit 0797872's ring bias): *open*, crossings in ``signoff/pending``. At ss, 1.89 V, 125 °C (inside the specification's ranges) the fixed share's Vgs/R loop starves as RX's current meets RF's: the model reads bandwidth 3.15–7.84 MHz and phase margin down to 15.6° (``make drift``'s model bench, commit 0797872's circuits). Three attempts, none kept (Design failures): the slope outside the Vgs/R loop, a slope that stops near 1.8 V, a floor on MR1's current (best there: bandwidth 2.05–5.41 MHz, phase margin 33.9–61.4°, with fast at 125 °C drifting 14.5%); the ring's f-against-I exponent grows with the supply, so no fixed-share slope holds both slow's supply drift and Kvco/f there: *open*, fixed_share_high_supply in ``signoff/pending``.
    * - case 2
      - A pipelined 4M + S + 1 counter cannot divide by 16.
      - blocking

@@ -149,13 +149,17 @@ every corner in the same run (worst 51.29% at slow, 600 MHz; −127.5 ps at slow
   noise analysis): treat it as a design figure.
 
 ## Not met or not built
-The first two stand in `signoff/pending` with their figures; the last is a limit of the benches:
+The first three stand in `signoff/pending` with their figures; the last is a limit of the benches:
 - at the crossings (outside the sign-off corners) the supply drift at fixed code: 14.2% at ss,
   1.71 V, −40 °C, 22.7% at sf and 11.0% at fs against the project's 6%; the fixed share's supply
   compensation holds at the sign-off corners only;
 - at ss, 1.89 V, 125 °C (inside the ranges, not a sign-off corner) the fixed share starves and the
   model's phase margin falls to 15.6° with a bandwidth up to 7.8 MHz: do not rely on the loop's
-  dynamics there;
+  dynamics there (three design attempts on the fixed share did not hold it; a regulated ring
+  supply is the remaining step);
+- under the kit's mismatch the lock window's threshold spreads with σ 64–76 ps (`make lockwin-mc`,
+  10 samples a corner, schematic), so PHERR may read wrong for phase errors 100–200 ps either side
+  of 700 ps; the lock detector only needs it far above the locked loop's ±150 ps;
 - the wake on transistors is run through the band override (N = 20 at every corner, N = 16 at
   slow); a real search to lock is not simulated on transistors.
 The ring's N3 is not held in standby; where the ring stops with N3 near mid-rail the whole IP
