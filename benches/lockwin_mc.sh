@@ -11,11 +11,12 @@ awk -v n="$samples" '{ print } /^name = "lock_window"$/ { print "samples = " n }
   signoff/pll.toml > "$out/pll.toml"
 grep -q "^samples = $samples\$" "$out/pll.toml" || { echo "lockwin_mc: no lock_window row found" >&2; exit 1; }
 
-# Run the three corners side by side
+# Run the corners, two at a time
 status=0
 for c in tt slow fast; do
   echo "lockwin_mc: $samples samples at $c" >&2
   signoff sim "$out/pll.toml" lockwin -j 1 --corner "$c" --out "$out/$c" > "$out/$c.txt" 2>&1 &
+  while [ "$(jobs -rp | wc -l)" -ge 2 ]; do sleep 5; done
 done
 wait
 
