@@ -2,6 +2,7 @@
 import math
 import os
 import re
+import subprocess
 import sys
 import time
 
@@ -9,8 +10,6 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
 import measure as m  # noqa: E402
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import simcache  # noqa: E402
 
 F_REF = 50e6
 RING_V = [0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3]
@@ -21,9 +20,11 @@ RING_SETTLE = 6e-9          # after each VCTRL or band step (the V->I settles wi
 # 0.5 V moved 0.22% within the step there against RING_STEADY, the Kvco steps at 0.51 V 0.029%
 # against KVCO_STEADY): the staircases' bottom steps wait longer.
 LOW_HOLD = 6e-9
-WAKE_OFF = 0.25e-6          # the wake kick's run: VCO_EN falls here (the ring runs from its op)
-WAKE_ON = 0.45e-6           # and rises here
-WAKE_AFTER = 2.5e-6         # ringbias closes its filters 2.16-2.33 us after VCO_EN rises
+WAKE_OFF = 0.15e-6          # the wake kick's run: VCO_EN falls here (the ring runs from its op)
+WAKE_ON = 0.35e-6           # and rises here
+# The kick decays with 0.37-0.41 us: 1.3 us holds three time constants and ends before ringbias
+# closes its filters (2.16-2.33 us after VCO_EN rises), which the model's relock does not take.
+WAKE_AFTER = 1.3e-6
 RING_CYCLES = 9             # cycles a step at its floor frequency (nine edges counted)
 RING_STEADY = 0.002         # last four periods against the four before them
 START_HOLD = 250e-9         # first step, from VCO_EN's release: the ring's start-up
@@ -87,7 +88,9 @@ class Bench:
         path = self.deck(name, title, body, control)
         log_path = os.path.join(self.workdir, f"{name}.log")
         start = time.time()
-        rc, cached = simcache.run(path, log_path, self.workdir)
+        with open(log_path, "w") as out:
+            rc = subprocess.run(["ngspice", "-b", path], stdout=out, stderr=subprocess.STDOUT,
+                                cwd=self.workdir).returncode
         wall = time.time() - start
         self.minutes[name] = self.minutes.get(name, 0.0) + wall / 60
         text = open(log_path, errors="replace").read()
@@ -97,7 +100,7 @@ class Bench:
                 or "simulation(s) aborted" in text or "Timestep too small" in text):
             tail = "\n".join(text.splitlines()[-12:])
             raise BlockError(f"ngspice failed on {name}.sp (see {log_path}):\n{tail}")
-        log(f"{name}: {wall:.0f} s" + (f", from the run cache ({cached[:12]})" if cached else ""))
+        log(f"{name}: {wall:.0f} s")
         return text
 
     def wave(self, name):

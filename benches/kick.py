@@ -8,10 +8,12 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), '..', 'model'))
 import measure  # noqa: E402
 
 GROUP = 4             # periods a group: the /2 and /4 loads make alternate periods unequal
-BEFORE_S = 200e-9     # before standby: the frequency over the last 200 ns
+BEFORE_S = 100e-9     # before standby: the frequency over the last 100 ns (steady from 25 ns on)
 RESTART_EDGES = 3     # start-up edges after wake left out (the ring leaves its parked state)
 KICK_FROM = 20e-9     # the ring's own restart from its parked nodes and SUM's fall from VDD take ~15 ns
-FIT_TO = 2.0e-6       # the filters close 2.14-2.37 us after wake (ringbias's EN2): fit before that
+# Fit to three time constants: at slow, a fit to 2.0 us read A, tau and the floor within 3%, 2% and
+# 0.001% of this one (the model bench at slow on these circuits, a design run).
+FIT_TO = 1.2e-6
 FIT_TAUS = np.geomspace(5e-9, 50e-6, 400)
 
 

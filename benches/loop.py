@@ -615,9 +615,11 @@ ASLEEP_CYCLES = 4           # REF cycles asleep in the run
 STANDBY_S = 100e-6          # the standby the run stands for: the rest of it goes in as charge
 INJECT_GUARD = 4e-9         # that charge goes in this far inside the asleep cycles, over 1 ns ramps
 # Run after STANDBY falls, a corner: the transistors relocked 0.86 / 1.40 / 0.80 us after it
-# (make wake at 3035fd2), and TAIL edges within RELOCK_S must follow. Slow's first error after
-# wake moves by up to a VCO cycle with the ring's phase at release (0.89 and 1.75 ns seen).
-WAKE_RUN_S = {"tt": 1.45e-6, "slow": 1.9e-6, "fast": 1.35e-6}
+# (make wake at 3035fd2; 0.78 us at tt since), and TAIL edges within RELOCK_S must follow. Slow's
+# first error after wake moves by up to a VCO cycle with the ring's phase at release (0.89 and
+# 1.75 ns seen). tt's 1.30 us keeps its CI run within two thirds of its 30 minutes with every
+# deck simulated; it holds 0.86 us plus TAIL edges.
+WAKE_RUN_S = {"tt": 1.30e-6, "slow": 1.9e-6, "fast": 1.35e-6}
 WAKE_RUN_OTHER_S = 1.6e-6   # at a corner without its own figure
 RELOCK_S = 100e-12          # wake_relock_us: to a phase error within this, as the model's relock
 HAND_AFTER = 3e-9           # the logic takes the pins this long after the start's release
@@ -639,8 +641,7 @@ def build_logic(workdir, code, held=0, t_rel=0.0, t_hand=0.0, n=N_LOOP):
     """rtl/ and the bench's wrapper compiled for Icarus into the run folder: N at n, the band override
     at code, the pins held at the bits of held (WAKE_PINS' order) with DIV_RSTN released at
     t_rel, and the logic's outputs passed from t_hand. The file is named by a hash of the
-    sources and parameters (a .vvp file holds the compiler's pointers, which change from run to
-    run), so the run cache keys on the logic."""
+    sources and parameters, so two builds in one folder never share a file."""
     rtl = os.path.join(ROOT, "rtl")
     srcs = [os.path.join(rtl, "ctrl_pkg.sv")]
     srcs += sorted(os.path.join(rtl, f) for f in os.listdir(rtl)

@@ -2,6 +2,7 @@
 import math
 import os
 import re
+import subprocess
 import sys
 import time
 
@@ -13,7 +14,6 @@ import measure as m  # noqa: E402
 sys.path.insert(0, HERE)
 import blocks  # noqa: E402
 from blocks import pump_lines  # noqa: E402
-import simcache  # noqa: E402
 sys.path.append(os.path.dirname(HERE))
 from model.loop import Tables  # noqa: E402
 
@@ -75,7 +75,9 @@ def run_deck(workdir, name, lines):
     with open(deck, "w") as f:
         f.write("\n".join(lines) + "\n")
     t0 = time.time()
-    rc, cached = simcache.run(deck, log, workdir)
+    with open(log, "w") as out:
+        rc = subprocess.run(["ngspice", "-b", deck], stdout=out, stderr=subprocess.STDOUT,
+                            cwd=workdir).returncode
     text = open(log).read()
     bad = re.search(r"^\s*(Error|error)\b.*$|simulation\(s\) aborted|Timestep too small|"
                     r"no such vector|not available", text, re.M)
@@ -83,7 +85,7 @@ def run_deck(workdir, name, lines):
         tail = "\n".join(text.splitlines()[-12:])
         raise NoiseBenchError(f"ngspice failed on {name}.sp ({bad.group(0) if bad else rc}); "
                               f"see {log}:\n{tail}")
-    say(f"{name}: {time.time() - t0:.1f} s" + (f", from the run cache ({cached[:12]})" if cached else ""))
+    say(f"{name}: {time.time() - t0:.1f} s")
     return text
 
 

@@ -145,10 +145,9 @@ failed is listed in `signoff/pending`, the one list of unmet figures and of the 
 yet; CI prints it. The CI run of commit fecf60a, whose figures the results table gives (a clean
 clone, 8 cores, six runs at a time), ended SIGNOFF PASS for `signoff/pll.toml` and for
 `signoff/ring.toml`, with every planted fault caught; it took 47.1 minutes (two design runs beside
-it) and 170.7 core-minutes with the fault runs (`doc/runs.md`). The benches run each ngspice deck through a
-run cache (`benches/simcache.py`): a deck whose circuit and commands equal an earlier run's, with
-the subcircuits it does not reach left out, takes that run's outputs from `build/simcache/`, so a
-planted fault re-simulates only the decks its patch reaches.
+it) and 170.7 core-minutes with the fault runs (`doc/runs.md`). Benches share no results and
+nothing is cached between runs: every bench simulates every deck it reads, and a planted fault's
+copy simulates its row's benches again.
 
 ## Layout of the repository
 | folder | what |
