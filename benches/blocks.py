@@ -37,9 +37,10 @@ KVCO_DV = 0.01              # VCTRL either side of a point for the measured Kvco
 KVCO_CYCLES = 21
 KVCO_SETTLE = 12e-9
 KVCO_STEADY = 2e-4          # last 10 periods against the 10 before them
-# The lock window's threshold follows its bias: about 0.38 ns at ff 1.71 V 125 C to 1.35 ns at ss -40 C.
 F_LOAD = 1e6                # the V->I's gate read where its real part is negligible
-LOCKWIN_OFFSETS = [250e-12 + 50e-12 * k for k in range(16)] + [1.1e-9 + 100e-12 * k for k in range(6)]
+# The lock window's threshold by ratio timing reads 616-770 ps at the corners and 633-744 ps at the
+# crossings: 50 ps steps from 400 to 1000 ps, and two beyond, bracket it with room on both sides.
+LOCKWIN_OFFSETS = [400e-12 + 50e-12 * k for k in range(13)] + [1.1e-9, 1.3e-9]
 DIODE = "sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
 
 
@@ -611,7 +612,8 @@ def divider(bench, code, v, n):
         ".ic v(xring.n1)=0",
         ".options method=trap klu",
     ]
-    control = ["save v(vco) v(DIV) v(DIV_RSTN)", f"tran 10p {tstop:.6g} 0 10p",
+    # the loop deck's step: the loop's own start calibration reads its first edge at it too
+    control = ["save v(vco) v(DIV) v(DIV_RSTN)", f"tran {LOOP_TMAX / 4:.3g} {tstop:.6g} 0 {LOOP_TMAX:.3g}",
                "wrdata divider.txt v(vco) v(DIV) v(DIV_RSTN)"]
     log(f"divider: first edge after release, N = {n}, code {code}, {v:.3f} V")
     bench.run("divider", "divider first edge after reset", body, control)

@@ -11,8 +11,9 @@ GROUP = 4             # periods a group: the /2 and /4 loads make alternate peri
 BEFORE_S = 100e-9     # before standby: the frequency over the last 100 ns (steady from 25 ns on)
 RESTART_EDGES = 3     # start-up edges after wake left out (the ring leaves its parked state)
 KICK_FROM = 20e-9     # the ring's own restart from its parked nodes and SUM's fall from VDD take ~15 ns
-# Fit to three time constants: at slow, a fit to 2.0 us read A, tau and the floor within 3%, 2% and
-# 0.001% of this one (the model bench at slow on these circuits, a design run).
+# Fit to three time constants: at slow, a fit to 2.0 us read A within 0.5%, tau within 2.2% and the
+# floor within 0.0007% of frequency of this one (the model bench at slow on these circuits, a
+# design run).
 FIT_TO = 1.2e-6
 FIT_TAUS = np.geomspace(5e-9, 50e-6, 400)
 

@@ -47,8 +47,13 @@ VP1 PUMP1 0 {vdd * floor(pcode / 2)}
 VP0 PUMP0 0 {vdd * (pcode - 2 * floor(pcode / 2))}
 xcorr VDD 0 VCTRL IB_CORR CPEN PUMP1 PUMP0 IPUMP icorr
 xlf VDD 0 VCTRL 0 0 lf
-* the lock window: the PFD's other load (UP, DN) and the bias block's fourth branch
-xlw VDD 0 REF UP DN IB_LW PHERR lockwin
+* the lock window: the PFD's other load (UP, DN), its bias held off. Its decode gates load UP and
+* DN as in the loop; its integrators, which the pump never sees, stay idle, which takes about a
+* third off the run (the static phase errors within 0.4 ps of the biased cell's, tt, sample 1).
+xlw VDD 0 REF UP DN IB_LW_OFF PHERR lockwin
+VLWOFF IB_LW_OFF 0 0
+* the bias block's fourth branch, into a diode like the lock window's own
+XDLW IB_LW IB_LW 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * the ring's bias input, as its diode-connected NMOS
 XDRING IB_RING IB_RING 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * wires between the blocks, as the top level estimates them

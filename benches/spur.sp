@@ -23,7 +23,11 @@ xrb VDD VSS REFIN REF refbuf
 xdb VDD VSS DIVIN DIV refbuf
 xbias VDD VSS 0 IBCP IBCR IB_RING IBLW bias
 xpfd VDD VSS REF DIV RSTN UP UPB DN DNB pfd
-xlw VDD VSS REF UP DN IBLW PHERR lockwin
+* the lock window on UP and DN with its bias held off, as in the pump bench: its decode gates load
+* the PFD, and its integrators, which VCTRL never sees, stay idle
+xlw VDD VSS REF UP DN IBLW_OFF PHERR lockwin
+VLWOFF IBLW_OFF 0 0
+XDLW IBLW IBLW VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcp VDD VSS UP UPB DN DNB IPUMP IBCP CPEN VCTRL cp
 * the pump code the logic sets at this corner (model bench: 3 at slow, 1 at tt, 0 at fast),
 * told apart by the corner's supply

@@ -1008,3 +1008,20 @@ spread under 5 µV between the periods is taken as the solver's and the largest 
 reported (the CI run's records then read −85.78 dBc at 0.5 V, −59.05 dBc worst); a larger spread
 still stops the bench. Tests in tests/test_spur_post.py. In the CI run of fecf60a the same point
 read 3.61, 5.21 and 5.49 µV, and the bench took 5.49 µV (−89.59 dBc).
+
+## CI: the wake bench near its limit once every deck is simulated
+Failed: with the run cache gone, the wake bench at tt simulates its blocks and its start
+calibration again (2.7 minutes) and took 18.51 minutes with four other runs on the machine
+(`signoff sim … wake --corner tt`, commit b7ba21d's circuits), where two thirds of its 30 minutes
+is 20; the CI run of fecf60a, six runs at a time, had read 18.89 with those decks from the cache.
+Cause: the run after STANDBY fell (1.45 µs at tt) held 0.58 µs more than the relock (0.782 µs) and
+its 20 confirming edges need. Fix: 1.30 µs at tt, which still holds the 0.862 µs of the slowest tt
+relock seen (3035fd2's circuits) and its 20 edges: 15.73 minutes in the same conditions, relock
+0.7821 µs as before. The model bench's wake kick run ends 1.3 µs after wake (2.5 before) and its
+fit 1.2 µs (2.0): at slow the fit on the old run's waveform read A within 0.5%, τ within 2.2% and the floor
+within 0.0007% of frequency of the longer fit's.
+A planted fault on the jitter row, which runs the model bench at slow alone, was tried in place of
+the filter fault (three model runs): ringbias's two filter bypasses driven from EN2 instead of
+EN2B. Its model bench stopped at the wake kick (the decay's time constant at the fit's end, 50 µs),
+which is no catch; the filter's own slips moved the jitter at slow to at most 11.2 ps (R a quarter,
+model on the slow corner's measured blocks), under the 12 ps row. The filter fault stays.

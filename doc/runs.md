@@ -7,6 +7,32 @@ junction areas and estimated wire loads), or a **model** figure (the Python loop
 on parameters that the model bench measured at that corner). Runs before the ring was drawn say
 schematic ring. Machine: 8 cores, ngspice 45, one thread a run.
 
+## A CI run with every deck simulated, over the budget (commit 837352b)
+`bash .ci/run` on a clean clone of commit 837352b (HOME empty, 8 cores; a lock-window mismatch
+job of two ngspice runs beside it for most of the run): the run cache removed, so every bench
+simulates every deck and the filter fault's copy runs the model bench again at its three corners;
+the model bench's wake kick run to 1.3 µs after wake and fitted to 1.2 µs; the wake bench's run
+after STANDBY 1.30 µs at tt. `make test` (206 passed), `make layout`, `signoff/pll.toml`
+**SIGNOFF PASS** (3580 s: spec 40 of 40 items passed in 2326 s, all three faults caught in
+1253 s), `signoff/ring.toml` **SIGNOFF PASS** (81 s). 3699 s (61.7 minutes) and **206.5
+core-minutes**, over the 200 budget: model 75.54 in six runs (12.22 / 16.47 / 13.32 at tt / slow /
+fast; the filter fault's three 33.5), pump 29.58 in 30, loop 29.17 (10.66 the longest, of 30), wake
+15.02 at tt (of 30), lockwin 11.94 in 6, presc 10.34, spur 9.10, vco 6.57, divstart 5.16, flow
+4.53 on two threads, ring 2.68, outbuf 1.60, logic 0.68, standby 0.07. Every row's figure equals the
+CI run of fecf60a's to the digits of the table below but the wake kick, which the shorter run and
+fit move: −0.0396% 23 ns after wake, −0.0335% × e^(−t/0.350 µs), floor −0.0004% (tt); +0.0817%,
++0.0788% × e^(−t/0.411 µs), +0.0089% (slow); +0.0266%, +0.0279% × e^(−t/0.411 µs), +0.0018%
+(fast); the model's relock with it reads the same 0.76–0.98 / 0.80–1.08 / 0.74–0.84 µs. The
+wake_relock_us row read 0.7821 µs (wake run 12.41 minutes).
+What followed (`doc/failures.md`): the pump and spur benches hold the lock window's bias off (its
+decode gates still load UP and DN; its integrators idle), the model bench's lock-window offsets
+span 400–1300 ps and its divider runs take the loop deck's 20 ps step. Design runs of the pump
+and spur benches with the lock window's bias off, at every corner, four pump samples at a time
+beside three spur runs: static phase error −80.44…+33.00 / −106.15…+65.30 / −65.73…+28.95 ps
+(tt / slow / fast; −80.52…+33.08, −106.72…+65.02, −66.19…+28.75 with the biased cell in the run
+above), reference spur −61.73 / −64.46 / −59.03 dBc worst (−61.74, −64.41, −59.05); pump 19.87
+core-minutes for the 30 runs (29.58), spur 8.02 (9.10).
+
 ## The CI sign-off run (commit fecf60a)
 `bash .ci/run` on a clean clone of commit fecf60a (HOME empty, 8 cores; two design runs of one or
 two ngspice processes each beside it throughout): `make test` (209 passed), `make layout`, `signoff
