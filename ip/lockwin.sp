@@ -130,15 +130,16 @@ XST VDD VSS first rs rsb start startb lockwin_start
 
 * ---- mirror the bias ------------------------------------------------------------------
 * The threshold is T_REF x (B's current / A's current): 25 unit devices against one set it,
-* not IB. Units W/L = 0.5/8 (0.75 uA at tt): 4 um2 of gate keeps one unit's mismatch near 2%.
-* diode W/L = 1 against the units' 0.5/8: A draws about twice IB (19 uA), so it moves about
-* 0.4 mV/ps, well above the bench's time-step noise of a few mV
+* not IB. Units W/L = 0.75/8 (1.1 uA at tt), 6 um2 of gate: one unit's mismatch about 1.8 mV.
+* A draws about 28 uA and, with no MIM, moves about 0.86 mV/ps: a mV of comparator offset
+* weighs 1.2 ps (2.6 ps at the earlier 19 uA into 47 fF), and a switch's charge two thirds of
+* what it did. The kit draws the m = 25 device as one, so A's ratio to B spreads as two units.
 XB0 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMA da IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=25 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMB db IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMA da IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=8 m=25 ad=0.218 as=0.218 pd=2.08 ps=2.08
+XMB db IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=8 ad=0.218 as=0.218 pd=2.08 ps=2.08
 * 24 idle units give db the junctions of da's 25; L = 1 um keeps their leakage under 0.2% of
 * B's current at 125 C
-XMBD db VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=24 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMBD db VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=1 m=24 ad=0.218 as=0.218 pd=2.08 ps=2.08
 
 * ---- steer the error current -----------------------------------------------------------
 * Idle, both switches are on and hold A at VDD. The first edge opens the dump switch (sd):
@@ -161,15 +162,15 @@ XH1 VDD VSS both hold holdb lockwin_nor2
 XH2 VDD VSS rs holdb hold lockwin_nor2
 
 * ---- integrate the error on A ----------------------------------------------------------
-* dump switch, 4 um: 19 uA drop about 17 mV across it
+* dump switch, 4 um: 28 uA drop about 25 mV across it
 XSD VDD sd da VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Half-size dummies, each on one gate after its switch turns off, take back the switch's
 * channel charge; B's side has the same ones.
 XDD da sdb da VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSA A sa da VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDA A sab A VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* MIM 3 x 3 um, 20 fF; junctions, switches and the comparator gate bring A to about 47 fF
-XCA A VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* No MIM: junctions, switches and the comparator gate make A's 33 fF, and B, its copy device
+* for device, carries the same.
 
 * ---- integrate the reference on B over the REF period -------------------------------------
 * A's copy, device for device, so A and B carry equal capacitance and take equal charges from
@@ -179,7 +180,6 @@ XRB VDD rsx db VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps
 XDR db rsxb db VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSB B bsw db VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDB B bswb B VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCB B VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * ---- time the sample on REF falling ------------------------------------------------------
 XR0 VDD VSS REF refb lockwin_inv
@@ -209,17 +209,18 @@ XT16 VDD VSS rsx rsxb lockwin_inv
 
 * ---- compare A with B -------------------------------------------------------------------
 * A continuous two-stage comparator, not a latch: the bench's time step (up to 100 ps) does
-* not resolve a latch's regeneration. Inputs sit 0.2..0.6 V below VDD; lvt loads keep the
-* input pair saturated there at 1.71 V.
-* input pair W/L = 1/0.5; tail 8 units, 6 uA
-XC1 d1 B tc VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XC2 o1 A tc VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* not resolve a latch's regeneration. Inputs sit about 0.6 V below VDD at the threshold; lvt
+* loads keep the input pair saturated there at 1.71 V.
+* input pair W/L = 2/0.5, 4.3 mV each; tail 8 units, 6 uA
+XC1 d1 B tc VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.580 as=0.580 pd=4.58 ps=4.58
+XC2 o1 A tc VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.580 as=0.580 pd=4.58 ps=4.58
 XCT tc IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* lvt mirror at the minimum L (0.35 um): little gate on o1
-XC3 d1 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XC4 o1 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* lvt mirror 2/0.7, 9.2 mV each: 8.1 mV of offset with the pair (100 draws of a DC copy) against
+* 15.6 mV at 1/0.5 and 1/0.35; a larger mirror node made the decision late at fast
+XC3 d1 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.7 ad=0.580 as=0.580 pd=4.58 ps=4.58
+XC4 o1 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.7 ad=0.580 as=0.580 pd=4.58 ps=4.58
 * second stage: XC3's copy against 4 units, half the tail, so it trips where the first balances
-XC5 o2 o1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XC5 o2 o1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.7 ad=0.580 as=0.580 pd=4.58 ps=4.58
 XC6 o2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * err high: A below B, an error
 XC7 VDD VSS o2 err lockwin_inv
