@@ -219,8 +219,10 @@ XCT tc IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=8 ad=0.145 as=0.145 pd=1.5
 * 15.6 mV at 1/0.5 and 1/0.35; a larger mirror node made the decision late at fast
 XC3 d1 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.7 ad=0.580 as=0.580 pd=4.58 ps=4.58
 XC4 o1 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.7 ad=0.580 as=0.580 pd=4.58 ps=4.58
-* second stage: XC3's copy against 4 units, half the tail, so it trips where the first balances
-XC5 o2 o1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.7 ad=0.580 as=0.580 pd=4.58 ps=4.58
+* second stage: XC3's W/L against 4 units, half the tail, so it trips where the first balances;
+* 1.4/0.5 halves its gate on o1 against a copy at 2/0.7, and the slow corner's threshold rises
+* 25 ps (its offset counts only over the first stage's gain)
+XC5 o2 o1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38
 XC6 o2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * err high: A below B, an error
 XC7 VDD VSS o2 err lockwin_inv
