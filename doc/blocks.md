@@ -99,18 +99,20 @@ inverter give UPB, so the two cross near mid-swing together at the pump's steeri
 A phase-error window beside the PFD. PHERR is high after a reference cycle in which |REF − DIV|
 exceeded the threshold, and low after a cycle within it. The threshold is about 700 ps, set by a
 ratio of devices and the reference period, not by the bias current or gate speed: the lock-window
-bench measured 708–718 ps at tt, 650–659 ps at slow and 728–770 ps at fast, and 633–740 ps at the
-four crossings (sscold, ffhot, sf, fs), DIV leading and lagging (schematic, commit of this block's
-ratio timing; `doc/runs.md`).
+bench measured 717–733 ps at tt, 626–659 ps at slow and 716–728 ps at fast, DIV leading and lagging
+(schematic, CI run of @CI@; `doc/runs.md`). Under the kit's mismatch its σ is 24.8 / 23.5 / 29.2 ps
+(`make lockwin-mc`, 10 samples a corner). The crossings were read on the cell before its
+comparator grew (633–740 ps at sscold, ffhot, sf and fs); the present cell was not run there.
 
-From the first PFD edge of a cycle to the second, 25 unit NMOS sources (about twice IB) discharge
-node A (a 3 × 3 µm MIM, about 47 fF with its switches and the comparator's gate) from VDD; a latch
+From the first PFD edge of a cycle to the second, 25 unit NMOS sources (about 28 µA) discharge
+node A (about 33 fF of junctions, switches and the comparator's gate, no MIM) from VDD; a latch
 holds A's switch open from the second edge until the cycle's reset, so the PFD's own reset does not
 reach A. Node B, A's copy device for device, is discharged by one unit source over the reference
 period (from the end of the previous reset to REF's falling edge, most of the period). A falls below
 B when the error exceeds that time over 25, so the threshold follows the REF period and the units'
-match (about 2% a unit), not the bias. About 1 ns after REF falls (a delay that scales with IB, as
-the comparator's speed does) a continuous two-stage comparator's decision is sampled into the output
+match (about 1.8 mV a unit), not the bias. About 1 ns after REF falls (a delay that scales with IB,
+as the comparator's speed does) a continuous two-stage comparator's decision (input pair 2/0.5, lvt
+mirror 2/0.7, about 8 mV of offset) is sampled into the output
 flop, in a cycle that a PFD edge started; a reset pulse then returns A and B to VDD. PHERR changes
 at most once per reference cycle, about half a period after REF rises. Since B integrates over the
 period, the threshold scales with the reference period: at 50 MHz it is about 0.7 ns.
@@ -118,9 +120,10 @@ period, the threshold scales with the reference period: at 50 MHz it is about 0.
 You must still treat PHERR as asynchronous to REF and pass it through two flops in the logic: the
 comparator can be slow to decide when the error sits at the threshold, and after a phase jump of
 about half a period its change lands near REF's falling edge. PHERR is undefined until the first PFD
-pulse after power-up. The cell draws about 50 µA from VDD besides IB's 10 µA (50.2 / 49.6 / 53.2 µA
-at tt / slow / fast, a copy of the bench with the cell on a supply of its own; 38–42 µA before the
-ratio timing). With DIV stopped, this design was not run: the logic's DIV-activity flag, not PHERR,
+pulse after power-up. The cell draws about 50 µA from VDD besides IB's 10 µA with its earlier,
+smaller units (50.2 / 49.6 / 53.2 µA at tt / slow / fast, a copy of the bench with the cell on a
+supply of its own); the present units add about 9 µA (the lockwin bench's supply power, with the
+two reference buffers and the PFD, rose from 137.5 / 129.2 / 150.9 to 156.3 / 147.6 / 170.6 µW). With DIV stopped, this design was not run: the logic's DIV-activity flag, not PHERR,
 calls the loss of lock then (design review R28).
 
 | port | direction | function |

@@ -994,6 +994,29 @@ node carries about 50 fF of load gate, several times the first design's, and at 
 decision lands later against B's ramp. Fix: loads of the old W/L at 2/0.7 and the pair at 2/0.5,
 a smaller step (previous note).
 
+## lock window: a wide comparator pair dragged A and decided late
+Failed: with the comparator's pair at 4/0.5 and its lvt mirror and second-stage device at 1/1.5
+(4.4 mV of offset, 100 draws of a DC copy), the lockwin bench read 562.5 and 612.5 ps at tt, and
+PHERR was not monotonic in the offset (a shortened copy of the bench, 25 ps steps, schematic, no
+mismatch). Cause: with A floating after its window, the pair's gate dragged A down at about a
+third of B's slope, and the second stage's 1.5 µm² of gate on o1 left the first stage slewing o1
+at 0.12 V/ns, so the comparator was still in its error state when sampled. Fix: a 2/0.5 pair with
+2/0.7 lvt loads and the second-stage device at 1.4/0.5; A's and B's MIM removed and the units at
+0.75/8, so A falls 0.86 mV/ps (0.4 before) and a mV of offset weighs 1.2 ps (2.6). First, the
+spread was separated in that copy of the bench by leaving the kit's mismatch on in one group of
+devices at a time (8 seeds, tt, the cell of commit 65ed1aa): comparator 42.1 ps, B's switches and
+sample timing 20.5, the bias, pump and corrector 14.2, the reference buffers 13.9, the PFD 12.5,
+A's window gates and switches 11.1, the units 9.8; they do not add in quadrature, since near the
+threshold the comparator is still slewing when sampled. Kept (the third attempt on the spread):
+`make lockwin-mc` with 10 samples a corner reads σ 24.8 / 23.5 / 29.2 ps at tt / slow / fast
+(64.7 / 75.9 / 63.5 before), thresholds 669–756 / 606–707 / 700–823 ps, 1 wrong PHERR in 1 of 30
+samples (fast, sample 9: −810 ps read low); without mismatch 717–733 / 626–659 / 716–728 ps, 0
+wrong. Still open: the corners' means (656 / 710 / 771 ps) put the mean ± 3σ at 585–726 ps at
+slow and 683–858 ps at fast, 10 and 53 ps outside 700 ps ± 15%; the lead side sits 24 ps under
+the lag side at slow and 37 ps over it at fast, which this design did not explain. The cell's
+supply power on the lockwin bench rose 13–14% (156 / 148 / 171 µW with the two reference buffers
+and the PFD). lockwin_mismatch stays listed with these figures.
+
 ## CI: the spur bench at fast, 0.5 V, not settled after the fixed share's rebalance
 Failed: in the CI run of ac681cd the spur bench at fast gave no figure: "V = 0.5: not settled:
 ripple 6.56 uV over the window, 8.52, 5.77, 5.66 uV period by period" (its post log), so the
