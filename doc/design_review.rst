@@ -47,7 +47,7 @@ planned after the specification is built.
      - REF-domain logic cannot see \|REF − DIV\|: a REF-clocked sample of DIV is metastable every cycle in lock.
      - blocking
      - Transistor lock-window cell gives PHERR; lockdet counts it.
-     - lockwin bench (project row lock_window), schematic: threshold 708.4–717.7 / 650.4–658.7 / 728.2–769.8 ps, 0 wrong PHERR at every corner (tt / slow / fast, CI run of commit fecf60a); at the four crossings with the ratio timing 633–740 ps, 0 wrong PHERR (``make corners``, commit 0797872's ring bias; Run records, Crossings): 633–770 ps over all seven: met. Under the kit's mismatch (``make lockwin-mc``, 10 samples a corner, commit 65ed1aa's cell, schematic): σ 64.7 / 75.9 / 63.5 ps, up to 3 wrong PHERR in 7 of 30 samples; the comparator's offset dominates; one resizing (σ 38.5 ps over 6 samples at tt) not kept: *open*, lockwin_mismatch in ``signoff/pending``. Logic bench drives PHERR from the model: lock and loss-of-lock cases, 0 failures (the same CI run).
+     - lockwin bench (project row lock_window), schematic: threshold 717.4–733.4 / 625.6–658.7 / 715.9–728.3 ps, 0 wrong PHERR at every corner (tt / slow / fast, CI run of commit 34ff87c); at the four crossings 608.8–776.5 ps, 0 wrong PHERR (the lockwin bench at ``benches/crossings.sh``'s corners, commit 34ff87c; Run records, Lock window under mismatch): met. Under the kit's mismatch (``make lockwin-mc``, 10 samples a corner, schematic): σ 24.8 / 23.5 / 29.2 ps with the third sizing (64.7 / 75.9 / 63.5 before), 1 wrong PHERR in 1 of 30 samples; the corners' means (656 / 710 / 771 ps) leave mean ± 3σ 10 ps under the band at slow and 53 ps over it at fast; three attempts in Design failures: *open*, lockwin_mismatch in ``signoff/pending``. Logic bench drives PHERR from the model: lock and loss-of-lock cases, 0 failures (the same CI run).
    * - R6
      - Drift after calibration: −0.5% left after step and count resolution, so any temperature drift forces a re-search.
      - major
@@ -162,7 +162,7 @@ planned after the specification is built.
      - The first CI spent about 380 core-minutes.
      - blocking
      - Each block bench cut to what its measurement needs (one run a point from its operating point, a Tcl driver for the prescaler's three decks, step control with a checked settling); the noise budget runs only where jitter is judged. With the ring drawn, the benches simulate the project's own extraction of it with parallel devices merged (98 devices for 490, the same nets and capacitance).
-     - CI run of commit fecf60a (8 cores, six runs at a time, two design runs beside it): 170.7 core-minutes with the fault runs, within the 200 budget; 47.1 minutes; every run within two thirds of its limit (model 16.61 of 45 at its longest corner, loop 10.62 of 30), the wake bench the nearest, 18.89 of its 30: met. The benches run their decks through a run cache keyed by the circuit each reaches, so a fault's copy re-simulates only what its patch touches. Each bench's minutes in Run records.
+     - CI run of commit 34ff87c (8 cores, six runs at a time, nothing beside it), every deck simulated on every run and the filter fault's copy running the model bench again: 168.0 core-minutes with the fault runs, within the 200 budget; 55.6 minutes; every run within two thirds of its limit (model 13.30 of 45 at its longest, loop 8.61 of 30, wake 14.93 of 30): met. Without the run cache the CI run of commit 837352b counted 206.5; the pump and spur benches then held the lock window's bias off (its decode gates still load the PFD: static phase error within 0.6 ps, spur within 0.05 dB), and the model bench's wake kick, lock-window and divider runs were cut to what they measure. Each bench's minutes in Run records.
    * - R24
      - At slow, codes 0 and 1 share 4.0% of frequency: N = 17, 21, 23 fail the drift after search.
      - major
@@ -202,7 +202,7 @@ planned after the specification is built.
      - In standby the ring's fixed share (about 0.9 mA at tt) flows on into a dummy diode: the IP draws 1.12 / 1.01 / 1.23 mA in standby (tt / slow / fast), about 18% of its running current at tt, where the specification says standby powers down the ring and pump.
      - blocking
      - The ring's fixed share stops in standby (its drain switch opens, the dummy diode is gone); the Vgs/R loop runs on (about 30 µA) and bypasses hold the filtered gates at RA and IB however long the standby; at wake compensators take back the big devices' channel charge and the bypasses stay on for about 2.2 µs before the filters close. The pump's VDUM buffer runs at a twelfth of its current while CP_EN is low (keepers beside its switched tails; stopped outright, VDUM drifted and the steering pair shared its charge into VCTRL). The model bench measures the ring's wake kick at the loop's lock and the model's relock takes it.
-     - Project row standby_current (≤ 0.2 mA at tt), drawn ring extracted: 0.149 mA (CI run of commit fecf60a): met; 0.161 / 0.172 mA at slow / fast (standby bench, design runs of commit 3035fd2's circuits; 1.128 mA at tt before the ring's change). Project row wake_relock_us (≤ 2, tt, the logic acting, drawn ring extracted): 0.782 µs, VDUM within 2.3 mV of VCTRL through standby and wake (the same run); 1.402 / 0.802 µs at slow / fast (``make wake``, commit 3035fd2's circuits). The model bench's wake kick 23 ns after wake −0.0405 / +0.0817 / +0.0248%, fitted time constant 0.375 / 0.402 / 0.392 µs (drawn ring extracted), and the model's relock with it 0.76–0.98 / 0.80–1.08 / 0.74–0.84 µs (≤ 2, model; tt / slow / fast, the same CI run): met. The ring's N3 is not held in standby (a further 27.5 µA at tt where it stops mid-rail).
+     - Project row standby_current (≤ 0.2 mA at tt), drawn ring extracted: 0.159 mA with the lock window's larger units (CI run of commit 34ff87c; 0.149 in the CI run of fecf60a): met; 0.161 / 0.172 mA at slow / fast (standby bench, design runs of commit 3035fd2's circuits; 1.128 mA at tt before the ring's change). Project row wake_relock_us (≤ 2, tt, the logic acting, drawn ring extracted): 0.782 µs, VDUM within 2.3 mV of VCTRL through standby and wake (the same run); 1.402 / 0.802 µs at slow / fast (``make wake``, commit 3035fd2's circuits). The model bench's wake kick 23 ns after wake −0.0395 / +0.0817 / +0.0273%, fitted to 1.2 µs with time constants 0.350 / 0.411 / 0.411 µs (drawn ring extracted), and the model's relock with it 0.76–0.98 / 0.78–1.08 / 0.74–0.84 µs (≤ 2, model; tt / slow / fast, the same CI run): met. The ring's N3 is not held in standby (a further 27.5 µA at tt where it stops mid-rail).
    * - R32
      - The noise bench compared the filter's .noise (C2 0.36 pF) with 4kTR shaped by C2 with the ring's load (0.83 pF): two errors of about 3% cancelled to 1.009; the model counted the isolation gate's noise twice, 2.4% of the resistor's term.
      - minor

@@ -32,7 +32,7 @@ f_VCO = N·50 MHz = 800–1200 MHz, N = 16..24 = 4·M + S; CLKOUT = f_VCO/2.
 
 ## Results
 Every row of the specification at every corner it names, from the CI sign-off run of commit
-fecf60a (`bash .ci/run` on a clean clone, HOME empty: `signoff run -j 6 signoff/pll.toml`;
+34ff87c (`bash .ci/run` on a clean clone, HOME empty: `signoff run -j 6 signoff/pll.toml`;
 `doc/runs.md`). The marks say what each figure simulated: **E** transistors with the ring core
 extracted from its drawn layout (C only) and every other block a schematic (kit models, junction
 areas, estimated wire loads); **F** the settling run: the ring, prescaler, counter, divide-by-2
@@ -46,29 +46,29 @@ extracted). Every unmet or unbuilt item is in `signoff/pending`.
 | lock: REF–DIV peak-to-peak over the last 20 cycles after a 1 ns step (≤ 20 ps), F | 3.29 ps | 4.45 | 0.31 | loop, settling run |
 | lock: output frequency error (±0.1%), F | 0.0009% | 0.0012 | 0.0001 | loop, settling run |
 | right count and correction sign, ten cycles of the whole transistor PLL started in lock with DIV 250 ps late, E | 0 errors, right sign | same | same | loop, ten cycles |
-| power, whole analog IP (≤ 14 mW at tt), E | **11.07 mW** | — | — | loop, ten cycles |
+| power, whole analog IP (≤ 14 mW at tt), E | **11.09 mW** | — | — | loop, ten cycles |
 | model against the settling run on the 1 ns step (≤ 20%), F and M | 4.4% | 5.9 | 6.5 | loop |
 | model against the whole transistor loop on the same step (≤ 20%), E and M | 6.8% | 7.4 | 8.5 | loop_whole (`make loop-whole`'s runs, outside CI, the circuits of 3266588) |
 | pump code the logic sets (every band) | 1 | 3 | 0 | model |
 | bandwidth, both ends of every band (1.3–3.0 MHz), M | 1.57–2.61 | 1.41–2.83 | 1.70–2.60 | model |
 | phase margin, same (≥ 50°), M | 58.5–63.5° | 55.1–64.9 | 59.0–61.6 | model |
 | integrated jitter 10 kHz–25 MHz, N = 16, 20, 24 (≤ 12 ps at slow; stretch 9), M | — | **4.93–5.54 ps** | — | model |
-| relock after 100 µs of standby with the measured wake kick, N = 16, 20, 24, the first DIV edge within one VCO period of the count measured at each N (≤ 2 µs), M | 0.76–0.98 µs | 0.80–1.08 | 0.74–0.84 | model |
+| relock after 100 µs of standby with the measured wake kick, N = 16, 20, 24, the first DIV edge within one VCO period of the count measured at each N (≤ 2 µs), M | 0.76–0.98 µs | 0.78–1.08 | 0.74–0.84 | model |
 | project row: relock after standby on the whole transistor PLL with the logic acting, N = 20 (≤ 2 µs), E | **0.782 µs** | 1.402 (`make wake`, 3035fd2's circuits; N = 16: 0.522, 3266588's) | 0.802 (`make wake`, 3035fd2's circuits) | wake |
 | cold lock through band search, N = 16, 20, 24 (stretch ≤ 15 µs), M | 9.10–10.44 µs | 9.66–10.96 | 8.36–9.90 | model |
 | output range: lowest / highest CLKOUT (≤ 400 / ≥ 600 MHz), E | 241.5 / 868.5 MHz | 188.8 / 663.7 | 302.0 / 1131 | vco |
 | band overlap, least adjacent pair (≥ 25% of step), E | 180.1% | 72.6 | 325.4 | vco |
 | prescaler headroom (≥ 10%), E | 136.1% | 149.4 | 121.9 | presc |
 | duty at 600/500/400 MHz, 10 mismatch samples (48–52%), S | 49.78–50.40% | 50.00–50.95 | 49.88–50.29 | outbuf |
-| static phase error at 0.5..1.3 V, 10 samples, at the corner's pump code (±150 ps), S | −80.5…+33.1 ps | −106.7…+65.0 | −66.2…+28.8 | pump |
-| reference spur at 0.5 / 0.9 / 1.3 V (≤ −35 dBc), E | −61.7 dBc worst | −64.4 | −59.1 | spur |
+| static phase error at 0.5..1.3 V, 10 samples, at the corner's pump code (±150 ps), S | −80.2…+32.9 ps | −106.6…+65.1 | −65.9…+28.7 | pump |
+| reference spur at 0.5 / 0.9 / 1.3 V (≤ −35 dBc), E | −61.7 dBc worst | −64.3 | −59.1 | spur |
 | logic bench: failures / checks; reset test: unknown outputs | 0 / 368; 0 | | | logic (RTL) |
 | project rows: lock window wrong PHERR (0); divider modulus error (0); first-edge spread (≤ 1 VCO period), E | 0; 0; 0.86 | 0; 0; 0.83 | 0; 0; 0.85 | lockwin, presc, divstart |
-| project rows: the loop's start: the deck's frequency error at the calibrated lock voltage (±0.02%), E; the ten cycles' first offset against 250 ps (±20 ps), E | −0.0073%; −2.2 ps | −0.0087; −0.6 | −0.0084; +1.5 | loop |
-| project rows: the settling run before its step: phase from its final value (≤ 20 ps), frequency (±0.02%), F | 4.5 ps; +0.0012% | 10.1; +0.0034 | 0.8; −0.0003 | loop |
+| project rows: the loop's start: the deck's frequency error at the calibrated lock voltage (±0.02%), E; the ten cycles' first offset against 250 ps (±20 ps), E | −0.0073%; −2.2 ps | −0.0087; −0.6 | −0.0088; +1.8 | loop |
+| project rows: the settling run before its step: phase from its final value (≤ 20 ps), frequency (±0.02%), F | 4.5 ps; +0.0012% | 10.1; +0.0034 | 0.9; −0.0004 | loop |
 | project row: fixed-code drift over the supply's ±5% (≤ 6%), E | 2.72% | 5.78 | 3.44 | vco |
-| project row: whole IP's supply current in standby (≤ 0.2 mA at tt), E | **0.149 mA** | 0.161 (design run, before the fixed share's rebalance) | 0.172 (same) | standby |
-| the ring's wake kick at the loop's lock: error 23 ns after wake; fitted decay, M input, E | −0.040%; −0.034% × e^(−t/0.37 µs) | +0.082%; +0.079% × e^(−t/0.40 µs), floor +0.010% | +0.025%; +0.027% × e^(−t/0.39 µs) | model |
+| project row: whole IP's supply current in standby (≤ 0.2 mA at tt), E | **0.159 mA** | 0.161 (design run, before the fixed share's rebalance and the lock window's larger units) | 0.172 (same) | standby |
+| the ring's wake kick at the loop's lock: error 23 ns after wake; decay fitted to 1.2 µs, M input, E | −0.040%; −0.034% × e^(−t/0.35 µs) | +0.082%; +0.079% × e^(−t/0.41 µs), floor +0.009% | +0.027%; +0.029% × e^(−t/0.41 µs) | model |
 | logic through the kit's stock OpenROAD flow: setup / hold slack at the library's slow and fast corners, 5% derate (≥ 0 ns); route / antenna violations (0) | 2.769 / 0.172 ns at the worse corner of each; 0 / 0 | | | flow |
 
 The 3-sigma rows of duty (600, 500, 400 MHz) and static phase error (0.5, 0.9, 1.3 V) are met at
@@ -102,7 +102,7 @@ the control window (`doc/plots/correction.png`: at tt, band 7, from 3.2:1 with a
 to 1.8:1, the pump bench's first mismatch sample and the oscillator bench on the drawn ring, CI
 run of fecf60a; one of its folds idles in the window, design review R34), and from the pump code,
 which takes out the corner: with both, the loop's bandwidth stays within 1.41–2.83 MHz over every
-band end at every corner (model with Kvco as the local derivative, CI run of fecf60a; 0.94–3.20
+band end at every corner (model with Kvco as the local derivative, CI run of 34ff87c; 0.94–3.20
 MHz with one pump current in the design run of dfed21b, `doc/runs.md`). The ring's bias is
 low-passed where it carries no tuning signal, which keeps the jitter estimate at slow near 5 ps.
 Plots: the tuning curves of all 16 bands at the three corners from the model bench's staircase
@@ -126,7 +126,7 @@ outside CI, with their recorded results in `doc/runs.md`:
 | target | what it runs | time |
 |---|---|---|
 | `make loop-whole` | the whole transistor loop at tt, slow and fast, side by side, started in lock; draws `doc/plots/lock_tt.png` | 19–24 minutes a corner with three to five other runs on the machine, 64–80 with ten |
-| `make wake` | the whole transistor PLL from lock into standby and out with the logic's sequencer acting (d_cosim on Icarus), at tt, slow and fast; draws `doc/plots/wake_tt.png` (CI runs it at tt) | 12–16 minutes a corner with the blocks cached, about 3 more without |
+| `make wake` | the whole transistor PLL from lock into standby and out with the logic's sequencer acting (d_cosim on Icarus), at tt, slow and fast; draws `doc/plots/wake_tt.png` (CI runs it at tt) | 15 minutes at tt in CI (run 1.30 µs after STANDBY; slow and fast run 1.9 and 1.35 µs, so longer) |
 | `make flow` | the logic through ORFS on sky130hd, timed at slow and fast, as the flow bench in CI; `make flow-plot` draws `doc/plots/logic_layout.png` | 3.5 minutes on two cores |
 | `make drift` | the model's drift run: supply and temperature both ways at slow and fast | 30–40 minutes, four runs at a time |
 | `make corners` | each block's shortest bench at the crossings | about 15 minutes |
@@ -142,12 +142,14 @@ mismatch where matching matters) and holds each figure to the specification's li
 the drawn ring (DRC, LVS, its extraction's range and band overlap) against `signoff/ring.limits.toml`. Its last line is its
 verdict, and **only SIGNOFF PASS is signed off**. SIGNOFF OPEN means that everything that
 failed is listed in `signoff/pending`, the one list of unmet figures and of the parts not built
-yet; CI prints it. The CI run of commit fecf60a, whose figures the results table gives (a clean
-clone, 8 cores, six runs at a time), ended SIGNOFF PASS for `signoff/pll.toml` and for
-`signoff/ring.toml`, with every planted fault caught; it took 47.1 minutes (two design runs beside
-it) and 170.7 core-minutes with the fault runs (`doc/runs.md`). Benches share no results and
-nothing is cached between runs: every bench simulates every deck it reads, and a planted fault's
-copy simulates its row's benches again.
+yet; CI prints it. The CI run of commit 34ff87c, whose figures the results table gives (a clean
+clone, 8 cores, six runs at a time, nothing beside it), ended SIGNOFF PASS for `signoff/pll.toml`
+and for `signoff/ring.toml`, with every planted fault caught; it took 55.6 minutes and 168.0
+core-minutes with the fault runs, every run within two thirds of its limit (`doc/runs.md`).
+Benches share no results and nothing is cached between runs: every bench simulates every deck it
+reads, and a planted fault's copy simulates its row's benches again. The wall time is over the 30
+minutes CI aims at: the wake bench starts after every locked row's bench, and the filter fault's
+copy runs the model bench again after the rows.
 
 ## Layout of the repository
 | folder | what |

@@ -100,7 +100,7 @@ A phase-error window beside the PFD. PHERR is high after a reference cycle in wh
 exceeded the threshold, and low after a cycle within it. The threshold is about 700 ps, set by a
 ratio of devices and the reference period, not by the bias current or gate speed: the lock-window
 bench measured 717–733 ps at tt, 626–659 ps at slow and 716–728 ps at fast, DIV leading and lagging
-(schematic, CI run of @CI@; `doc/runs.md`). Under the kit's mismatch its σ is 24.8 / 23.5 / 29.2 ps
+(schematic, CI run of 34ff87c; `doc/runs.md`). Under the kit's mismatch its σ is 24.8 / 23.5 / 29.2 ps
 (`make lockwin-mc`, 10 samples a corner). The crossings were read on the cell before its
 comparator grew (633–740 ps at sscold, ffhot, sf and fs); the present cell was not run there.
 

@@ -12,7 +12,7 @@ locks, and tells you when it is locked. CLKOUT = N × 25 MHz.
   the corner.
 - Control logic in synthesisable SystemVerilog (REF domain plus a DIV-domain counter), taken
   through the kit's stock OpenROAD flow on sky130hd.
-- Standby at 0.149 mA (tt) with the band held; relock in 0.782 µs at tt on transistors, at most
+- Standby at 0.159 mA (tt) with the band held; relock in 0.782 µs at tt on transistors, at most
   1.08 µs in the model over N and the corners.
 
 Every figure below names its run (`doc/runs.md`) and says what was simulated: **E** transistors
@@ -40,7 +40,7 @@ logic's analog-facing pins wire straight to the IP's.
 
 | pin | block | type | direction | voltage | load or drive | function |
 |---|---|---|---|---|---|---|
-| VDD, VSS | IP | supply | — | 1.71–1.89 V | 6.1 mA at tt (11.07 mW) | analog supply and ground |
+| VDD, VSS | IP | supply | — | 1.71–1.89 V | 6.2 mA at tt (11.09 mW) | analog supply and ground |
 | REF_IN | IP | digital | in | 0 / VDD | refbuf's input gate; benches drive it from 50 Ω, 200 ps edges | 50 MHz reference |
 | CLKOUT | IP | digital | out | 0 / VDD | 100 fF | f_VCO / 2, 50% duty |
 | DIV | IP | digital | out | 0 / VDD | the logic's `div` | divider output, f_REF in lock (up to about 137 MHz during a search) |
@@ -80,12 +80,12 @@ error bit. Writes count from the third REF edge after `rst_n` rises.
 | cold start | bias settle (160 REF cycles), band search with VCTRL held at VC_SET (counts of 16, 32 and 32 REF cycles, then 64 for bit 0 and the two bracketing codes, the slower kept only when nearer by more than one count), pump code set from N and the band, loop closed, lock flag after 32 cycles with PHERR low | 8.40–11.14 µs to 100 ps (M, N = 16, 20, 24, all corners) |
 | run | lock watched on PHERR through two flops; lost after 4 cycles with PHERR high, a count outside 64 ± 1 or not done within 96 cycles, or 16 cycles without DIV; a full search follows | — |
 | N change | every accepted N starts a full search, lock cleared until it ends | about 5.6 µs of search (278–283 REF cycles), then lock |
-| standby | `standby` high: ring stages, the ring's fixed share and the pump off (the pump's VDUM buffer at a twelfth), C1 isolated, divider and PFD in reset, band, pump code and N held; the bias and the ring's Vgs/R loop stay on and hold its filtered gates | 0.155 mA at tt (E) |
+| standby | `standby` high: ring stages, the ring's fixed share and the pump off (the pump's VDUM buffer at a twelfth), C1 isolated, divider and PFD in reset, band, pump code and N held; the bias and the ring's Vgs/R loop stay on and hold its filtered gates | 0.159 mA at tt (E) |
 | wake | `standby` low: the ring on at once (within 0.13% of its frequency 20 ns after wake at tt), C1 reconnected and the pump on after 8 REF cycles, divider and PFD released together on REF's falling edge; the first DIV edge comes about 8 (N = 16) to 11 (N = 20, 24) VCO cycles later | relock to 100 ps in 0.782 µs on transistors at tt (E, logic acting); at most 1.08 µs in the model over N and corners |
 
 ## Characteristics
 Minimum and maximum over the three sign-off corners, typical at tt, from the CI sign-off run of
-commit fecf60a (`bash .ci/run` on a clean clone; `doc/runs.md`) unless the row names another run.
+commit 34ff87c (`bash .ci/run` on a clean clone; `doc/runs.md`) unless the row names another run.
 
 | parameter | condition | min | typ | max | limit | kind, bench |
 |---|---|---|---|---|---|---|
@@ -99,20 +99,20 @@ commit fecf60a (`bash .ci/run` on a clean clone; `doc/runs.md`) unless the row n
 | relock after 100 µs of standby | N = 16, 20, 24, the first DIV edge within one VCO period of the count measured at each N | 0.74 µs (fast) | 0.76–0.98 | 1.08 (slow, N = 20) | ≤ 2 µs | M, model |
 | relock after standby, on transistors | N = 20, the logic acting, tt | — | 0.782 µs | 1.402 (slow, `make wake`, 3035fd2's circuits) | ≤ 2 µs (project row) | E, wake |
 | cold lock | from reset through the band search | 8.36 µs (fast) | 9.10–10.44 | 10.96 (slow) | stretch ≤ 15 µs | M, model |
-| static phase error | 0.5..1.3 V, 10 mismatch samples, the corner's pump code | −106.7 ps (slow) | −80.5…+33.1 | +65.0 (slow) | ±150 ps | S, pump |
-| reference spur | 0.5, 0.9, 1.3 V | −89.6 dBc (fast, 0.5 V) | −81.4…−61.7 | −59.1 (fast, 1.3 V) | ≤ −35 dBc | E, spur |
+| static phase error | 0.5..1.3 V, 10 mismatch samples, the corner's pump code | −106.6 ps (slow) | −80.2…+32.9 | +65.1 (slow) | ±150 ps | S, pump |
+| reference spur | 0.5, 0.9, 1.3 V | −87.9 dBc (fast, 0.5 V) | −81.9…−61.7 | −59.1 (fast, 1.3 V) | ≤ −35 dBc | E, spur |
 | CLKOUT duty | 600 / 500 / 400 MHz, 10 samples | 49.78% | 49.78–50.40 | 50.95 (slow) | 48–52% | S, outbuf |
 | prescaler headroom | over the ring's top | 121.9% (fast) | 136.1 | 149.4 | ≥ 10% | E, presc |
 | supply drift at fixed code | supply ±5%, band 7, 0.9 V | 2.72% (tt) | 2.72 | 5.78 (slow) | ≤ 6% (project row) | E, vco |
-| power | whole analog IP, locked | — | 11.07 mW | — | ≤ 14 mW at tt | E, loop |
-| standby current | whole IP, standby pins | — | 0.149 mA | 0.172 (fast, design run before the fixed share's rebalance) | ≤ 0.2 mA at tt (project row) | E, standby |
-| lock window threshold | DIV leading and lagging, 50 MHz REF | 650 ps (slow) | 708–718 | 770 (fast) | 700 ± 15% (project row: 0 wrong PHERR) | S, lockwin |
+| power | whole analog IP, locked | — | 11.09 mW | — | ≤ 14 mW at tt | E, loop |
+| standby current | whole IP, standby pins | — | 0.159 mA | 0.172 (fast, design run before the fixed share's rebalance and the lock window's larger units) | ≤ 0.2 mA at tt (project row) | E, standby |
+| lock window threshold | DIV leading and lagging, 50 MHz REF | 626 ps (slow) | 717–733 | 733 (tt) | 700 ± 15% (project row: 0 wrong PHERR); σ 23.5–29.2 ps under mismatch (`make lockwin-mc`) | S, lockwin |
 | divider first-edge spread | six release phases | 0.83 | 0.86 | 0.86 VCO periods | ≤ 1 (project row) | E, divstart |
 | logic: setup / hold slack | slow and fast Liberty, 5% derate | 2.769 / 0.172 ns | — | 5.588 / 0.376 | ≥ 0 | flow |
 | logic: route / antenna violations | routed sky130hd | — | 0 / 0 | — | 0 | flow |
 
 The 3-sigma rows of duty (600, 500, 400 MHz) and static phase error (0.5, 0.9, 1.3 V) are met at
-every corner in the same run (worst 51.29% at slow, 600 MHz; −127.5 ps at slow, 0.5 V).
+every corner in the same run (worst 51.29% at 600 MHz; −124.5 ps at 0.5 V).
 
 ## Area
 | part | area | how |
@@ -134,7 +134,7 @@ every corner in the same run (worst 51.29% at slow, 600 MHz; −127.5 ps at slow
 | `doc/plots/logic_layout.png` | the routed logic | `flow/plot_logic.py` | `make flow`, 5634e26 |
 
 ## Integration notes
-- Supplies: one 1.8 V ± 5% supply for the analog IP; it draws 11.07 mW at tt while locked. The
+- Supplies: one 1.8 V ± 5% supply for the analog IP; it draws 11.09 mW at tt while locked. The
   logic runs on the standard-cell supply.
 - Reference: drive REF_IN from a 50 Ω source with edges of about 200 ps, and clock the logic's
   `ref_clk` from the same reference.
@@ -157,9 +157,11 @@ The first three stand in `signoff/pending` with their figures; the last is a lim
   model's phase margin falls to 15.6° with a bandwidth up to 7.8 MHz: do not rely on the loop's
   dynamics there (three design attempts on the fixed share did not hold it; a regulated ring
   supply is the remaining step);
-- under the kit's mismatch the lock window's threshold spreads with σ 64–76 ps (`make lockwin-mc`,
-  10 samples a corner, schematic), so PHERR may read wrong for phase errors 100–200 ps either side
-  of 700 ps; the lock detector only needs it far above the locked loop's ±150 ps;
+- under the kit's mismatch the lock window's threshold spreads with σ 23.5–29.2 ps (`make
+  lockwin-mc`, 10 samples a corner, schematic) about corner means of 656 / 710 / 771 ps (slow /
+  tt / fast), so at slow and fast PHERR may read wrong for phase errors within about 50 ps of
+  the ±15% band around 700 ps (one of 30 samples did, at −810 ps); the lock detector only needs
+  it far above the locked loop's ±150 ps;
 - the wake on transistors is run through the band override (N = 20 at every corner, N = 16 at
   slow); a real search to lock is not simulated on transistors.
 The ring's N3 is not held in standby; where the ring stops with N3 near mid-rail the whole IP

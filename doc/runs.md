@@ -7,6 +7,44 @@ junction areas and estimated wire loads), or a **model** figure (the Python loop
 on parameters that the model bench measured at that corner). Runs before the ring was drawn say
 schematic ring. Machine: 8 cores, ngspice 45, one thread a run.
 
+## The CI sign-off run (commit 34ff87c)
+`bash .ci/run` on a clean clone of commit 34ff87c (HOME empty, 8 cores, nothing else running):
+`make test` (206 passed), `make layout`, `signoff run -j 6 signoff/pll.toml`, `signoff run -j 6
+signoff/ring.toml`. Every bench simulates every deck (no run cache), and the filter fault's copy
+runs the model bench again at its three corners. Exit 0 after **3337 s** (55.6 minutes) and
+**168.0 core-minutes** with the fault runs, within the 200 budget: `signoff/pll.toml` **SIGNOFF
+PASS** (3204 s: spec 40 of 40 items passed in 1913 s, all three faults caught in 1290 s);
+`signoff/ring.toml` **SIGNOFF PASS** (97 s: DRC, LVS, extraction, its four rows, its fault
+caught). The static phase error's 3-sigma rows read −124.5 / −83.4 / +99.0 ps at their worst
+corner (0.5 / 0.9 / 1.3 V; ±150). The code against 837352b's (above): the lock window's third sizing (units 0.75/8, no
+MIM, comparator 2/0.5 with 2/0.7 loads, second stage 1.4/0.5), the pump and spur benches with the
+lock window's bias held off, the model bench's lock-window offsets and divider step. Figures equal
+to the CI run of fecf60a's (the table after this one) to its digits but these:
+
+| row (limit) | tt | slow | fast |
+|---|---|---|---|
+| power_mw (≤ 14 at tt), E | 11.09 (11.07) | — | — |
+| **standby_current** (≤ 0.2 mA at tt, project), E | **0.159** (0.149) | — | — |
+| model_agreement (≤ 20%), F and M | 4.38 | 5.92 | 6.45 |
+| loop_start_freq (±0.02%), E | −0.00726 | −0.00868 | −0.00877 |
+| loop_start_offset (±20 ps), E | −2.18 | −0.57 | +1.83 |
+| jitter, N = 16, 20, 24 (≤ 12 ps at slow), M | — | 4.932–5.543 | — |
+| relock, each N's own first edge within a VCO period (≤ 2 µs), M | 0.76–0.98 | 0.78–1.08 | 0.74–0.84 |
+| cold_lock (stretch ≤ 15 µs), M | 9.10–10.44 | 9.66–10.96 | 8.36–9.90 |
+| wake kick: 23 ns after wake; fit; floor (model bench, run to 1.3 µs, fit to 1.2 µs), E | −0.0395%; −0.0335% × e^(−t/0.350 µs); −0.0003% | +0.0817%; +0.0788% × e^(−t/0.411 µs); +0.0089% | +0.0273%; +0.0285% × e^(−t/0.411 µs); +0.0018% |
+| **wake_relock_us** (≤ 2, project, tt), E with the logic acting | **0.7821** | — | — |
+| spe, every sample (±150 ps), S | −80.23…+32.85 | −106.59…+65.13 | −65.92…+28.73 |
+| ref_spur (≤ −35 dBc), E | −61.68 worst | −64.34 | −59.10 |
+| lock_window: threshold both sides, ps; wrong PHERR (0), S | 717.4–733.4; 0 | 625.6–658.7; 0 | 715.9–728.3; 0 |
+
+Bench minutes (six runs at a time; limit a run in brackets): model 67.12 in six runs (9.48 /
+12.39 / 10.49 at tt / slow / fast, the longest 13.30, of 45; the filter fault's three 34.8), loop
+23.68 (8.61 the longest, of 30), pump 16.86 in 30, wake 14.93 at tt (of 30: within two thirds),
+lockwin 10.50 in 6, presc 7.15, spur 6.22, vco 5.21, divstart 4.04, flow 3.67 on two threads,
+ring 3.09 in 8, outbuf 1.12 in 30, logic 0.66, standby 0.06. The wall time is over the 30 minutes
+CI aims at and the architecture's 40: the wake bench starts after every locked row's bench (17
+minutes in), and the faults stage, after the rows, holds the model bench's three corners again.
+
 ## A CI run with every deck simulated, over the budget (commit 837352b)
 `bash .ci/run` on a clean clone of commit 837352b (HOME empty, 8 cores; a lock-window mismatch
 job of two ngspice runs beside it for most of the run): the run cache removed, so every bench
@@ -33,7 +71,7 @@ beside three spur runs: static phase error −80.44…+33.00 / −106.15…+65.3
 above), reference spur −61.73 / −64.46 / −59.03 dBc worst (−61.74, −64.41, −59.05); pump 19.87
 core-minutes for the 30 runs (29.58), spur 8.02 (9.10).
 
-## The CI sign-off run (commit fecf60a)
+## An earlier CI sign-off run (commit fecf60a)
 `bash .ci/run` on a clean clone of commit fecf60a (HOME empty, 8 cores; two design runs of one or
 two ngspice processes each beside it throughout): `make test` (209 passed), `make layout`, `signoff
 run -j 6 signoff/pll.toml`, `signoff run -j 6 signoff/ring.toml`. Exit 0 after 2825 s (47.1
@@ -1101,6 +1139,23 @@ What misses at the crossings, listed in `signoff/pending` under `crossings`:
   bandwidth was not run at the crossings; at the fast corner it already reaches 2.81 MHz of 3.0.
 
 ## Lock window under mismatch (`make lockwin-mc`, outside CI)
+### The cell of commit 409759e (units 0.75/8, no MIM on A and B, comparator 2/0.5 with lvt loads 2/0.7, second stage 1.4/0.5)
+`make lockwin-mc` (seeds 1–10 at each corner, two corners at a time, one thread a run; the cell's
+commits on b7ba21d's tree, schematic). Nominal (the lockwin bench, no mismatch): 717.4–733.4 /
+625.6–658.7 / 715.9–728.3 ps, 0 wrong PHERR, supply power 156.3 / 147.6 / 170.6 µW (tt / slow /
+fast). At the four crossings (the lockwin bench with `benches/crossings.sh`'s corners, commit
+34ff87c): 608.8–648.2 (sscold), 764.7–776.5 (ffhot), 664.1–667.2 (sf), 694.1–731.5 ps (fs), 0
+wrong PHERR.
+
+| corner | threshold, ps (least–most over both sides) | mean | σ | wrong PHERR | samples with any |
+|---|---|---|---|---|---|
+| tt | 669.4–755.7 | 710.3 | 24.8 | 0 | 0 of 10 |
+| slow | 606.0–707.0 | 655.9 | 23.5 | 0 | 0 of 10 |
+| fast | 699.6–822.6 | 770.7 | 29.2 | 0–1 | 1 of 10 (sample 9: −810 ps read low) |
+
+Mean ± 3σ: 636–785 / 585–726 / 683–858 ps, outside 700 ps ± 15% (595–805) by 10 ps at slow and
+53 ps at fast. 48.2 core-minutes for the 30 runs (1.95 the longest).
+
 ### The cell of commit 65ed1aa (ratio timing, comparator input pair 1/0.5 µm)
 `bash benches/lockwin_mc.sh`: the lockwin bench with the kit's mismatch, 10 samples (seeds 1–10)
 at each of tt, slow and fast, the three corners side by side, one thread a run, about 25 minutes;
