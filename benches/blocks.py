@@ -38,8 +38,8 @@ KVCO_CYCLES = 21
 KVCO_SETTLE = 12e-9
 KVCO_STEADY = 2e-4          # last 10 periods against the 10 before them
 F_LOAD = 1e6                # the V->I's gate read where its real part is negligible
-# The lock window's threshold by ratio timing reads 616-770 ps at the corners and 633-744 ps at the
-# crossings: 50 ps steps from 400 to 1000 ps, and two beyond, bracket it with room on both sides.
+# The lock window's threshold by ratio timing reads 609-777 ps at the corners and crossings (lockwin
+# bench): 50 ps steps from 400 to 1000 ps, and two beyond, bracket it with room on both sides.
 LOCKWIN_OFFSETS = [400e-12 + 50e-12 * k for k in range(13)] + [1.1e-9, 1.3e-9]
 DIODE = "sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
 
@@ -613,7 +613,8 @@ def divider(bench, code, v, n):
         ".options method=trap klu",
     ]
     # the loop deck's step: the loop's own start calibration reads its first edge at it too
-    control = ["save v(vco) v(DIV) v(DIV_RSTN)", f"tran {LOOP_TMAX / 4:.3g} {tstop:.6g} 0 {LOOP_TMAX:.3g}",
+    control = ["save v(vco) v(DIV) v(DIV_RSTN)",
+               f"tran {LOOP_TMAX / 4:.3g} {tstop:.6g} 0 {LOOP_TMAX:.3g}",
                "wrdata divider.txt v(vco) v(DIV) v(DIV_RSTN)"]
     log(f"divider: first edge after release, N = {n}, code {code}, {v:.3f} V")
     bench.run("divider", "divider first edge after reset", body, control)

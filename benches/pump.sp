@@ -49,7 +49,7 @@ xcorr VDD 0 VCTRL IB_CORR CPEN PUMP1 PUMP0 IPUMP icorr
 xlf VDD 0 VCTRL 0 0 lf
 * the lock window: the PFD's other load (UP, DN), its bias held off. Its decode gates load UP and
 * DN as in the loop; its integrators, which the pump never sees, stay idle, which takes about a
-* third off the run (the static phase errors within 0.4 ps of the biased cell's, tt, sample 1).
+* third off the run (the static phase errors within 0.6 ps of the biased cell's, 30 samples).
 xlw VDD 0 REF UP DN IB_LW_OFF PHERR lockwin
 VLWOFF IB_LW_OFF 0 0
 * the bias block's fourth branch, into a diode like the lock window's own
