@@ -45,6 +45,14 @@ ring 3.09 in 8, outbuf 1.12 in 30, logic 0.66, standby 0.06. The wall time is ov
 CI aims at and the architecture's 40: the wake bench starts after every locked row's bench (17
 minutes in), and the faults stage, after the rows, holds the model bench's three corners again.
 
+After it, a clean clone of 7f00ed2 (records, comments and one line break in `benches/blocks.py`
+after 34ff87c) ran `bash .ci/run` to exit 0 as well: 3859 s (64.3 minutes), 188.2 core-minutes,
+`signoff/pll.toml` SIGNOFF PASS (spec 40 of 40 in 2266 s, faults 3 of 3 in 1441 s),
+`signoff/ring.toml` SIGNOFF PASS. Bench minutes: model 72.52 (longest 14.98 of 45), loop 24.16,
+pump 20.16, wake 19.32 of 30 (within two thirds by 0.7 minutes, against 14.93 on the same code in
+the run above: the wake bench's margin is thin and varies with the machine), lockwin 11.45, presc
+8.34, spur 6.71, vco 5.77, divstart 4.88, flow 4.26, ring 3.96, outbuf 1.44, logic 0.86, standby 0.09.
+
 ## A CI run with every deck simulated, over the budget (commit 837352b)
 `bash .ci/run` on a clean clone of commit 837352b (HOME empty, 8 cores; a lock-window mismatch
 job of two ngspice runs beside it for most of the run): the run cache removed, so every bench
