@@ -159,11 +159,12 @@ alter vdr dc = $vddv
 alter vdd dc = $vddv
 
 * Headroom: a sink brings the load to 7 mA, then the regulator's supply falls until VRING is 10 mV
-* down (5 mV steps; a finer sweep took minutes under the sign-off's HSPICE mode)
+* down (10 mV steps: a 2 mV sweep took minutes under the sign-off's HSPICE mode), far enough that
+* any VRING falls through its mark
 echo "ringreg: headroom at 7 mA"
 let ix7 = 7e-3 + $iringv
 alter ilx dc = $&ix7
-dc vdr 1.70 1.45 -0.005
+dc vdr 1.70 0.95 -0.01
 let vt = vecmax(v(vring)) - 0.01
 meas dc vdrop when v(vring)=vt fall=1
 let dropout_7ma_mv = (vdrop - vt)*1000
