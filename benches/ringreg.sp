@@ -82,7 +82,8 @@ foreach k 0 1 2
   print vring_v
   echo "ringreg: $load load draws $&iload_ma mA; reference and regulator $&ireg_ua uA"
   if $k eq 0
-    let iq_standby_ua = -i(vdr)*1e6
+    * The disabled ring's leakage is load, not the regulator's own current
+    let iq_standby_ua = -i(vdr)*1e6 - i(vld)*1e6
     print iq_standby_ua
   end
   if $k eq 2
