@@ -37,8 +37,8 @@ XM4 VX A S4 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=16 ad=1.16 as=1.16 pd=8.
 XRS4 S4 VSS VSS sky130_fd_pr__res_high_po w=1 l=3
 
 * ---- lag: gm x RX above the zero, integrator below ----
-* Zero at ~2 MHz: the integrator's gain below it raises the loop gain at 1 MHz (supply rejection)
-* while RX sets the gain at the crossing (10-17 MHz). In standby XMXS opens and RXS joins RX:
+* Zero at ~2.5 MHz: the integrator's gain below it raises the loop gain at 1 MHz (supply rejection)
+* while RX sets the gain at the crossing (10-19 MHz). In standby XMXS opens and RXS joins RX:
 * the zero falls to ~40 kHz for the standby crossing (~0.1 MHz, below the pass gate's pole).
 XRX VX VXR VSS sky130_fd_pr__res_high_po w=1 l=6.5                                               $ ~2.4 kOhm
 XRXS VXR VI VSS sky130_fd_pr__res_high_po w=0.35 l=150                                          $ ~0.15 MOhm, standby only: 0.3 MOhm left 45 deg at ff 125 C

@@ -16,7 +16,7 @@ XQ2 VSS VSS VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40 m=8                           
 XR0 VB VE2 VSS sky130_fd_pr__res_high_po w=0.35 l=13                                            $ ~13.5 kOhm: 4 uA at 27 C
 
 * ---- add VEB: the bandgap VO (~1.08 V, loaded by its divider) ----
-XMP3 VO VG VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58      $ 4 uA; drain at VO leaves 0.5 V at 1.71 V
+XMP3 VO VG VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58      $ 4 uA; drain at VO leaves 0.6 V at 1.71 V
 XR2 VO VE3 VSS sky130_fd_pr__res_high_po w=0.35 l=132                                           $ same type as R0, so VO rests on their ratio; 132 gave 2.4 mV of VREF over -40..125 C (130: 3.9, 134: 3.7)
 XQ3 VSS VSS VE3 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
