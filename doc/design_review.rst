@@ -4,15 +4,17 @@ Design review
 This table keeps each finding of the design reviews: the failing case, its severity, the fix or
 the reason for none, and the test or run that covers it with its result. The first review
 (R1–R13) read the plan; a second reading of the plan gave cases 1–5; the review of the first
-transistor loop gave R14–R26; the review of the drawn ring in the loop gave R27–R34. Severity:
+transistor loop gave R14–R26; the review of the drawn ring in the loop gave R27–R34; the review of
+the ring's regulated supply and the spread-spectrum plan (revision 4) gave R35–R39. Severity:
 *blocking* (a binding row or the sign-off fails), *major* (a row holds by luck or at one corner
 only), *minor* (cost or record).
 
 Figures are transistor simulations (kit models, junction areas, estimated wire loads; the ring
 core extracted from its layout where a row says drawn ring) or model runs on parameters measured
 from them, as each row says; ``doc/runs.md`` names every run. Where a
-row says *open*, the item stands in ``signoff/pending``, except R34, which misses no row and is
-planned after the specification is built.
+row says *open*, the item stands in ``signoff/pending``, except R34–R39, which belong to work
+beyond the specification (the ring on its regulated supply, the corrector's two folds, the
+spread-spectrum mode) and miss no row of it.
 
 .. list-table::
    :header-rows: 1
@@ -218,3 +220,28 @@ planned after the specification is built.
      - minor
      - None yet. Planned: fit both folds to the extracted ring's Kvco/f so that each acts inside the window, flattening Icp·Kvco/f across each band.
      - *open*: planned after the specification is built; not in ``signoff/pending``, since no row misses. Planned test: the model's bandwidth at five points a band and the correction plot redrawn from the drawn ring. Now (model bench, CI run of commit fecf60a): 1.569–2.610 / 1.412–2.830 / 1.696–2.599 MHz over each corner's band ends (tt / slow / fast), within the 1.3–3.0 MHz row.
+   * - R35
+     - The reference's noise reaches the ring unfiltered: slow, integer mode at its least bandwidth (1.41 MHz), the ring's supply gain 0.61–0.83 /V turns a PNP bandgap's 160–200 nV/√Hz at VRING into 24–32 ps flat (14–19 ps rolled off at 1 MHz), against the 12 ps row and a 2 ps budget.
+     - blocking
+     - VREF through a low-pass bypassed at power-up (a self-timed switch), the feedback divider's upper resistor bypassed by a capacitor, the amplifier's noise budgeted: at most 12 nV/√Hz at VRING from 0.1 to 25 MHz. The filter sits at about 0.7 kHz (2.2 MΩ, 100 pF), not 10 kHz: the bandgap here gives 300–370 nV/√Hz, which a 10 kHz pole leaves at about 37 nV/√Hz at 0.1 MHz.
+     - Project row vring_noise (ringreg bench, .noise of vref and ringreg with the drawn ring at its DC balance as load, schematic, design runs of commit 9803352's circuits): 9.85 / 11.12 / 8.61 nV/√Hz at most over 0.1–25 MHz (tt / slow / fast): met. *open*: the ring does not yet run from VRING (``doc/failures.md``, "ring: the drawn ring does not yet run from VRING"), so the regulator's share of the jitter (the model's noise source from VRING's .noise through the ring's measured gain from VRING, at most 2 ps at slow) is not run.
+   * - R36
+     - The supply-rejection budget does not follow from the ripple row: 10 mV at 1 MHz with −30 dB leaves 0.32 mV on VRING, a −27 to −24 dBc sideband against the −30 dBc row.
+     - blocking
+     - Rejection targets derived from the row (−46, −43, −40, −37, −30, −18 dB at 1, 2, 3, 5, 10, 30 MHz for −40 dBc; −36 dB at 1 MHz for the row itself); where the regulator's loop gain runs out, the ring's own supply gain is lowered.
+     - Project row vring_rejection_1mhz (ringreg bench, the drawn ring at its DC balance at the least and largest load, schematic, design runs of commit 9803352's circuits): −42.3 / −40.4 / −43.4 dB at 1 MHz (tt / slow / fast): met. The targets above it are missed by 3–6 dB: at slow −36.0, −34.3, −32.8, −31.5, −31.9 dB at 2, 3, 5, 10, 30 MHz. *open*: the supply-ripple row at CLKOUT waits for the ring on VRING.
+   * - R37
+     - The band rule leaves out VRING's travel and the spread, and SSC hides a stall: ss, a search at 125 °C then cooling to −40 °C moves the ring 6–8% where the rule leaves 4.6% a side.
+     - blocking
+     - VRING's change from −40 to 125 °C at fixed process at most 15 mV; adjacent bands share 2 × (drift + VRING's travel + 1/W) + the depth; in SSC, lock judged by the share of cycles with PHERR high.
+     - VRING's change over −40..125 °C at fixed process (ringreg bench, operating points re-run at both ends, schematic, design runs of commit 9803352's circuits): 3.9 / 3.8 / 3.4 mV (tt / slow / fast; ≤ 15): met. *open*: ``make drift`` with vref and ringreg, and the SSC lock rule, wait for the ring on VRING and the spread-spectrum logic.
+   * - R38
+     - The SSC quantization estimate is optimistic: doubling R halves f_p rather than moving it with fc, so the mode sits near 16–19 ps, and the pump's charge on C2 gives 1.5–2.2 ps of period jitter against 2 ps.
+     - major
+     - C2 doubled with R_SSC; the pump ÷12 in place of ÷8 on bands whose integer bandwidth is above 2 MHz.
+     - *open*: the spread-spectrum mode is not built. Planned test: the model's SSC integrated and period jitter at slow for N = 16 and 24 at both ends of every band, with a known-answer test of the quantization integral.
+   * - R39
+     - A 0.25% spread misses the EMI row: 8.6 / 9.4 / 10.1 dB of peak reduction at 400 / 500 / 600 MHz through a 100 kHz Gaussian filter, against 10 dB.
+     - blocking
+     - Depths of 0.5% and 1.0%; the model names its analyser filter.
+     - *open*: the spread-spectrum mode is not built. Planned test: the model's CLKOUT spectrum at 400, 500 and 600 MHz for each depth, with known answers (the unmodulated carrier at 0 dB, 0.5% at 400 MHz near 11.1 dB).

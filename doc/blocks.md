@@ -10,7 +10,8 @@ three-stage ring `ring`; a 4-bit capacitor bank in the ring picks the band. The 
 two ways: through `presc45` and `ctr` (a pulse-swallow divider by N = 16..24) back to the PFD as
 DIV, and through `div2` and `outbuf` out as CLKOUT. `lockwin` watches the PFD's pulses and tells the
 logic whether the phase error exceeds its window. `bias` gives each block that needs one a 10 µA
-reference. You find the performance of the whole in the muslin-clock datasheet, sections Loop
+reference. Two more blocks, `vref` and `ringreg`, make the ring's regulated supply VRING; they are
+built and judged on their own bench, and do not yet feed the ring in the top. You find the performance of the whole in the muslin-clock datasheet, sections Loop
 and Results (over the corners).
 
 Every block carries the kit's junction areas: ad = as = W × 0.29 µm and pd = ps = 2 × (W + 0.29
@@ -305,6 +306,46 @@ wiring. The file gives the reasons for each size.
 | BAND3..BAND0 | in | band code, BAND3 the MSB, high adds capacitance |
 | VCO_EN | in | high runs the ring |
 | OUT | out | f_VCO to presc45 and div2 |
+
+## vref
+The ring supply's reference: a PNP bandgap. A PTAT core sets 4 µA from ΔVBE of 1 : 8 PNPs
+(`pnp_05v5_W3p40L3p40`) across R0, held by an NMOS pair at the PNPs' level with a PMOS mirror load;
+a third branch adds a VEB to give VO (about 1.08 V), and a divider takes 0.65 of it, VREF about
+0.70 V. VREF passes a low-pass of about 0.7 kHz (2.2 MΩ, 100 pF): the core and its divider give
+300–370 nV/√Hz, which a 10 kHz pole would leave at about 37 nV/√Hz at 0.1 MHz. A self-timed switch
+bypasses the filter from power-up until VREF has settled (it opens 0.22–0.28 ms after the supply
+rises), so that the slow pole does not set the start-up. A weak pull-up starts the core; PD parks
+it. IREG sources 2 µA (proportional to temperature) into the regulator's bias.
+
+| port | direction | function |
+|---|---|---|
+| PD | in | high powers the reference down; tied low in the top |
+| VREF | out | about 0.70 V, filtered, to ringreg |
+| IREG | out (current) | 2 µA into ringreg's IB |
+
+## ringreg
+The ring's supply regulator: a PMOS pass device (W 4 mm, L 0.25 µm) whose gate is mirrored 1 : 30
+from a diode on VDD, so the gate follows VDD and the supply reaches VRING only through the pass
+device's drain conductance. A PMOS-pair amplifier with a degenerated NMOS mirror compares VFB, 7/15
+of VRING, with VREF; a lag (a resistor above a zero near 2.5 MHz, an integrator below it) raises the
+loop gain at 1 MHz for supply rejection while the resistor sets the gain at the crossing (10–19
+MHz). The divider's upper leg is bypassed by 150 pF of MIM, so VREF and the amplifier see a noise
+gain near one; the output capacitor is 1 nF of MOS capacitance (about 0.13 mm² of gate). EN
+(VCO_EN) switches the amplifier's tail from 1 µA in standby to 128 µA running, moves the lag's
+zero for the standby crossing, and steps the amplifier's output VI through a kick capacitor as the
+ring starts, so VRING droops about 50 mV at wake and recovers in under 100 ns. A 10 µA bleed keeps
+the pass device conducting with no load.
+
+| port | direction | function |
+|---|---|---|
+| VREF | in | the reference, about 0.70 V |
+| IB | in (current) | 2 µA from vref's IREG |
+| EN | in | VCO_EN: high while the ring runs |
+| VRING | out | 1.45–1.55 V for the ring, up to 7 mA |
+
+The ring does not yet run from VRING: the drawn ring, re-sized for it, does not reach the top of
+the range at slow (`doc/failures.md`), so the top still feeds the ring from VDD, and the regulator
+is judged on its own bench with the drawn ring as its load.
 
 ## presc45
 A TSPC 4/5 dual-modulus prescaler of three flops. FF1 and FF2 form a divide-by-2/3 core and FF3,

@@ -114,12 +114,42 @@ commit 34ff87c (`bash .ci/run` on a clean clone; `doc/runs.md`) unless the row n
 The 3-sigma rows of duty (600, 500, 400 MHz) and static phase error (0.5, 0.9, 1.3 V) are met at
 every corner in the same run (worst 51.29% at 600 MHz; −124.5 ps at 0.5 V).
 
+## Ring supply (vref, ringreg)
+The reference and regulator that will feed the ring from VRING are built and judged on their own
+bench (`benches/ringreg.sp`), with the drawn ring as their load (at its DC balance point for the
+operating points, .ac and .noise: least load band 15 at 0.5 V, largest band 0 at 1.3 V); the ring
+itself still runs from VDD in the top (see Not met or not built). Figures are schematic, from the
+ringreg bench's design runs on commit 9803352's circuits (`signoff sim signoff/pll.toml ringreg`,
+`doc/runs.md`).
+
+| parameter | condition | tt | slow | fast | limit | kind |
+|---|---|---|---|---|---|---|
+| VRING | standby, least, largest load, running mean after wake | 1.497–1.499 V | 1.495–1.497 | 1.488–1.490 | 1.45–1.55 V (project row) | S |
+| rejection VRING/VDD at 1 MHz | least and largest load | −42.3 dB worst | −40.4 | −43.4 | ≤ −36 dB (project row) | S |
+| rejection at 2 / 3 / 5 / 10 / 30 MHz | worst load | −37.6 / −35.6 / −33.6 / −32.7 / −32.9 dB | −36.0 / −34.3 / −32.8 / −31.5 / −31.9 | −38.4 / −35.8 / −33.5 / −32.6 / −33.1 | targets −43 / −40 / −37 / −30 / −18 dB: not met at 2, 3, 5 MHz | S |
+| loop phase margin | standby, least, largest load | 51.3–56.4° | 49.4–54.4 | 48.8–57.6 | ≥ 45° (project row) | S |
+| noise at VRING | largest over 0.1–25 MHz | 9.85 nV/√Hz | 11.12 | 8.61 | ≤ 12 (project row) | S |
+| quiescent current, standby | reference and regulator, no load | 30.5 µA | 33.6 | 28.7 | ≤ 40 µA (project row) | S |
+| added current running | reference and regulator | 304 µA | 298 | 318 | — | S |
+| line regulation | VDD 1.71–1.89 V | 0.12% | 0.19 | 0.10 | ≤ 0.3% (target) | S |
+| VRING over −40..125 °C | fixed process | 3.9 mV | 3.8 | 3.4 | ≤ 15 mV (target) | S |
+| dropout | 7 mA load | 78 mV | 111 | 87 | ≤ 150 mV at 1.71 V (target) | S |
+| droop and recovery at wake | zero to full load | 50 mV, 92 ns | 51, 83 | 47, 77 | — | S |
+| power-up settling, VREF / VRING | supply ramp | 169 / 468 µs | 185 / 560 | 150 / 355 | — | S |
+
+At the crossings (outside CI), VRING read 1.487–1.501 V and the phase margin at least 47.2°; the
+standby current reached about 43 µA at ff 1.89 V 125 °C and 45 µA at fs 1.89 V 125 °C, the noise
+12.5 nV/√Hz at ss 1.89 V 125 °C, and at fs 1.89 V 125 °C the line regulation 0.38% and the dropout
+at 7 mA 391 mV. The output impedance peaks at 5.6–8 MHz at the least load (the target is no peak
+under 10 MHz).
+
 ## Area
 | part | area | how |
 |---|---|---|
 | ring core (stages, bank, switches, holds, buffer) | 77.9 × 71.6 µm = 5,577 µm² | drawn (`layout/ring.tcl`), DRC and LVS clean |
 | control logic | 135 × 135 µm die = 18,225 µm², 1104 cells (10,884 µm² of cells) | routed by the flow |
 | loop filter capacitors | about 12,100 µm² of MIM | from the capacitance, not drawn |
+| ring supply: ringreg's output capacitor; its divider bypass over it | 1 nF of MOS capacitance, about 0.13 mm² of gate; 150 pF of MIM (83 plates of 30 × 30 µm) | from the devices, not drawn |
 | the other analog blocks | not drawn | — |
 
 ## Plots
@@ -149,7 +179,8 @@ every corner in the same run (worst 51.29% at 600 MHz; −124.5 ps at 0.5 V).
   noise analysis): treat it as a design figure.
 
 ## Not met or not built
-The first three stand in `signoff/pending` with their figures; the last is a limit of the benches:
+The first three stand in `signoff/pending` with their figures; the fourth is a limit of the benches;
+the rest is work beyond the specification that is not finished:
 - at the crossings (outside the sign-off corners) the supply drift at fixed code: 14.2% at ss,
   1.71 V, −40 °C, 22.7% at sf and 11.0% at fs against the project's 6%; the fixed share's supply
   compensation holds at the sign-off corners only;
@@ -163,6 +194,16 @@ The first three stand in `signoff/pending` with their figures; the last is a lim
   the ±15% band around 700 ps (one of 30 samples did, at −810 ps); the lock detector only needs
   it far above the locked loop's ±150 ps;
 - the wake on transistors is run through the band override (N = 20 at every corner, N = 16 at
-  slow); a real search to lock is not simulated on transistors.
+  slow); a real search to lock is not simulated on transistors;
+- the ring on its regulated supply: vref and ringreg are built (above), but the ring still runs
+  from VDD. Four cuts of the drawn ring for VRING were tried and none kept: the first held the
+  range but its frequency at fixed current moved +82% over temperature; the next ones hold
+  temperature within about ±5% at fixed current but top out at 1088–1091 MHz at slow from 1.45 V
+  against the 1260 MHz the range needs (`doc/failures.md`). Until it lands, the supply-ripple row,
+  the regulator's share of the jitter, the level restorer and the rows re-run on VRING are not
+  built, and the supply-noise figures of the design review (R35, R36) hold for the ring on VDD;
+- the regulator misses some of its targets (not rows): rejection at 2, 3 and 5 MHz by 3–6 dB,
+  the output impedance's peak under 10 MHz, and at hot, high-supply crossings the standby current
+  (43–45 µA against 40), the line regulation and the dropout (above).
 The ring's N3 is not held in standby; where the ring stops with N3 near mid-rail the whole IP
 would draw about 0.183 mA at tt (still under 0.2).

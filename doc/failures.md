@@ -1116,3 +1116,55 @@ Failed: VREF settled 470-560 us after the supply ramp (slow power-up run) though
 filter's time constant is 23 us. Cause: the timer opened the bypass at 30 us, then 130 us, while VH
 was still rising; the rest then crept through the 0.2 ms filter. Fix: 15 pF on the timer (the
 bypass opens at 0.28 ms at slow, 0.22 ms at fast); VREF settles in 185 us at slow.
+
+## ring: the drawn ring does not yet run from VRING
+Failed: three cuts of the drawn ring for the regulated supply (VRING 1.45-1.55 V), each measured
+on its extraction with ringbias and bias on VDD and VRING from a source as a design aid (scratch
+decks, not kept in the product):
+- First cut (masters and starve devices at 78 units of 2/0.35 um, inverters of nine units of
+  regular 3/0.15 um, MPN at 216 units of 2/0.7 um): the range held (slow top 1315 MHz at 1.45 V,
+  code 0, 1.3 V; fast bottom 442 MHz), but with SUM fed by a fixed 1 mA sink the frequency rose
+  +82% from -40 to 125 C at ss (382 to 696 MHz, code 7) and +93% at ff, against +18% for the ring
+  in the product on 1.71 V. Cause, on its schematic: MPN copies SUM through a longer channel than
+  MPM, so the NMOS side's current moved 0.45 to 0.79 mA over temperature at fixed SUM; and at 1.5 V
+  the inverters' regular-Vt PMOS barely conducts at mid-swing (Vsg about 0.6 V from a P node within
+  0.17 V of VRING), so the edges wait for the input to pass a threshold that moves with
+  temperature.
+- Second cut (MPN 1:1 with MPM, inverter PMOS lvt, six units of 3/0.35 um): at fixed I_SUM the
+  temperature slope fell to within +-5% at most points (ss 1 mA code 7 +6.0%, ff -0.9%; code 0 at
+  1.6 mA +5.2 / -6.3% at tt, +6.0 / -7.0% at ff), but the slow top fell to 1088 MHz against the
+  1260 the range row needs with its margin: at code 0 the inverters, not the starve current, set
+  the edges (1087 / 1120 / 1154 / 1179 MHz at I_SUM 1.6 / 2.0 / 2.5 / 3.0 mA). Kvco/f at code 7,
+  slow, fell to 0.27 / 0.17 per volt (0.5-0.9 / 0.9-1.3 V) from the product ring's 0.38 / 0.23,
+  which would take the slow corner's bandwidth under the 1.3 MHz row with today's pump.
+- Third attempt (stage-node tracks spread to 2.0 and 2.6 um pitch): 1088 and 1085 MHz. Removing
+  the node's capacitance by kind in the extraction located it: the bank's bottom-plate net K
+  (its metal2 from the switch below the channel across the PMOS row and the static tracks to the
+  plates' tab, about 25 fF a node) is the largest single share (1224 MHz without it); node to node,
+  node to its own P and Q, and node to the rails each give 1170-1216; all halved 1322.
+- Fourth attempt (each bit's switch and tie drawn under its own plates, K only from switch to
+  plates; DRC and LVS clean): 1091 MHz at 1.45 V, 1154 at 1.50 V; K's load fell only from 25 to
+  20-21 fF a node, since most of it is the plates' own metal3 sheet (the kit's generator draws each
+  2 x 2.6 um plate on 3.86 x 3.0 um of metal3, merged into one sheet a bit). Two of the nine
+  inverter NMOS units as nfet_01v8_lvt (in the extraction only) read 1128 MHz, the temperature
+  slope unchanged.
+Fix: open. The ring stays on VDD in the product. Next: the plates drawn without the generator's
+bottom contact and merged metal3, then the node-to-node and node-to-P/Q couplings; the fixed
+share's temperature balance and the pump's current follow the ring that lands (its Kvco/f).
+
+## ringbias: the fixed share without RX
+Failed: with RX removed (the ring on VRING no longer needs the supply slope) and RF lengthened to
+keep MR1's current, the Vgs/R loop's fixed share stayed within 3% over temperature at slow, so the
+ring (second VRING cut, whose frequency at fixed current rises at low current and falls at high)
+drifted +22% from -40 to 125 C at tt (code 7, 0.9 V); and with no current into RF from outside
+the loop, its operating point fell to a near-zero state at ss -40 C (0.03 mA of fixed share).
+With the lvt follower MR2, RB sat at 1.48 V at ss -40 C, 1.62 V, which left MPD in triode and moved
+I_SUM 10% over the supply's +-5%. Cause: RX both set the temperature slope (its current rises as
+Vgs1 falls) and started the loop. Fix (a candidate, not in the product): a 1.25 uA copy of IB into
+RF in RX's place (it starts the loop and gives the fixed share a falling slope that does not
+follow the supply), a native follower (nfet_03v3_nvt, RB 1.07 V), XMNF's share raised to 15 x IB:
+supply drift at fixed code and VCTRL 0.35-1.13% over ss, tt and ff at -40, 27 and 125 C (code 7,
+0.9 V, second VRING cut, VRING from a source); but the temperature drift spread from +4.2% (ss)
+to -7.3% (ff), and from +12.5% at 0.5 V to -11.7% at 1.3 V over the corners: the slope the ring
+needs depends on its current and process, which no one fixed-share slope follows. Open with the
+ring.

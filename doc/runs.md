@@ -691,6 +691,33 @@ listed in `signoff/pending` (model_whole_loop). Each corner took 34–40 minutes
 with three to seven other runs on the machine: over the specification's 30 minutes a corner, so
 CI runs the two-run form.
 
+## Ring supply bench (design runs, commit 9803352's circuits)
+`signoff sim signoff/pll.toml ringreg --corner C` (`build/reg_C`), schematic vref and ringreg with the
+drawn ring (extracted) as load, biased on VDD: every figure the bench prints, each row met. Minutes
+on one thread, the three corners side by side: 0.7 / 0.8 / 2.0.
+
+| figure (row) | tt | slow | fast |
+|---|---|---|---|
+| vring_v: standby, least, largest, running mean (1.45–1.55 V) | 1.4975–1.499 | 1.4964–1.497 | 1.4882–1.490 |
+| psrr_1mhz_db, least and largest load (≤ −36) | −42.82, −42.32 | −40.98, −40.37 | −43.67, −43.41 |
+| psrr at 2 / 3 / 5 / 10 / 30 MHz, worst load (dB) | −37.6 / −35.6 / −33.6 / −32.7 / −32.9 | −36.0 / −34.3 / −32.8 / −31.5 / −31.9 | −38.4 / −35.8 / −33.5 / −32.6 / −33.1 |
+| pm_deg: standby, least, largest (≥ 45) | 51.3, 53.9, 56.4 | 49.4, 52.5, 54.4 | 48.8, 54.9, 57.6 |
+| noise_nv_max, 0.1–25 MHz, least and largest load (≤ 12 nV/√Hz) | 9.06, 9.85 | 10.34, 11.12 | 7.87, 8.61 |
+| iq_standby_ua (≤ 40) | 30.5 | 33.6 | 28.7 |
+| iq_run_ua | 304 | 298 | 318 |
+| line_pct, 1.71–1.89 V | 0.12 | 0.19 | 0.10 |
+| vring_tdrift_mv, −40..125 °C | 3.9 | 3.8 | 3.4 |
+| dropout_7ma_mv | 78 | 111 | 87 |
+| droop_mv, recovery_ns at wake | 49.9, 92 | 51.1, 83 | 47.2, 77 |
+| vref_settle_us, vring_settle_us at power-up | 169, 468 | 185, 560 | 150, 355 |
+
+The planted fault (`tests/faults/ringreg_divider_unit_typo.patch`, applied to a copy) read VRING
+1.053 V at tt: vring_window missed as planted. The crossings (a copy of the configuration with
+the seven crossings, one run each, outside CI) read VRING 1.487–1.501 V and at least 47.2° of
+phase margin; standby current about 43 µA at ff 1.89 V 125 °C and 45 µA at fs 1.89 V 125 °C, noise
+12.5 nV/√Hz at ss 1.89 V 125 °C, line regulation 0.38% and 391 mV of dropout at 7 mA at fs 1.89 V
+125 °C, 183 mV of dropout at ff 1.89 V 125 °C.
+
 ## Model (design runs before the CI run)
 `signoff sim signoff/pll.toml model --corner C` (`build/lead/model2_*`, the code of commit 432a2b8,
 the centred loop): model figures on the blocks measured at each corner.
