@@ -5,6 +5,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
+import measure as m  # noqa: E402
+
 LOADS_AC = ('standby', 'least', 'largest')   # loop gain at each
 LOADS_RUN = ('least', 'largest')              # rejection, output impedance and noise
 PSRR_MHZ = (1, 2, 3, 5, 10, 30)
@@ -23,23 +26,12 @@ class PostError(Exception):
 
 def read(path):
     """Columns of a wrdata file (wr_singlescale, wr_vecnames); a name twice is a complex vector."""
-    if not os.path.exists(path):
-        raise PostError(f'{path}: no such file (did the simulation run?)')
-    with open(path) as f:
-        names = f.readline().split()
-        rows = []
-        for n, line in enumerate(f, start=2):
-            if not line.strip():
-                continue
-            try:
-                rows.append([float(x) for x in line.split()])
-            except ValueError:
-                raise PostError(f'{path}:{n}: not a row of numbers: {line.strip()[:60]!r}')
-    if len(names) < 2 or any(_number(x) for x in names):
+    try:
+        names, data = m.read_columns(path)
+    except m.MeasureError as e:
+        raise PostError(str(e))
+    if len(names) < 2:
         raise PostError(f'{path}: no vector names in the first line')
-    if not rows or {len(r) for r in rows} != {len(names)}:
-        raise PostError(f'{path}: rows do not match the {len(names)} names')
-    data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise PostError(f'{path}: values that are not finite')
     out = {names[0]: data[:, 0]}
@@ -54,14 +46,6 @@ def read(path):
     if np.any(np.diff(out[names[0]]) <= 0):
         raise PostError(f'{path}: the scale does not rise')
     return out
-
-
-def _number(s):
-    try:
-        float(s)
-        return True
-    except ValueError:
-        return False
 
 
 def loop_gain(tv, ti):

@@ -14,6 +14,12 @@ def read_wrdata(path):
 
     Returns a dict of numpy arrays keyed by vector name, 'time' (or the scale) first.
     """
+    header, data = read_columns(path)
+    return {name: data[:, i] for i, name in enumerate(header)}
+
+
+def read_columns(path):
+    """The vector names and the rows of a `wrdata` file, as a list and a 2-D array."""
     if not os.path.exists(path):
         raise MeasureError(f"{path}: no such waveform file (did the simulation run?)")
     with open(path) as f:
@@ -34,8 +40,7 @@ def read_wrdata(path):
     if widths != {len(header)}:
         raise MeasureError(f"{path}: rows of {sorted(widths)} columns under {len(header)} names "
                            "(set wr_singlescale)")
-    data = np.array(rows)
-    return {name: data[:, i] for i, name in enumerate(header)}
+    return header, np.array(rows)
 
 
 def _is_number(s):
