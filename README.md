@@ -70,7 +70,7 @@ datasheet's last section lists the work beyond it that is not finished (the ring
 | project rows: the settling run before its step: phase from its final value (≤ 20 ps), frequency (±0.02%), F | 4.5 ps; +0.0012% | 10.1; +0.0034 | 0.9; −0.0004 | loop |
 | project row: fixed-code drift over the supply's ±5% (≤ 6%), E | 2.72% | 5.78 | 3.44 | vco |
 | project row: whole IP's supply current in standby (≤ 0.2 mA at tt), E | **0.159 mA** | 0.161 (design run, before the fixed share's rebalance and the lock window's larger units) | 0.172 (same) | standby |
-| project rows, the ring supply (vref and ringreg with the drawn ring as load; the ring itself still on VDD): VRING (1.45–1.55 V); rejection at 1 MHz (≤ −36 dB); loop phase margin (≥ 45°); noise 0.1–25 MHz (≤ 12 nV/√Hz); standby current (≤ 40 µA), S | 1.4975–1.499 V; −42.3 dB; 51.3°; 9.85; 30.5 µA | 1.4964–1.497; −40.4; 49.4; 11.12; 33.6 | 1.4882–1.490; −43.4; 48.8; 8.61; 28.7 | ringreg |
+| project rows, the ring supply (vref and ringreg with the drawn ring as load; the ring itself still on VDD): VRING (1.45–1.55 V); rejection at 1 MHz (≤ −36 dB); loop phase margin (≥ 45°); noise 0.1–25 MHz (≤ 12 nV/√Hz); standby current (≤ 40 µA), S, CI run of 2af89a1 | 1.4968–1.4988 V; −42.3 dB; 51.3°; 9.85; 30.5 µA | 1.4952–1.4972; −40.4; 49.4; 11.12; 33.6 | 1.4879–1.4901; −43.4; 48.8; 8.61; 28.7 | ringreg |
 | the ring's wake kick at the loop's lock: error 23 ns after wake; decay fitted to 1.2 µs, M input, E | −0.040%; −0.034% × e^(−t/0.35 µs) | +0.082%; +0.079% × e^(−t/0.41 µs), floor +0.009% | +0.027%; +0.029% × e^(−t/0.41 µs) | model |
 | logic through the kit's stock OpenROAD flow: setup / hold slack at the library's slow and fast corners, 5% derate (≥ 0 ns); route / antenna violations (0) | 2.769 / 0.172 ns at the worse corner of each; 0 / 0 | | | flow |
 

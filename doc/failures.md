@@ -1168,3 +1168,13 @@ supply drift at fixed code and VCTRL 0.35-1.13% over ss, tt and ff at -40, 27 an
 to -7.3% (ff), and from +12.5% at 0.5 V to -11.7% at 1.3 V over the corners: the slope the ring
 needs depends on its current and process, which no one fixed-share slope follows. Open with the
 ring.
+
+## CI: over the core-minute budget with the regulator's bench
+Failed: the clean-clone CI run of commit 2af89a1 passed (both configurations SIGNOFF PASS) but
+counted 212.9 core-minutes against the project's 200, in 70.9 minutes of wall time. Cause: the
+model bench's six runs took 91.86 core-minutes against 72.52 on the same code and circuits in the
+run of 7f00ed2 (the machine's speed varies from run to run), and the new ringreg bench adds 8.03
+(three corners and its fault's three). Fix: open: the model bench's runs are the place to cut
+(its three fault reruns are a third of the sign-off); the regulator's bench at fast (2.0 minutes
+against 0.7-0.8 at tt and slow in the design runs) is the next.
+

@@ -7,6 +7,20 @@ junction areas and estimated wire loads), or a **model** figure (the Python loop
 on parameters that the model bench measured at that corner). Runs before the ring was drawn say
 schematic ring. Machine: 8 cores, ngspice 45, one thread a run.
 
+## A CI run with the ring supply's bench, over the budget (commit 2af89a1)
+`bash .ci/run` on a clean clone of commit 2af89a1 (HOME empty, 8 cores, nothing else running but
+light git commands): exit 0 in 4254 s (70.9 minutes); `make test` 219 passed; pll SIGNOFF PASS
+(spec 45 of 45 in 2128 s, faults 4 of 4 in 2007 s, the regulator's planted fault caught), ring
+SIGNOFF PASS (DRC, LVS, extraction, spec 4 of 4, its fault caught). 212.9 core-minutes, over the
+200 the project allows; bench minutes (runs, longest, total): model 6, 22.78, 91.86 (72.52 in
+the run of 7f00ed2 on the same model code and circuits); loop 3, 9.79, 27.91; pump 30, 0.71,
+18.51; wake 1, 16.90 of 30; lockwin 6, 3.29, 13.39; presc 3, 3.43, 8.32; ringreg 6, 1.78, 8.03 (new:
+three corners and the fault's three); spur 5.80; vco 5.64; divstart 4.34; flow 3.63 on two threads;
+ring 2.63; outbuf 1.38; logic 0.78; standby 0.07. Every run within two thirds of its limit (model
+22.78 of 45, wake 16.90 of 30). The new rows read as the design runs below (VRING 1.4968–1.4988 /
+1.4952–1.4972 / 1.4879–1.4901 V at tt / slow / fast); the other rows as in the run of 34ff87c
+(power 11.09 mW, standby 0.1587 mA, wake relock 0.7821 µs at tt).
+
 ## The CI sign-off run (commit 34ff87c)
 `bash .ci/run` on a clean clone of commit 34ff87c (HOME empty, 8 cores, nothing else running):
 `make test` (206 passed), `make layout`, `signoff run -j 6 signoff/pll.toml`, `signoff run -j 6
