@@ -148,7 +148,10 @@ failed is listed in `signoff/pending`, the one list of unmet figures and of the 
 yet; CI prints it. The CI run of commit 34ff87c, whose figures the results table gives (a clean
 clone, 8 cores, six runs at a time, nothing beside it), ended SIGNOFF PASS for `signoff/pll.toml`
 and for `signoff/ring.toml`, with every planted fault caught; it took 55.6 minutes and 168.0
-core-minutes with the fault runs, every run within two thirds of its limit (`doc/runs.md`).
+core-minutes with the fault runs, every run within two thirds of its limit (`doc/runs.md`). The
+CI run of commit 2af89a1, which adds the ring supply's bench and fault, also ended SIGNOFF PASS for
+both, in 70.9 minutes and 212.9 core-minutes: over the project's 200 (the model bench ran 19
+core-minutes slower than before on the same code), written down in `doc/failures.md`.
 Benches share no results and nothing is cached between runs: every bench simulates every deck it
 reads, and a planted fault's copy simulates its row's benches again. The wall time is over the 30
 minutes CI aims at: the wake bench starts after every locked row's bench, and the filter fault's
