@@ -135,6 +135,7 @@ ringreg bench's design runs on commit 9803352's circuits (`signoff sim signoff/p
 | VRING over −40..125 °C | fixed process | 3.9 mV | 3.8 | 3.4 | ≤ 15 mV (target) | S |
 | dropout | 7 mA load | 78 mV | 111 | 87 | ≤ 150 mV at 1.71 V (target) | S |
 | droop and recovery at wake | zero to full load | 50 mV, 92 ns | 51, 83 | 47, 77 | — | S |
+| VRING's lowest point at wake | zero to full load (band 0, 1.3 V) | — | 1.444 V, 17 ns after VCO_EN rises (CI run of 2af89a1) | — | the window's 1.45 V is held by the level, not by this dip | S |
 | power-up settling, VREF / VRING | supply ramp | 169 / 468 µs | 185 / 560 | 150 / 355 | — | S |
 
 At the crossings (outside CI), VRING read 1.487–1.501 V and the phase margin at least 47.2°; the
