@@ -5,7 +5,8 @@ This table keeps each finding of the design reviews: the failing case, its sever
 the reason for none, and the test or run that covers it with its result. The first review
 (R1–R13) read the plan; a second reading of the plan gave cases 1–5; the review of the first
 transistor loop gave R14–R26; the review of the drawn ring in the loop gave R27–R34; the review of
-the ring's regulated supply and the spread-spectrum plan (revision 4) gave R35–R39. Severity:
+the ring's regulated supply and the spread-spectrum plan (revision 4) gave R35–R39; findings on the
+signed-off design, each with a run of its own, gave L1–L4. Severity:
 *blocking* (a binding row or the sign-off fails), *major* (a row holds by luck or at one corner
 only), *minor* (cost or record).
 
@@ -245,3 +246,8 @@ spread-spectrum mode) and miss no row of it.
      - blocking
      - Depths of 0.5% and 1.0%; the model names its analyser filter.
      - *open*: the spread-spectrum mode is not built. Planned test: the model's CLKOUT spectrum at 400, 500 and 600 MHz for each depth, with known answers (the unmodulated carrier at 0 dB, 0.5% at 400 MHz near 11.1 dB).
+   * - L4
+     - C1's droop figure held only with VCTRL at C1's voltage; the transistor relock came from a short standby.
+     - minor
+     - Conditions stated in the block guide, datasheet and README.
+     - 100 µs standby transient (``doc/runs.md``).

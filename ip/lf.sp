@@ -16,7 +16,7 @@ XR2 nr1 nr VSS sky130_fd_pr__res_high_po w=0.35 l=9.08
 * ---- isolate C1 ----
 * On while C1_ISO is low: 40..660 Ohm over 0.5..1.3 V and the corners (<= 3.3% of R).
 XTIN nr isob c1t VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6
-XTIP nr C1_ISO c1t VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.6 ps=32.6   $ off: ~0.25 nA at 125 C, 1 mV on C1 over 100 us
+XTIP nr C1_ISO c1t VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.6 ps=32.6   $ off: ~0.25 nA at 125 C, 1 mV on C1 over 100 us with VCTRL at C1's voltage
 
 * ---- integrate on C1: 16 x 1.51 pF ----
 XC1_00 c1t VSS sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3

@@ -55,8 +55,8 @@ datasheet's last section lists the work beyond it that is not finished (the ring
 | bandwidth, both ends of every band (1.3–3.0 MHz), M | 1.57–2.61 | 1.41–2.83 | 1.70–2.60 | model |
 | phase margin, same (≥ 50°), M | 58.5–63.5° | 55.1–64.9 | 59.0–61.6 | model |
 | integrated jitter 10 kHz–25 MHz, N = 16, 20, 24 (≤ 12 ps at slow; stretch 9), M | — | **4.93–5.54 ps** | — | model |
-| relock after 100 µs of standby with the measured wake kick, N = 16, 20, 24, the first DIV edge within one VCO period of the count measured at each N (≤ 2 µs), M | 0.76–0.98 µs | 0.78–1.08 | 0.74–0.84 | model |
-| project row: relock after standby on the whole transistor PLL with the logic acting, N = 20 (≤ 2 µs), E | **0.782 µs** | 1.402 (`make wake`, 3035fd2's circuits; N = 16: 0.522, 3266588's) | 0.802 (`make wake`, 3035fd2's circuits) | wake |
+| relock after 100 µs of standby, N = 16, 20, 24, the first DIV edge within one VCO period of the count measured at each N, the standby's leakage taken at the lock voltage and the ring's wake kick measured after 0.2 µs of standby (VCTRL's kick at entry and drift while isolated left out) (≤ 2 µs), M | 0.76–0.98 µs | 0.78–1.08 | 0.74–0.84 | model |
+| project row: relock after standby on the whole transistor PLL with the logic acting, N = 20, four REF cycles of standby and the rest of 100 µs applied as leakage charge at the lock voltage, without VCTRL's drift while isolated (≤ 2 µs), E | **0.782 µs** | 1.402 (`make wake`, 3035fd2's circuits; N = 16: 0.522, 3266588's) | 0.802 (`make wake`, 3035fd2's circuits) | wake |
 | cold lock through band search, N = 16, 20, 24 (stretch ≤ 15 µs), M | 9.10–10.44 µs | 9.66–10.96 | 8.36–9.90 | model |
 | output range: lowest / highest CLKOUT (≤ 400 / ≥ 600 MHz), E | 241.5 / 868.5 MHz | 188.8 / 663.7 | 302.0 / 1131 | vco |
 | band overlap, least adjacent pair (≥ 25% of step), E | 180.1% | 72.6 | 325.4 | vco |

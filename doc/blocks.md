@@ -243,7 +243,11 @@ f_p = (C1 + C2)/(2π·R·C1·C2) = 10 MHz, around a crossover near 2 MHz.
 
 C1_ISO high opens a transmission gate between R and C1's top plate. On, its nfet 16/0.15 and lvt
 pfet 16/0.35 give 40..660 Ω over 0.5..1.3 V and the corners (at most 3.3% of R); off, they leak
-about 0.25 nA at 125 °C, 1 mV of droop on 24 pF over 100 µs of standby. VC_SET high switches in a
+about 0.25 nA at 125 °C, 1 mV of droop on 24 pF over 100 µs of standby with VCTRL at C1's voltage.
+In standby the isolated VCTRL is kicked up about 0.3 V at entry and drifts on toward VDD, so at
+hot, high-supply corners the gate leaks far more and C1 moves further: from 0.9 V, over 100 µs, C1
+moved 0.1 mV at tt, 1.3 mV at slow and 74 mV at ff, 1.89 V, 125 °C, where VCTRL reached 1.57 V
+(schematic, the ring extracted; `doc/runs.md`). VC_SET high switches in a
 10 k + 10 k res_high_po divider from VDD at both ends and drives VCTRL and C1's top plate through
 two transmission gates to VDD/2 (0.9 V at 1.8 V) from about 5 kΩ, so C1 settles in about 0.5 µs
 from a rail. VC_SET low turns the header, the footer and the gates off, and the path draws nothing

@@ -13,7 +13,8 @@ locks, and tells you when it is locked. CLKOUT = N × 25 MHz.
 - Control logic in synthesisable SystemVerilog (REF domain plus a DIV-domain counter), taken
   through the kit's stock OpenROAD flow on sky130hd.
 - Standby at 0.159 mA (tt) with the band held; relock in 0.782 µs at tt on transistors, at most
-  1.08 µs in the model over N and the corners.
+  1.08 µs in the model over N and the corners, both after a short standby with the rest of 100 µs
+  applied as leakage at the lock voltage (Characteristics).
 
 Every figure below names its run (`doc/runs.md`) and says what was simulated: **E** transistors
 with the ring core extracted from its layout (C only) and every other block a schematic (kit
@@ -81,7 +82,7 @@ error bit. Writes count from the third REF edge after `rst_n` rises.
 | run | lock watched on PHERR through two flops; lost after 4 cycles with PHERR high, a count outside 64 ± 1 or not done within 96 cycles, or 16 cycles without DIV; a full search follows | — |
 | N change | every accepted N starts a full search, lock cleared until it ends | about 5.6 µs of search (278–283 REF cycles), then lock |
 | standby | `standby` high: ring stages, the ring's fixed share and the pump off (the pump's VDUM buffer at a twelfth), C1 isolated, divider and PFD in reset, band, pump code and N held; the bias and the ring's Vgs/R loop stay on and hold its filtered gates | 0.159 mA at tt (E) |
-| wake | `standby` low: the ring on at once (within 0.13% of its frequency 20 ns after wake at tt), C1 reconnected and the pump on after 8 REF cycles, divider and PFD released together on REF's falling edge; the first DIV edge comes about 8 (N = 16) to 11 (N = 20, 24) VCO cycles later | relock to 100 ps in 0.782 µs on transistors at tt (E, logic acting); at most 1.08 µs in the model over N and corners |
+| wake | `standby` low: the ring on at once (within 0.13% of its frequency 20 ns after wake at tt), C1 reconnected and the pump on after 8 REF cycles, divider and PFD released together on REF's falling edge; the first DIV edge comes about 8 (N = 16) to 11 (N = 20, 24) VCO cycles later | relock to 100 ps in 0.782 µs on transistors at tt (E, logic acting) and at most 1.08 µs in the model over N and corners, after a short standby (Characteristics) |
 
 ## Characteristics
 Minimum and maximum over the three sign-off corners, typical at tt, from the CI sign-off run of
@@ -96,8 +97,8 @@ commit 34ff87c (`bash .ci/run` on a clean clone; `doc/runs.md`) unless the row n
 | loop bandwidth | both ends of every band | 1.41 MHz (slow) | 1.57–2.61 | 2.83 (slow) | 1.3–3.0 MHz | M, model |
 | phase margin | same | 55.1° (slow) | 58.5–63.5 | 64.9 | ≥ 50° | M, model |
 | integrated jitter | 10 kHz–25 MHz, N = 16, 20, 24, slow | 4.93 ps | — | 5.54 | ≤ 12 ps (stretch 9) | M, model |
-| relock after 100 µs of standby | N = 16, 20, 24, the first DIV edge within one VCO period of the count measured at each N | 0.74 µs (fast) | 0.76–0.98 | 1.08 (slow, N = 20) | ≤ 2 µs | M, model |
-| relock after standby, on transistors | N = 20, the logic acting, tt | — | 0.782 µs | 1.402 (slow, `make wake`, 3035fd2's circuits) | ≤ 2 µs (project row) | E, wake |
+| relock after 100 µs of standby | N = 16, 20, 24, the first DIV edge within one VCO period of the count measured at each N; the standby's leakage into C1 and VCTRL taken at the lock voltage, the ring's wake kick measured after 0.2 µs of standby; VCTRL's kick at entry and its drift while isolated left out | 0.74 µs (fast) | 0.76–0.98 | 1.08 (slow, N = 20) | ≤ 2 µs | M, model |
+| relock after standby, on transistors | N = 20, the logic acting, tt; four REF cycles of standby, the rest of 100 µs applied as leakage charge at the lock voltage, without VCTRL's drift while isolated | — | 0.782 µs | 1.402 (slow, `make wake`, 3035fd2's circuits) | ≤ 2 µs (project row) | E, wake |
 | cold lock | from reset through the band search | 8.36 µs (fast) | 9.10–10.44 | 10.96 (slow) | stretch ≤ 15 µs | M, model |
 | static phase error | 0.5..1.3 V, 10 mismatch samples, the corner's pump code | −106.6 ps (slow) | −80.2…+32.9 | +65.1 (slow) | ±150 ps | S, pump |
 | reference spur | 0.5, 0.9, 1.3 V | −87.9 dBc (fast, 0.5 V) | −81.9…−61.7 | −59.1 (fast, 1.3 V) | ≤ −35 dBc | E, spur |

@@ -895,6 +895,22 @@ The same bench before the ring bias's standby change (code ffb2aba; twelve edges
 after STANDBY fell): relock 0.742 / 0.982 / 0.782 µs, first error +858 / +893 / +1106 ps, 21.6 /
 21.2 / 27.9 minutes a wake run.
 
+### VCTRL and C1 through a whole 100 µs standby (design runs, commit 6043aa3's circuits)
+The top (`ip/pll.sp`) on the standby bench's pins (band 7, N = 20, pump code 1, REF low), VCTRL
+and C1 started at 0.9 V with the ring running and the pump off, then VCO_EN low and C1_ISO high at
+20 ns, run to 100 µs (a scratch deck beside `benches/standby_top.sp` on its corner's header and
+cells, `signoff sim … standby --corner C` for them; gear, 20 ns largest step). The ring extracted,
+every other block a schematic.
+
+| | tt | slow | ff, 1.89 V, 125 °C |
+|---|---|---|---|
+| VCTRL 80 ns after entry (V) | 1.185 | 1.192 | 1.243 |
+| VCTRL at 1 / 10 / 100 µs (V) | 1.219 / 1.240 / 1.255 | 1.234 / 1.253 / 1.264 | 1.294 / 1.390 / 1.575 |
+| C1's move over 100 µs (mV) | +0.11 | +1.25 | +73.7 |
+
+The wake runs and the model's relock apply the standby's leakage at the lock voltage and leave
+this kick and drift out (datasheet, Characteristics).
+
 ## Divider start (design review R15)
 `signoff sim … divstart --corner C`: the ring at the band nearest 1 GHz at 0.9 V with its bias,
 the prescaler and counters with their loads, DIV_RSTN released through 1 kΩ with a 100 ps edge at
