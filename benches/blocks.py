@@ -29,14 +29,13 @@ RING_CYCLES = 9             # cycles a step at its floor frequency (nine edges c
 RING_STEADY = 0.002         # last four periods against the four before them
 START_HOLD = 250e-9         # first step, from VCO_EN's release: the ring's start-up
 LOOP_TMAX = 20e-12          # the loop deck's largest time step
-KVCO_CODES = (0, 7, 15)     # bands whose Kvco is measured at both ends of the window
-KVCO_DV = 0.01              # VCTRL either side of a point for the measured Kvco
-# A 20 mV step moves f by 0.2-0.7%: each side is read to about 0.01% over 20 periods, after a
-# settle long enough for the 0.8 V step before it (6-7 ns to 0.01% after 20 mV at tt; 40 periods
-# and 20 ns read within 1.4% of these Kvco figures at tt, for 1.8 times the run time).
-KVCO_CYCLES = 21
-KVCO_SETTLE = 12e-9
-KVCO_STEADY = 2e-4          # last 10 periods against the 10 before them
+# Kvco at the window's ends: the ring's f at each end -+ KVCO_DV, in its staircase, the end's f
+# their geometric mean. 20 mV moves f by 0.2-1.4%, so each side is read over 16 periods (whole
+# blocks of the loads' four-cycle pattern) after a settle that covers the 90 mV step before it.
+KVCO_DV = 0.01
+KVCO_CYCLES = 17
+KVCO_SETTLE = 10e-9
+KVCO_STEADY = 2e-4          # last 8 periods against the 8 before them
 F_LOAD = 1e6                # the V->I's gate read where its real part is negligible
 # The lock window's threshold by ratio timing reads 609-777 ps at the corners and crossings (lockwin
 # bench): 50 ps steps from 400 to 1000 ps, and two beyond, bracket it with room on both sides.
@@ -125,10 +124,12 @@ def pwl(points):
 
 def ring_schedule(points, floor, start_hold=0.0, cycles=RING_CYCLES, settle=RING_SETTLE, low_hold=0.0):
     """Steps (code, VCTRL, start, end) for (code, VCTRL) points, each long enough to count;
-    low_hold more at the window's bottom."""
+    low_hold more at the window's bottom. A point (code, VCTRL, cycles, settle) sets its own."""
     steps, t = [], 0.0
-    for code, v in points:
-        hold = settle + cycles / floor(code, v) + (low_hold if v < RING_V[0] + 0.05 else 0.0)
+    for pt in points:
+        code, v = pt[:2]
+        n, st = pt[2:4] if len(pt) > 2 else (cycles, settle)
+        hold = st + n / floor(code, v) + (low_hold if v < RING_V[0] + 0.05 else 0.0)
         if not steps:
             hold += start_hold
         steps.append((code, v, t, t + hold))
@@ -190,42 +191,49 @@ def start_time(t, x, level, t_enable, t_end, f_final):
 
 
 def ring(bench, volts=RING_V):
-    """f(code, VCTRL) for every code, and the start-up time, on staircase transients.
+    """f(code, VCTRL) for every code, Kvco at the window's ends, and the start-up time, on
+    staircase transients.
 
     A probe (codes 15 and 0 at 0.5 V, from VCO_EN's release) gives the start-up time and the
     frequencies that size each step; the fast codes and the slow ones then run as two
-    staircases. All run at the loop deck's largest step and with its loads, since a frequency
-    read from a transient depends on the step (30 steps a cycle read 0.24% slow against 50).
+    staircases. Each window end is read as two points KVCO_DV either side of it, over more
+    periods: their difference is the local slope there, their geometric mean the end's f. All run
+    at the loop deck's largest step and with its loads, since a frequency read from a transient
+    depends on the step (30 steps a cycle read 0.24% slow against 50).
+    Returns f_hz (code, VCTRL), kvco (code, end) -> (Kvco, f below, f above), start_s and the
+    largest drift within an end's step.
     """
     probe = ring_staircase(bench, "ring_start", [(15, 0.5), (0, 0.5)],
                            lambda c, v: f_floor(c, v, 3.0e8, 9.0e8), START_HOLD, LOOP_TMAX)
     f_low, f_high = probe["f"][(15, 0.5)], probe["f"][(0, 0.5)]
     floor = lambda c, v: f_floor(c, v, f_low, f_high)  # noqa: E731
-    f = {}
+    ends = (volts[0], volts[-1])
+    sides = {v: (round(v - KVCO_DV, 6), round(v + KVCO_DV, 6)) for v in ends}
+    points = []
+    for v in volts:
+        points += [(x, KVCO_CYCLES, KVCO_SETTLE, KVCO_STEADY) for x in sides[v]] if v in ends \
+            else [(v, RING_CYCLES, RING_SETTLE, RING_STEADY)]
+    f, drift = {}, 0.0
     for codes in (CODES[:6], CODES[6:]):
-        run = ring_staircase(bench, f"ring_{codes[0]}", snake(codes, volts), floor, 0.0, LOOP_TMAX,
+        steps = []
+        for i, code in enumerate(codes):
+            steps += [(code,) + pt for pt in (points if i % 2 == 0 else reversed(points))]
+        run = ring_staircase(bench, f"ring_{codes[0]}", steps, floor, 0.0, LOOP_TMAX,
                              low_hold=LOW_HOLD)
         f.update(run["f"])
-    return {"f_hz": [[f[(c, v)] for v in volts] for c in CODES], "start_s": probe["start_s"]}
-
-
-def ring_kvco(bench, f_hz, codes, volts):
-    """Kvco (Hz/V) at each (code, VCTRL) from f at VCTRL -+ KVCO_DV, on one staircase.
-
-    f_hz is the table's f(code) row: a step's floor is 0.95 of the band's lowest frequency.
-    Returns {(code, v): (kvco, f below, f above)} and the largest drift within a step.
-    """
-    sides = [x for v in volts for x in (round(v - KVCO_DV, 6), round(v + KVCO_DV, 6))]
-    floor = lambda c, v: 0.95 * min(f_hz[c])  # noqa: E731
-    run = ring_staircase(bench, "ring_kvco", snake(codes, sides), floor, 0.0, LOOP_TMAX,
-                         cycles=KVCO_CYCLES, settle=KVCO_SETTLE, steady=KVCO_STEADY,
-                         low_hold=KVCO_SETTLE)
-    out = {}
-    for c in codes:
+        drift = max(drift, run["end_drift"])
+    kvco, table = {}, []
+    for c in CODES:
+        row = []
         for v in volts:
-            lo, hi = run["f"][(c, round(v - KVCO_DV, 6))], run["f"][(c, round(v + KVCO_DV, 6))]
-            out[(c, v)] = ((hi - lo) / (2 * KVCO_DV), lo, hi)
-    return out, run["drift"]
+            if v in ends:
+                lo, hi = f[(c, sides[v][0])], f[(c, sides[v][1])]
+                kvco[(c, v)] = ((hi - lo) / (2 * KVCO_DV), lo, hi)
+                row.append(math.sqrt(lo * hi))
+            else:
+                row.append(f[(c, v)])
+        table.append(row)
+    return {"f_hz": table, "start_s": probe["start_s"], "kvco": kvco, "end_drift": drift}
 
 
 def ring_staircase(bench, name, points, floor, start_hold, tmax, cycles=RING_CYCLES,
@@ -237,6 +245,8 @@ def ring_staircase(bench, name, points, floor, start_hold, tmax, cycles=RING_CYC
     """
     vdd = bench.vdd
     steps = ring_schedule(points, floor, start_hold, cycles, settle, low_hold)
+    # each step's cycles, settle and steadiness: its own where the point gives them
+    own = [pt[2:5] if len(pt) > 2 else (cycles, settle, steady) for pt in points]
     t_en = 2e-9
     body = [f"Vdd VDD 0 {vdd}"] + bench.bias_lines(keep=("ib_ring",))
     # 500 Ohm: the V->I's gate (about 2 pF) settles in about 1 ns of each step
@@ -268,16 +278,18 @@ def ring_staircase(bench, name, points, floor, start_hold, tmax, cycles=RING_CYC
     log(f"ring: {len(points)} points, {tstop * 1e9:.0f} ns, step {tmax * 1e12:.0f} ps")
     bench.run(name, "ring tuning staircase", body, control)
     w = bench.wave(f"{name}.txt")
-    f, worst = {}, 0.0
-    for code, v, a, b in steps:
+    f, worst, worst_own = {}, 0.0, 0.0
+    for (code, v, a, b), (n, st, ok) in zip(steps, own):
         fr, drift = step_frequency(w["time"], w["v(vco)"], vdd / 2, a + (start_hold if a == 0 else 0), b,
-                                   cycles, settle)
-        if drift > steady and not start_hold:
+                                   n, st)
+        if drift > ok and not start_hold:
             raise BlockError(f"ring: code {code} at {v} V: the period moved {drift * 100:.3f}% "
                              "within the step: not settled")
         worst = max(worst, drift)
+        if n != cycles:
+            worst_own = max(worst_own, drift)
         f[(code, v)] = fr
-    out = {"f": f, "drift": worst}
+    out = {"f": f, "drift": worst, "end_drift": worst_own}
     if start_hold:
         code0, v0 = points[0]
         out["start_s"] = start_time(w["time"], w["v(vco)"], vdd / 2, t_en, steps[0][3],

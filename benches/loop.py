@@ -161,6 +161,7 @@ def measure_blocks(bench, corner, temp, volts=blocks.RING_V, loop=False, n=N_LOO
         ring = blocks.ring(bench, volts)
         f_set = [log_interp(vc_set, volts, f) for f in ring["f_hz"]]
         code = search_code(f_set, target)
+        kvco = {"kvco": ring["kvco"], "kvco_drift": ring["end_drift"]}
     pump = blocks.pump(bench)
     # the loop reads the reset pulse and REF's delay; the window's threshold only coarsely
     reset, (th_lag, th_lead), ref_delay = blocks.pfd_lockwin(bench, LOOP_LW_OFFSETS if loop else None)
@@ -187,6 +188,8 @@ def measure_blocks(bench, corner, temp, volts=blocks.RING_V, loop=False, n=N_LOO
     at = {"code": code, "v_lock": v_lock, "ref_delay": ref_delay, "th": (th_lag, th_lead),
           "pump": bandsearch.pump_code(n, code),
           "seconds": time.time() - t0}
+    if not loop:
+        at.update(kvco)
     pv = pump["v_v"]
     g = pump["code_gain"][at["pump"]]
     at["static"] = static_error(*(float(np.interp(v_lock, pv, pump[k])) * s
@@ -951,8 +954,51 @@ def bench_model():
     t_start = time.time()
     bench, corner, temp = corner_bench()
     mods = model_modules()
+    if mods["params"] is None or mods["loop"] is None:
+        fail("the loop model (model/params.py, model/loop.py) is missing: no model figures")
+    mp, ml = mods["params"], mods["loop"]
     p, at = measure_blocks(bench, corner, temp)
     print_blocks(p, at)
+    path = os.path.join(bench.workdir, "params.json")
+
+    # the ring's Kvco at the window's ends, every band: the model's slope there
+    say(f"Kvco at {mp.WINDOW_V[0]} and {mp.WINDOW_V[1]} V of every band: kvco_meas_mhz_v from the "
+        f"ring's f at VCTRL -+ {blocks.KVCO_DV * 1e3:.0f} mV in its staircase ({blocks.KVCO_CYCLES - 1} "
+        "periods a side), which the model takes; kvco_table_mhz_v the slope its table's points alone give")
+    table = ml.Tables(mp.check(p))
+    kv = at["kvco"]
+    for (code, v), (k_meas, f_lo, f_hi) in sorted(kv.items(), key=lambda x: (x[0][1], x[0][0])):
+        k_table = table.kvco(code, v)
+        print(f"kvco_meas_mhz_v = {k_meas / 1e6:.3f}")
+        print(f"kvco_table_mhz_v = {k_table / 1e6:.3f}")
+        say(f"code {code} at {v} V: measured {k_meas / 1e6:.2f} MHz/V ({f_lo / 1e6:.3f} and "
+            f"{f_hi / 1e6:.3f} MHz), table {k_table / 1e6:.2f} MHz/V ({(k_table / k_meas - 1) * 100:+.1f}%)")
+    say(f"Kvco steps: largest period change within a step {at['kvco_drift'] * 100:.4f}%")
+    p["ring"]["kvco_ends_hz_v"] = [[kv[(c, v)][0] for v in mp.WINDOW_V] for c in blocks.CODES]
+    mp.save(p, path)
+    say(f"wrote {path}")
+
+    # bandwidth and margin at both window ends of every band, at the code each band gets at VC_SET
+    say("pump code by band, for a lock at VC_SET: " + " ".join(str(ml.pump_code(p, c)) for c in range(16)))
+    for v in mp.WINDOW_V:
+        for code in range(16):
+            bw, pm = ml.bandwidth_pm(p, code, v)
+            print(f"bw_mhz = {bw / 1e6:.4f}")
+            print(f"pm_deg = {pm:.3f}")
+    # and at both ends of each band's part that N = 16..24 locks, at the code the logic sets there
+    for code, n, v in ml.lock_points(p):
+        pc = ml.logic_pump_code(p, code, n)
+        bw, pm = ml.bandwidth_pm(p, code, v, pump=pc)
+        print(f"bw_lock_mhz = {bw / 1e6:.4f}")
+        print(f"pm_lock_deg = {pm:.3f}")
+        say(f"band {code} locked at N = {n} ({v:.3f} V), pump code {pc}: {bw / 1e6:.3f} MHz, {pm:.2f} deg")
+    if away_from_corner(corner, temp, bench.vdd):
+        say(f"{corner} at {bench.vdd} V and {temp} C is away from its corner's own supply and "
+            "temperature: only the stability rows read this run, so the wake kick, relock, cold lock "
+            "and jitter are not run")
+        print(f"minutes = {(time.time() - t_start) / 60:.2f}")
+        return
+
     # the ring's wake kick at the loop's lock: the model's relock takes it
     kick = blocks.wake_kick(bench, at["code"], at["v_lock"])
     p["ring"].update(wake_kick=kick["a"], wake_tau_s=kick["tau_s"], wake_floor=kick["floor"])
@@ -961,31 +1007,7 @@ def bench_model():
     print(f"wake_kick_tau_us = {kick['tau_s'] * 1e6:.4f}")
     print(f"wake_floor_pct = {kick['floor'] * 100:.4f}")
     print(f"wake_err_end_pct = {kick['end'] * 100:.4f}")
-    if mods["params"] is None or mods["loop"] is None:
-        fail("the loop model (model/params.py, model/loop.py) is missing: no model figures")
-    mp, ml = mods["params"], mods["loop"]
-    path = os.path.join(bench.workdir, "params.json")
     mp.save(p, path)
-    say(f"wrote {path}")
-    say("pump code by band, for a lock at VC_SET: " + " ".join(str(ml.pump_code(p, c)) for c in range(16)))
-    say(f"Kvco at {mp.WINDOW_V[0]} and {mp.WINDOW_V[1]} V of codes "
-        f"{', '.join(map(str, blocks.KVCO_CODES))}: kvco_meas_mhz_v from the ring's f at VCTRL "
-        f"-+ {blocks.KVCO_DV * 1e3:.0f} mV (one staircase, {blocks.KVCO_CYCLES - 1} periods a side), "
-        "kvco_model_mhz_v the model's local derivative at the point")
-    kv, drift = blocks.ring_kvco(bench, p["ring"]["f_hz"], blocks.KVCO_CODES, mp.WINDOW_V)
-    for (code, v), (k_meas, f_lo, f_hi) in kv.items():
-        k_model = ml.kvco(p, code, v)
-        print(f"kvco_meas_mhz_v = {k_meas / 1e6:.3f}")
-        print(f"kvco_model_mhz_v = {k_model / 1e6:.3f}")
-        say(f"code {code} at {v} V: measured {k_meas / 1e6:.2f} MHz/V ({f_lo / 1e6:.3f} and "
-            f"{f_hi / 1e6:.3f} MHz), model {k_model / 1e6:.2f} MHz/V ({(k_model / k_meas - 1) * 100:+.1f}%); "
-            f"the two sides' mean against the table's f {((f_lo + f_hi) / 2 / ml.f_vco(p, code, v) - 1) * 100:+.3f}%")
-    say(f"Kvco steps: largest period change within a step {drift * 100:.4f}%")
-    for v in (0.5, 1.3):
-        for code in range(16):
-            bw, pm = ml.bandwidth_pm(p, code, v)
-            print(f"bw_mhz = {bw / 1e6:.4f}")
-            print(f"pm_deg = {pm:.3f}")
     t = time.time()
     for n in N_REPORT:
         print(f"relock_us = {ml.relock_us(p, n):.4f}")
@@ -1029,6 +1051,19 @@ def bench_model():
         say(f"jitter at N = {n} (code {code}, {v:.3f} V): " +
             ", ".join(f"{k} {x:.3f}" for k, x in j.items()) + " ps")
     print(f"minutes = {(time.time() - t_start) / 60:.2f}")
+
+
+def limit_corners():
+    """The specification's corners: name to (supply, temperature)."""
+    import tomllib
+    with open(LIMITS, "rb") as f:
+        return {c["name"]: (float(c["vdd"]), float(c["temp"])) for c in tomllib.load(f).get("corner", [])}
+
+
+def away_from_corner(corner, temp, vdd):
+    """Whether this run sits away from its corner's own supply or temperature (a row's `at`)."""
+    own = limit_corners().get(corner)
+    return own is not None and (abs(vdd - own[0]) > 1e-6 or abs(temp - own[1]) > 1e-6)
 
 
 def jitter_corners():

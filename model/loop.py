@@ -67,6 +67,12 @@ class Tables:
             if np.any(np.diff(row) <= 0):
                 raise ValueError(f"ring.f_hz[{code}]: not rising with VCTRL")
         self.m = hermite_slopes(self.rv, self.logf)
+        # Take the measured slope at the window's ends: ln f bends inside the first 0.1 V
+        ends = p["ring"].get("kvco_ends_hz_v")
+        if ends is not None:
+            for side, v in enumerate(_params.WINDOW_V):
+                k = int(np.argmin(np.abs(self.rv - v)))
+                self.m[:, k] = [e[side] / math.exp(row[k]) for e, row in zip(ends, self.logf)]
         pump = p["pump"]
         self.pv = np.array(pump["v_v"])
         self.i_up = np.array(pump["i_up_a"])
@@ -106,6 +112,10 @@ class Tables:
         n8 = int(round(8 * float(self.f(band, self.p["vc_set_v"])) / self.p["f_ref_hz"]))
         return bandsearch.pump_code_8n(n8, band)
 
+    def logic_pump_code(self, band, n):
+        """The pump code the logic sets when this band runs at N (searched or overridden)."""
+        return bandsearch.pump_code(n, band)
+
     def lock_v(self, code, f_target):
         # Newton on ln f from the chord of the bracketing points.
         lt, row = math.log(f_target), self.logf[code]
@@ -143,6 +153,24 @@ def lock_vctrl(params, code, n):
 def pump_code(params, code):
     """The pump code the logic sets for a lock in band `code` at VC_SET."""
     return _tables(params).pump_code(_check_code(code))
+
+
+def logic_pump_code(params, code, n):
+    """The pump code the logic sets when band `code` runs at N, searched or overridden."""
+    return _tables(params).logic_pump_code(_check_code(code), check_n(n))
+
+
+def lock_points(params):
+    """Both ends of each band's part that N = 16..24 can lock in the window: (code, N, VCTRL)."""
+    t = _tables(params)
+    f_ref = t.p["f_ref_hz"]
+    out = []
+    for code in range(_params.N_CODES):
+        lo, hi = (float(t.f(code, v)) for v in _params.WINDOW_V)
+        ns = [n for n in N_RANGE if lo <= n * f_ref <= hi]
+        for n in sorted({ns[0], ns[-1]}) if ns else ():
+            out.append((code, n, t.lock_v(code, n * f_ref)))
+    return out
 
 
 def open_loop(params, code, v, f_hz, pump=None):

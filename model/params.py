@@ -120,6 +120,16 @@ def check(params):
         raise ParamsError(f"ring.f_hz: needs {N_CODES} lists, one a band code")
     _set(p, "ring.f_hz", [_vector(p, f"ring.f_hz[{c}]", len(rv), positive=True, node=fl[c])
                           for c in range(N_CODES)])
+    # the ring's Kvco measured at the window's ends, where the model bench measured it
+    if "kvco_ends_hz_v" in p["ring"]:
+        ends = p["ring"]["kvco_ends_hz_v"]
+        if not isinstance(ends, list) or len(ends) != N_CODES:
+            raise ParamsError(f"ring.kvco_ends_hz_v: needs {N_CODES} pairs, one a band code")
+        _set(p, "ring.kvco_ends_hz_v", [_vector(p, f"ring.kvco_ends_hz_v[{c}]", 2, positive=True,
+                                                node=ends[c]) for c in range(N_CODES)])
+        for k, v in enumerate(WINDOW_V):
+            if not any(abs(x - v) < 1e-9 for x in rv):
+                raise ParamsError(f"ring.kvco_ends_hz_v: the window's end {v} V is not a point of ring.v_v")
     pv = _axis(p, "pump.v_v")
     _set(p, "pump.v_v", pv)
     for key in ("pump.i_up_a", "pump.i_dn_a"):

@@ -169,6 +169,71 @@ def test_kvco_is_the_local_derivative(known):
     assert (lnf(v[-1]) - lnf(v[-2])) / (v[-1] - v[-2]) > 1.04 * dlnf(1.3)
 
 
+def test_measured_end_slopes_taken(known):
+    print("Kvco at the window's ends from the parameter file's measured slopes, the inside untouched")
+    q, lnf, dlnf = saturating(known)
+    base = loop.Tables(params.check(q))
+    # unequal measured slopes at the two ends, in both orders, where the table alone reads otherwise
+    for lo, hi in ((0.7, 1.4), (1.4, 0.7)):
+        r = copy.deepcopy(q)
+        r["ring"]["kvco_ends_hz_v"] = [[lo * 1e9, hi * 1e9]] + [[1e8, 1e8]] * 15
+        t = loop.Tables(params.check(r))
+        assert t.kvco(0, 0.5) == pytest.approx(lo * 1e9, rel=1e-12)
+        assert t.kvco(0, 1.3) == pytest.approx(hi * 1e9, rel=1e-12)
+        for v in r["ring"]["v_v"]:
+            assert t.f(0, v) == pytest.approx(base.f(0, v), rel=1e-12)
+        assert t.kvco(0, 0.9) == pytest.approx(base.kvco(0, 0.9), rel=1e-12)
+        bw, _ = loop.bandwidth_pm(r, 0, 0.5)
+        bw0, _ = loop.bandwidth_pm(q, 0, 0.5)
+        assert (bw > bw0) == (lo * 1e9 > base.kvco(0, 0.5))
+
+
+@pytest.mark.parametrize("ends, why", [
+    ([[1e9, 1e9]] * 15, "needs 16 pairs"),
+    ([[1e9, 1e9, 1e9]] + [[1e9, 1e9]] * 15, "length 3"),
+    ([[1e9, -1e9]] + [[1e9, 1e9]] * 15, "must be positive"),
+    ("fast", "needs 16 pairs"),
+])
+def test_measured_end_slopes_garbled(known, ends, why):
+    q = copy.deepcopy(known)
+    q["ring"]["kvco_ends_hz_v"] = ends
+    with pytest.raises(params.ParamsError, match=why):
+        params.check(q)
+
+
+def test_measured_end_slopes_need_the_window_ends(known):
+    q = copy.deepcopy(known)
+    q["ring"]["v_v"] = [0.45] + q["ring"]["v_v"][1:]
+    q["ring"]["kvco_ends_hz_v"] = [[1e9, 1e9]] * 16
+    with pytest.raises(params.ParamsError, match="not a point of ring.v_v"):
+        params.check(q)
+
+
+def test_lock_points_known(known):
+    print("both ends of each band's part that N = 16..24 locks: the N, and VCTRL at N f_ref")
+    pts = loop.lock_points(known)
+    f_ref = known["f_ref_hz"]
+    # band 0 runs 1 GHz x exp(0.25 (v - 0.9)): 904.8 to 1105.2 MHz, so N = 19 and 22
+    band0 = [(n, v) for c, n, v in pts if c == 0]
+    assert [n for n, _ in band0] == [19, 22]
+    for n, v in band0:
+        assert v == pytest.approx(0.9 + math.log(n * f_ref / 1e9) / 0.25, abs=1e-6)
+    # every point inside the window, each band at most twice, no band without an N of 16..24
+    for c, n, v in pts:
+        assert 0.5 <= v <= 1.3 and 16 <= n <= 24
+    codes = [c for c, _, _ in pts]
+    for c in set(codes):
+        ns = [n for cc, n, _ in pts if cc == c]
+        f_lo, f_hi = loop.f_vco(known, c, 0.5), loop.f_vco(known, c, 1.3)
+        assert ns[0] == 16 or (ns[0] - 1) * f_ref < f_lo
+        assert ns[-1] == 24 or (ns[-1] + 1) * f_ref > f_hi
+    assert all(codes.count(c) <= 2 for c in set(codes))
+    for c in range(16):
+        f_lo, f_hi = loop.f_vco(known, c, 0.5), loop.f_vco(known, c, 1.3)
+        lockable = any(f_lo <= n * f_ref <= f_hi for n in range(16, 25))
+        assert lockable == (c in codes)
+
+
 def test_quadratic_log_f_is_exact(known):
     print("ln f quadratic in VCTRL: the interpolant and its derivative are exact")
     q = copy.deepcopy(known)
