@@ -185,8 +185,11 @@ def measure_blocks(bench, corner, temp, volts=blocks.RING_V, loop=False, n=N_LOO
         "divider": {"first_edge_vco_cycles": first, **({"first_edge_by_n": by_n} if by_n else {})},
         "lockwin": {"threshold_s": (th_lag + th_lead) / 2},
     }
+    # the pump code the logic sets after its search: from the kept band's count at VC_SET
+    w = bandsearch.read_constants()["W"]
+    count = bandsearch.count_at(f_set[code], n, F_REF, w)
     at = {"code": code, "v_lock": v_lock, "ref_delay": ref_delay, "th": (th_lag, th_lead),
-          "pump": bandsearch.pump_code(n, code),
+          "count": count, "pump": bandsearch.pump_code(n, code, count, w),
           "seconds": time.time() - t0}
     if not loop:
         at.update(kvco)
@@ -298,12 +301,12 @@ def ref_pwl(edges, vdd, t_end):
     return blocks.pwl(pts)
 
 
-def pll_deck(bench, name, title, cells_path, code, n, v_lock, ref_edges, t_rel, tstop, tmax,
+def pll_deck(bench, name, title, cells_path, code, n, pump, v_lock, ref_edges, t_rel, tstop, tmax,
              probes, ics=(), cp_en=1, logic=None):
     """The whole PLL from lock. With logic (logic_lines' arguments), the logic drives the pins:
     its wrapper holds them at this deck's levels until the hand-over, then passes its outputs."""
     vdd = bench.vdd
-    b, nb, pc = bits(code, 4), bits(n, 5), bits(bandsearch.pump_code(n, code), 2)
+    b, nb, pc = bits(code, 4), bits(n, 5), bits(pump, 2)
     body = [f".include {os.path.join(ROOT, 'ip', 'pll.sp')}", f"Vdd VDD 0 {vdd}",
             "* reference: 50 MHz from a 50 ohm source with 200 ps edges",
             f"Vref refs 0 {ref_pwl(ref_edges, vdd, tstop)}", "Rref refs REF_IN 50",
@@ -415,7 +418,7 @@ def settling_run(bench, p, at, n):
         f"N = {n}, {tstop * 1e6:.2f} us")
     start = time.time()
     w = pll_deck(bench, "settle", "settling run, oscillator and dividers fitted", cells_path,
-                 code, n, v_lock, sched, 2e-9, tstop, SETTLE_TMAX,
+                 code, n, at["pump"], v_lock, sched, 2e-9, tstop, SETTLE_TMAX,
                  ["v(xdut.ref)", "v(DIV)", "v(CLKOUT)", "v(xdut.vctrl)", "v(xdut.xlf.c1t)"],
                  ics=["v(xdut.xring.ph)=0"])
     wall = time.time() - start
@@ -436,7 +439,7 @@ def open_loop_run(bench, p, at, n, v, t_rel, name):
     tstop = t_first + (CAL_PERIODS + 0.5) / F_REF
     sched = [t_first - at["static"] - at["ref_delay"] + k / F_REF for k in range(CAL_PERIODS + 1)]
     w = pll_deck(bench, name, "whole PLL on transistors, pump off, start calibration",
-                 bench.netlist, at["code"], n, v, sched, t_rel, tstop, LOOP_TMAX,
+                 bench.netlist, at["code"], n, at["pump"], v, sched, t_rel, tstop, LOOP_TMAX,
                  ["v(DIV)", "v(xdut.vctrl)"], ics=["v(xdut.xring.n1)=0"], cp_en=0)
     div = m.crossings(w["time"], w["v(div)"], bench.vdd / 2, "rise")
     div = div[div > t_rel]
@@ -548,7 +551,7 @@ def run_two(bench, p, at, n, cal):
     say(f"ten cycles on transistors: release at {t_rel * 1e9:.2f} ns, {tstop * 1e9:.0f} ns")
     start = time.time()
     w = pll_deck(bench, "ten", "whole PLL on transistors, ten reference cycles",
-                 bench.netlist, code, n, v_lock, sched, t_rel, tstop, LOOP_TMAX,
+                 bench.netlist, code, n, at["pump"], v_lock, sched, t_rel, tstop, LOOP_TMAX,
                  ["v(xdut.ref)", "v(DIV)", "v(xdut.vco)", "v(xdut.up)", "v(xdut.dn)",
                   "v(xdut.vctrl)", "v(xdut.xlf.c1t)", "i(Vdd)"],
                  ics=["v(xdut.xring.n1)=0"])
@@ -563,7 +566,7 @@ def run_two(bench, p, at, n, cal):
         raise m.MeasureError(f"{len(div)} DIV edges after release, {CYCLES_2 + 1} due")
     counts = count_errors(vco, div[:CYCLES_2 + 1], n)
     err = m.phase_errors(ref[ref > t_rel], div)
-    g = p["pump"]["code_gain"][bandsearch.pump_code(n, at["code"])]
+    g = p["pump"]["code_gain"][at["pump"]]
     i_up = float(np.interp(v_lock, p["pump"]["v_v"], p["pump"]["i_up_a"])) * g
     i_dn = float(np.interp(v_lock, p["pump"]["v_v"], p["pump"]["i_dn_a"])) * g
     ok, q, dv = correction_check(t, w["v(xdut.up)"], w["v(xdut.dn)"], w["v(xdut.xlf.c1t)"], lvl,
@@ -590,7 +593,7 @@ def whole_run(bench, p, at, n, cal):
     say(f"whole transistor loop: code {code}, {v_lock:.5f} V, N = {n}, {tstop * 1e6:.2f} us")
     start = time.time()
     w = pll_deck(bench, "whole", "whole PLL on transistors, reference phase step", bench.netlist,
-                 code, n, v_lock, sched, t_rel, tstop, LOOP_TMAX,
+                 code, n, at["pump"], v_lock, sched, t_rel, tstop, LOOP_TMAX,
                  ["v(xdut.ref)", "v(DIV)", "v(CLKOUT)", "v(xdut.vctrl)", "i(Vdd)"],
                  ics=["v(xdut.xring.n1)=0"])
     wall = time.time() - start
@@ -640,17 +643,18 @@ LOG_STATE = re.compile(r"wake_ctl: (-?[\d.]+) ns state (\d+) locked (\d+)")
 LOG_TRACK = re.compile(r"wake_ctl: tracking at (-?[\d.]+) ns on REF from here: ([a-z_ \d]+)")
 
 
-def build_logic(workdir, code, held=0, t_rel=0.0, t_hand=0.0, n=N_LOOP):
+def build_logic(workdir, code, held=0, t_rel=0.0, t_hand=0.0, n=N_LOOP, count=64):
     """rtl/ and the bench's wrapper compiled for Icarus into the run folder: N at n, the band override
-    at code, the pins held at the bits of held (WAKE_PINS' order) with DIV_RSTN released at
-    t_rel, and the logic's outputs passed from t_hand. The file is named by a hash of the
+    at code, counted at VC_SET as count DIV edges over W, the pins held at the bits of held
+    (WAKE_PINS' order) with DIV_RSTN released at t_rel, and the logic's outputs passed from t_hand. The file is named by a hash of the
     sources and parameters, so two builds in one folder never share a file."""
     rtl = os.path.join(ROOT, "rtl")
     srcs = [os.path.join(rtl, "ctrl_pkg.sv")]
     srcs += sorted(os.path.join(rtl, f) for f in os.listdir(rtl)
                    if f.endswith(".sv") and f != "ctrl_pkg.sv")
     srcs.append(os.path.join(HERE, "wake_ctl.sv"))
-    params = [f"-Pwake_ctl.BAND={code}", f"-Pwake_ctl.N_DIV={n}", f"-Pwake_ctl.HELD={held}",
+    params = [f"-Pwake_ctl.BAND={code}", f"-Pwake_ctl.N_DIV={n}", f"-Pwake_ctl.COUNT={count}",
+              f"-Pwake_ctl.HELD={held}",
               f"-Pwake_ctl.T_REL={t_rel * 1e9:.3f}", f"-Pwake_ctl.T_HAND={t_hand * 1e9:.3f}"]
     version = subprocess.run(["iverilog", "-V"], capture_output=True, text=True).stdout.split("\n")[0]
     h = hashlib.sha256("\n".join([version] + params).encode())
@@ -766,11 +770,11 @@ def wake_run(bench, p, at, n, cal, corner, run_s=None):
     inj = (sched[WAKE_EDGE] + INJECT_GUARD, sched[WAKE_EDGE + ASLEEP_CYCLES] - INJECT_GUARD)
     droop_c1 = q_c1 / p["filter"]["c1_f"]
     drift_vc = q_vc / p["filter"]["c2_f"]
-    b, nb, pc = bits(code, 4), bits(n, 5), bits(bandsearch.pump_code(n, code), 2)
+    b, nb, pc = bits(code, 4), bits(n, 5), bits(at["pump"], 2)
     levels = dict(zip(WAKE_PINS, b + nb + pc + [1, 1, 0, 0, 0]))
     # DIV_RSTN rises as the start's source does: the bridge ramps 100 ps from 1 ps after the event
     vvp = build_logic(os.path.abspath(bench.workdir), code, held_bits(levels),
-                      t_rel - 50e-12 - 1e-12, t_hand, n)
+                      t_rel - 50e-12 - 1e-12, t_hand, n, at["count"])
     say(f"standby and wake: code {code}, {v_lock:.5f} V, N = {n}; STANDBY from {t_on * 1e9:.1f} to "
         f"{t_off * 1e9:.1f} ns, {tstop * 1e6:.2f} us; the rest of {STANDBY_S * 1e6:.0f} us of standby "
         f"as charge: C1 {droop_c1 * 1e3:+.3f} mV, VCTRL {drift_vc * 1e3:+.3f} mV; logic {vvp}")
@@ -786,7 +790,7 @@ def wake_run(bench, p, at, n, cal, corner, run_s=None):
         os.remove(os.path.join(bench.workdir, "wake_ctl.txt"))
     start = time.time()
     w = pll_deck(bench, "wake", "whole PLL on transistors, standby and wake with the logic acting",
-                 bench.netlist, code, n, v_lock, sched, t_rel, tstop, LOOP_TMAX, probes,
+                 bench.netlist, code, n, at["pump"], v_lock, sched, t_rel, tstop, LOOP_TMAX, probes,
                  ics=["v(xdut.xring.n1)=0"], logic=logic)
     wall = time.time() - start
     log = open(os.path.join(bench.workdir, "wake.log"), errors="replace").read()
@@ -797,7 +801,7 @@ def wake_run(bench, p, at, n, cal, corner, run_s=None):
     if not os.path.isfile(record):
         raise m.MeasureError("the logic did not run: its wrapper wrote no wake_ctl.txt")
     outs, events = logic_record(open(record).read(), t_hand)
-    want = {"band": code, "n": n, "pump": bandsearch.pump_code(n, code), "vco_en": 1, "cp_en": 1,
+    want = {"band": code, "n": n, "pump": at["pump"], "vco_en": 1, "cp_en": 1,
             "div_rstn": 1, "vc_set": 0, "c1_iso": 0}
     wrong = {k: (outs.get(k), v) for k, v in want.items() if outs.get(k) != v}
     if wrong:

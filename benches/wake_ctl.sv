@@ -1,8 +1,11 @@
 // Wake bench's logic wrapper
 `timescale 1ns / 1ps
-module wake_ctl #(
+module wake_ctl
+  import ctrl_pkg::*;
+#(
   parameter int          BAND   = 0,
   parameter int          N_DIV  = 20,
+  parameter int          COUNT  = W,
   parameter logic [15:0] HELD   = 16'h0,
   parameter real         T_REL  = 0.0,
   parameter real         T_HAND = 0.0
@@ -19,6 +22,8 @@ module wake_ctl #(
   logic [4:0] n;
   logic       vco_en, cp_en, div_rstn, vc_set, c1_iso;
   logic       clk, rel = 1'b0, held = 1'b1;
+  logic       div_fast = 1'b0, div_in;
+  int         acc = 0;
   integer     fd;
 
   // Pack the ports: ngspice's vectors, first bit the most significant
@@ -35,13 +40,26 @@ module wake_ctl #(
   assign clk = pre ? fclk : ref_in;
   always #0.01 if (pre) fclk = ~fclk;
 
+  // Stand in for DIV while the logic runs fast: COUNT edges in W fast cycles, as the band counts at VC_SET
+  always @(fclk)
+    if (pre) begin
+      acc += COUNT;
+      if (acc >= 2 * W) begin
+        acc -= 2 * W;
+        div_fast = 1'b1;
+        #0.004 div_fast = 1'b0;
+      end
+    end
+  assign div_in = pre ? div_fast : div;
+
   pll_ctrl u_ctrl (
-    .ref_clk(clk), .div, .pherr, .rst_n, .standby, .wr_en, .addr, .wdata, .rdata,
+    .ref_clk(clk), .div(div_in), .pherr, .rst_n, .standby, .wr_en, .addr, .wdata, .rdata,
     .band, .pump, .n, .vco_en, .cp_en, .div_rstn, .vc_set, .c1_iso
   );
 
   // Bring the logic to tracking before the first REF edge
-  // The band override stands in for the search: its 5.6 us can't be run on transistors.
+  // The band override stands in for the search: its 5.6 us can't be run on transistors. The
+  // override counts its band, so the wrapper feeds it the count the band gives at VC_SET.
   initial begin
     fd = $fopen("wake_ctl.txt", "w");
     $display("wake_ctl: started, N %0d, band override %0d", N_DIV, BAND);

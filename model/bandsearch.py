@@ -1,4 +1,5 @@
 """Band search and lock sequence."""
+import math
 import numbers
 import os
 import re
@@ -9,6 +10,7 @@ OPTIONAL = {"COUNT_BITS": 8, "ACTIVITY_BIT": 2}
 PKG = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "rtl", "ctrl_pkg.sv")
 N_CODES = 16
 N_MIN, N_MAX = 16, 24
+MEASURE = 7          # the search's step that counts a loaded code (band override)
 RESET_SYNC = 2       # REF edges before the reset synchroniser releases the logic
 
 _PARAM = re.compile(r"\blocalparam\s+int(?:\s+unsigned)?\s+(\w+)\s*=\s*([^;]*);")
@@ -45,8 +47,9 @@ def read_constants(path=PKG):
         return parse_constants(f.read(), path)
 
 
-# Pump-current code thresholds {T0, T1, T2} on 8N, one triple a band: s = N/Nref = 0.87, 0.93, 1.12,
-# Nref the band's N at VC_SET (model bench, typical corner, the drawn ring's extraction).
+# Pump-current code thresholds {T0, T1, T2} on 8 f/f_REF, one triple a band: s = f/f_ref(band) = 0.87,
+# 0.93, 1.12, f the band's frequency at VC_SET and f_ref(band) the same at the typical corner (model
+# bench, the drawn ring's extraction). The logic reads f from the band's count over W at VC_SET.
 PUMP_T = [
     (216, 231, 278), (201, 215, 259), (183, 196, 236), (172, 184, 222),
     (154, 164, 198), (145, 155, 186), (134, 144, 173), (128, 137, 164),
@@ -57,7 +60,8 @@ PUMP_RESET = 1       # the typical code, x1.00 of the pump's current
 
 
 def pump_code_8n(n8, band):
-    """Pump-current code from 8N: 3 for a ring slow against its typical self, down to 0 for a fast one."""
+    """Pump-current code from 8 f/f_REF at VC_SET: 3 for a ring slow against its typical self, down
+    to 0 for a fast one."""
     if isinstance(n8, bool) or not isinstance(n8, numbers.Integral) or n8 < 0:
         raise ValueError(f"8N = {n8!r} refused: not a non-negative integer")
     if isinstance(band, bool) or not isinstance(band, numbers.Integral) or not 0 <= band < N_CODES:
@@ -72,11 +76,32 @@ def pump_code_8n(n8, band):
     return 0
 
 
-def pump_code(n, band):
-    """Pump-current code the logic sets at modulus N in a band."""
+def pump_code(n, band, count, w=64):
+    """Pump-current code the logic sets at modulus N in a band that counted `count` DIV edges over
+    w REF cycles at VC_SET: 8 N count against T w, as the logic compares them."""
     if isinstance(n, bool) or not isinstance(n, numbers.Integral) or not N_MIN <= n <= N_MAX:
         raise ValueError(f"N = {n!r} refused: not an integer in {N_MIN}..{N_MAX}")
-    return pump_code_8n(8 * n, band)
+    if isinstance(count, bool) or not isinstance(count, numbers.Integral) or count < 0:
+        raise ValueError(f"count = {count!r} refused: not a non-negative integer")
+    if isinstance(w, bool) or not isinstance(w, numbers.Integral) or w <= 0:
+        raise ValueError(f"window {w!r} refused: not a positive integer")
+    if isinstance(band, bool) or not isinstance(band, numbers.Integral) or not 0 <= band < N_CODES:
+        raise ValueError(f"band {band!r} refused: not an integer in 0..{N_CODES - 1}")
+    t0, t1, t2 = PUMP_T[band]
+    speed = 8 * n * count
+    if speed < t0 * w:
+        return 3
+    if speed < t1 * w:
+        return 2
+    if speed < t2 * w:
+        return 1
+    return 0
+
+
+def count_at(f_vco, n, f_ref, w=64, bits=8):
+    """DIV edges a count over w REF cycles holds with the ring at f_vco and the divider at N: the
+    floor of w f_vco / (N f_ref), saturating as the logic's counter does."""
+    return min(int(math.floor(w * f_vco / (n * f_ref))), (1 << bits) - 1)
 
 
 # Analog controls of each sequencer state: vco_en, cp_en, vc_set, c1_iso, div_rstn.
@@ -125,6 +150,8 @@ class Controller:
         self.settle = self.quiet = self.result = self.saved = 0
         self.found = self.s_failed = self.s_count_start = False
         self.s_span = c["W"]
+        self.saved_count = self.band_count = 0
+        self.counted = False
         # Lock detector
         self.pherr_meta = self.pherr_q = False
         self.run_low = self.run_high = self.l_quiet = self.waited = 0
@@ -194,8 +221,8 @@ class Controller:
                 sd = "ASLEEP"
         enter = sd != st or restart
         search_start = enter and sd == "SEARCHING"
-        search_abort = st == "SEARCHING" and sd != "SEARCHING" and not self.found \
-            and not self.s_failed
+        search_abort = st in ("SEARCHING", "PRESETTING") and sd not in ("SEARCHING", "PRESETTING") \
+            and not self.found and not self.s_failed
         band_load = enter and sd == "PRESETTING"
         band_exclude = timeout and self.after_search and not self.override
         lock_enable = sd == "TRACKING"
@@ -203,7 +230,7 @@ class Controller:
         start = self.s_count_start or self.l_count_start
         span = self.s_span if self.s_count_start else W
         locked = self.locked
-        pump = pump_code(self.n, self.band)
+        pump = pump_code(self.n, self.band, self.band_count, W) if self.counted else self.pump
 
         # Clock every block.
         self._search_edge(search_start, search_abort, band_load, band_exclude, n_changed, counts)
@@ -220,7 +247,7 @@ class Controller:
             return "ASLEEP" if self.stb_q else "PRESETTING" if self.override else "SEARCHING"
         if st == "SEARCHING":
             return "CLOSING" if self.found else "FAILED" if self.s_failed else st
-        if st == "PRESETTING" and t == 0:
+        if st == "PRESETTING" and (self.found or self.s_failed):
             return "CLOSING"
         if st == "CLOSING":
             return "TRACKING"
@@ -248,7 +275,7 @@ class Controller:
             self.excluded = set()
         elif exclude:
             self.excluded.add(self.band)
-        self.s_count_start = self.found = self.s_failed = False
+        self.s_count_start = self.found = self.s_failed = self.counted = False
         if start:
             self.step, self.code, self.band, self.s_state = 0, 0, 8, "TRY"
             return
@@ -256,11 +283,12 @@ class Controller:
             self.s_state = "IDLE"
             return
         if load:
-            self.band, self.s_state = self.override_code, "IDLE"
+            # Count the loaded code at VC_SET: the pump code follows its count.
+            self.band, self.step, self.s_state = self.override_code, MEASURE, "TRY"
             return
         s = self.s_state
-        # Judge a finished count, or an excluded code at once.
-        if s == "TRY" and self.band in excluded_now:
+        # Judge a finished count, or an excluded code at once (a loaded code is counted).
+        if s == "TRY" and self.band in excluded_now and self.step != MEASURE:
             self.result = barred
             self._judge(abs(self.result - W))
         elif s == "COUNTING" and done:
@@ -289,7 +317,11 @@ class Controller:
         self.s_state = "TRY"
         # At or above the step's target: the count reached its window.
         fast = self.result >= self.span(self.step)
-        if self.step < 3:
+        if self.step == MEASURE:
+            # Keep the loaded code's count.
+            self.band_count, self.counted = self.result, True
+            self._verdict(True)
+        elif self.step < 3:
             # Keep a trial at or above the target.
             if fast:
                 self.code = self.band
@@ -297,10 +329,11 @@ class Controller:
             self.step += 1
         elif self.step == 3:
             # Keep the last trial and count the next slower code, or count the kept code.
-            self.saved = error
+            self.saved, self.saved_count = error, self.result
             if fast:
                 self.code = self.band
                 if self.band == N_CODES - 1:
+                    self.band_count, self.counted = self.result, error <= tol
                     self._verdict(error <= tol)
                 else:
                     self.band, self.step = self.band + 1, 5
@@ -308,16 +341,19 @@ class Controller:
                 self.band, self.step = self.code, 4
         elif self.step == 4 and not fast and self.code > 0:
             # A short count let this code pass: compare it with the next faster one.
-            self.saved, self.band, self.step = error, self.code - 1, 6
+            self.saved, self.saved_count = error, self.result
+            self.band, self.step = self.code - 1, 6
         else:
             # Settle the pair: the slower code only when nearer by more than SLOWER_BY counts.
-            err_fast, err_slow, code_fast = {
-                4: (error, self.saved, self.code),
-                5: (self.saved, error, self.code),
-                6: (error, self.saved, self.code - 1)}[self.step]
+            err_fast, err_slow, count_fast, count_slow, code_fast = {
+                4: (error, self.saved, self.result, self.saved_count, self.code),
+                5: (self.saved, error, self.saved_count, self.result, self.code),
+                6: (error, self.saved, self.result, self.saved_count, self.code - 1)}[self.step]
             slower = err_slow + self.c["SLOWER_BY"] < err_fast
             self.band = code_fast + 1 if slower else code_fast
-            self._verdict((err_slow if slower else err_fast) <= tol)
+            ok = (err_slow if slower else err_fast) <= tol
+            self.band_count, self.counted = (count_slow if slower else count_fast), ok
+            self._verdict(ok)
 
     def _verdict(self, ok):
         self.found, self.s_failed, self.s_state = ok, not ok, "IDLE"
@@ -385,7 +421,7 @@ class Controller:
         c = self.c
         self.state, self.override_prev = sd, self.override
         if enter:
-            self.timer = {"PRESETTING": c["SETTLE"] - 1, "WAKING": c["WAKE"] - 1,
+            self.timer = {"WAKING": c["WAKE"] - 1,
                           "TRACKING": c["LOCK_TIMEOUT"] - 1}.get(sd, 0)
         elif st == "TRACKING" and (locked or timeout):
             self.timer = c["LOCK_TIMEOUT"] - 1

@@ -112,9 +112,12 @@ class Tables:
         n8 = int(round(8 * float(self.f(band, self.p["vc_set_v"])) / self.p["f_ref_hz"]))
         return bandsearch.pump_code_8n(n8, band)
 
-    def logic_pump_code(self, band, n):
-        """The pump code the logic sets when this band runs at N (searched or overridden)."""
-        return bandsearch.pump_code(n, band)
+    def logic_pump_code(self, band, n, w=None):
+        """The pump code the logic sets when this band runs at N, searched or overridden: from the
+        band's count at VC_SET over W, taken as the floor of W f / (N f_ref)."""
+        w = bandsearch.read_constants()["W"] if w is None else w
+        count = bandsearch.count_at(float(self.f(band, self.p["vc_set_v"])), n, self.p["f_ref_hz"], w)
+        return bandsearch.pump_code(n, band, count, w)
 
     def lock_v(self, code, f_target):
         # Newton on ln f from the chord of the bracketing points.
@@ -468,7 +471,7 @@ def step_response(params, code, v0, n, step_s, cycles, settle=0, pump=None):
     The pump runs at the code the logic sets for N in this band, unless one is given.
     """
     code, n = _check_code(code), check_n(n)
-    pump = bandsearch.pump_code(n, code) if pump is None else pump
+    pump = logic_pump_code(params, code, n) if pump is None else pump
     pl = _locked_plant(params, code, v0, n)
     if abs(step_s) >= pl.T / 2:
         raise ValueError(f"step {step_s} s: must be under half a reference period")

@@ -110,7 +110,7 @@ def vco_time_psd(params, code, v, n, f_hz):
     f = np.asarray(f_hz, float)
     f_ref = p["f_ref_hz"]
     f_vco = _loop.f_vco(p, code, v)
-    pcode = _loop.bandsearch.pump_code(n, code)
+    pcode = _loop.logic_pump_code(p, code, n)
     hv, hr = shaping(p, code, v, f, pcode)
 
     # ring: measured at one point, scaled as f^2 / I to this one

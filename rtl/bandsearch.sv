@@ -14,6 +14,8 @@ module bandsearch
   output logic [3:0]            band,
   output logic                  found,
   output logic                  failed,
+  output logic [COUNT_BITS-1:0] band_count,
+  output logic                  counted,
   output logic                  count_start,
   output logic [$clog2(W+1)-1:0] count_span,
   input  logic                  count_done,
@@ -53,21 +55,23 @@ module bandsearch
   state_t state;
 
   // Steps 0..3 try bits 3..0 (step 3 over W); 4 counts the kept code, 5 the next slower one,
-  // 6 the next faster one when the kept code runs slow over W
+  // 6 the next faster one when the kept code runs slow over W; 7 counts a loaded code over W
+  localparam logic [2:0] MEASURE = 3'd7;
   logic [2:0]            step;
   logic [3:0]            code, code_fast;
   logic [15:0]           excluded;
   logic [SB-1:0]         settle;
   logic [DB-1:0]         quiet;
-  logic [COUNT_BITS-1:0] result, saved, error, err_fast, err_slow, err_kept;
+  logic [COUNT_BITS-1:0] result, saved, saved_count, error, err_fast, err_slow, err_kept;
+  logic [COUNT_BITS-1:0] count_fast, count_slow;
   logic                  judge, at_or_above, slower;
 
   function automatic logic [COUNT_BITS-1:0] distance(input logic [COUNT_BITS-1:0] c);
     return (c >= TARGET) ? c - TARGET : TARGET - c;
   endfunction
 
-  // Judge a finished count, or an excluded code at once as W + FAIL_TOL + 1
-  assign judge       = (state == COUNTING && count_done) || (state == TRY && excluded[band]);
+  // Judge a finished count, or an excluded code at once as W + FAIL_TOL + 1 (a loaded code is counted)
+  assign judge       = (state == COUNTING && count_done) || (state == TRY && excluded[band] && step != MEASURE);
   assign result      = (state == TRY) ? BARRED : count;
   assign error       = distance(result);
   assign at_or_above = (result >= target_of(step));
@@ -76,9 +80,20 @@ module bandsearch
   // window holds less of a band above VC_SET than below it
   always_comb begin
     case (step)
-      3'd4:    begin err_fast = error; err_slow = saved; code_fast = code;        end
-      3'd5:    begin err_fast = saved; err_slow = error; code_fast = code;        end
-      default: begin err_fast = error; err_slow = saved; code_fast = code - 1'b1; end
+      3'd5: begin
+        err_fast   = saved;
+        err_slow   = error;
+        count_fast = saved_count;
+        count_slow = result;
+        code_fast  = code;
+      end
+      default: begin
+        err_fast   = error;
+        err_slow   = saved;
+        count_fast = result;
+        count_slow = saved_count;
+        code_fast  = (step == 3'd4) ? code : code - 1'b1;
+      end
     endcase
     slower   = ({1'b0, err_slow} + (COUNT_BITS + 1)'(SLOWER_BY)) < {1'b0, err_fast};
     err_kept = slower ? err_slow : err_fast;
@@ -94,6 +109,9 @@ module bandsearch
       settle      <= '0;
       quiet       <= '0;
       saved       <= '0;
+      saved_count <= '0;
+      band_count  <= '0;
+      counted     <= 1'b0;
       found       <= 1'b0;
       failed      <= 1'b0;
       count_start <= 1'b0;
@@ -102,6 +120,7 @@ module bandsearch
       count_start <= 1'b0;
       found       <= 1'b0;
       failed      <= 1'b0;
+      counted     <= 1'b0;
 
       // Keep the exclusions: only a new N forgives a code
       if (forgive)      excluded       <= '0;
@@ -116,8 +135,10 @@ module bandsearch
       end else if (abort)
         state <= IDLE;
       else if (load) begin
+        // Count the loaded code at VC_SET: the pump code follows its count
         band  <= load_code;
-        state <= IDLE;
+        step  <= MEASURE;
+        state <= TRY;
       end else if (judge) begin
         state <= TRY;
         case (step)
@@ -130,13 +151,16 @@ module bandsearch
 
           // Keep the last trial and count the next slower code, or count the kept code
           3'd3: begin
-            saved <= error;
+            saved       <= error;
+            saved_count <= result;
             if (at_or_above) begin
               code <= band;
               if (band == 4'd15) begin
-                found  <= (error <= COUNT_BITS'(FAIL_TOL));
-                failed <= (error >  COUNT_BITS'(FAIL_TOL));
-                state  <= IDLE;
+                found      <= (error <= COUNT_BITS'(FAIL_TOL));
+                failed     <= (error >  COUNT_BITS'(FAIL_TOL));
+                band_count <= result;
+                counted    <= (error <= COUNT_BITS'(FAIL_TOL));
+                state      <= IDLE;
               end else begin
                 band <= band + 1'b1;
                 step <= 3'd5;
@@ -147,17 +171,28 @@ module bandsearch
             end
           end
 
+          // Keep the loaded code's count
+          MEASURE: begin
+            band_count <= result;
+            counted    <= 1'b1;
+            found      <= 1'b1;
+            state      <= IDLE;
+          end
+
           default:
             if (step == 3'd4 && !at_or_above && code != 4'd0) begin
               // A short count let this code pass: compare it with the next faster one
-              saved <= error;
-              band  <= code - 1'b1;
-              step  <= 3'd6;
+              saved       <= error;
+              saved_count <= result;
+              band        <= code - 1'b1;
+              step        <= 3'd6;
             end else begin
-              band   <= slower ? code_fast + 1'b1 : code_fast;
-              found  <= (err_kept <= COUNT_BITS'(FAIL_TOL));
-              failed <= (err_kept >  COUNT_BITS'(FAIL_TOL));
-              state  <= IDLE;
+              band       <= slower ? code_fast + 1'b1 : code_fast;
+              found      <= (err_kept <= COUNT_BITS'(FAIL_TOL));
+              failed     <= (err_kept >  COUNT_BITS'(FAIL_TOL));
+              band_count <= slower ? count_slow : count_fast;
+              counted    <= (err_kept <= COUNT_BITS'(FAIL_TOL));
+              state      <= IDLE;
             end
         endcase
       end else

@@ -32,7 +32,8 @@ module pll_ctrl
   logic                  locked, lost, lock_enable;
   logic                  count_clear, count_busy, count_done, alive;
   logic                  search_count_start, lock_count_start;
-  logic [COUNT_BITS-1:0] count;
+  logic [COUNT_BITS-1:0] count, band_count;
+  logic                  band_counted;
   logic [WB-1:0]         search_span, count_span;
 
   rstsync u_rstsync (.clk(ref_clk), .rst_n, .rst_sync_n);
@@ -58,11 +59,13 @@ module pll_ctrl
     .start(search_start), .abort(search_abort),
     .load(band_load), .load_code(override_code),
     .exclude(band_exclude), .forgive(band_forgive),
-    .band, .found(search_found), .failed(search_failed),
+    .band, .found(search_found), .failed(search_failed), .band_count, .counted(band_counted),
     .count_start(search_count_start), .count_span(search_span), .count_done, .count, .alive
   );
 
-  pumpsel u_pumpsel (.clk(ref_clk), .rst_n(rst_sync_n), .n, .band, .pump);
+  pumpsel u_pumpsel (
+    .clk(ref_clk), .rst_n(rst_sync_n), .n, .band, .count(band_count), .load(band_counted), .pump
+  );
 
   lockdet u_lockdet (
     .clk(ref_clk), .rst_n(rst_sync_n),

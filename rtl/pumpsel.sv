@@ -1,15 +1,21 @@
 // Pump-current code
 `timescale 1ns / 1ps
-module pumpsel (
-  input  logic       clk,
-  input  logic       rst_n,
-  input  logic [4:0] n,
-  input  logic [3:0] band,
-  output logic [1:0] pump
+module pumpsel
+  import ctrl_pkg::*;
+(
+  input  logic                  clk,
+  input  logic                  rst_n,
+  input  logic [4:0]            n,
+  input  logic [3:0]            band,
+  input  logic [COUNT_BITS-1:0] count,
+  input  logic                  load,
+  output logic [1:0]            pump
 );
-  // Thresholds {T0, T1, T2} on 8N at s = N/Nref = 0.87, 0.93, 1.12, Nref the band's N at VC_SET
-  // (model bench, typical corner, the drawn ring's extraction). Band 15 comes first so that
-  // band b sits at T[27*b +: 27]: Icarus takes no array parameter.
+  // Thresholds {T0, T1, T2} on 8 f/f_REF at s = f/f_ref(band) = 0.87, 0.93, 1.12, f the band's
+  // frequency at VC_SET, f_ref(band) the same at the typical corner (model bench, the drawn ring's
+  // extraction). The band's count over W at VC_SET gives f = N count f_REF / W, so the rule reads
+  // 8 N count against T W. Band 15 comes first so that band b sits at T[27*b +: 27]: Icarus takes
+  // no array parameter.
   localparam logic [16*27-1:0] T = {
     9'd83,  9'd89,  9'd107,    // 15
     9'd86,  9'd92,  9'd111,    // 14
@@ -29,21 +35,24 @@ module pumpsel (
     9'd216, 9'd231, 9'd278     // 0
   };
 
-  logic [8:0] t0, t1, t2, n8;
-  logic [1:0] code;
+  localparam int SB = 5 + COUNT_BITS + 3;
+
+  logic [8:0]    t0, t1, t2;
+  logic [SB-1:0] speed;
+  logic [1:0]    code;
 
   assign {t0, t1, t2} = T[27*band +: 27];
-  assign n8           = {1'b0, n, 3'b000};
+  assign speed        = SB'(n) * SB'(count) * SB'(8);
 
-  // Pick the code from 8N
+  // Pick the code from 8 N count against T W
   always_comb
-    if      (n8 < t0) code = 2'd3;
-    else if (n8 < t1) code = 2'd2;
-    else if (n8 < t2) code = 2'd1;
-    else              code = 2'd0;
+    if      (speed < SB'(t0 * W)) code = 2'd3;
+    else if (speed < SB'(t1 * W)) code = 2'd2;
+    else if (speed < SB'(t2 * W)) code = 2'd1;
+    else                          code = 2'd0;
 
-  // Register it: PUMP must not glitch when N and band change on one edge
+  // Take it when a count of the band in use ends; hold it through standby and lock
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) pump <= 2'd1;
-    else        pump <= code;
+    if (!rst_n)    pump <= 2'd1;
+    else if (load) pump <= code;
 endmodule

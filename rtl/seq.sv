@@ -69,7 +69,7 @@ module seq
         if (search_found)       state_d = CLOSING;
         else if (search_failed) state_d = FAILED;
       PRESETTING:
-        if (timer == '0) state_d = CLOSING;
+        if (search_found || search_failed) state_d = CLOSING;
       CLOSING:
         state_d = TRACKING;
       TRACKING:
@@ -102,7 +102,8 @@ module seq
   logic enter;
   assign enter        = (state_d != state) || restart;
   assign search_start = enter && (state_d == SEARCHING);
-  assign search_abort = (state == SEARCHING) && (state_d != SEARCHING) && !search_found && !search_failed;
+  assign search_abort = (state == SEARCHING || state == PRESETTING) && state_d != SEARCHING
+                        && state_d != PRESETTING && !search_found && !search_failed;
   assign band_load    = enter && (state_d == PRESETTING);
   assign band_exclude = timeout && after_search && !override;
   assign band_forgive = n_changed;
@@ -127,7 +128,6 @@ module seq
       // Load the state's timer on entry; hold the lock timer while locked
       if (enter)
         case (state_d)
-          PRESETTING: timer <= TB'(SETTLE - 1);
           WAKING:     timer <= TB'(WAKE - 1);
           TRACKING:   timer <= TB'(LOCK_TIMEOUT - 1);
           default:    timer <= '0;

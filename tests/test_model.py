@@ -442,15 +442,21 @@ def test_dead_ring_fails_search(known, rate, dead):
 
 
 def test_override_skips_search(known):
+    # the override counts its code once over W at VC_SET and closes on it; the pump code follows
+    # that count: band 5 runs 1 GHz x 0.94^5 = 734 MHz, 46 or 47 edges at N = 20, code 3
     ctl = bandsearch.Controller(20, CONSTS, override=5)
     pl = loop.Plant(known)
     states = []
-    for _ in range(40):
+    for _ in range(CONSTS["BIAS_SETTLE"] + CONSTS["SETTLE"] + CONSTS["W"] + 30):
         rises, pherr = pl.ref_cycle(ctl.band, ctl.n, **ctl.outputs())
         ctl.clock(len(rises), pherr)
         states.append(ctl.state)
     assert "SEARCHING" not in states and states[-1] == "TRACKING"
-    assert ctl.band == 5 and ctl.log == []
+    assert ctl.band == 5 and [c for c, _ in ctl.log] == [5]
+    assert ctl.log[0][1] in (46, 47)
+    assert ctl.pump == bandsearch.pump_code(20, 5, ctl.log[0][1], CONSTS["W"]) == 3
+    preset = states.count("PRESETTING")
+    assert CONSTS["SETTLE"] + CONSTS["W"] <= preset <= CONSTS["SETTLE"] + CONSTS["W"] + 12
 
 
 @pytest.mark.parametrize("top_hz", [0.8e9, 3.0e9])
@@ -621,17 +627,41 @@ def test_drift_flags_window(known):
 
 # ---- pump-current code ----------------------------------------------------------------------
 
-@pytest.mark.parametrize("n, band, code", [(20, 6, 1), (20, 3, 3), (20, 10, 0), (18, 5, 3),
-                                           (18, 6, 1), (16, 7, 2), (16, 11, 1)])
-def test_pump_code_known(n, band, code):
-    assert bandsearch.pump_code(n, band) == code
+# (N, band, count over W = 64, code): 8 N count against each band's T W
+@pytest.mark.parametrize("n, band, count, code", [
+    (20, 6, 64, 1), (20, 3, 64, 3), (20, 10, 64, 0), (20, 5, 58, 2), (20, 5, 57, 3),
+    (23, 3, 64, 1), (23, 3, 63, 2), (24, 11, 43, 0), (24, 11, 42, 1), (16, 0, 255, 0)])
+def test_pump_code_known(n, band, count, code):
+    assert bandsearch.pump_code(n, band, count, 64) == code
 
 
-@pytest.mark.parametrize("n, band", [(15, 0), (25, 0), (20, -1), (20, 16), (20.0, 1), (True, 1),
-                                     (20, "3")])
-def test_pump_code_garbled_refused(n, band):
+def test_pump_code_follows_the_count_not_n():
+    # the same band counted at the same speed under two N gives one code; a slow count gives more current
+    assert bandsearch.pump_code(16, 6, 80, 64) == bandsearch.pump_code(20, 6, 64, 64) == 1
+    assert bandsearch.pump_code(20, 6, 50, 64) == 3
+    assert bandsearch.pump_code(20, 6, 90, 64) == 0
+
+
+def test_count_at_known():
+    # 64 x 1.02 GHz / (20 x 50 MHz) = 65.28: floor 65; saturates at 8 bits
+    assert bandsearch.count_at(1.02e9, 20, 50e6, 64) == 65
+    assert bandsearch.count_at(0.98e9, 20, 50e6, 64) == 62
+    assert bandsearch.count_at(9e9, 16, 50e6, 64) == 255
+
+
+@pytest.mark.parametrize("n, band, count", [(15, 0, 64), (25, 0, 64), (20, -1, 64), (20, 16, 64),
+                                            (20.0, 1, 64), (True, 1, 64), (20, "3", 64),
+                                            (20, 1, -1), (20, 1, 64.0)])
+def test_pump_code_garbled_refused(n, band, count):
     with pytest.raises(ValueError):
-        bandsearch.pump_code(n, band)
+        bandsearch.pump_code(n, band, count, 64)
+
+
+def test_logic_pump_code_from_the_count(known):
+    # known's band 0 runs 1 GHz at VC_SET: at N = 20 it counts 64, 8 N count = 10240 under band 0's
+    # T0 W = 13824: code 3, as the rule on 8 f/f_REF = 160 gives; N = 16 counts 80, the same code
+    assert loop.logic_pump_code(known, 0, 20) == loop.logic_pump_code(known, 0, 16) == 3
+    assert loop.logic_pump_code(known, 0, 20) == bandsearch.pump_code_8n(160, 0)
 
 
 def test_pump_code_scales_loop_gain(known):

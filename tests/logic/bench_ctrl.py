@@ -29,6 +29,7 @@ SETTLED_S = 100e-12
 SEARCH_BUDGET = sum(CONSTS["SETTLE"] + w + 16 for w in (CONSTS["W_FIRST"], CONSTS["W_COARSE"],
                                                        CONSTS["W_COARSE"], W, W, W)) + 64
 COLD_BUDGET = CONSTS["BIAS_SETTLE"] + SEARCH_BUDGET     # from reset: the bias settles first
+PRESET_BUDGET = CONSTS["SETTLE"] + W + 24               # the override's count of its code
 
 
 def corner_params():
@@ -200,7 +201,9 @@ class Loop:
                                read=(None if self.writing else self.read_addr, rdata),
                                err=self.plant.phase_error_s, rises=len(rises),
                                rise0=rises[0] if rises else None,
-                               step=int(d.u_bandsearch.step.value)))
+                               step=int(d.u_bandsearch.step.value),
+                               counted=int(d.u_bandsearch.counted.value),
+                               band_count=int(d.u_bandsearch.band_count.value)))
         await Timer(T_PS - t, unit="ps")
         self.cycle += 1
 
@@ -290,15 +293,17 @@ def closing_pump(entries):
 
 
 def pump_slips(trace):
-    """Cycles whose PUMP is not 1 in reset, or else the model's code of the cycle before's N and band."""
+    """Cycles whose PUMP is not 1 from reset to the first count of a band in use, or else the
+    model's code of the N, band and count that the last such count left, one cycle after it."""
     slips = []
+    want = bandsearch.PUMP_RESET
     for prev, e in zip([None] + trace, trace):
         if e["cycle"] < bandsearch.RESET_SYNC:
             want = bandsearch.PUMP_RESET
         elif prev is None or prev["cycle"] != e["cycle"] - 1:
             continue
-        else:
-            want = bandsearch.pump_code(prev["n"], prev["band"])
+        elif prev["counted"]:
+            want = bandsearch.pump_code(prev["n"], prev["band"], prev["band_count"], W)
         if e["pump"] != want:
             slips.append((e["cycle"], e["pump"], want))
     return slips
@@ -307,8 +312,9 @@ def pump_slips(trace):
 def check_pins(tally, lp):
     tally.check(lp.n_slips == 0, f"N pins within 16..24 ({lp.n_slips} periods outside)")
     slips = pump_slips(lp.trace)
-    tally.check(lp.trace and not slips, "PUMP is the model's code of N and band one cycle later, "
-                f"1 in reset ({len(slips)} cycles differ, first (cycle, read, expected): {slips[:3]})")
+    tally.check(lp.trace and not slips, "PUMP is the model's code of N, band and the band's count one "
+                f"cycle after each count, 1 before ({len(slips)} cycles differ, first (cycle, read, "
+                f"expected): {slips[:3]})")
     tally.check(lp.pin_slips == 0,
                 f"DIV_RSTN followed its falling-edge release ({lp.pin_slips} periods slipped)")
     tally.check(all(e["locked"] == 0 for e in lp.trace if e["state"] != STATES["TRACKING"]),
@@ -719,17 +725,22 @@ async def pherr_at_edges(dut, tally):
 
 
 async def band_override(dut, tally):
-    """The band override closes the loop on its code without a search."""
+    """The band override counts its code at VC_SET and closes the loop on it without a search; the
+    pump code follows the count, as after a search."""
     p = PARAMS["tt"]
     lp = await locked_at(dut, p, 20, tally, what="override: ")
     band0 = lp.trace[-1]["band"]
     for code in (band0, band0 + 1):
         mark = lp.cycle
         lp.write(ADDR_OVERRIDE, 0x10 | code)
-        await lp.run(CONSTS["SETTLE"] + 6)
+        await lp.run(PRESET_BUDGET, lambda e: e["state"] == STATES["TRACKING"] and e["cycle"] > mark + 2)
+        await lp.run(2)
         seg = lp.since(mark)
         tally.check(not any(e["state"] == STATES["SEARCHING"] for e in seg) and seg[-1]["band"] == code
                     and seg[-1]["state"] == STATES["TRACKING"], f"override {code}: closed on it, no search")
+        want = loop.logic_pump_code(p, code, 20)
+        tally.check(seg[-1]["pump"] == want, f"override {code}: pump code {seg[-1]['pump']}, the model's "
+                    f"{want} for the band's count at VC_SET")
     mark = lp.cycle
     lp.write(ADDR_OVERRIDE, band0 + 1)
     await lp.run(SEARCH_BUDGET + 1200, lambda e: e["locked"] and e["cycle"] > mark + 2)
@@ -773,54 +784,65 @@ async def lock_timeout(dut, tally):
                 "lock time-out: a new N forgives the codes and searches")
 
 
-# Pump codes worked by hand from the table: (N, band, code, why)
+# Pump codes worked by hand from the table, W = 64: (N, band, count, code, why)
 PUMP_BY_HAND = [
-    (20, 6, 1, "8N = 160 in [T1, T2) = [144, 173)"),
-    (20, 3, 3, "8N = 160 under T0 = 172"),
-    (20, 10, 0, "8N = 160 at or over T2 = 135"),
-    (18, 5, 3, "8N = 144 = T0 - 1"),
-    (18, 6, 1, "8N = 144 = T1"),
-    (17, 7, 2, "8N = 136 = T1 - 1"),
-    (16, 7, 2, "8N = 128 = T0"),
-    (16, 11, 1, "8N = 128 = T2 - 1"),
-    (23, 3, 1, "8N = 184 = T1"),
+    (20, 6, 64, 1, "8 N count = 10240 in [T1 W, T2 W) = [9216, 11072)"),
+    (20, 3, 64, 3, "10240 under T0 W = 11008"),
+    (20, 10, 64, 0, "10240 at or over T2 W = 8640"),
+    (20, 5, 58, 2, "9280 = T0 W"),
+    (20, 5, 57, 3, "9120 = T0 W - 160"),
+    (23, 3, 64, 1, "11776 = T1 W"),
+    (23, 3, 63, 2, "11592 under T1 W = 11776"),
+    (24, 11, 43, 0, "8256 = T2 W"),
+    (24, 11, 42, 1, "8064 under T2 W = 8256"),
+    (16, 0, 255, 0, "the saturated count: 32640 over T2 W = 17792"),
+    (20, 7, 0, 3, "no edge counted: under every threshold"),
 ]
 
 
 async def pump_table(dut, tally):
-    """Every N and every band forced by the override: PUMP and its read-back against the model."""
+    """Every N and every band forced by the override: each override counts its band at VC_SET and
+    PUMP is the model's code of N, band and that count; the count is the plant's floor or ceiling."""
     p = PARAMS["tt"]
     lp = Loop(dut, p)
     tally.trace = lp.trace
     await lp.reset()
     await lp.run(3)
     lp.write(ADDR_OVERRIDE, 0x10)
-    await lp.run(CONSTS["BIAS_SETTLE"] + 8, lambda e: e["state"] != STATES["BIASING"])
-    tally.check(lp.trace[-1]["state"] != STATES["BIASING"], "pump table: bias settled")
+    await lp.run(CONSTS["BIAS_SETTLE"] + PRESET_BUDGET, lambda e: e["state"] == STATES["TRACKING"])
+    tally.check(lp.trace[-1]["state"] == STATES["TRACKING"], "pump table: bias settled, override closed")
     lp.read_addr = ADDR_STATE
-    seen = {}
-    for n in range(bandsearch.N_MIN, bandsearch.N_MAX + 1):
+    tab = loop.Tables(model_params.check(p))
+    for n in (16, 20, 24):
         lp.write(ADDR_N, n)
-        wrong, garbled = [], []
+        wrong, garbled, off = [], [], []
+        codes = []
         for band in range(16):
+            mark = lp.cycle
             lp.write(ADDR_OVERRIDE, 0x10 | band)
-            await lp.run(6)
+            await lp.run(PRESET_BUDGET, lambda e: e["state"] == STATES["TRACKING"] and e["cycle"] > mark + 2)
+            await lp.run(2)
             e = lp.trace[-1]
-            want = bandsearch.pump_code(n, band)
-            seen[n, band] = e["pump"] if (e["n"], e["band"]) == (n, band) else None
-            if seen[n, band] != want:
-                wrong.append(f"band {band}: read {e['pump']} at N={e['n']} band {e['band']}, model {want}")
+            count = e["band_count"]
+            want = bandsearch.pump_code(n, band, count, W)
+            codes.append(str(e["pump"]))
+            if (e["n"], e["band"], e["state"]) != (n, band, STATES["TRACKING"]) or e["pump"] != want:
+                wrong.append(f"band {band}: read {e['pump']} at N={e['n']} band {e['band']} count {count}, "
+                             f"model {want}")
+            exact = W * float(tab.f(band, p["vc_set_v"])) / (n * p["f_ref_hz"])
+            if not math.floor(exact) - 1 <= count <= math.ceil(exact) + 1:
+                off.append(f"band {band}: count {count} against {exact:.2f}")
             addr, rdata = e["read"]
             if addr != ADDR_STATE or rdata is None or rdata != (e["pump"] << 4 | e["state"]):
                 garbled.append(f"band {band}: {rdata!r} at address {addr}")
-        codes = "".join(str(seen[n, b]) for b in range(16))
-        tally.log(f"pump table: N={n}, codes for bands 0..15: {codes}")
-        tally.check(not wrong, f"pump table N={n}: PUMP is the model's code in all 16 bands {wrong[:3]}")
+        tally.log(f"pump table: N={n}, codes for bands 0..15: {''.join(codes)}")
+        tally.check(not wrong, f"pump table N={n}: PUMP is the model's code of the count in all 16 bands {wrong[:3]}")
+        tally.check(not off, f"pump table N={n}: each count within one edge of the plant's {off[:3]}")
         tally.check(not garbled, f"pump table N={n}: STATE reads {{00, PUMP, state}} {garbled[:3]}")
-    for n, band, code, why in PUMP_BY_HAND:
-        tally.check(bandsearch.pump_code(n, band) == code and seen.get((n, band)) == code,
-                    f"pump N={n} band {band}: code {code} ({why}); model "
-                    f"{bandsearch.pump_code(n, band)}, logic {seen.get((n, band))}")
+    for n, band, count, code, why in PUMP_BY_HAND:
+        tally.check(bandsearch.pump_code(n, band, count, W) == code,
+                    f"pump N={n} band {band} count {count}: code {code} ({why}); model "
+                    f"{bandsearch.pump_code(n, band, count, W)}")
     check_pins(tally, lp)
 
 

@@ -10,9 +10,10 @@ folding circuit of two imbalanced differential pairs, summed with opposite polar
 pump current as a function of the control voltage, so that the loop's bandwidth and margin hold
 from band end to band end (Lam and Razavi, "A 2.6-GHz/5.2-GHz Frequency Synthesizer in 0.4-µm
 CMOS Technology", section IV.C, "Correction Circuit"). The PLL calibrates itself at start-up: the
-band search picks the ring's band for N, and the band it finds tells the logic how fast the ring
-runs at this corner, so the logic sets a 2-bit pump-current code that holds the loop's bandwidth
-over process, supply and temperature. The ring core and its band switches are drawn (Magic Tcl
+band search picks the ring's band for N, and that band's count at VC_SET tells the logic how fast
+the ring runs at this corner, so the logic sets a 2-bit pump-current code that holds the loop's
+bandwidth over process, supply and temperature; under the band override the logic counts the
+override's band the same way. The ring core and its band switches are drawn (Magic Tcl
 from the kit's device generators), and every bench simulates their extraction.
 
 ## Block diagram
@@ -51,7 +52,7 @@ datasheet's last section lists the work beyond it that is not finished (the ring
 | power, whole analog IP (≤ 14 mW at tt), E | **11.09 mW** | — | — | loop, ten cycles |
 | model against the settling run on the 1 ns step (≤ 20%), F and M | 4.4% | 5.9 | 6.5 | loop |
 | model against the whole transistor loop on the same step (≤ 20%), E and M | 6.8% | 7.4 | 8.5 | loop_whole (`make loop-whole`'s runs, outside CI, the circuits of 3266588) |
-| pump code the logic sets (every band) | 1 | 3 | 0 | model |
+| pump code the logic sets from each band's count at VC_SET, searched or overridden (every band) | 1 | 3 | 0 | model |
 | bandwidth, both ends of every band (1.3–3.0 MHz), M | 1.57–2.61 | 1.41–2.83 | 1.70–2.60 | model |
 | phase margin, same (≥ 50°), M | 58.5–63.5° | 55.1–64.9 | 59.0–61.6 | model |
 | integrated jitter 10 kHz–25 MHz, N = 16, 20, 24 (≤ 12 ps at slow; stretch 9), M | — | **4.93–5.54 ps** | — | model |

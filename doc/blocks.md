@@ -216,7 +216,8 @@ The present fit is to the drawn ring's extraction on the oscillator bench at tt:
 0.49–0.60 /V at 0.5 V and 0.20–0.25 /V at 1.3 V over the codes, 2.4:1 within a band. vlo = 0.2 V
 keeps the low fold below the window, where no left arm is wanted. The spread between band codes
 is not a function of VCTRL and no fold can take it out: the pump code does. The logic sets PUMP1
-and PUMP0 from the band it found for N, and a slow ring (low Kvco/f) gets more current. The output
+and PUMP0 from the count of the band in use at VC_SET, and a slow ring (low Kvco/f) gets more
+current. The output
 is a fixed leg of 0.72 of code 1's current and two switched legs of 0.28 (PUMP0) and 0.55
 (PUMP1), from ×0.72 at code 0 to ×1.55 at code 3; all legs share IPUMP as drain and S as gate
 source, so their currents keep the width ratios.

@@ -61,7 +61,7 @@ error bit. Writes count from the third REF edge after `rst_n` rises.
 | addr | name | bits | access | reset |
 |---|---|---|---|---|
 | 0 | N | [4:0] modulus, 16..24 | read, write | 20 |
-| 1 | OVERRIDE | [4] enable, [3:0] band code (skips the search) | read, write | 0 |
+| 1 | OVERRIDE | [4] enable, [3:0] band code (skips the search; the code is counted once at VC_SET for the pump code, about 80 REF cycles) | read, write | 0 |
 | 2 | STATUS | [7:4] band, [3] standby, [2] N refused, [1] search failed, [0] locked | read | 0 |
 | 3 | STATE | [5:4] pump code, [3:0] sequencer state | read | 0x10 |
 
@@ -78,7 +78,7 @@ error bit. Writes count from the third REF edge after `rst_n` rises.
 ## Operating modes
 | mode | what happens | time |
 |---|---|---|
-| cold start | bias settle (160 REF cycles), band search with VCTRL held at VC_SET (counts of 16, 32 and 32 REF cycles, then 64 for bit 0 and the two bracketing codes, the slower kept only when nearer by more than one count), pump code set from N and the band, loop closed, lock flag after 32 cycles with PHERR low | 8.40–11.14 µs to 100 ps (M, N = 16, 20, 24, all corners) |
+| cold start | bias settle (160 REF cycles), band search with VCTRL held at VC_SET (counts of 16, 32 and 32 REF cycles, then 64 for bit 0 and the two bracketing codes, the slower kept only when nearer by more than one count), pump code set from the kept band's count, loop closed, lock flag after 32 cycles with PHERR low | 8.40–11.14 µs to 100 ps (M, N = 16, 20, 24, all corners) |
 | run | lock watched on PHERR through two flops; lost after 4 cycles with PHERR high, a count outside 64 ± 1 or not done within 96 cycles, or 16 cycles without DIV; a full search follows | — |
 | N change | every accepted N starts a full search, lock cleared until it ends | about 5.6 µs of search (278–283 REF cycles), then lock |
 | standby | `standby` high: ring stages, the ring's fixed share and the pump off (the pump's VDUM buffer at a twelfth), C1 isolated, divider and PFD in reset, band, pump code and N held; the bias and the ring's Vgs/R loop stay on and hold its filtered gates | 0.159 mA at tt (E) |

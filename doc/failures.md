@@ -1178,3 +1178,18 @@ run of 7f00ed2 (the machine's speed varies from run to run), and the new ringreg
 (its three fault reruns are a third of the sign-off); the regulator's bench at fast (2.0 minutes
 against 0.7-0.8 at tt and slow in the design runs) is the next.
 
+
+## logic: the pump code under the band override
+Failed: the logic judged the ring's speed from N against the band's typical N at VC_SET, which holds
+only where the search put the lock, near VC_SET. Under the band override the lock can sit at a
+band's end: a lock low in the band read as a slow ring and got more pump current where Kvco/f is
+highest. The model bench's row at both ends of each band's lockable part, at the code the logic
+sets there, read 1.49-3.52 MHz at tt (5 of 19 over 3.0, code 3 at the bottoms) and 2.14-3.25 MHz at
+fast (9 of 24 over, code 1 against the band's 0); slow met (signoff sim, the ring extracted).
+Cause: the rule took N for the ring's speed. Fix: the speed is the band's own count at VC_SET,
+s = N count / (W Nref): the search keeps the count of the code it settles on, the override counts
+its code once over W before closing (about 80 REF cycles in place of SETTLE), and PUMP takes the code
+one cycle after each such count; the model (`model/bandsearch.py`, the controller and
+`loop.logic_pump_code`), the logic's bench (the override's code against the model's on the count
+the logic took, at N = 16, 20, 24 in every band) and the wake bench's wrapper (which feeds the
+override's count while the logic runs fast) follow.

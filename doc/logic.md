@@ -13,7 +13,7 @@ clocked by DIV. Every flip-flop has an asynchronous reset.
 | `bandsearch` | `rtl/bandsearch.sv` | binary search, the last step's pick of two, dead-ring rule, excluded codes |
 | `lockdet` | `rtl/lockdet.sv` | PHERR synchroniser, lock and loss of lock, the count check while locked |
 | `divcount` | `rtl/divcount.sv` | DIV edge counter (DIV domain) with its gate, handshake and activity flag |
-| `pumpsel` | `rtl/pumpsel.sv` | pump-current code from N and the band in use, registered |
+| `pumpsel` | `rtl/pumpsel.sv` | pump-current code from N, the band in use and that band's count at VC_SET, taken when the count ends |
 | `regs` | `rtl/regs.sv` | the register port |
 | `sync2`, `rstsync` | `rtl/sync2.sv`, `rtl/rstsync.sv` | two-flop synchroniser; reset synchroniser |
 | `ctrl_pkg` | `rtl/ctrl_pkg.sv` | every constant, once (the loop model reads this file) |
@@ -28,7 +28,7 @@ N and the band in use.
 |---|---|---|---|---|---|---|---|
 | BIASING | 0 | 0 | 0 | 1 | 0 | 0 | BIAS_SETTLE cycles after reset |
 | SEARCHING | 1 | 1 | 0 | 1 | 0 | 1 | the search keeps a band (CLOSING) or fails (FAILED) |
-| PRESETTING | 2 | 1 | 0 | 1 | 0 | 1 | SETTLE cycles with the override code (band override only) |
+| PRESETTING | 2 | 1 | 0 | 1 | 0 | 1 | the override code is counted over W at VC_SET (band override only) |
 | CLOSING | 3 | 1 | 1 | 0 | 0 | 0 | after one cycle: divider and PFD held in reset |
 | TRACKING | 4 | 1 | 1 | 0 | 0 | 1 | loss of lock or lock time-out (full search) |
 | FAILED | 5 | 1 | 0 | 1 | 0 | 1 | a write of N, a band override, or reset |
@@ -85,15 +85,22 @@ is refused: N keeps its value and the error bit is set until the next accepted w
 
 ### Band override
 Writing the override register with its enable set skips the search: the code is loaded, VC_SET
-presets VCTRL for SETTLE cycles, and the loop closes. While the override is on, a loss of lock or
-a time-out only waits for lock again. Clearing the enable runs a full search.
+presets VCTRL, the code is counted once over W (its gate opens SETTLE cycles after the load, about
+80 REF cycles in all), and the loop closes. The count sets the pump code, as the search's last
+count does; if DIV stays quiet for DEAD cycles the loop closes with the pump code unchanged. While
+the override is on, a loss of lock or a time-out only waits for lock again. Clearing the enable
+runs a full search.
 
 ### Pump-current code
 The loop's gain follows the ring's corner: on the drawn ring Kvco/f, averaged over the window, is 0.23–0.30 /V at slow
 and 0.51–0.61 /V at fast (model bench), and with one pump current the bandwidth spread 3.4:1
-over corners and bands. The band the search keeps for N tells how fast the ring runs against its
-typical self, s = N / Nref(band), where Nref is the band's N at VC_SET at the typical corner.
-PUMP follows N and the band in use (override included) one REF cycle later:
+over corners and bands. The band in use tells how fast the ring runs against its typical self
+through its count at VC_SET: s = f / f_ref(band), with f = N · count · f_REF / W the band's
+frequency at VC_SET and f_ref(band) the same at the typical corner. The search's last count of the
+band it keeps gives it; with the band override the logic counts the override code once. The count
+is taken at VC_SET wherever the loop then locks, so a lock low in a band, where Kvco/f is highest,
+gets the same code as a lock near VC_SET. PUMP takes the new code one REF cycle after the count
+ends and holds it until the next (1 after reset):
 
 | s | code | pump current |
 |---|---|---|
@@ -102,10 +109,11 @@ PUMP follows N and the band in use (override included) one REF cycle later:
 | 0.93 to 1.12 | 1 | ×1.00 |
 | 1.12 and above | 0 | ×0.72 |
 
-In the logic, 8N is compared with the band's three thresholds T0, T1, T2 (`rtl/pumpsel.sv`,
-model bench, typical corner, the drawn ring's extraction); `model/bandsearch.py` holds the same
-table and the bench checks every N and band against it. The code holds through standby, so a
-wake relocks on the current it locked with.
+In the logic, 8 · N · count is compared with the band's three thresholds T0, T1, T2 times W
+(`rtl/pumpsel.sv`; the thresholds are 8 f_ref(band)/f_REF at those s, model bench, typical corner,
+the drawn ring's extraction); `model/bandsearch.py` holds the same table and rule, and the bench
+checks the logic's code against it after every count, and with the override at N = 16, 20, 24 in
+every band. The code holds through standby, so a wake relocks on the current it locked with.
 
 ### Standby and wake
 STANDBY high (after bias settling) stops the ring and pump, isolates C1, holds the divider and
@@ -205,13 +213,13 @@ sets PHERR at REF's falling edge. Each case counts its checks; a failed check do
 | N refused | 0, 15, 25, 31, 48: N kept, error bit, no search; an accepted write clears the bit | 21 |
 | standby and wake | 100 µs asleep: outputs, band and N held; wake: ring at once, C1 and pump after WAKE, no search, relock | 14 |
 | PHERR at REF's rising edge | PHERR moved 1 ps before, with or 1 ps after REF's edge: lock; bursts of L − 1 and 1 with both edges before, then after REF's edge keep it (locked before each burst); a burst of L loses it exactly two flops after first being sampled | 22 |
-| band override | closes on the code without a search; clearing it searches | 8 |
-| pump code, every N and band | the override forces each band at N = 16..24: PUMP against the model's code, STATE read-back, nine hand-worked codes at and one below a threshold | 32 |
+| band override | counts the code and closes on it without a search, at the model's pump code for that count; clearing it searches | 10 |
+| pump code, every band | the override forces each band at N = 16, 20 and 24: PUMP against the model's code of the count the logic took, each count within one edge of the plant's, STATE read-back; eleven hand-worked codes of the model's rule at and one below a threshold | 25 |
 | lock time-out | a pump too weak to lock: each retry closes on a new code, excluded codes, the search fails in the end, a new N clears the exclusions | 6 |
 
 Results (RTL simulation, cocotb 2.1 on Icarus 13, each corner's parameter file from `make params`
-on the drawn ring, commit 9dc28bc with the last step's lean): 368 checks, 0 failures, in about
-half a minute. The reset test, in
+on the drawn ring, `python3 tests/logic/run.py` on the pump code from the band's count): 363
+checks, 0 failures, in about half a minute. The reset test, in
 plain Icarus with DIV stopped and with DIV running at 137 MHz, drives the logic unreset for three
 cycles (its outputs are then unknown, which shows that the test sees an unknown bit), asserts
 reset, and counts unknown output bits at every register address in reset and after release: 0.

@@ -17,12 +17,14 @@ simulated sensitivities, never from a noiseless run.
 
 ## Equations
 Oscillator: ln f is one smooth curve through the points of `ring.v_v` (cubic Hermite pieces;
-at each point the slope of the parabola through it and its two neighbours, at the ends a
-three-point one-sided slope), straight past the ends, with VCTRL clamped to 0..VDD. Kvco =
-f · d(ln f)/dV is the curve's local derivative at V, the same in the open-loop gain and in the
-time-step loop (design review R30; an end segment's slope read 7–9% high at 1.3 V). The model
-bench prints the ring's Kvco measured from ±10 mV of VCTRL at both window ends of bands 0, 7
-and 15 beside the model's.
+at each point the slope of the parabola through it and its two neighbours, at the window's ends
+the ring's measured slope where the file has it, else a three-point one-sided slope), straight
+past the ends, with VCTRL clamped to 0..VDD. Kvco = f · d(ln f)/dV is the curve's local derivative
+at V, the same in the open-loop gain and in the time-step loop (design review R30; an end
+segment's slope read 7–9% high at 1.3 V). ln f bends inside the first 0.1 V of the window, most at
+ss −40 °C, where the one-sided parabola read 20–26% over the measured slope at 0.5 V: the model
+bench measures the slope at both window ends of every band (f at ±10 mV in its staircase) and
+prints it beside the slope the table's points alone give.
 
 Open loop, locked at V on band `code`, with N* = f(code, V)/f_ref and T = 1/f_ref:
 
@@ -66,6 +68,7 @@ ascending or does not cover 0.5..1.3 V.
 | `ring.v_v` | VCTRL points, ascending, covering 0.5..1.3 V |
 | `ring.f_hz` | 16 lists (code 0 fastest), VCO frequency at each `ring.v_v` |
 | `ring.start_s` | VCO_EN rising to the ring running at frequency |
+| `ring.kvco_ends_hz_v` | 16 pairs, Kvco at 0.5 and 1.3 V measured as a local slope (f at ±10 mV); the model takes them as the table's end slopes; optional, older files have none |
 | `pump.v_v` | VCTRL points of the pump's figures, ascending |
 | `pump.i_up_a`, `pump.i_dn_a` | UP current into, DN current out of VCTRL (both positive), with the corrector |
 | `pump.leak_a` | net current into VCTRL, pump on, UP and DN low |
@@ -90,7 +93,9 @@ Pump currents between points are linear in VCTRL and held at the end values outs
 | `params.save(params, path)` | writes the file, one list a line |
 | `loop.open_loop(params, code, v, f_hz, pump=None)` | G(j2πf), complex (an array for an array of f); `pump=None` takes the band's code |
 | `loop.bandwidth_pm(params, code, v, pump=None)` | (bandwidth in Hz, phase margin in degrees) |
-| `loop.pump_code(params, code)`, `bandsearch.pump_code(n, band)` | the pump code for a lock in the band at VC_SET; the logic's code for N and band |
+| `loop.pump_code(params, code)` | the pump code for a lock in the band at VC_SET (8 f/f_ref there against the band's thresholds) |
+| `loop.logic_pump_code(params, code, n)`, `bandsearch.pump_code(n, band, count, w)`, `bandsearch.count_at(f, n, f_ref, w)` | the code the logic sets when the band runs at N, from its count at VC_SET (the floor of w·f/(N·f_ref)); the logic's rule on a count; that count |
+| `loop.lock_points(params)` | (code, N, VCTRL) at both ends of each band's part that N = 16..24 locks in the window |
 | `loop.f_vco`, `loop.kvco`, `loop.lock_vctrl(params, code, n)` | Hz, Hz/V, the VCTRL where the band runs at N·f_ref |
 | `loop.step_response(params, code, v0, n, step_s, cycles, settle=0, pump=None)` | numpy array of DIV − REF (s) per compared REF edge; REF moves later by step_s from the first; start in lock at v0 (use `lock_vctrl`), after `settle` periods |
 | `loop.Plant(params, seed=1).ref_cycle(band, n, vco_en, cp_en, div_rstn, vc_set, c1_iso, pump=1)` | (DIV rising edges in [0, T) of the period, PHERR at REF's falling edge); attributes `t_s`, `vctrl_v`, `f_vco_hz`, `phase_error_s` |
