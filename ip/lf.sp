@@ -36,7 +36,7 @@ XC1_13 c1t VSS sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
 XC1_14 c1t VSS sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
 XC1_15 c1t VSS sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
 * ---- shunt C2 ----
-XC2 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=13 l=13     $ 0.35 pF: with the ring's V->I gate (0.4-0.7 pF) about 0.8 pF
+XC2 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2       $ the generator's least plate (~15 fF): the ring's V->I gate (0.82-0.84 pF) is the loop's C2
 
 * ---- preset VDD/2 on VC_SET ----
 XSH dt setb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ header, ~90 uA when set

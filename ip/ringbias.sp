@@ -65,9 +65,10 @@ XMCN YC NBF YC VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=6 ad=0.58 as=0.58 pd=4.58 p
 * ---- degenerated V->I on VCTRL, folded into SUM ----
 * Kvco/f = a (dI_VI/dV) / I_SUM, a the ring's f-against-I exponent (~0.4 slow to 0.8 fast on the
 * drawn ring): it falls from 0.49-0.60 /V at 0.5 V to 0.20-0.25 at 1.3 V (tt, extracted), 2.4:1
-* within a band. Every device is a whole number of the same unit, so the slope keeps its ratio
-* to I_FIX.
-XMVI VID VCTRL VIS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 m=79 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ lvt: conducts at 0.5 V at every corner
+* within a band. RVI, the fold and its mirrors are whole numbers of one unit, so the slope keeps
+* its ratio to I_FIX. MVI sets the knee at the window's bottom: at ss -40 C, 1.71 V it nears
+* cut-off at 0.5 V, where its slope sets Kvco.
+XMVI VID VCTRL VIS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.75 m=105 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ lvt, twice the gate of 79 x 5/0.5: its Vth sits lower at 0.75 um (reverse short-channel effect), so at ss -40 C dI/dV over I_SUM at 0.5 V is 0.46 /V against 0.37 (0.80-0.85 elsewhere); 0.82-0.84 pF of gate, the loop's C2
 XRVI VIS VIR VSS sky130_fd_pr__res_high_po w=0.35 l=45 m=79                                        $ RVI ~ 0.6 kOhm: 79 of 2 x 23 kOhm, the width RF and RX use, so RVI tracks them
 XMVS VIR VCO_EN VSS VSS sky130_fd_pr__nfet_01v8 w=23 l=0.15 m=4 ad=6.67 as=6.67 pd=46.58 ps=46.58 $ enable switch under RVI (~2 Ohm, 0.4% of RVI)
 XMPV VID VID VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=40 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ wide lvt diode: VID ~ VDD - 0.6 V keeps MVI saturated at 1.3 V, 1.71 V; 40 units: VID's pole (~11 pF at 79) set a 2.5 ns tail

@@ -237,9 +237,9 @@ draws no current.
 A second-order loop filter: R in series with C1, and C2 in shunt. R = 20 kΩ is two 10 kΩ
 res_high_po units (w = 0.35 µm, l = 9.08 µm; R = 963 + 995·l Ω), the corrector's R_REP unit, so
 the pump current's V/R_REP tracks this R. C1 = 24 pF is sixteen cap_mim_m3_1 of 27.3 × 27.3 µm
-(1.51 pF each). C2 = 0.35 pF is one MIM of 13 × 13 µm; the ring's V→I gate (0.4–0.7 pF over the
-corners) sits on VCTRL beside it, so the loop's C2 is about 0.8 pF. The drawn MIM area is about
-12,100 µm² (C1 11,924, C2 169). The zero sits at f_z = 1/(2π·R·C1) = 332 kHz and the pole at
+(1.51 pF each). C2 is the ring's V→I gate on VCTRL (0.82–0.84 pF over the corners) beside one
+MIM of the generator's least 2 × 2 µm, so the loop's C2 is about 0.85 pF. The drawn MIM area is
+about 11,930 µm² (C1 11,924, C2 4). The zero sits at f_z = 1/(2π·R·C1) = 332 kHz and the pole at
 f_p = (C1 + C2)/(2π·R·C1·C2) = 10 MHz, around a crossover near 2 MHz.
 
 C1_ISO high opens a transmission gate between R and C1's top plate. On, its nfet 16/0.15 and lvt
@@ -272,8 +272,13 @@ the loop, the bias and the IB diode that the ring's 1:1 masters would pass to ev
 
 The V→I is a degenerated lvt NMOS on VCTRL, folded through a PMOS and an NMOS mirror into SUM.
 Kvco/f is a × (dI_VI/dV) / I_SUM, with a the ring's frequency-against-current exponent; on the
-drawn ring it falls from 0.49–0.60 /V at 0.5 V to 0.20–0.25 /V at 1.3 V (tt, extracted). Every
-device of the V→I is a whole number of one unit, so the slope keeps its ratio to I_FIX.
+drawn ring it falls from 0.49–0.60 /V at 0.5 V to 0.20–0.25 /V at 1.3 V (tt, extracted). RVI, the
+fold and its mirrors are whole numbers of one unit, so the slope keeps its ratio to I_FIX. The
+input device, 105 units of 5/0.75 µm, sets the knee at the window's bottom: at ss, −40 °C, 1.71 V it
+is near cut-off at 0.5 V, and at 0.75 µm its threshold sits lower than at 0.5 µm (the lvt's reverse
+short-channel effect), so there dI/dV over I_SUM at 0.5 V reads 0.46 /V against 0.37 for 79 units
+of 5/0.5 (0.80–0.85 at tt, slow and fast; DC operating points, schematic). Its gate, 0.82–0.84 pF,
+is most of the loop's C2.
 
 In standby (VCO_EN low) the V→I is parked and off and the fixed share stops: XMFS opens and MR3
 and XMNF fall into triode. The Vgs/R loop runs on (about 30 µA), and the filter resistors are
