@@ -31,9 +31,12 @@ START_HOLD = 250e-9         # first step, from VCO_EN's release: the ring's star
 LOOP_TMAX = 20e-12          # the loop deck's largest time step
 # Kvco at the window's ends: the ring's f at each end -+ KVCO_DV, in its staircase, the end's f
 # their geometric mean. 20 mV moves f by 0.2-1.4%, so each side is read over 16 periods (whole
-# blocks of the loads' four-cycle pattern) after a settle that covers the 90 mV step before it.
+# blocks of the loads' four-cycle pattern). The first side a code reaches follows a 90 mV step or
+# a band change, which at 10 ns still moved the period 0.030-0.034% (ff 125 C, code 0 at 1.29 V;
+# fast, code 3 at 1.31 V): it settles 16 ns, the second side 10 ns after its 20 mV.
 KVCO_DV = 0.01
 KVCO_CYCLES = 17
+KVCO_ENTRY = 16e-9
 KVCO_SETTLE = 10e-9
 KVCO_STEADY = 2e-4          # last 8 periods against the 8 before them
 F_LOAD = 1e6                # the V->I's gate read where its real part is negligible
@@ -209,15 +212,18 @@ def ring(bench, volts=RING_V):
     floor = lambda c, v: f_floor(c, v, f_low, f_high)  # noqa: E731
     ends = (volts[0], volts[-1])
     sides = {v: (round(v - KVCO_DV, 6), round(v + KVCO_DV, 6)) for v in ends}
-    points = []
+    order = []
     for v in volts:
-        points += [(x, KVCO_CYCLES, KVCO_SETTLE, KVCO_STEADY) for x in sides[v]] if v in ends \
-            else [(v, RING_CYCLES, RING_SETTLE, RING_STEADY)]
+        order += [(x, True) for x in sides[v]] if v in ends else [(v, False)]
     f, drift = {}, 0.0
     for codes in (CODES[:6], CODES[6:]):
         steps = []
         for i, code in enumerate(codes):
-            steps += [(code,) + pt for pt in (points if i % 2 == 0 else reversed(points))]
+            seq = order if i % 2 == 0 else order[::-1]
+            for k, (v, end) in enumerate(seq):
+                first = end and not (k > 0 and seq[k - 1][1])
+                steps.append((code, v, KVCO_CYCLES, KVCO_ENTRY if first else KVCO_SETTLE, KVCO_STEADY)
+                             if end else (code, v, RING_CYCLES, RING_SETTLE, RING_STEADY))
         run = ring_staircase(bench, f"ring_{codes[0]}", steps, floor, 0.0, LOOP_TMAX,
                              low_hold=LOW_HOLD)
         f.update(run["f"])
