@@ -31,13 +31,14 @@ START_HOLD = 250e-9         # first step, from VCO_EN's release: the ring's star
 LOOP_TMAX = 20e-12          # the loop deck's largest time step
 # Kvco at the window's ends: the ring's f at each end -+ KVCO_DV, in its staircase, the end's f
 # their geometric mean. 20 mV moves f by 0.2-1.4%, so each side is read over 16 periods (whole
-# blocks of the loads' four-cycle pattern). The first side a code reaches follows a 90 mV step or
-# a band change, which at 10 ns still moved the period 0.030-0.034% (ff 125 C, code 0 at 1.29 V;
-# fast, code 3 at 1.31 V): it settles 16 ns, the second side 10 ns after its 20 mV.
+# blocks of the loads' four-cycle pattern). Most steps move under 0.006% after 10 ns, but the first
+# side a code reaches (after a 90 mV step or a band change) moved 0.030-0.034% at 10 ns (ff 125 C,
+# code 0 at 1.29 V; fast, code 3 at 1.31 V) and a second side 0.024% (ff 125 C, code 0 at 1.31 V,
+# the fixed share with a floor): 20 ns and 16 ns.
 KVCO_DV = 0.01
 KVCO_CYCLES = 17
-KVCO_ENTRY = 16e-9
-KVCO_SETTLE = 10e-9
+KVCO_ENTRY = 20e-9
+KVCO_SETTLE = 16e-9
 KVCO_STEADY = 2e-4          # last 8 periods against the 8 before them
 F_LOAD = 1e6                # the V->I's gate read where its real part is negligible
 # The lock window's threshold by ratio timing reads 609-777 ps at the corners and crossings (lockwin

@@ -1193,3 +1193,19 @@ one cycle after each such count; the model (`model/bandsearch.py`, the controlle
 `loop.logic_pump_code`), the logic's bench (the override's code against the model's on the count
 the logic took, at N = 16, 20, 24 in every band) and the wake bench's wrapper (which feeds the
 override's count while the logic runs fast) follow.
+
+## ringbias: the V->I near cut-off at the window's bottom at ss 1.71 V -40 C
+Failed: with Kvco at the window's ends taken as the ring's measured local slope, the model's
+bandwidth at ss, 1.71 V, -40 C read 1.171-2.498 MHz, 5 of 32 band ends under 1.3 MHz (the bottoms of
+the fast bands, pump code 3); the table's one-sided parabola had read 20-26% over the measured
+slope at 0.5 V there (signoff sim with temp -40 C, the ring extracted). Cause: the V->I's lvt input
+(79 x 5/0.5 um) is near cut-off at 0.5 V when cold and slow: its slope over I_SUM read 0.37 /V
+against 0.80-0.85 at tt, slow and fast (DC operating points of bias, ringbias and the master,
+schematic), while the corrector gives the least pump current there. Tried, the same DC points:
+79 x 5/0.25 and 5/0.35 (lower at ss -40 C: the lvt's threshold rises at short length), 79 x 5/1
+(+12%), 99 x 5/0.4 at the same gate area (+10%; the model read 1.261 MHz, 1 band end short, tt met),
+105 x 5/0.75 (+24%, tt +5%, fast +7%), 132 x 5/0.6 (+30%, fast +12%), 158 x 5/1 (+42%, four times
+the gate). Fix: 105 x 5/0.75 um, twice the gate; the filter's own C2 down to the generator's least
+plate (2 x 2 um), since the V->I's gate (0.82-0.84 pF) now makes the loop's C2 by itself. With the
+filter's C2 at 4 x 4 um the model read 1.416-2.434 MHz and 58.46 deg at ss -40 C, 1.681-2.445 MHz and
+58.58 deg at fast, and a phase margin of 50.94 deg at ff 1.89 V 125 C (51.95 before).
