@@ -35,11 +35,19 @@ LOOP_TMAX = 20e-12          # the loop deck's largest time step
 # side a code reaches (after a 90 mV step or a band change) moved 0.030-0.034% at 10 ns (ff 125 C,
 # code 0 at 1.29 V; fast, code 3 at 1.31 V) and a second side 0.024% (ff 125 C, code 0 at 1.31 V,
 # the fixed share with a floor): 20 ns and 16 ns.
+# A step is read over 16 ns at least, in whole blocks of eight periods: at ff 125 C the fastest
+# bands' 16 periods (about 8 ns) moved 0.010-0.014% between halves read on the same settled ring.
 KVCO_DV = 0.01
 KVCO_CYCLES = 17
+KVCO_SPAN = 16e-9
 KVCO_ENTRY = 20e-9
 KVCO_SETTLE = 16e-9
-KVCO_STEADY = 2e-4          # last 8 periods against the 8 before them
+# A side's period may move by KVCO_SHARE of the two sides' difference between its halves (about
+# half that share of error in Kvco), and never needs to hold better than KVCO_STEADY: at ff 125 C
+# code 0 at 1.31 V still moved 0.020-0.031% after 16 ns, a tail the 20 mV step leaves at the top of
+# the fastest band, where 20 mV moves f by 0.4%.
+KVCO_STEADY = 2e-4
+KVCO_SHARE = 0.1
 F_LOAD = 1e6                # the V->I's gate read where its real part is negligible
 # The lock window's threshold by ratio timing reads 609-777 ps at the corners and crossings (lockwin
 # bench): 50 ps steps from 400 to 1000 ps, and two beyond, bracket it with room on both sides.
@@ -216,18 +224,20 @@ def ring(bench, volts=RING_V):
     order = []
     for v in volts:
         order += [(x, True) for x in sides[v]] if v in ends else [(v, False)]
-    f, drift = {}, 0.0
+    f, drifts, drift = {}, {}, 0.0
     for codes in (CODES[:6], CODES[6:]):
         steps = []
         for i, code in enumerate(codes):
             seq = order if i % 2 == 0 else order[::-1]
             for k, (v, end) in enumerate(seq):
                 first = end and not (k > 0 and seq[k - 1][1])
-                steps.append((code, v, KVCO_CYCLES, KVCO_ENTRY if first else KVCO_SETTLE, KVCO_STEADY)
+                n = max(KVCO_CYCLES, 1 + 8 * math.ceil(KVCO_SPAN * floor(code, v) / 8))
+                steps.append((code, v, n, KVCO_ENTRY if first else KVCO_SETTLE, None)
                              if end else (code, v, RING_CYCLES, RING_SETTLE, RING_STEADY))
         run = ring_staircase(bench, f"ring_{codes[0]}", steps, floor, 0.0, LOOP_TMAX,
                              low_hold=LOW_HOLD)
         f.update(run["f"])
+        drifts.update(run["drifts"])
         drift = max(drift, run["end_drift"])
     kvco, table = {}, []
     for c in CODES:
@@ -235,6 +245,12 @@ def ring(bench, volts=RING_V):
         for v in volts:
             if v in ends:
                 lo, hi = f[(c, sides[v][0])], f[(c, sides[v][1])]
+                limit = max(KVCO_STEADY, KVCO_SHARE * abs(hi - lo) / math.sqrt(lo * hi))
+                for x in sides[v]:
+                    if drifts[(c, x)] > limit:
+                        raise BlockError(f"ring: code {c} at {x} V: the period moved "
+                                         f"{drifts[(c, x)] * 100:.4f}% within the step, over "
+                                         f"{limit * 100:.4f}%: not settled for its Kvco")
                 kvco[(c, v)] = ((hi - lo) / (2 * KVCO_DV), lo, hi)
                 row.append(math.sqrt(lo * hi))
             else:
@@ -285,18 +301,19 @@ def ring_staircase(bench, name, points, floor, start_hold, tmax, cycles=RING_CYC
     log(f"ring: {len(points)} points, {tstop * 1e9:.0f} ns, step {tmax * 1e12:.0f} ps")
     bench.run(name, "ring tuning staircase", body, control)
     w = bench.wave(f"{name}.txt")
-    f, worst, worst_own = {}, 0.0, 0.0
+    f, drifts, worst, worst_own = {}, {}, 0.0, 0.0
     for (code, v, a, b), (n, st, ok) in zip(steps, own):
         fr, drift = step_frequency(w["time"], w["v(vco)"], vdd / 2, a + (start_hold if a == 0 else 0), b,
                                    n, st)
-        if drift > ok and not start_hold:
+        drifts[(code, v)] = drift
+        if ok is not None and drift > ok and not start_hold:
             raise BlockError(f"ring: code {code} at {v} V: the period moved {drift * 100:.3f}% "
                              "within the step: not settled")
         worst = max(worst, drift)
         if n != cycles:
             worst_own = max(worst_own, drift)
         f[(code, v)] = fr
-    out = {"f": f, "drift": worst, "end_drift": worst_own}
+    out = {"f": f, "drift": worst, "end_drift": worst_own, "drifts": drifts}
     if start_hold:
         code0, v0 = points[0]
         out["start_s"] = start_time(w["time"], w["v(vco)"], vdd / 2, t_en, steps[0][3],

@@ -623,9 +623,9 @@ INJECT_GUARD = 4e-9         # that charge goes in this far inside the asleep cyc
 # Run after STANDBY falls, a corner: the transistors relocked 0.86 / 1.40 / 0.80 us after it
 # (make wake at 3035fd2; 0.78 us at tt since), and TAIL edges within RELOCK_S must follow. Slow's
 # first error after wake moves by up to a VCO cycle with the ring's phase at release (0.89 and
-# 1.75 ns seen). tt's 1.30 us keeps its CI run within two thirds of its 30 minutes with every
-# deck simulated; it holds 0.86 us plus TAIL edges.
-WAKE_RUN_S = {"tt": 1.30e-6, "slow": 1.9e-6, "fast": 1.35e-6}
+# 1.75 ns seen). tt's 1.45 us holds 0.93 us (the V->I at twice its gate kicks VCTRL harder at
+# standby, and the loop undershot 157 ps after wake) plus TAIL edges and a margin.
+WAKE_RUN_S = {"tt": 1.45e-6, "slow": 1.9e-6, "fast": 1.35e-6}
 WAKE_RUN_OTHER_S = 1.6e-6   # at a corner without its own figure
 RELOCK_S = 100e-12          # wake_relock_us: to a phase error within this, as the model's relock
 HAND_AFTER = 3e-9           # the logic takes the pins this long after the start's release
@@ -968,7 +968,8 @@ def bench_model():
     # the ring's Kvco at the window's ends, every band: the model's slope there
     say(f"Kvco at {mp.WINDOW_V[0]} and {mp.WINDOW_V[1]} V of every band: kvco_meas_mhz_v from the "
         f"ring's f at VCTRL -+ {blocks.KVCO_DV * 1e3:.0f} mV in its staircase ({blocks.KVCO_CYCLES - 1} "
-        "periods a side), which the model takes; kvco_table_mhz_v the slope its table's points alone give")
+        f"periods a side or more, over {blocks.KVCO_SPAN * 1e9:.0f} ns at least), which the model takes; "
+        "kvco_table_mhz_v the slope its table's points alone give")
     table = ml.Tables(mp.check(p))
     kv = at["kvco"]
     for (code, v), (k_meas, f_lo, f_hi) in sorted(kv.items(), key=lambda x: (x[0][1], x[0][0])):

@@ -42,7 +42,7 @@ XMPD RB RC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58
 XMR2 RC RB RA VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58      $ lvt follower: keeps RB low for MPD's headroom
 XMR1 RB RA VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58            $ its Vgs (~0.67 V) is the reference across RF
 XRF RA VSS VSS sky130_fd_pr__res_high_po w=0.35 l=29                                              $ ~30 kOhm: Vgs1/RF ~ 23 uA (tt), of which RX supplies ~15
-XRX VDD RA VSS sky130_fd_pr__res_high_po w=0.35 l=74                                              $ ~74 kOhm: (VDD - Vgs1)/RX ~ 15 uA taken from MR2: I_FIX falls as VDD rises; at 72 kOhm fast fell 7.1% over the supply, at 84 slow rose 11.6%
+XRX VDD RA VSS sky130_fd_pr__res_high_po w=0.35 l=73                                              $ ~73 kOhm: (VDD - Vgs1)/RX ~ 15 uA taken from MR2: I_FIX falls as VDD rises; at 74 slow's drift read 6.15% with the V->I at 105 units (5.78% at 79), at 72 fast fell 7.1% over the supply in an earlier cut, at 84 slow rose 11.6%
 XRRF RA RAM VSS sky130_fd_pr__res_high_po w=0.35 l=30                                             $ ~30 kOhm: all that RA sees of CRF while the bypass is on
 XRRF2 RAM RAF VSS sky130_fd_pr__res_high_po w=0.35 l=540                                          $ ~530 kOhm: with RRF and CRF a ~18 kHz pole on MR3's gate
 XCRF VSS RAF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=5 m=72 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ ~15 pF MOS capacitor, plus MR3's own ~4 pF of gate

@@ -1209,3 +1209,34 @@ the gate). Fix: 105 x 5/0.75 um, twice the gate; the filter's own C2 down to the
 plate (2 x 2 um), since the V->I's gate (0.82-0.84 pF) now makes the loop's C2 by itself. With the
 filter's C2 at 4 x 4 um the model read 1.416-2.434 MHz and 58.46 deg at ss -40 C, 1.681-2.445 MHz and
 58.58 deg at fast, and a phase margin of 50.94 deg at ff 1.89 V 125 C (51.95 before).
+
+## ringbias: the fixed share off at ff, 1.89 V, 125 C (three attempts)
+Failed: at ff, 1.89 V, 125 C the model's bandwidth at both ends of every band read 1.234-3.722 MHz,
+16 of 32 outside 1.3-3.0: Kvco/f at 0.5 V 0.72-1.03 /V (tt 0.49-0.61) and at 1.3 V 0.19-0.27 /V,
+3.7:1 within a band, against the corrector's 1.5:1 (signoff sim with temp 125 C, the ring
+extracted). Cause: RF's current Vgs1/RF meets RX's (VDD - Vgs1)/RX, MR2 carries nothing, MR1 sits
+in triode on MK0's 3.3 uA and RA is the RX-RF divider of VDD (0.54 V): the fixed share is 0.62 mA
+against 1.02 at fast -40 C and 0.97 at ff, 1.71 V, 125 C, so the V->I makes most of I_SUM at the
+window's bottom (DC operating points of bias, ringbias and the master, schematic; I_SUM at 0.9 V
+over the supply's +-5%: -20.5 / -21.4 / -21.6% at tt / slow / fast, the slope that holds the supply
+drift row). Attempts, each on the model bench at ff 1.89 V 125 C and the oscillator bench at slow:
+1. The fixed share restored: RX 120 kOhm, MR3 55 units (DC: 0.98 mA at ff 125 C; 0.92 / 0.81 /
+   1.05 at tt / slow / fast). Bandwidth 0.819-2.051 MHz, 16 outside, now all under 1.3 MHz (the
+   1.3 V ends: the hot ring's Kvco/f at the top of its fast bands), phase margin 57.1 deg or more;
+   the supply drift at slow 14.01% (row 6%).
+2. A floor through the start-up sink: MK0 two units, MR3 80 (DC: I_SUM at 0.9 V 1.54 mA against
+   1.29 at ff 125 C; slopes -13.0 / -11.0 / -14.6%). Bandwidth 0.953-2.392 MHz, 16 outside, all
+   low; at the lockable ends 1.318-2.276 MHz; the supply drift at slow 10.83%.
+3. RX's current limited to about four times MPC's by an lvt PMOS (128/2 um, gate on RC) in series
+   with RX at 70 kOhm: the loop stays alive at ff 125 C (RB 1.00 V, MR1 5.25 uA, I_SUM at 0.9 V
+   1.44 mA); slopes -16.8 / -16.4 / -17.3%. Bandwidth 1.089-2.918 MHz, 7 outside (the 1.3 V ends of
+   the fastest bands), phase margin 56.3 deg or more, every lockable end within 1.408-2.821 MHz; but
+   the supply drift at slow 8.27% (fast 0.20%).
+Analysis: the fixed share's supply slope is the difference of RF's and RX's currents, and at slow
++5% it already runs RX at about three times MR1's current; ff 125 C at 1.89 V asks for less than
+two. No limit, floor or ratio separates the two, so each attempt that keeps the loop alive at ff
+125 C weakens the slope that the supply drift row needs at slow. And a fixed share restored at ff
+125 C lowers the 1.3 V ends of the fastest bands under 1.3 MHz, where the hot ring's Kvco/f
+(0.19 /V at band 0) is least: within a band the bandwidth spans more than the row's 2.3:1 at that
+corner whatever the fixed share. Fix: none kept; the row stands pending. The architecture's
+regulated ring supply removes RX (the ring's own supply slope goes with it).
