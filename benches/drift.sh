@@ -16,10 +16,11 @@ measure() {  # name corner at...
   [ -n "$f" ] || { echo "drift: $name left no params.json (see $out/$name.txt)" >&2; return 1; }
   cp "$f" "$out/$name.json"
 }
-measure slow slow &
+# each at its own supply and temperature only: signoff sim runs every row's `at` at every corner
+measure slow slow --at temp=125 &
 measure slow_vdd_high slow --at vdd=1.89 &
 measure slow_cold slow --at temp=-40 &
-measure fast fast &
+measure fast fast --at temp=-40 &
 wait
 measure fast_vdd_low fast --at vdd=1.71 &
 measure fast_hot fast --at temp=125 &

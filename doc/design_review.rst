@@ -119,7 +119,7 @@ spread-spectrum mode) and miss no row of it.
    * - R14
      - Loop gain centred low on the measured Kvco/f: about 1.25–2.36 MHz over corners, the slow corner's low end under 1.3 MHz.
      - blocking
-     - The model measures bandwidth at both ends of every band at every corner. On the drawn ring one pump current spread the bandwidth 3.4:1 (0.94–3.20 MHz), so the pump current follows the oscillator's corner: the logic sets a 2-bit pump code from N and the band it found (s = N/Nref of the band at the typical corner; ``rtl/pumpsel.sv``), and the corrector's output has four binary-weighted legs (×0.72, 1, 1.28, 1.55). The filter's C2 is 0.35 pF beside the V→I's gate on VCTRL.
+     - The model measures bandwidth at both ends of every band at every corner. On the drawn ring one pump current spread the bandwidth 3.4:1 (0.94–3.20 MHz), so the pump current follows the oscillator's corner: the logic sets a 2-bit pump code from the count of the band in use at VC_SET (s = f/f_ref of the band at the typical corner; ``rtl/pumpsel.sv``), and the corrector's output has four binary-weighted legs (×0.72, 1, 1.28, 1.55). The filter's C2 is 0.35 pF beside the V→I's gate on VCTRL.
      - Model rows bandwidth and phase_margin at tt, slow, fast (CI run of commit fecf60a; model on blocks measured with the drawn ring extracted, Kvco a local derivative): bandwidth 1.569–2.610 / 1.412–2.830 / 1.696–2.599 MHz (2.004:1 over all, just over the 2.0:1 aim; 1.94:1 in the design runs of commit 0207905's code), phase margin 58.52–63.54 / 55.10–64.90 / 58.99–61.61°; pump code 1 / 3 / 0 at every band for a lock at VC_SET: met. Logic bench case "pump code, every N and band": 32 checks, 0 failures (the same run).
    * - R15
      - Fast: the first DIV edge after DIV_RSTN rose came 13.3 ns in one run and 16.8 ns in the next.
@@ -246,6 +246,21 @@ spread-spectrum mode) and miss no row of it.
      - blocking
      - Depths of 0.5% and 1.0%; the model names its analyser filter.
      - *open*: the spread-spectrum mode is not built. Planned test: the model's CLKOUT spectrum at 400, 500 and 600 MHz for each depth, with known answers (the unmodulated carrier at 0 dB, 0.5% at 400 MHz near 11.1 dB).
+   * - L1
+     - ff 1.89 V 125 °C: the fixed share's loop is off; bandwidth 1.19–3.47 MHz, 14 of 32 band ends outside.
+     - blocking
+     - Three fixed-share attempts each broke slow's supply drift; none kept.
+     - *open*: row bandwidth_fast_hot, pending (``doc/failures.md``).
+   * - L2
+     - Band override: a lock low in a band got pump code 3; 3.52 MHz at tt.
+     - blocking
+     - Pump code from the band's count at VC_SET; the override counts its band.
+     - Rows bandwidth_lock, phase_margin_lock; logic bench.
+   * - L3
+     - ss 1.71 V −40 °C: the V→I near cut-off; 1.17 MHz at the window's bottom.
+     - blocking
+     - V→I input 105 × 5/0.75 µm, filter C2 2 × 2 µm, RX 73 kΩ.
+     - Rows bandwidth_slow_cold, phase_margin_slow_cold: 1.47 MHz, 58.5° (``doc/runs.md``).
    * - L4
      - C1's droop figure held only with VCTRL at C1's voltage; the transistor relock came from a short standby.
      - minor

@@ -2,6 +2,7 @@
 import os
 import subprocess
 import sys
+import tomllib
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
 sys.path.insert(0, os.path.join(ROOT, "model"))
@@ -25,11 +26,15 @@ def find_one(top, name):
 
 def main():
     os.chdir(ROOT)
-    # Run the model bench at the three corners side by side.
+    # Run the model bench at the three corners side by side, each at its own temperature only:
+    # signoff sim runs every row's `at` at every corner it is given.
+    with open(os.path.join("signoff", "pll.limits.toml"), "rb") as f:
+        temps = {c["name"]: c["temp"] for c in tomllib.load(f)["corner"]}
     runs = {}
     for corner in CORNERS:
         out = os.path.join("build", "params", corner)
-        cmd = ["signoff", "sim", "signoff/pll.toml", "model", "--corner", corner, "--out", out]
+        cmd = ["signoff", "sim", "signoff/pll.toml", "model", "--corner", corner,
+               "--at", f"temp={temps[corner]}", "--out", out]
         print(f"make_params: {corner}: {' '.join(cmd)}", flush=True)
         log = open(os.path.join("build", f"params.{corner}.log"), "w")
         runs[corner] = (out, cmd, subprocess.Popen(cmd, stdout=log, stderr=subprocess.STDOUT))

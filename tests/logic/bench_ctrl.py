@@ -321,30 +321,48 @@ def check_pins(tally, lp):
                 "lock status clear outside tracking")
 
 
+def repair_scale(params, seed=1):
+    """The first scale of a corner's bands, 0.90 up to 1.10, at which the model's search takes its
+    repair step at some N, and that N; or None."""
+    for k in range(101):
+        factor = 0.90 + 0.002 * k
+        n = repair_n(scaled(params, factor), seed)
+        if n is not None:
+            return factor, n
+    return None
+
+
 async def cold_lock_repair(dut, tally):
     """Cold lock at each corner's first N whose bands make the search repair a short count.
 
     Whether a short count lets a slower code pass depends on the corner's measured bands, so the
-    case looks for the N in each parameter file; at least one corner must reach the step.
+    case looks for the N in each parameter file; where no corner reaches the step, the typical
+    bands are scaled until the model's search takes it, as the last step's lean case does.
     """
     found = {c: repair_n(PARAMS[c]) for c in PARAMS}
     for corner, n in found.items():
         dut._log.info(f"{corner}: the model's search repairs a short count at "
                       + (f"N = {n}" if n is not None else "no N of 16..24"))
-    tally.check(any(n is not None for n in found.values()),
-                "a corner and N at which the search takes its repair step")
-    for corner, n in found.items():
-        if n is not None:
-            await cold_lock(dut, corner, n, tally, repair=True)
+    plants = [(c, PARAMS[c], n) for c, n in found.items() if n is not None]
+    if not plants:
+        hit = repair_scale(PARAMS["tt"])
+        if hit is not None:
+            factor, n = hit
+            dut._log.info(f"tt bands x{factor:.3f}: the model's search repairs a short count at N = {n}")
+            plants = [(f"tt x{factor:.3f}", scaled(PARAMS["tt"], factor), n)]
+    tally.check(bool(plants), "a plant (a corner's bands, else the typical bands scaled) and N at "
+                "which the search takes its repair step")
+    for name, p, n in plants:
+        await cold_lock(dut, name, n, tally, repair=True, params=p)
 
 
-async def cold_lock(dut, corner, n, tally, seed=1, repair=False):
+async def cold_lock(dut, corner, n, tally, seed=1, repair=False, params=None):
     """Reset, search and lock at N; check the band, the lock and the phase error.
 
     With repair, a short count lets the code under the target pass, and the search must count
     the next faster code over W as well (its last step).
     """
-    p = PARAMS[corner]
+    p = PARAMS[corner] if params is None else params
     lp = Loop(dut, p, seed=seed)
     tally.trace = lp.trace
     await lp.reset()

@@ -202,8 +202,8 @@ sets PHERR at REF's falling edge. Each case counts its checks; a failed check do
 | cold lock, N = 16, 20, 24 at each corner | no failure, lock flag, the band the last step's pick of two by the plant's frequencies and the same as the model's copy of the search, phase error within 100 ps at the end, status, DIV_RSTN on the falling edge, N in range, lock clear outside tracking, the model's copy closes on the same pump code | 12 each |
 | dead ring | the search fails within BIAS_SETTLE + SETTLE + DEAD + 16 cycles, stays failed, status, outputs, a rewrite of N retries and fails again | 12 |
 | bands too slow, bands too fast | bands scaled ×0.6 (N = 24) and ×1.8 (N = 16): the search fails at code 0 or 15 | 9 each |
-| cold lock, repair path | at each corner the first N whose measured bands make a short count let a slower code pass (with the parameter files of the model bench runs of `make params`: none at tt, N = 21 at slow, N = 23 at fast): as cold lock, and the search compared the kept code with the next faster one | 27 |
-| last step's lean | the typical bands scaled until the model's search ends on a pair whose slower code is nearer by SLOWER_BY counts (×0.850, counts 68 and 61: the faster, 3, kept), then by SLOWER_BY + 1 (×0.864, 69 and 61: the slower, 4, kept): the logic keeps the same code as the rule and the model's copy, locks, pins | 16 |
+| cold lock, repair path | at each corner the first N whose measured bands make a short count let a slower code pass; where no corner's bands do (the parameter files of `make params` on the V→I at 105 × 5/0.75 µm: none), the typical bands scaled until the model's search takes the step (×0.900, N = 24): as cold lock, and the search compared the kept code with the next faster one | 14 |
+| last step's lean | the typical bands scaled until the model's search ends on a pair whose slower code is nearer by SLOWER_BY counts (×0.860, counts 68 and 61: the faster, 3, kept), then by SLOWER_BY + 1 (×0.868, 69 and 61: the slower, 4, kept): the logic keeps the same code as the rule and the model's copy, locks, pins | 16 |
 | bands far too slow | bands ×0.45 (N = 24): every count at DIV 15.8–29 MHz, the ring is never called dead, the search fails at code 0 | 9 |
 | slow corner, N = 24, random DIV phase | six seeds: the first DIV edge drawn 1 to N VCO cycles after release, printed, all different; every search finds the last step's pick of two | 14 |
 | DIV stopped, PHERR low | slow, N = 20, locked: DIV stops, PHERR held low: lock lost within 2W (16 cycles), a search runs and fails as a dead ring, status | 10 |
@@ -218,8 +218,9 @@ sets PHERR at REF's falling edge. Each case counts its checks; a failed check do
 | lock time-out | a pump too weak to lock: each retry closes on a new code, excluded codes, the search fails in the end, a new N clears the exclusions | 6 |
 
 Results (RTL simulation, cocotb 2.1 on Icarus 13, each corner's parameter file from `make params`
-on the drawn ring, `python3 tests/logic/run.py` on the pump code from the band's count): 363
-checks, 0 failures, in about half a minute. The reset test, in
+on the drawn ring, `python3 tests/logic/run.py` on the pump code from the band's count and the
+V→I at 105 × 5/0.75 µm): 350 checks, 0 failures, in about half a minute; the override's codes at
+tt read 1 in every band at N = 16, 20 and 24. The reset test, in
 plain Icarus with DIV stopped and with DIV running at 137 MHz, drives the logic unreset for three
 cycles (its outputs are then unknown, which shows that the test sees an unknown bit), asserts
 reset, and counts unknown output bits at every register address in reset and after release: 0.

@@ -170,6 +170,12 @@ run records (`doc/runs.md`, "Model"). The logic's bench runs on `tests/cases/par
 `params_slow.json` and `params_fast.json`, which `tests/cases/make_params.py` (`make params`)
 generates from the model bench at each corner.
 
+The model bench prints the bandwidth and margin at both window ends of every band (the code each
+band gets at VC_SET) and at both ends of each band's part that N = 16..24 locks (the code the
+logic sets there). Away from its corner's own supply or temperature (a row's `at`: ff 1.89 V
+125 °C, ss 1.71 V −40 °C) it stops after those figures, since no row reads its relock, cold lock
+or jitter there.
+
 The relock is set by where the divider's first edge falls: with the first edge 22 VCO cycles
 after release at T/2 (the divider before its start was fixed) the first compared DIV edge came
 12 ns after its REF edge at N = 20, and the loop took about 1.5 µs to pull that in; with the

@@ -7,6 +7,48 @@ junction areas and estimated wire loads), or a **model** figure (the Python loop
 on parameters that the model bench measured at that corner). Runs before the ring was drawn say
 schematic ring. Machine: 8 cores, ngspice 45, one thread a run.
 
+## Stability at the crossings and under the band override (design runs, commits a4747a2 to 70111ff)
+`signoff sim signoff/pll.toml model --corner C --at temp=T` (the ring extracted, every other
+block a schematic; Kvco at the window's ends the ring's measured local slope), one worktree a
+commit, several runs beside each other on the machine.
+
+The rows as they were found (commit a4747a2, the pump code from N and the band; slow and fast from the
+same code with the Kvco ends read on a staircase of their own, 20 periods a side):
+
+| figure | tt | slow | fast | ss 1.71 V −40 °C | ff 1.89 V 125 °C |
+|---|---|---|---|---|---|
+| bandwidth, both ends of every band (MHz) | 1.580–2.426 | 1.417–2.727 | 1.719–2.326 | 1.171–2.498, 5 of 32 under | 1.234–3.722, 16 of 32 outside |
+| phase margin, same (°) | 59.67 | 55.95 | 60.15 | 58.08 | 51.95 |
+| bandwidth at the lockable ends, the logic's code (MHz) | 1.490–3.517, 5 of 19 over | 1.758–2.261 | 2.140–3.252, 9 of 24 over | 1.382–2.498 | 1.715–4.553 |
+
+After the pump code from the band's count (57210a5), the V→I's input at 105 × 5/0.75 µm with the
+filter's C2 at 2 × 2 µm (590230e) and RX at 73 kΩ (70111ff), commit 70111ff:
+
+| figure | tt | slow | fast | ss 1.71 V −40 °C | ff 1.89 V 125 °C |
+|---|---|---|---|---|---|
+| bandwidth, both ends of every band (MHz) | 1.597–2.647 | 1.424–2.948 | 1.741–2.569 | **1.472–2.492** | 1.186–3.468, 14 of 32 outside |
+| phase margin, same (°) | 58.09 | 54.96 | 58.29 | 58.52 | 52.74 |
+| bandwidth at the lockable ends, the logic's code (MHz) | 1.916–2.546 | 1.793–2.668 | 2.178–2.660 | 1.737–2.500 | 1.645–3.275, 5 over |
+| phase margin there (°) | 58.73 | 57.21 | 57.84 | 58.46 | 54.01 |
+| pump code at VC_SET, every band | 1 | 3 | 0 | 3 | 0 |
+| relock, N = 16, 20, 24 (µs) | 0.76–0.96 | 0.78–1.06 | 0.72–0.84 | — | — |
+| cold lock (µs) | 9.64–10.40 | 9.98–10.88 | 8.26–9.78 | — | — |
+| jitter, N = 16, 20, 24 (ps) | — | 4.86–5.45 | — | — | — |
+| supply drift at fixed code, vco bench (%) | 1.924 | 4.845 | 4.516 | — | — |
+| lowest / highest CLKOUT, vco bench (MHz) | 238.5 / 866.5 | 187.1 / 662.4 | 296.6 / 1127.2 | — | — |
+
+The wake bench at tt on 70111ff (`signoff sim … wake --corner tt`, 1.45 µs after STANDBY falls):
+relock 1.0021 µs (the loop undershoots to −157 ps after its +994 ps first error; 0.7821 µs on the
+V→I of 79 × 5/0.5 µm); 18.0 minutes of wake run, 21.8 in all, beside `make corners`. On 590230e
+(RX 74 kΩ) a sign-off run on a worktree read every row met but the supply drift at slow (6.145%)
+and the wake row, whose 1.30 µs run ended 18 edges inside 100 ps; its four faults were caught, the
+filter's through phase_margin_slow_cold. The fixed share's three attempts at ff 1.89 V 125 °C and
+the V→I's cuts at ss −40 °C are in `doc/failures.md`.
+
+`make corners` on 70111ff: range, band overlap and the divider start hold at every crossing; the
+supply drift at fixed code reads 13.94% (ss 1.71 V −40 °C), 18.42% (sf), 10.74% (fs), 3.50% (ff
+1.71 V 125 °C), against 14.17 / 22.71 / 10.96 / 4.79% before.
+
 ## A CI run with the ring supply's bench, over the budget (commit 2af89a1)
 `bash .ci/run` on a clean clone of commit 2af89a1 (HOME empty, 8 cores, nothing else running but
 light git commands): exit 0 in 4254 s (70.9 minutes); `make test` 219 passed; pll SIGNOFF PASS
