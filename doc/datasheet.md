@@ -12,8 +12,8 @@ locks, and tells you when it is locked. CLKOUT = N × 25 MHz.
   the corner.
 - Control logic in synthesisable SystemVerilog (REF domain plus a DIV-domain counter), taken
   through the kit's stock OpenROAD flow on sky130hd.
-- Standby at 0.159 mA (tt) with the band held; relock in 0.782 µs at tt on transistors, at most
-  1.08 µs in the model over N and the corners, both after a short standby with the rest of 100 µs
+- Standby at 0.158 mA (tt) with the band held; relock in 1.002 µs at tt on transistors, at most
+  1.06 µs in the model over N and the corners, both after a short standby with the rest of 100 µs
   applied as leakage at the lock voltage (Characteristics).
 
 Every figure below names its run (`doc/runs.md`) and says what was simulated: **E** transistors
@@ -41,7 +41,7 @@ logic's analog-facing pins wire straight to the IP's.
 
 | pin | block | type | direction | voltage | load or drive | function |
 |---|---|---|---|---|---|---|
-| VDD, VSS | IP | supply | — | 1.71–1.89 V | 6.2 mA at tt (11.09 mW) | analog supply and ground |
+| VDD, VSS | IP | supply | — | 1.71–1.89 V | 5.3 mA at tt (9.49 mW) | analog supply and ground |
 | REF_IN | IP | digital | in | 0 / VDD | refbuf's input gate; benches drive it from 50 Ω, 200 ps edges | 50 MHz reference |
 | CLKOUT | IP | digital | out | 0 / VDD | 100 fF | f_VCO / 2, 50% duty |
 | DIV | IP | digital | out | 0 / VDD | the logic's `div` | divider output, f_REF in lock (up to about 137 MHz during a search) |
@@ -78,42 +78,46 @@ error bit. Writes count from the third REF edge after `rst_n` rises.
 ## Operating modes
 | mode | what happens | time |
 |---|---|---|
-| cold start | bias settle (160 REF cycles), band search with VCTRL held at VC_SET (counts of 16, 32 and 32 REF cycles, then 64 for bit 0 and the two bracketing codes, the slower kept only when nearer by more than one count), pump code set from the kept band's count, loop closed, lock flag after 32 cycles with PHERR low | 8.40–11.14 µs to 100 ps (M, N = 16, 20, 24, all corners) |
+| cold start | bias settle (160 REF cycles), band search with VCTRL held at VC_SET (counts of 16, 32 and 32 REF cycles, then 64 for bit 0 and the two bracketing codes, the slower kept only when nearer by more than one count), pump code set from the kept band's count, loop closed, lock flag after 32 cycles with PHERR low | 8.26–10.88 µs to 100 ps (M, N = 16, 20, 24, all corners) |
 | run | lock watched on PHERR through two flops; lost after 4 cycles with PHERR high, a count outside 64 ± 1 or not done within 96 cycles, or 16 cycles without DIV; a full search follows | — |
 | N change | every accepted N starts a full search, lock cleared until it ends | about 5.6 µs of search (278–283 REF cycles), then lock |
-| standby | `standby` high: ring stages, the ring's fixed share and the pump off (the pump's VDUM buffer at a twelfth), C1 isolated, divider and PFD in reset, band, pump code and N held; the bias and the ring's Vgs/R loop stay on and hold its filtered gates | 0.159 mA at tt (E) |
-| wake | `standby` low: the ring on at once (within 0.13% of its frequency 20 ns after wake at tt), C1 reconnected and the pump on after 8 REF cycles, divider and PFD released together on REF's falling edge; the first DIV edge comes about 8 (N = 16) to 11 (N = 20, 24) VCO cycles later | relock to 100 ps in 0.782 µs on transistors at tt (E, logic acting) and at most 1.08 µs in the model over N and corners, after a short standby (Characteristics) |
+| standby | `standby` high: ring stages, the ring's fixed share and the pump off (the pump's VDUM buffer at a twelfth), C1 isolated, divider and PFD in reset, band, pump code and N held; the bias and the ring's Vgs/R loop stay on and hold its filtered gates | 0.158 mA at tt (E) |
+| wake | `standby` low: the ring on at once (within 0.13% of its frequency 20 ns after wake at tt), C1 reconnected and the pump on after 8 REF cycles, divider and PFD released together on REF's falling edge; the first DIV edge comes about 8 (N = 16) to 11 (N = 20, 24) VCO cycles later | relock to 100 ps in 1.002 µs on transistors at tt (E, logic acting) and at most 1.06 µs in the model over N and corners, after a short standby (Characteristics) |
 
 ## Characteristics
 Minimum and maximum over the three sign-off corners, typical at tt, from the CI sign-off run of
-commit 34ff87c (`bash .ci/run` on a clean clone; `doc/runs.md`) unless the row names another run.
+commit 88504f8 (`bash .ci/run` on a clean clone; `doc/runs.md`) unless the row names another run.
 
 | parameter | condition | min | typ | max | limit | kind, bench |
 |---|---|---|---|---|---|---|
-| CLKOUT range, lowest / highest | band 15 at 0.5 V / band 0 at 1.3 V | 188.8 / 663.7 MHz (slow) | 241.5 / 868.5 | 302.0 / 1131 (fast) | ≤ 400 / ≥ 600 | E, vco |
-| band overlap, least adjacent pair | share of the band step | 72.6% (slow) | 180.1 | 325.4 | ≥ 25% | E, vco |
-| lock: REF–DIV peak to peak | last 20 cycles after a 1 ns step, N = 20 | 0.31 ps (fast) | 3.29 | 4.45 (slow) | ≤ 20 ps | F, loop |
-| lock: output frequency error | same | 0.0001% | 0.0009 | 0.0012 | ±0.1% | F, loop |
-| loop bandwidth | both ends of every band | 1.41 MHz (slow) | 1.57–2.61 | 2.83 (slow) | 1.3–3.0 MHz | M, model |
-| phase margin | same | 55.1° (slow) | 58.5–63.5 | 64.9 | ≥ 50° | M, model |
-| integrated jitter | 10 kHz–25 MHz, N = 16, 20, 24, slow | 4.93 ps | — | 5.54 | ≤ 12 ps (stretch 9) | M, model |
-| relock after 100 µs of standby | N = 16, 20, 24, the first DIV edge within one VCO period of the count measured at each N; the standby's leakage into C1 and VCTRL taken at the lock voltage, the ring's wake kick measured after 0.2 µs of standby; VCTRL's kick at entry and its drift while isolated left out | 0.74 µs (fast) | 0.76–0.98 | 1.08 (slow, N = 20) | ≤ 2 µs | M, model |
-| relock after standby, on transistors | N = 20, the logic acting, tt; four REF cycles of standby, the rest of 100 µs applied as leakage charge at the lock voltage, without VCTRL's drift while isolated | — | 0.782 µs | 1.402 (slow, `make wake`, 3035fd2's circuits) | ≤ 2 µs (project row) | E, wake |
-| cold lock | from reset through the band search | 8.36 µs (fast) | 9.10–10.44 | 10.96 (slow) | stretch ≤ 15 µs | M, model |
-| static phase error | 0.5..1.3 V, 10 mismatch samples, the corner's pump code | −106.6 ps (slow) | −80.2…+32.9 | +65.1 (slow) | ±150 ps | S, pump |
-| reference spur | 0.5, 0.9, 1.3 V | −87.9 dBc (fast, 0.5 V) | −81.9…−61.7 | −59.1 (fast, 1.3 V) | ≤ −35 dBc | E, spur |
+| CLKOUT range, lowest / highest | band 15 at 0.5 V / band 0 at 1.3 V | 187.1 / 662.4 MHz (slow) | 238.5 / 866.5 | 296.6 / 1127 (fast) | ≤ 400 / ≥ 600 | E, vco |
+| band overlap, least adjacent pair | share of the band step | 77.1% (slow) | 187.2 | 337.3 | ≥ 25% | E, vco |
+| lock: REF–DIV peak to peak | last 20 cycles after a 1 ns step, N = 20 | 0.27 ps (fast) | 2.12 | 5.08 (slow) | ≤ 20 ps | F, loop |
+| lock: output frequency error | same | 0.0001% | 0.0006 | 0.0014 | ±0.1% | F, loop |
+| loop bandwidth | both ends of every band, Kvco at the ends the ring's measured local slope | 1.42 MHz (slow) | 1.60–2.65 | 2.95 (slow) | 1.3–3.0 MHz | M, model |
+| phase margin | same | 55.0° (slow) | 58.1–63.4 | 65.3 | ≥ 50° | M, model |
+| loop bandwidth, lockable ends | both ends of each band's part that N = 16..24 locks, the pump code the logic sets there (band override) | 1.79 MHz (slow) | 1.92–2.55 | 2.67 (slow) | 1.3–3.0 MHz (project row) | M, model |
+| phase margin, lockable ends | same | 57.2° (slow) | 58.7–62.2 | 63.8 | ≥ 50° (project row) | M, model |
+| loop bandwidth / margin at ss 1.71 V −40 °C | both ends of every band | 1.47 MHz | — | 2.49 | 1.3–3.0 MHz, ≥ 50° (project rows): 58.5° | M, model |
+| loop bandwidth / margin at ff 1.89 V 125 °C | both ends of every band | 1.19 MHz | — | 3.47 | 1.3–3.0 MHz, ≥ 50° (project rows): **not met**, 14 of 32 outside; margin 52.7° | M, model |
+| integrated jitter | 10 kHz–25 MHz, N = 16, 20, 24, slow | 4.86 ps | — | 5.45 | ≤ 12 ps (stretch 9) | M, model |
+| relock after 100 µs of standby | N = 16, 20, 24, the first DIV edge within one VCO period of the count measured at each N; the standby's leakage into C1 and VCTRL taken at the lock voltage, the ring's wake kick measured after 0.2 µs of standby; VCTRL's kick at entry and its drift while isolated left out | 0.72 µs (fast) | 0.76–0.96 | 1.06 (slow, N = 20) | ≤ 2 µs | M, model |
+| relock after standby, on transistors | N = 20, the logic acting, tt; four REF cycles of standby, the rest of 100 µs applied as leakage charge at the lock voltage, without VCTRL's drift while isolated | — | 1.002 µs | 1.402 (slow, `make wake`, 3035fd2's circuits) | ≤ 2 µs (project row) | E, wake |
+| cold lock | from reset through the band search | 8.26 µs (fast) | 9.64–10.40 | 10.88 (slow) | stretch ≤ 15 µs | M, model |
+| static phase error | 0.5..1.3 V, 10 mismatch samples, the corner's pump code | −106.5 ps (slow) | −80.0…+32.9 | +65.2 (slow) | ±150 ps | S, pump |
+| reference spur | 0.5, 0.9, 1.3 V | −87.1 dBc (fast, 0.5 V) | −81.0…−60.6 | −58.3 (fast, 1.3 V) | ≤ −35 dBc | E, spur |
 | CLKOUT duty | 600 / 500 / 400 MHz, 10 samples | 49.78% | 49.78–50.40 | 50.95 (slow) | 48–52% | S, outbuf |
-| prescaler headroom | over the ring's top | 121.9% (fast) | 136.1 | 149.4 | ≥ 10% | E, presc |
-| supply drift at fixed code | supply ±5%, band 7, 0.9 V | 2.72% (tt) | 2.72 | 5.78 (slow) | ≤ 6% (project row) | E, vco |
-| power | whole analog IP, locked | — | 11.09 mW | — | ≤ 14 mW at tt | E, loop |
-| standby current | whole IP, standby pins | — | 0.159 mA | 0.172 (fast, design run before the fixed share's rebalance and the lock window's larger units) | ≤ 0.2 mA at tt (project row) | E, standby |
+| prescaler headroom | over the ring's top | 121.9% (fast) | 140.8 | 153.6 | ≥ 10% | E, presc |
+| supply drift at fixed code | supply ±5%, band 7, 0.9 V | 1.92% (tt) | 1.92 | 4.85 (slow) | ≤ 6% (project row) | E, vco |
+| power | whole analog IP, locked | 7.83 mW (slow) | 9.49 | 12.86 (fast) | ≤ 14 mW at tt | E, loop |
+| standby current | whole IP, standby pins | — | 0.158 mA | 0.172 (fast, design run before the fixed share's rebalance and the lock window's larger units) | ≤ 0.2 mA at tt (project row) | E, standby |
 | lock window threshold | DIV leading and lagging, 50 MHz REF | 626 ps (slow) | 717–733 | 733 (tt) | 700 ± 15% (project row: 0 wrong PHERR); σ 23.5–29.2 ps under mismatch (`make lockwin-mc`) | S, lockwin |
-| divider first-edge spread | six release phases | 0.83 | 0.86 | 0.86 VCO periods | ≤ 1 (project row) | E, divstart |
-| logic: setup / hold slack | slow and fast Liberty, 5% derate | 2.769 / 0.172 ns | — | 5.588 / 0.376 | ≥ 0 | flow |
+| divider first-edge spread | six release phases | 0.83 | 0.83 | 0.83 VCO periods | ≤ 1 (project row) | E, divstart |
+| logic: setup / hold slack | slow and fast Liberty, 5% derate | 2.346 / 0.184 ns | — | 5.547 / 0.396 | ≥ 0 | flow |
 | logic: route / antenna violations | routed sky130hd | — | 0 / 0 | — | 0 | flow |
 
 The 3-sigma rows of duty (600, 500, 400 MHz) and static phase error (0.5, 0.9, 1.3 V) are met at
-every corner in the same run (worst 51.29% at 600 MHz; −124.5 ps at 0.5 V).
+every corner in the same run (worst 51.29% at 600 MHz; −124.4 ps at 0.5 V).
 
 ## Ring supply (vref, ringreg)
 The reference and regulator that will feed the ring from VRING are built and judged on their own
@@ -149,8 +153,8 @@ under 10 MHz).
 | part | area | how |
 |---|---|---|
 | ring core (stages, bank, switches, holds, buffer) | 77.9 × 71.6 µm = 5,577 µm² | drawn (`layout/ring.tcl`), DRC and LVS clean |
-| control logic | 135 × 135 µm die = 18,225 µm², 1104 cells (10,884 µm² of cells) | routed by the flow |
-| loop filter capacitors | about 12,100 µm² of MIM | from the capacitance, not drawn |
+| control logic | 135 × 135 µm die = 18,225 µm², 1331 cells (13,065 µm² of cells) | routed by the flow |
+| loop filter capacitors | about 11,930 µm² of MIM | from the capacitance, not drawn |
 | ring supply: ringreg's output capacitor; its divider bypass over it | 1 nF of MOS capacitance, about 0.13 mm² of gate; 150 pF of MIM (83 plates of 30 × 30 µm) | from the devices, not drawn |
 | the other analog blocks | not drawn | — |
 
@@ -163,16 +167,16 @@ under 10 MHz).
 | `doc/plots/phase_noise_slow.png` | phase noise by source at slow, N = 20 | `benches/plot_noise.py` | the model bench of the CI run of fecf60a, M (5.25 ps, code 2, 0.740 V) |
 | `doc/plots/wake_tt.png` | standby and wake on transistors with the logic acting | `benches/plot_wake.py` | `make wake`, 3035fd2's circuits, tt, E |
 | `doc/plots/ring_layout.png` | the ring core's layout | `layout/plot_ring.py` | `make layout` |
-| `doc/plots/logic_layout.png` | the routed logic | `flow/plot_logic.py` | `make flow`, 5634e26 |
+| `doc/plots/logic_layout.png` | the routed logic | `flow/plot_logic.py` | `make flow-plot`, 88504f8 |
 
 ## Integration notes
-- Supplies: one 1.8 V ± 5% supply for the analog IP; it draws 11.09 mW at tt while locked. The
+- Supplies: one 1.8 V ± 5% supply for the analog IP; it draws 9.49 mW at tt while locked. The
   logic runs on the standard-cell supply.
 - Reference: drive REF_IN from a 50 Ω source with edges of about 200 ps, and clock the logic's
   `ref_clk` from the same reference.
 - Load: CLKOUT drives the fabric's 100 fF; DIV and PHERR go to the logic only.
 - Start-up: hold `rst_n` low until the supply is up. The logic waits 3.2 µs for the bias and
-  the loop reaches 100 ps 8.4–11.0 µs after reset (model; the lock flag follows 32 REF cycles of PHERR low).
+  the loop reaches 100 ps 8.3–10.9 µs after reset (model; the lock flag follows 32 REF cycles of PHERR low).
 - What the logic needs from your chip: the 50 MHz reference on `ref_clk`, a reset, the register
   bus in the REF domain (inputs 6 ns after REF, outputs read 6 ns before the next edge, as the
   flow's SDC budgets them), and nothing on the DIV domain: DIV is its own clock (up to about
@@ -181,11 +185,14 @@ under 10 MHz).
   noise analysis): treat it as a design figure.
 
 ## Not met or not built
-The first three stand in `signoff/pending` with their figures; the fourth is a limit of the benches;
+The first four stand in `signoff/pending` with their figures; the fifth is a limit of the benches;
 the rest is work beyond the specification that is not finished:
-- at the crossings (outside the sign-off corners) the supply drift at fixed code: 14.2% at ss,
-  1.71 V, −40 °C, 22.7% at sf and 11.0% at fs against the project's 6%; the fixed share's supply
-  compensation holds at the sign-off corners only;
+- at ff, 1.89 V, 125 °C the loop's bandwidth at both ends of every band reads 1.19–3.47 MHz, 14 of
+  32 outside 1.3–3.0 MHz (the fixed share's loop is off there; its margin holds, 52.7°); three
+  attempts on the fixed share each broke the supply drift at slow (`doc/failures.md`);
+- at the crossings (outside the sign-off corners) the supply drift at fixed code: 13.9% at ss,
+  1.71 V, −40 °C, 18.4% at sf and 10.7% at fs against the project's 6% (`make corners`); the fixed
+  share's supply compensation holds at the sign-off corners only;
 - at ss, 1.89 V, 125 °C (inside the ranges, not a sign-off corner) the fixed share starves and the
   model's phase margin falls to 15.6° with a bandwidth up to 7.8 MHz: do not rely on the loop's
   dynamics there (three design attempts on the fixed share did not hold it; a regulated ring

@@ -1240,3 +1240,15 @@ two. No limit, floor or ratio separates the two, so each attempt that keeps the 
 (0.19 /V at band 0) is least: within a band the bandwidth spans more than the row's 2.3:1 at that
 corner whatever the fixed share. Fix: none kept; the row stands pending. The architecture's
 regulated ring supply removes RX (the ring's own supply slope goes with it).
+
+## CI: still over the core-minute budget with the stability rows at the crossings
+Failed: the clean-clone CI run of commit 88504f8 exited 0 (pll SIGNOFF OPEN on its one pending row,
+ring SIGNOFF PASS) in 56.5 minutes but counted 224.5 core-minutes against the project's 200. Cause:
+the model bench reads Kvco at both window ends of every band on its staircase (64 steps of 16
+periods or more, 20 and 16 ns settles), which lengthened each run to 15.3-18.6 minutes at the
+sign-off corners, and the two rows at the crossings add two runs. Done: the filter fault now aims
+at the one-corner row at ss -40 C (one model run of 11.9 minutes in place of three full ones), and
+away from its corner's own supply and temperature the bench stops after the stability figures
+(10.2-12.0 minutes). Fix: open; the Kvco steps' settles and the model bench's three sign-off runs
+are where to cut next.
+

@@ -226,8 +226,9 @@ cycles (its outputs are then unknown, which shows that the test sees an unknown 
 reset, and counts unknown output bits at every register address in reset and after release: 0.
 
 The planted fault `tests/faults/logic_activity_divider.patch` moves the activity flag to bit 3;
-the bench reports 1 failure of its 368 checks with it (bands far too slow: band 8 held where 0 is
-the nearest end; a copy of the tree with the last step's lean and the patch applied).
+the bench reports 1 failure of its 350 checks with it (bands far too slow: band 8 held where 0 is
+the nearest end; the fault's copy in the CI run of commit 88504f8).
 
-Yosys (`read_slang`, `synth -top pll_ctrl`): 1099 generic cells, 164 of them flip-flops, every one
-with an asynchronous reset or set (the RTL with the last step's lean; 1090 before it).
+Yosys (`read_slang`, `synth -top pll_ctrl`): 1402 generic cells, 179 of them flip-flops, every one
+with an asynchronous reset or set (the RTL with the pump code from the band's count, its 5 × 8 bit
+product among them; 1099 and 164 before it).

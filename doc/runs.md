@@ -7,6 +7,25 @@ junction areas and estimated wire loads), or a **model** figure (the Python loop
 on parameters that the model bench measured at that corner). Runs before the ring was drawn say
 schematic ring. Machine: 8 cores, ngspice 45, one thread a run.
 
+## The CI run of commit 88504f8 (the stability rows at the crossings, the pump code from the band's count)
+`bash .ci/run` on a clean clone of commit 88504f8 (HOME empty, 8 cores, nothing else running):
+exit 0 in 3392 s (56.5 minutes); `make test` 234 passed; `signoff/pll.toml` **SIGNOFF OPEN** (spec
+50 of 51 in 2536 s, the one open row bandwidth_fast_hot, pending; faults 4 of 4 in 720 s, the filter
+fault caught on phase_margin_slow_cold); `signoff/ring.toml` SIGNOFF PASS (DRC, LVS, extraction,
+spec 4 of 4, its fault caught, 93 s). **224.5 core-minutes**, over the 200 the project allows;
+bench minutes (runs, longest, total): model 6, 18.58, 84.90 (tt 15.27, slow 18.58, fast 16.89; ss
+1.71 V −40 °C 11.96, ff 1.89 V 125 °C 10.24, the filter fault's copy at ss −40 °C 11.93); loop 3,
+11.98, 32.87; pump 30, 0.87, 20.49; wake 1, 17.07 of 30; lockwin 6, 3.54, 15.44; presc 9.25; ringreg
+8.87; spur 7.18; flow 6.16 on two threads; vco 6.11; divstart 4.57; ring 3.04; outbuf 1.46; logic
+0.81; standby 0.06. Every run within two thirds of its limit (model 18.58 of 45, wake 17.07 of 30).
+Its figures are the README's results table and the datasheet's characteristics; against the run of
+34ff87c the loop's power at tt reads 9.49 mW (11.09), the wake row 1.0021 µs (0.7821), the supply
+drift 1.924 / 4.845 / 4.516% (2.72 / 5.78 / 3.44), the bandwidth 1.597–2.647 / 1.424–2.948 /
+1.741–2.568 MHz with the measured end slopes (1.569–2.610 / 1.412–2.830 / 1.696–2.599 on the
+table's), ss 1.71 V −40 °C 1.467–2.493 MHz and 58.51°, ff 1.89 V 125 °C 1.186–3.468 MHz (14 of 32
+outside) and 52.74°, the lockable ends at the logic's code 1.916–2.546 / 1.793–2.668 / 2.180–2.660
+MHz.
+
 ## Stability at the crossings and under the band override (design runs, commits a4747a2 to 70111ff)
 `signoff sim signoff/pll.toml model --corner C --at temp=T` (the ring extracted, every other
 block a schematic; Kvco at the window's ends the ring's measured local slope), one worktree a
