@@ -265,6 +265,8 @@ def ring_staircase(bench, name, points, floor, start_hold, tmax, cycles=RING_CYC
     ring's bias still drifts by up to 1% for hundreds of ns after VCO_EN rises (slow, fast).
     The ring drives the loop deck's loads: the prescaler at /4 into the counter's clock input
     (DIV_RSTN released through 1 kOhm as at the pin), the divide-by-2 into the output buffer and 100 fF.
+    A point (code, VCTRL, cycles, settle, steadiness) sets its own; steadiness None leaves the step
+    to its caller, whose drift it reports in drifts and end_drift.
     """
     vdd = bench.vdd
     steps = ring_schedule(points, floor, start_hold, cycles, settle, low_hold)
@@ -310,7 +312,7 @@ def ring_staircase(bench, name, points, floor, start_hold, tmax, cycles=RING_CYC
             raise BlockError(f"ring: code {code} at {v} V: the period moved {drift * 100:.3f}% "
                              "within the step: not settled")
         worst = max(worst, drift)
-        if n != cycles:
+        if ok is None:
             worst_own = max(worst_own, drift)
         f[(code, v)] = fr
     out = {"f": f, "drift": worst, "end_drift": worst_own, "drifts": drifts}

@@ -1058,24 +1058,23 @@ def bench_model():
     print(f"minutes = {(time.time() - t_start) / 60:.2f}")
 
 
-def limit_corners():
-    """The specification's corners: name to (supply, temperature)."""
+def locked_limits():
+    """The specification's locked limits file, read."""
     import tomllib
     with open(LIMITS, "rb") as f:
-        return {c["name"]: (float(c["vdd"]), float(c["temp"])) for c in tomllib.load(f).get("corner", [])}
+        return tomllib.load(f)
 
 
 def away_from_corner(corner, temp, vdd):
     """Whether this run sits away from its corner's own supply or temperature (a row's `at`)."""
-    own = limit_corners().get(corner)
+    own = {c["name"]: (float(c["vdd"]), float(c["temp"])) for c in locked_limits().get("corner", [])}
+    own = own.get(corner)
     return own is not None and (abs(vdd - own[0]) > 1e-6 or abs(temp - own[1]) > 1e-6)
 
 
 def jitter_corners():
     """The corners at which the specification's jitter rows judge model.jitter_ps."""
-    import tomllib
-    with open(LIMITS, "rb") as f:
-        rows = tomllib.load(f).get("spec", [])
+    rows = locked_limits().get("spec", [])
     corners = {c for r in rows if r.get("figure") == "model.jitter_ps" for c in r.get("corners", [])}
     if not corners:
         fail(f"{LIMITS} has no jitter row with corners: the noise budget can't be placed")

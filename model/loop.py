@@ -80,6 +80,7 @@ class Tables:
         self.leak = np.array(pump["leak_a"])
         self.off_leak = np.array(pump["off_leak_a"])
         self.code_gain = pump["code_gain"]
+        self._w = None
 
     def log_f(self, code, v):
         """ln f and d(ln f)/dv: a cubic Hermite on the measured points, straight past the ends."""
@@ -115,7 +116,9 @@ class Tables:
     def logic_pump_code(self, band, n, w=None):
         """The pump code the logic sets when this band runs at N, searched or overridden: from the
         band's count at VC_SET over W, taken as the floor of W f / (N f_ref)."""
-        w = bandsearch.read_constants()["W"] if w is None else w
+        if w is None:
+            self._w = self._w or bandsearch.read_constants()["W"]
+            w = self._w
         count = bandsearch.count_at(float(self.f(band, self.p["vc_set_v"])), n, self.p["f_ref_hz"], w)
         return bandsearch.pump_code(n, band, count, w)
 

@@ -194,7 +194,7 @@ the rest is work beyond the specification that is not finished:
   1.71 V, −40 °C, 18.4% at sf and 10.7% at fs against the project's 6% (`make corners`); the fixed
   share's supply compensation holds at the sign-off corners only;
 - at ss, 1.89 V, 125 °C (inside the ranges, not a sign-off corner) the fixed share starves and the
-  model's phase margin falls to 15.6° with a bandwidth up to 7.8 MHz: do not rely on the loop's
+  model's phase margin falls to 19.4° with a bandwidth up to 7.5 MHz: do not rely on the loop's
   dynamics there (three design attempts on the fixed share did not hold it; a regulated ring
   supply is the remaining step);
 - under the kit's mismatch the lock window's threshold spreads with σ 23.5–29.2 ps (`make

@@ -1241,6 +1241,47 @@ two. No limit, floor or ratio separates the two, so each attempt that keeps the 
 corner whatever the fixed share. Fix: none kept; the row stands pending. The architecture's
 regulated ring supply removes RX (the ring's own supply slope goes with it).
 
+## model bench: the Kvco steps at the window's ends not settled
+Failed: with each end read 10 mV either side over 16 periods after 10 ns, the bench stopped on
+"the period moved 0.030-0.034% within the step" (ff 125 C, code 0 at 1.29 V; fast -40 C with the
+V->I at 99 x 5/0.4, code 3 at 1.31 V) against its 0.02%, and with 20 and 16 ns still on 0.020-0.031%
+at ff 125 C, code 0 at 1.31 V. Cause: two parts. The fastest bands' 16 periods are about 8 ns, over
+which the edges' time-step noise alone reads 0.010-0.014% between halves; and at the top of the
+fastest band a tail of 20-30 ns follows the 20 mV step. Fix: the first side a code reaches settles
+20 ns and the second 16 ns, each side is read over 16 ns at least (up to 33 cycles), and a side may
+move by a tenth of the two sides' own frequency difference (0.02% at least), which bounds its error
+in Kvco near 5%.
+
+## ringbias: the larger V->I raised slow's supply drift over its row
+Failed: with the V->I's input at 105 x 5/0.75 um the supply drift at fixed code read 6.145% at slow
+(row 6%; 5.78% before), the rest of that sign-off run met (worktree run of 590230e). Cause: the V->I
+carries more of I_SUM at 0.9 V, and its fold rises with the supply, so the fixed share's fall is a
+smaller part of I_SUM: the slope of I_SUM over the supply's +-5% at slow read -21.0% (-21.4% before;
+DC operating points, schematic). Fix: RX 73 kOhm, -23.0% at slow: supply drift 1.92 / 4.85 / 4.52%
+(tt / slow / fast), and ff 1.89 V 125 C moves from 1.170-3.681 to 1.186-3.468 MHz, its margin from
+51.3 to 52.7 deg.
+
+## wake bench: the larger V->I relocked after the run had ended
+Failed: in the same run the wake bench at tt saw the phase error within 100 ps for 18 edges before
+its 1.30 us ended, 20 needed. Cause: the larger V->I's gate kicks VCTRL harder through standby, and
+the loop undershoots 157 ps after its +994 ps first error, coming within 100 ps about 0.93 us after
+STANDBY falls (0.78 us before). Fix: the tt run is 1.45 us; the row reads 1.0021 us (CI run of
+88504f8, 17.1 of its 30 minutes).
+
+## logic bench: no corner's bands took the search's repair step
+Failed: on the parameter files of make params after the V->I change the repair-path case found no
+corner and N whose measured bands let a short count pass, and failed its first check (1 failure of
+337). Cause: whether a slower code slips depends on the bands' spacing near the target, which the
+new fixed share and V->I moved. Fix: where no corner's bands take the step, the case scales the
+typical bands until the model's search does (x0.900, N = 24), as the lean case does: 350 checks,
+0 failures.
+
+## make params and the drift run: every row's at at every corner
+Failed: signoff sim ran the model bench at each corner's own conditions and at every `at` of the
+stability rows (tt at -40 and 125 C, and so on), so make params would find three parameter files a
+corner, and the drift run's plain runs took the first found. Cause: signoff sim takes a row's `at`
+for every corner it is given. Fix: both name each corner's own temperature with --at.
+
 ## CI: still over the core-minute budget with the stability rows at the crossings
 Failed: the clean-clone CI run of commit 88504f8 exited 0 (pll SIGNOFF OPEN on its one pending row,
 ring SIGNOFF PASS) in 56.5 minutes but counted 224.5 core-minutes against the project's 200. Cause:

@@ -64,6 +64,11 @@ and the wake row, whose 1.30 µs run ended 18 edges inside 100 ps; its four faul
 filter's through phase_margin_slow_cold. The fixed share's three attempts at ff 1.89 V 125 °C and
 the V→I's cuts at ss −40 °C are in `doc/failures.md`.
 
+The model bench at ss, 1.89 V, 125 °C on 6d72ac6 (`signoff sim … model --corner slow --at
+vdd=1.89`): bandwidth 3.03–7.49 MHz at both ends of every band (all 32 over 3.0), phase margin
+19.4–54.6° (28 under 50): the fixed share's loop starves there as at ff 1.89 V 125 °C (3.15–7.84 MHz
+and down to 15.6° before the V→I and RX change).
+
 `make corners` on 70111ff: range, band overlap and the divider start hold at every crossing; the
 supply drift at fixed code reads 13.94% (ss 1.71 V −40 °C), 18.42% (sf), 10.74% (fs), 3.50% (ff
 1.71 V 125 °C), against 14.17 / 22.71 / 10.96 / 4.79% before.
