@@ -30,22 +30,18 @@ RING_STEADY = 0.002         # last four periods against the four before them
 START_HOLD = 250e-9         # first step, from VCO_EN's release: the ring's start-up
 LOOP_TMAX = 20e-12          # the loop deck's largest time step
 # Kvco at the window's ends: the ring's f at each end -+ KVCO_DV, in its staircase, the end's f
-# their geometric mean. 20 mV moves f by 0.2-1.4%, so each side is read over 16 periods (whole
-# blocks of the loads' four-cycle pattern). Most steps move under 0.006% after 10 ns, but the first
-# side a code reaches (after a 90 mV step or a band change) moved 0.030-0.034% at 10 ns (ff 125 C,
-# code 0 at 1.29 V; fast, code 3 at 1.31 V) and a second side 0.024% (ff 125 C, code 0 at 1.31 V,
-# the fixed share with a floor): 20 ns and 16 ns.
-# A step is read over 16 ns at least, in whole blocks of eight periods: at ff 125 C the fastest
-# bands' 16 periods (about 8 ns) moved 0.010-0.014% between halves read on the same settled ring.
+# their geometric mean; 20 mV moves f by 0.2-1.4%. Each side is read over 16 periods and 16 ns at
+# least, in whole blocks of eight periods (the fastest bands' 8 ns read 0.010-0.014% apart between
+# halves of a settled step). The first side a code reaches follows a 90 mV step or a band change
+# and settles 20 ns, the second 16 ns: at 10 ns the period still moved 0.024-0.034% (ff 125 C and
+# fast, codes 0 and 3 at 1.29-1.31 V). A side may move by a tenth of the two sides' own frequency
+# difference (about 5% of error in Kvco), and need not hold better than 0.02%: at the top of the
+# fastest band at ff 125 C a tail still moved 0.020-0.031% after 16 ns, where 20 mV moves f 0.4%.
 KVCO_DV = 0.01
 KVCO_CYCLES = 17
 KVCO_SPAN = 16e-9
 KVCO_ENTRY = 20e-9
 KVCO_SETTLE = 16e-9
-# A side's period may move by KVCO_SHARE of the two sides' difference between its halves (about
-# half that share of error in Kvco), and never needs to hold better than KVCO_STEADY: at ff 125 C
-# code 0 at 1.31 V still moved 0.020-0.031% after 16 ns, a tail the 20 mV step leaves at the top of
-# the fastest band, where 20 mV moves f by 0.4%.
 KVCO_STEADY = 2e-4
 KVCO_SHARE = 0.1
 F_LOAD = 1e6                # the V->I's gate read where its real part is negligible

@@ -1067,8 +1067,8 @@ def locked_limits():
 
 def away_from_corner(corner, temp, vdd):
     """Whether this run sits away from its corner's own supply or temperature (a row's `at`)."""
-    own = {c["name"]: (float(c["vdd"]), float(c["temp"])) for c in locked_limits().get("corner", [])}
-    own = own.get(corner)
+    own = next(((float(c["vdd"]), float(c["temp"])) for c in locked_limits().get("corner", [])
+                if c["name"] == corner), None)
     return own is not None and (abs(vdd - own[0]) > 1e-6 or abs(temp - own[1]) > 1e-6)
 
 
